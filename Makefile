@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# Makefile : install, characterise, merge and sign off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt
+CELLS   ?= DFFHQNx1 DHLx1
+BUILD   ?= build
+WORKERS ?= $(shell nproc)
+
+CELL_LIBS = $(foreach cell,$(CELLS),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib)
+LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
+SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
+
+.PHONY: all install lib check test sample signoff clean
+
+all: install lib
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+lib: $(LIBRARY)
+
+# one target a cell and corner, so a stopped build resumes from the cache
+$(BUILD)/lib/$(CORNER)/cells/%.lib: $(SOURCES)
+	$(PYTHON) -m olarcfinder characterize $* --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
+
+$(LIBRARY): $(CELL_LIBS)
+	$(PYTHON) -m olarcfinder.liberty merge --name olarcfinder_$(CORNER) -o $@ $^
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the CI sample starts from an empty cache
+sample:
+	rm -rf $(BUILD)/cache $(BUILD)/lib/$(CORNER) $(BUILD)/runs
+	$(MAKE) lib
+	$(PYTHON) -m olarcfinder bench $(BUILD)/lib/$(CORNER)/cells/*.json
+
+signoff:
+	signoff run signoff/olarcfinder.toml
+
+check: install test sample signoff
+
+clean:
+	rm -rf $(BUILD)

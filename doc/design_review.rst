@@ -1,0 +1,102 @@
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The transmission gate of DFFHQNx1 puts master and slave nets in one component, so loops found over every edge merge into one and every flop reads as a latch.
+     - high
+     - Signal-flow edges carry their enabling input levels, and loops are found separately for each level of each input.
+     - ``tests/test_discovery.py`` (loops at CLK=0 and CLK=1 for DFFHQNx1, DHLx1 and four more kit cells)
+   * - 2
+     - DHLx1 setup at the closing edge has no clock-to-output edge, and hold never moves the output, so a clock-to-output push-out cannot be measured and every hold bracket fails.
+     - high
+     - Outcomes and the push-out reference are set per timing type. Latch setup uses the data-to-output delay, latch hold the output's excursion, and flop hold starts the output at the other rail.
+     - ``tests/test_arcs.py`` (cases per timing type), the confirmation transients of both bracket ends and the DHLx1 tables of ``make sample``
+   * - 3
+     - The cache key left out the included sub-circuit, ``.spiceinit`` and the ngspice version, so a changed netlist returned old numbers.
+     - high
+     - The key is the SHA-256 of the expanded deck, ``.spiceinit`` and ``ngspice -v``, and entries are renamed into place.
+     - ``tests/test_measure.py::test_fin_change_misses_the_cache``, ``tests/test_runner.py``
+   * - 4
+     - ``uic`` with ``.ic`` on the storage nodes only starts both clock phases at 0 V and leaves the stored state to a race.
+     - high
+     - ``.ic`` is set on every node of every net from the switch-level solution, and the output level is checked before the measured edge.
+     - ``tests/test_measure.py::test_wrong_initial_state_is_named``, ``tests/test_bounds.py::test_wrong_initial_state_is_named``. The SS corner run is not built yet (``signoff/pending``).
+   * - 5
+     - The clock-sense fault changes every deck of the CI sample, so its rebuild misses the cache and runs past the CI budget.
+     - high
+     - Fault 1 is a command fault on one point of each kind, and fault 2 patches Python only.
+     - Not built yet: both faults stand in ``signoff/pending``.
+   * - 6
+     - A ``meas`` that finds no crossing leaves its vector undefined while ngspice exits 0, so a strict runner fails whole jobs.
+     - medium
+     - Trials are classed from measures that always return a value, and crossings are measured only on passing trials.
+     - ``tests/test_runner.py`` (a trial with no crossing fails the job with the deck's path)
+   * - 7
+     - With loop detection dropped, DHLx1 evaluates to X while CLK is low, and a reader that refuses X crashes instead of reporting a wrong value.
+     - medium
+     - X is carried into the result and reported as an undetermined function.
+     - Not built yet: the loop-detection fault and ``compare`` stand in ``signoff/pending``.
+   * - 8
+     - DFFASRHQNx1 with its state bit on the slave would get RESETN to QN typed clear while QN rises.
+     - medium
+     - Asynchronous arcs are to be typed by the direction they drive the output.
+     - Not built yet: DFFASRHQNx1 stands in ``signoff/pending``, with the listed test miss ``tests/test_arcs.py::test_async_flop_required_arcs_have_cases``.
+   * - 9
+     - The transient cost holds only at 10 ps slews, so the CI sample costs more than planned.
+     - medium
+     - Windows are sized per point, and the cost is a count of transients printed by a benchmark.
+     - ``python3 -m olarcfinder bench`` in ``make sample``, recorded in ``reports/ci_sample_tt.md``
+   * - 10
+     - The monitor's rows had no budget line.
+     - medium
+     - The monitor gets its own configuration.
+     - Not built yet: the monitor stands in ``signoff/pending``.
+   * - 11
+     - The full library with a blind search is about 13 hours of CPU, over one session.
+     - medium
+     - One make target per cell and corner, a cache that survives between sessions, and neighbour-seeded brackets.
+     - Per-cell targets in the ``Makefile``. The measured time per target for the whole library is not built yet (SS and FF stand in ``signoff/pending``).
+   * - 12
+     - A session keeps about 1.4 MB a trial, so a 49-point job grows past a gigabyte.
+     - medium
+     - Only probed nodes are kept and each trial's plot is destroyed.
+     - Peak session memory printed by ``python3 -m olarcfinder bench``, recorded in ``reports/ci_sample_tt.md``
+   * - 13
+     - A neighbour-seeded bracket moves the far-pass end near the boundary, where the delay is already pushed out, so a push-out reference taken there lets the table allow more than f of push-out, by an amount that depends on the seed.
+     - medium
+     - Each point's reference is its own trial at the fixed far-pass offset, whatever the seeded bracket. The case was not simulated, because the design never took the reference at the seeded end.
+     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_on_seeded_points``
+   * - 14
+     - A clock gate whose enable falls just before the clock can pass a runt on the gated clock as a setup pass, and hold with the enable rising late has no defined outcome.
+     - medium
+     - The rule for the clock gate is written into its pending row: with the gate turning off or held off, the gated clock must stay at its idle level with an excursion of at most f of the swing.
+     - Not built yet: ICGx1 stands in ``signoff/pending``.
+   * - 15
+     - A flop whose data passes a delay chain has a setup time past the far-pass end, so the setup arc is rejected and the cell is written without it, and OpenSTA then checks no setup.
+     - high
+     - Every class marks its required arcs (clock to output, setup and hold). A required arc that is not confirmed stops the cell by name, and nothing is written for it. Only pulse width is optional.
+     - ``tests/test_measure.py::test_unconfirmed_setup_fails_the_cell`` on ``tests/cases/slow_flop.sp`` (DFFHQNx1 behind 40 loaded inverters)
+   * - 16
+     - Pin capacitance had no stated method and no second check, so a factor of 2 could ship.
+     - medium
+     - Capacitance is the charge drawn from the pin's own source over one ramp, divided by the supply, with every other input low, per edge. A second simulation charges the pin through a resistor and compares the charge. signoff's arcs check also compares capacitance within a factor of 1.35.
+     - ``tests/test_measure.py::test_pin_capacitance_against_rc_charging``. The ``verify`` row of the brief is not built yet (``signoff/pending``).
+
+2. Not changed
+--------------
+
+Declaring the latch and hold criteria under signoff's ``differs`` setting was proposed and not adopted, because it would take those constraints out of signoff's comparison.

@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# bounds.py : constraint bounds picked from the trial lines of a search
+# ---------------------------------------------------------------------------
+RESOLUTION = 0.1e-12
+CRITERIA = {"pushout": "push", "passfail": "class"}
+
+
+class BoundError(Exception):
+    pass
+
+
+def boundary(trials, key, where):
+    """Least passing offset above the greatest failing one, in seconds."""
+    passing = [t["offset"] for t in trials if t[key] == 1]
+    failing = [t["offset"] for t in trials if t[key] == 0]
+    if not passing or not failing:
+        raise BoundError(f"{where}: the search saw no {'pass' if not passing else 'fail'} for {key}")
+    worst_fail = max(failing)
+    above = [offset for offset in passing if offset > worst_fail]
+    if not above:
+        raise BoundError(f"{where}: no passing trial above the failing offset {worst_fail:.4g} s")
+    bound = min(above)
+    if bound - worst_fail > RESOLUTION * 1.01:
+        raise BoundError(f"{where}: bracket {worst_fail:.4g} to {bound:.4g} s is wider than the resolution")
+    return bound
+
+
+def pick_points(records, indices, timing_type, where):
+    """Both criteria of every point from the trial records of one search job."""
+    trials, ends = {}, {}
+    for record in records:
+        index = int(record["point"])
+        if record["phase"] in ("done", "stopped"):
+            ends[index] = record
+            continue
+        if record.get("class") == "badstate":
+            raise BoundError(f"{where}: point {index} started in the wrong state "
+                             f"(output {record.get('start')} V)")
+        trials.setdefault(index, []).append(record)
+
+    picked = {}
+    for index in indices:
+        end = ends.get(index)
+        if end is None:
+            raise BoundError(f"{where}: point {index} has no closing line")
+        if end["phase"] != "done":
+            raise BoundError(f"{where}: point {index} stopped after {int(end['trials'])} trials "
+                             f"and {int(end.get('widened', 0))} widenings without a bracket")
+        point = trials.get(index, [])
+        reference = [t["delay"] for t in point if t["phase"] == 0]
+        picked[index] = {
+            "pushout": boundary(point, CRITERIA["pushout"], f"{where} point {index}"),
+            "passfail": boundary(point, CRITERIA["passfail"], f"{where} point {index}"),
+            "reference": reference[0] if reference else 0.0,
+            "trials": len(point),
+        }
+    return picked

@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# cli.py : olarcfinder commands
+# ---------------------------------------------------------------------------
+import argparse
+import sys
+
+from . import arcs, classify, kit, netlist
+from .arcs import ArcError
+from .libfile import LibertyError
+from .measure import MeasureError
+from .netlist import NetlistError
+from .runner import RunError
+from .bounds import BoundError
+
+
+def discover_text(name, flavour="R", path=None):
+    cell = netlist.read_cell(name, path=path, flavour=flavour)
+    found = classify.discover(cell)
+    lines = [f"cell        {cell.name}",
+             f"ports       {' '.join(cell.ports)}",
+             f"inputs      {' '.join(cell.inputs)}",
+             f"outputs     {' '.join(cell.outputs)}",
+             f"transistors {len(cell.transistors)} on {len(cell.nets)} nets",
+             "",
+             "channel-connected components"]
+    for part in found.parts:
+        lines.append(f"  {part.label}  inputs {' '.join(part.inputs)}  outputs {' '.join(part.outputs)}")
+    lines += ["", "storage loops per level"]
+    for pin, levels in found.loops_by_level.items():
+        for level, loops in levels.items():
+            text = ", ".join("{" + ", ".join(sorted(loop)) + "}" for loop in loops) or "none"
+            lines.append(f"  {pin}={level}: {text}")
+    lines += ["", f"class       {found.kind}"]
+    if found.clock:
+        lines.append(f"clock       {found.clock} ({found.sense})")
+    for output, function in found.functions.items():
+        lines.append(f"function    {output} = {function}")
+    if found.group:
+        attributes = "; ".join(f'{k} : "{v}"' for k, v in found.group.attributes.items())
+        lines.append(f"group       {found.group.kind} ({','.join(found.group.variables)}) {{ {attributes} }}")
+    for note in found.notes:
+        lines.append(f"note        {note}")
+    lines += ["", "candidate arcs"]
+    for candidate in arcs.candidates(found):
+        tables = ", ".join(case.table for case in candidate.cases)
+        sense = f" {candidate.timing_sense}" if candidate.timing_sense else ""
+        need = "required" if candidate.required else "optional"
+        lines.append(f"  pin {candidate.pin:4} related_pin {candidate.related_pin:4} "
+                     f"{candidate.timing_type}{sense} ({tables}; {need})")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="olarcfinder", description="ASAP7 sequential cell timing arcs")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("discover", help="class, loops and candidate arcs of a cell")
+    command.add_argument("cell")
+    command.add_argument("--flavour", default="R", choices=kit.FLAVOURS)
+    command.add_argument("--kit", default="asap7")
+    command.add_argument("--netlist", help="read this .sp file instead of the kit's")
+
+    command = commands.add_parser("characterize", help="confirm, measure and write Liberty")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--kit", default="asap7")
+    command.add_argument("--root", default="build")
+    command.add_argument("--out", help="folder for the cell files (default ROOT/lib/CORNER/cells)")
+    command.add_argument("--workers", type=int)
+    command.add_argument("--pushout", type=float, default=0.10,
+                         help="push-out criterion f, as a share of the reference (default 0.10)")
+    command.add_argument("--blind", action="store_true", help="search every point from the far ends")
+    command.add_argument("--netlist", help="read the cells from this .sp file instead of the kit's")
+
+    command = commands.add_parser("bench", help="transients per constraint point from written reports")
+    command.add_argument("reports", nargs="+")
+
+    options = parser.parse_args(argv)
+    try:
+        kit.check_kit(options.kit) if hasattr(options, "kit") else None
+        if options.command == "discover":
+            print(discover_text(options.cell, options.flavour, options.netlist))
+        elif options.command == "characterize":
+            from .characterize import characterize
+            if not 0 < options.pushout < 1:
+                parser.error("--pushout must lie between 0 and 1")
+            characterize(options.cells, options.corner, options.root, options.workers,
+                         options.pushout, not options.blind, options.out, options.netlist)
+        elif options.command == "bench":
+            from .bench import bench
+            print(bench(options.reports))
+    except (NetlistError, kit.KitError, LibertyError, MeasureError, RunError, BoundError, ArcError) as error:
+        print(f"olarcfinder: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        if type(error).__name__ == "CharacterisationError":
+            print(f"olarcfinder: {error}", file=sys.stderr)
+            return 1
+        raise
+    return 0

@@ -1,0 +1,375 @@
+# ---------------------------------------------------------------------------
+# measure.py : deck rendering and reading for delay, search and capacitance
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import bounds, kit, runner, topology
+from .switch import HIGH, LOW
+
+DECKS = Path(__file__).parent / "decks"
+
+# timing of every deck, in seconds
+LEAD            = 40e-12
+DELAY_SETTLE    = 60e-12
+SETTLE_PER_FF   = 12e-12
+SEARCH_SETTLE   = 150e-12
+MAX_STEP        = 2e-12
+RESOLUTION      = 0.1e-12
+SEED_WIDTH      = 4e-12
+MAX_WIDEN       = 8
+MAX_TRIALS      = 60
+MARGIN          = 100e-12
+PRIOR_SLEW      = 10e-12
+PRIOR_SETTLE    = 100e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    """What every deck of one cell at one corner shares."""
+    discovery: object
+    corner: object
+    header: object
+    root: Path
+    cache: Path
+    pushout: float = 0.10
+
+    @property
+    def cell(self):
+        return self.discovery.cell
+
+    @property
+    def vdd(self):
+        return self.header.voltage
+
+    def folder(self, job):
+        return self.root / "runs" / kit.short_cell_name(self.cell.name) / self.corner.name / job
+
+    def run(self, job, deck):
+        return runner.run(deck, self.folder(job), files={"cell.sp": self.cell.spice()},
+                          cache_dir=str(self.cache), osdi=str(kit.osdi_path()))
+
+
+def render(name, values):
+    text = (DECKS / name).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.replace("$&", ""):
+        leftover = [w for w in text.split() if w.count("@") >= 2]
+        if leftover:
+            raise MeasureError(f"{name}: placeholders left unfilled: {leftover[:3]}")
+    return text
+
+
+def seconds(value):
+    return f"{value:.6g}"
+
+
+# ---------------------------------------------------------------------------
+# initial levels
+# ---------------------------------------------------------------------------
+def initial_levels(discovery, inputs, output_level):
+    """Switch-level solution for the input levels with the output at the wanted rail."""
+    cell = discovery.cell
+    fixed = {pin: HIGH if level else LOW for pin, level in inputs.items()}
+    output = discovery.outputs[0]
+    loops = list(discovery.state_nets)
+    for states in product((LOW, HIGH), repeat=len(loops)):
+        start = {discovery.state_nets[l]: s for l, s in zip(loops, states)}
+        levels = topology.settle(cell, discovery.parts, fixed, start)
+        gates = {t.gate for t in cell.transistors}
+        if levels[output] == (HIGH if output_level else LOW) and \
+                all(levels[n] in (HIGH, LOW) for n in cell.nets if n in gates or n in cell.ports):
+            return _fill_floating(cell, levels)
+    raise MeasureError(f"{cell.name}: no stored state gives {output}={output_level} "
+                       f"with {', '.join(f'{k}={v}' for k, v in inputs.items())}")
+
+
+def _fill_floating(cell, levels):
+    # a stack node between two off devices floats: start it at the rail of its devices
+    filled = dict(levels)
+    for net in cell.nets:
+        if filled[net] in (HIGH, LOW):
+            continue
+        kinds = {t.kind for t in cell.transistors if net in (t.drain, t.source)}
+        filled[net] = HIGH if kinds == {"p"} else LOW
+    return filled
+
+
+def ic_lines(discovery, levels, vdd):
+    cell = discovery.cell
+    lines = []
+    for net in sorted(cell.nets):
+        if net in cell.ports and net not in cell.outputs:
+            continue
+        volts = vdd if levels[net] == HIGH else 0.0
+        nodes = [f"v({node})={volts:g}" if node in cell.ports else f"v(xcell.{node})={volts:g}"
+                 for node in cell.net_nodes[net]]
+        for start in range(0, len(nodes), 6):
+            lines.append(".ic " + " ".join(nodes[start:start + 6]))
+    return "\n".join(lines)
+
+
+def _ports(cell):
+    return " ".join(cell.ports)
+
+
+def _ramp(start_level, time, slew):
+    """PWL pairs of one straight ramp whose 10-90 % time is `slew`, centred on `time`."""
+    first = "{vdd}" if start_level else "0"
+    second = "0" if start_level else "{vdd}"
+    return [(f"{{{time}-{slew}/1.6}}", first), (f"{{{time}+{slew}/1.6}}", second)]
+
+
+def _source(pin, start_level, edges):
+    points = [("0", "{vdd}" if start_level else "0")]
+    level = start_level
+    for time, slew in edges:
+        points += _ramp(level, time, slew)
+        level = 1 - level
+    return f"v{pin.lower()} {pin} 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
+
+
+def _pulse(pin, start_level):
+    """Clock pulse 50 %-to-50 % wide `off`; below one full ramp it becomes a runt triangle."""
+    ramp = "(rslew/0.8)"
+    begin = "(tc-rslew/1.6)"
+    rise = f"min({ramp},(off+{ramp})/2)"
+    share = f"min(1,(off+{ramp})/(2*{ramp}))"
+    peak = f"{{vdd*{share}}}" if start_level == 0 else f"{{vdd-vdd*{share}}}"
+    rest = "{vdd}" if start_level else "0"
+    points = [("0", rest), (f"{{{begin}}}", rest), (f"{{{begin}+{rise}}}", peak),
+              (f"{{max(td-rslew/1.6,{begin}+{rise}+1f)}}", peak), ("{td+rslew/1.6}", rest)]
+    return f"v{pin.lower()} {pin} 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
+
+
+def _static(pin, level):
+    return f"v{pin.lower()} {pin} 0 {'{vdd}' if level else '0'}"
+
+
+# ---------------------------------------------------------------------------
+# delay tables
+# ---------------------------------------------------------------------------
+def serpentine(rows, columns):
+    order = []
+    for i in range(rows):
+        cols = range(columns) if i % 2 == 0 else reversed(range(columns))
+        order += [(i, j) for j in cols]
+    return order
+
+
+def delay_deck(setup, arc, case, points):
+    cell, header = setup.cell, setup.header
+    output = arc.pin
+    # data moves to its level at the lead, so floating stack nodes carry the charge of a real cycle
+    start = case.prior or case.inputs
+    sources = []
+    for pin in cell.inputs:
+        level = case.inputs[pin]
+        if pin == arc.related_pin:
+            sources.append(_source(pin, level, [("tedge", "slew")]))
+        elif start[pin] != level:
+            sources.append(_source(pin, start[pin], [(seconds(LEAD), seconds(PRIOR_SLEW))]))
+        else:
+            sources.append(_static(pin, level))
+    levels = initial_levels(setup.discovery, start, case.output_start)
+    lead = LEAD + PRIOR_SETTLE if case.prior else LEAD
+    rise = case.table == "rise"
+    blocks = []
+    for index, (slew, load) in points:
+        blocks.append(render("delay_point.sp", {
+            "POINT": index, "SLEW": seconds(slew), "LOAD": seconds(load),
+            "LEAD": seconds(lead), "SETTLE": seconds(DELAY_SETTLE),
+            "SETTLE_PER_FF": seconds(SETTLE_PER_FF), "MAX_STEP": seconds(MAX_STEP),
+            "OUTPUT": output, "RELATED": arc.related_pin,
+            "RELATED_EDGE": case.related_edge, "OUTPUT_EDGE": case.table,
+            "START": case.output_start, "FINAL": case.output_final,
+            "FIRST": "lower" if rise else "upper", "SECOND": "upper" if rise else "lower",
+        }))
+    return render("delay.sp", {
+        "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
+        "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
+        "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
+        "CELL": cell.name, "OUTPUT": output, "IC": ic_lines(setup.discovery, levels, setup.vdd),
+        "SLEW_LOWER": f"{header.slew_lower_rise / 100:g}", "SLEW_UPPER": f"{header.slew_upper_rise / 100:g}",
+        "POINTS": "\n".join(blocks),
+    })
+
+
+def measure_delay(setup, arc, case, slews=None, loads=None):
+    """Delay and transition tables, in library time units, indexed [slew][load]."""
+    header = setup.header
+    slews = slews or header.delay_slews
+    loads = loads or header.delay_loads
+    points = []
+    for i, j in serpentine(len(slews), len(loads)):
+        points.append((i * len(loads) + j, (slews[i] * header.time_scale, loads[j] * header.capacitance_scale)))
+    deck = delay_deck(setup, arc, case, points)
+    job = f"{_job_name(arc)}_{case.table}"
+    result = setup.run(job, deck)
+    found = {}
+    for record in result.records:
+        index = int(record["point"])
+        if record.get("class") != "pass":
+            raise MeasureError(f"{setup.cell.name} {arc.name} {case.table} point {index}: "
+                               f"output started at {record.get('start')} V and ended at {record.get('level')} V, "
+                               f"not the expected rails; deck {setup.folder(job)}/deck.sp")
+        found[index] = (record["delay"] / header.time_scale, record["transition"] / header.time_scale)
+    missing = [index for index, _ in points if index not in found]
+    if missing:
+        raise MeasureError(f"{setup.cell.name} {arc.name} {case.table}: no result for points {missing}")
+    delay = [[found[i * len(loads) + j][0] for j in range(len(loads))] for i in range(len(slews))]
+    transition = [[found[i * len(loads) + j][1] for j in range(len(loads))] for i in range(len(slews))]
+    return delay, transition, result
+
+
+def _job_name(arc):
+    return f"{arc.timing_type}_{arc.related_pin}_{arc.pin}".lower()
+
+
+# ---------------------------------------------------------------------------
+# searches: setup, hold and pulse width
+# ---------------------------------------------------------------------------
+def search_deck(setup, arc, case, points, seeded=True, confirm=False):
+    cell, header = setup.cell, setup.header
+    output = setup.discovery.outputs[0]
+    sources = []
+    for pin in cell.inputs:
+        level = case.inputs[pin]
+        if arc.kind == "mpw" and pin == arc.related_pin:
+            sources.append(_pulse(pin, level))
+        elif pin == arc.related_pin:
+            sources.append(_source(pin, level, [("tc", "rslew")]))
+        elif pin == arc.pin:
+            sources.append(_source(pin, level, [("td", "cslew")]))
+        else:
+            sources.append(_static(pin, level))
+    levels = initial_levels(setup.discovery, case.inputs, case.output_start)
+
+    if case.criterion == "delay":
+        trig_pin, trig_edge = case.delay_from
+        out_edge = "rise" if case.output_final else "fall"
+        measure = (f"meas tran dly trig v({trig_pin}) val=$&half {trig_edge}=last "
+                   f"targ v({output}) val=$&half {out_edge}=last\n    let const.delay = dly")
+    else:
+        measure = "let const.delay = 0"
+
+    blocks = []
+    for index, (constrained, related) in points:
+        far_pass, far_fail = bracket(arc, constrained, related)
+        blocks.append(render("search_point.sp", {
+            "POINT": index, "CSLEW": seconds(constrained), "RSLEW": seconds(related),
+            "FAR_PASS": seconds(far_pass), "FAR_FAIL": seconds(far_fail),
+            "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
+            "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
+            "DATA_SIGN": case.data_sign, "LEAD": seconds(LEAD), "SETTLE": seconds(SEARCH_SETTLE),
+            "MAX_STEP": seconds(MAX_STEP), "OUTPUT": output,
+            "START": case.output_start, "FINAL": case.output_final,
+            "MEASURE": measure, "CRITERION_DELAY": int(case.criterion == "delay"),
+            "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
+            "CONFIRM": int(confirm),
+        }))
+    load = header.delay_loads[0] * header.capacitance_scale
+    return render("search.sp", {
+        "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
+        "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
+        "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
+        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load),
+        "IC": ic_lines(setup.discovery, levels, setup.vdd),
+        "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
+        "FAR_PASS": seconds(0), "POINTS": "\n".join(blocks),
+    })
+
+
+def bracket(arc, constrained, related):
+    """Far-pass and far-fail offsets of one point."""
+    ramps = (constrained + related) / 1.6
+    if arc.kind == "mpw":
+        return related / 0.8 + 4 * MARGIN, 0.5e-12
+    return ramps + MARGIN, -(ramps + MARGIN)
+
+
+def measure_search(setup, arc, case, seeded=True):
+    header = setup.header
+    if arc.kind == "mpw":
+        slews = header.mpw_slews
+        points = [(i, (s * header.time_scale, s * header.time_scale)) for i, s in enumerate(slews)]
+        shape = (len(slews),)
+    else:
+        cs, rs = header.constraint_constrained_slews, header.constraint_related_slews
+        points = [(i * len(rs) + j, (cs[i] * header.time_scale, rs[j] * header.time_scale))
+                  for i, j in serpentine(len(cs), len(rs))]
+        shape = (len(cs), len(rs))
+    deck = search_deck(setup, arc, case, points, seeded)
+    job = f"{_job_name(arc)}_{case.table}"
+    result = setup.run(job, deck)
+    where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
+    picked = bounds.pick_points(result.records, [index for index, _ in points], arc.timing_type, where)
+    scale = header.time_scale
+    tables = {}
+    for criterion in ("pushout", "passfail"):
+        values = {index: picked[index][criterion] / scale for index in picked}
+        if len(shape) == 1:
+            tables[criterion] = [values[i] for i in range(shape[0])]
+        else:
+            tables[criterion] = [[values[i * shape[1] + j] for j in range(shape[1])] for i in range(shape[0])]
+    tables["trials"] = {index: picked[index]["trials"] for index in picked}
+    tables["reference"] = {index: picked[index]["reference"] / scale for index in picked}
+    return tables, result
+
+
+# ---------------------------------------------------------------------------
+# pin capacitance
+# ---------------------------------------------------------------------------
+def measure_capacitance(setup, slew_index=0):
+    """Charge drawn from each input's source over one edge, divided by the swing."""
+    cell, header = setup.cell, setup.header
+    slew = header.delay_slews[slew_index] * header.time_scale
+    results = {}
+    for pin in cell.inputs:
+        side = capacitance_side(setup.discovery, pin)
+        for edge in ("rise", "fall"):
+            start = 0 if edge == "rise" else 1
+            inputs = {**side, pin: start}
+            levels = _any_levels(setup.discovery, inputs)
+            sources = []
+            for other in cell.inputs:
+                if other == pin:
+                    sources.append(_source(pin, start, [("tedge", "slew")]))
+                else:
+                    sources.append(_static(other, inputs[other]))
+            deck = render("capacitance.sp", {
+                "TITLE": f"{cell.name} {pin} {edge} capacitance at {setup.corner.name}",
+                "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
+                "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
+                "CELL": cell.name, "IC": ic_lines(setup.discovery, levels, setup.vdd),
+                "SLEW": seconds(slew), "LEAD": seconds(LEAD), "SETTLE": seconds(DELAY_SETTLE),
+                "MAX_STEP": seconds(MAX_STEP / 4), "SOURCE": f"v{pin.lower()}", "PIN": pin,
+            })
+            job = f"capacitance_{pin}_{edge}".lower()
+            result = setup.run(job, deck)
+            if len(result.records) != 1 or "charge" not in result.records[0]:
+                raise MeasureError(f"{cell.name} {pin} {edge} capacitance: no charge figure in "
+                                   f"{setup.folder(job)}/ngspice.log")
+            record = result.records[0]
+            results[(pin, edge)] = abs(record["charge"]) / setup.vdd / header.capacitance_scale
+    return results
+
+
+def capacitance_side(discovery, pin):
+    """Side levels while a pin's capacitance is measured: every other input low."""
+    return {other: 0 for other in discovery.cell.inputs if other != pin}
+
+
+def _any_levels(discovery, inputs):
+    for output_level in (0, 1):
+        try:
+            return initial_levels(discovery, inputs, output_level)
+        except MeasureError:
+            continue
+    raise MeasureError(f"{discovery.cell.name}: no settled state for {inputs}")

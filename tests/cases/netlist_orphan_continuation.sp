@@ -1,0 +1,8 @@
+* ---------------------------------------------------------------------------
+* netlist_orphan_continuation.sp : continuation line with nothing before it
+* ---------------------------------------------------------------------------
++ nfin=3
+.subckt TINVx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends

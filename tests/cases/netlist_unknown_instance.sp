@@ -1,0 +1,8 @@
+* ---------------------------------------------------------------------------
+* netlist_unknown_instance.sp : instance of a sub-circuit the file lacks
+* ---------------------------------------------------------------------------
+.subckt TINVx1_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+X0 VSS VDD Y Y2 NOSUCHx1
+.ends

@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# test_bounds.py : bound picking from search trial lines
+# ---------------------------------------------------------------------------
+import pytest
+
+from olarcfinder import bounds
+from olarcfinder.bounds import BoundError
+
+PS = 1e-12
+
+
+def trial(offset_ps, passed, pushed=None, phase=3, delay=50.0):
+    pushed = passed if pushed is None else pushed
+    return {"point": 0, "phase": phase, "offset": offset_ps * PS, "class": passed, "push": pushed,
+            "delay": delay * PS if passed else 0.0}
+
+
+def done(trials=10, phase="done"):
+    return {"point": 0, "phase": phase, "trials": trials}
+
+
+def test_least_pass_above_greatest_fail():
+    trials = [trial(100, 1, phase=0), trial(-100, 0, phase=2), trial(10.05, 1), trial(10.0, 0)]
+    assert bounds.boundary(trials, "class", "t") == pytest.approx(10.05 * PS)
+
+
+def test_order_of_lines_does_not_matter():
+    trials = [trial(10.0, 0), trial(10.05, 1), trial(-100, 0), trial(100, 1)]
+    assert bounds.boundary(trials, "class", "t") == pytest.approx(10.05 * PS)
+    assert bounds.boundary(list(reversed(trials)), "class", "t") == pytest.approx(10.05 * PS)
+
+
+def test_pass_below_a_fail_is_not_the_bound():
+    # a stray pass under the greatest fail must not pull the bound down
+    trials = [trial(5.0, 1), trial(10.0, 0), trial(10.08, 1), trial(30, 1)]
+    assert bounds.boundary(trials, "class", "t") == pytest.approx(10.08 * PS)
+
+
+def test_gap_at_the_resolution_passes_and_just_past_it_fails():
+    at_limit = [trial(10.0, 0), trial(10.1, 1)]
+    assert bounds.boundary(at_limit, "class", "t") == pytest.approx(10.1 * PS)
+    past = [trial(10.0, 0), trial(10.102, 1)]
+    with pytest.raises(BoundError, match="wider than the resolution"):
+        bounds.boundary(past, "class", "t")
+
+
+def test_no_fail_or_no_pass_fails():
+    with pytest.raises(BoundError, match="no fail"):
+        bounds.boundary([trial(1, 1), trial(2, 1)], "class", "t")
+    with pytest.raises(BoundError, match="no pass"):
+        bounds.boundary([trial(1, 0), trial(2, 0)], "class", "t")
+
+
+def test_criteria_are_kept_apart():
+    trials = [trial(100, 1, 1, phase=0), trial(-100, 0, phase=2), trial(8.0, 1, 0), trial(8.05, 1, 1),
+              trial(6.0, 0), trial(6.1, 1, 0)]
+    picked = bounds.pick_points(trials + [done()], [0], "setup_rising", "t")[0]
+    assert picked["pushout"] == pytest.approx(8.05 * PS)
+    assert picked["passfail"] == pytest.approx(6.1 * PS)
+    assert picked["reference"] == pytest.approx(50 * PS)
+    assert picked["trials"] == 6
+
+
+def test_stopped_search_fails_the_point():
+    trials = [trial(100, 1, phase=0), trial(-100, 1, phase=2)]
+    with pytest.raises(BoundError, match="point 0 stopped"):
+        bounds.pick_points(trials + [done(phase="stopped")], [0], "hold_rising", "t")
+
+
+def test_missing_closing_line_fails():
+    with pytest.raises(BoundError, match="no closing line"):
+        bounds.pick_points([trial(1, 0), trial(1.05, 1)], [0], "hold_rising", "t")
+
+
+def test_wrong_initial_state_is_named():
+    bad = {"point": 3, "phase": 0, "offset": 1e-10, "class": "badstate", "start": 0.05}
+    with pytest.raises(BoundError, match="point 3 started in the wrong state"):
+        bounds.pick_points([bad, {"point": 3, "phase": "stopped", "trials": 1}], [3], "setup_rising", "t")
+
+
+def test_garbled_record_fails():
+    with pytest.raises((BoundError, KeyError, ValueError)):
+        bounds.pick_points([{"point": 0, "offset": 1e-12}], [0], "setup_rising", "t")

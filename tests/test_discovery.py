@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# test_discovery.py : switch levels, storage loops and cell classes
+# ---------------------------------------------------------------------------
+from functools import lru_cache
+from pathlib import Path
+
+import pytest
+
+from olarcfinder import classify, cli, logic, netlist, switch
+from olarcfinder.netlist import Transistor
+from olarcfinder.switch import FLOAT, HIGH, LOW, UNKNOWN
+from olarcfinder.topology import Component
+
+CASES = Path(__file__).parent / "cases"
+RAILS = {"VDD": HIGH, "VSS": LOW}
+
+
+@lru_cache(maxsize=None)
+def found(name):
+    return classify.discover(netlist.read_cell(name))
+
+
+def device(name, kind, drain, gate, source):
+    body = "VDD" if kind == "p" else "VSS"
+    return Transistor(name, kind, drain, gate, source, body, f"{kind}mos_rvt", 8.1e-8, 2e-8, 3)
+
+
+# ---------------------------------------------------------------------------
+# Switch level
+# ---------------------------------------------------------------------------
+def test_inverter_levels():
+    part = Component(frozenset({"Y"}), [device("MN", "n", "Y", "A", "VSS"), device("MP", "p", "Y", "A", "VDD")],
+                     ["A"], ["Y"])
+    assert switch.evaluate(part, {**RAILS, "A": LOW})["Y"] == HIGH
+    assert switch.evaluate(part, {**RAILS, "A": HIGH})["Y"] == LOW
+
+
+def test_transmission_gate_off_floats():
+    part = Component(frozenset({"Y"}), [device("MN", "n", "Y", "G", "D"), device("MP", "p", "Y", "GN", "D")],
+                     ["G", "GN"], ["Y"])
+    assert switch.evaluate(part, {**RAILS, "D": HIGH, "G": LOW, "GN": HIGH})["Y"] == FLOAT
+
+
+def test_contention_unknown():
+    part = Component(frozenset({"Y"}), [device("MN", "n", "Y", "B", "VSS"), device("MP", "p", "Y", "A", "VDD")],
+                     ["A", "B"], ["Y"])
+    assert switch.evaluate(part, {**RAILS, "A": LOW, "B": HIGH})["Y"] == UNKNOWN
+
+
+# ---------------------------------------------------------------------------
+# Storage loops
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name, closed_low, closed_high", [
+    ("DFFHQNx1",    1, 1),
+    ("DFFLQNx2",    1, 1),
+    ("DHLx1",       1, 0),
+    ("DLLx2",       0, 1),
+    ("ICGx1",       0, 1),
+    ("DFFASRHQNx1", 1, 1),
+])
+def test_loops_per_clock_level(name, closed_low, closed_high):
+    levels = found(name).loops_by_level["CLK"]
+    assert (len(levels[LOW]), len(levels[HIGH])) == (closed_low, closed_high)
+
+
+# ---------------------------------------------------------------------------
+# Classes
+# ---------------------------------------------------------------------------
+def test_rising_flop():
+    result = found("DFFHQNx1")
+    assert (result.kind, result.clock, result.sense) == (classify.FLIP_FLOP, "CLK", "rising")
+    assert result.group.kind == "ff"
+    assert logic.equivalent(result.group.attributes["clocked_on"], "CLK")
+    assert logic.equivalent(result.group.attributes["next_state"], "!D")
+    assert result.functions == {"QN": "IQN"}
+
+
+def test_falling_flop():
+    result = found("DFFLQNx2")
+    assert (result.kind, result.sense) == (classify.FLIP_FLOP, "falling")
+    assert logic.equivalent(result.group.attributes["clocked_on"], "!CLK")
+
+
+def test_high_latch():
+    result = found("DHLx1")
+    assert (result.kind, result.clock, result.sense) == (classify.LATCH, "CLK", "high")
+    assert logic.equivalent(result.group.attributes["enable"], "CLK")
+    assert logic.equivalent(result.group.attributes["data_in"], "D")
+
+
+def test_low_latch():
+    result = found("DLLx2")
+    assert (result.kind, result.sense) == (classify.LATCH, "low")
+    assert logic.equivalent(result.group.attributes["enable"], "!CLK")
+
+
+@pytest.mark.parametrize("name, function", [
+    ("INVx1",   "!A"),
+    ("BUFx2",   "A"),
+    ("XOR2xp5", "A^B"),
+])
+def test_combinational(name, function):
+    result = found(name)
+    assert result.kind == classify.COMBINATIONAL
+    assert logic.equivalent(result.functions["Y"], function)
+
+
+def test_unclocked_loop():
+    path = CASES / "loop_unclocked.sp"
+    result = classify.discover(netlist.read_cell("TLOOPx1", path=path))
+    assert result.kind in (classify.UNCLOCKED, classify.COMBINATIONAL)
+    assert result.notes
+    assert logic.equivalent(result.functions["Y"], "!A")
+    assert "class" in cli.discover_text("TLOOPx1", path=path)

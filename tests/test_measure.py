@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------------
+# test_measure.py : decks against ngspice on small cases
+# ---------------------------------------------------------------------------
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from olarcfinder import arcs, characterize, classify, kit, libfile, measure, netlist
+from olarcfinder.characterize import CharacterisationError
+
+CASES = Path(__file__).parent / "cases"
+PS, FF = 1e-12, 1e-15
+
+
+def setup_for(cell, root, pushout=0.10):
+    discovery = classify.discover(cell)
+    corner = kit.corner("tt")
+    header = libfile.read_header(corner.kit_lib)
+    return measure.Setup(discovery, corner, header, Path(root), Path(root) / "cache", pushout)
+
+
+def find(candidates, timing_type):
+    return next(c for c in candidates if c.timing_type == timing_type)
+
+
+# ---------------------------------------------------------------------------
+# required arcs
+# ---------------------------------------------------------------------------
+def test_unconfirmed_setup_fails_the_cell(tmp_path):
+    with pytest.raises(CharacterisationError, match="required arc CLK->D setup_rising not confirmed"):
+        characterize.characterize(["SLOWDFFx1"], "tt", tmp_path, workers=2,
+                                  path=CASES / "slow_flop.sp")
+    assert not list(tmp_path.glob("lib/**/*.lib"))
+
+
+# ---------------------------------------------------------------------------
+# cache and initial state
+# ---------------------------------------------------------------------------
+def latch_delay(root, path):
+    cell = netlist.read_cell("TLATx1", path=path)
+    setup = setup_for(cell, root)
+    arc = find(arcs.candidates(setup.discovery), "combinational")
+    delay, _, result = measure.measure_delay(setup, arc, arc.cases[0], slews=[10], loads=[1.44])
+    return delay[0][0], result
+
+
+def test_fin_change_misses_the_cache(tmp_path):
+    first, result = latch_delay(tmp_path, CASES / "latch_small.sp")
+    assert not result.cached
+    again, result = latch_delay(tmp_path, CASES / "latch_small.sp")
+    assert result.cached and again == first
+
+    # one more fin on the input stage's pull-up
+    text = (CASES / "latch_small.sp").read_text()
+    changed = tmp_path / "latch_wider.sp"
+    changed.write_text(text.replace("MP3 a D VDD VDD pmos_rvt L=2e-08 nfin=2",
+                                    "MP3 a D VDD VDD pmos_rvt L=2e-08 nfin=3"))
+    wider, result = latch_delay(tmp_path, changed)
+    assert not result.cached
+    assert wider != first
+
+
+def test_wrong_initial_state_is_named(tmp_path, monkeypatch):
+    right = measure.initial_levels
+
+    def opposite(discovery, inputs, output_level):
+        return right(discovery, {**inputs, "D": 1 - inputs["D"]}, 1 - output_level)
+
+    monkeypatch.setattr(measure, "initial_levels", opposite)
+    cell = netlist.read_cell("TLATx1", path=CASES / "latch_small.sp")
+    setup = setup_for(cell, tmp_path)
+    arc = find(arcs.candidates(setup.discovery), "rising_edge")
+    with pytest.raises(measure.MeasureError, match=r"CLK->Q rising_edge rise point 0: output started at"):
+        measure.measure_delay(setup, arc, arc.cases[0], slews=[10], loads=[1.44])
+
+
+# ---------------------------------------------------------------------------
+# second simulations
+# ---------------------------------------------------------------------------
+RC_DECK = """* D pin capacitance of DFFHQNx1 charged through a resistor
+.include "{card}"
+.include "cell.sp"
+.temp 25
+.option klu
+vvdd VDD 0 0.7
+vvss VSS 0 0
+vclk CLK 0 0
+vstep S 0 pwl(0 0 20p 0 20.1p 0.7)
+rdrive S D {ohms}
+xcell VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
+{ic}
+.control
+tran 0.05p 600p 0 0.5p uic
+meas tran charge integ i(vstep) from=20p to=600p
+meas tran final find v(D) at=600p
+echo "RC charge=$&charge final=$&final"
+.endc
+.end
+"""
+
+
+def test_pin_capacitance_against_rc_charging(tmp_path):
+    cell = netlist.read_cell("DFFHQNx1")
+    setup = setup_for(cell, tmp_path)
+    values = measure.measure_capacitance(setup)
+    product = values[("D", "rise")]
+
+    # charge D through a resistor to the rail and count the charge the step delivers
+    ohms = 20e3
+    levels = measure.initial_levels(setup.discovery, {"CLK": 0, "D": 0}, 1)
+    folder = tmp_path / "rc"
+    folder.mkdir()
+    (folder / "cell.sp").write_text(cell.spice())
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
+    (folder / "deck.sp").write_text(RC_DECK.format(card=setup.corner.model_card, ohms=ohms,
+                                                   ic=measure.ic_lines(setup.discovery, levels, 0.7)))
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = re.search(r"RC charge=(\S+) final=(\S+)", out)
+    charge, final = float(found.group(1)), float(found.group(2))
+    assert final > 0.69
+    second = abs(charge) / 0.7 / FF
+    assert 0.4 < product < 0.8
+    assert product == pytest.approx(second, rel=0.10)
+
+
+def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
+    cell = netlist.read_cell("DFFHQNx1")
+    setup = setup_for(cell, tmp_path)
+    arc = find(arcs.candidates(setup.discovery), "setup_rising")
+    case = arc.cases[0]
+    points = [(0, (5 * PS, 5 * PS)), (1, (10 * PS, 5 * PS))]
+    deck = measure.search_deck(setup, arc, case, points, seeded=True)
+    records = setup.run("seeded", deck).records
+    for index, (constrained, related) in points:
+        far_pass, _ = measure.bracket(arc, constrained, related)
+        reference = [r for r in records if r["point"] == index and r["phase"] == 0]
+        assert len(reference) == 1
+        assert reference[0]["offset"] == pytest.approx(far_pass, rel=1e-5)
+    # the seeded point starts its search near the first point's bound, not at the far ends
+    second = [r for r in records if r["point"] == 1 and r["phase"] == 1]
+    assert second[0]["offset"] < 30 * PS
+
+    # the reference agrees with the clock-to-output table of a separate delay deck
+    delay_arc = find(arcs.candidates(setup.discovery), "rising_edge")
+    fall = next(c for c in delay_arc.cases if c.table == "fall")
+    delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5],
+                                        loads=[setup.header.delay_loads[0]])
+    first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0][0]["delay"]
+    assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
+
+
+PASSFAIL_DECK = """* direct run of DFFHQNx1 setup, D rising {offset} ps before CLK
+.include "{card}"
+.include "cell.sp"
+.temp 25
+.option klu
+vvdd VDD 0 0.7
+vvss VSS 0 0
+vclk CLK 0 pwl(0 0 196.875p 0 203.125p 0.7)
+vd D 0 pwl(0 0 {d0}p 0 {d1}p 0.7)
+xcell VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
+cload QN 0 0.72f
+{ic}
+.control
+tran 0.1p 500p 0 1p uic
+meas tran qend find v(QN) at=490p
+echo "DIRECT qend=$&qend"
+.endc
+.end
+"""
+
+
+def test_passfail_bound_holds_in_direct_runs(tmp_path):
+    cell = netlist.read_cell("DFFHQNx1")
+    setup = setup_for(cell, tmp_path)
+    arc = find(arcs.candidates(setup.discovery), "setup_rising")
+    case = arc.cases[0]
+    deck = measure.search_deck(setup, arc, case, [(0, (5 * PS, 5 * PS))], seeded=False)
+    from olarcfinder import bounds
+    picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test")[0]
+    bound = picked["passfail"] / PS
+    assert picked["pushout"] / PS > bound
+
+    levels = measure.initial_levels(setup.discovery, case.inputs, case.output_start)
+    finals = {}
+    for offset in (bound + 0.5, bound - 0.5):
+        folder = tmp_path / f"direct{offset:+.1f}"
+        folder.mkdir()
+        (folder / "cell.sp").write_text(cell.spice())
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
+        centre = 200 - offset
+        (folder / "deck.sp").write_text(PASSFAIL_DECK.format(
+            offset=f"{offset:.2f}", card=setup.corner.model_card, d0=f"{centre - 3.125:.4f}",
+            d1=f"{centre + 3.125:.4f}", ic=measure.ic_lines(setup.discovery, levels, 0.7)))
+        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+        finals[offset] = float(re.search(r"DIRECT qend=(\S+)", out).group(1))
+    assert finals[bound + 0.5] < 0.07
+    assert finals[bound - 0.5] > 0.63

@@ -25,7 +25,8 @@ $(BUILD)/lib/$(CORNER)/cells/%.lib: $(SOURCES)
 	$(PYTHON) -m olarcfinder characterize $* --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 
 $(LIBRARY): $(CELL_LIBS)
-	$(PYTHON) -m olarcfinder.liberty merge --name olarcfinder_$(CORNER) -o $@ $^
+	$(PYTHON) -m olarcfinder.liberty merge --name olarcfinder_$(CORNER) -o $@ \
+	    --note "Made by make lib CORNER=$(CORNER): python3 -m olarcfinder characterize per cell, then this merge" $^
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -27,6 +27,7 @@ def boundary(trials, key, where):
 
 def pick_points(records, indices, timing_type, where):
     """Both criteria of every point from the trial records of one search job."""
+    where = f"{where} {timing_type}"
     trials, ends = {}, {}
     for record in records:
         index = int(record["point"])

@@ -2,7 +2,6 @@
 # characterize.py : confirm, measure and write one corner of some cells
 # ---------------------------------------------------------------------------
 import json
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -20,21 +19,17 @@ class CharacterisationError(Exception):
 class JobResult:
     cached: bool
     payload: object
-    peak_kb: int = 0
-
-    def __post_init__(self):
-        # largest ngspice session this worker has run so far
-        self.peak_kb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
+    memory_mb: float | None = None
 
 
 def _delay_job(setup, candidate, case):
     delay, transition, result = measure.measure_delay(setup, candidate, case)
-    return JobResult(result.cached, (delay, transition))
+    return JobResult(result.cached, (delay, transition), result.memory_mb)
 
 
 def _search_job(setup, candidate, case, seeded):
     tables, result = measure.measure_search(setup, candidate, case, seeded)
-    return JobResult(result.cached, tables)
+    return JobResult(result.cached, tables, result.memory_mb)
 
 
 def _capacitance_job(setup):
@@ -70,11 +65,13 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
             jobs.append((f"{short(setup)} confirm {candidate.name}", _confirm_job, (setup, candidate)))
     verdicts = runner.run_pool(jobs, workers)
     confirmed = {id(setup): [] for setup in setups}
+    rejected = {id(setup): [] for setup in setups}
     failures = []
     for (label, _, (setup, candidate)), verdict in zip(jobs, verdicts):
         reason = verdict.payload
         if reason:
             print(f"{short(setup)}: rejected {candidate.name}: {reason}", file=sys.stderr)
+            rejected[id(setup)].append({"arc": candidate.name, "reason": reason})
             if candidate.required:
                 failures.append(f"{setup.cell.name}: required arc {candidate.name} not confirmed ({reason})")
         else:
@@ -100,8 +97,10 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
     for setup in setups:
         mine = [(job, result) for job, result in zip(jobs, results) if job[2][0] is setup]
         model, report = assemble(setup, confirmed[id(setup)], mine)
+        report["rejected"] = rejected[id(setup)]
         report["wall_seconds"] = round(time.monotonic() - started, 1)
-        report["peak_session_kb"] = max(result.peak_kb for _, result in mine)
+        report["peak_session_mb"] = max((result.memory_mb for _, result in mine
+                                         if result.memory_mb is not None), default=None)
         folder = Path(out or Path(root) / "lib" / setup.corner.name / "cells")
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{short(setup)}.lib"

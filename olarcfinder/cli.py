@@ -11,6 +11,7 @@ from .measure import MeasureError
 from .netlist import NetlistError
 from .runner import RunError
 from .bounds import BoundError
+from .bench import BenchError
 
 
 def discover_text(name, flavour="R", path=None):
@@ -89,7 +90,7 @@ def main(argv=None):
         elif options.command == "bench":
             from .bench import bench
             print(bench(options.reports))
-    except (NetlistError, kit.KitError, LibertyError, MeasureError, RunError, BoundError, ArcError) as error:
+    except (NetlistError, kit.KitError, LibertyError, MeasureError, RunError, BoundError, ArcError, BenchError) as error:
         print(f"olarcfinder: {error}", file=sys.stderr)
         return 1
     except Exception as error:

@@ -376,13 +376,14 @@ def main(argv):
     merging = commands.add_parser("merge", help="join per-cell libraries into one")
     merging.add_argument("--name", required=True, help="library name")
     merging.add_argument("-o", "--output", required=True, help="merged Liberty file")
+    merging.add_argument("--note", action="append", default=[], help="a comment line for the header")
     merging.add_argument("files", nargs="+", help="per-cell Liberty files")
     arguments = parser.parse_args(argv)
 
     command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.liberty"] + argv)
     try:
         merge(arguments.files, arguments.output, arguments.name,
-              ["Written by olarcfinder", f"Command: {command}"])
+              ["Written by olarcfinder"] + arguments.note + [f"Command: {command}"])
     except (LibertyError, OSError) as error:
         print(f"liberty merge: {error}", file=sys.stderr)
         return 1

@@ -119,6 +119,10 @@ def _ports(cell):
     return " ".join(cell.ports)
 
 
+def _probes(cell):
+    return " ".join(f"v({pin})" for pin in cell.inputs + cell.outputs)
+
+
 def _ramp(start_level, time, slew):
     """PWL pairs of one straight ramp whose 10-90 % time is `slew`, centred on `time`."""
     first = "{vdd}" if start_level else "0"
@@ -196,7 +200,7 @@ def delay_deck(setup, arc, case, points):
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
         "CELL": cell.name, "OUTPUT": output, "IC": ic_lines(setup.discovery, levels, setup.vdd),
-        "SLEW_LOWER": f"{header.slew_lower_rise / 100:g}", "SLEW_UPPER": f"{header.slew_upper_rise / 100:g}",
+        "SAVE": _probes(cell), "SLEW_LOWER": f"{header.slew_lower_rise / 100:g}", "SLEW_UPPER": f"{header.slew_upper_rise / 100:g}",
         "POINTS": "\n".join(blocks),
     })
 
@@ -279,7 +283,7 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False):
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
-        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load),
+        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load), "SAVE": _probes(cell),
         "IC": ic_lines(setup.discovery, levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
         "FAR_PASS": seconds(0), "POINTS": "\n".join(blocks),

@@ -54,6 +54,7 @@ class Result:
     log: Path | None
     cached: bool
     key: str
+    memory_mb: float | None = None
 
 
 # ---------------------------------------------------------------------------
@@ -191,21 +192,28 @@ def _load(path, key):
     try:
         stored = json.loads(path.read_text(encoding=ENCODING))
         records = stored["records"]
+        memory = stored.get("memory_mb")
         valid = stored["key"] == key and isinstance(records, list) \
             and all(isinstance(record, dict) for record in records)
-    except (ValueError, KeyError, TypeError):
+    except (ValueError, KeyError, TypeError, AttributeError):
         valid = False
     if not valid:
         raise RunError(f"corrupt cache file {path}: delete it and run again")
-    return records
+    return records, memory
 
 
-def _store(path, key, records):
+def session_memory(log_text):
+    """ngspice's own 'Maximum ngspice program size' in MB, where the deck ran rusage."""
+    sizes = [float(m) for m in re.findall(r"Maximum ngspice program size =\s*([\d.]+) MB", log_text)]
+    return max(sizes) if sizes else None
+
+
+def _store(path, key, records, memory=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{key[:8]}.", suffix=".tmp")
     try:
         with os.fdopen(handle, "w", encoding=ENCODING) as stream:
-            json.dump({"key": key, "records": records}, stream)
+            json.dump({"key": key, "records": records, "memory_mb": memory}, stream)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)
@@ -242,7 +250,8 @@ def run(deck_text, folder, files=None, cache_dir="build/cache", osdi=None):
     key = cache_key(deck_text, folder, spiceinit)
     stored = _cache_path(cache_dir, key)
     if stored.exists():
-        return Result(_load(stored, key), None, True, key)
+        records, memory = _load(stored, key)
+        return Result(records, None, True, key, memory)
 
     # Batch run
     log_path = folder / LOG
@@ -263,9 +272,10 @@ def run(deck_text, folder, files=None, cache_dir="build/cache", osdi=None):
         raise RunError(f"{deck_path}: ngspice exited with status {done.returncode}, "
                        f"last line of {log_path}: {last}")
     records = parse_records(log_text, deck_path, log_path)
+    memory = session_memory(log_text)
 
-    _store(stored, key, records)
-    return Result(records, log_path, False, key)
+    _store(stored, key, records, memory)
+    return Result(records, log_path, False, key, memory)
 
 
 # ---------------------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import arcs, characterize, classify, kit, libfile, measure, netlist
+from olarcfinder import arcs, bounds, characterize, classify, kit, libfile, measure, netlist
 from olarcfinder.characterize import CharacterisationError
 
 CASES = Path(__file__).parent / "cases"
@@ -79,26 +79,40 @@ def test_wrong_initial_state_is_named(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # second simulations
 # ---------------------------------------------------------------------------
-RC_DECK = """* D pin capacitance of DFFHQNx1 charged through a resistor
+HEADER = """* {title}
 .include "{card}"
 .include "cell.sp"
 .temp 25
 .option klu
 vvdd VDD 0 0.7
 vvss VSS 0 0
-vclk CLK 0 0
+xcell VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
+"""
+
+RC_BODY = """vclk CLK 0 0
 vstep S 0 pwl(0 0 20p 0 20.1p 0.7)
 rdrive S D {ohms}
-xcell VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
 {ic}
 .control
 tran 0.05p 600p 0 0.5p uic
 meas tran charge integ i(vstep) from=20p to=600p
 meas tran final find v(D) at=600p
-echo "RC charge=$&charge final=$&final"
+echo "RESULT charge=$&charge final=$&final"
 .endc
 .end
 """
+
+
+def direct_run(folder, cell, card, title, body):
+    """A deck written here, apart from the product's templates; returns its RESULT figures."""
+    folder.mkdir()
+    (folder / "cell.sp").write_text(cell.spice())
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
+    (folder / "deck.sp").write_text(HEADER.format(title=title, card=card) + body)
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    found = re.search(r"RESULT (.*)", out)
+    assert found, f"no RESULT line in {folder}"
+    return {key: float(value) for key, value in (word.split("=") for word in found.group(1).split())}
 
 
 def test_pin_capacitance_against_rc_charging(tmp_path):
@@ -110,17 +124,10 @@ def test_pin_capacitance_against_rc_charging(tmp_path):
     # charge D through a resistor to the rail and count the charge the step delivers
     ohms = 20e3
     levels = measure.initial_levels(setup.discovery, {"CLK": 0, "D": 0}, 1)
-    folder = tmp_path / "rc"
-    folder.mkdir()
-    (folder / "cell.sp").write_text(cell.spice())
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
-    (folder / "deck.sp").write_text(RC_DECK.format(card=setup.corner.model_card, ohms=ohms,
-                                                   ic=measure.ic_lines(setup.discovery, levels, 0.7)))
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
-    found = re.search(r"RC charge=(\S+) final=(\S+)", out)
-    charge, final = float(found.group(1)), float(found.group(2))
-    assert final > 0.69
-    second = abs(charge) / 0.7 / FF
+    figures = direct_run(tmp_path / "rc", cell, setup.corner.model_card, "D pin charged through a resistor",
+                         RC_BODY.format(ohms=ohms, ic=measure.ic_lines(setup.discovery, levels, 0.7)))
+    assert figures["final"] > 0.69
+    second = abs(figures["charge"]) / 0.7 / FF
     assert 0.4 < product < 0.8
     assert product == pytest.approx(second, rel=0.10)
 
@@ -151,22 +158,14 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
     assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
 
 
-PASSFAIL_DECK = """* direct run of DFFHQNx1 setup, D rising {offset} ps before CLK
-.include "{card}"
-.include "cell.sp"
-.temp 25
-.option klu
-vvdd VDD 0 0.7
-vvss VSS 0 0
-vclk CLK 0 pwl(0 0 196.875p 0 203.125p 0.7)
+PASSFAIL_BODY = """vclk CLK 0 pwl(0 0 196.875p 0 203.125p 0.7)
 vd D 0 pwl(0 0 {d0}p 0 {d1}p 0.7)
-xcell VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
 cload QN 0 0.72f
 {ic}
 .control
 tran 0.1p 500p 0 1p uic
 meas tran qend find v(QN) at=490p
-echo "DIRECT qend=$&qend"
+echo "RESULT qend=$&qend"
 .endc
 .end
 """
@@ -178,7 +177,6 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
     case = arc.cases[0]
     deck = measure.search_deck(setup, arc, case, [(0, (5 * PS, 5 * PS))], seeded=False)
-    from olarcfinder import bounds
     picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test")[0]
     bound = picked["passfail"] / PS
     assert picked["pushout"] / PS > bound
@@ -186,15 +184,10 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
     levels = measure.initial_levels(setup.discovery, case.inputs, case.output_start)
     finals = {}
     for offset in (bound + 0.5, bound - 0.5):
-        folder = tmp_path / f"direct{offset:+.1f}"
-        folder.mkdir()
-        (folder / "cell.sp").write_text(cell.spice())
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.osdi_path()}\n")
         centre = 200 - offset
-        (folder / "deck.sp").write_text(PASSFAIL_DECK.format(
-            offset=f"{offset:.2f}", card=setup.corner.model_card, d0=f"{centre - 3.125:.4f}",
-            d1=f"{centre + 3.125:.4f}", ic=measure.ic_lines(setup.discovery, levels, 0.7)))
-        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
-        finals[offset] = float(re.search(r"DIRECT qend=(\S+)", out).group(1))
+        body = PASSFAIL_BODY.format(d0=f"{centre - 3.125:.4f}", d1=f"{centre + 3.125:.4f}",
+                                    ic=measure.ic_lines(setup.discovery, levels, 0.7))
+        finals[offset] = direct_run(tmp_path / f"direct{offset:+.1f}", cell, setup.corner.model_card,
+                                    f"DFFHQNx1 setup, D rising {offset:.2f} ps before CLK", body)["qend"]
     assert finals[bound + 0.5] < 0.07
     assert finals[bound - 0.5] > 0.63

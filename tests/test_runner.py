@@ -182,3 +182,12 @@ def test_run_pool(tmp_path, capsys):
     assert "good: " in errors and ", run" in errors
     assert "1 of 2 jobs failed: bad" in errors
     assert len(cache_files(cache)) == 1
+
+
+def test_session_memory_is_the_largest_figure_and_none_without_one():
+    from olarcfinder.runner import session_memory
+    log = ("Maximum ngspice program size =   20.797 MB.\nCurrent ngspice program size = 14.7 MB.\n"
+           "Maximum ngspice program size =   21.5 MB.\n")
+    assert session_memory(log) == 21.5
+    assert session_memory("\n".join(reversed(log.splitlines()))) == 21.5
+    assert session_memory("no figure here") is None

@@ -13,6 +13,9 @@ vvss VSS 0 0
 * cell
 xcell @PORTS@ @CELL@
 
+* probed nodes only
+.save v(@PIN@) i(@SOURCE@)
+
 * initial levels on every net
 @IC@
 
@@ -25,6 +28,7 @@ let tstop = tend + 2p
 tran 0.05p $&tstop 0 @MAX_STEP@ uic
 meas tran charge integ i(@SOURCE@) from=$&tfrom to=$&tend
 echo "OLF pin=@PIN@ charge=$&charge"
+rusage space
 echo "OLF end"
 .endc
 .end

@@ -14,6 +14,9 @@ vvss VSS 0 0
 xcell @PORTS@ @CELL@
 cload @OUTPUT@ 0 {load}
 
+* probed nodes only, to keep the session small
+.save @SAVE@
+
 * initial levels on every net
 @IC@
 
@@ -25,6 +28,7 @@ let lower = vdd * @SLEW_LOWER@
 let upper = vdd * @SLEW_UPPER@
 let near = 0.1 * vdd
 @POINTS@
+rusage space
 echo "OLF end"
 .endc
 .end

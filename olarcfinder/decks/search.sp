@@ -14,6 +14,9 @@ vvss VSS 0 0
 xcell @PORTS@ @CELL@
 cload @OUTPUT@ 0 {load}
 
+* probed nodes only, to keep the session small
+.save @SAVE@
+
 * initial levels on every net
 @IC@
 
@@ -34,6 +37,7 @@ let passed = 0
 let pushed = 0
 let delay = 0
 @POINTS@
+rusage space
 echo "OLF end"
 .endc
 .end

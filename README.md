@@ -39,9 +39,11 @@ The brief names ASYNC_DFFHx1, a cell the kit on this machine does not contain. D
 
 ## 5. Measured cost
 
-The figures below come from `make sample` on this machine (8 cores), read with `python3 -m olarcfinder bench build/lib/tt/cells/*.json`.
+The figures below come from one run of `make sample` on 2026-12-19 on an 8-core machine, read with `python3 -m olarcfinder bench build/lib/tt/cells/*.json`. `reports/ci_sample_tt.md` holds the full table of that run.
 
-| Target | Wall time | Transients per constraint point (mean, worst) |
-|---|---|---|
-| `build/lib/tt/cells/DFFHQNx1.lib` | see `reports/ci_sample_tt.md` | see `reports/ci_sample_tt.md` |
-| `build/lib/tt/cells/DHLx1.lib` | see `reports/ci_sample_tt.md` | see `reports/ci_sample_tt.md` |
+| Target | Wall time | Transients per constraint point (mean, worst) | Largest ngspice session |
+|---|---|---|---|
+| `build/lib/tt/cells/DFFHQNx1.lib` | 275 s | 16.4, 26 | 22.0 MB |
+| `build/lib/tt/cells/DHLx1.lib` | 213 s | 15.7, 26 | 21.2 MB |
+
+The whole sample took 8.2 minutes of wall time and 30.5 minutes of CPU. On a 2-core machine that is about 16 minutes.

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +95,32 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - medium
      - Capacitance is the charge drawn from the pin's own source over one ramp, divided by the supply, with every other input low, per edge. A second simulation charges the pin through a resistor and compares the charge. signoff's arcs check also compares capacitance within a factor of 1.35.
      - ``tests/test_measure.py::test_pin_capacitance_against_rc_charging``. The ``verify`` row of the brief is not built yet (``signoff/pending``).
+
+   * - 17
+     - At SS (0.63 V, 100 C) the delay window of slew/0.8 + 60 ps + 12 ps/fF ends with the output mid-swing (DFFHQNx1 CLK to QN rise at 40 ps and 5.76 fF ended at 0.46 V), so a required arc fails confirmation and the cell stops.
+     - high
+     - A trial whose output started at the right rail but has not settled within 10 % of the other is run again with a window twice as long, at most three times, and the count is printed on its line. The rejection message now states the levels against the 10 % rule.
+     - ``tests/test_measure.py::test_slow_corner_output_gets_a_longer_window`` (the test latch at SS, 5 ps and 46.08 fF)
+   * - 18
+     - DFFASRHQNx1 has SETN and RESETN in its next-state function as data pins, so six of its seven required arcs have no stimulus or the wrong start state, and the cell stops.
+     - high
+     - None yet: the asynchronous flop is the next issue's.
+     - ``signoff/pending`` rows for DFFASRHQNx1, recovery and removal, and the listed test miss ``tests/test_arcs.py::test_async_flop_required_arcs_have_cases``
+   * - 19
+     - Pin capacitance with every other input low reads D of DHLx1 with the latch closed, about 18 % under the value with CLK high.
+     - medium
+     - Each pin is measured at every level of every other input, the largest value is written per edge, and the range is kept in the report.
+     - ``tests/test_measure.py::test_capacitance_keeps_the_largest_side_level``, ``tests/test_measure.py::test_pin_capacitance_against_rc_charging``
+   * - 20
+     - Seeded searches cost 13.5 to 17.9 transients a point against the plan's goal of under 10. Seeded and blind bounds agreed within 0.08 ps on all 49 points of DFFHQNx1 setup fall.
+     - medium
+     - None yet. The cost stands in ``signoff/pending`` as a goal not met.
+     - ``python3 -m olarcfinder bench``, recorded in ``reports/ci_sample_tt.md``
+   * - 21
+     - Without a seed the bracket check repeated the reference trial, so confirmation's far-pass check could not fail and each first point spent one trial for nothing.
+     - low
+     - An unseeded search takes its far-pass end from the reference trial, and confirmation checks the pass-fail outcome there.
+     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_on_seeded_points`` (no second far-pass trial on the unseeded point)
 
 2. Not changed
 --------------

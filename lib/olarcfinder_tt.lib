@@ -236,9 +236,9 @@ library (olarcfinder_tt) {
       related_ground_pin : VSS;
       clock : true;
       max_transition : 320;
-      capacitance : 0.468771;
-      rise_capacitance : 0.468771;
-      fall_capacitance : 0.467119;
+      capacitance : 0.468854;
+      rise_capacitance : 0.468854;
+      fall_capacitance : 0.467204;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -255,9 +255,9 @@ library (olarcfinder_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 320;
-      capacitance : 0.441116;
-      rise_capacitance : 0.435684;
-      fall_capacitance : 0.441116;
+      capacitance : 0.530126;
+      rise_capacitance : 0.530126;
+      fall_capacitance : 0.52946;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;

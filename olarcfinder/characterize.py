@@ -33,8 +33,7 @@ def _search_job(setup, candidate, case, seeded):
 
 
 def _capacitance_job(setup):
-    values = measure.measure_capacitance(setup)
-    return JobResult(False, values)
+    return JobResult(False, measure.measure_capacitance(setup))
 
 
 def _confirm_job(setup, candidate):
@@ -121,8 +120,8 @@ def short(setup):
 def assemble(setup, candidates, job_results):
     discovery, header = setup.discovery, setup.header
     cell = setup.cell
-    capacitance = next(result.payload for (label, function, _), result in job_results
-                       if function is _capacitance_job)
+    capacitance, ranges = next(result.payload for (label, function, _), result in job_results
+                               if function is _capacitance_job)
     tables = {}
     for (label, function, args), result in job_results:
         if function is _capacitance_job:
@@ -140,6 +139,7 @@ def assemble(setup, candidates, job_results):
     model_arcs, report = [], {"cell": cell.name, "corner": setup.corner.name, "pushout": setup.pushout,
                               "class": discovery.kind, "clock": discovery.clock, "sense": discovery.sense,
                               "capacitance": {f"{p}/{e}": v for (p, e), v in capacitance.items()},
+                              "capacitance_range": {f"{p}/{e}": v for (p, e), v in ranges.items()},
                               "arcs": []}
     for candidate in candidates:
         arc = Arc(candidate.pin, candidate.related_pin, candidate.timing_type, candidate.timing_sense,

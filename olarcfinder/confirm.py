@@ -20,7 +20,7 @@ def confirm(setup, candidate):
                 (record,) = setup.run(job, deck).records
                 if record.get("class") != "pass":
                     return (f"{case.table}: output went from {record.get('start')} V to {record.get('level')} V, "
-                            f"not across 50 % in the stated direction")
+                            f"not from its start rail to within 10 % of the other")
             else:
                 if candidate.kind == "mpw":
                     slew = header.mpw_slews[len(header.mpw_slews) // 2] * scale
@@ -39,12 +39,13 @@ def confirm(setup, candidate):
 
 
 def _bracket_reason(records):
-    far_pass = [r for r in records if r.get("phase") == 1]
+    # the reference trial is the far-pass end; the excursion criterion has none and checks it in phase 1
+    far_pass = [r for r in records if r.get("phase") in (0, 1)]
     far_fail = [r for r in records if r.get("phase") == 2]
     bad = [r for r in records if r.get("class") == "badstate"]
     if bad:
         return f"wrong state before the edges (output {bad[0].get('start')} V)"
-    if not far_pass or far_pass[0].get("push") != 1:
+    if not far_pass or far_pass[0].get("class") != 1:
         return "far-pass end did not give the expected outcome"
     if not far_fail or far_fail[0].get("class") != 0:
         return "far-fail end did not give the expected failure"

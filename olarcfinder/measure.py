@@ -20,6 +20,7 @@ RESOLUTION      = 0.1e-12
 SEED_WIDTH      = 4e-12
 MAX_WIDEN       = 8
 MAX_TRIALS      = 60
+MAX_EXTEND      = 3
 MARGIN          = 100e-12
 PRIOR_SLEW      = 10e-12
 PRIOR_SETTLE    = 100e-12
@@ -189,7 +190,7 @@ def delay_deck(setup, arc, case, points):
         blocks.append(render("delay_point.sp", {
             "POINT": index, "SLEW": seconds(slew), "LOAD": seconds(load),
             "LEAD": seconds(lead), "SETTLE": seconds(DELAY_SETTLE),
-            "SETTLE_PER_FF": seconds(SETTLE_PER_FF), "MAX_STEP": seconds(MAX_STEP),
+            "SETTLE_PER_FF": seconds(SETTLE_PER_FF), "MAX_STEP": seconds(MAX_STEP), "MAX_EXTEND": MAX_EXTEND,
             "OUTPUT": output, "RELATED": arc.related_pin,
             "RELATED_EDGE": case.related_edge, "OUTPUT_EDGE": case.table,
             "START": case.output_start, "FINAL": case.output_final,
@@ -221,8 +222,9 @@ def measure_delay(setup, arc, case, slews=None, loads=None):
         index = int(record["point"])
         if record.get("class") != "pass":
             raise MeasureError(f"{setup.cell.name} {arc.name} {case.table} point {index}: "
-                               f"output started at {record.get('start')} V and ended at {record.get('level')} V, "
-                               f"not the expected rails; deck {setup.folder(job)}/deck.sp")
+                               f"output started at {record.get('start')} V and ended at {record.get('level')} V "
+                               f"after {int(record.get('extended', 0))} longer windows, not within 10 % of the "
+                               f"expected rails; deck {setup.folder(job)}/deck.sp")
         found[index] = (record["delay"] / header.time_scale, record["transition"] / header.time_scale)
     missing = [index for index, _ in points if index not in found]
     if missing:
@@ -331,43 +333,52 @@ def measure_search(setup, arc, case, seeded=True):
 # pin capacitance
 # ---------------------------------------------------------------------------
 def measure_capacitance(setup, slew_index=0):
-    """Charge drawn from each input's source over one edge, divided by the swing."""
+    """Charge drawn from each input's source over one edge, divided by the swing.
+
+    Every level of every other input is tried, and the largest value is kept per edge,
+    because a closed latch or master shows less of its input than an open one.
+    """
     cell, header = setup.cell, setup.header
     slew = header.delay_slews[slew_index] * header.time_scale
-    results = {}
+    results, ranges = {}, {}
     for pin in cell.inputs:
-        side = capacitance_side(setup.discovery, pin)
+        others = [other for other in cell.inputs if other != pin]
         for edge in ("rise", "fall"):
             start = 0 if edge == "rise" else 1
-            inputs = {**side, pin: start}
-            levels = _any_levels(setup.discovery, inputs)
-            sources = []
-            for other in cell.inputs:
-                if other == pin:
-                    sources.append(_source(pin, start, [("tedge", "slew")]))
-                else:
-                    sources.append(_static(other, inputs[other]))
-            deck = render("capacitance.sp", {
-                "TITLE": f"{cell.name} {pin} {edge} capacitance at {setup.corner.name}",
-                "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
-                "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
-                "CELL": cell.name, "IC": ic_lines(setup.discovery, levels, setup.vdd),
-                "SLEW": seconds(slew), "LEAD": seconds(LEAD), "SETTLE": seconds(DELAY_SETTLE),
-                "MAX_STEP": seconds(MAX_STEP / 4), "SOURCE": f"v{pin.lower()}", "PIN": pin,
-            })
-            job = f"capacitance_{pin}_{edge}".lower()
-            result = setup.run(job, deck)
-            if len(result.records) != 1 or "charge" not in result.records[0]:
-                raise MeasureError(f"{cell.name} {pin} {edge} capacitance: no charge figure in "
-                                   f"{setup.folder(job)}/ngspice.log")
-            record = result.records[0]
-            results[(pin, edge)] = abs(record["charge"]) / setup.vdd / header.capacitance_scale
-    return results
+            values = []
+            for side_levels in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, side_levels))
+                values.append(_capacitance_run(setup, pin, edge, start, side, slew))
+            results[(pin, edge)] = max(values)
+            ranges[(pin, edge)] = (min(values), max(values))
+    return results, ranges
 
 
-def capacitance_side(discovery, pin):
-    """Side levels while a pin's capacitance is measured: every other input low."""
-    return {other: 0 for other in discovery.cell.inputs if other != pin}
+def _capacitance_run(setup, pin, edge, start, side, slew):
+    cell, header = setup.cell, setup.header
+    inputs = {**side, pin: start}
+    levels = _any_levels(setup.discovery, inputs)
+    sources = []
+    for other in cell.inputs:
+        if other == pin:
+            sources.append(_source(pin, start, [("tedge", "slew")]))
+        else:
+            sources.append(_static(other, inputs[other]))
+    side_text = " ".join(f"{k}={v}" for k, v in side.items())
+    deck = render("capacitance.sp", {
+        "TITLE": f"{cell.name} {pin} {edge} capacitance with {side_text} at {setup.corner.name}",
+        "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
+        "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
+        "CELL": cell.name, "IC": ic_lines(setup.discovery, levels, setup.vdd),
+        "SLEW": seconds(slew), "LEAD": seconds(LEAD), "SETTLE": seconds(DELAY_SETTLE),
+        "MAX_STEP": seconds(MAX_STEP / 4), "SOURCE": f"v{pin.lower()}", "PIN": pin,
+    })
+    job = f"capacitance_{pin}_{edge}_" + "_".join(f"{k}{v}" for k, v in side.items())
+    result = setup.run(job.lower(), deck)
+    if len(result.records) != 1 or "charge" not in result.records[0]:
+        raise MeasureError(f"{cell.name} {pin} {edge} capacitance: no charge figure in "
+                           f"{setup.folder(job.lower())}/ngspice.log")
+    return abs(result.records[0]["charge"]) / setup.vdd / header.capacitance_scale
 
 
 def _any_levels(discovery, inputs):

@@ -118,8 +118,10 @@ def direct_run(folder, cell, card, title, body):
 def test_pin_capacitance_against_rc_charging(tmp_path):
     cell = netlist.read_cell("DFFHQNx1")
     setup = setup_for(cell, tmp_path)
-    values = measure.measure_capacitance(setup)
-    product = values[("D", "rise")]
+    values, ranges = measure.measure_capacitance(setup)
+    slew = setup.header.delay_slews[0] * setup.header.time_scale
+    product = measure._capacitance_run(setup, "D", "rise", 0, {"CLK": 0}, slew)
+    assert ranges[("D", "rise")][0] <= product <= values[("D", "rise")]
 
     # charge D through a resistor to the rail and count the charge the step delivers
     ohms = 20e3
@@ -145,6 +147,8 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
         reference = [r for r in records if r["point"] == index and r["phase"] == 0]
         assert len(reference) == 1
         assert reference[0]["offset"] == pytest.approx(far_pass, rel=1e-5)
+    # the unseeded first point takes its far-pass end from the reference trial
+    assert not [r for r in records if r["point"] == 0 and r["phase"] == 1]
     # the seeded point starts its search near the first point's bound, not at the far ends
     second = [r for r in records if r["point"] == 1 and r["phase"] == 1]
     assert second[0]["offset"] < 30 * PS
@@ -191,3 +195,29 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
                                     f"DFFHQNx1 setup, D rising {offset:.2f} ps before CLK", body)["qend"]
     assert finals[bound + 0.5] < 0.07
     assert finals[bound - 0.5] > 0.63
+
+
+def test_capacitance_keeps_the_largest_side_level(tmp_path, monkeypatch):
+    # unequal values in both orders of the side levels
+    cell = netlist.read_cell("TLATx1", path=CASES / "latch_small.sp")
+    setup = setup_for(cell, tmp_path)
+    for low, high in ((0.3, 0.5), (0.5, 0.3)):
+        figures = {0: low, 1: high}
+        monkeypatch.setattr(measure, "_capacitance_run",
+                            lambda setup, pin, edge, start, side, slew: figures[side[next(iter(side))]])
+        values, ranges = measure.measure_capacitance(setup)
+        assert values[("D", "rise")] == 0.5
+        assert ranges[("D", "fall")] == (0.3, 0.5)
+
+
+def test_slow_corner_output_gets_a_longer_window(tmp_path):
+    cell = netlist.read_cell("TLATx1", path=CASES / "latch_small.sp")
+    discovery = classify.discover(cell)
+    corner = kit.corner("ss")
+    header = libfile.read_header(corner.kit_lib)
+    setup = measure.Setup(discovery, corner, header, tmp_path, tmp_path / "cache")
+    arc = find(arcs.candidates(discovery), "combinational")
+    delay, _, result = measure.measure_delay(setup, arc, arc.cases[0], slews=[5], loads=[46.08])
+    (record,) = result.records
+    assert record["extended"] >= 1
+    assert record["class"] == "pass" and delay[0][0] > 0

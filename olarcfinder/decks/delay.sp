@@ -27,6 +27,8 @@ let half = vdd / 2
 let lower = vdd * @SLEW_LOWER@
 let upper = vdd * @SLEW_UPPER@
 let near = 0.1 * vdd
+let mstart = 0
+let mend = 0
 @POINTS@
 rusage space
 echo "OLF end"

@@ -6,25 +6,47 @@ alterparam load = $&load
 let tedge = @LEAD@ + slew / 1.6
 alterparam tedge = $&tedge
 let tpre = tedge - slew / 1.6 - 2p
-let tend = tedge + slew / 1.6 + @SETTLE@ + @SETTLE_PER_FF@ * load * 1e15
-let tstop = tend + 2p
-reset
-tran 0.1p $&tstop 0 @MAX_STEP@ uic
-meas tran vstart find v(@OUTPUT@) at=$&tpre
-meas tran vend find v(@OUTPUT@) at=$&tend
+let settle = @SETTLE@ + @SETTLE_PER_FF@ * load * 1e15
+let extended = 0
+let again = 1
+while again = 1
+  let tend = tedge + slew / 1.6 + settle
+  let tstop = tend + 2p
+  reset
+  tran 0.1p $&tstop 0 @MAX_STEP@ uic
+  meas tran vstart find v(@OUTPUT@) at=$&tpre
+  meas tran vend find v(@OUTPUT@) at=$&tend
+  let const.mstart = vstart
+  let const.mend = vend
+  let const.again = 0
+  * an output that started right but has not settled gets a window twice as long
+  if abs(vend - @FINAL@ * vdd) > near
+    if abs(vstart - @START@ * vdd) <= near
+      if const.extended < @MAX_EXTEND@
+        let const.again = 1
+        let const.extended = const.extended + 1
+        let const.settle = const.settle * 2
+      end
+    end
+  end
+  if const.again = 1
+    setplot const
+    destroy all
+  end
+end
 let good = 1
-if abs(vstart - @START@ * vdd) > near
+if abs(mstart - @START@ * vdd) > near
   let good = 0
 end
-if abs(vend - @FINAL@ * vdd) > near
+if abs(mend - @FINAL@ * vdd) > near
   let good = 0
 end
 if good = 1
   meas tran delay trig v(@RELATED@) val=$&half @RELATED_EDGE@=1 targ v(@OUTPUT@) val=$&half @OUTPUT_EDGE@=last
   meas tran transition trig v(@OUTPUT@) val=$&@FIRST@ @OUTPUT_EDGE@=last targ v(@OUTPUT@) val=$&@SECOND@ @OUTPUT_EDGE@=last
-  echo "OLF point=@POINT@ class=pass start=$&vstart level=$&vend delay=$&delay transition=$&transition"
+  echo "OLF point=@POINT@ class=pass start=$&mstart level=$&mend extended=$&extended delay=$&delay transition=$&transition"
 else
-  echo "OLF point=@POINT@ class=badstate start=$&vstart level=$&vend"
+  echo "OLF point=@POINT@ class=badstate start=$&mstart level=$&mend extended=$&extended"
 end
 setplot const
 destroy all

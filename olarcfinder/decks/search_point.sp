@@ -120,7 +120,11 @@ while phase < 5
     if passed = 0
       let phase = 9
     else
-      let phase = 1
+      * unseeded, the reference trial is the far-pass end
+      let phase = 2
+      if haveseed = 1
+        let phase = 1
+      end
     end
   else
     if phase = 1

@@ -29,7 +29,7 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 
 The reader flattens the kit's `PM_*` sub-circuits and merges resistor-joined nodes into nets. Discovery evaluates each channel-connected component at switch level, finds storage loops for each level of each input, and takes the clock to be the input whose level opens and closes them. Every candidate arc is confirmed by a short transient before it is measured.
 
-Each simulation job is one ngspice session that loops over the points of one table. Decks start from `uic` with `.ic` on every net, taken from the switch-level solution, and a clocked arc's data moves to its level 100 ps before the measured edge. Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply, with every other input low.
+Each simulation job is one ngspice session that loops over the points of one table. Decks start from `uic` with `.ic` on every net, taken from the switch-level solution, and a clocked arc's data moves to its level 100 ps before the measured edge. Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs.
 
 Results are cached in `build/cache` under the SHA-256 of the deck with its includes expanded, the `.spiceinit` and `ngspice -v`. A failed run is never cached.
 
@@ -43,7 +43,7 @@ The figures below come from one run of `make sample` on 2026-12-19 on an 8-core 
 
 | Target | Wall time | Transients per constraint point (mean, worst) | Largest ngspice session |
 |---|---|---|---|
-| `build/lib/tt/cells/DFFHQNx1.lib` | 275 s | 16.4, 26 | 22.0 MB |
-| `build/lib/tt/cells/DHLx1.lib` | 213 s | 15.7, 26 | 21.2 MB |
+| `build/lib/tt/cells/DFFHQNx1.lib` | 259 s | 16.4, 25 | 22.0 MB |
+| `build/lib/tt/cells/DHLx1.lib` | 132 s | 15.7, 26 | 21.3 MB |
 
-The whole sample took 8.2 minutes of wall time and 30.5 minutes of CPU. On a 2-core machine that is about 16 minutes.
+The whole sample took 6.6 minutes of wall time and 25.5 minutes of CPU. On a 2-core machine the same CPU time would take about 13 minutes, which was not measured.

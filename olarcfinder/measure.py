@@ -288,7 +288,7 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False):
         "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load), "SAVE": _probes(cell),
         "IC": ic_lines(setup.discovery, levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
-        "FAR_PASS": seconds(0), "POINTS": "\n".join(blocks),
+        "POINTS": "\n".join(blocks),
     })
 
 

@@ -11,7 +11,7 @@ CELL_LIBS = $(foreach cell,$(CELLS),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
 SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
 
-.PHONY: all install lib check test sample compare signoff clean
+.PHONY: all install lib check test sample compare verify signoff clean
 
 all: install lib
 
@@ -41,10 +41,15 @@ sample:
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
+# written setup and hold values against direct runs 2 ps either side
+verify: $(LIBRARY)
+	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
+	    --root $(BUILD) --workers $(WORKERS)
+
 signoff:
 	signoff run signoff/olarcfinder.toml
 
-check: install test sample compare signoff
+check: install test sample compare verify signoff
 
 clean:
 	rm -rf $(BUILD)

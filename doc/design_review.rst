@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -183,12 +183,57 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - low
      - None. The arcs are typed by the direction they drive the output, as for DFFASRHQNx1 whose SETN gives both clear and preset arcs in the kit. No release cell is a latch with a reset.
      - ``python3 -m olarcfinder discover DHLRx1 --netlist tests/cases/hand_cells.sp``
-
    * - 34
      - The clock gate's arcs read the gate's stored levels back by parsing the statetable text, where an undetermined entry (X) was taken as the gate being off. With the clock sense inverted, ICGx1 came out with arcs that had no stimulus instead of a named error.
      - low
      - Discovery hands the stored levels to the arc stage directly, and an undetermined level stops the clock gate's arcs with the count of undetermined vectors.
      - ``tests/test_discovery.py::test_gate_reads_its_edge_from_the_recorded_sense``
+
+   * - 35
+     - Every D-falling setup and hold table of DFFHQNx1 was 0.7 to 3.7 ps optimistic against a second simulation that clocked its start state in, while the D-rising tables agreed. The decks set the start state by ``.ic`` alone, which leaves the floating stack node between the D-gated and clock-gated pull-ups of the input stage at its ``.ic`` rail. A run that saved every node just before the measured edge found it at 0.54 V, against 0.82 V after a real cycle. The D-falling hold at 320 ps of D slew and 160 ps of clock slew moved from 21.2 to 25.5 ps at 0.72 fF.
+     - high
+     - Every delay, constraint and pulse-width deck clocks its start state in by one cycle of 10 ps edges before the measured edges (README, section 3.1). Direct runs from a separate deck writer, which start from power-up and clock the state in at the point's own slews, re-simulate listed points 2 ps either side of the written value.
+     - ``tests/test_verify.py::test_review_points_refute_the_library_written_before_clocking_in`` (the six review points all fail just inside on the sample of commit 12f46b7), the same six points in ``make verify`` on the rebuilt sample, ``tests/test_measure.py::test_start_state_is_clocked_in``
+   * - 36
+     - DHLx1 setup at the closing edge was 0.9 to 3.2 ps optimistic against a second simulation with 1.44 fF on the output. The constraint searches loaded the output with the smallest load index, 0.72 fF, and a latch's setup bound, judged on the data-to-output push-out, grows with load. With D falling at 320 ps on both pins the direct-run bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF.
+     - medium
+     - Every constraint and pulse-width search loads the output with 1.44 fF, the second load index, and the README states it. A constraint table has no load axis, so a latch driving more than 1.44 fF needs more setup than is written. That remains, and is stated in the README.
+     - ``make verify`` points 5 and 6; the figures from ``python3 -m olarcfinder.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load L`` at each load
+   * - 37
+     - The clock pulse width of both cells was written for one level of D. With the other level DFFHQNx1 at 89.4 ps of clock slew needs 56.8 ps against 50.5 ps written. The width also fell below its own slew from 40 ps up, a runt triangle that peaks short of the rail, and nothing marked it.
+     - medium
+     - Pulse width is split by D like any arc with a condition and written unconditionally as the worst of both levels. The measured boundary stays in the table at runt points, the JSON report lists each runt point with its peak level, and ``reports/min_pulse_width_tt.md`` sets the written widths beside the kit's.
+     - ``tests/test_arcs.py::test_pulse_width_is_the_worst_of_both_data_levels``, ``tests/test_bounds.py::test_worst_constraint_is_the_largest_at_each_point``, ``tests/test_pulses.py``, ``tests/test_characterize.py::test_worst_of_marks_the_written_widths``
+   * - 38
+     - Two runs given the same run folder wrote each other's deck, and one stored the other's trial lines in the cache under its own key. It was seen when two load settings of one point ran at once in one folder outside the product, and two ``make`` runs on one build folder would do the same.
+     - medium
+     - The runner reads the deck back after ngspice ends and fails the job, uncached, when the folder no longer holds its deck.
+     - ``tests/test_runner.py::test_folder_rewritten_during_the_run_is_not_cached``
+   * - 39
+     - One direct run stopped with "Timestep too small" at its stop time of 2568.5 ps, and the same deck ran with the stop time 0.01 ps later.
+     - low
+     - The direct runs stop at a whole picosecond. A run that still stops so fails its point and is never read as a pass or a fail of the constraint.
+     - ``tests/test_verify.py`` direct runs and ``make verify``
+   * - 40
+     - The clock-in preamble can move the output, where a clock gate's output follows the clock or an asynchronous pin is asserted after the cycle, and the measured edges came a fixed 100 ps later. DFFASRHQNx1 preset ``when "!CLK * !D * !RESETN"`` at 5 ps failed its start check from 11.52 fF up (0.55 V at 46.08 fF), ICGx1 ``CLK->GCLK`` started at 0.068 V at 23.04 fF and was timed while still settling (90.2 ps against 104.0 ps once settled), and the DFFASRHQNx1 recovery search at SS failed its first trial at 1.44 fF.
+     - high
+     - An output more than 1 % of the swing from its start rail just before the measured edges moves them 100 ps later, then 200 and 400 ps more, at most three times, in both the delay and the search decks. Such a wait counts as a transient of the point. Only then does a start more than 10 % from the rail fail the point.
+     - ``tests/test_measure.py::test_gate_output_settles_before_the_measured_edge``, ``tests/test_bounds.py::test_wait_for_the_start_state_counts_as_a_transient_only``
+   * - 41
+     - A direct run of a latch's hold wrote a delay measure for an output that never moves, so the DHLx1 ``hold_falling`` rise table could not be checked and ngspice stopped on the measure.
+     - medium
+     - The direct deck measures a delay only in runs judged on one.
+     - ``tests/test_verify.py::test_latch_hold_deck_measures_no_delay``
+   * - 42
+     - The direct runs found the pins of a clear or preset expression by substring, so ``!RESETN`` also named SETN and DFFASRHQNx1 was run with SETN asserted, and a ``when`` was matched as text, so ``SETN * RESETN`` missed the kit's ``(RESETN * SETN)``.
+     - medium
+     - Pins come from the parsed expression, and a ``when`` is compared as a function.
+     - ``tests/test_verify.py::test_side_pins_are_held_off_by_their_own_expressions``, ``tests/test_verify.py::test_when_is_matched_as_a_function``
+   * - 43
+     - The README said the direct runs judge with the characterisation's criterion, while they use a far-pass reference of (constrained + related slew) / 0.8 + 200 ps and a 300 ps window of their own.
+     - low
+     - The README gives the direct runs' own values and why they differ.
+     - README, section 2
 
 2. Not changed
 --------------

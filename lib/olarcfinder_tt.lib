@@ -73,13 +73,13 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.147, 27.397, 28.772, 35.21, 48.335, 67.116, 91.335" \
+            "29.525, 29.587, 30.462, 36.025, 48.025, 66.618, 90.743" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.355, 26.605, 28.667, 36.605, 49.042, 65.917, 88.48" \
+            "26.454, 26.641, 28.704, 36.579, 48.891, 65.704, 88.079" \
           );
         }
       }
@@ -91,13 +91,13 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.666, 35.791, 36.791, 41.479, 53.479, 74.291, 103.29" \
+            "37.449, 37.449, 38.262, 42.512, 54.199, 74.293, 103.04" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.826, 20.139, 24.889, 33.951, 46.576, 63.451, 85.826" \
+            "19.123, 20.373, 24.998, 33.998, 46.686, 63.561, 85.936" \
           );
         }
       }
@@ -107,13 +107,13 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.666, 35.791, 36.791, 41.479, 53.479, 74.291, 103.29" \
+            "37.449, 37.449, 38.262, 42.512, 54.199, 74.293, 103.04" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.355, 26.605, 28.667, 36.605, 49.042, 65.917, 88.48" \
+            "26.454, 26.641, 28.704, 36.579, 48.891, 65.704, 88.079" \
           );
         }
       }
@@ -133,26 +133,26 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.9609, 8.3359, 6.0547, 2.8359, -1.2266, -6.5391, -13.539", \
-            "11.211, 9.5859, 7.3359, 4.1484, 0.085938, -5.2266, -12.289", \
-            "13.273, 11.742, 9.3672, 6.1484, 2.0859, -3.2891, -10.414", \
-            "17.211, 15.586, 12.961, 9.4609, 5.2109, -0.22656, -7.4141", \
-            "22.773, 21.148, 18.211, 14.211, 9.5234, 3.8984, -3.2891", \
-            "30.742, 29.055, 25.992, 21.367, 15.898, 9.5859, 1.9609", \
-            "41.961, 40.242, 36.898, 31.773, 25.523, 18.242, 9.6172" \
+            "9.8053, 8.274, 5.9928, 2.8678, -1.1322, -6.4447, -13.445", \
+            "11.055, 9.4928, 7.3053, 4.1803, 0.1803, -5.1322, -12.195", \
+            "13.118, 11.586, 9.3991, 6.274, 2.149, -3.1635, -10.288", \
+            "17.024, 15.462, 12.899, 9.5241, 5.274, -0.10095, -7.2885", \
+            "22.587, 20.962, 18.118, 14.243, 9.6178, 3.9928, -3.1947", \
+            "30.524, 28.899, 25.774, 21.243, 15.868, 9.6178, 2.0553", \
+            "41.649, 39.93, 36.618, 31.587, 25.337, 18.149, 9.5866" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.98572, -0.54553, -3.9518, -10.202, -19.639, -32.139, -48.514", \
-            "2.1732, 0.61072, -2.6393, -8.7643, -18.202, -30.702, -47.139", \
-            "4.2982, 2.767, -0.45178, -6.5143, -15.889, -28.577, -45.077", \
-            "8.7045, 7.0795, 3.9545, -2.1705, -11.796, -24.921, -42.014", \
-            "15.861, 14.142, 10.923, 4.767, -5.0455, -18.952, -37.202", \
-            "26.173, 24.423, 21.048, 14.736, 4.9232, -9.4518, -29.264", \
-            "40.58, 38.876, 35.376, 28.845, 18.783, 4.3138, -16.624" \
+            "2.6978, 1.0728, -2.146, -8.396, -17.896, -30.709, -47.459", \
+            "3.854, 2.229, -0.896, -7.021, -16.459, -29.209, -46.021", \
+            "5.9165, 4.3853, 1.2603, -4.8022, -14.24, -27.052, -43.927", \
+            "10.354, 8.6665, 5.5415, -0.48975, -10.021, -23.271, -40.74", \
+            "17.698, 15.979, 12.667, 6.604, -3.0835, -16.99, -35.615", \
+            "28.229, 26.541, 23.167, 16.854, 7.1353, -7.1773, -27.115", \
+            "43.041, 41.323, 37.823, 31.385, 21.51, 7.0415, -13.896" \
           );
         }
       }
@@ -163,26 +163,26 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.891, -2.766, -1.016, 1.4215, 4.859, 9.609, 15.859", \
-            "-5.0472, -4.1722, -2.3597, 0.14026, 3.5465, 8.359, 14.609", \
-            "-7.1722, -6.1722, -4.3597, -1.8597, 1.6403, 6.4528, 12.765", \
-            "-10.141, -9.0785, -7.2035, -4.641, -1.2347, 3.5153, 9.8278", \
-            "-14.391, -13.204, -11.141, -8.391, -4.8285, -0.078491, 6.0465", \
-            "-20.235, -18.922, -16.672, -13.641, -9.766, -4.766, 1.484", \
-            "-28.079, -26.704, -24.454, -21.203, -17.047, -11.735, -5.0472" \
+            "-3.9429, -2.8804, -1.0679, 1.3696, 4.8071, 9.5571, 15.807", \
+            "-5.1304, -4.1929, -2.4429, 0.057129, 3.5571, 8.3071, 14.62", \
+            "-7.2554, -6.1929, -4.4429, -1.9429, 1.5571, 6.3696, 12.745", \
+            "-10.193, -9.1304, -7.2554, -4.7554, -1.2554, 3.4946, 9.8071", \
+            "-14.505, -13.255, -11.193, -8.4429, -4.8804, -0.13037, 5.9946", \
+            "-20.349, -18.974, -16.724, -13.693, -9.8179, -4.8179, 1.4321", \
+            "-28.099, -26.724, -24.474, -21.224, -17.068, -11.755, -5.0679" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.05, 12.488, 15.425, 20.988, 29.019, 40.207, 55.144", \
-            "9.4254, 10.863, 13.707, 19.394, 27.519, 38.894, 53.832", \
-            "7.1442, 8.6442, 11.644, 17.3, 25.519, 36.957, 52.082", \
-            "4.5817, 6.0192, 8.9567, 14.738, 23.113, 34.675, 49.894", \
-            "0.76916, 2.1442, 5.0192, 11.144, 20.019, 32.082, 47.519", \
-            "-4.7308, -3.5746, -0.85584, 5.3004, 14.988, 28.144, 44.769", \
-            "-12.122, -11.012, -8.6058, -3.2308, 6.5817, 21.175, 39.582" \
+            "11.466, 12.966, 15.903, 21.466, 29.591, 40.778, 55.653", \
+            "9.8405, 11.278, 14.216, 19.903, 28.091, 39.403, 54.34", \
+            "7.7467, 9.1842, 12.184, 17.934, 26.153, 37.528, 52.653", \
+            "5.3092, 6.8405, 9.778, 15.559, 23.934, 35.434, 50.559", \
+            "2.0436, 3.4186, 6.3561, 12.481, 21.262, 33.137, 48.45", \
+            "-2.8939, -1.6595, 1.1373, 7.4811, 17.262, 30.231, 46.544", \
+            "-9.6283, -8.5189, -6.0189, -0.26111, 10.114, 24.801, 42.926" \
           );
         }
       }
@@ -202,10 +202,10 @@ library (olarcfinder_tt) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "48.856, 53.919, 62.15, 75.815, 100.09, 147.03, 240.38", \
-            "50.374, 55.439, 63.67, 77.333, 101.61, 148.55, 241.9", \
-            "53.413, 58.477, 66.709, 80.375, 104.65, 151.59, 244.94", \
-            "59.061, 64.128, 72.359, 86.021, 110.3, 157.24, 250.59", \
-            "67.819, 72.888, 81.121, 94.786, 119.06, 166, 259.35", \
+            "50.374, 55.439, 63.67, 77.332, 101.61, 148.55, 241.9", \
+            "53.413, 58.477, 66.709, 80.374, 104.65, 151.59, 244.94", \
+            "59.061, 64.127, 72.359, 86.021, 110.3, 157.24, 250.59", \
+            "67.819, 72.887, 81.121, 94.785, 119.06, 166.01, 259.35", \
             "80.181, 85.254, 93.489, 107.15, 131.43, 178.37, 271.72", \
             "97.316, 102.39, 110.63, 124.3, 148.58, 195.52, 288.87" \
           );
@@ -214,11 +214,11 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.568, 25.637, 38.2, 62.248, 110.99, 210.62, 413.03", \
-            "18.594, 25.598, 38.2, 62.232, 111, 210.62, 413.03", \
-            "18.628, 25.655, 38.139, 62.24, 111, 210.62, 413.03", \
-            "18.585, 25.6, 38.202, 62.236, 111, 210.62, 413.04", \
-            "18.579, 25.631, 38.209, 62.253, 111, 210.63, 413.04", \
+            "18.568, 25.636, 38.2, 62.248, 110.99, 210.62, 413.03", \
+            "18.594, 25.598, 38.2, 62.231, 111, 210.62, 413.03", \
+            "18.628, 25.655, 38.139, 62.24, 110.99, 210.62, 413.03", \
+            "18.585, 25.599, 38.202, 62.236, 111, 210.62, 413.04", \
+            "18.579, 25.63, 38.209, 62.253, 111, 210.63, 413.04", \
             "18.624, 25.615, 38.214, 62.242, 111.01, 210.62, 413.04", \
             "18.614, 25.707, 38.222, 62.293, 111.03, 210.64, 413.04" \
           );
@@ -227,26 +227,26 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.137, 53.652, 62.359, 75.351, 96.942, 136.97, 215.63", \
-            "49.672, 55.196, 63.895, 76.891, 98.482, 138.51, 217.18", \
-            "52.713, 58.235, 66.939, 79.937, 101.53, 141.57, 220.24", \
-            "58.449, 63.974, 72.675, 85.675, 107.28, 147.33, 226.01", \
-            "67.409, 72.924, 81.623, 94.626, 116.23, 156.3, 235", \
-            "80.117, 85.627, 94.331, 107.35, 128.96, 169.05, 247.78", \
-            "97.946, 103.44, 112.12, 125.14, 146.75, 186.85, 265.63" \
+            "48.135, 53.65, 62.358, 75.35, 96.947, 137.01, 215.75", \
+            "49.671, 55.194, 63.894, 76.89, 98.486, 138.56, 217.29", \
+            "52.711, 58.234, 66.938, 79.935, 101.54, 141.61, 220.35", \
+            "58.448, 63.973, 72.674, 85.674, 107.28, 147.36, 226.1", \
+            "67.408, 72.924, 81.623, 94.625, 116.23, 156.31, 235.07", \
+            "80.117, 85.627, 94.331, 107.35, 128.96, 169.05, 247.83", \
+            "97.946, 103.44, 112.12, 125.14, 146.75, 186.85, 265.65" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.794, 26.099, 36.443, 55.234, 92.361, 168.88, 326.35", \
-            "19.724, 26.169, 36.448, 55.23, 92.374, 168.88, 326.35", \
-            "19.836, 26.188, 36.495, 55.251, 92.379, 168.89, 326.36", \
-            "19.751, 26.203, 36.476, 55.248, 92.388, 168.89, 326.36", \
-            "19.76, 26.208, 36.487, 55.252, 92.388, 168.89, 326.36", \
+            "19.794, 26.099, 36.443, 55.234, 92.358, 168.86, 326.34", \
+            "19.724, 26.169, 36.448, 55.23, 92.371, 168.87, 326.34", \
+            "19.836, 26.188, 36.495, 55.251, 92.377, 168.88, 326.35", \
+            "19.751, 26.202, 36.476, 55.248, 92.387, 168.88, 326.35", \
+            "19.76, 26.208, 36.487, 55.252, 92.388, 168.88, 326.35", \
             "19.916, 26.292, 36.581, 55.321, 92.419, 168.9, 326.36", \
-            "19.938, 26.342, 36.605, 55.333, 92.413, 168.89, 326.36" \
+            "19.938, 26.341, 36.605, 55.333, 92.413, 168.89, 326.36" \
           );
         }
       }
@@ -283,7 +283,7 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.293, 23.356, 26.731, 35.793, 50.356, 70.731, 97.2" \
+            "23.383, 24.32, 27.633, 36.508, 51.008, 71.758, 99.07" \
           );
         }
       }
@@ -295,7 +295,7 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.637, 18.762, 23.012, 31.887, 44.637, 61.825, 83.981" \
+            "18.529, 19.341, 23.154, 31.466, 44.091, 60.81, 82.685" \
           );
         }
       }
@@ -305,7 +305,7 @@ library (olarcfinder_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.293, 23.356, 26.731, 35.793, 50.356, 70.731, 97.2" \
+            "23.383, 24.32, 27.633, 36.508, 51.008, 71.758, 99.07" \
           );
         }
       }
@@ -325,26 +325,26 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.05188, -1.3644, -4.2081, -10.208, -19.521, -31.958, -47.552", \
-            "1.0731, -0.30188, -3.0519, -8.8644, -18.114, -30.552, -46.239", \
-            "3.1981, 1.7606, -1.0831, -6.8331, -16.083, -28.646, -44.646", \
-            "7.8544, 6.2294, 3.1044, -2.8956, -12.521, -25.583, -42.396", \
-            "15.292, 13.667, 10.354, 4.0419, -6.0831, -20.083, -38.083", \
-            "26.229, 24.542, 21.167, 14.667, 4.2919, -10.583, -30.271", \
-            "40.729, 39.042, 35.729, 29.104, 18.667, 3.7294, -16.833" \
+            "1.297, -0.1405, -2.9842, -8.953, -18.516, -31.328, -47.516", \
+            "2.3908, 0.95325, -1.8593, -7.6093, -17.14, -29.953, -46.203", \
+            "4.5782, 3.0158, 0.172, -5.6093, -15.047, -27.984, -44.484", \
+            "9.2033, 7.5783, 4.4533, -1.578, -11.39, -24.64, -41.922", \
+            "17.016, 15.297, 11.985, 5.6408, -4.6718, -18.859, -37.172", \
+            "28.203, 26.453, 23.078, 16.578, 6.1095, -8.8905, -28.766", \
+            "42.891, 41.266, 37.86, 31.328, 21.016, 5.9845, -14.766" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.763, 11.637, 10.2, 9.3875, 10.325, 14.013, 23.067", \
-            "14.059, 12.934, 11.434, 10.559, 11.372, 14.778, 23.341", \
-            "16.247, 15.059, 13.497, 12.309, 12.747, 15.434, 22.669", \
-            "20.544, 19.356, 17.606, 15.544, 14.919, 16.106, 20.762", \
-            "27.544, 26.294, 24.231, 21.294, 18.669, 17.606, 18.794", \
-            "37.825, 36.45, 34.013, 30.513, 26.138, 21.825, 19.325", \
-            "52.575, 51.013, 48.263, 44.138, 39.012, 32.888, 25.887" \
+            "14.215, 13.09, 11.84, 10.965, 11.684, 15.215, 24.27", \
+            "15.543, 14.356, 13.043, 12.231, 12.856, 16.121, 24.684", \
+            "17.731, 16.543, 15.043, 14.043, 14.293, 16.887, 24.231", \
+            "22.004, 20.754, 19.129, 17.442, 16.629, 17.785, 22.535", \
+            "29.004, 27.754, 25.692, 23.129, 20.848, 19.785, 21.051", \
+            "39.27, 37.832, 35.457, 32.02, 28.145, 24.52, 22.145", \
+            "53.895, 52.332, 49.582, 45.457, 40.395, 34.707, 29.02" \
           );
         }
       }
@@ -355,26 +355,26 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.009, 4.634, 7.759, 13.79, 23.04, 35.478, 51.915", \
-            "1.8215, 3.384, 6.4153, 12.353, 21.54, 34.04, 50.54", \
-            "-0.24097, 1.259, 4.3215, 10.259, 19.415, 32.04, 48.665", \
-            "-4.3347, -2.7722, 0.44653, 6.509, 16.009, 28.947, 46.009", \
-            "-10.96, -9.3347, -6.0847, 0.22778, 10.228, 24.04, 41.884", \
-            "-20.46, -18.835, -15.522, -9.1785, 1.009, 15.665, 34.978", \
-            "-33.147, -31.491, -28.241, -21.835, -11.647, 2.9778, 23.353" \
+            "2.4902, 4.0527, 7.1777, 13.178, 22.521, 35.084, 51.615", \
+            "1.3027, 2.8652, 5.8027, 11.803, 21.053, 33.615, 50.178", \
+            "-0.82227, 0.74023, 3.7402, 9.6152, 18.959, 31.646, 48.365", \
+            "-5.0098, -3.3848, -0.25977, 5.8027, 15.365, 28.49, 45.615", \
+            "-11.822, -10.197, -6.9473, -0.57227, 9.4902, 23.365, 41.303", \
+            "-21.604, -19.885, -16.666, -10.229, 0.021484, 14.772, 34.209", \
+            "-34.572, -32.947, -29.572, -23.166, -12.979, 1.709, 22.147" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-8.0414, -7.1664, -5.6664, -3.5414, -0.22888, 4.4899, 11.084", \
-            "-9.2601, -8.2914, -6.8539, -4.8539, -1.6351, 3.1149, 9.7399", \
-            "-11.354, -10.416, -8.9164, -6.7914, -3.6664, 1.0524, 7.7399", \
-            "-15.463, -14.401, -12.588, -10.213, -7.0258, -2.4633, 4.1617", \
-            "-21.244, -19.963, -17.932, -15.182, -11.557, -6.932, -0.71326", \
-            "-29.51, -28.12, -25.791, -22.526, -18.338, -12.932, -6.2133", \
-            "-41.073, -39.573, -37.057, -33.432, -28.768, -22.846, -15.409" \
+            "-9.2865, -8.2865, -7.0365, -5.1615, -2.1615, 2.276, 8.6822", \
+            "-10.537, -9.5678, -8.3178, -6.4115, -3.5678, 0.901, 7.3385", \
+            "-12.63, -11.693, -10.38, -8.3803, -5.5678, -1.224, 5.1822", \
+            "-16.849, -15.787, -14.068, -11.787, -8.7553, -4.5678, 1.6823", \
+            "-22.912, -21.724, -19.724, -16.912, -13.349, -8.9115, -3.0678", \
+            "-31.427, -30.083, -27.755, -24.412, -20.13, -14.818, -8.2865", \
+            "-43.365, -41.99, -39.396, -35.583, -30.677, -24.646, -17.115" \
           );
         }
       }
@@ -393,52 +393,52 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.73, 25.512, 32.153, 44.262, 67.755, 114.52, 207.95", \
-            "22.987, 26.766, 33.412, 45.523, 69.019, 115.79, 209.21", \
-            "25.117, 28.892, 35.536, 47.655, 71.159, 117.93, 211.35", \
-            "29.16, 32.951, 39.611, 51.743, 75.261, 122.04, 215.47", \
-            "35.818, 39.736, 46.527, 58.754, 82.307, 129.1, 222.54", \
-            "45.633, 49.791, 56.783, 69.119, 92.772, 139.64, 233.09", \
-            "59.112, 63.799, 71.248, 83.815, 107.49, 154.39, 247.94" \
+            "21.876, 25.655, 32.299, 44.416, 67.914, 114.68, 208.1", \
+            "23.15, 26.926, 33.575, 45.693, 69.19, 115.96, 209.38", \
+            "25.289, 29.062, 35.709, 47.833, 71.338, 118.11, 211.54", \
+            "29.33, 33.118, 39.775, 51.911, 75.433, 122.21, 215.64", \
+            "35.996, 39.91, 46.696, 58.925, 82.48, 129.28, 222.72", \
+            "45.79, 49.942, 56.928, 69.272, 92.923, 139.79, 233.24", \
+            "59.189, 63.867, 71.312, 83.883, 107.56, 154.46, 248.02" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.738, 18.99, 31.254, 56.084, 106.49, 208.33, 412.88", \
-            "12.765, 19.003, 31.259, 56.09, 106.5, 208.33, 412.88", \
-            "12.746, 18.999, 31.258, 56.084, 106.49, 208.33, 412.88", \
-            "12.999, 19.111, 31.322, 56.113, 106.52, 208.33, 412.88", \
-            "13.773, 19.86, 31.928, 56.533, 106.74, 208.4, 412.9", \
-            "15.479, 21.389, 33.118, 57.366, 107.21, 208.67, 413.05", \
-            "18.639, 24.409, 35.496, 58.941, 108.09, 209.08, 413.27" \
+            "12.757, 18.997, 31.255, 56.089, 106.5, 208.33, 412.88", \
+            "12.779, 19.002, 31.256, 56.094, 106.5, 208.33, 412.88", \
+            "12.767, 19.006, 31.259, 56.09, 106.5, 208.33, 412.88", \
+            "12.992, 19.068, 31.333, 56.117, 106.52, 208.33, 412.88", \
+            "13.795, 19.858, 31.937, 56.528, 106.74, 208.4, 412.9", \
+            "15.453, 21.378, 33.094, 57.355, 107.22, 208.67, 413.04", \
+            "18.613, 24.385, 35.481, 58.93, 108.1, 209.08, 413.27" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "25.535, 29.216, 35.354, 45.913, 65.728, 104.95, 183.38", \
-            "26.795, 30.474, 36.614, 47.18, 67.007, 106.23, 184.66", \
-            "28.993, 32.668, 38.81, 49.39, 69.237, 108.47, 186.89", \
-            "33.331, 37.006, 43.156, 53.757, 73.641, 112.89, 191.31", \
-            "40.777, 44.61, 50.923, 61.627, 81.579, 120.88, 199.31", \
-            "51.804, 55.956, 62.61, 73.583, 93.717, 133.15, 211.62", \
-            "67.553, 72.253, 79.503, 90.896, 111.19, 150.71, 229.35" \
+            "25.86, 29.531, 35.603, 46.23, 66.162, 105.54, 184.06", \
+            "27.181, 30.847, 36.918, 47.548, 67.48, 106.85, 185.38", \
+            "29.391, 33.053, 39.125, 49.758, 69.694, 109.07, 187.6", \
+            "33.722, 37.385, 43.464, 54.105, 74.052, 113.44, 191.97", \
+            "41.163, 44.982, 51.211, 61.95, 81.933, 121.33, 199.88", \
+            "52.061, 56.196, 62.757, 73.769, 93.917, 133.39, 211.97", \
+            "67.603, 72.28, 79.414, 90.852, 111.16, 150.69, 229.39" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.046, 16.974, 26.499, 45.417, 84.049, 162.62, 321.26", \
-            "12.011, 16.974, 26.488, 45.412, 84.043, 162.62, 321.26", \
-            "12.035, 16.974, 26.499, 45.411, 84.038, 162.61, 321.26", \
-            "12.133, 17.065, 26.553, 45.428, 84.039, 162.61, 321.26", \
-            "12.998, 18.006, 27.255, 45.926, 84.267, 162.71, 321.29", \
-            "14.764, 19.723, 28.81, 47.15, 85.108, 163.15, 321.5", \
-            "17.724, 22.676, 31.509, 49.27, 86.426, 163.88, 321.86" \
+            "11.94, 16.907, 26.421, 45.361, 84.007, 162.63, 321.26", \
+            "11.882, 16.932, 26.394, 45.37, 83.998, 162.63, 321.26", \
+            "11.889, 16.938, 26.407, 45.369, 84, 162.63, 321.26", \
+            "12.018, 16.975, 26.467, 45.379, 84.013, 162.63, 321.26", \
+            "13.021, 17.899, 27.186, 45.88, 84.263, 162.72, 321.29", \
+            "14.664, 19.597, 28.709, 47.065, 85.096, 163.17, 321.5", \
+            "17.686, 22.539, 31.413, 49.185, 86.421, 163.9, 321.86" \
           );
         }
       }
@@ -450,52 +450,52 @@ library (olarcfinder_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "36.948, 40.692, 47.311, 59.426, 82.94, 129.73, 223.16", \
-            "38.465, 42.212, 48.828, 60.942, 84.46, 131.24, 224.68", \
-            "41.528, 45.276, 51.901, 64.016, 87.527, 134.32, 227.75", \
-            "47.192, 50.942, 57.56, 69.671, 93.186, 139.97, 233.41", \
+            "36.95, 40.694, 47.313, 59.427, 82.942, 129.73, 223.17", \
+            "38.466, 42.214, 48.83, 60.944, 84.462, 131.25, 224.69", \
+            "41.529, 45.278, 51.902, 64.017, 87.529, 134.32, 227.76", \
+            "47.193, 50.943, 57.56, 69.672, 93.187, 139.97, 233.42", \
             "55.578, 59.328, 65.957, 78.069, 101.58, 148.36, 241.8", \
-            "67.363, 71.114, 77.753, 89.865, 113.36, 160.15, 253.58", \
-            "83.206, 86.96, 93.608, 105.73, 129.23, 176, 269.44" \
+            "67.362, 71.113, 77.752, 89.864, 113.36, 160.15, 253.58", \
+            "83.205, 86.959, 93.606, 105.73, 129.22, 176, 269.44" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.748, 19.026, 31.265, 56.108, 106.52, 208.32, 412.87", \
+            "12.748, 19.026, 31.264, 56.108, 106.52, 208.32, 412.87", \
             "12.752, 19.004, 31.255, 56.083, 106.52, 208.33, 412.88", \
             "12.802, 19.031, 31.288, 56.117, 106.52, 208.33, 412.88", \
             "12.747, 19.003, 31.25, 56.084, 106.52, 208.33, 412.88", \
             "12.685, 19.001, 31.265, 56.116, 106.53, 208.32, 412.88", \
             "12.801, 19.007, 31.262, 56.118, 106.52, 208.32, 412.88", \
-            "12.789, 19, 31.27, 56.124, 106.52, 208.33, 412.88" \
+            "12.788, 19, 31.27, 56.124, 106.52, 208.33, 412.88" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "34.485, 38.181, 44.271, 54.91, 74.833, 114.15, 192.59", \
-            "36.011, 39.71, 45.803, 56.44, 76.363, 115.68, 194.12", \
-            "39.023, 42.721, 48.817, 59.452, 79.38, 118.71, 197.15", \
-            "44.584, 48.279, 54.371, 65.014, 84.943, 124.28, 202.74", \
-            "53.293, 57.003, 63.109, 73.767, 93.709, 133.06, 211.54", \
-            "65.913, 69.649, 75.789, 86.474, 106.44, 145.82, 224.33", \
-            "83.695, 87.518, 93.735, 104.49, 124.49, 163.88, 242.44" \
+            "34.486, 38.182, 44.272, 54.911, 74.84, 114.2, 192.71", \
+            "36.011, 39.711, 45.804, 56.441, 76.37, 115.73, 194.24", \
+            "39.024, 42.722, 48.818, 59.453, 79.385, 118.75, 197.26", \
+            "44.585, 48.28, 54.372, 65.015, 84.947, 124.31, 202.83", \
+            "53.294, 57.004, 63.111, 73.769, 93.711, 133.08, 211.61", \
+            "65.915, 69.651, 75.79, 86.475, 106.44, 145.83, 224.38", \
+            "83.697, 87.519, 93.737, 104.49, 124.49, 163.89, 242.46" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.093, 17, 26.475, 45.431, 84.028, 162.64, 321.26", \
-            "12.17, 17.013, 26.511, 45.427, 84.039, 162.64, 321.26", \
-            "12.097, 16.951, 26.495, 45.405, 84.037, 162.64, 321.26", \
-            "12.16, 17.018, 26.508, 45.435, 84.036, 162.64, 321.26", \
-            "12.208, 17.146, 26.576, 45.488, 84.052, 162.65, 321.27", \
-            "12.591, 17.358, 26.79, 45.594, 84.14, 162.68, 321.28", \
-            "13.253, 18.005, 27.242, 45.915, 84.304, 162.75, 321.3" \
+            "12.093, 16.999, 26.476, 45.431, 84.026, 162.64, 321.25", \
+            "12.17, 17.013, 26.511, 45.427, 84.038, 162.64, 321.26", \
+            "12.096, 16.951, 26.495, 45.405, 84.036, 162.64, 321.26", \
+            "12.16, 17.018, 26.508, 45.435, 84.035, 162.64, 321.26", \
+            "12.209, 17.145, 26.576, 45.488, 84.052, 162.65, 321.27", \
+            "12.591, 17.358, 26.79, 45.593, 84.14, 162.68, 321.28", \
+            "13.252, 18.004, 27.242, 45.915, 84.304, 162.75, 321.3" \
           );
         }
       }

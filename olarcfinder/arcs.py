@@ -27,7 +27,6 @@ class Case:
     data_sign: int = 0
     criterion: str = "delay"
     delay_from: tuple = ()
-    prior: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -262,9 +261,8 @@ def _flip_flop(d):
     arc = Candidate(output, clock, f"{suffix}_edge", "non_unate", kind="delay")
     for final in (1, 0):
         vector = _vector_for(next_state, data, final)
-        prior = _vector_for(next_state, data, 1 - final)
         arc.cases.append(Case(_edge(final), {clock: idle, **vector, **inactive}, 1 - final, final, capture_edge,
-                              delay_from=(clock, capture_edge), prior={clock: idle, **prior, **inactive}))
+                              delay_from=(clock, capture_edge)))
     result.append(arc)
 
     # setup and hold of every data pin
@@ -428,9 +426,8 @@ def _latch(d):
     arc = Candidate(output, clock, f"{'rising' if opening == RISE else 'falling'}_edge", "non_unate", kind="delay")
     for final in (1, 0):
         vector = _vector_for(data_in, data, final)
-        prior = _vector_for(data_in, data, 1 - final)
         arc.cases.append(Case(_edge(final), {clock: closed, **vector, **inactive}, 1 - final, final, opening,
-                              delay_from=(clock, opening), prior={clock: closed, **prior, **inactive}))
+                              delay_from=(clock, opening)))
     result.append(arc)
 
     # setup and hold at the closing edge

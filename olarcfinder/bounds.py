@@ -28,11 +28,14 @@ def boundary(trials, key, where):
 def pick_points(records, indices, timing_type, where):
     """Both criteria of every point from the trial records of one search job."""
     where = f"{where} {timing_type}"
-    trials, ends = {}, {}
+    trials, ends, waits = {}, {}, {}
     for record in records:
         index = int(record["point"])
         if record["phase"] in ("done", "stopped"):
             ends[index] = record
+            continue
+        if record["phase"] == "wait":
+            waits[index] = waits.get(index, 0) + 1
             continue
         if record.get("class") == "badstate":
             raise BoundError(f"{where}: point {index} started in the wrong state "
@@ -53,6 +56,6 @@ def pick_points(records, indices, timing_type, where):
             "pushout": boundary(point, CRITERIA["pushout"], f"{where} point {index}"),
             "passfail": boundary(point, CRITERIA["passfail"], f"{where} point {index}"),
             "reference": reference[0] if reference else 0.0,
-            "trials": len(point),
+            "trials": len(point) + waits.get(index, 0),
         }
     return picked

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import arcs, classify, confirm, kit, liberty, libfile, measure, netlist, runner
+from . import arcs, classify, confirm, kit, liberty, libfile, measure, netlist, pulses, runner
 from .model import Arc, CellModel, Pin, Table
 
 
@@ -198,12 +198,22 @@ def assemble(setup, candidates, job_results):
                 arc.tables[f"{case.table}_constraint"] = table
                 entry["tables"][case.table] = (_search_report(payload) if not candidate.worst_of else
                                                {"pushout": payload["pushout"], "passfail": payload["passfail"]})
+                if candidate.kind == "mpw":
+                    entry["tables"][case.table]["runt"] = _runt_marks(setup, candidate, case.table,
+                                                                      payload["pushout"])
         if not candidate.internal:
             model_arcs.append(arc)
         report["arcs"].append(entry)
 
     area = kit.cell_area(cell.name, kit.flavour_of(cell.name))
     return CellModel(cell.name, area, pins, model_arcs, discovery.group), report
+
+
+def _runt_marks(setup, candidate, table, widths):
+    try:
+        return pulses.runts(table, setup.header.mpw_slews, widths, setup.vdd, setup.header)
+    except pulses.PulseError as error:
+        raise CharacterisationError(f"{setup.cell.name} {candidate.name} {table}: {error}") from None
 
 
 def _cases_of(candidate):

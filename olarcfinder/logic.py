@@ -154,6 +154,13 @@ def parse(text):
     return function, names
 
 
+def same_when(first, second):
+    """True when two when conditions agree; an empty one matches only another empty one."""
+    if not first or not second:
+        return first == second
+    return equivalent(first, second)
+
+
 def equivalent(first, second, names=None):
     """True when two Liberty expressions agree on every vector of their inputs."""
     if UNDETERMINED in (first, second):

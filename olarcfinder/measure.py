@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import bounds, kit, runner, topology
+from . import bounds, classify, kit, runner, topology
 from .switch import HIGH, LOW
 
 DECKS = Path(__file__).parent / "decks"
@@ -23,7 +23,13 @@ MAX_TRIALS      = 60
 MAX_EXTEND      = 3
 MARGIN          = 100e-12
 PRIOR_SLEW      = 10e-12
+PRIOR_WIDTH     = 80e-12
+PRIOR_GAP       = 40e-12
 PRIOR_SETTLE    = 100e-12
+
+# searches load the output with the second load index (1.44 fF at every corner of the kit),
+# because a latch's setup bound grows with load and the smallest index gave an optimistic one
+CONSTRAINT_LOAD_INDEX = 1
 
 
 class MeasureError(Exception):
@@ -83,12 +89,15 @@ def initial_levels(discovery, inputs, output_level):
     for states in product((LOW, HIGH), repeat=len(loops)):
         start = {discovery.state_nets[l]: s for l, s in zip(loops, states)}
         levels = topology.settle(cell, discovery.parts, fixed, start)
-        gates = {t.gate for t in cell.transistors}
-        if levels[output] == (HIGH if output_level else LOW) and \
-                all(levels[n] in (HIGH, LOW) for n in cell.nets if n in gates or n in cell.ports):
+        if levels[output] == (HIGH if output_level else LOW) and _driven(cell, levels):
             return _fill_floating(cell, levels)
     raise MeasureError(f"{cell.name}: no stored state gives {output}={output_level} "
                        f"with {', '.join(f'{k}={v}' for k, v in inputs.items())}")
+
+
+def _driven(cell, levels):
+    gates = {t.gate for t in cell.transistors}
+    return all(levels[n] in (HIGH, LOW) for n in cell.nets if n in gates or n in cell.ports)
 
 
 def _fill_floating(cell, levels):
@@ -100,6 +109,87 @@ def _fill_floating(cell, levels):
         kinds = {t.kind for t in cell.transistors if net in (t.drain, t.source)}
         filled[net] = HIGH if kinds == {"p"} else LOW
     return filled
+
+
+# ---------------------------------------------------------------------------
+# start state, clocked in
+# ---------------------------------------------------------------------------
+@dataclass
+class Start:
+    """Edges that store the start state through one clock cycle, then set the case's levels."""
+    levels: dict
+    edges: dict
+    begin: float
+
+
+def resting_level(discovery):
+    """Clock level at which nothing new is stored."""
+    active = int(classify.active_level(discovery.sense) == HIGH)
+    return active if discovery.kind == classify.CLOCK_GATE else 1 - active
+
+
+def clock_in(discovery, case):
+    """One clock cycle that stores the case's start state, and the moves to its start levels.
+
+    The cycle runs with data at levels that store the wanted state and every asynchronous
+    pin off. The clock then takes its start level, and the other pins follow one gap later,
+    so a flop that starts with its clock at the active level captures before its data moves.
+    A floating stack node then holds the charge of a real cycle instead of the rail set by
+    .ic, which moved the D-falling hold of DFFHQNx1 by 4.3 ps at 320 ps of D slew.
+    """
+    cell, clock = discovery.cell, discovery.clock
+    output = discovery.outputs[0]
+    rest = resting_level(discovery)
+    inactive = {pin: int(level == HIGH) for pin, level in discovery.inactive.items()}
+    data = [pin for pin in cell.inputs if pin != clock and pin not in inactive]
+    wanted = HIGH if case.output_start else LOW
+    own = tuple(case.inputs[pin] for pin in data)
+    vectors = sorted(product((0, 1), repeat=len(data)), key=lambda vector: vector != own)
+
+    def fixed(levels):
+        return {pin: HIGH if level else LOW for pin, level in levels.items()}
+
+    for vector in vectors:
+        loaded = {clock: rest, **dict(zip(data, vector)), **inactive}
+        opened = {**loaded, clock: 1 - rest}
+        clocked = {**loaded, clock: case.inputs[clock]}
+        stored = None
+        for states in product((LOW, HIGH), repeat=len(discovery.state_nets)):
+            start = dict(zip(discovery.state_nets.values(), states))
+            levels = topology.settle(cell, discovery.parts, fixed(loaded), start)
+            levels = topology.settle(cell, discovery.parts, fixed(opened), levels)
+            cycled = topology.settle(cell, discovery.parts, fixed(loaded), levels)
+            levels = topology.settle(cell, discovery.parts, fixed(clocked), cycled)
+            levels = topology.settle(cell, discovery.parts, fixed(case.inputs), levels)
+            if levels[output] != wanted or not _driven(cell, cycled):
+                break
+            stored = stored or cycled
+        else:
+            edges = _prior_edges(loaded, case.inputs, clock)
+            return Start(_fill_floating(cell, stored), edges, _begin(loaded, case.inputs, clock))
+    raise MeasureError(f"{cell.name}: no data levels clocked in give {output}={case.output_start} "
+                       f"with {', '.join(f'{k}={v}' for k, v in case.inputs.items())}")
+
+
+def _prior_times(loaded, inputs, clock):
+    moved = LEAD + PRIOR_WIDTH + PRIOR_GAP
+    clock_time = moved if inputs[clock] != loaded[clock] else None
+    others_time = moved + PRIOR_GAP if clock_time is not None else moved
+    return clock_time, others_time
+
+
+def _prior_edges(loaded, inputs, clock):
+    clock_time, others_time = _prior_times(loaded, inputs, clock)
+    edges = {pin: [] for pin in loaded}
+    edges[clock] = [LEAD, LEAD + PRIOR_WIDTH] + ([clock_time] if clock_time is not None else [])
+    for pin, level in inputs.items():
+        if pin != clock and level != loaded[pin]:
+            edges[pin].append(others_time)
+    return {pin: [(seconds(time), seconds(PRIOR_SLEW)) for time in times] for pin, times in edges.items()}
+
+
+def _begin(loaded, inputs, clock):
+    return _prior_times(loaded, inputs, clock)[1] + PRIOR_SETTLE
 
 
 def ic_lines(discovery, levels, vdd):
@@ -131,16 +221,21 @@ def _ramp(start_level, time, slew):
     return [(f"{{{time}-{slew}/1.6}}", first), (f"{{{time}+{slew}/1.6}}", second)]
 
 
-def _source(pin, start_level, edges):
+def _ramps(start_level, edges):
     points = [("0", "{vdd}" if start_level else "0")]
     level = start_level
     for time, slew in edges:
         points += _ramp(level, time, slew)
         level = 1 - level
+    return points
+
+
+def _source(pin, start_level, edges):
+    points = _ramps(start_level, edges)
     return f"v{pin.lower()} {pin} 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
 
 
-def _pulse(pin, start_level):
+def _pulse(pin, start_level, prior, start):
     """Clock pulse 50 %-to-50 % wide `off`; below one full ramp it becomes a runt triangle."""
     ramp = "(rslew/0.8)"
     begin = "(tc-rslew/1.6)"
@@ -148,13 +243,32 @@ def _pulse(pin, start_level):
     share = f"min(1,(off+{ramp})/(2*{ramp}))"
     peak = f"{{vdd*{share}}}" if start_level == 0 else f"{{vdd-vdd*{share}}}"
     rest = "{vdd}" if start_level else "0"
-    points = [("0", rest), (f"{{{begin}}}", rest), (f"{{{begin}+{rise}}}", peak),
-              (f"{{max(td-rslew/1.6,{begin}+{rise}+1f)}}", peak), ("{td+rslew/1.6}", rest)]
+    points = _ramps(start, prior) + [(f"{{{begin}}}", rest), (f"{{{begin}+{rise}}}", peak),
+                                     (f"{{max(td-rslew/1.6,{begin}+{rise}+1f)}}", peak), ("{td+rslew/1.6}", rest)]
     return f"v{pin.lower()} {pin} 0 pwl(" + " ".join(f"{t} {v}" for t, v in points) + ")"
 
 
 def _static(pin, level):
     return f"v{pin.lower()} {pin} 0 {'{vdd}' if level else '0'}"
+
+
+def _stimulus(cell, case, start, moving):
+    """Sources of every input: the clock-in edges, then the measured edges in `moving`."""
+    loaded = {pin: _level_before(case.inputs[pin], start.edges[pin]) for pin in cell.inputs}
+    sources = []
+    for pin in cell.inputs:
+        prior = start.edges[pin]
+        if pin in moving:
+            sources.append(moving[pin](loaded[pin], prior))
+        elif prior:
+            sources.append(_source(pin, loaded[pin], prior))
+        else:
+            sources.append(_static(pin, case.inputs[pin]))
+    return sources
+
+
+def _level_before(level, edges):
+    return level if len(edges) % 2 == 0 else 1 - level
 
 
 # ---------------------------------------------------------------------------
@@ -171,25 +285,15 @@ def serpentine(rows, columns):
 def delay_deck(setup, arc, case, points):
     cell, header = setup.cell, setup.header
     output = arc.pin
-    # data moves to its level at the lead, so floating stack nodes carry the charge of a real cycle
-    start = case.prior or case.inputs
-    sources = []
-    for pin in cell.inputs:
-        level = case.inputs[pin]
-        if pin == arc.related_pin:
-            sources.append(_source(pin, level, [("tedge", "slew")]))
-        elif start[pin] != level:
-            sources.append(_source(pin, start[pin], [(seconds(LEAD), seconds(PRIOR_SLEW))]))
-        else:
-            sources.append(_static(pin, level))
-    levels = initial_levels(setup.discovery, start, case.output_start)
-    lead = LEAD + PRIOR_SETTLE if case.prior else LEAD
+    start = clock_in(setup.discovery, case)
+    moving = {arc.related_pin: lambda level, prior: _source(arc.related_pin, level, prior + [("tedge", "slew")])}
+    sources = _stimulus(cell, case, start, moving)
     rise = case.table == "rise"
     blocks = []
     for index, (slew, load) in points:
         blocks.append(render("delay_point.sp", {
             "POINT": index, "SLEW": seconds(slew), "LOAD": seconds(load),
-            "LEAD": seconds(lead), "SETTLE": seconds(DELAY_SETTLE),
+            "LEAD": seconds(start.begin), "WAIT": seconds(PRIOR_SETTLE), "SETTLE": seconds(DELAY_SETTLE),
             "SETTLE_PER_FF": seconds(SETTLE_PER_FF), "MAX_STEP": seconds(MAX_STEP), "MAX_EXTEND": MAX_EXTEND,
             "OUTPUT": output, "RELATED": arc.related_pin,
             "RELATED_EDGE": case.related_edge, "OUTPUT_EDGE": case.table,
@@ -200,7 +304,7 @@ def delay_deck(setup, arc, case, points):
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
-        "CELL": cell.name, "OUTPUT": output, "IC": ic_lines(setup.discovery, levels, setup.vdd),
+        "CELL": cell.name, "OUTPUT": output, "IC": ic_lines(setup.discovery, start.levels, setup.vdd),
         "SAVE": _probes(cell), "SLEW_LOWER": f"{header.slew_lower_rise / 100:g}", "SLEW_UPPER": f"{header.slew_upper_rise / 100:g}",
         "POINTS": "\n".join(blocks),
     })
@@ -223,7 +327,8 @@ def measure_delay(setup, arc, case, slews=None, loads=None):
         if record.get("class") != "pass":
             raise MeasureError(f"{setup.cell.name} {arc.name} {case.table} point {index}: "
                                f"output started at {record.get('start')} V and ended at {record.get('level')} V "
-                               f"after {int(record.get('extended', 0))} longer windows, not within 10 % of the "
+                               f"after {int(record.get('waited', 0))} longer waits and "
+                               f"{int(record.get('extended', 0))} longer windows, not within 10 % of the "
                                f"expected rails; deck {setup.folder(job)}/deck.sp")
         found[index] = (record["delay"] / header.time_scale, record["transition"] / header.time_scale)
     missing = [index for index, _ in points if index not in found]
@@ -247,18 +352,14 @@ def _job_name(arc):
 def search_deck(setup, arc, case, points, seeded=True, confirm=False):
     cell, header = setup.cell, setup.header
     output = setup.discovery.outputs[0]
-    sources = []
-    for pin in cell.inputs:
-        level = case.inputs[pin]
-        if arc.kind == "mpw" and pin == arc.related_pin:
-            sources.append(_pulse(pin, level))
-        elif pin == arc.related_pin:
-            sources.append(_source(pin, level, [("tc", "rslew")]))
-        elif pin == arc.pin:
-            sources.append(_source(pin, level, [("td", "cslew")]))
-        else:
-            sources.append(_static(pin, level))
-    levels = initial_levels(setup.discovery, case.inputs, case.output_start)
+    start = clock_in(setup.discovery, case)
+    if arc.kind == "mpw":
+        moving = {arc.related_pin: lambda level, prior: _pulse(arc.related_pin, case.inputs[arc.related_pin],
+                                                                prior, level)}
+    else:
+        moving = {arc.related_pin: lambda level, prior: _source(arc.related_pin, level, prior + [("tc", "rslew")]),
+                  arc.pin: lambda level, prior: _source(arc.pin, level, prior + [("td", "cslew")])}
+    sources = _stimulus(cell, case, start, moving)
 
     if case.criterion == "delay":
         trig_pin, trig_edge = case.delay_from
@@ -276,23 +377,28 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False):
             "FAR_PASS": seconds(far_pass), "FAR_FAIL": seconds(far_fail),
             "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
             "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
-            "DATA_SIGN": case.data_sign, "LEAD": seconds(LEAD), "SETTLE": seconds(SEARCH_SETTLE),
+            "DATA_SIGN": case.data_sign, "LEAD": seconds(start.begin), "WAIT": seconds(PRIOR_SETTLE),
+            "SETTLE": seconds(SEARCH_SETTLE), "MAX_EXTEND": MAX_EXTEND,
             "MAX_STEP": seconds(MAX_STEP), "OUTPUT": output,
             "START": case.output_start, "FINAL": case.output_final,
             "MEASURE": measure, "CRITERION_DELAY": int(case.criterion == "delay"),
             "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
             "CONFIRM": int(confirm),
         }))
-    load = header.delay_loads[0] * header.capacitance_scale
+    load = constraint_load(header)
     return render("search.sp", {
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
         "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load), "SAVE": _probes(cell),
-        "IC": ic_lines(setup.discovery, levels, setup.vdd),
+        "IC": ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
         "POINTS": "\n".join(blocks),
     })
+
+
+def constraint_load(header):
+    return header.delay_loads[CONSTRAINT_LOAD_INDEX] * header.capacitance_scale
 
 
 def bracket(arc, constrained, related):

@@ -263,6 +263,15 @@ def run(deck_text, folder, files=None, cache_dir="build/cache", osdi=None):
     except FileNotFoundError:
         raise RunError(f"{deck_path}: ngspice not found on PATH") from None
 
+    # Two runs sharing a folder would store one deck's lines under the other's key
+    try:
+        unchanged = deck_path.read_text(encoding=ENCODING) == deck_text
+    except OSError:
+        unchanged = False
+    if not unchanged:
+        raise RunError(f"{deck_path}: the run folder was changed by another run while ngspice ran; "
+                       f"every job needs a folder of its own")
+
     # Checks and records
     log_text = log_path.read_text(encoding=ENCODING, errors="replace")
     check_log(log_text, deck_path, log_path)

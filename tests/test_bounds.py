@@ -61,6 +61,16 @@ def test_criteria_are_kept_apart():
     assert picked["trials"] == 6
 
 
+def test_wait_for_the_start_state_counts_as_a_transient_only():
+    wait = {"point": 0, "phase": "wait", "offset": 100 * PS, "start": 0.3, "lead": 3e-10}
+    trials = [wait, trial(100, 1, 1, phase=0, delay=60.0), trial(-100, 0, phase=2), trial(8.0, 1, 0),
+              trial(8.05, 1, 1), trial(6.0, 0), trial(6.1, 1, 0)]
+    picked = bounds.pick_points(trials + [done()], [0], "setup_rising", "t")[0]
+    assert picked["pushout"] == pytest.approx(8.05 * PS)
+    assert picked["reference"] == pytest.approx(60 * PS)
+    assert picked["trials"] == 7
+
+
 def test_stopped_search_fails_the_point():
     trials = [trial(100, 1, phase=0), trial(-100, 1, phase=2)]
     with pytest.raises(BoundError, match="point 0 stopped"):

@@ -63,17 +63,67 @@ def test_fin_change_misses_the_cache(tmp_path):
 
 
 def test_wrong_initial_state_is_named(tmp_path, monkeypatch):
-    right = measure.initial_levels
+    # no clock-in cycle, and .ic from the opposite stored state
+    def unclocked(discovery, case):
+        levels = measure.initial_levels(discovery, {**case.inputs, "D": 1 - case.inputs["D"]},
+                                        1 - case.output_start)
+        return measure.Start(levels, {pin: [] for pin in discovery.cell.inputs}, measure.LEAD)
 
-    def opposite(discovery, inputs, output_level):
-        return right(discovery, {**inputs, "D": 1 - inputs["D"]}, 1 - output_level)
-
-    monkeypatch.setattr(measure, "initial_levels", opposite)
+    monkeypatch.setattr(measure, "clock_in", unclocked)
     cell = netlist.read_cell("TLATx1", path=CASES / "latch_small.sp")
     setup = setup_for(cell, tmp_path)
     arc = find(arcs.candidates(setup.discovery), "rising_edge")
     with pytest.raises(measure.MeasureError, match=r"CLK->Q rising_edge rise point 0: output started at"):
         measure.measure_delay(setup, arc, arc.cases[0], slews=[10], loads=[1.44])
+
+
+def test_start_state_is_clocked_in():
+    cell = netlist.read_cell("DFFHQNx1")
+    discovery = classify.discover(cell)
+    hold = find(arcs.candidates(discovery), "hold_rising")
+    fall = next(case for case in hold.cases if case.table == "fall")
+
+    # D falling in hold: a low D is clocked in, so QN starts high, then D rises
+    start = measure.clock_in(discovery, fall)
+    clock, data = start.edges["CLK"], start.edges["D"]
+    assert len(clock) == 2 and len(data) == 1
+    assert float(clock[0][0]) < float(clock[1][0]) < float(data[0][0]) < start.begin
+    assert start.levels["QN"] == "1"
+
+    # D falling in setup: the old D is the one clocked in and stays
+    setup = find(arcs.candidates(discovery), "setup_rising")
+    start = measure.clock_in(discovery, next(case for case in setup.cases if case.table == "fall"))
+    assert start.edges["D"] == [] and start.levels["QN"] == "0"
+
+
+def test_latch_start_opens_after_the_cycle():
+    cell = netlist.read_cell("DHLx1")
+    discovery = classify.discover(cell)
+    setup = find(arcs.candidates(discovery), "setup_falling")
+    start = measure.clock_in(discovery, setup.cases[0])
+    # closed, open, closed, then open for the measured closing edge
+    assert len(start.edges["CLK"]) == 3 and start.edges["D"] == []
+
+
+def test_start_state_no_data_can_store_is_named():
+    cell = netlist.read_cell("DFFASRHQNx1")
+    discovery = classify.discover(cell)
+    # RESETN low forces QN high whatever is clocked in
+    forced = {"CLK": 0, "D": 0, "RESETN": 0, "SETN": 1}
+    assert measure.clock_in(discovery, arcs.Case("fall", forced, 1, 0, "rise")).levels["QN"] == "1"
+    with pytest.raises(measure.MeasureError, match="no data levels clocked in give QN=0"):
+        measure.clock_in(discovery, arcs.Case("rise", forced, 0, 1, "rise"))
+
+
+def test_gate_output_settles_before_the_measured_edge(tmp_path):
+    # the preamble's last clock edge moves GCLK, which at 23.04 fF needs more than 100 ps
+    setup = characterize.prepare("ICGx1", "tt", tmp_path, kinds=(classify.CLOCK_GATE,))
+    arc = next(c for c in arcs.candidates(setup.discovery) if c.name == "CLK->GCLK combinational when ENA * !SE")
+    rise = next(case for case in arc.cases if case.table == "rise")
+    _, _, result = measure.measure_delay(setup, arc, rise, slews=[5], loads=[23.04])
+    (record,) = result.records
+    assert record["waited"] >= 1
+    assert abs(record["start"]) < 0.007
 
 
 # ---------------------------------------------------------------------------
@@ -157,7 +207,7 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
     delay_arc = find(arcs.candidates(setup.discovery), "rising_edge")
     fall = next(c for c in delay_arc.cases if c.table == "fall")
     delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5],
-                                        loads=[setup.header.delay_loads[0]])
+                                        loads=[setup.header.delay_loads[measure.CONSTRAINT_LOAD_INDEX]])
     first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0][0]["delay"]
     assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
 

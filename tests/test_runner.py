@@ -157,6 +157,14 @@ def test_card_warnings_pass():
         runner.check_log(failed, "deck.sp")
 
 
+def test_folder_rewritten_during_the_run_is_not_cached(tmp_path):
+    cache = tmp_path / "cache"
+    deck = control('shell echo "* another job" > deck.sp', 'echo "OLF trial=1"', 'echo "OLF end"')
+    with pytest.raises(RunError, match="changed by another run"):
+        runner.run(deck, tmp_path / "run", cache_dir=cache)
+    assert not cache_files(cache)
+
+
 def test_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     runner.ngspice_version.cache_clear()

@@ -14,6 +14,9 @@ else
 end
 let width = @SEED_WIDTH@
 let widened = 0
+let lead = @LEAD@
+let wait = @WAIT@
+let waited = 0
 let pfhi = 1
 let pflo = -1
 let refdelay = 0
@@ -43,9 +46,9 @@ while phase < 5
   if @DATA_SIGN@ * offset < 0
     let early = -@DATA_SIGN@ * offset
   end
-  let tc = @LEAD@ + rslew / 1.6 + cslew / 1.6 + early
+  let tc = lead + rslew / 1.6 + cslew / 1.6 + early
   let td = tc + @DATA_SIGN@ * offset
-  let tpre = @LEAD@ - 5p
+  let tpre = lead - 5p
   let tlast = tc + rslew / 1.6
   if td + cslew / 1.6 > tlast
     let tlast = td + cslew / 1.6
@@ -99,67 +102,83 @@ while phase < 5
       let pushed = 0
     end
   end
-  if stateok = 0
-    echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=badstate start=$&mstart level=$&mend"
-    let phase = 9
+  * an output still moving after the start-up cycle gets a longer wait, and the trial runs again
+  let retry = 0
+  if abs(mstart - @START@ * vdd) > near / 10
+    if waited < @MAX_EXTEND@
+      let retry = 1
+    end
+  end
+  if retry = 1
+    echo "OLF point=@POINT@ phase=wait offset=$&offset start=$&mstart lead=$&lead"
+    let waited = waited + 1
+    let lead = lead + wait
+    let wait = wait * 2
   else
-    echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=$&passed push=$&pushed level=$&mend high=$&mmax low=$&mmin delay=$&delay"
+    if stateok = 0
+      echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=badstate start=$&mstart level=$&mend"
+      let phase = 9
+    else
+      echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=$&passed push=$&pushed level=$&mend high=$&mmax low=$&mmin delay=$&delay"
+    end
   end
 
   * next step
-  if passed = 1
-    if offset < pfhi
-      let pfhi = offset
-    end
-  else
-    if offset > pflo
-      let pflo = offset
-    end
-  end
-  if phase = 0
-    if passed = 0
-      let phase = 9
+  if retry = 0
+    if passed = 1
+      if offset < pfhi
+        let pfhi = offset
+      end
     else
-      * unseeded, the reference trial is the far-pass end
-      let phase = 2
-      if haveseed = 1
-        let phase = 1
+      if offset > pflo
+        let pflo = offset
       end
     end
-  else
-    if phase = 1
-      if pushed = 1
-        let phase = 2
+    if phase = 0
+      if passed = 0
+        let phase = 9
       else
-        let lo = hi
-        let hi = hi + width
-        let width = width * 2
-        let widened = widened + 1
+        * unseeded, the reference trial is the far-pass end
+        let phase = 2
+        if haveseed = 1
+          let phase = 1
+        end
       end
     else
-      if phase = 2
-        if passed = 0
-          let phase = 3
+      if phase = 1
+        if pushed = 1
+          let phase = 2
         else
-          if pushed = 1
-            let hi = lo
-          end
-          let lo = lo - width
+          let lo = hi
+          let hi = hi + width
           let width = width * 2
           let widened = widened + 1
         end
       else
-        if phase = 3
-          if pushed = 1
-            let hi = offset
+        if phase = 2
+          if passed = 0
+            let phase = 3
           else
-            let lo = offset
+            if pushed = 1
+              let hi = lo
+            end
+            let lo = lo - width
+            let width = width * 2
+            let widened = widened + 1
           end
         else
-          if passed = 1
-            let pfhi = offset
+          if phase = 3
+            if pushed = 1
+              let hi = offset
+            else
+              let lo = offset
+            end
           else
-            let pflo = offset
+            if passed = 1
+              let pfhi = offset
+            else
+              let pflo = offset
+            end
           end
         end
       end

@@ -9,7 +9,7 @@ Two commands are needed, from the project root:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages and builds the default library (DFFHQNx1 and DHLx1 at TT) in `build/lib/tt/olarcfinder_tt.lib` |
-| `make check` | runs the tests, builds the CI sample from an empty cache, prints the search cost, compares the six cells of release 0.1 with the kit and runs `signoff run` |
+| `make check` | runs the tests, builds the CI sample from an empty cache, prints the search cost, compares the six cells of release 0.1 with the kit, re-simulates the listed setup and hold points of the sample in direct runs and runs `signoff run` |
 
 The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Only a run of `signoff run signoff/olarcfinder.toml` whose last line is `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
 
@@ -23,6 +23,10 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 | `characterize CELL... --corner tt` | one Liberty file and one JSON report per cell in `build/lib/tt/cells/` |
 | `compare CELL...` or `compare --all` | class, candidate, confirmed and rejected arcs of each cell, and every difference from the kit's Liberty, each marked explained or not |
 | `bench REPORT.json...` | transients per constraint point (mean and worst), wall time and peak ngspice session memory |
+
+`python3 -m olarcfinder.verify LIB --points FILE` reads each listed setup or hold value from a written Liberty (bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. They start from power-up with no `.ic` and clock the start state in with edges at the point's own slews. They judge each run by the definitions of section 3.2 with values of their own, so that a fault shared by both paths is less likely. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, the output must be within 10 % of its rail 300 ps after the last ramp ends, and the time step is at most 1 ps. The output load is 1.44 fF and f is 0.10, both set by option. A point holds when the inside run passes and the outside run fails. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead. The command prints one line a point and exits 1 on any miss. `tests/cases/direct_runs.txt` is the list that `make verify` runs on the CI sample.
+
+`python3 -m olarcfinder.pulses LIB --run TEXT --out FILE` tabulates every `min_pulse_width` table of a written Liberty against the kit's at each slew and marks the runt points (section 3.2).
 
 `python3 -m olarcfinder.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault.
 
@@ -38,7 +42,44 @@ An input is asynchronous when one of its levels sets the outputs and some net of
 
 The `when` conditions of an arc come from its side inputs (every input but the related and constrained pins), the clock first and then in port order. A side input splits the condition when it drives a device on a storage or output net, or when its level can move such a net under the levels chosen so far. The other side inputs are dropped. A condition is kept when every table of the arc is sensitised under it. An arc with more than one condition, or with one that names a pin, is written once per condition and once without `when` as the point-by-point worst of them (largest delay with its own transition, largest constraint or width). A condition that leaves pins out is measured at every level of them and is the worst of those runs, because a pin that moves no stored level can still sit in the stack of the data path. A data pin that selects the output edge, such as D for a clock-to-output arc, is part of the arc's stimulus and not of its condition. The enable level of a latch's data-to-output arc is part of the arc. Where a clock gate turns off or stays off, its setup and hold tables are judged on the gated clock staying at its idle level, with an excursion of at most f of the swing.
 
-Each simulation job is one ngspice session that loops over the points of one table. Decks start from `uic` with `.ic` on every net, taken from the switch-level solution, and a clocked arc's data moves to its level 100 ps before the measured edge. Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs.
+Each simulation job is one ngspice session that loops over the points of one table. Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs.
+
+### 3.1 Stimulus and start state
+
+Every deck starts from `uic` with `.ic` on every net, because the operating point does not converge on the extracted flops. The start state is then clocked in before anything is measured. A `.ic` alone leaves a floating stack node at the rail it was given, where a real cycle leaves it at the charge of its last connection. On DFFHQNx1 that node sits in the data input stage, and with it at the `.ic` rail the D-falling hold at 320 ps of D slew, 160 ps of clock slew and 0.72 fF came out at 21.2 ps against 25.6 ps with the state clocked in. The table below gives the preamble of every delay, constraint and pulse-width deck. Times are those of the 50 % points, and every preamble edge is a 10 ps ramp.
+
+| Step | Time | Inputs |
+|---|---|---|
+| Start | 0 | clock at its resting level (idle for a flop, closed for a latch or clock gate), data at levels that store the wanted state, asynchronous pins off; `.ic` from the switch-level state that this cycle stores |
+| Clock cycle | 40 ps and 120 ps | the clock leaves its resting level and returns, which stores the state |
+| Clock start level | 160 ps | only when the arc starts with the clock at its other level |
+| Other inputs | 40 ps after the last clock edge | every other input takes the level the arc starts from |
+| Measured edges | from 100 ps after the last preamble edge | the related and constrained edges of the point |
+
+The data levels for the cycle are the arc's own when they store the wanted state, and otherwise the first vector that does at switch level from every stored state. The output is checked 2 to 5 ps before the measured edges. One that is more than 1 % of the swing from its start rail is still settling from the preamble (a clock gate's output follows the clock, and an asynchronous pin moved in the preamble forces the output), so the measured edges are moved 100 ps later, then 200 and 400 ps more, at most three times. A point whose output is then more than 10 % from its start rail fails the job.
+
+### 3.2 Definitions
+
+The table below gives the definitions needed to reproduce a number of the written Liberty and of the JSON report.
+
+| Figure | Definition |
+|---|---|
+| Input edge | straight ramp whose 10 to 90 % time is the index slew, so the whole swing lasts slew / 0.8 |
+| Delay | 50 % of the related pin's measured edge to the last 50 % crossing of the output in its final direction |
+| Transition | last crossings of the output's 10 and 90 % levels |
+| Load | the index load for delay tables, 1.44 fF (the second load index) for every constraint and pulse-width search |
+| Constraint offset | time between the 50 % points of the constrained edge and the clock edge, positive when the data edge leads the clock for setup and trails it for hold |
+| Push-out reference | the same delay at the far-pass offset, (constrained slew + related slew) / 1.6 + 100 ps, from the clock's capturing edge for a flop or clock gate and from the data edge for a latch's setup; for a pulse width, a pulse slew / 0.8 + 400 ps wide |
+| Excursion | largest departure of the output from its start rail between 5 ps before the first measured edge and the window's end, for a latch's hold and where a clock gate stays off |
+| Window end | 150 ps after the last measured ramp ends; the output must be within 10 % of its expected rail there |
+| Bound | least passing offset above the greatest failing one, closed to 0.1 ps |
+| Pulse width | time between the 50 % crossings of a pulse whose two edges have the index slew |
+| Runt point | a pulse width below slew (10/90 % thresholds), where the pulse is a triangle that peaks at (width + ramp) / (2 ramp) of the swing with ramp = slew / 0.8 and never reaches the upper slew threshold |
+| Side state | an input outside the arc is at the level of the arc's `when`; an arc whose condition leaves a pin free is the worst over both levels of it; asynchronous pins are held off |
+
+A constraint table has no load axis, and a latch's setup, judged on the data-to-output push-out, grows with the load its output drives. For DHLx1 with D falling at 320 ps on both pins the bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF (direct runs, `python3 -m olarcfinder.verify LIB --points tests/cases/direct_runs.txt --fine --load L`). A latch that drives more than 1.44 fF needs more setup than its table holds. The flop's hold moves the other way and shrinks with load.
+
+The pulse width table keeps the measured boundary at a runt point, because a width raised to a floor could never fail just outside it in a direct run. The JSON report lists the runt points of every pulse-width table with the peak level in volts.
 
 Results are cached in `build/cache` under the SHA-256 of the deck with its includes expanded, the `.spiceinit` and `ngspice -v`. A failed run is never cached.
 

@@ -100,11 +100,11 @@ The table below gives the six cells of release 0.1 as `python3 -m olarcfinder co
 
 ## 5. Measured cost
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 09321b8 on 2026-12-19 on an 8-core machine, read with `python3 -m olarcfinder bench build/lib/tt/cells/*.json`. `reports/ci_sample_tt.md` holds the full table of that run.
+The figures below come from one run of `bash .ci/run` in a clean clone of commit 8b009e4 on 2026-12-19 on an 8-core machine, read with `python3 -m olarcfinder bench build/lib/tt/cells/*.json`. `reports/ci_sample_tt.md` holds the full table of that run.
 
 | Target | Wall time | Transients per constraint point (mean, worst) | Largest ngspice session |
 |---|---|---|---|
-| `build/lib/tt/cells/DFFHQNx1.lib` | 247 s | 16.0, 26 (both cells) | 21.9 MB |
-| `build/lib/tt/cells/DHLx1.lib` | 137 s | | 21.3 MB |
+| `build/lib/tt/cells/DFFHQNx1.lib` | 272 s | 16.5, 26 (both cells) | 22.2 MB |
+| `build/lib/tt/cells/DHLx1.lib` | 208 s | | 21.5 MB |
 
-The whole `.ci/run` took 7 min 48 s of wall time and 29.7 minutes of CPU. `compare --all` over the six cells took 9.8 s of wall time and 49 s of CPU from an empty cache with 8 workers (66 confirmation jobs, 16 of them runs at the levels that conditions leave free, while the worst-of arcs need none). On a 2-core machine the same CPU time would take about 15 minutes, which was not measured.
+The whole `.ci/run` took 9 min 38 s of wall time and 37.3 minutes of CPU, against 7 min 48 s and 29.7 minutes for commit 09321b8, before every deck clocked its start state in. `make verify` runs 18 transients, which took 6.8 s of wall time on eight workers when timed once outside CI (`time make verify WORKERS=8`). `compare --all` over the six cells took 9.8 s of wall time and 49 s of CPU from an empty cache with 8 workers on commit 09321b8 (66 confirmation jobs, 16 of them runs at the levels that conditions leave free, while the worst-of arcs need none), which was not measured again. On a 2-core machine the CPU time of the CI run would take about 19 minutes, which was not measured.

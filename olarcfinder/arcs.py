@@ -243,6 +243,26 @@ def _with_conditions(levels, base, side, make_cases):
     return result + [base]
 
 
+def _setup_hold(d, levels, function, clock_level, suffix, inactive, make_case):
+    """Setup and hold of every data pin, each edge of the pin made into a case by `make_case`."""
+    clock, data = d.clock, d.data_inputs
+    result = []
+    for pin in data:
+        others = [p for p in data if p != pin]
+        side = _side_order(d, {clock, pin}) if others or inactive else []
+        for timing in ("setup", "hold"):
+            def make_cases(full, pin=pin, timing=timing):
+                edges = _data_edges(function, data, pin, full)
+                if edges is None or _asserted(full, inactive):
+                    return None
+                return [make_case(timing, pin, edge, {clock: clock_level, **old, **inactive}, old_out, new_out)
+                        for edge, old, old_out, new_out in edges]
+
+            arc = Candidate(pin, clock, f"{timing}_{suffix}", kind="constraint")
+            result += _with_conditions(levels, arc, side, make_cases)
+    return result
+
+
 # ---------------------------------------------------------------------------
 # Flip-flop
 # ---------------------------------------------------------------------------
@@ -266,27 +286,12 @@ def _flip_flop(d):
     result.append(arc)
 
     # setup and hold of every data pin
-    for pin in data:
-        others = [p for p in data if p != pin]
-        side = _side_order(d, {clock, pin}) if others or inactive else []
-        for timing in ("setup", "hold"):
-            def make_cases(full, pin=pin, timing=timing):
-                edges = _data_edges(next_state, data, pin, full)
-                if edges is None or _asserted(full, inactive):
-                    return None
-                cases = []
-                for edge, old, old_out, new_out in edges:
-                    inputs = {clock: idle, **old, **inactive}
-                    if timing == "setup":
-                        cases.append(Case(edge, inputs, old_out, new_out, capture_edge, edge, -1,
-                                          delay_from=(clock, capture_edge)))
-                    else:
-                        cases.append(Case(edge, inputs, new_out, old_out, capture_edge, edge, +1,
-                                          delay_from=(clock, capture_edge)))
-                return cases
+    def flop_case(timing, pin, edge, inputs, old_out, new_out):
+        if timing == "setup":
+            return Case(edge, inputs, old_out, new_out, capture_edge, edge, -1, delay_from=(clock, capture_edge))
+        return Case(edge, inputs, new_out, old_out, capture_edge, edge, +1, delay_from=(clock, capture_edge))
 
-            arc = Candidate(pin, clock, f"{timing}_{suffix}", kind="constraint")
-            result += _with_conditions(levels, arc, side, make_cases)
+    result += _setup_hold(d, levels, next_state, idle, suffix, inactive, flop_case)
 
     # clock pulse widths: the high pulse is rise_constraint, the low pulse fall_constraint
     def pulse_cases(full):
@@ -432,27 +437,13 @@ def _latch(d):
 
     # setup and hold at the closing edge
     suffix = "rising" if closing == RISE else "falling"
-    for pin in data:
-        others = [p for p in data if p != pin]
-        side = _side_order(d, {clock, pin}) if others or inactive else []
-        for timing in ("setup", "hold"):
-            def make_cases(full, pin=pin, timing=timing):
-                edges = _data_edges(data_in, data, pin, full)
-                if edges is None or _asserted(full, inactive):
-                    return None
-                cases = []
-                for edge, old, old_out, new_out in edges:
-                    inputs = {clock: open_level, **old, **inactive}
-                    if timing == "setup":
-                        cases.append(Case(edge, inputs, old_out, new_out, closing, edge, -1,
-                                          delay_from=(pin, edge)))
-                    else:
-                        cases.append(Case(edge, inputs, old_out, old_out, closing, edge, +1,
-                                          criterion="excursion"))
-                return cases
 
-            arc = Candidate(pin, clock, f"{timing}_{suffix}", kind="constraint")
-            result += _with_conditions(levels, arc, side, make_cases)
+    def latch_case(timing, pin, edge, inputs, old_out, new_out):
+        if timing == "setup":
+            return Case(edge, inputs, old_out, new_out, closing, edge, -1, delay_from=(pin, edge))
+        return Case(edge, inputs, old_out, old_out, closing, edge, +1, criterion="excursion")
+
+    result += _setup_hold(d, levels, data_in, open_level, suffix, inactive, latch_case)
 
     # pulse width of the open phase only: a closed phase stores nothing new
     def pulse_cases(full):

@@ -118,6 +118,7 @@ def _fill_floating(cell, levels):
 class Start:
     """Edges that store the start state through one clock cycle, then set the case's levels."""
     levels: dict
+    inputs: dict
     edges: dict
     begin: float
 
@@ -166,7 +167,7 @@ def clock_in(discovery, case):
             stored = stored or cycled
         else:
             edges = _prior_edges(loaded, case.inputs, clock)
-            return Start(_fill_floating(cell, stored), edges, _begin(loaded, case.inputs, clock))
+            return Start(_fill_floating(cell, stored), loaded, edges, _begin(loaded, case.inputs, clock))
     raise MeasureError(f"{cell.name}: no data levels clocked in give {output}={case.output_start} "
                        f"with {', '.join(f'{k}={v}' for k, v in case.inputs.items())}")
 
@@ -254,21 +255,16 @@ def _static(pin, level):
 
 def _stimulus(cell, case, start, moving):
     """Sources of every input: the clock-in edges, then the measured edges in `moving`."""
-    loaded = {pin: _level_before(case.inputs[pin], start.edges[pin]) for pin in cell.inputs}
     sources = []
     for pin in cell.inputs:
         prior = start.edges[pin]
         if pin in moving:
-            sources.append(moving[pin](loaded[pin], prior))
+            sources.append(moving[pin](start.inputs[pin], prior))
         elif prior:
-            sources.append(_source(pin, loaded[pin], prior))
+            sources.append(_source(pin, start.inputs[pin], prior))
         else:
             sources.append(_static(pin, case.inputs[pin]))
     return sources
-
-
-def _level_before(level, edges):
-    return level if len(edges) % 2 == 0 else 1 - level
 
 
 # ---------------------------------------------------------------------------

@@ -412,6 +412,46 @@ class Result:
         return verdict(self.inside, self.outside)
 
 
+@dataclass
+class Bench:
+    """Everything the direct runs of one point share."""
+    point: Point
+    cell: object
+    group: object
+    storage: Storage
+    pin: str
+    clock: str
+    sides: dict
+    corner: object
+    vdd: float
+    temperature: float
+    load: float
+    root: Path
+
+    @property
+    def far(self):
+        return self.point.constrained / 0.8 + self.point.related / 0.8 + FAR / PS
+
+    def deck(self, offset):
+        trial_ = trial(self.storage, self.point, self.pin, self.clock, offset, self.sides, self.vdd)
+        return trial_, deck_text(trial_, self.cell, self.corner, self.vdd, self.temperature, self.load * FF)
+
+    def job(self, folder, deck):
+        return (deck, self.root / "verify" / self.point.cell / folder, self.cell.spice(),
+                str(self.root / "cache"), str(kit.osdi_path()))
+
+
+def bench_for(library_path, point, corner_name, root, load, header=None, group=None):
+    header = header or libfile.read_header(library_path)
+    cell = netlist.read_cell(point.cell)
+    group = group or libfile.read_cells(library_path, [cell.name])[cell.name]
+    storage = storage_of(group)
+    pin = _constrained_pin(group, point)
+    clock = related_pin(group, pin, point)
+    return Bench(point, cell, group, storage, pin, clock, _side_levels(storage, cell, point, pin, clock),
+                 kit.corner(corner_name), header.voltage, header.temperature, load, Path(root))
+
+
 def _run(deck, folder, cell_text, cache, osdi):
     return runner.run(deck, folder, files={"cell.sp": cell_text}, cache_dir=cache, osdi=osdi)
 
@@ -427,32 +467,18 @@ def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.
                 margin=MARGIN / PS):
     """Three runs a point: far-pass reference, written value plus and minus the margin."""
     header = libfile.read_header(library_path)
-    names = sorted({point.cell for point in points})
-    cells = {name: netlist.read_cell(name) for name in names}
-    groups = libfile.read_cells(library_path, [cells[name].name for name in names])
-    corner = kit.corner(corner_name)
-    vdd, temperature = header.voltage, header.temperature
-    osdi = str(kit.osdi_path())
-    cache = str(Path(root) / "cache")
+    names = {point.cell: netlist.read_cell(point.cell).name for point in points}
+    groups = libfile.read_cells(library_path, sorted(set(names.values())))
 
     planned, jobs = [], []
     for number, point in enumerate(points):
-        cell = cells[point.cell]
-        group = groups[cell.name]
-        storage = storage_of(group)
-        pin = _constrained_pin(group, point)
-        clock = related_pin(group, pin, point)
-        sides = _side_levels(storage, cell, point, pin, clock)
-        written = constraint_value(group, pin, point)
-        far = point.constrained / 0.8 + point.related / 0.8 + FAR / PS
-        offsets = {"reference": far, "inside": written + margin, "outside": written - margin}
+        place = bench_for(library_path, point, corner_name, root, load, header, groups[names[point.cell]])
+        written = constraint_value(place.group, place.pin, point)
+        offsets = {"reference": place.far, "inside": written + margin, "outside": written - margin}
         trials = {}
         for name, offset in offsets.items():
-            trial_ = trial(storage, point, pin, clock, offset, sides, vdd)
-            folder = Path(root) / "verify" / point.cell / f"point{number:02d}_{name}"
-            deck = deck_text(trial_, cell, corner, vdd, temperature, load * FF)
-            jobs.append((f"{point.label} {name}", _run, (deck, folder, cell.spice(), cache, osdi)))
-            trials[name] = trial_
+            trials[name], deck = place.deck(offset)
+            jobs.append((f"{point.label} {name}", _run, place.job(f"point{number:02d}_{name}", deck)))
         planned.append((point, written, trials))
 
     outcomes = runner.run_pool(jobs, workers)
@@ -460,6 +486,7 @@ def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.
     for index, (point, written, trials) in enumerate(planned):
         records = {name: _merged(outcomes[3 * index + k].records)
                    for k, name in enumerate(("reference", "inside", "outside"))}
+        vdd = header.voltage
         if not outcome(records["reference"], trials["reference"], None, vdd, pushout):
             raise VerifyError(f"{point.where}: {point.label}: the far-pass reference run did not pass")
         reference = records["reference"].get("delay") if trials["reference"].delay_from else None
@@ -470,40 +497,27 @@ def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.
 
 
 def fine_boundary(library_path, point, corner_name="tt", root="build", pushout=0.10, load=1.44,
-                  resolution=0.1):
+                  resolution=0.1, folder="fine"):
     """Least passing offset by bisection with direct runs, in ps, for error figures."""
-    header = libfile.read_header(library_path)
-    cell = netlist.read_cell(point.cell)
-    group = libfile.read_cells(library_path, [cell.name])[cell.name]
-    storage = storage_of(group)
-    pin = _constrained_pin(group, point)
-    clock = related_pin(group, pin, point)
-    sides = _side_levels(storage, cell, point, pin, clock)
-    corner = kit.corner(corner_name)
-    vdd = header.voltage
-    cache, osdi = str(Path(root) / "cache"), str(kit.osdi_path())
-    folder = Path(root) / "verify" / point.cell / "fine"
+    place = bench_for(library_path, point, corner_name, root, load)
 
-    def run(offset):
-        trial_ = trial(storage, point, pin, clock, offset, sides, vdd)
-        deck = deck_text(trial_, cell, corner, vdd, header.temperature, load * FF)
-        return trial_, _merged(_run(deck, folder / f"{point.timing_type}_{point.table}", cell.spice(),
-                                    cache, osdi).records)
+    def passes(offset, reference):
+        trial_, deck = place.deck(offset)
+        record = _merged(_run(*place.job(folder, deck)).records)
+        return outcome(record, trial_, reference, place.vdd, pushout), trial_, record
 
-    far = point.constrained / 0.8 + point.related / 0.8 + FAR / PS
-    trial_, record = run(far)
-    if not outcome(record, trial_, None, vdd, pushout):
+    passed, trial_, record = passes(place.far, None)
+    if not passed:
         raise VerifyError(f"{point.where}: {point.label}: the far-pass reference run did not pass")
     reference = record.get("delay") if trial_.delay_from else None
-    low, high = -far, far
-    if outcome(*run(low)[::-1], reference, vdd, pushout):
+    low, high = -place.far, place.far
+    if passes(low, reference)[0]:
         raise VerifyError(f"{point.where}: {point.label}: passes at the far-fail offset {low:.1f} ps")
     for _ in range(64):
         if high - low <= resolution:
             return high
         middle = (low + high) / 2
-        trial_, record = run(middle)
-        if outcome(record, trial_, reference, vdd, pushout):
+        if passes(middle, reference)[0]:
             high = middle
         else:
             low = middle
@@ -545,15 +559,15 @@ def report(results, margin=MARGIN / PS):
 
 
 def _fine(job):
-    library, point, corner, root, pushout, load = job
-    bound = fine_boundary(library, point, corner, root, pushout, load)
+    library, point, corner, root, pushout, load, folder = job
+    bound = fine_boundary(library, point, corner, root, pushout, load, folder=folder)
     return runner.Result([{"bound": bound}], None, False, "")
 
 
 def fine_report(library, points, corner="tt", root="build", pushout=0.10, load=1.44, workers=None):
     """Written value against the bound of a fine search by direct runs, a point per worker."""
     jobs = [(f"{point.label} fine search", _fine,
-             ((library, point, corner, str(Path(root) / f"fine{number:02d}"), pushout, load),))
+             ((library, point, corner, root, pushout, load, f"fine{number:02d}"),))
             for number, point in enumerate(points)]
     bounds = [result.records[0]["bound"] for result in runner.run_pool(jobs, workers)]
     lines = [f"{'point':64} {'written':>8} {'direct':>8} {'error':>7}"]

@@ -67,7 +67,7 @@ def test_wrong_initial_state_is_named(tmp_path, monkeypatch):
     def unclocked(discovery, case):
         levels = measure.initial_levels(discovery, {**case.inputs, "D": 1 - case.inputs["D"]},
                                         1 - case.output_start)
-        return measure.Start(levels, {pin: [] for pin in discovery.cell.inputs}, measure.LEAD)
+        return measure.Start(levels, case.inputs, {pin: [] for pin in discovery.cell.inputs}, measure.LEAD)
 
     monkeypatch.setattr(measure, "clock_in", unclocked)
     cell = netlist.read_cell("TLATx1", path=CASES / "latch_small.sp")

@@ -4,14 +4,22 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CELLS   ?= DFFHQNx1 DHLx1
+RELEASE  = DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1
 BUILD   ?= build
 WORKERS ?= $(shell nproc)
 
+# cells of the release that this build does not characterise come from the committed files
 CELL_LIBS = $(foreach cell,$(CELLS),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib)
+KEPT_LIBS = $(foreach cell,$(filter-out $(CELLS),$(RELEASE)),lib/$(CORNER)/cells/$(cell).lib)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
 SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
 
-.PHONY: all install lib check test sample compare verify signoff clean
+# the sources that decide a written number; make release records their digest beside the kept cells
+MEASURING = $(sort $(foreach name,arcs bounds characterize classify confirm kit liberty libfile logic measure model \
+                     netlist runner switch topology,olarcfinder/$(name).py) $(wildcard olarcfinder/decks/*.sp))
+DIGEST    = lib/$(CORNER)/cells/sources.sha256
+
+.PHONY: all install lib release kept check test sample compare verify signoff histograms clean
 
 all: install lib
 
@@ -24,9 +32,25 @@ lib: $(LIBRARY)
 $(BUILD)/lib/$(CORNER)/cells/%.lib: $(SOURCES)
 	$(PYTHON) -m olarcfinder characterize $* --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 
-$(LIBRARY): $(CELL_LIBS)
+$(LIBRARY): $(CELL_LIBS) $(KEPT_LIBS)
 	$(PYTHON) -m olarcfinder.liberty merge --name olarcfinder_$(CORNER) -o $@ \
-	    --note "Made by make lib CORNER=$(CORNER): python3 -m olarcfinder characterize per cell, then this merge" $^
+	    --note "Made by make lib CORNER=$(CORNER): python3 -m olarcfinder characterize for $(CELLS), then this merge" \
+	    $(if $(KEPT_LIBS),--note "$(filter-out $(CELLS),$(RELEASE)) taken from lib/$(CORNER)/cells as made by make release") \
+	    $^
+
+# every cell of the release, characterised and kept under lib/
+release:
+	$(MAKE) lib CELLS="$(RELEASE)"
+	mkdir -p lib/$(CORNER)/cells
+	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib) lib/$(CORNER)/cells/
+	cat $(MEASURING) | sha256sum | cut -d' ' -f1 > $(DIGEST)
+
+# the kept cells must come from the sources of this commit
+kept:
+	@test -f $(DIGEST) || { echo "kept: $(DIGEST) is missing; run make release" >&2; exit 1; }
+	@test "$$(cat $(MEASURING) | sha256sum | cut -d' ' -f1)" = "$$(cat $(DIGEST))" || \
+	    { echo "kept: lib/$(CORNER)/cells was made from other sources than $(MEASURING); run make release" >&2; exit 1; }
+	@echo "kept: lib/$(CORNER)/cells matches the sources"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -41,15 +65,26 @@ sample:
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
-# written setup and hold values against direct runs 2 ps either side
+# written constraint values against direct runs 2 ps either side
 verify: $(LIBRARY)
 	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
 	    --root $(BUILD) --workers $(WORKERS)
 
+# error per arc class: delays and slews from the last signoff run, constraints from fine direct runs
+FINE = $(BUILD)/verify/fine_$(CORNER).json
+$(FINE): $(LIBRARY) tests/cases/direct_runs.txt
+	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
+	    --root $(BUILD) --workers $(WORKERS) --fine --json $@
+
+histograms: $(FINE)
+	$(PYTHON) -m olarcfinder.histograms --signoff $(BUILD)/signoff/olarcfinder/report.json \
+	    --reference $(BUILD)/signoff/olarcfinder/models/reference.$(CORNER).csv --direct $(FINE) \
+	    --lib $(LIBRARY) --run "make histograms CORNER=$(CORNER)"
+
 signoff:
 	signoff run signoff/olarcfinder.toml
 
-check: install test sample compare verify signoff
+check: install test kept sample compare verify signoff histograms
 
 clean:
 	rm -rf $(BUILD)

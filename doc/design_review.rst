@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - DHLx1 setup at the closing edge has no clock-to-output edge, and hold never moves the output, so a clock-to-output push-out cannot be measured and every hold bracket fails.
      - high
      - Outcomes and the push-out reference are set per timing type. Latch setup uses the data-to-output delay, latch hold the output's excursion, and flop hold starts the output at the other rail.
-     - ``tests/test_arcs.py`` (cases per timing type), the confirmation transients of both bracket ends and the DHLx1 tables of ``make sample``
+     - ``tests/test_arcs.py`` (cases per timing type), the confirmation transients of both bracket ends, the DHLx1 tables of ``make sample``, and the direct runs of ``make verify``, which judge latch setup on the data-to-output delay and latch hold on the excursion at eight points of DHLx1 and DLLx2 off the slew grid
    * - 3
      - The cache key left out the included sub-circuit, ``.spiceinit`` and the ngspice version, so a changed netlist returned old numbers.
      - high
@@ -39,7 +39,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The clock-sense fault changes every deck of the CI sample, so its rebuild misses the cache and runs past the CI budget.
      - high
      - Fault 1 is a command fault on one point of each kind, and fault 2 patches Python only.
-     - Fault 1 is the ``[[fault]]`` entry ``tests/faults/clock_sense.patch``, caught by ``python3 -m olarcfinder.spot DFFHQNx1`` against the committed sample (three ngspice sessions). Fault 2 is not built yet and stands in ``signoff/pending``.
+     - Fault 1 is the ``[[fault]]`` entry ``tests/faults/clock_sense.patch``, caught by ``python3 -m olarcfinder.spot DFFHQNx1`` against the committed sample. Fault 2 is the ``[[fault]]`` entry ``tests/faults/hold_bound.patch``, which changes Python only, so ``make lib`` in the copy takes every search from the cache and ``make verify`` reports the wrong holds as misses. Both are run by ``signoff run`` in ``make check``.
    * - 6
      - A ``meas`` that finds no crossing leaves its vector undefined while ngspice exits 0, so a strict runner fails whole jobs.
      - medium
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The transient cost holds only at 10 ps slews, so the CI sample costs more than planned.
      - medium
      - Windows are sized per point, and the cost is a count of transients printed by a benchmark.
-     - ``python3 -m olarcfinder bench`` in ``make sample``, recorded in ``reports/ci_sample_tt.md``
+     - ``python3 -m olarcfinder bench`` in ``make sample`` prints transients per constraint point (mean and worst) and the wall time per cell. README section 5 and ``reports/ci_sample_tt.md`` give the figures of a clean CI run, and ``reports/constraints_tt.md`` those of the six cells.
    * - 10
      - The monitor's rows had no budget line.
      - medium
@@ -69,7 +69,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The full library with a blind search is about 13 hours of CPU, over one session.
      - medium
      - One make target per cell and corner, a cache that survives between sessions, and neighbour-seeded brackets.
-     - Per-cell targets in the ``Makefile``. The measured time per target for the whole library is not built yet (SS and FF stand in ``signoff/pending``).
+     - Per-cell targets in the ``Makefile``, and ``make release``, whose six TT targets took 37 and 30 minutes of wall time in two runs sharing the eight cores (README section 5). SS and FF are not built yet and stand in ``signoff/pending``.
    * - 12
      - A session keeps about 1.4 MB a trial, so a 49-point job grows past a gigabyte.
      - medium
@@ -210,10 +210,10 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The runner reads the deck back after ngspice ends and fails the job, uncached, when the folder no longer holds its deck.
      - ``tests/test_runner.py::test_folder_rewritten_during_the_run_is_not_cached``
    * - 39
-     - One direct run stopped with "Timestep too small" at its stop time of 2568.5 ps, and the same deck ran with the stop time 0.01 ps later.
+     - One direct run stopped with "Timestep too small" at its stop time of 2568.5 ps, and the same deck ran with the stop time 0.01 ps later. Stopping at a whole picosecond did not end it: the DFFHQNx1 hold reference at 250 ps and 200 ps stopped so at 2719 ps.
      - low
-     - The direct runs stop at a whole picosecond. A run that still stops so fails its point and is never read as a pass or a fail of the constraint.
-     - ``tests/test_verify.py`` direct runs and ``make verify``
+     - A direct run that ngspice ends with a collapsed step within 0.1 % of its stop time is run again 0.5 ps longer, at most twice, and then fails its point. It is never read as a pass or a fail of the constraint.
+     - ``tests/test_verify.py::test_collapse_at_the_stop_time_runs_again_later`` and the cases beside it, and ``make verify``
    * - 40
      - The clock-in preamble can move the output, where a clock gate's output follows the clock or an asynchronous pin is asserted after the cycle, and the measured edges came a fixed 100 ps later. DFFASRHQNx1 preset ``when "!CLK * !D * !RESETN"`` at 5 ps failed its start check from 11.52 fF up (0.55 V at 46.08 fF), ICGx1 ``CLK->GCLK`` started at 0.068 V at 23.04 fF and was timed while still settling (90.2 ps against 104.0 ps once settled), and the DFFASRHQNx1 recovery search at SS failed its first trial at 1.44 fF.
      - high
@@ -234,6 +234,61 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - low
      - The README gives the direct runs' own values and why they differ.
      - README, section 2
+   * - 44
+     - A constraint bound moves with the output load, which a constraint table has no axis for. The low pulse of DFFLQNx2 at 5 ps of clock slew, searched at 1.44 fF, was written as 46.2 ps, and signoff's check at 0.72 fF found the cell still failing at 48.5 ps. A latch's setup moves the other way (DHLx1 D falling at 320 ps: 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF).
+     - high
+     - Every search runs at 0.72 and 1.44 fF and the table holds the larger bound. The direct runs run both loads and a point holds when the inside runs pass at both and the outside run fails at one.
+     - ``tests/test_characterize.py::test_worse_load_is_kept_point_by_point_in_either_order``, ``tests/test_verify.py::test_written_worst_passes_inside_at_each_load_and_side_and_fails_outside_at_one``, and ``make verify``, where DHLx1 setup passes outside at 0.72 fF and DFFLQNx2's low pulse at 1.44 fF, each failing at the other load
+   * - 45
+     - The clock-in cycle ran with every asynchronous pin off, and the pin of a recovery or removal case was asserted after it. That left a node of DFFASRHQNx1 charged otherwise than a reset held through a clock cycle does. The RESETN recovery at 320 ps and 160 ps was written as -58.9 ps, and direct runs found -48.2 ps.
+     - high
+     - A pin that the case starts asserted stays asserted through the cycle.
+     - ``tests/test_measure.py::test_asserted_pin_stays_asserted_through_the_cycle`` and the recovery points of ``make verify``
+   * - 46
+     - A reset held long with the clock stopped leaves that node at its operating-point level. signoff's removal check, which starts there, found the RESETN removal of DFFASRHQNx1 ``when "D * SETN"`` at 40 ps and 20 ps still failing at 33.6 ps, 2 ps above the written 31.6 ps. A held start gave 34.3 ps at 0.72 fF, while recovery was worse clocked (-27.3 ps against -30.1 ps held).
+     - high
+     - Recovery and removal are also searched from a held start (no cycle, operating point with the pin asserted), and each table holds the worst of both starts. The direct runs of recovery and removal run both starts too.
+     - ``tests/test_characterize.py::test_held_start_counts_beside_the_clocked_one``, ``tests/test_verify.py::test_held_removal_starts_at_the_operating_point_with_no_cycle``, signoff's arcs check in ``make check``, and the recovery and removal points of ``make verify``
+   * - 47
+     - A direct run of a table whose ``when`` leaves a pin free, run at one level of it, could pass outside the written value where the other level is the worst one.
+     - medium
+     - A free side pin takes both levels in the direct runs, and a point holds when the inside runs pass at every level and the outside run fails at one.
+     - ``tests/test_verify.py::test_free_side_pin_takes_both_levels`` and the ICGx1 ``when "ENA"`` pulse-width point of ``make verify``
+   * - 48
+     - The direct runs covered setup and hold only, at six points on the grid, and read flops and latches only, so recovery, removal, pulse widths and the clock gate's statetable had no second simulation.
+     - high
+     - The direct runs find what a run must show by stepping the Liberty's own ``ff``, ``latch`` or ``statetable`` group through its edges, and a pulse narrower than its ramps is the triangle where the two ramps cross. ``tests/cases/direct_runs.txt`` holds 50 points, at least two for every arc class of the six cells, all off the slew grid in each axis and half in its last interval.
+     - ``tests/test_verify.py`` (statetable, recovery, removal and pulse stimulus, runt triangle by hand) and ``make verify``
+   * - 49
+     - A spot-check test took a cell missing from the committed sample to be DFFLQNx2, which the six-cell library now holds, so ``make check`` stopped at its tests.
+     - low
+     - The case reads the library kept in ``tests/cases/sample_before_clock_in.lib``, which holds only DFFHQNx1 and DHLx1.
+     - ``tests/test_spot.py::test_unusable_sample_fails``
+   * - 50
+     - The constraint tables are searched at 0.72 and 1.44 fF while every output allows 46.08 fF. At 5.76 fF the DFFHQNx1 high pulse ``when "D"`` at 30 ps needs 49.9 ps against 40.4 ps written, and the DHLx1 setup with D falling at 250 and 200 ps 36.9 ps against 29.2 ps.
+     - high
+     - None yet: searching every load index would cost three to four times the searches of today. The range that the tables hold is stated in README section 3.2, and the two points are a listed miss.
+     - ``tests/test_verify.py::test_heavy_load_points_are_listed_misses`` on ``tests/cases/direct_runs_heavy.txt``, and ``brief:verify:load-range`` in ``signoff/pending``
+   * - 51
+     - The four cells that CI does not characterise come from ``lib/tt/cells``, and nothing noticed when they had been made by other sources. A DFFLQNx2 made before the two loads held all 12 listed points and still failed inside at its low pulse at 10 ps and 0.72 fF (45.61 ps written, 49.04 ps needed).
+     - medium
+     - ``make release`` records the SHA-256 of the sources that decide a written number beside the kept cells, and ``make kept`` in ``make check`` fails when they differ.
+     - ``tests/test_kept.py`` and ``make kept``
+   * - 52
+     - ``bench`` counted each load's search as a constraint point, which halved the cost of a written point against the goal of under 10.
+     - medium
+     - A written point's cost is the sum of its searches. ``bench`` prints it and the cost per search.
+     - ``tests/test_bench.py::test_point_cost_sums_its_searches``, ``tests/test_characterize.py::test_report_keeps_both_loads``
+   * - 53
+     - The direct runs judged the output 300 ps after the last ramp whatever the load, so at 46.08 fF a DFFHQNx1 high pulse of 50 ps ended at 0.110 V and failed for settling late, where 400 ps more showed it passing.
+     - low
+     - The window is 300 ps plus 15 ps per fF of load.
+     - ``tests/test_verify.py::test_window_grows_with_the_load``
+   * - 54
+     - Planted fault 2 lands where ``characterize.assemble`` attaches the picked bounds to the arcs, not in ``bounds.pick_points``.
+     - low
+     - Not changed. A hold search's trial lines do not hold setup's bound, so handing hold setup's bound needs the place where both are in hand. The patch changes Python only, the rebuild takes every search from the cache, and ``make verify`` reports the DFFHQNx1 and DHLx1 holds as misses (DFFHQNx1 hold rise at 250 and 200 ps becomes 12.53 ps against -7.04 ps).
+     - the ``hold_bound`` item of signoff's faults check in ``make check``
 
 2. Not changed
 --------------

@@ -15,8 +15,9 @@ def _flat(table):
 
 
 def bench(paths):
-    lines = [f"{'cell':10} {'arc':34} {'table':5} {'points':>6} {'mean':>6} {'worst':>6} {'push-pf ps':>10}"]
-    totals, points_all, worst_all, cells = 0.0, 0, 0, []
+    lines = [f"{'cell':10} {'arc':34} {'table':5} {'points':>6} {'searches':>8} {'mean':>6} {'worst':>6} "
+             f"{'push-pf ps':>10}"]
+    totals, points_all, worst_all, cells, searches_all = 0.0, 0, 0, [], 0
     for path in paths:
         try:
             report = json.loads(Path(path).read_text())
@@ -33,10 +34,12 @@ def bench(paths):
                 if "trials_mean" not in table:
                     continue
                 gap = statistics.median(p - f for p, f in zip(_flat(table["pushout"]), _flat(table["passfail"])))
-                lines.append(f"{name:10} {arc['arc']:34} {table_name:5} {table['points']:6d} "
+                searches = table.get("searches", 1)
+                lines.append(f"{name:10} {arc['arc']:34} {table_name:5} {table['points']:6d} {searches:8d} "
                              f"{table['trials_mean']:6.1f} {table['trials_worst']:6d} {gap:10.2f}")
                 totals += table["trials_mean"] * table["points"]
                 points_all += table["points"]
+                searches_all += searches * table["points"]
                 worst_all = max(worst_all, table["trials_worst"])
                 counted += 1
         if not counted:
@@ -45,5 +48,78 @@ def bench(paths):
     for name, corner, wall, peak in cells:
         lines.append(f"{name:10} {corner:6} {wall:8.1f} {peak:16.1f}")
     lines += ["", f"transients per constraint point: mean {totals / points_all:.1f}, worst {worst_all}, "
-                  f"over {points_all} points"]
+                  f"over {points_all} points",
+              f"transients per search: mean {totals / searches_all:.1f}, over {searches_all} searches "
+              f"(one a point at each constraint load, and two more for recovery and removal)"]
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# both criteria per arc class
+# ---------------------------------------------------------------------------
+FAMILIES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+
+
+def _family(arc_name):
+    timing_type = arc_name.split()[1]
+    for family in FAMILIES:
+        if timing_type.startswith(family):
+            return family
+    return None
+
+
+def criteria(paths, run):
+    """Push-out and pass-fail bounds of every constraint table, and their gap per arc class."""
+    cells, classes, corners_seen = [], {}, set()
+    for path in paths:
+        try:
+            report = json.loads(Path(path).read_text())
+            name, kind, pushout = report["cell"].split("_ASAP7")[0], report["class"], report["pushout"]
+            corners_seen.add(report["corner"])
+            arcs = report["arcs"]
+        except (OSError, ValueError, KeyError) as error:
+            raise BenchError(f"{path}: not a characterisation report ({error})") from None
+        rows = []
+        for arc in arcs:
+            family = _family(arc["arc"])
+            if family is None or arc.get("internal"):
+                continue
+            for table_name, table in arc["tables"].items():
+                try:
+                    push, passfail = _flat(table["pushout"]), _flat(table["passfail"])
+                except KeyError as error:
+                    raise BenchError(f"{path}: {arc['arc']} {table_name} has no {error} table") from None
+                if len(push) != len(passfail) or not push:
+                    raise BenchError(f"{path}: {arc['arc']} {table_name} has criteria of unequal size")
+                gaps = [p - f for p, f in zip(push, passfail)]
+                if min(gaps) < -0.05:
+                    raise BenchError(f"{path}: {arc['arc']} {table_name}: push-out lies "
+                                     f"{-min(gaps):.2f} ps below pass-fail")
+                rows.append((arc["arc"], table_name, len(push), statistics.median(push),
+                             statistics.median(passfail), statistics.median(gaps), max(gaps)))
+                if "worst_of" not in arc:
+                    classes.setdefault((family, kind), []).extend(gaps)
+        if not rows:
+            raise BenchError(f"{path}: no constraint tables")
+        cells.append((name, pushout, rows))
+
+    corners = sorted({corner for corner in corners_seen})
+    lines = [f"# Constraint criteria at {', '.join(corner.upper() for corner in corners)}", "",
+             f"Made by `{run}`. Each point carries two criteria: pass-fail (the far-pass outcome is seen) and "
+             f"push-out (the delay stays within 1 + f of its far-pass reference, or the excursion within f of "
+             f"the swing). The Liberty carries push-out. Both are the worst over the searches of the point "
+             f"(0.72 and 1.44 fF, and for recovery and removal a clocked and a held start).", "",
+             "The table below gives, for every class of constraint arc, the number of points and the push-out "
+             "less pass-fail gap at the median and at its largest, over the measured conditions.", "",
+             "| Arc class | Cell class | Points | Median gap (ps) | Largest gap (ps) |",
+             "|---|---|---|---|---|"]
+    for (family, kind), gaps in sorted(classes.items()):
+        lines.append(f"| {family} | {kind} | {len(gaps)} | {statistics.median(gaps):.2f} | {max(gaps):.2f} |")
+    for name, pushout, rows in cells:
+        lines += ["", f"### {name}", "",
+                  f"The table below gives the median of each criterion over the table's points, with f = {pushout:g}.",
+                  "", "| Arc | Table | Points | Push-out (ps) | Pass-fail (ps) | Median gap (ps) | Largest gap (ps) |",
+                  "|---|---|---|---|---|---|---|"]
+        for arc, table, count, push, passfail, gap, largest in rows:
+            lines.append(f"| {arc} | {table} | {count} | {push:.2f} | {passfail:.2f} | {gap:.2f} | {largest:.2f} |")
+    return "\n".join(lines) + "\n"

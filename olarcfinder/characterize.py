@@ -13,7 +13,7 @@ from . import arcs, classify, confirm, kit, liberty, libfile, measure, netlist, 
 from .model import Arc, CellModel, Pin, Table
 
 
-MEASURED_KINDS = (classify.FLIP_FLOP, classify.LATCH)
+MEASURED_KINDS = (classify.FLIP_FLOP, classify.LATCH, classify.CLOCK_GATE)
 
 
 class CharacterisationError(Exception):
@@ -32,8 +32,8 @@ def _delay_job(setup, candidate, case):
     return JobResult(result.cached, (delay, transition), result.memory_mb)
 
 
-def _search_job(setup, candidate, case, seeded):
-    tables, result = measure.measure_search(setup, candidate, case, seeded)
+def _search_job(setup, candidate, case, seeded, load_index, start_kind=measure.CLOCKED):
+    tables, result = measure.measure_search(setup, candidate, case, seeded, load_index, start_kind)
     return JobResult(result.cached, tables, result.memory_mb)
 
 
@@ -117,7 +117,11 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
                 if candidate.kind == "delay":
                     jobs.append((label, _delay_job, (setup, candidate, case)))
                 else:
-                    jobs.append((label, _search_job, (setup, candidate, case, seeded)))
+                    for load_index in measure.CONSTRAINT_LOAD_INDICES:
+                        for start_kind in measure.starts_of(setup.discovery, case):
+                            load = setup.header.delay_loads[load_index]
+                            jobs.append((f"{label} at {load:g} fF {start_kind}", _search_job,
+                                         (setup, candidate, case, seeded, load_index, start_kind)))
     results = runner.run_pool(jobs, workers)
 
     written = []
@@ -150,19 +154,33 @@ def assemble(setup, candidates, job_results):
     cell = setup.cell
     capacitance, ranges = next(result.payload for (label, function, _), result in job_results
                                if function is _capacitance_job)
-    tables = {}
+    tables, searches = {}, {}
     for (label, function, args), result in job_results:
         if function is _capacitance_job:
             continue
         candidate, case = args[1], args[2]
-        tables[(id(candidate), case.table)] = result.payload
+        if function is _search_job:
+            start_kind = args[5] if len(args) > 5 else measure.CLOCKED
+            searches.setdefault((id(candidate), case.table), {})[(args[4], start_kind)] = result.payload
+        else:
+            tables[(id(candidate), case.table)] = result.payload
+    for key, payloads in searches.items():
+        tables[key] = over_loads(payloads, header.delay_loads)
 
+    # Pin.clock already carries the clock attribute
+    extra = {name: {key: value for key, value in attributes.items() if key != "clock"}
+             for name, attributes in discovery.pin_attributes.items()}
     pins = []
     for name in cell.inputs:
         rise, fall = capacitance[(name, "rise")], capacitance[(name, "fall")]
-        pins.append(Pin(name, "input", max(rise, fall), rise, fall, clock=name == discovery.clock))
+        pins.append(Pin(name, "input", max(rise, fall), rise, fall, clock=name == discovery.clock,
+                        attributes=extra.pop(name, {})))
     for name in cell.outputs:
-        pins.append(Pin(name, "output", function=discovery.functions[name]))
+        attributes = extra.pop(name, {})
+        function = "" if "state_function" in attributes else discovery.functions[name]
+        pins.append(Pin(name, "output", function=function, attributes=attributes))
+    for name, attributes in extra.items():
+        pins.append(Pin(name, attributes.pop("direction", ""), attributes=attributes))
 
     model_arcs, report = [], {"cell": cell.name, "corner": setup.corner.name, "pushout": setup.pushout,
                               "class": discovery.kind, "clock": discovery.clock, "sense": discovery.sense,
@@ -206,7 +224,7 @@ def assemble(setup, candidates, job_results):
         report["arcs"].append(entry)
 
     area = kit.cell_area(cell.name, kit.flavour_of(cell.name))
-    return CellModel(cell.name, area, pins, model_arcs, discovery.group), report
+    return CellModel(cell.name, area, pins, model_arcs, discovery.group, dict(discovery.cell_attributes)), report
 
 
 def _runt_marks(setup, candidate, table, widths):
@@ -239,8 +257,31 @@ def worst(payloads, kind):
             for criterion in ("pushout", "passfail")}
 
 
+def over_loads(payloads, loads):
+    """Point by point worst of the searches at each load and start, each one's figures kept beside it.
+
+    `payloads` is keyed (load index, start kind); every load must have its clocked search.
+    """
+    indices = sorted({index for index, _ in payloads})
+    clocked = sorted(index for index, kind in payloads if kind == measure.CLOCKED)
+    if indices != sorted(measure.CONSTRAINT_LOAD_INDICES) or clocked != indices:
+        raise CharacterisationError(f"searches at load indices {sorted(payloads)}, expected each of "
+                                    f"{list(measure.CONSTRAINT_LOAD_INDICES)} clocked")
+    keys = sorted(payloads)
+    combined = worst([payloads[key] for key in keys], "constraint")
+    combined["loads"] = {f"{loads[index]:g}" + ("" if kind == measure.CLOCKED else f" {kind}"): payloads[(index, kind)]
+                         for index, kind in keys}
+    return combined
+
+
 def _search_report(payload):
-    trials = list(payload["trials"].values())
-    return {"pushout": payload["pushout"], "passfail": payload["passfail"],
-            "reference": payload["reference"], "points": len(trials),
-            "trials_mean": sum(trials) / len(trials), "trials_worst": max(trials)}
+    """Both criteria of a table with the cost of each written point, summed over its searches."""
+    loads, per_point = {}, {}
+    for load, one in payload["loads"].items():
+        for index, trials in one["trials"].items():
+            per_point[index] = per_point.get(index, 0) + trials
+        loads[load] = {"pushout": one["pushout"], "passfail": one["passfail"], "reference": one["reference"]}
+    trials = list(per_point.values())
+    return {"pushout": payload["pushout"], "passfail": payload["passfail"], "loads": loads,
+            "points": len(trials), "searches": len(loads), "trials_mean": sum(trials) / len(trials),
+            "trials_worst": max(trials)}

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import sys
+from pathlib import Path
 
 from . import arcs, classify, kit, netlist
 from .arcs import ArcError
@@ -100,6 +101,9 @@ def main(argv=None):
 
     command = commands.add_parser("bench", help="transients per constraint point from written reports")
     command.add_argument("reports", nargs="+")
+    command.add_argument("--criteria", metavar="FILE",
+                         help="also write both criteria per arc class to this Markdown file")
+    command.add_argument("--run", help="the run that made the reports, named in the criteria file")
 
     options = parser.parse_args(argv)
     try:
@@ -122,8 +126,12 @@ def main(argv=None):
             print("\n".join(lines))
             return status
         elif options.command == "bench":
-            from .bench import bench
+            from .bench import bench, criteria
+            if options.criteria and not options.run:
+                parser.error("--criteria needs --run")
             print(bench(options.reports))
+            if options.criteria:
+                Path(options.criteria).write_text(criteria(options.reports, options.run))
     except (NetlistError, kit.KitError, LibertyError, MeasureError, RunError, BoundError, ArcError, BenchError,
             CompareError) as error:
         print(f"olarcfinder: {error}", file=sys.stderr)

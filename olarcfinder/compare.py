@@ -224,24 +224,10 @@ def _same_when(cell, ours, theirs):
 
 
 def _table_rows(table, inputs, states):
-    rows = []
-    for number, text in enumerate(table.split(","), 1):
-        sections = text.split(":")
-        if len(sections) != 3:
-            raise CompareError(f"statetable row {number} '{_flat(text)}' does not have three sections")
-        row = tuple(tuple(section.split()) for section in sections)
-        for values, width, legal, what in zip(row, (len(inputs), len(states), len(states)),
-                                              (INPUT_VALUES, CURRENT_VALUES, NEXT_VALUES),
-                                              ("input", "current", "next")):
-            if len(values) != width:
-                raise CompareError(f"statetable row {number} '{_flat(text)}' has {len(values)} "
-                                   f"{what} values for {width} names")
-            wrong = [value for value in values if value not in legal]
-            if wrong:
-                raise CompareError(f"statetable row {number} '{_flat(text)}' holds {what} "
-                                   f"value '{wrong[0]}', which is not one of {' '.join(legal)}")
-        rows.append(row)
-    return rows
+    try:
+        return libfile.statetable_rows(table, inputs, states, (INPUT_VALUES, CURRENT_VALUES, NEXT_VALUES))
+    except libfile.LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 def _matches(token, value):

@@ -39,12 +39,38 @@ TEMPLATE_VARIABLES = {
 }
 
 STORAGE_ATTRIBUTES = {
-    "ff":    ("clocked_on", "next_state", "clear", "preset",
-              "clear_preset_var1", "clear_preset_var2"),
-    "latch": ("enable", "data_in", "clear", "preset",
-              "clear_preset_var1", "clear_preset_var2"),
+    "ff":         ("clocked_on", "next_state", "clear", "preset",
+                   "clear_preset_var1", "clear_preset_var2"),
+    "latch":      ("enable", "data_in", "clear", "preset",
+                   "clear_preset_var1", "clear_preset_var2"),
+    "statetable": ("table",),
 }
 UNQUOTED_ATTRIBUTES = ("clear_preset_var1", "clear_preset_var2")
+
+# statetable entries by section: inputs, current state, next state
+TABLE_ENTRIES = (
+    {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"},
+    {"L", "H", "-", "L/H", "H/L"},
+    {"L", "H", "-", "L/H", "H/L", "X", "N"},
+)
+
+# cell and pin attributes past the fixed ones: value form and, for a pin, its directions
+CELL_ATTRIBUTES = {
+    "clock_gating_integrated_cell": "word",
+}
+PIN_ATTRIBUTES = {
+    "clock_gate_clock_pin":  ("boolean", ("input",)),
+    "clock_gate_enable_pin": ("boolean", ("input",)),
+    "clock_gate_test_pin":   ("boolean", ("input",)),
+    "clock_gate_out_pin":    ("boolean", ("output",)),
+    "state_function":        ("string",  ("output",)),
+    "internal_node":         ("string",  ("internal",)),
+}
+_VALUE_FORMS = {
+    "boolean": re.compile(r"true|false"),
+    "word":    re.compile(r"[A-Za-z_][A-Za-z0-9_]*"),
+    "string":  re.compile(r'[^"\\\n]+'),
+}
 
 _TEMPLATE_USE = re.compile(r"\(((delay|constraint|mpw_constraint)_template_(\d+)x(\d+))\)")
 
@@ -160,14 +186,47 @@ def _timing_lines(cell, arc):
     return lines
 
 
+def _attribute_line(key, value, form, where):
+    if not isinstance(value, str) or not _VALUE_FORMS[form].fullmatch(value):
+        raise LibertyError(f"{where}: {key} '{value}' is not a {form} value")
+    return f'{key} : "{value}";' if form == "string" else f"{key} : {value};"
+
+
+def _pin_attribute_lines(cell, pin):
+    where = f"{cell.name} pin {pin.name}"
+    lines = []
+    for key, value in pin.attributes.items():
+        if key not in PIN_ATTRIBUTES:
+            raise LibertyError(f"{where}: unknown pin attribute {key}")
+        form, directions = PIN_ATTRIBUTES[key]
+        if pin.direction not in directions:
+            raise LibertyError(f"{where}: {key} belongs on an {' or '.join(directions)} pin, "
+                               f"not an {pin.direction} one")
+        lines.append("  " + _attribute_line(key, value, form, where))
+    return lines
+
+
+def _internal_pin_lines(cell, pin):
+    where = f"{cell.name} pin {pin.name}"
+    if "internal_node" not in pin.attributes:
+        raise LibertyError(f"{where}: an internal pin needs internal_node")
+    if pin.clock or pin.function:
+        raise LibertyError(f"{where}: an internal pin takes no clock or function")
+    return [f"pin ({pin.name}) {{",
+            "  direction : internal;"] + _pin_attribute_lines(cell, pin) + ["}"]
+
+
 def _pin_lines(cell, pin, header):
     where = f"{cell.name} pin {pin.name}"
+    if pin.direction == "internal":
+        return _internal_pin_lines(cell, pin)
     lines = [f"pin ({pin.name}) {{",
              f"  direction : {pin.direction};",
              "  related_power_pin : VDD;",
              "  related_ground_pin : VSS;"]
     if pin.clock:
         lines.append("  clock : true;")
+    lines += _pin_attribute_lines(cell, pin)
 
     if pin.direction == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -179,11 +238,13 @@ def _pin_lines(cell, pin, header):
                   f"  rise_capacitance : {_number(pin.rise_capacitance, 6, where)};",
                   f"  fall_capacitance : {_number(pin.fall_capacitance, 6, where)};"]
     elif pin.direction == "output":
+        if pin.function and "state_function" in pin.attributes:
+            raise LibertyError(f"{where}: an output takes function or state_function, not both")
         if pin.function:
             lines.append(f'  function : "{pin.function}";')
         lines.append(f"  max_capacitance : {_exact(max(header.delay_loads))};")
     else:
-        raise LibertyError(f"{where}: direction '{pin.direction}' is not input or output")
+        raise LibertyError(f"{where}: direction '{pin.direction}' is not input, output or internal")
 
     for arc in cell.arcs:
         if arc.pin == pin.name:
@@ -192,15 +253,52 @@ def _pin_lines(cell, pin, header):
     return lines
 
 
+def _statetable_rows(cell, inputs, states, table):
+    try:
+        rows = libfile.statetable_rows(table, inputs, states, TABLE_ENTRIES)
+    except LibertyError as error:
+        raise LibertyError(f"{cell.name}: {error}") from None
+    return [" : ".join(" ".join(section) for section in row) for row in rows]
+
+
+def _statetable_lines(cell, group):
+    variables = group.variables
+    if not all(isinstance(names, (tuple, list)) and names for names in variables):
+        raise LibertyError(f"{cell.name}: statetable needs input and state names, has {variables}")
+    inputs, states = variables
+    names = {pin.name for pin in cell.pins}
+    missing = [name for name in inputs if name not in names]
+    if missing:
+        raise LibertyError(f"{cell.name}: statetable input {', '.join(missing)} is not a pin of the cell")
+    nodes = {pin.attributes.get("internal_node") for pin in cell.pins if pin.direction == "internal"}
+    missing = [name for name in states if name not in nodes]
+    if missing:
+        raise LibertyError(f"{cell.name}: statetable state {', '.join(missing)} has no internal pin")
+    if "table" not in group.attributes:
+        raise LibertyError(f"{cell.name}: statetable has no table")
+
+    rows = _statetable_rows(cell, inputs, states, group.attributes["table"])
+    lines = [f'statetable ("{" ".join(inputs)}", "{" ".join(states)}") {{']
+    for number, row in enumerate(rows):
+        start = '  table : "' if number == 0 else " " * 11
+        tail = ", \\" if number < len(rows) - 1 else '";'
+        lines.append(f"{start}{row}{tail}")
+    lines.append("}")
+    return lines
+
+
 def _storage_lines(cell):
     group = cell.group
     if group is None or group.kind not in STORAGE_ATTRIBUTES:
-        raise LibertyError(f"{cell.name}: storage group must be ff or latch, not {group and group.kind}")
+        raise LibertyError(f"{cell.name}: storage group must be ff, latch or statetable, "
+                           f"not {group and group.kind}")
     if len(group.variables) != 2:
         raise LibertyError(f"{cell.name}: {group.kind} needs two state variables, has {group.variables}")
     unknown = sorted(set(group.attributes) - set(STORAGE_ATTRIBUTES[group.kind]))
     if unknown:
         raise LibertyError(f"{cell.name}: {group.kind} has no attribute {', '.join(unknown)}")
+    if group.kind == "statetable":
+        return _statetable_lines(cell, group)
 
     lines = [f"{group.kind} ({','.join(group.variables)}) {{"]
     for key, value in group.attributes.items():
@@ -214,24 +312,35 @@ def cell_text(cell, header):
     names = [pin.name for pin in cell.pins]
     if len(set(names)) != len(names):
         raise LibertyError(f"{cell.name}: pin names repeat: {', '.join(names)}")
+    ports = [pin for pin in cell.pins if pin.direction != "internal"]
+    internal = [pin for pin in cell.pins if pin.direction == "internal"]
+    port_names = {pin.name for pin in ports}
     for arc in cell.arcs:
-        if arc.pin not in names or arc.related_pin not in names:
+        if arc.pin not in port_names or arc.related_pin not in port_names:
             raise LibertyError(f"{cell.name}: arc {arc.related_pin} -> {arc.pin} names a pin the cell lacks")
     if not cell.area > 0:
         raise LibertyError(f"{cell.name}: area is {cell.area}")
 
-    body = [f"area : {_number(cell.area, 6, cell.name)};",
-            "pg_pin (VDD) {",
-            '  voltage_name : "VDD";',
-            "  pg_type : primary_power;",
-            "}",
-            "pg_pin (VSS) {",
-            '  voltage_name : "VSS";',
-            "  pg_type : primary_ground;",
-            "}"]
-    for pin in cell.pins:
+    body = [f"area : {_number(cell.area, 6, cell.name)};"]
+    for key, value in cell.attributes.items():
+        if key not in CELL_ATTRIBUTES:
+            raise LibertyError(f"{cell.name}: unknown cell attribute {key}")
+        body.append(_attribute_line(key, value, CELL_ATTRIBUTES[key], cell.name))
+    body += ["pg_pin (VDD) {",
+             '  voltage_name : "VDD";',
+             "  pg_type : primary_power;",
+             "}",
+             "pg_pin (VSS) {",
+             '  voltage_name : "VSS";',
+             "  pg_type : primary_ground;",
+             "}"]
+    for pin in ports:
         body += _pin_lines(cell, pin, header)
     body += _storage_lines(cell)
+
+    # internal pins after the statetable, as in the kit
+    for pin in internal:
+        body += _pin_lines(cell, pin, header)
 
     lines = [f"  cell ({cell.name}) {{"] + ["    " + line for line in body] + ["  }"]
     return "\n".join(lines) + "\n"

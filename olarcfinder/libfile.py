@@ -387,3 +387,35 @@ def read_cells(path, names):
     if missing:
         fail(library.origin, library.line, f"{library.label} has no cell {', '.join(missing)}")
     return {name: cells[name] for name in names}
+
+
+# ---------------------------------------------------------------------------
+# statetable rows
+# ---------------------------------------------------------------------------
+STATETABLE_SECTIONS = ("inputs", "current states", "next states")
+
+
+def statetable_rows(table, inputs, states, allowed):
+    """Rows of a statetable as (inputs, current, next) tuples of entries.
+
+    `allowed` holds the entries a reader takes in each section, because a reader may
+    take fewer than Liberty defines.
+    """
+    if not isinstance(table, str) or not table.strip():
+        raise LibertyError("statetable has an empty table")
+    widths = (len(inputs), len(states), len(states))
+    rows = []
+    for number, text in enumerate(table.split(","), start=1):
+        flat = " ".join(text.split())
+        sections = [tuple(section.split()) for section in text.split(":")]
+        if len(sections) != 3:
+            raise LibertyError(f"statetable row {number} '{flat}' does not have three sections")
+        for section, width, entries, what in zip(sections, widths, allowed, STATETABLE_SECTIONS):
+            if len(section) != width:
+                raise LibertyError(f"statetable row {number} '{flat}' has {len(section)} {what}, "
+                                   f"the table names {width}")
+            wrong = [entry for entry in section if entry not in entries]
+            if wrong:
+                raise LibertyError(f"statetable row {number} '{flat}' holds {', '.join(wrong)} among its {what}")
+        rows.append(tuple(sections))
+    return rows

@@ -27,9 +27,13 @@ PRIOR_WIDTH     = 80e-12
 PRIOR_GAP       = 40e-12
 PRIOR_SETTLE    = 100e-12
 
-# searches load the output with the second load index (1.44 fF at every corner of the kit),
-# because a latch's setup bound grows with load and the smallest index gave an optimistic one
-CONSTRAINT_LOAD_INDEX = 1
+# every search runs at the two smallest loads of the delay grid (0.72 and 1.44 fF at every
+# corner of the kit) and the table keeps the worse, because a bound can move with load either
+# way (DHLx1 setup grows, the low pulse of DFFLQNx2 shrinks)
+CONSTRAINT_LOAD_INDICES = (0, 1)
+
+# start histories of a search
+CLOCKED, HELD = "clocked", "held"
 
 
 class MeasureError(Exception):
@@ -133,16 +137,20 @@ def clock_in(discovery, case):
     """One clock cycle that stores the case's start state, and the moves to its start levels.
 
     The cycle runs with data at levels that store the wanted state and every asynchronous
-    pin off. The clock then takes its start level, and the other pins follow one gap later,
-    so a flop that starts with its clock at the active level captures before its data moves.
+    pin at the level that the case starts from. The clock then takes its start level, and
+    the other pins follow one gap later, so a flop that starts with its clock at the active
+    level captures before its data moves.
     A floating stack node then holds the charge of a real cycle instead of the rail set by
     .ic, which moved the D-falling hold of DFFHQNx1 by 4.3 ps at 320 ps of D slew.
     """
     cell, clock = discovery.cell, discovery.clock
     output = discovery.outputs[0]
     rest = resting_level(discovery)
-    inactive = {pin: int(level == HIGH) for pin, level in discovery.inactive.items()}
-    data = [pin for pin in cell.inputs if pin != clock and pin not in inactive]
+    # an asynchronous pin that the case starts asserted stays asserted through the cycle, as
+    # during a reset with the clock running; asserting it only after the cycle left an
+    # internal node of DFFASRHQNx1 charged otherwise and its RESETN recovery 10 ps short
+    asynchronous = {pin: case.inputs.get(pin, int(level == HIGH)) for pin, level in discovery.inactive.items()}
+    data = [pin for pin in cell.inputs if pin != clock and pin not in asynchronous]
     wanted = HIGH if case.output_start else LOW
     own = tuple(case.inputs[pin] for pin in data)
     vectors = sorted(product((0, 1), repeat=len(data)), key=lambda vector: vector != own)
@@ -151,7 +159,7 @@ def clock_in(discovery, case):
         return {pin: HIGH if level else LOW for pin, level in levels.items()}
 
     for vector in vectors:
-        loaded = {clock: rest, **dict(zip(data, vector)), **inactive}
+        loaded = {clock: rest, **dict(zip(data, vector)), **asynchronous}
         opened = {**loaded, clock: 1 - rest}
         clocked = {**loaded, clock: case.inputs[clock]}
         stored = None
@@ -170,6 +178,24 @@ def clock_in(discovery, case):
             return Start(_fill_floating(cell, stored), loaded, edges, _begin(loaded, case.inputs, clock))
     raise MeasureError(f"{cell.name}: no data levels clocked in give {output}={case.output_start} "
                        f"with {', '.join(f'{k}={v}' for k, v in case.inputs.items())}")
+
+
+def held(discovery, case):
+    """Start for a case that asserts an asynchronous pin: the inputs at the case's levels since
+    power-up and no clock-in cycle, the deck beginning at its operating point.
+
+    The asserted pin forces the state, so the operating point converges. It leaves floating
+    nodes where a long reset with the clock stopped leaves them, which moved the RESETN
+    removal of DFFASRHQNx1 by 4 ps against a reset held through a clock cycle.
+    """
+    levels = initial_levels(discovery, case.inputs, case.output_start)
+    edges = {pin: [] for pin in case.inputs}
+    return Start(levels, dict(case.inputs), edges, LEAD + PRIOR_SETTLE)
+
+
+def asserts(discovery, case):
+    """True when the case starts with an asynchronous pin asserted."""
+    return any(case.inputs.get(pin) == 1 - int(level == HIGH) for pin, level in discovery.inactive.items())
 
 
 def _prior_times(loaded, inputs, clock):
@@ -345,10 +371,11 @@ def _job_name(arc):
 # ---------------------------------------------------------------------------
 # searches: setup, hold and pulse width
 # ---------------------------------------------------------------------------
-def search_deck(setup, arc, case, points, seeded=True, confirm=False):
+def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index=CONSTRAINT_LOAD_INDICES[-1],
+                start_kind=CLOCKED):
     cell, header = setup.cell, setup.header
     output = setup.discovery.outputs[0]
-    start = clock_in(setup.discovery, case)
+    start = held(setup.discovery, case) if start_kind == HELD else clock_in(setup.discovery, case)
     if arc.kind == "mpw":
         moving = {arc.related_pin: lambda level, prior: _pulse(arc.related_pin, case.inputs[arc.related_pin],
                                                                 prior, level)}
@@ -379,22 +406,22 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False):
             "START": case.output_start, "FINAL": case.output_final,
             "MEASURE": measure, "CRITERION_DELAY": int(case.criterion == "delay"),
             "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
-            "CONFIRM": int(confirm),
+            "CONFIRM": int(confirm), "UIC": "" if start_kind == HELD else "uic",
         }))
-    load = constraint_load(header)
+    load = constraint_load(header, load_index)
     return render("search.sp", {
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
         "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load), "SAVE": _probes(cell),
-        "IC": ic_lines(setup.discovery, start.levels, setup.vdd),
+        "IC": "" if start_kind == HELD else ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
         "POINTS": "\n".join(blocks),
     })
 
 
-def constraint_load(header):
-    return header.delay_loads[CONSTRAINT_LOAD_INDEX] * header.capacitance_scale
+def constraint_load(header, index):
+    return header.delay_loads[index] * header.capacitance_scale
 
 
 def bracket(arc, constrained, related):
@@ -405,7 +432,13 @@ def bracket(arc, constrained, related):
     return ramps + MARGIN, -(ramps + MARGIN)
 
 
-def measure_search(setup, arc, case, seeded=True):
+def starts_of(discovery, case):
+    """Start histories to search a case from: a case that asserts an asynchronous pin also
+    starts held, because its bound depends on how long the pin has been asserted."""
+    return (CLOCKED, HELD) if asserts(discovery, case) else (CLOCKED,)
+
+
+def measure_search(setup, arc, case, seeded=True, load_index=CONSTRAINT_LOAD_INDICES[-1], start_kind=CLOCKED):
     header = setup.header
     if arc.kind == "mpw":
         slews = header.mpw_slews
@@ -416,8 +449,8 @@ def measure_search(setup, arc, case, seeded=True):
         points = [(i * len(rs) + j, (cs[i] * header.time_scale, rs[j] * header.time_scale))
                   for i, j in serpentine(len(cs), len(rs))]
         shape = (len(cs), len(rs))
-    deck = search_deck(setup, arc, case, points, seeded)
-    job = f"{_job_name(arc)}_{case.table}"
+    deck = search_deck(setup, arc, case, points, seeded, load_index=load_index, start_kind=start_kind)
+    job = f"{_job_name(arc)}_{case.table}_load{load_index}" + ("_held" if start_kind == HELD else "")
     result = setup.run(job, deck)
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
     picked = bounds.pick_points(result.records, [index for index, _ in points], arc.timing_type, where)

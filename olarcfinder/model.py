@@ -69,6 +69,7 @@ class Pin:
     fall_capacitance: float = 0.0
     clock: bool = False
     function: str = ""
+    attributes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -85,3 +86,4 @@ class CellModel:
     pins: list
     arcs: list
     group: Group
+    attributes: dict = field(default_factory=dict)

@@ -6,6 +6,7 @@ import dataclasses
 import os
 import sys
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 from . import arcs, bounds, characterize, kit, libfile, measure, runner
@@ -174,15 +175,21 @@ def _delay_point(setup, candidate, case, slew, load):
 
 
 def _setup_point(setup, candidate, case, constrained, related):
-    job = f"{measure._job_name(candidate)}_{case.table}"
-    where = f"{setup.cell.name} {candidate.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
-    try:
-        deck = measure.search_deck(setup, candidate, case, [(0, (constrained, related))], seeded=False)
-        result = setup.run(job, deck)
-        picked = bounds.pick_points(result.records, [0], candidate.timing_type, where)
-    except (MeasureError, RunError, BoundError) as error:
-        return Outcome(failure=f"measurement failed ({error})")
-    return Outcome(picked[0]["pushout"], cached=result.cached)
+    """Push-out bound of one point, the worst of the searches at each constraint load and start."""
+    found, cached = [], True
+    for load_index, start_kind in product(measure.CONSTRAINT_LOAD_INDICES, measure.starts_of(setup.discovery, case)):
+        job = f"{measure._job_name(candidate)}_{case.table}_load{load_index}_{start_kind}"
+        where = f"{setup.cell.name} {candidate.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
+        try:
+            deck = measure.search_deck(setup, candidate, case, [(0, (constrained, related))], seeded=False,
+                                       load_index=load_index, start_kind=start_kind)
+            result = setup.run(job, deck)
+            picked = bounds.pick_points(result.records, [0], candidate.timing_type, where)
+        except (MeasureError, RunError, BoundError) as error:
+            return Outcome(failure=f"measurement failed ({error})")
+        found.append(picked[0]["pushout"])
+        cached = cached and result.cached
+    return Outcome(max(found), cached=cached)
 
 
 # ---------------------------------------------------------------------------

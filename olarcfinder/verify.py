@@ -2,10 +2,13 @@
 # verify.py : direct runs of written constraint values
 # ---------------------------------------------------------------------------
 import argparse
+import json
 import math
+import re
 import sys
 from bisect import bisect_right
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from . import kit, libfile, logic, netlist, runner
@@ -16,7 +19,9 @@ MAX_STEP    = 1e-12
 POWER_UP    = 50e-12
 HOLD_OPEN   = 150e-12
 SETTLE      = 300e-12
+SETTLE_PER_FF = 15e-12
 FAR         = 200e-12
+FAR_PULSE   = 300e-12
 PS, FF      = 1e-12, 1e-15
 
 
@@ -27,28 +32,45 @@ class VerifyError(Exception):
 # ---------------------------------------------------------------------------
 # point list
 # ---------------------------------------------------------------------------
+FAMILIES = {
+    "setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold",
+    "recovery_rising": "recovery", "recovery_falling": "recovery",
+    "removal_rising": "removal", "removal_falling": "removal",
+    "min_pulse_width": "min_pulse_width",
+}
+TIMING_TYPES = tuple(FAMILIES)
+
+
 @dataclass
 class Point:
     cell: str
+    pin: str
     timing_type: str
     table: str
     when: str
     constrained: float
-    related: float
+    related: float | None
     where: str
+    levels: dict = field(default_factory=dict)
+
+    @property
+    def family(self):
+        return FAMILIES[self.timing_type]
+
+    @property
+    def pulse(self):
+        return self.family == "min_pulse_width"
 
     @property
     def label(self):
         when = f" when {self.when}" if self.when else ""
-        return (f"{self.cell} {self.timing_type} {self.table}_constraint{when} at "
-                f"{self.constrained:g}/{self.related:g} ps")
-
-
-TIMING_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+        sides = "".join(f" {pin}={level}" for pin, level in self.levels.items())
+        slews = f"{self.constrained:g}" if self.pulse else f"{self.constrained:g}/{self.related:g}"
+        return f"{self.cell} {self.pin} {self.timing_type} {self.table}_constraint{when}{sides} at {slews} ps"
 
 
 def read_points(path):
-    """Points of a list file: cell, timing type, table, when (- for none), both slews in ps."""
+    """Points of a list file: cell, pin, timing type, table, when, slews in ps, side levels."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -59,26 +81,41 @@ def read_points(path):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 6:
-            raise VerifyError(f"{where}: expected cell, timing type, table, when, constrained and related "
-                              f"slew, found {len(words)} fields")
-        cell, timing_type, table, when, constrained, related = words
+        if len(words) not in (7, 8):
+            raise VerifyError(f"{where}: expected cell, pin, timing type, table, when, constrained and related "
+                              f"slew and optional side levels, found {len(words)} fields")
+        cell, pin, timing_type, table, when, constrained, related = words[:7]
         if timing_type not in TIMING_TYPES:
             raise VerifyError(f"{where}: timing type '{timing_type}' has no direct run, "
                               f"only {', '.join(TIMING_TYPES)}")
         if table not in ("rise", "fall"):
             raise VerifyError(f"{where}: table must be rise or fall, found '{table}'")
+        pulse = FAMILIES[timing_type] == "min_pulse_width"
+        if pulse != (related == "-"):
+            raise VerifyError(f"{where}: a pulse width has one slew and '-' for the related slew, "
+                              f"every other point two slews")
         try:
-            slews = float(constrained), float(related)
+            slews = float(constrained), None if pulse else float(related)
         except ValueError:
             raise VerifyError(f"{where}: slews must be numbers in ps, found '{constrained}' and '{related}'") from None
-        if min(slews) <= 0:
+        if min(s for s in slews if s is not None) <= 0:
             raise VerifyError(f"{where}: slews must be positive")
-        points.append(Point(cell, timing_type, table, "" if when == "-" else when.replace("&", " * "),
-                            slews[0], slews[1], where))
+        levels = _levels(words[7], where) if len(words) == 8 else {}
+        points.append(Point(cell, pin, timing_type, table, "" if when == "-" else when.replace("&", " * "),
+                            slews[0], slews[1], where, levels))
     if not points:
         raise VerifyError(f"{path}: no points")
     return points
+
+
+def _levels(text, where):
+    levels = {}
+    for item in text.split(","):
+        name, _, level = item.partition("=")
+        if not name or level not in ("0", "1"):
+            raise VerifyError(f"{where}: side levels are PIN=0 or PIN=1 joined by commas, found '{text}'")
+        levels[name] = int(level)
+    return levels
 
 
 # ---------------------------------------------------------------------------
@@ -96,6 +133,13 @@ def interpolate(first_index, second_index, values, first, second):
             + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
 
 
+def interpolate_line(index, values, position):
+    """Linear value of a one-index table, refused outside it."""
+    at = _interval(index, position, "index_1")
+    u = (position - index[at]) / (index[at + 1] - index[at])
+    return (1 - u) * values[at] + u * values[at + 1]
+
+
 def _interval(index, value, name):
     if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
         raise VerifyError(f"{name} must rise through at least two values, found {index}")
@@ -109,7 +153,12 @@ def _interval(index, value, name):
 # ---------------------------------------------------------------------------
 @dataclass
 class Storage:
-    """Clocking and the stored value of a flop or latch, read from its Liberty group."""
+    """The stored bit of a flop, latch or clock gate, read from its Liberty group.
+
+    `active` is the level after a flop's capturing edge, or the level at which a
+    latch or gate is open. `forcing` maps each asynchronous pin to its asserted
+    level and the value it stores.
+    """
     kind: str
     clock: str
     active: int
@@ -119,13 +168,45 @@ class Storage:
     output_function: object
     inputs: list
     off_levels: dict = field(default_factory=dict)
+    forcing: dict = field(default_factory=dict)
+    table: list = field(default_factory=list)
 
-    def output_level(self, stored):
-        first, second = self.variables
-        return int(self.output_function({first: bool(stored), second: not stored}))
+    @property
+    def rest(self):
+        """Clock level of the clock-in cycle's start: idle for a flop, open for a latch or gate."""
+        return 1 - self.active if self.kind == "ff" else self.active
 
     def stored_from(self, levels):
         return int(self.next_state({pin: bool(level) for pin, level in levels.items()}))
+
+    def advance(self, state, before, after):
+        """Stored value after the inputs move from `before` to `after` (one pin at a time)."""
+        if self.kind == "ff":
+            if before[self.clock] != self.active and after[self.clock] == self.active:
+                state = self.stored_from(before)
+        elif self.kind == "latch":
+            if after[self.clock] == self.active:
+                state = self.stored_from(after)
+        else:
+            state = self._lookup(state, after)
+        forced = {value for pin, (level, value) in self.forcing.items() if after[pin] == level}
+        if len(forced) > 1:
+            raise VerifyError(f"clear and preset are both asserted by {after}")
+        return forced.pop() if forced else state
+
+    def output_level(self, state, levels):
+        first, second = self.variables
+        if state is None:
+            raise VerifyError("the output is read before a state was stored")
+        values = {pin: bool(level) for pin, level in levels.items()}
+        values.update({first: bool(state), second: not state})
+        return int(self.output_function(values))
+
+    def _lookup(self, state, levels):
+        for inputs, outcome in self.table:
+            if all(want == "-" or levels[pin] == (want == "H") for pin, want in inputs.items()):
+                return state if outcome == "N" else int(outcome == "H")
+        raise VerifyError(f"no statetable row covers {levels}")
 
 
 def _parsed(text, where):
@@ -150,57 +231,87 @@ def _single_literal(text, where):
 
 def storage_of(cell_group):
     where = f"{cell_group.origin}:{cell_group.line} cell {cell_group.arguments[0]}"
-    groups = cell_group.children("ff") + cell_group.children("latch")
+    groups = cell_group.children("ff") + cell_group.children("latch") + cell_group.children("statetable")
     if len(groups) != 1:
-        raise VerifyError(f"{where}: expected one ff or latch group, found {len(groups)}")
+        raise VerifyError(f"{where}: expected one ff, latch or statetable group, found {len(groups)}")
     group = groups[0]
-    kind = group.name
+    inputs = [pin.arguments[0] for pin in cell_group.children("pin") if pin.attribute("direction") == "input"]
+    outputs = [pin for pin in cell_group.children("pin") if pin.attribute("direction") == "output"]
+    if len(outputs) != 1:
+        raise VerifyError(f"{where}: expected one output pin, found {len(outputs)}")
+    output = outputs[0]
+    key = "function" if output.has("function") else "state_function"
+    output_function = _function(output.attribute(key).strip('"'), where)
+
+    if group.name == "statetable":
+        return _gate(group, inputs, output.arguments[0], output_function, where)
     if len(group.arguments) != 2:
         raise VerifyError(f"{where}: {group.label} must name two variables")
-    if kind == "ff":
+    if group.name == "ff":
         clock, active = _single_literal(group.attribute("clocked_on"), where)
         next_state = _function(group.attribute("next_state").strip('"'), where)
     else:
         clock, active = _single_literal(group.attribute("enable"), where)
         next_state = _function(group.attribute("data_in").strip('"'), where)
 
-    inputs, outputs = [], []
-    for pin in cell_group.children("pin"):
-        direction = pin.attribute("direction")
-        (outputs if direction == "output" else inputs).append(pin)
-    if len(outputs) != 1:
-        raise VerifyError(f"{where}: expected one output pin, found {len(outputs)}")
-    output = outputs[0]
-
     # asynchronous pins are held at the level that keeps their expression false
-    off_levels = {}
-    for name in ("clear", "preset"):
-        if group.has(name):
-            text = group.attribute(name).strip('"')
-            function, read = _parsed(text, where)
-            pins = [pin.arguments[0] for pin in inputs if pin.arguments[0] in read]
-            for levels in _vectors(pins):
-                if not function({p: bool(v) for p, v in levels.items()}):
-                    off_levels.update(levels)
-                    break
-            else:
-                raise VerifyError(f"{where}: no level of {', '.join(pins)} keeps {name} '{text}' off")
-    return Storage(kind, clock, active, next_state, tuple(group.arguments), output.arguments[0],
-                   _function(output.attribute("function").strip('"'), where),
-                   [pin.arguments[0] for pin in inputs], off_levels)
+    off_levels, forcing = {}, {}
+    for name, value in (("clear", 0), ("preset", 1)):
+        if not group.has(name):
+            continue
+        text = group.attribute(name).strip('"')
+        pin, level = _single_literal(text, where)
+        if pin not in inputs:
+            raise VerifyError(f"{where}: {name} '{text}' is not one input pin or its inverse")
+        off_levels[pin] = 1 - level
+        forcing[pin] = (level, value)
+    return Storage(group.name, clock, active, next_state, tuple(group.arguments), output.arguments[0],
+                   output_function, inputs, off_levels, forcing)
 
 
-def _vectors(pins):
-    for number in range(2 ** len(pins)):
-        yield {pin: (number >> (len(pins) - 1 - k)) & 1 for k, pin in enumerate(pins)}
+def _gate(group, inputs, output, output_function, where):
+    """A one-bit statetable, as a clock gate writes it: the rows in which the state is kept name the clock."""
+    if len(group.arguments) != 2 or len(group.arguments[1].split()) != 1:
+        raise VerifyError(f"{where}: {group.label} must name its inputs and one state")
+    names = group.arguments[0].split()
+    state = group.arguments[1].strip()
+    try:
+        read = libfile.statetable_rows(group.attribute("table").strip('"'), names, [state],
+                                       (("L", "H", "-"), ("L", "H", "-"), ("L", "H", "N")))
+    except libfile.LibertyError as error:
+        raise VerifyError(f"{where}: {error}") from None
+    rows = [(dict(zip(names, inputs_)), following[0]) for inputs_, _, following in read]
+    keeping = [inputs_ for inputs_, outcome in rows if outcome == "N"]
+    pinned = [{pin: want for pin, want in row.items() if want != "-"} for row in keeping]
+    if len(pinned) != 1 or len(pinned[0]) != 1:
+        raise VerifyError(f"{where}: expected one statetable row that keeps {state}, set by one pin")
+    (clock, closed), = pinned[0].items()
+    data = [pin for pin in names if pin != clock]
+    open_level = int(closed != "H")
+
+    # the value the latch takes while open, whatever level the clock has now
+    def next_state(levels):
+        levels = {**levels, clock: bool(open_level)}
+        stored = None
+        for inputs_, outcome in rows:
+            if all(want == "-" or levels[pin] == (want == "H") for pin, want in inputs_.items()):
+                stored = outcome
+                break
+        if stored in (None, "N"):
+            raise VerifyError(f"{where}: the statetable stores nothing at {levels}")
+        return stored == "H"
+
+    variables = (state, f"{state}_inverse")
+    return Storage("gate", clock, open_level, next_state, variables, output, output_function,
+                   [pin for pin in inputs if pin == clock or pin in data], table=rows)
 
 
-def constraint_value(cell_group, pin_name, point):
+def constraint_value(cell_group, point):
     """The written push-out value at the point's slews, in ps."""
-    where = f"{cell_group.origin}: cell {cell_group.arguments[0]} pin {pin_name}"
+    where = f"{cell_group.origin}: cell {cell_group.arguments[0]} pin {point.pin}"
     found = []
     for pin in cell_group.children("pin"):
-        if pin.arguments != [pin_name]:
+        if pin.arguments != [point.pin]:
             continue
         for timing in pin.children("timing"):
             when = timing.attribute("when").strip('"') if timing.has("when") else ""
@@ -209,29 +320,26 @@ def constraint_value(cell_group, pin_name, point):
             except logic.ExpressionError as error:
                 raise VerifyError(f"{where}: cannot compare when '{when}' with '{point.when}' ({error})") from None
             if timing.attribute("timing_type") == point.timing_type and same:
-                found += timing.children(f"{point.table}_constraint")
+                found += [(timing, table) for table in timing.children(f"{point.table}_constraint")]
     if len(found) != 1:
         raise VerifyError(f"{where}: expected one {point.timing_type} {point.table}_constraint"
                           f"{' when ' + point.when if point.when else ''}, found {len(found)}")
-    table = found[0]
-    first, second = table.numbers("index_1"), table.numbers("index_2")
+    timing, table = found[0]
+    related = timing.attribute("related_pin").strip('"')
+    first = table.numbers("index_1")
     flat = table.numbers("values")
-    if len(flat) != len(first) * len(second):
-        raise VerifyError(f"{where}: {len(flat)} values for a {len(first)} by {len(second)} table")
-    values = [flat[i * len(second):(i + 1) * len(second)] for i in range(len(first))]
     try:
-        return interpolate(first, second, values, point.constrained, point.related)
+        if point.pulse:
+            if len(flat) != len(first):
+                raise VerifyError(f"{len(flat)} values for an index of {len(first)}")
+            return interpolate_line(first, flat, point.constrained), related
+        second = table.numbers("index_2")
+        if len(flat) != len(first) * len(second):
+            raise VerifyError(f"{len(flat)} values for a {len(first)} by {len(second)} table")
+        values = [flat[i * len(second):(i + 1) * len(second)] for i in range(len(first))]
+        return interpolate(first, second, values, point.constrained, point.related), related
     except VerifyError as error:
         raise VerifyError(f"{point.where}: {point.label}: {error}") from None
-
-
-def related_pin(cell_group, pin_name, point):
-    for pin in cell_group.children("pin"):
-        if pin.arguments == [pin_name]:
-            for timing in pin.children("timing"):
-                if timing.attribute("timing_type") == point.timing_type:
-                    return timing.attribute("related_pin").strip('"')
-    raise VerifyError(f"{point.where}: {point.label}: no timing group names a related pin")
 
 
 # ---------------------------------------------------------------------------
@@ -249,93 +357,191 @@ class Trial:
     check: float
     end: float
     delay_from: tuple = ()
+    held: bool = False
 
 
-def _ramp_points(level, centre, slew, vdd):
+def _ramp(level, centre, slew, vdd):
     half = slew / 1.6
     return [(centre - half, level * vdd), (centre + half, (1 - level) * vdd)]
 
 
 def pwl(pin, start, edges, vdd):
-    """Straight ramps, each 10-90 % in its slew, centred on its 50 % time."""
+    """Straight ramps, each 10-90 % in its slew, centred on its 50 % time.
+
+    Two ramps that overlap make a triangle that turns where they cross, which is a
+    pulse narrower than its own ramps (a runt). A pulse that would not rise above
+    the rail is left out.
+    """
     points = [(0.0, start * vdd)]
     level = start
-    for centre, slew in sorted(edges):
-        ramp = _ramp_points(level, centre, slew, vdd)
-        if ramp[0][0] <= points[-1][0]:
-            raise VerifyError(f"{pin}: edge at {centre / PS:.2f} ps overlaps the one before")
-        points += ramp
+    for centre, slew in edges:
+        (t0, v0), (t1, v1) = _ramp(level, centre, slew, vdd)
+        if t0 <= points[-1][0]:
+            if len(points) < 3:
+                raise VerifyError(f"{pin}: edge at {centre / PS:.2f} ps overlaps the start")
+            (s0, w0), (s1, w1) = points[-2], points[-1]
+
+            # crossing of the two ramps' lines
+            first, second = (w1 - w0) / (s1 - s0), (v1 - v0) / (t1 - t0)
+            cross = (v0 - w0 + first * s0 - second * t0) / (first - second)
+            peak = w0 + first * (cross - s0)
+            if (peak - w0) * (w1 - w0) <= 0:
+                points.pop()
+                level = 1 - level
+                continue
+            points[-1] = (cross, peak)
+            points.append((t1, v1))
+        else:
+            points += [(t0, v0), (t1, v1)]
         level = 1 - level
     return f"v{pin.lower()} {pin} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def trial(storage, point, data_pin, clock_pin, offset, sides, vdd):
+def _edge_name(level):
+    return "rise" if level else "fall"
+
+
+def _loading(storage, point, pin, clock, pre):
+    """Levels that the clock-in cycle runs with, and the state it stores."""
+    family = point.family
+    if family in ("recovery", "removal") or (storage.kind == "ff" and family == "setup") \
+            or storage.kind != "ff" and family in ("setup", "hold"):
+        return dict(pre)
+    if family == "hold":
+        return {**pre, pin: 1 - pre[pin]}
+
+    # a pulse must store the value other than the one it leaves
+    target = storage.stored_from(pre) if pin == clock else storage.forcing[pin][1]
+    data = [p for p in storage.inputs if p != clock and p not in storage.forcing]
+    ordered = sorted(product((0, 1), repeat=len(data)),
+                     key=lambda vector: sum(v != pre[p] for p, v in zip(data, vector)))
+    for vector in ordered:
+        loaded = {**pre, **dict(zip(data, vector))}
+        if storage.stored_from(loaded) != target:
+            return loaded
+    raise VerifyError(f"{point.label}: no data level stores the value that the pulse does not")
+
+
+def trial(storage, point, clock, offset, sides, vdd, held=False, settle=SETTLE):
     """Stimulus of one direct run at `offset` ps, positive on the passing side.
 
-    A flop's state is clocked in by one full cycle with the data at the value to store.
-    A latch is opened, closed and opened again with the data at its old value.
-    The data then takes its old value, and the measured edges follow.
+    The state is clocked in from power-up by one cycle of the clock out of its resting
+    level and back, with the data at the loading levels. The clock then takes its level
+    before the measured edges, the other pins follow, and the measured edges come last.
+    A held run of recovery or removal has no cycle: every input sits at its level before
+    the measured edges from the operating point on, the asserted pin forcing the state.
+    What a pass shows comes from stepping the Liberty's own state through the same edges.
     """
-    if clock_pin != storage.clock:
-        raise VerifyError(f"{point.label}: related pin {clock_pin} is not the clock {storage.clock}")
-    edge_sense = 1 if point.timing_type.endswith("rising") else 0
-    setup = point.timing_type.startswith("setup")
-    old = 0 if point.table == "rise" else 1
-    new = 1 - old
-    rslew, cslew = point.related * PS, point.constrained * PS
-    levels = dict(sides)
+    pin, family = point.pin, point.family
+    rslew = (point.constrained if point.pulse else point.related) * PS
+    cslew = point.constrained * PS
+    rising = point.table == "rise"
 
-    captured = storage.stored_from({**levels, data_pin: new if setup else old})
-    if storage.kind == "ff":
-        if edge_sense != storage.active:
-            raise VerifyError(f"{point.label}: a {point.timing_type} arc on a flop clocked on "
-                              f"{'rising' if storage.active else 'falling'} edges")
-        rest = 1 - storage.active
-        load_data = old if setup else new
+    # levels before the measured edges
+    pre = dict(sides)
+    if point.pulse:
+        pre[pin] = 0 if rising else 1
+        if pin in storage.forcing and storage.forcing[pin][0] != 1 - pre[pin]:
+            raise VerifyError(f"{point.label}: the {point.table} table of {pin} does not assert it")
+        if pin == clock and storage.kind != "ff" and pre[pin] == storage.active:
+            raise VerifyError(f"{point.label}: the pulse of a {storage.kind} must open it")
     else:
-        if edge_sense == storage.active:
-            raise VerifyError(f"{point.label}: a latch's constraints belong to its closing edge")
-        rest = storage.active
-        load_data = old
-    loaded = storage.stored_from({**levels, data_pin: load_data})
-    if loaded == captured and (storage.kind == "ff" or setup):
-        raise VerifyError(f"{point.label}: {data_pin} does not change the stored value with these side levels")
+        edge_level = int(point.timing_type.endswith("rising"))
+        capturing = storage.active if storage.kind == "ff" else 1 - storage.active
+        if edge_level != capturing:
+            raise VerifyError(f"{point.label}: a {storage.kind} clocked on "
+                              f"{_edge_name(capturing)} edges of {clock} has no {point.timing_type} arc")
+        pre[clock] = 1 - edge_level
+        pre[pin] = 0 if rising else 1
+        if family in ("recovery", "removal"):
+            if pin not in storage.forcing or storage.forcing[pin][0] != pre[pin]:
+                raise VerifyError(f"{point.label}: {pin} is not released by a {point.table} edge")
+    loading = _loading(storage, point, pin, clock, pre)
+    if held and family not in ("recovery", "removal"):
+        raise VerifyError(f"{point.label}: only recovery and removal start held")
 
-    # clock-in cycle
-    first = POWER_UP + rslew / 1.6
-    second = first + rslew / 0.8 + HOLD_OPEN
-    clock_edges = [(first, rslew), (second, rslew)]
-    data_edges = []
-    ready = second + rslew / 1.6
-    if load_data != old:
-        move = ready + cslew / 1.6 + HOLD_OPEN / 3
-        data_edges.append((move, cslew))
-        ready = move + cslew / 1.6
+    # clock-in cycle and the moves to the levels before the measured edges
+    starts = dict(pre) if held else {**loading, clock: storage.rest}
+    edges = {p: [] for p in starts}
+    ready = POWER_UP
+    if not held:
+        first = POWER_UP + rslew / 1.6
+        second = first + rslew / 0.8 + HOLD_OPEN
+        edges[clock] += [(first, rslew), (second, rslew)]
+        ready = second + rslew / 1.6 + HOLD_OPEN / 3
+        if pre[clock] != storage.rest:
+            edges[clock].append((ready + rslew / 1.6, rslew))
+            ready += rslew / 0.8 + HOLD_OPEN / 3
+        moved = [p for p in pre if p != clock and pre[p] != loading[p]]
+        for p in moved:
+            edges[p].append((ready + cslew / 1.6, cslew))
+        if moved:
+            ready += cslew / 0.8
     ready += HOLD_OPEN
 
     # measured edges, offset between 50 % points
-    ramps = rslew / 1.6 + cslew / 1.6
-    sign = -1 if setup else +1
-    clock_time = ready + ramps + max(0.0, -sign * offset * PS) + 1 * PS
-    data_time = clock_time + sign * offset * PS
-    clock_edges.append((clock_time, rslew))
-    data_edges.append((data_time, cslew))
-    last = max(clock_time + rslew / 1.6, data_time + cslew / 1.6)
-
-    start_level = storage.output_level(loaded)
-    final_level = storage.output_level(captured)
-    if storage.kind == "latch" and not setup:
-        delay_from = ()
-    elif storage.kind == "latch":
-        delay_from = (data_pin, "rise" if new else "fall")
+    if point.pulse:
+        ramp = rslew / 0.8
+        opening = ready + ramp / 2 + 1 * PS
+        measured = [(opening, pin, rslew), (opening + offset * PS, pin, rslew)]
     else:
-        delay_from = (clock_pin, "rise" if storage.active else "fall")
-    return Trial(f"{point.label} offset {offset:+.3f} ps",
-                 {clock_pin: clock_edges, data_pin: data_edges},
-                 {**levels, clock_pin: rest, data_pin: load_data},
-                 storage.output, start_level, final_level,
-                 check=min(clock_time - rslew / 1.6, data_time - cslew / 1.6) - 2 * PS,
-                 end=last + SETTLE, delay_from=delay_from)
+        ramps = rslew / 1.6 + cslew / 1.6
+        sign = -1 if family in ("setup", "recovery") else +1
+        clock_time = ready + ramps + max(0.0, -sign * offset * PS) + 1 * PS
+        measured = [(clock_time, clock, rslew), (clock_time + sign * offset * PS, pin, cslew)]
+    for centre, p, slew in measured:
+        edges[p].append((centre, slew))
+    check = min(centre - slew / 1.6 for centre, _, slew in measured) - 2 * PS
+    last = max(centre + slew / 1.6 for centre, _, slew in measured)
+
+    start_level, final_level, delay_from = expected(storage, point, clock, starts, edges, measured)
+    return Trial(f"{point.label}{' held' if held else ''} offset {offset:+.3f} ps",
+                 {p: e for p, e in edges.items() if e}, starts, storage.output, start_level, final_level,
+                 check, last + settle, delay_from, held)
+
+
+def expected(storage, point, clock, starts, edges, measured):
+    """Output before the measured edges, after them, and the edge whose move it must follow.
+
+    The Liberty state is stepped through the edges with the measured ones in their
+    passing order. A trial whose output must not move is judged on its excursion.
+    The failing order must end otherwise, or the point would test nothing.
+    """
+    events = sorted((centre, p) for p, times in edges.items() for centre, _ in times)
+    first_measured = min(centre for centre, _, _ in measured)
+    levels, state = dict(starts), storage.advance(None, starts, starts) if storage.forcing else None
+    for centre, p in events:
+        if centre >= first_measured:
+            break
+        before = dict(levels)
+        levels[p] = 1 - levels[p]
+        state = storage.advance(state, before, levels)
+    if state is None:
+        raise VerifyError(f"{point.label}: the clock-in cycle stores nothing")
+
+    def run(order):
+        now, current, moves = dict(levels), state, []
+        output = storage.output_level(current, now)
+        for p in order:
+            before = dict(now)
+            now[p] = 1 - now[p]
+            current = storage.advance(current, before, now)
+            level = storage.output_level(current, now)
+            if level != output:
+                moves.append((p, _edge_name(now[p])))
+            output = level
+        return output, moves
+
+    passing = [p for _, p in sorted((centre, p) for centre, p, _ in measured)] if point.pulse else \
+        ([point.pin, clock] if point.family in ("setup", "recovery") else [clock, point.pin])
+    failing = passing[:0] if point.pulse else list(reversed(passing))
+    start_level = storage.output_level(state, levels)
+    final_level, moves = run(passing)
+    failed_level, failed_moves = run(failing)
+    if (final_level, bool(moves)) == (failed_level, bool(failed_moves)):
+        raise VerifyError(f"{point.label}: the measured edges end alike in either order with "
+                          f"{', '.join(f'{p}={v}' for p, v in sorted(levels.items()))}")
+    return start_level, final_level, moves[-1] if moves else ()
 
 
 def deck_text(trial_, cell, corner, vdd, temperature, load):
@@ -356,7 +562,7 @@ def deck_text(trial_, cell, corner, vdd, temperature, load):
         "SOURCES": "\n".join(sources), "PORTS": " ".join(cell.ports), "CELL": cell.name,
         "OUTPUT": trial_.output, "LOAD": f"{load:.6e}", "SAVE": " ".join(f"v({p})" for p in cell.inputs + cell.outputs),
         "STOP": f"{math.ceil((trial_.end + 5 * PS) / PS)}p", "MAX_STEP": f"{MAX_STEP:.6e}", "CHECK": f"{trial_.check:.6e}",
-        "END": f"{trial_.end:.6e}", "DELAY": delay,
+        "END": f"{trial_.end:.6e}", "DELAY": delay, "UIC": "" if trial_.held else "uic",
     }
     text = DECK.read_text()
     for key, value in values.items():
@@ -401,11 +607,19 @@ def verdict(inside, outside):
 # ---------------------------------------------------------------------------
 @dataclass
 class Result:
+    """Direct runs of one point: (reference delay, inside passed, outside passed) for each
+    load and side choice, keyed (load, choice)."""
     point: Point
     written: float
-    reference: float
-    inside: bool
-    outside: bool
+    runs: dict
+
+    @property
+    def inside(self):
+        return all(inside for _, inside, _ in self.runs.values())
+
+    @property
+    def outside(self):
+        return all(outside for _, _, outside in self.runs.values())
 
     @property
     def verdict(self):
@@ -419,41 +633,106 @@ class Bench:
     cell: object
     group: object
     storage: Storage
-    pin: str
     clock: str
+    written: float
     sides: dict
     corner: object
     vdd: float
     temperature: float
     load: float
     root: Path
+    held: bool = False
 
     @property
     def far(self):
+        if self.point.pulse:
+            return self.point.constrained / 0.8 + FAR_PULSE / PS
         return self.point.constrained / 0.8 + self.point.related / 0.8 + FAR / PS
 
+    @property
+    def never(self):
+        """An offset that must fail: the far-fail end, or a pulse too narrow to leave the rail."""
+        return -self.point.constrained / 0.8 if self.point.pulse else -self.far
+
     def deck(self, offset):
-        trial_ = trial(self.storage, self.point, self.pin, self.clock, offset, self.sides, self.vdd)
+        # the window grows with the load, so a heavy load is not failed for settling late
+        trial_ = trial(self.storage, self.point, self.clock, offset, self.sides, self.vdd, self.held,
+                       SETTLE + self.load * SETTLE_PER_FF)
         return trial_, deck_text(trial_, self.cell, self.corner, self.vdd, self.temperature, self.load * FF)
+
+    @property
+    def choice(self):
+        sides = ",".join(f"{pin}={level}" for pin, level in sorted(self.sides.items()))
+        return f"at {self.load:g} fF with {sides or 'no side pins'}" + (", held" if self.held else "")
+
+    @property
+    def folder(self):
+        return (f"{self.load:g}ff_" + "".join(f"{pin.lower()}{level}" for pin, level in sorted(self.sides.items()))
+                + ("_held" if self.held else ""))
 
     def job(self, folder, deck):
         return (deck, self.root / "verify" / self.point.cell / folder, self.cell.spice(),
                 str(self.root / "cache"), str(kit.osdi_path()))
 
 
-def bench_for(library_path, point, corner_name, root, load, header=None, group=None):
+def benches_for(library_path, point, corner_name, root, loads, header=None, group=None):
+    """One bench for every load and every level of the pins that the point's when leaves free."""
     header = header or libfile.read_header(library_path)
     cell = netlist.read_cell(point.cell)
     group = group or libfile.read_cells(library_path, [cell.name])[cell.name]
     storage = storage_of(group)
-    pin = _constrained_pin(group, point)
-    clock = related_pin(group, pin, point)
-    return Bench(point, cell, group, storage, pin, clock, _side_levels(storage, cell, point, pin, clock),
-                 kit.corner(corner_name), header.voltage, header.temperature, load, Path(root))
+    written, clock = constraint_value(group, point)
+    if point.pulse and clock != point.pin:
+        raise VerifyError(f"{point.where}: {point.label}: a pulse width related to {clock}, not to its own pin")
+    if not point.pulse and clock != storage.clock:
+        raise VerifyError(f"{point.where}: {point.label}: related pin {clock} is not the clock {storage.clock}")
+    starts = (False, True) if point.family in ("recovery", "removal") else (False,)
+    return [Bench(point, cell, group, storage, storage.clock, written, sides, kit.corner(corner_name),
+                  header.voltage, header.temperature, load, Path(root), held)
+            for sides in side_levels(storage, cell, point) for load in loads for held in starts]
+
+
+def side_levels(storage, cell, point):
+    """Levels of every input but the constrained pin and the clock, one dict a choice.
+
+    Asynchronous pins are off, the when and the side levels fix what they name, and a pin
+    left free takes both levels, because the written value must hold at the worst of them.
+    """
+    levels = {pin: level for pin, level in storage.off_levels.items() if pin != point.pin}
+    for literal in point.when.split("*") if point.when else []:
+        literal = literal.strip().strip("()").strip()
+        name, level = (literal[1:], 0) if literal.startswith("!") else (literal, 1)
+        levels[name] = level
+    levels.update(point.levels)
+    unknown = [p for p in levels if p not in cell.inputs]
+    if unknown:
+        raise VerifyError(f"{point.where}: {point.label}: {', '.join(unknown)} is not an input of the cell")
+    free = [p for p in storage.inputs if p not in (point.pin, storage.clock) and p not in levels]
+    return [{**levels, **dict(zip(free, vector))} for vector in product((0, 1), repeat=len(free))]
+
+
+_STOP = re.compile(r"^tran (\S+) (\d+(?:\.\d+)?)p ", re.M)
+_LAST_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+RETRIES = 2
 
 
 def _run(deck, folder, cell_text, cache, osdi):
-    return runner.run(deck, folder, files={"cell.sp": cell_text}, cache_dir=cache, osdi=osdi)
+    """One direct run; a time step that collapses at the stop time is run again 0.5 ps longer.
+
+    ngspice sometimes ends a transient with a step of about 1e-24 s at the very stop
+    time, a rounding fault that moves with the stop time and touches no measured value.
+    """
+    for attempt in range(RETRIES + 1):
+        try:
+            return runner.run(deck, folder, files={"cell.sp": cell_text}, cache_dir=cache, osdi=osdi)
+        except runner.RunError as error:
+            stop = _STOP.search(deck)
+            last = _LAST_STEP.search(str(error))
+            # ngspice prints the time to four digits, so "at the stop time" is within 0.1 %
+            at_stop = stop and last and abs(float(last.group(1)) / (float(stop.group(2)) * PS) - 1) <= 1e-3
+            if attempt == RETRIES or not at_stop:
+                raise
+            deck = deck[:stop.start(2)] + f"{float(stop.group(2)) + 0.5:g}" + deck[stop.end(2):]
 
 
 def _merged(records):
@@ -463,43 +742,50 @@ def _merged(records):
     return merged
 
 
-def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.10, load=1.44, workers=None,
+LOADS = (0.72, 1.44)
+
+
+def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.10, loads=LOADS, workers=None,
                 margin=MARGIN / PS):
-    """Three runs a point: far-pass reference, written value plus and minus the margin."""
+    """Three runs a point and load: far-pass reference, written value plus and minus the margin.
+
+    The written value is the worst over the loads, so it must pass inside at every load
+    and fail outside at one of them at least.
+    """
     header = libfile.read_header(library_path)
     names = {point.cell: netlist.read_cell(point.cell).name for point in points}
     groups = libfile.read_cells(library_path, sorted(set(names.values())))
 
     planned, jobs = [], []
     for number, point in enumerate(points):
-        place = bench_for(library_path, point, corner_name, root, load, header, groups[names[point.cell]])
-        written = constraint_value(place.group, place.pin, point)
-        offsets = {"reference": place.far, "inside": written + margin, "outside": written - margin}
-        trials = {}
-        for name, offset in offsets.items():
-            trials[name], deck = place.deck(offset)
-            jobs.append((f"{point.label} {name}", _run, place.job(f"point{number:02d}_{name}", deck)))
-        planned.append((point, written, trials))
+        for place in benches_for(library_path, point, corner_name, root, loads, header, groups[names[point.cell]]):
+            offsets = {"reference": place.far, "inside": place.written + margin, "outside": place.written - margin}
+            trials = {}
+            for name, offset in offsets.items():
+                trials[name], deck = place.deck(offset)
+                jobs.append((f"{point.label} {place.choice} {name}", _run,
+                             place.job(f"point{number:02d}_{place.folder}_{name}", deck)))
+            planned.append((point, place, trials))
 
     outcomes = runner.run_pool(jobs, workers)
-    results = []
-    for index, (point, written, trials) in enumerate(planned):
+    found = {}
+    for index, (point, place, trials) in enumerate(planned):
         records = {name: _merged(outcomes[3 * index + k].records)
                    for k, name in enumerate(("reference", "inside", "outside"))}
         vdd = header.voltage
         if not outcome(records["reference"], trials["reference"], None, vdd, pushout):
-            raise VerifyError(f"{point.where}: {point.label}: the far-pass reference run did not pass")
+            raise VerifyError(f"{point.where}: {point.label}: the far-pass reference run {place.choice} did not pass")
         reference = records["reference"].get("delay") if trials["reference"].delay_from else None
         inside = outcome(records["inside"], trials["inside"], reference, vdd, pushout)
         outside = outcome(records["outside"], trials["outside"], reference, vdd, pushout)
-        results.append(Result(point, written, reference, inside, outside))
-    return results
+        found.setdefault(id(point), (point, place.written, {}))[2][(place.load, place.choice)] = \
+            (reference, inside, outside)
+    return [Result(point, written, runs) for point, written, runs in found.values()]
 
 
-def fine_boundary(library_path, point, corner_name="tt", root="build", pushout=0.10, load=1.44,
-                  resolution=0.1, folder="fine"):
-    """Least passing offset by bisection with direct runs, in ps, for error figures."""
-    place = bench_for(library_path, point, corner_name, root, load)
+def fine_boundary(place, pushout=0.10, resolution=0.1, folder="fine"):
+    """Least passing offset of one bench by bisection with direct runs, in ps, for error figures."""
+    point = place.point
 
     def passes(offset, reference):
         trial_, deck = place.deck(offset)
@@ -510,12 +796,12 @@ def fine_boundary(library_path, point, corner_name="tt", root="build", pushout=0
     if not passed:
         raise VerifyError(f"{point.where}: {point.label}: the far-pass reference run did not pass")
     reference = record.get("delay") if trial_.delay_from else None
-    low, high = -place.far, place.far
+    low, high = place.never, place.far
     if passes(low, reference)[0]:
         raise VerifyError(f"{point.where}: {point.label}: passes at the far-fail offset {low:.1f} ps")
     for _ in range(64):
         if high - low <= resolution:
-            return high
+            return place.written, high, point.pin if point.pulse else place.clock
         middle = (low + high) / 2
         if passes(middle, reference)[0]:
             high = middle
@@ -524,83 +810,117 @@ def fine_boundary(library_path, point, corner_name="tt", root="build", pushout=0
     raise VerifyError(f"{point.label}: bisection did not close")
 
 
-def _constrained_pin(group, point):
-    found = {pin.arguments[0] for pin in group.children("pin")
-             for timing in pin.children("timing") if timing.attribute("timing_type") == point.timing_type}
-    if len(found) != 1:
-        raise VerifyError(f"{point.where}: {point.label}: {len(found)} pins carry {point.timing_type}")
-    return found.pop()
-
-
-def _side_levels(storage, cell, point, pin, clock):
-    levels = dict(storage.off_levels)
-    for literal in point.when.split("*") if point.when else []:
-        literal = literal.strip().strip("()").strip()
-        name, level = (literal[1:], 0) if literal.startswith("!") else (literal, 1)
-        levels[name] = level
-    missing = [p for p in cell.inputs if p not in (pin, clock) and p not in levels]
-    if missing:
-        raise VerifyError(f"{point.where}: {point.label}: no level for {', '.join(missing)}; "
-                          f"name it in the point's when")
-    return levels
-
-
 def report(results, margin=MARGIN / PS):
-    lines = [f"{'point':64} {'written':>8} {'ref ps':>7} {'+' + format(margin, 'g') + ' ps':>7} "
-             f"{'-' + format(margin, 'g') + ' ps':>7}  verdict"]
+    loads = sorted({load for result in results for load, _ in result.runs})
+    columns = " ".join(f"{format(load, 'g') + ' fF':>15}" for load in loads)
+    lines = [f"{'point':80} {'written':>8} {columns}  verdict",
+             f"{'':80} {'':8} " + " ".join(f"{'+' + format(margin, 'g'):>7} {'-' + format(margin, 'g'):>7}"
+                                          for _ in loads)]
     for result in results:
-        reference = f"{result.reference / PS:7.2f}" if result.reference else f"{'-':>7}"
-        lines.append(f"{result.point.label:64} {result.written:8.2f} {reference} "
-                     f"{'pass' if result.inside else 'fail':>7} {'pass' if result.outside else 'fail':>7}  "
-                     f"{result.verdict}")
+        cells = []
+        for load in loads:
+            runs = [run for (at, _), run in result.runs.items() if at == load]
+            inside = all(passed for _, passed, _ in runs)
+            outside = all(passed for _, _, passed in runs)
+            cells.append(f"{'pass' if inside else 'fail':>7} {'pass' if outside else 'fail':>7}")
+        lines.append(f"{result.point.label:80} {result.written:8.2f} {' '.join(cells)}  {result.verdict}")
     misses = [r for r in results if r.verdict != "holds"]
-    lines += ["", f"{len(results) - len(misses)} of {len(results)} points hold"]
+    lines += ["", f"{len(results) - len(misses)} of {len(results)} points hold, {margin:g} ps either side of "
+                  f"the written value at {' and '.join(format(load, 'g') for load in loads)} fF"]
     return "\n".join(lines), misses
 
 
 def _fine(job):
-    library, point, corner, root, pushout, load, folder = job
-    bound = fine_boundary(library, point, corner, root, pushout, load, folder=folder)
-    return runner.Result([{"bound": bound}], None, False, "")
+    # the bench is built again in the worker, because its parsed functions do not pickle
+    library, point, corner, root, load, sides, held, pushout, folder = job
+    place = next(bench for bench in benches_for(library, point, corner, root, [load])
+                 if bench.sides == sides and bench.held == held)
+    written, bound, related = fine_boundary(place, pushout, folder=folder)
+    return runner.Result([{"written": written, "bound": bound, "related": related}], None, False, "")
 
 
-def fine_report(library, points, corner="tt", root="build", pushout=0.10, load=1.44, workers=None):
-    """Written value against the bound of a fine search by direct runs, a point per worker."""
-    jobs = [(f"{point.label} fine search", _fine,
-             ((library, point, corner, root, pushout, load, f"fine{number:02d}"),))
-            for number, point in enumerate(points)]
-    bounds = [result.records[0]["bound"] for result in runner.run_pool(jobs, workers)]
-    lines = [f"{'point':64} {'written':>8} {'direct':>8} {'error':>7}"]
-    for point, bound in zip(points, bounds):
-        cell = netlist.read_cell(point.cell)
-        group = libfile.read_cells(library, [cell.name])[cell.name]
-        written = constraint_value(group, _constrained_pin(group, point), point)
-        lines.append(f"{point.label:64} {written:8.2f} {bound:8.2f} {written - bound:+7.2f}")
-    lines += ["", f"direct bounds by bisection to 0.1 ps at {load:g} fF, push-out {pushout:g}; "
-                  f"error is written less direct, negative where the written value is optimistic"]
+def fine_bounds(library, points, corner="tt", root="build", pushout=0.10, loads=LOADS, workers=None):
+    """Written value, bound at each load and side choice, and related pin, a search per worker."""
+    jobs, owners = [], []
+    for number, point in enumerate(points):
+        for place in benches_for(library, point, corner, root, loads):
+            jobs.append((f"{point.label} fine search {place.choice}", _fine,
+                         ((library, point, corner, root, place.load, place.sides, place.held, pushout,
+                           f"fine{number:02d}_{place.folder}"),)))
+            owners.append((number, place))
+    found = [None] * len(points)
+    for (number, place), result in zip(owners, runner.run_pool(jobs, workers)):
+        record = result.records[0]
+        if found[number] is None:
+            found[number] = (record["written"], {}, record["related"])
+        found[number][1][(place.load, place.choice)] = record["bound"]
+    return found
+
+
+def fine_report(points, found, pushout):
+    lines = [f"{'point':80} {'written':>8} {'direct':>8} {'error':>7}  worst at"]
+    for point, (written, bounds, _) in zip(points, found):
+        worst = max(bounds, key=bounds.get)
+        lines.append(f"{point.label:80} {written:8.2f} {bounds[worst]:8.2f} {written - bounds[worst]:+7.2f}  "
+                     f"{worst[1][3:]}")
+    lines += ["", f"direct bounds by bisection to 0.1 ps, push-out {pushout:g}; error is written less the "
+                  f"larger direct bound, negative where the written value is optimistic"]
     return "\n".join(lines)
+
+
+def fine_json(library, corner, run, points, found, cells):
+    entries = []
+    for point, (written, bounds, related) in zip(points, found):
+        entries.append({"cell": cells[point.cell], "pin": point.pin, "related_pin": related,
+                        "timing_type": point.timing_type, "table": point.table, "when": point.when,
+                        "levels": point.levels, "constrained_slew_ps": point.constrained,
+                        "related_slew_ps": point.related, "written_ps": round(written, 4),
+                        "bound_ps": round(max(bounds.values()), 4),
+                        "bounds_ps": {choice: round(bound, 4) for (_, choice), bound in bounds.items()}})
+    return {"library": str(library), "corner": corner, "run": run, "points": entries}
+
+
+def _loads(text):
+    try:
+        loads = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise VerifyError(f"--load takes loads in fF joined by commas, found '{text}'") from None
+    if not loads or min(loads) <= 0:
+        raise VerifyError(f"--load takes positive loads in fF, found '{text}'")
+    return loads
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.verify",
-                                     description="Direct runs of written setup and hold values")
+                                     description="Direct runs of written constraint values")
     parser.add_argument("library", help="written Liberty to read the values from")
-    parser.add_argument("--points", required=True, help="point list: cell, timing type, table, when, slews in ps")
+    parser.add_argument("--points", required=True,
+                        help="point list: cell, pin, timing type, table, when, slews in ps, side levels")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--root", default="build")
     parser.add_argument("--pushout", type=float, default=0.10)
-    parser.add_argument("--load", type=float, default=1.44, help="output load in fF")
+    parser.add_argument("--load", default=",".join(f"{load:g}" for load in LOADS),
+                        help="output loads in fF, joined by commas (default 0.72,1.44)")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--fine", action="store_true",
                         help="find each point's bound by a fine search of direct runs instead")
+    parser.add_argument("--json", help="with --fine, also write the bounds to this file")
     args = parser.parse_args(argv)
+    if args.json and not args.fine:
+        parser.error("--json needs --fine")
     try:
         points = read_points(args.points)
+        loads = _loads(args.load)
         if args.fine:
-            print(fine_report(args.library, points, args.corner, args.root, args.pushout, args.load, args.workers))
+            found = fine_bounds(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
+            print(fine_report(points, found, args.pushout))
+            if args.json:
+                cells = {point.cell: netlist.read_cell(point.cell).name for point in points}
+                run = "python3 -m olarcfinder.verify " + " ".join(argv if argv is not None else sys.argv[1:])
+                Path(args.json).write_text(json.dumps(fine_json(args.library, args.corner, run, points, found,
+                                                                cells), indent=1) + "\n")
             return 0
-        results = direct_runs(args.library, points, args.corner, args.root,
-                              args.pushout, args.load, args.workers)
+        results = direct_runs(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
     except (VerifyError, libfile.LibertyError, runner.RunError, netlist.NetlistError, kit.KitError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from olarcfinder.bench import BenchError, bench
+from olarcfinder.bench import BenchError, bench, criteria
 
 
 def report(path, worst_first, worst_second):
@@ -22,7 +22,8 @@ def report(path, worst_first, worst_second):
 def test_worst_is_the_greatest_in_either_order(tmp_path):
     for first, second in ((12, 17), (17, 12)):
         text = bench([report(tmp_path / "r.json", first, second)])
-        assert text.splitlines()[-1] == "transients per constraint point: mean 10.0, worst 17, over 8 points"
+        assert text.splitlines()[-2] == "transients per constraint point: mean 10.0, worst 17, over 8 points"
+        assert text.splitlines()[-1].startswith("transients per search: mean 10.0, over 8 searches")
 
 
 def test_median_gap_and_memory(tmp_path):
@@ -44,3 +45,53 @@ def test_missing_or_garbled_report_fails(tmp_path):
                                  "arcs": []}))
     with pytest.raises(BenchError, match="no constraint tables"):
         bench([empty])
+
+
+# ---------------------------------------------------------------------------
+# both criteria per arc class
+# ---------------------------------------------------------------------------
+def criteria_report(path, pushout, passfail, kind="flip-flop"):
+    table = {"pushout": pushout, "passfail": passfail, "points": len(pushout), "trials_mean": 9.0, "trials_worst": 12}
+    data = {"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "class": kind, "pushout": 0.1,
+            "arcs": [{"arc": "CLK->D hold_rising", "tables": {"rise": table}},
+                     {"arc": "CLK->QN rising_edge", "tables": {"rise": {"delay": [[1.0]]}}}]}
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_criteria_gap_median_and_largest_in_either_order(tmp_path):
+    for push in ([[4.0, 9.0], [2.0, 3.0]], [[2.0, 3.0], [4.0, 9.0]]):
+        text = criteria([criteria_report(tmp_path / "r.json", push, [[1.0, 1.0], [1.0, 1.0]])], "run here")
+        # gaps 3, 8, 1, 2: median 2.5, largest 8
+        assert "| hold | flip-flop | 4 | 2.50 | 8.00 |" in text
+        assert text.startswith("# Constraint criteria at TT\n\nMade by `run here`.")
+
+
+def test_criteria_refuse_push_out_below_pass_fail(tmp_path):
+    path = criteria_report(tmp_path / "r.json", [[1.0, 2.0]], [[1.0, 2.06]])
+    with pytest.raises(BenchError, match="0.06 ps below pass-fail"):
+        criteria([path], "run")
+    # within the search's resolution it stands
+    criteria([criteria_report(tmp_path / "s.json", [[1.0, 2.0]], [[1.0, 2.04]])], "run")
+
+
+def test_criteria_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(BenchError, match="not a characterisation report"):
+        criteria([tmp_path / "none.json"], "run")
+    path = criteria_report(tmp_path / "r.json", [[1.0]], [[1.0]])
+    data = json.loads(path.read_text())
+    del data["arcs"][0]["tables"]["rise"]["passfail"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="has no 'passfail' table"):
+        criteria([path], "run")
+
+
+def test_point_cost_sums_its_searches(tmp_path):
+    path = report(tmp_path / "r.json", 22, 18)
+    data = json.loads(path.read_text())
+    for table in data["arcs"][0]["tables"].values():
+        table.update(searches=2, trials_mean=20.0)
+    path.write_text(json.dumps(data))
+    lines = bench([path]).splitlines()
+    assert lines[-2] == "transients per constraint point: mean 20.0, worst 22, over 8 points"
+    assert lines[-1].startswith("transients per search: mean 10.0, over 16 searches")

@@ -24,7 +24,8 @@ WIDTHS = {
 
 
 def setup():
-    discovery = SimpleNamespace(clock="CLK", kind="flip-flop", sense="rising", functions={"QN": "IQN"}, group=None)
+    discovery = SimpleNamespace(clock="CLK", kind="flip-flop", sense="rising", functions={"QN": "IQN"}, group=None,
+                                pin_attributes={"CLK": {"clock": "true"}}, cell_attributes={})
     cell = SimpleNamespace(name=FLOP, inputs=["CLK", "D"], outputs=["QN"])
     return SimpleNamespace(discovery=discovery, header=HEADER, cell=cell, corner=SimpleNamespace(name="tt"),
                            pushout=0.10, vdd=HEADER.voltage)
@@ -51,8 +52,12 @@ def assembled(widths=WIDTHS):
     jobs = [(("capacitance", characterize._capacitance_job, (made,)), JobResult(False, (capacitance, ranges)))]
     for member in members:
         for case in member.cases:
-            jobs.append((("search", characterize._search_job, (made, member, case, True)),
-                         JobResult(False, payload(widths[(member.when, case.table)]))))
+            # the lighter load gives narrower widths here, so the written ones are those at 1.44 fF
+            for load_index, less in ((0, 0.5), (1, 0.0)):
+                widths_here = [width - less for width in widths[(member.when, case.table)]]
+                jobs.append((("search", characterize._search_job,
+                              (made, member, case, True, load_index, "clocked")),
+                             JobResult(False, payload(widths_here))))
     model, report = characterize.assemble(made, members + [worst], jobs)
     return model, {entry["arc"]: entry["tables"] for entry in report["arcs"]}, report
 
@@ -95,6 +100,30 @@ def test_bench_still_reads_the_report(tmp_path):
     assert "CLK->CLK min_pulse_width when D" in bench.bench([path])
 
 
+def test_clock_gate_attributes_reach_the_model():
+    made = setup()
+    made.cell = SimpleNamespace(name="ICGx1_ASAP7_75t_R", inputs=["CLK", "ENA", "SE"], outputs=["GCLK"])
+    made.discovery = SimpleNamespace(
+        clock="CLK", kind="clock gate", sense="rising", functions={"GCLK": "CLK * IQ"}, group=None,
+        cell_attributes={"clock_gating_integrated_cell": "latch_posedge_precontrol"},
+        pin_attributes={"CLK":  {"clock": "true", "clock_gate_clock_pin": "true"},
+                        "GCLK": {"clock_gate_out_pin": "true", "state_function": "CLK * IQ"},
+                        "IQ":   {"direction": "internal", "internal_node": "IQ"},
+                        "ENA":  {"clock_gate_enable_pin": "true"},
+                        "SE":   {"clock_gate_test_pin": "true"}})
+    capacitance = {(pin, edge): 0.5 for pin in made.cell.inputs for edge in ("rise", "fall")}
+    jobs = [(("capacitance", characterize._capacitance_job, (made,)), JobResult(False, (capacitance, {})))]
+    model, _ = characterize.assemble(made, [], jobs)
+
+    pins = {pin.name: pin for pin in model.pins}
+    assert model.attributes == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
+    assert list(pins) == ["CLK", "ENA", "SE", "GCLK", "IQ"]
+    assert pins["CLK"].clock and pins["CLK"].attributes == {"clock_gate_clock_pin": "true"}
+    assert pins["GCLK"].function == "" and pins["GCLK"].attributes["state_function"] == "CLK * IQ"
+    assert (pins["IQ"].direction, pins["IQ"].attributes) == ("internal", {"internal_node": "IQ"})
+    assert made.discovery.pin_attributes["IQ"]["direction"] == "internal"
+
+
 @pytest.mark.parametrize("widths, message", [
     ([30, math.nan, 20.1, 35.2], "width nan is not a finite number"),
     ([30, 9.9, 20.1], "4 slews and 3 widths"),
@@ -103,3 +132,39 @@ def test_bench_still_reads_the_report(tmp_path):
 def test_garbled_width_fails_with_the_arc(widths, message):
     with pytest.raises(CharacterisationError, match=f"{FLOP} CLK->CLK min_pulse_width when D rise: {message}"):
         assembled({**WIDTHS, ("D", "rise"): widths})
+
+
+def test_worse_load_is_kept_point_by_point_in_either_order():
+    lighter, heavier = payload([10.0, 20.0]), payload([12.0, 18.0])
+    for first, second in ((lighter, heavier), (heavier, lighter)):
+        combined = characterize.over_loads({(0, "clocked"): first, (1, "clocked"): second}, HEADER.delay_loads)
+        assert combined["pushout"] == [max(first["pushout"][0], second["pushout"][0]),
+                                       max(first["pushout"][1], second["pushout"][1])]
+        assert sorted(combined["loads"]) == sorted(f"{HEADER.delay_loads[i]:g}" for i in (0, 1))
+    assert characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): heavier},
+                                   HEADER.delay_loads)["pushout"] == [12.0, 20.0]
+
+
+def test_held_start_counts_beside_the_clocked_one():
+    clocked, held = payload([10.0, 20.0]), payload([14.0, 18.0])
+    combined = characterize.over_loads({(0, "clocked"): clocked, (1, "clocked"): clocked, (1, "held"): held},
+                                       HEADER.delay_loads)
+    assert combined["pushout"] == [14.0, 20.0]
+    assert f"{HEADER.delay_loads[1]:g} held" in combined["loads"]
+    with pytest.raises(CharacterisationError, match="clocked"):
+        characterize.over_loads({(0, "clocked"): clocked, (1, "held"): held}, HEADER.delay_loads)
+
+
+def test_a_missing_load_fails():
+    with pytest.raises(CharacterisationError, match="load indices"):
+        characterize.over_loads({(1, "clocked"): payload([10.0])}, HEADER.delay_loads)
+
+
+def test_report_keeps_both_loads():
+    _, tables, _ = assembled()
+    loads = tables["CLK->CLK min_pulse_width when D"]["rise"]["loads"]
+    assert [loads[key]["pushout"] for key in sorted(loads, key=float)] == [[29.5, 9.4, 19.6, 34.7],
+                                                                          [30, 9.9, 20.1, 35.2]]
+    # the cost of a written point is the sum of its searches: 10 + index at each of the two loads
+    table = tables["CLK->CLK min_pulse_width when D"]["rise"]
+    assert (table["points"], table["searches"], table["trials_mean"], table["trials_worst"]) == (4, 2, 23.0, 26)

@@ -112,7 +112,7 @@ def test_statetable_changed_entry_differs(tmp_path):
 
 
 def test_statetable_unreadable_fails(tmp_path):
-    with pytest.raises(CompareError, match=f"{GATE}.*'Q'"):
+    with pytest.raises(CompareError, match=f"{GATE}.*holds Q among its next states"):
         compared(tmp_path, GATE, "H - - : - : N", "H - - : - : Q")
 
 

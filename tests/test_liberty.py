@@ -10,8 +10,10 @@ import pytest
 
 from olarcfinder import kit, libfile, liberty, model
 
-ROOT = Path(__file__).parent.parent
-NAME = "olarcfinder_test"
+ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+NAME  = "olarcfinder_test"
+GATE_TABLE = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"
 
 
 @pytest.fixture(scope="module")
@@ -55,8 +57,37 @@ def flop(header, name="TESTDFF"):
     return model.CellModel(name, 0.3, pins, arcs, group)
 
 
-def write_cell_library(path, header, *names):
-    texts = [liberty.cell_text(flop(header, name), header) for name in names]
+def clock_gate(header, name="TESTICG"):
+    slews, loads = header.delay_slews, header.delay_loads
+    constrained, related = header.constraint_constrained_slews, header.constraint_related_slews
+    pins = [
+        model.Pin("CLK", "input", 0.5, 0.52, 0.48, clock=True, attributes={"clock_gate_clock_pin": "true"}),
+        model.Pin("ENA", "input", 0.4, 0.41, 0.39, attributes={"clock_gate_enable_pin": "true"}),
+        model.Pin("SE", "input", 0.3, 0.31, 0.29, attributes={"clock_gate_test_pin": "true"}),
+        model.Pin("GCLK", "output", attributes={"clock_gate_out_pin": "true", "state_function": "CLK * IQ"}),
+        model.Pin("IQ", "internal", attributes={"internal_node": "IQ"}),
+    ]
+    arcs = [
+        model.Arc("GCLK", "CLK", "combinational", "positive_unate", tables={
+            "cell_rise":       grid_table(slews, loads, 20),
+            "rise_transition": grid_table(slews, loads, 8),
+            "cell_fall":       grid_table(slews, loads, 18),
+            "fall_transition": grid_table(slews, loads, 7),
+        }),
+        model.Arc("ENA", "CLK", "setup_rising", when="!SE", tables={
+            "rise_constraint": grid_table(constrained, related, 12),
+            "fall_constraint": grid_table(constrained, related, 14),
+        }),
+        model.Arc("CLK", "CLK", "min_pulse_width", when="!ENA * !SE", tables={
+            "fall_constraint": model.Table(header.mpw_slews, [], [25.0] * len(header.mpw_slews)),
+        }),
+    ]
+    group = model.Group("statetable", (("CLK", "ENA", "SE"), ("IQ",)), {"table": GATE_TABLE})
+    return model.CellModel(name, 0.26, pins, arcs, group, {"clock_gating_integrated_cell": "latch_posedge_precontrol"})
+
+
+def write_cell_library(path, header, *names, build=flop):
+    texts = [liberty.cell_text(build(header, name), header) for name in names]
     path.write_text(liberty.library_text(NAME, header, texts, ["Written by the olarcfinder tests"]))
     return path
 
@@ -103,20 +134,31 @@ def test_round_trip(tmp_path, header):
     assert not next(timing for pin, timing in timings if pin == "QN").has("sdf_cond")
 
 
-def test_opensta_reads_without_warning(tmp_path, header):
-    path = write_cell_library(tmp_path / "one.lib", header, "TESTDFF")
+def read_with_opensta(tmp_path, header, cell, build):
+    path = write_cell_library(tmp_path / "one.lib", header, cell, build=build)
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {NAME}/TESTDFF\n")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {NAME}/{cell}\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
+    return output
+
+
+def test_opensta_reads_without_warning(tmp_path, header):
+    output = read_with_opensta(tmp_path, header, "TESTDFF", flop)
     assert "Reg Clk to Q" in output and "setup" in output and "width" in output, output
 
 
-def test_yosys_reads_without_warning(tmp_path, header):
-    path = write_cell_library(tmp_path / "one.lib", header, "TESTDFF")
+def test_opensta_reads_clock_gate(tmp_path, header):
+    output = read_with_opensta(tmp_path, header, "TESTICG", clock_gate)
+    assert "IQ internal" in output and "combinational" in output and "setup" in output, output
+
+
+@pytest.mark.parametrize("cell, build", [("TESTDFF", flop), ("TESTICG", clock_gate)])
+def test_yosys_reads_without_warning(tmp_path, header, cell, build):
+    path = write_cell_library(tmp_path / "one.lib", header, cell, build=build)
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
                          capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
@@ -147,12 +189,99 @@ def test_sdf_condition():
      "rise_constraint does not belong to timing_type rising_edge"),
     (lambda cell: setattr(cell.pins[2], "capacitance", 0.0), "capacitance is 0.0"),
     (lambda cell: setattr(cell.arcs[1], "related_pin", "CK"), "names a pin the cell lacks"),
-    (lambda cell: setattr(cell.group, "kind", "statetable"), "must be ff or latch"),
+    (lambda cell: setattr(cell.group, "kind", "memory"), "must be ff, latch or statetable, not memory"),
+    (lambda cell: setattr(cell.group, "kind", "statetable"), "statetable has no attribute clocked_on"),
 ])
 def test_bad_cell_fails(header, change, message):
     cell = flop(header)
     change(cell)
     with pytest.raises(libfile.LibertyError, match=message):
+        liberty.cell_text(cell, header)
+
+
+# ---------------------------------------------------------------------------
+# Clock gate
+# ---------------------------------------------------------------------------
+def test_clock_gate_statetable_and_attributes(header):
+    text = liberty.cell_text(clock_gate(header), header)
+    assert ('    statetable ("CLK ENA SE", "IQ") {\n'
+            '      table : "L L L : - : L, \\\n'
+            '               L L H : - : H, \\\n'
+            '               L H L : - : H, \\\n'
+            '               L H H : - : H, \\\n'
+            '               H - - : - : N";\n'
+            '    }\n'
+            '    pin (IQ) {\n'
+            '      direction : internal;\n'
+            '      internal_node : "IQ";\n'
+            '    }\n  }\n') in text
+
+    cell = libfile.parse(f"library (x) {{\n{text}}}\n", "clock gate").child("cell", "TESTICG")
+    assert cell.attribute("clock_gating_integrated_cell") == "latch_posedge_precontrol"
+    (table,) = cell.children("statetable")
+    assert table.arguments == ["CLK ENA SE", "IQ"]
+    assert " ".join(table.attribute("table").split()) == GATE_TABLE
+
+    pins = {pin.arguments[0]: pin for pin in cell.children("pin")}
+    expected = {
+        "CLK":  ("input", "clock_gate_clock_pin", "true"),
+        "ENA":  ("input", "clock_gate_enable_pin", "true"),
+        "SE":   ("input", "clock_gate_test_pin", "true"),
+        "GCLK": ("output", "clock_gate_out_pin", "true"),
+        "IQ":   ("internal", "internal_node", "IQ"),
+    }
+    for name, (direction, key, value) in expected.items():
+        assert pins[name].attribute("direction") == direction
+        assert pins[name].attribute(key) == value
+    assert pins["GCLK"].attribute("state_function") == "CLK * IQ"
+    assert not pins["GCLK"].has("function")
+    assert pins["CLK"].attribute("clock") == "true"
+    assert not pins["IQ"].has("related_power_pin") and not pins["IQ"].children("timing")
+
+
+def set_pin_attribute(name, key, value):
+    def change(cell):
+        next(pin for pin in cell.pins if pin.name == name).attributes[key] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.attributes.update(clock_gating_cell="latch_posedge"), "unknown cell attribute clock_gating_cell"),
+    (lambda cell: cell.attributes.update(clock_gating_integrated_cell="latch posedge"), "is not a word value"),
+    (set_pin_attribute("GCLK", "clock_gate_obs_pin", "true"), "pin GCLK: unknown pin attribute clock_gate_obs_pin"),
+    (set_pin_attribute("ENA", "clock_gate_enable_pin", "yes"), "clock_gate_enable_pin 'yes' is not a boolean"),
+    (set_pin_attribute("ENA", "clock_gate_out_pin", "true"), "clock_gate_out_pin belongs on an output pin"),
+    (set_pin_attribute("GCLK", "state_function", 'CLK * "IQ"'), "is not a string value"),
+    (lambda cell: setattr(cell.pins[3], "function", "CLK"), "function or state_function, not both"),
+    (lambda cell: cell.pins.append(model.Pin("IQN", "internal")), "pin IQN: an internal pin needs internal_node"),
+    (set_pin_attribute("IQ", "internal_node", "IQN"), "statetable state IQ has no internal pin"),
+    (lambda cell: cell.group.attributes.update(tables=GATE_TABLE), "statetable has no attribute tables"),
+    (lambda cell: cell.group.attributes.clear(), "statetable has no table"),
+    (lambda cell: setattr(cell.group, "variables", (("CLK", "EN", "SE"), ("IQ",))),
+     "statetable input EN is not a pin"),
+    (lambda cell: setattr(cell.arcs[0], "pin", "IQ"), "names a pin the cell lacks"),
+])
+def test_bad_clock_gate_fails(header, change, message):
+    cell = clock_gate(header)
+    change(cell)
+    with pytest.raises(libfile.LibertyError, match=f"TESTICG.*{message}"):
+        liberty.cell_text(cell, header)
+
+
+def garbled_tables():
+    rows = []
+    for line in (CASES / "statetable_garbled.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            message, table = (part.strip() for part in line.split("|"))
+            rows.append(pytest.param(table, message, id=message))
+    return rows
+
+
+@pytest.mark.parametrize("table, message", garbled_tables())
+def test_garbled_statetable_fails(header, table, message):
+    cell = clock_gate(header)
+    cell.group.attributes["table"] = table
+    with pytest.raises(libfile.LibertyError, match=f"TESTICG: statetable.*{message}"):
         liberty.cell_text(cell, header)
 
 

@@ -21,8 +21,9 @@ def setup_for(cell, root, pushout=0.10):
     return measure.Setup(discovery, corner, header, Path(root), Path(root) / "cache", pushout)
 
 
-def find(candidates, timing_type):
-    return next(c for c in candidates if c.timing_type == timing_type)
+def find(candidates, timing_type, pin=None):
+    return next(c for c in candidates if c.timing_type == timing_type and pin in (None, c.pin)
+                and c.cases)
 
 
 # ---------------------------------------------------------------------------
@@ -113,6 +114,21 @@ def test_start_state_no_data_can_store_is_named():
     assert measure.clock_in(discovery, arcs.Case("fall", forced, 1, 0, "rise")).levels["QN"] == "1"
     with pytest.raises(measure.MeasureError, match="no data levels clocked in give QN=0"):
         measure.clock_in(discovery, arcs.Case("rise", forced, 0, 1, "rise"))
+
+
+def test_asserted_pin_stays_asserted_through_the_cycle():
+    cell = netlist.read_cell("DFFASRHQNx1")
+    discovery = classify.discover(cell)
+    recovery = find(arcs.candidates(discovery), "recovery_rising", "RESETN")
+    start = measure.clock_in(discovery, recovery.cases[0])
+    # RESETN is low from the start, the clock cycles under it, and only the measured release moves it
+    assert start.inputs["RESETN"] == 0 and start.edges["RESETN"] == []
+    assert len(start.edges["CLK"]) == 2 and start.levels["QN"] == "1"
+
+    # a pulse of RESETN starts with it released, so the cycle runs with it off
+    pulse = find(arcs.candidates(discovery), "min_pulse_width", "RESETN")
+    start = measure.clock_in(discovery, pulse.cases[0])
+    assert start.inputs["RESETN"] == 1
 
 
 def test_gate_output_settles_before_the_measured_edge(tmp_path):
@@ -207,7 +223,7 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
     delay_arc = find(arcs.candidates(setup.discovery), "rising_edge")
     fall = next(c for c in delay_arc.cases if c.table == "fall")
     delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5],
-                                        loads=[setup.header.delay_loads[measure.CONSTRAINT_LOAD_INDEX]])
+                                        loads=[setup.header.delay_loads[measure.CONSTRAINT_LOAD_INDICES[-1]]])
     first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0][0]["delay"]
     assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
 

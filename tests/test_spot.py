@@ -53,7 +53,8 @@ def test_timing_type_must_match():
 @pytest.mark.parametrize("cell, sample, words", [
     ("DFFHQNx1", CASES / "missing.lib",         "missing.lib"),
     ("DFFHQNx1", CASES / "liberty_garbled.lib", "liberty_garbled.lib:4"),
-    ("DFFLQNx2", SAMPLE,                        "olarcfinder_tt.lib:4: library (olarcfinder_tt) has no cell DFFLQNx2"),
+    ("DFFLQNx2", CASES / "sample_before_clock_in.lib",
+     "sample_before_clock_in.lib:6: library (olarcfinder_tt) has no cell DFFLQNx2"),
 ])
 def test_unusable_sample_fails(cell, sample, words, tmp_path, capsys):
     assert spot.main([cell, "--sample", str(sample), "--root", str(tmp_path)]) == 1

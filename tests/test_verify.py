@@ -24,18 +24,24 @@ def write(tmp_path, text):
 # point list
 # ---------------------------------------------------------------------------
 def test_point_list_reads_both_forms_of_when(tmp_path):
-    points = verify.read_points(write(tmp_path, "# comment\nDFFHQNx1 setup_rising rise - 10 20\n"
-                                                "DFFASRHQNx1 hold_rising fall SETN&RESETN 40 5.5  # side levels\n"))
-    assert [(p.cell, p.when, p.constrained, p.related) for p in points] == \
-        [("DFFHQNx1", "", 10.0, 20.0), ("DFFASRHQNx1", "SETN * RESETN", 40.0, 5.5)]
+    points = verify.read_points(write(tmp_path, "# comment\nDFFHQNx1 D setup_rising rise - 10 20\n"
+                                                "DFFASRHQNx1 D hold_rising fall SETN&RESETN 40 5.5  # sides\n"
+                                                "DFFHQNx1 CLK min_pulse_width fall - 30 - D=1\n"))
+    assert [(p.cell, p.pin, p.when, p.constrained, p.related, p.levels) for p in points] == \
+        [("DFFHQNx1", "D", "", 10.0, 20.0, {}), ("DFFASRHQNx1", "D", "SETN * RESETN", 40.0, 5.5, {}),
+         ("DFFHQNx1", "CLK", "", 30.0, None, {"D": 1})]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("DFFHQNx1 setup_rising rise - 10\n", "found 5 fields"),
-    ("DFFHQNx1 recovery_rising rise - 10 10\n", "has no direct run"),
-    ("DFFHQNx1 setup_rising both - 10 10\n", "rise or fall"),
-    ("DFFHQNx1 setup_rising rise - ten 10\n", "must be numbers"),
-    ("DFFHQNx1 setup_rising rise - 0 10\n", "must be positive"),
+    ("DFFHQNx1 D setup_rising rise - 10\n", "found 6 fields"),
+    ("DFFHQNx1 D non_seq_setup_rising rise - 10 10\n", "has no direct run"),
+    ("DFFHQNx1 D setup_rising both - 10 10\n", "rise or fall"),
+    ("DFFHQNx1 D setup_rising rise - ten 10\n", "must be numbers"),
+    ("DFFHQNx1 D setup_rising rise - 0 10\n", "must be positive"),
+    ("DFFHQNx1 D setup_rising rise - 10 -\n", "one slew"),
+    ("DFFHQNx1 CLK min_pulse_width rise - 10 10\n", "one slew"),
+    ("DFFHQNx1 CLK min_pulse_width rise - 10 - D:1\n", "side levels"),
+    ("DFFHQNx1 CLK min_pulse_width rise - 10 - D=2\n", "side levels"),
     ("# only a comment\n", "no points"),
 ])
 def test_garbled_point_lists_fail(tmp_path, text, message):
@@ -86,6 +92,18 @@ def test_interpolation_refuses_points_outside_the_grid(first, second, message):
         verify.interpolate(FIRST, SECOND, VALUES, first, second)
 
 
+def test_line_interpolation_off_the_grid_and_in_the_last_interval():
+    index, values = [5.0, 10.0, 20.0, 40.0], [2.0, 3.0, 7.0, 19.0]
+    assert verify.interpolate_line(index, values, 10.0) == 3.0
+    assert verify.interpolate_line(index, values, 7.5) == pytest.approx(2.5)
+    # last interval: a quarter of the way from 20 to 40
+    assert verify.interpolate_line(index, values, 25.0) == pytest.approx(10.0)
+    assert verify.interpolate_line(index, values, 40.0) == 19.0
+    for outside in (4.9, 40.1):
+        with pytest.raises(VerifyError, match="outside index_1"):
+            verify.interpolate_line(index, values, outside)
+
+
 def test_interpolation_refuses_an_unordered_index():
     with pytest.raises(VerifyError, match="must rise"):
         verify.interpolate([5.0, 5.0, 20.0], SECOND, VALUES, 10.0, 3.0)
@@ -100,16 +118,18 @@ def flop():
     return cell, group, verify.storage_of(group)
 
 
+def point(cell, pin, timing_type, table, constrained, related, when="", levels=None):
+    return verify.Point(cell, pin, timing_type, table, when, constrained, related, "test", levels or {})
+
+
 def centres(trial, pin):
     return [centre for centre, _ in trial.edges[pin]]
 
 
 def test_offset_is_between_the_half_swing_points_with_the_data_edge_on_the_right_side():
     _, _, storage = flop()
-    setup = verify.Point("DFFHQNx1", "setup_rising", "fall", "", 320, 160, "test")
-    hold = verify.Point("DFFHQNx1", "hold_rising", "fall", "", 320, 160, "test")
-    before = verify.trial(storage, setup, "D", "CLK", 10.0, {}, 0.7)
-    after = verify.trial(storage, hold, "D", "CLK", 10.0, {}, 0.7)
+    before = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 320, 160), "CLK", 10.0, {}, 0.7)
+    after = verify.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 320, 160), "CLK", 10.0, {}, 0.7)
     assert centres(before, "CLK")[-1] - centres(before, "D")[-1] == pytest.approx(10 * PS)
     assert centres(after, "D")[-1] - centres(after, "CLK")[-1] == pytest.approx(10 * PS)
     assert [slew for _, slew in before.edges["CLK"]] == [160 * PS] * 3
@@ -119,15 +139,14 @@ def test_offset_is_between_the_half_swing_points_with_the_data_edge_on_the_right
 def test_state_is_clocked_in_before_the_measured_edges():
     _, _, storage = flop()
     # setup, D falling: D stays high through the clock-in cycle and QN = !D starts low
-    setup = verify.trial(storage, verify.Point("DFFHQNx1", "setup_rising", "fall", "", 20, 20, "t"),
-                         "D", "CLK", 0.0, {}, 0.7)
+    setup = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
     assert setup.starts == {"CLK": 0, "D": 1}
     assert len(setup.edges["D"]) == 1
     assert (setup.start_level, setup.final_level) == (0, 1)
+    assert setup.delay_from == ("CLK", "rise")
 
     # hold, D falling: a low D is clocked in, then D rises before the measured edge
-    hold = verify.trial(storage, verify.Point("DFFHQNx1", "hold_rising", "fall", "", 20, 20, "t"),
-                        "D", "CLK", 0.0, {}, 0.7)
+    hold = verify.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
     assert hold.starts == {"CLK": 0, "D": 0}
     first, second, measured = centres(hold, "CLK")
     move, _ = centres(hold, "D")
@@ -140,27 +159,23 @@ def test_latch_setup_opens_and_measures_from_data():
     cell = netlist.read_cell("DHLx1")
     group = libfile.read_cells(BEFORE, [cell.name])[cell.name]
     storage = verify.storage_of(group)
-    trial = verify.trial(storage, verify.Point("DHLx1", "setup_falling", "rise", "", 20, 20, "t"),
-                         "D", "CLK", 5.0, {}, 0.7)
+    trial = verify.trial(storage, point("DHLx1", "D", "setup_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
     assert trial.starts == {"CLK": 1, "D": 0}
     assert trial.delay_from == ("D", "rise")
     assert (trial.start_level, trial.final_level) == (0, 1)
-    hold = verify.trial(storage, verify.Point("DHLx1", "hold_falling", "rise", "", 20, 20, "t"),
-                        "D", "CLK", 5.0, {}, 0.7)
+    hold = verify.trial(storage, point("DHLx1", "D", "hold_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
     assert hold.delay_from == () and (hold.start_level, hold.final_level) == (0, 0)
 
 
 def test_wrong_clock_edge_is_refused():
     _, _, storage = flop()
-    with pytest.raises(VerifyError, match="clocked on rising edges"):
-        verify.trial(storage, verify.Point("DFFHQNx1", "setup_falling", "rise", "", 20, 20, "t"),
-                     "D", "CLK", 0.0, {}, 0.7)
+    with pytest.raises(VerifyError, match="clocked on rise edges"):
+        verify.trial(storage, point("DFFHQNx1", "D", "setup_falling", "rise", 20, 20), "CLK", 0.0, {}, 0.7)
 
 
 def test_deck_carries_the_load_and_the_ramps():
     cell, _, storage = flop()
-    trial = verify.trial(storage, verify.Point("DFFHQNx1", "setup_rising", "rise", "", 20, 40, "t"),
-                         "D", "CLK", 3.0, {}, 0.7)
+    trial = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 3.0, {}, 0.7)
     from olarcfinder import kit
     text = verify.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
     assert "cload QN 0 1.440000e-15" in text
@@ -171,10 +186,118 @@ def test_deck_carries_the_load_and_the_ramps():
     assert "@" not in text
 
 
+def pwl_points(text):
+    words = re.search(r"pwl\((.*)\)", text).group(1).split()
+    return [(float(t), float(v)) for t, v in zip(words[0::2], words[1::2])]
+
+
+def test_runt_pulse_is_a_triangle_peaking_where_the_ramps_cross():
+    # 40 ps slew is a 50 ps ramp; a 20 ps pulse peaks at (20 + 50) / 100 of the swing, 10 ps after its first centre
+    shape = pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
+    assert shape[1:] == [pytest.approx((475 * PS, 0.0)), pytest.approx((510 * PS, 0.7 * 0.7)),
+                         pytest.approx((545 * PS, 0.0))]
+
+    # a full pulse keeps both ramps, and a low pulse mirrors the high one
+    full = pwl_points(verify.pwl("CLK", 1, [(500 * PS, 40 * PS), (600 * PS, 40 * PS)], 0.7))
+    assert [v for _, v in full] == [0.7, 0.7, 0.0, 0.0, 0.7]
+    low = pwl_points(verify.pwl("CLK", 1, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
+    assert low[2] == pytest.approx((510 * PS, 0.7 * 0.3))
+
+    # a pulse a whole ramp narrower than zero never leaves the rail, and is left out
+    assert {v for _, v in pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (449 * PS, 40 * PS)], 0.7))} == {0.0}
+    just = pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (451 * PS, 40 * PS)], 0.7))
+    assert max(v for _, v in just) == pytest.approx(0.7 * 0.01)
+
+
+def test_flop_pulse_stores_the_other_value_first():
+    _, _, storage = flop()
+    # a low pulse of CLK with D high: QN = !D, so the pulse leaves QN low and the cycle must store QN high
+    pulse = verify.trial(storage, point("DFFHQNx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
+                         {"D": 1}, 0.7)
+    assert pulse.starts == {"CLK": 0, "D": 0}
+    assert (pulse.start_level, pulse.final_level) == (1, 0)
+    assert pulse.delay_from == ("CLK", "rise")
+    *_, opening, closing = centres(pulse, "CLK")
+    assert closing - opening == pytest.approx(40 * PS)
+    # the clock rises to its start level before D moves to the pulse's level
+    assert centres(pulse, "CLK")[2] < centres(pulse, "D")[0] < opening
+
+
 def kit_flop_with_set_and_reset():
     from olarcfinder import kit
     name = "DFFASRHQNx1_ASAP7_75t_R"
     return libfile.read_cells(kit.corner("tt").kit_lib, [name])[name]
+
+
+def kit_clock_gate():
+    from olarcfinder import kit
+    name = "ICGx1_ASAP7_75t_R"
+    return libfile.read_cells(kit.corner("tt").kit_lib, [name])[name]
+
+
+def test_recovery_starts_forced_and_removal_must_not_move():
+    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    assert storage.forcing == {"SETN": (0, 0), "RESETN": (0, 1)}
+    sides = {"RESETN": 1, "D": 0}
+    recovery = verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70),
+                            "CLK", 5.0, sides, 0.7)
+    # SETN low forces QN low from power-up, and the capture of D = 0 then lifts QN
+    assert recovery.starts == {"SETN": 0, "RESETN": 1, "D": 0, "CLK": 0}
+    assert (recovery.start_level, recovery.final_level) == (0, 1)
+    assert recovery.delay_from == ("CLK", "rise")
+    assert centres(recovery, "CLK")[-1] - centres(recovery, "SETN")[-1] == pytest.approx(5 * PS)
+
+    removal = verify.trial(storage, point("DFFASRHQNx1", "SETN", "removal_rising", "rise", 30, 70),
+                           "CLK", 5.0, sides, 0.7)
+    assert removal.delay_from == () and (removal.start_level, removal.final_level) == (0, 0)
+    assert centres(removal, "SETN")[-1] - centres(removal, "CLK")[-1] == pytest.approx(5 * PS)
+
+    with pytest.raises(VerifyError, match="not released by a fall edge"):
+        verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "fall", 30, 70), "CLK", 5.0, sides, 0.7)
+    with pytest.raises(VerifyError, match="end alike in either order"):
+        verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70), "CLK", 5.0,
+                     {"RESETN": 1, "D": 1}, 0.7)
+
+
+def test_asynchronous_pulse_asserts_its_pin():
+    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    pulse = verify.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "fall", 30, None), "CLK", 25.0,
+                         {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
+    # RESETN low presets IQN, so QN must start low and end high, following the falling edge
+    assert (pulse.start_level, pulse.final_level) == (0, 1)
+    assert pulse.delay_from == ("RESETN", "fall")
+    with pytest.raises(VerifyError, match="does not assert it"):
+        verify.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "rise", 30, None), "CLK", 25.0,
+                     {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
+
+
+def test_clock_gate_is_read_from_its_statetable():
+    storage = verify.storage_of(kit_clock_gate())
+    assert (storage.kind, storage.clock, storage.active, storage.output) == ("gate", "CLK", 0, "GCLK")
+    enable = verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0, {"SE": 0}, 0.7)
+    assert (enable.start_level, enable.final_level, enable.delay_from) == (0, 1, ("CLK", "rise"))
+    disable = verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "fall", 30, 70), "CLK", 5.0, {"SE": 0}, 0.7)
+    assert (disable.start_level, disable.final_level, disable.delay_from) == (0, 0, ())
+    # with SE high the gate passes the clock whatever ENA does
+    with pytest.raises(VerifyError, match="end alike in either order"):
+        verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0, {"SE": 1}, 0.7)
+    pulse = verify.trial(storage, point("ICGx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
+                         {"ENA": 1, "SE": 0}, 0.7)
+    assert (pulse.start_level, pulse.final_level, pulse.delay_from) == (0, 1, ("CLK", "rise"))
+
+
+def test_garbled_statetable_fails(tmp_path):
+    from olarcfinder import kit
+    text = kit.corner("tt").kit_lib.read_text()
+    start = text.index("  cell (ICGx1_ASAP7_75t_R)")
+    end = text.index("\n  cell (", start + 10)
+    cell = text[start:end].replace("H - - : - : N", "H - - : - : Q", 1)
+    header = text[:text.index("  cell (")]
+    path = tmp_path / "gate.lib"
+    path.write_text(header + cell + "\n}\n")
+    group = libfile.read_cells(path, ["ICGx1_ASAP7_75t_R"])["ICGx1_ASAP7_75t_R"]
+    with pytest.raises(VerifyError, match="statetable row 5"):
+        verify.storage_of(group)
 
 
 def test_side_pins_are_held_off_by_their_own_expressions():
@@ -185,15 +308,14 @@ def test_side_pins_are_held_off_by_their_own_expressions():
 
 def test_when_is_matched_as_a_function():
     group = kit_flop_with_set_and_reset()
-    point = verify.Point("DFFASRHQNx1", "setup_rising", "rise", "SETN * RESETN", 5, 5, "here")
+    here = point("DFFASRHQNx1", "D", "setup_rising", "rise", 5, 5, "SETN * RESETN")
     table = next(timing for pin in group.children("pin") if pin.arguments == ["D"]
                  for timing in pin.children("timing")
                  if timing.attribute("timing_type") == "setup_rising" and timing.has("when"))
     first = table.children("rise_constraint")[0].numbers("values")[0]
-    assert verify.constraint_value(group, "D", point) == pytest.approx(first)
+    assert verify.constraint_value(group, here) == (pytest.approx(first), "CLK")
     with pytest.raises(VerifyError, match="found 0"):
-        verify.constraint_value(group, "D", verify.Point("DFFASRHQNx1", "setup_rising", "rise", "!SETN",
-                                                          5, 5, "here"))
+        verify.constraint_value(group, point("DFFASRHQNx1", "D", "setup_rising", "rise", 5, 5, "!SETN"))
 
 
 def test_latch_hold_deck_measures_no_delay():
@@ -201,18 +323,22 @@ def test_latch_hold_deck_measures_no_delay():
     cell = netlist.read_cell("DHLx1")
     storage = verify.storage_of(libfile.read_cells(BEFORE, [cell.name])[cell.name])
     for table in ("rise", "fall"):
-        trial = verify.trial(storage, verify.Point("DHLx1", "hold_falling", table, "", 40, 40, "t"),
-                             "D", "CLK", 5.0, {}, 0.7)
+        trial = verify.trial(storage, point("DHLx1", "D", "hold_falling", table, 40, 40), "CLK", 5.0, {}, 0.7)
         text = verify.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
         assert "meas tran dly" not in text and "vhigh max" in text
 
 
-def test_side_pin_without_a_level_is_named():
+def test_free_side_pin_takes_both_levels():
+    storage = verify.storage_of(kit_flop_with_set_and_reset())
     cell = netlist.read_cell("DFFASRHQNx1")
-    storage = verify.Storage("ff", "CLK", 1, None, ("IQ", "IQN"), "QN", None, cell.inputs)
-    point = verify.Point("DFFASRHQNx1", "setup_rising", "rise", "", 20, 20, "here")
-    with pytest.raises(VerifyError, match="no level for"):
-        verify._side_levels(storage, cell, point, "D", "CLK")
+    choices = verify.side_levels(storage, cell, point("DFFASRHQNx1", "CLK", "min_pulse_width", "rise", 20, None))
+    assert choices == [{"SETN": 1, "RESETN": 1, "D": 0}, {"SETN": 1, "RESETN": 1, "D": 1}]
+    with pytest.raises(VerifyError, match="E is not an input"):
+        verify.side_levels(storage, cell, point("DFFASRHQNx1", "CLK", "min_pulse_width", "rise", 20, None,
+                                                levels={"D": 1, "E": 0}))
+    levels = verify.side_levels(storage, cell, point("DFFASRHQNx1", "SETN", "min_pulse_width", "fall", 20, None,
+                                                     "!CLK * D"))
+    assert levels == [{"RESETN": 1, "CLK": 0, "D": 1}]
 
 
 # ---------------------------------------------------------------------------
@@ -265,8 +391,115 @@ def test_verdict(inside, outside, verdict):
 # the library before the start state was clocked in
 # ---------------------------------------------------------------------------
 def test_review_points_refute_the_library_written_before_clocking_in(tmp_path):
-    points = verify.read_points(CASES / "direct_runs.txt")
+    points = verify.read_points(CASES / "review_points.txt")
     results = verify.direct_runs(BEFORE, points, root=tmp_path, workers=8)
     text, misses = verify.report(results)
     assert [result.verdict for result in results] == ["miss: fails inside"] * 6, text
     assert len(misses) == 6
+
+
+@pytest.mark.parametrize("runs, verdict", [
+    ({(0.72, "D=0"): (None, True, False), (1.44, "D=0"): (None, True, True)}, "holds"),
+    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, False)}, "holds"),
+    ({(1.44, "D=0"): (None, True, True), (1.44, "D=1"): (None, True, False)}, "holds"),
+    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, True)}, "miss: passes outside"),
+    ({(0.72, "D=0"): (None, False, False), (1.44, "D=0"): (None, True, False)}, "miss: fails inside"),
+    ({(0.72, "D=0"): (None, True, False), (0.72, "D=1"): (None, False, False)}, "miss: fails inside"),
+])
+def test_written_worst_passes_inside_at_each_load_and_side_and_fails_outside_at_one(runs, verdict):
+    result = verify.Result(point("DFFHQNx1", "D", "setup_rising", "rise", 20, 20), 3.0, runs)
+    assert result.verdict == verdict
+
+
+@pytest.mark.parametrize("text", ["0.72,x", "0,1.44", "-1"])
+def test_garbled_loads_fail(text):
+    with pytest.raises(VerifyError, match="--load"):
+        verify._loads(text)
+
+
+# ---------------------------------------------------------------------------
+# a time step that collapses at the stop time
+# ---------------------------------------------------------------------------
+DECK_LINE = "tran 0.1p 2719p 0 1.000000e-12 uic\n"
+
+
+def collapsing(stops, message_time=None):
+    def run(deck, folder, files=None, cache_dir=None, osdi=None):
+        stop = re.search(r"^tran \S+ (\S+)p ", deck, re.M).group(1)
+        stops.append(stop)
+        if len(stops) <= 2:
+            at = message_time or float(stop) * 1e-12
+            raise verify.runner.RunError(f"ngspice error at x: doAnalyses: TRAN:  Timestep too small; "
+                                         f"time = {at:.4g}, timestep = 1.25e-24")
+        return "ran"
+    return run
+
+
+def test_collapse_at_the_stop_time_runs_again_later(monkeypatch):
+    stops = []
+    monkeypatch.setattr(verify.runner, "run", collapsing(stops))
+    assert verify._run(DECK_LINE, "folder", "", "cache", "osdi") == "ran"
+    assert stops == ["2719", "2719.5", "2720"]
+
+
+@pytest.mark.parametrize("at", [2.5e-9, 2719e-12 * 0.9988])
+def test_collapse_before_the_stop_time_fails(monkeypatch, at):
+    stops = []
+    monkeypatch.setattr(verify.runner, "run", collapsing(stops, message_time=at))
+    with pytest.raises(verify.runner.RunError, match="Timestep too small"):
+        verify._run(DECK_LINE, "folder", "", "cache", "osdi")
+    assert stops == ["2719"]
+
+
+def test_collapse_past_the_retries_fails(monkeypatch):
+    stops = []
+
+    def always(deck, folder, files=None, cache_dir=None, osdi=None):
+        stop = re.search(r"^tran \S+ (\S+)p ", deck, re.M).group(1)
+        stops.append(stop)
+        raise verify.runner.RunError(f"Timestep too small; time = {float(stop) * 1e-12:.4g}")
+    monkeypatch.setattr(verify.runner, "run", always)
+    with pytest.raises(verify.runner.RunError):
+        verify._run(DECK_LINE, "folder", "", "cache", "osdi")
+    assert len(stops) == verify.RETRIES + 1
+
+
+def test_held_removal_starts_at_the_operating_point_with_no_cycle():
+    from olarcfinder import kit
+    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    cell = netlist.read_cell("DFFASRHQNx1")
+    removal = point("DFFASRHQNx1", "RESETN", "removal_rising", "rise", 20, 40)
+    held = verify.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7, held=True)
+    assert held.starts == {"SETN": 1, "D": 1, "RESETN": 0, "CLK": 0}
+    assert len(held.edges["CLK"]) == 1 and len(held.edges["RESETN"]) == 1
+    assert (held.start_level, held.final_level, held.delay_from) == (1, 1, ())
+    text = verify.deck_text(held, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+    assert re.search(r"^tran 0.1p \S+ 0 \S+ *$", text, re.M)
+    clocked = verify.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7)
+    assert " uic" in verify.deck_text(clocked, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+    with pytest.raises(VerifyError, match="only recovery and removal"):
+        verify.trial(storage, point("DFFASRHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 30.0,
+                     {"SETN": 1, "RESETN": 1}, 0.7, held=True)
+
+
+# ---------------------------------------------------------------------------
+# listed misses
+# ---------------------------------------------------------------------------
+def test_heavy_load_points_are_listed_misses(tmp_path):
+    # the library holds between 0.72 and 1.44 fF; these two points fail inside at 5.76 fF and stand
+    # in signoff/pending until the searches cover heavier loads
+    library = Path(__file__).parent.parent / "lib" / "olarcfinder_tt.lib"
+    points = verify.read_points(CASES / "direct_runs_heavy.txt")
+    results = verify.direct_runs(library, points, root=tmp_path, loads=[5.76], workers=4)
+    text, misses = verify.report(results)
+    assert [result.verdict for result in results] == ["miss: fails inside"] * 2, text
+
+
+def test_window_grows_with_the_load():
+    from olarcfinder import kit
+    library = kit.corner("tt").kit_lib
+    light, heavy = verify.benches_for(library, point("DFFHQNx1", "D", "setup_rising", "rise", 30, 70), "tt",
+                                      "build", [0.72, 46.08])
+    ends = [bench.deck(5.0)[0].end for bench in (light, heavy)]
+    assert ends[1] - ends[0] == pytest.approx((46.08 - 0.72) * verify.SETTLE_PER_FF)
+    assert light.choice == "at 0.72 fF with no side pins" and heavy.choice == "at 46.08 fF with no side pins"

@@ -4,7 +4,7 @@
 .temp @TEMP@
 .option klu
 
-* supplies and stimulus, the start state clocked in from power-up
+* supplies and stimulus, the start state clocked in from power-up or held from the operating point
 vvdd VDD 0 @VDD@
 vvss VSS 0 0
 @SOURCES@
@@ -17,7 +17,7 @@ cload @OUTPUT@ 0 @LOAD@
 
 .control
 set noaskquit
-tran 0.1p @STOP@ 0 @MAX_STEP@ uic
+tran 0.1p @STOP@ 0 @MAX_STEP@ @UIC@
 meas tran vstart find v(@OUTPUT@) at=@CHECK@
 meas tran vend find v(@OUTPUT@) at=@END@
 meas tran vhigh max v(@OUTPUT@) from=@CHECK@ to=@END@

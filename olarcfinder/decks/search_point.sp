@@ -59,7 +59,7 @@ while phase < 5
   alterparam tc = $&tc
   alterparam td = $&td
   reset
-  tran 0.1p $&tstop 0 @MAX_STEP@ uic
+  tran 0.1p $&tstop 0 @MAX_STEP@ @UIC@
   meas tran vstart find v(@OUTPUT@) at=$&tpre
   meas tran vend find v(@OUTPUT@) at=$&tend
   meas tran vmax max v(@OUTPUT@) from=$&tpre to=$&tend

@@ -4,12 +4,13 @@ olarcfinder reads the transistor netlist of one ASAP7 sequential cell, works out
 
 ## 1. Fresh machine
 
-Two commands are needed, from the project root:
+Two commands are needed, from the project root, and a third makes a release:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and builds the default library (DFFHQNx1 and DHLx1 at TT) in `build/lib/tt/olarcfinder_tt.lib` |
-| `make check` | runs the tests, builds the CI sample from an empty cache, prints the search cost, compares the six cells of release 0.1 with the kit, re-simulates the listed setup and hold points of the sample in direct runs and runs `signoff run` |
+| `make` | installs the Python packages and builds the TT library `build/lib/tt/olarcfinder_tt.lib`: DFFHQNx1 and DHLx1 are characterised, and the other four cells of the release are taken from `lib/tt/cells/` |
+| `make check` | runs the tests, checks that the kept cells match the sources, builds the CI sample from an empty cache, prints the search cost, compares the six cells with the kit, re-simulates the listed constraint points of the library in direct runs, runs `signoff run` and prints the error histograms |
+| `make release` | characterises all six cells at TT, copies their Liberty to `lib/tt/cells/`, which the next `make lib` merges, and records the SHA-256 of the sources that decide a written number in `lib/tt/cells/sources.sha256` |
 
 The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Only a run of `signoff run signoff/olarcfinder.toml` whose last line is `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
 
@@ -24,13 +25,17 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 | `compare CELL...` or `compare --all` | class, candidate, confirmed and rejected arcs of each cell, and every difference from the kit's Liberty, each marked explained or not |
 | `bench REPORT.json...` | transients per constraint point (mean and worst), wall time and peak ngspice session memory |
 
-`python3 -m olarcfinder.verify LIB --points FILE` reads each listed setup or hold value from a written Liberty (bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. They start from power-up with no `.ic` and clock the start state in with edges at the point's own slews. They judge each run by the definitions of section 3.2 with values of their own, so that a fault shared by both paths is less likely. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, the output must be within 10 % of its rail 300 ps after the last ramp ends, and the time step is at most 1 ps. The output load is 1.44 fF and f is 0.10, both set by option. A point holds when the inside run passes and the outside run fails. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead. The command prints one line a point and exits 1 on any miss. `tests/cases/direct_runs.txt` is the list that `make verify` runs on the CI sample.
+`python3 -m olarcfinder.verify LIB --points FILE` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at 0.72 and 1.44 fF (set by `--load`) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10. A point holds when the inside runs pass at every load and side choice and the outside run fails at one of them at least. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. The command prints one line a point and exits 1 on any miss. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
+
+`python3 -m olarcfinder.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
 
 `python3 -m olarcfinder.pulses LIB --run TEXT --out FILE` tabulates every `min_pulse_width` table of a written Liberty against the kit's at each slew and marks the runt points (section 3.2).
 
-`python3 -m olarcfinder.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault.
+`python3 -m olarcfinder.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault. The planted hold-bound fault (`tests/faults/hold_bound.patch`) hands every hold table the bounds of the setup arc of the same pin where `characterize.assemble` attaches the picked bounds to the arcs. Its rebuild takes every search from the cache, and `make verify` reports the wrong holds as misses.
 
 `compare` confirms every candidate arc of a cell by its transient (cached like any run) and then matches the confirmed arcs with the kit's `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` by pin, related pin, timing type, timing sense and `when` (compared as functions). The table names of each matched arc, the storage group, `clock_gating_integrated_cell` and the pin attributes are compared too. Every expected difference stands with its reason in `tests/cases/kit_arc_differences.txt`. The command exits 1 on a difference missing from that file and on a listed one that no longer occurs.
+
+`python3 -m olarcfinder bench REPORT.json... --criteria FILE --run TEXT` also writes both criteria of every constraint table and their gap per arc class as Markdown.
 
 `characterize` takes `--pushout F` (the push-out criterion, 0.10 by default), `--blind` (no neighbour seeding), `--workers N` and `--netlist FILE` (a netlist other than the kit's). A required arc that fails its confirming transient stops the cell with the arc's name, and nothing is written for that cell.
 
@@ -50,7 +55,7 @@ Every deck starts from `uic` with `.ic` on every net, because the operating poin
 
 | Step | Time | Inputs |
 |---|---|---|
-| Start | 0 | clock at its resting level (idle for a flop, closed for a latch or clock gate), data at levels that store the wanted state, asynchronous pins off; `.ic` from the switch-level state that this cycle stores |
+| Start | 0 | clock at its resting level (idle for a flop, closed for a latch or clock gate), data at levels that store the wanted state, asynchronous pins at the level the arc starts from; `.ic` from the switch-level state that this cycle stores |
 | Clock cycle | 40 ps and 120 ps | the clock leaves its resting level and returns, which stores the state |
 | Clock start level | 160 ps | only when the arc starts with the clock at its other level |
 | Other inputs | 40 ps after the last clock edge | every other input takes the level the arc starts from |
@@ -67,7 +72,7 @@ The table below gives the definitions needed to reproduce a number of the writte
 | Input edge | straight ramp whose 10 to 90 % time is the index slew, so the whole swing lasts slew / 0.8 |
 | Delay | 50 % of the related pin's measured edge to the last 50 % crossing of the output in its final direction |
 | Transition | last crossings of the output's 10 and 90 % levels |
-| Load | the index load for delay tables, 1.44 fF (the second load index) for every constraint and pulse-width search |
+| Load | the index load for delay tables; every constraint and pulse-width point is searched at 0.72 and 1.44 fF (the two smallest load indices) and the table holds the larger bound |
 | Constraint offset | time between the 50 % points of the constrained edge and the clock edge, positive when the data edge leads the clock for setup and trails it for hold |
 | Push-out reference | the same delay at the far-pass offset, (constrained slew + related slew) / 1.6 + 100 ps, from the clock's capturing edge for a flop or clock gate and from the data edge for a latch's setup; for a pulse width, a pulse slew / 0.8 + 400 ps wide |
 | Excursion | largest departure of the output from its start rail between 5 ps before the first measured edge and the window's end, for a latch's hold and where a clock gate stays off |
@@ -77,7 +82,11 @@ The table below gives the definitions needed to reproduce a number of the writte
 | Runt point | a pulse width below slew (10/90 % thresholds), where the pulse is a triangle that peaks at (width + ramp) / (2 ramp) of the swing with ramp = slew / 0.8 and never reaches the upper slew threshold |
 | Side state | an input outside the arc is at the level of the arc's `when`; an arc whose condition leaves a pin free is the worst over both levels of it; asynchronous pins are held off |
 
-A constraint table has no load axis, and a latch's setup, judged on the data-to-output push-out, grows with the load its output drives. For DHLx1 with D falling at 320 ps on both pins the bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF (direct runs, `python3 -m olarcfinder.verify LIB --points tests/cases/direct_runs.txt --fine --load L`). A latch that drives more than 1.44 fF needs more setup than its table holds. The flop's hold moves the other way and shrinks with load.
+A constraint table has no load axis, and a bound moves with the load the output drives, in either sense. A latch's setup, judged on the data-to-output push-out, grows with load. For DHLx1 with D falling at 320 ps on both pins the bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF (direct runs, `python3 -m olarcfinder.verify LIB --points FILE --fine --load L` with that one point). The low pulse of DFFLQNx2 at 5 ps of clock slew shrinks instead, from 48.5 ps at 0.72 fF to 46.2 ps at 1.44 fF. Every search therefore runs at both loads and the table holds the larger bound. The tables hold between 0.72 and 1.44 fF only. Above that they can be optimistic: at 5.76 fF the DFFHQNx1 high pulse `when "D"` at 30 ps needs 49.9 ps against 40.4 ps written, and the DHLx1 setup with D falling at 250 and 200 ps needs 36.9 ps against 29.2 ps. Both points stand in `tests/cases/direct_runs_heavy.txt` and in `signoff/pending`.
+
+An asynchronous pin that an arc starts asserted (recovery, removal, and a clear or preset with the other pin asserted) stays asserted through the clock-in cycle, as it does while a clock runs during reset. Asserting it only after the cycle left a node of DFFASRHQNx1 charged otherwise. Its RESETN recovery at 320 ps of RESETN slew and 160 ps of clock slew then came out at -58.9 ps, where direct runs with RESETN held low through the cycle found -48.2 ps. The clock-to-output delay at -58.9 ps was 104.6 ps one way and 124.7 ps the other, with the same 95.1 ps reference.
+
+A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held searches at both loads. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
 
 The pulse width table keeps the measured boundary at a runt point, because a width raised to a floor could never fail just outside it in a direct run. The JSON report lists the runt points of every pulse-width table with the peak level in volts.
 
@@ -87,7 +96,7 @@ Results are cached in `build/cache` under the SHA-256 of the deck with its inclu
 
 The brief names ASYNC_DFFHx1, a cell the kit on this machine does not contain. DFFASRHQNx1 (active-low SETN and RESETN) is the kit's asynchronous flop and takes its place.
 
-The table below gives the six cells of release 0.1 as `python3 -m olarcfinder compare --all` reports them. Only DFFHQNx1 and DHLx1 are characterised so far.
+The table below gives the six cells of release 0.2 as `python3 -m olarcfinder compare --all` reports them. All six are characterised at TT. CI characterises DFFHQNx1 and DHLx1 from an empty cache, and `signoff run` judges all six in the merged library at every landing.
 
 | Cell | Class | Liberty group | Candidate arcs | Confirmed | Differences from the kit (explained) |
 |---|---|---|---|---|---|
@@ -100,11 +109,19 @@ The table below gives the six cells of release 0.1 as `python3 -m olarcfinder co
 
 ## 5. Measured cost
 
-The figures below come from one run of `bash .ci/run` in a clean clone of commit 8b009e4 on 2026-12-19 on an 8-core machine, read with `python3 -m olarcfinder bench build/lib/tt/cells/*.json`. `reports/ci_sample_tt.md` holds the full table of that run.
+The table below gives the cost of the six cells at TT, characterised together from an empty cache with `python3 -m olarcfinder characterize DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1 --corner tt --workers 8` on 2026-12-20 on the 8-core machine, with nothing else running, and read with `python3 -m olarcfinder bench`. The run wrote the committed files of `lib/tt/cells` again byte for byte. `reports/constraints_tt.md` gives both criteria of every table of that run.
 
-| Target | Wall time | Transients per constraint point (mean, worst) | Largest ngspice session |
-|---|---|---|---|
-| `build/lib/tt/cells/DFFHQNx1.lib` | 272 s | 16.5, 26 (both cells) | 22.2 MB |
-| `build/lib/tt/cells/DHLx1.lib` | 208 s | | 21.5 MB |
+| Figure | Value |
+|---|---|
+| Wall time, all six cells | 66 min 37 s |
+| CPU time | 519 min |
+| Constraint points written | 1764 |
+| Transients per written point, all its searches (mean, worst) | 35.3, 104 |
+| Transients per search (mean) | 15.9, over 3920 searches |
+| Largest ngspice session | 23.0 MB (DFFASRHQNx1) |
 
-The whole `.ci/run` took 9 min 38 s of wall time and 37.3 minutes of CPU, against 7 min 48 s and 29.7 minutes for commit 09321b8, before every deck clocked its start state in. `make verify` runs 18 transients, which took 6.8 s of wall time on eight workers when timed once outside CI (`time make verify WORKERS=8`). `compare --all` over the six cells took 9.8 s of wall time and 49 s of CPU from an empty cache with 8 workers on commit 09321b8 (66 confirmation jobs, 16 of them runs at the levels that conditions leave free, while the worst-of arcs need none), which was not measured again. On a 2-core machine the CPU time of the CI run would take about 19 minutes, which was not measured.
+A written point takes one search at each constraint load, and a recovery or removal point two more from the held start, so the worst point costs four searches. Neighbour seeding was measured on DFFHQNx1 alone at both loads: 20.1 transients per search (27 at worst) blind, with `--blind`, against 16.3 (25 at worst) seeded. The plan's goal of under 10 transients per point is not met and stands in `signoff/pending`.
+
+The parts of `make check` that do not characterise were timed once each on the same machine, in the working tree of the commit that holds this section. `make verify` ran 354 transients in 1 min 23 s of wall time on eight workers, and the fine search behind `make histograms` 118 bisections in 6 min 38 s. `signoff run signoff/olarcfinder.toml` took 2 min 22 s, of which the three planted faults took 110 s.
+
+`reports/ci_sample_tt.md` holds the bench table of the clean CI run of commit 8b009e4, when every search ran at one load. The CI run of this commit was not timed before it was made.

@@ -69,7 +69,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The full library with a blind search is about 13 hours of CPU, over one session.
      - medium
      - One make target per cell and corner, a cache that survives between sessions, and neighbour-seeded brackets.
-     - Per-cell targets in the ``Makefile``, and ``make release``, whose six TT targets took 37 and 30 minutes of wall time in two runs sharing the eight cores (README section 5). SS and FF are not built yet and stand in ``signoff/pending``.
+     - Per-cell targets in the ``Makefile``, and ``make release``. The six cells at TT took 66 min 37 s of wall time and 519 minutes of CPU from an empty cache on eight cores, and the CI run 23 min 58 s (README section 5). SS and FF are not built yet and stand in ``signoff/pending``.
    * - 12
      - A session keeps about 1.4 MB a trial, so a 49-point job grows past a gigabyte.
      - medium

@@ -124,4 +124,15 @@ A written point takes one search at each constraint load, and a recovery or remo
 
 The parts of `make check` that do not characterise were timed once each on the same machine, in the working tree of the commit that holds this section. `make verify` ran 354 transients in 1 min 23 s of wall time on eight workers, and the fine search behind `make histograms` 118 bisections in 6 min 38 s. `signoff run signoff/olarcfinder.toml` took 2 min 22 s, of which the three planted faults took 110 s.
 
-`reports/ci_sample_tt.md` holds the bench table of the clean CI run of commit 8b009e4, when every search ran at one load. The CI run of this commit was not timed before it was made.
+The table below gives the clean CI run of commit 68fe555 on 2026-12-20 on the same machine (`bash .ci/run` with an empty HOME, every stage of `make check`). `reports/ci_sample_tt.md` holds its bench table.
+
+| Figure | Value |
+|---|---|
+| Whole `.ci/run`, wall time | 23 min 58 s |
+| CPU time | 156 min |
+| `build/lib/tt/cells/DFFHQNx1.lib` | 439 s, 22.2 MB largest session |
+| `build/lib/tt/cells/DHLx1.lib` | 282 s, 21.5 MB largest session |
+| Transients per written point of the sample (mean, worst) | 32.5, 52 |
+| Planted faults in `signoff run` | 97 s |
+
+This is inside the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets). On two cores the CPU time alone would take about 78 minutes, which was not measured.

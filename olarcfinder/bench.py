@@ -14,20 +14,28 @@ def _flat(table):
     return [v for row in table for v in row] if table and isinstance(table[0], list) else list(table)
 
 
+def _report(path, keys):
+    """A characterisation report with the named keys, or a BenchError naming the file."""
+    try:
+        report = json.loads(Path(path).read_text())
+        for key in keys:
+            report[key]
+        return report
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: not a characterisation report ({error})") from None
+
+
 def bench(paths):
     lines = [f"{'cell':10} {'arc':34} {'table':5} {'points':>6} {'searches':>8} {'mean':>6} {'worst':>6} "
              f"{'push-pf ps':>10}"]
     totals, points_all, worst_all, cells, searches_all = 0.0, 0, 0, [], 0
     for path in paths:
-        try:
-            report = json.loads(Path(path).read_text())
-            name = report["cell"].split("_ASAP7")[0]
-            cells.append((name, report["corner"], report["wall_seconds"], report["peak_session_mb"]))
-            if report["peak_session_mb"] is None:
-                raise KeyError("peak_session_mb is empty: no deck printed its rusage figure")
-            arcs = report["arcs"]
-        except (OSError, ValueError, KeyError) as error:
-            raise BenchError(f"{path}: not a characterisation report ({error})") from None
+        report = _report(path, ("cell", "corner", "wall_seconds", "peak_session_mb", "arcs"))
+        if report["peak_session_mb"] is None:
+            raise BenchError(f"{path}: not a characterisation report (peak_session_mb is empty: "
+                             f"no deck printed its rusage figure)")
+        name, arcs = report["cell"].split("_ASAP7")[0], report["arcs"]
+        cells.append((name, report["corner"], report["wall_seconds"], report["peak_session_mb"]))
         counted = 0
         for arc in arcs:
             for table_name, table in arc["tables"].items():
@@ -72,13 +80,10 @@ def criteria(paths, run):
     """Push-out and pass-fail bounds of every constraint table, and their gap per arc class."""
     cells, classes, corners_seen = [], {}, set()
     for path in paths:
-        try:
-            report = json.loads(Path(path).read_text())
-            name, kind, pushout = report["cell"].split("_ASAP7")[0], report["class"], report["pushout"]
-            corners_seen.add(report["corner"])
-            arcs = report["arcs"]
-        except (OSError, ValueError, KeyError) as error:
-            raise BenchError(f"{path}: not a characterisation report ({error})") from None
+        report = _report(path, ("cell", "class", "pushout", "corner", "arcs"))
+        name, kind, pushout = report["cell"].split("_ASAP7")[0], report["class"], report["pushout"]
+        corners_seen.add(report["corner"])
+        arcs = report["arcs"]
         rows = []
         for arc in arcs:
             family = _family(arc["arc"])
@@ -103,8 +108,7 @@ def criteria(paths, run):
             raise BenchError(f"{path}: no constraint tables")
         cells.append((name, pushout, rows))
 
-    corners = sorted({corner for corner in corners_seen})
-    lines = [f"# Constraint criteria at {', '.join(corner.upper() for corner in corners)}", "",
+    lines = [f"# Constraint criteria at {', '.join(corner.upper() for corner in sorted(corners_seen))}", "",
              f"Made by `{run}`. Each point carries two criteria: pass-fail (the far-pass outcome is seen) and "
              f"push-out (the delay stays within 1 + f of its far-pass reference, or the excursion within f of "
              f"the swing). The Liberty carries push-out. Both are the worst over the searches of the point "

@@ -32,7 +32,7 @@ def _delay_job(setup, candidate, case):
     return JobResult(result.cached, (delay, transition), result.memory_mb)
 
 
-def _search_job(setup, candidate, case, seeded, load_index, start_kind=measure.CLOCKED):
+def _search_job(setup, candidate, case, seeded, load_index, start_kind):
     tables, result = measure.measure_search(setup, candidate, case, seeded, load_index, start_kind)
     return JobResult(result.cached, tables, result.memory_mb)
 
@@ -160,8 +160,7 @@ def assemble(setup, candidates, job_results):
             continue
         candidate, case = args[1], args[2]
         if function is _search_job:
-            start_kind = args[5] if len(args) > 5 else measure.CLOCKED
-            searches.setdefault((id(candidate), case.table), {})[(args[4], start_kind)] = result.payload
+            searches.setdefault((id(candidate), case.table), {})[(args[4], args[5])] = result.payload
         else:
             tables[(id(candidate), case.table)] = result.payload
     for key, payloads in searches.items():

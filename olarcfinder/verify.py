@@ -169,7 +169,6 @@ class Storage:
     inputs: list
     off_levels: dict = field(default_factory=dict)
     forcing: dict = field(default_factory=dict)
-    table: list = field(default_factory=list)
 
     @property
     def rest(self):
@@ -184,11 +183,8 @@ class Storage:
         if self.kind == "ff":
             if before[self.clock] != self.active and after[self.clock] == self.active:
                 state = self.stored_from(before)
-        elif self.kind == "latch":
-            if after[self.clock] == self.active:
-                state = self.stored_from(after)
-        else:
-            state = self._lookup(state, after)
+        elif after[self.clock] == self.active:
+            state = self.stored_from(after)
         forced = {value for pin, (level, value) in self.forcing.items() if after[pin] == level}
         if len(forced) > 1:
             raise VerifyError(f"clear and preset are both asserted by {after}")
@@ -201,12 +197,6 @@ class Storage:
         values = {pin: bool(level) for pin, level in levels.items()}
         values.update({first: bool(state), second: not state})
         return int(self.output_function(values))
-
-    def _lookup(self, state, levels):
-        for inputs, outcome in self.table:
-            if all(want == "-" or levels[pin] == (want == "H") for pin, want in inputs.items()):
-                return state if outcome == "N" else int(outcome == "H")
-        raise VerifyError(f"no statetable row covers {levels}")
 
 
 def _parsed(text, where):
@@ -225,7 +215,7 @@ def _single_literal(text, where):
     if name.startswith("!"):
         return name[1:].strip(), 0
     if not name.replace("_", "").isalnum():
-        raise VerifyError(f"{where}: clock '{text}' is not one pin or its inverse")
+        raise VerifyError(f"{where}: '{text}' is not one pin or its inverse")
     return name, 1
 
 
@@ -270,7 +260,10 @@ def storage_of(cell_group):
 
 
 def _gate(group, inputs, output, output_function, where):
-    """A one-bit statetable, as a clock gate writes it: the rows in which the state is kept name the clock."""
+    """A one-bit statetable, as a clock gate writes it: a latch whose one keeping row names the clock.
+
+    Every other row stores, so the state steps as a latch's does.
+    """
     if len(group.arguments) != 2 or len(group.arguments[1].split()) != 1:
         raise VerifyError(f"{where}: {group.label} must name its inputs and one state")
     names = group.arguments[0].split()
@@ -303,7 +296,7 @@ def _gate(group, inputs, output, output_function, where):
 
     variables = (state, f"{state}_inverse")
     return Storage("gate", clock, open_level, next_state, variables, output, output_function,
-                   [pin for pin in inputs if pin == clock or pin in data], table=rows)
+                   [pin for pin in inputs if pin == clock or pin in data])
 
 
 def constraint_value(cell_group, point):
@@ -402,7 +395,7 @@ def _edge_name(level):
 
 
 def _loading(storage, point, pin, clock, pre):
-    """Levels that the clock-in cycle runs with, and the state it stores."""
+    """Levels that the clock-in cycle runs with."""
     family = point.family
     if family in ("recovery", "removal") or (storage.kind == "ff" and family == "setup") \
             or storage.kind != "ff" and family in ("setup", "hold"):
@@ -532,9 +525,12 @@ def expected(storage, point, clock, starts, edges, measured):
             output = level
         return output, moves
 
-    passing = [p for _, p in sorted((centre, p) for centre, p, _ in measured)] if point.pulse else \
-        ([point.pin, clock] if point.family in ("setup", "recovery") else [clock, point.pin])
-    failing = passing[:0] if point.pulse else list(reversed(passing))
+    # a pulse fails by not being there at all
+    if point.pulse:
+        passing, failing = [point.pin, point.pin], []
+    else:
+        passing = [point.pin, clock] if point.family in ("setup", "recovery") else [clock, point.pin]
+        failing = list(reversed(passing))
     start_level = storage.output_level(state, levels)
     final_level, moves = run(passing)
     failed_level, failed_moves = run(failing)

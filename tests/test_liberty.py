@@ -26,8 +26,15 @@ def grid_table(index_1, index_2, offset):
     return model.Table(list(index_1), list(index_2), values)
 
 
-def flop(header, name="TESTDFF"):
+def delay_tables(header):
     slews, loads = header.delay_slews, header.delay_loads
+    return {"cell_rise":       grid_table(slews, loads, 20),
+            "rise_transition": grid_table(slews, loads, 8),
+            "cell_fall":       grid_table(slews, loads, 18),
+            "fall_transition": grid_table(slews, loads, 7)}
+
+
+def flop(header, name="TESTDFF"):
     constrained, related = header.constraint_constrained_slews, header.constraint_related_slews
     pulse = [20 + 0.5 * slew for slew in header.mpw_slews]
     hold = model.Table([5, 40, 320], [5, 320], [[1.234567, -2.5], [3.0, -4.0], [5.0, -6.0]])
@@ -37,12 +44,7 @@ def flop(header, name="TESTDFF"):
         model.Pin("D", "input", 0.6, 0.61, 0.59),
     ]
     arcs = [
-        model.Arc("QN", "CLK", "rising_edge", "non_unate", tables={
-            "cell_rise":       grid_table(slews, loads, 20),
-            "rise_transition": grid_table(slews, loads, 8),
-            "cell_fall":       grid_table(slews, loads, 18),
-            "fall_transition": grid_table(slews, loads, 7),
-        }),
+        model.Arc("QN", "CLK", "rising_edge", "non_unate", tables=delay_tables(header)),
         model.Arc("D", "CLK", "setup_rising", tables={
             "rise_constraint": grid_table(constrained, related, 12),
             "fall_constraint": grid_table(constrained, related, 14),
@@ -58,7 +60,6 @@ def flop(header, name="TESTDFF"):
 
 
 def clock_gate(header, name="TESTICG"):
-    slews, loads = header.delay_slews, header.delay_loads
     constrained, related = header.constraint_constrained_slews, header.constraint_related_slews
     pins = [
         model.Pin("CLK", "input", 0.5, 0.52, 0.48, clock=True, attributes={"clock_gate_clock_pin": "true"}),
@@ -68,12 +69,7 @@ def clock_gate(header, name="TESTICG"):
         model.Pin("IQ", "internal", attributes={"internal_node": "IQ"}),
     ]
     arcs = [
-        model.Arc("GCLK", "CLK", "combinational", "positive_unate", tables={
-            "cell_rise":       grid_table(slews, loads, 20),
-            "rise_transition": grid_table(slews, loads, 8),
-            "cell_fall":       grid_table(slews, loads, 18),
-            "fall_transition": grid_table(slews, loads, 7),
-        }),
+        model.Arc("GCLK", "CLK", "combinational", "positive_unate", tables=delay_tables(header)),
         model.Arc("ENA", "CLK", "setup_rising", when="!SE", tables={
             "rise_constraint": grid_table(constrained, related, 12),
             "fall_constraint": grid_table(constrained, related, 14),

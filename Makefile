@@ -11,6 +11,9 @@ WORKERS ?= $(shell nproc)
 # cells of the release that this build does not characterise come from the committed files
 CELL_LIBS = $(foreach cell,$(CELLS),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib)
 KEPT_LIBS = $(foreach cell,$(filter-out $(CELLS),$(RELEASE)),lib/$(CORNER)/cells/$(cell).lib)
+
+# the load and side state that set each written constraint value, for the direct runs
+SETTERS   = $(CELL_LIBS:.lib=.setters.json) $(KEPT_LIBS:.lib=.setters.json)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
 SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
 
@@ -42,7 +45,8 @@ $(LIBRARY): $(CELL_LIBS) $(KEPT_LIBS)
 release:
 	$(MAKE) lib CELLS="$(RELEASE)"
 	mkdir -p lib/$(CORNER)/cells
-	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib) lib/$(CORNER)/cells/
+	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib \
+	    $(BUILD)/lib/$(CORNER)/cells/$(cell).setters.json) lib/$(CORNER)/cells/
 	cat $(MEASURING) | sha256sum | cut -d' ' -f1 > $(DIGEST)
 
 # the kept cells must come from the sources of this commit
@@ -55,20 +59,21 @@ kept:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the CI sample starts from an empty cache
+# the CI sample starts from an empty cache; its cells share one pool, then make only merges
 sample:
 	rm -rf $(BUILD)/cache $(BUILD)/lib/$(CORNER) $(BUILD)/runs
+	$(PYTHON) -m olarcfinder characterize $(CELLS) --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 	$(MAKE) lib
-	$(PYTHON) -m olarcfinder bench $(BUILD)/lib/$(CORNER)/cells/*.json
+	$(PYTHON) -m olarcfinder bench $(CELL_LIBS:.lib=.json)
 
 # the six cells of release 0.1 against the kit's arcs and groups
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
-# written constraint values against direct runs 2 ps either side
+# written constraint values against direct runs 2 ps either side, at every index load
 verify: $(LIBRARY)
 	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
-	    --root $(BUILD) --workers $(WORKERS)
+	    --root $(BUILD) --workers $(WORKERS) --reports $(SETTERS)
 
 # error per arc class: delays and slews from the last signoff run, constraints from fine direct runs
 FINE = $(BUILD)/verify/fine_$(CORNER).json

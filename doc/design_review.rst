@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +267,8 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 50
      - The constraint tables are searched at 0.72 and 1.44 fF while every output allows 46.08 fF. At 5.76 fF the DFFHQNx1 high pulse ``when "D"`` at 30 ps needs 49.9 ps against 40.4 ps written, and the DHLx1 setup with D falling at 250 and 200 ps 36.9 ps against 29.2 ps.
      - high
-     - None yet: searching every load index would cost three to four times the searches of today. The range that the tables hold is stated in README section 3.2, and the two points are a listed miss.
-     - ``tests/test_verify.py::test_heavy_load_points_are_listed_misses`` on ``tests/cases/direct_runs_heavy.txt``, and ``brief:verify:load-range`` in ``signoff/pending``
+     - Every search runs at the loads that the load study of README section 3.3 chose from bounds at all seven index loads, and the table holds the worst (rows 55 and 56).
+     - ``make verify``, which runs both points among the 50 of ``tests/cases/direct_runs.txt`` at every index load
    * - 51
      - The four cells that CI does not characterise come from ``lib/tt/cells``, and nothing noticed when they had been made by other sources. A DFFLQNx2 made before the two loads held all 12 listed points and still failed inside at its low pulse at 10 ps and 0.72 fF (45.61 ps written, 49.04 ps needed).
      - medium
@@ -289,6 +289,61 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - low
      - Not changed. A hold search's trial lines do not hold setup's bound, so handing hold setup's bound needs the place where both are in hand. The patch changes Python only, the rebuild takes every search from the cache, and ``make verify`` reports the DFFHQNx1 and DHLx1 holds as misses (DFFHQNx1 hold rise at 250 and 200 ps becomes 12.53 ps against -7.04 ps).
      - the ``hold_bound`` item of signoff's faults check in ``make check``
+   * - 55
+     - With the value written as the worst over loads, a run 2 ps outside can still pass at the other loads. DFFHQNx1 hold with D falling at 320 and 160 ps is set at 0.72 fF (25.5 ps) while the bound at 5.76 fF is 22.2 ps, so a proof that demanded a fail at every load would reject a correct value, and one that took a fail at any load would accept a value set at the wrong load.
+     - high
+     - A run 2 ps inside must pass at every load and side state, and a run 2 ps outside must fail at the load and side state that set the value. ``characterize`` records that load, start and condition for every written point in ``CELL.setters.json`` with the search bound at each load, and ``verify`` prints each load's margin without judging it.
+     - ``tests/test_verify.py::test_bound_that_falls_with_load_is_set_and_judged_at_the_lightest``, ``::test_bound_that_peaks_between_loads_is_judged_where_it_peaks`` (each in both orders of the loads), ``tests/test_characterize.py::test_setter_is_the_load_and_start_of_the_worst_point_in_either_order``, and ``make verify`` at every index load
+   * - 56
+     - A window sized from the slews alone ends before a heavily loaded output settles. DFFHQNx1 QN at 46.08 fF is within 10 % of its rail about 410 ps after the clock ramp ends at TT, so a 150 ps window classes the far-pass end a fail and the job stops.
+     - high
+     - A trial runs on for (1 + f) times the largest delay plus 1.25 times the largest transition of the cell's own delay tables at the point's slews and load, plus 50 ps, up to a whole ps. The delay tables are measured before any search. A far-pass reference that does not settle fails the job as a window too short and never widens the bracket.
+     - ``tests/test_measure.py::test_window_too_short_fails_the_job`` (the window sized for 11.52 fF fails at 46.08 fF, the one sized for 46.08 fF does not), ``::test_window_by_hand_on_and_off_the_grid``, ``tests/test_bounds.py::test_unsettled_reference_is_a_window_too_short``
+   * - 57
+     - A seed passed between jobs as the picked bound puts the bound picker back into the deck text, so the planted hold-bound fault would re-run six sevenths of every hold table instead of hitting the cache.
+     - medium
+     - Not built here. The seed is to be built from the neighbour's raw trial lines by a function apart from the picker, in the repair that brings the model-guided search of architecture section 6.4 in column jobs. Today every table is one session, seeded inside it, and no seed leaves a job.
+     - the ``hold_bound`` item of signoff's faults check, which rebuilds from the cache today; the column-job test is to come with that repair (``goal:search-cost`` in ``signoff/pending``)
+   * - 58
+     - Row jobs that start when the neighbouring row is done still run one after another, and starting a row unseeded when its neighbour is unfinished makes the values depend on scheduling.
+     - medium
+     - Not built here. The first row is to be one job and each column a job seeded from its first-row point, with fixed dependencies, in the same repair.
+     - to come with that repair; ``make release`` reproducing the committed cells is the check of today
+   * - 59
+     - The search gain of 1.9 was measured on 39 flop delay points, and the excursion tables cannot use the delay law, so the three-corner release estimate was low.
+     - medium
+     - Not built here. The gain is to be measured on the same points of every sample table in the final layout, in the same repair. CI rebuilds the sample at TT only.
+     - to come with that repair; the search cost of this release is in README section 5
+   * - 60
+     - The direct runs waited 150 ps after their preamble whatever the load, so at 46.08 fF the output of ICGx1 (which follows the clock) and of DFFASRHQNx1 (forced by SETN in the preamble) was still at 0.56 to 0.61 V when the measured edges came, and the run stopped on a wrong start level.
+     - medium
+     - The wait before the measured edges is 150 ps or 15 ps per fF of load, whichever is longer.
+     - ``tests/test_verify.py::test_window_grows_with_the_load``, and the load study run of README section 3.3
+   * - 61
+     - ``make sample`` benched every ``*.json`` of the cells folder, which now also holds ``CELL.setters.json``, so ``bench`` stopped on a file that is no characterisation report and ``make check`` failed.
+     - high
+     - The Makefile names the reports of the sample cells instead of globbing the folder.
+     - ``make sample`` in ``make check``
+   * - 62
+     - A point between grid values whose neighbours were set at different loads can be failed although the library is right. A pulse at 30 ps with bounds of 38 and 52 ps at 0.72 fF and 44 and 46 ps at 11.52 fF on the 20 and 40 ps grid is written 48 ps, while each load's own bound at the point is 45 ps, so a run at 46 ps passes at both setters.
+     - medium
+     - The outside run goes 2 ps below the largest search bound interpolated at the point, at its load, wherever that lies more than 0.05 ps below the written value, and a written value below that bound is an error.
+     - ``tests/test_verify.py::test_outside_goes_below_the_largest_search_bound_at_the_point`` (in both orders of the loads), ``::test_outside_stays_at_the_written_value_within_the_slack_and_moves_just_past_it``, ``::test_runs_that_set_a_moved_outside_value_are_those_at_its_load``
+   * - 63
+     - A tie between conditions goes to the condition listed first whatever its load, where the README said the lighter load wins.
+     - low
+     - The README states the rule as built. Both setters of a tie are exact, so no verdict changes.
+     - ``tests/test_characterize.py::test_worst_condition_brings_its_own_setter_in_either_order``
+   * - 64
+     - The unit cases of ``assemble`` and ``over_loads`` were written for two search loads and failed against the set of five.
+     - low
+     - Those cases fix two loads for themselves, and one case combines exactly the chosen set.
+     - ``tests/test_characterize.py::test_searches_at_exactly_the_chosen_loads_are_combined``
+   * - 65
+     - In the six-cell release one trial of the DFFASRHQNx1 D hold table ``when "RESETN * SETN"`` (D rising) at 23.04 fF, 5 ps of D slew and 20 ps of clock slew, 4.15 ps from the metastable point, stopped with "Timestep too small" at 278.75 ps on an internal node. The session went on, and the trial's line reported the level of the trial before it, so the runner rightly failed the job and the release wrote nothing.
+     - high
+     - A search whose session reports a collapsed time step is run once more with the step limit halved from 2 ps to 1 ps, which carried that trial through in a single-trial deck. Every other deck stays as it was, so the cache still serves it. A second collapse or any other error fails the job.
+     - ``tests/test_measure.py::test_collapsed_step_runs_the_table_again_at_half_the_step``, ``::test_other_errors_and_a_second_collapse_fail_the_job``, and the release run of README section 5
 
 2. Not changed
 --------------

@@ -58,7 +58,8 @@ def bench(paths):
     lines += ["", f"transients per constraint point: mean {totals / points_all:.1f}, worst {worst_all}, "
                   f"over {points_all} points",
               f"transients per search: mean {totals / searches_all:.1f}, over {searches_all} searches "
-              f"(one a point at each constraint load, and two more for recovery and removal)"]
+              f"(one a point at each search load, and as many again for recovery and removal from the "
+              f"held start)"]
     return "\n".join(lines)
 
 
@@ -112,7 +113,7 @@ def criteria(paths, run):
              f"Made by `{run}`. Each point carries two criteria: pass-fail (the far-pass outcome is seen) and "
              f"push-out (the delay stays within 1 + f of its far-pass reference, or the excursion within f of "
              f"the swing). The Liberty carries push-out. Both are the worst over the searches of the point "
-             f"(0.72 and 1.44 fF, and for recovery and removal a clocked and a held start).", "",
+             f"(every search load, and for recovery and removal a clocked and a held start).", "",
              "The table below gives, for every class of constraint arc, the number of points and the push-out "
              "less pass-fail gap at the median and at its largest, over the measured conditions.", "",
              "| Arc class | Cell class | Points | Median gap (ps) | Largest gap (ps) |",

@@ -44,13 +44,19 @@ def pick_points(records, indices, timing_type, where):
 
     picked = {}
     for index in indices:
+        point = trials.get(index, [])
+
+        # the far-pass reference must settle, and its bracket is never widened
+        unsettled = [t for t in point if t["phase"] == 0 and t.get("class") != 1]
+        if unsettled:
+            raise BoundError(f"{where}: point {index}: window too short, the far-pass reference ended at "
+                             f"{unsettled[0].get('level')} V, more than 10 % from the rail it must reach")
         end = ends.get(index)
         if end is None:
             raise BoundError(f"{where}: point {index} has no closing line")
         if end["phase"] != "done":
             raise BoundError(f"{where}: point {index} stopped after {int(end['trials'])} trials "
                              f"and {int(end.get('widened', 0))} widenings without a bracket")
-        point = trials.get(index, [])
         reference = [t["delay"] for t in point if t["phase"] == 0]
         picked[index] = {
             "pushout": boundary(point, CRITERIA["pushout"], f"{where} point {index}"),

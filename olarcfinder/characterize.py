@@ -32,8 +32,20 @@ def _delay_job(setup, candidate, case):
     return JobResult(result.cached, (delay, transition), result.memory_mb)
 
 
-def _search_job(setup, candidate, case, seeded, load_index, start_kind):
-    tables, result = measure.measure_search(setup, candidate, case, seeded, load_index, start_kind)
+@dataclass
+class Search:
+    """One search job: a case of a constraint or pulse-width arc at one load and start."""
+    candidate: object
+    case: object
+    load_index: int
+    start_kind: str
+    settled: object = None
+    seeded: bool = True
+
+
+def _search_job(setup, search):
+    tables, result = measure.measure_search(setup, search.candidate, search.case, search.settled, search.seeded,
+                                            search.load_index, search.start_kind)
     return JobResult(result.cached, tables, result.memory_mb)
 
 
@@ -107,22 +119,31 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
     if failures:
         raise CharacterisationError("\n".join(failures))
 
-    # measurement
+    # delay tables first, because they size the windows of every search
+    delay_jobs = [(f"{short(setup)} {candidate.name} {case.table}", _delay_job, (setup, candidate, case))
+                  for setup in setups for candidate in confirmed[id(setup)] if candidate.kind == "delay"
+                  for case in candidate.cases]
+    delay_results = runner.run_pool(delay_jobs, workers)
+    settled = {id(setup): measure.settling(setup, [result.payload for job, result in zip(delay_jobs, delay_results)
+                                                   if job[2][0] is setup])
+               for setup in setups}
+
+    # searches and pin capacitance
     jobs = []
     for setup in setups:
         jobs.append((f"{short(setup)} pin capacitance", _capacitance_job, (setup,)))
         for candidate in confirmed[id(setup)]:
+            if candidate.kind == "delay":
+                continue
             for case in candidate.cases:
                 label = f"{short(setup)} {candidate.name} {case.table}"
-                if candidate.kind == "delay":
-                    jobs.append((label, _delay_job, (setup, candidate, case)))
-                else:
-                    for load_index in measure.CONSTRAINT_LOAD_INDICES:
-                        for start_kind in measure.starts_of(setup.discovery, case):
-                            load = setup.header.delay_loads[load_index]
-                            jobs.append((f"{label} at {load:g} fF {start_kind}", _search_job,
-                                         (setup, candidate, case, seeded, load_index, start_kind)))
-    results = runner.run_pool(jobs, workers)
+                for load_index in measure.CONSTRAINT_LOAD_INDICES:
+                    for start_kind in measure.starts_of(setup.discovery, case):
+                        load = setup.header.delay_loads[load_index]
+                        search = Search(candidate, case, load_index, start_kind, settled[id(setup)], seeded)
+                        jobs.append((f"{label} at {load:g} fF {start_kind}", _search_job, (setup, search)))
+    results = delay_results + runner.run_pool(jobs, workers)
+    jobs = delay_jobs + jobs
 
     written = []
     for setup in setups:
@@ -140,6 +161,9 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
                                     [f"{model.name} at {setup.corner.name}, written by olarcfinder characterize"])
         path.write_text(text)
         (folder / f"{short(setup)}.json").write_text(json.dumps(report, indent=1) + "\n")
+        summary = setting_summary(report, f"Made by olarcfinder characterize from the report {short(setup)}.json: "
+                                          f"the load and side state that set each written constraint value")
+        (folder / f"{short(setup)}.setters.json").write_text(json.dumps(summary, separators=(",", ":")) + "\n")
         written.append(path)
         print(f"{short(setup)}: wrote {path}", file=sys.stderr)
     return written
@@ -154,17 +178,20 @@ def assemble(setup, candidates, job_results):
     cell = setup.cell
     capacitance, ranges = next(result.payload for (label, function, _), result in job_results
                                if function is _capacitance_job)
-    tables, searches = {}, {}
+    tables, searches, sides = {}, {}, {}
     for (label, function, args), result in job_results:
         if function is _capacitance_job:
             continue
-        candidate, case = args[1], args[2]
         if function is _search_job:
-            searches.setdefault((id(candidate), case.table), {})[(args[4], args[5])] = result.payload
+            search = args[1]
+            key = (id(search.candidate), search.case.table)
+            searches.setdefault(key, {})[(search.load_index, search.start_kind)] = result.payload
+            sides[key] = search.candidate.when
         else:
+            candidate, case = args[1], args[2]
             tables[(id(candidate), case.table)] = result.payload
     for key, payloads in searches.items():
-        tables[key] = over_loads(payloads, header.delay_loads)
+        tables[key] = over_loads(payloads, header.delay_loads, sides[key])
 
     # Pin.clock already carries the clock attribute
     extra = {name: {key: value for key, value in attributes.items() if key != "clock"}
@@ -189,7 +216,8 @@ def assemble(setup, candidates, job_results):
     for candidate in candidates:
         arc = Arc(candidate.pin, candidate.related_pin, candidate.timing_type, candidate.timing_sense,
                   candidate.when)
-        entry = {"arc": candidate.name, "tables": {}}
+        entry = {"arc": candidate.name, "pin": candidate.pin, "related_pin": candidate.related_pin,
+                 "timing_type": candidate.timing_type, "when": candidate.when, "tables": {}}
         if candidate.worst_of:
             entry["worst_of"] = [member.when for member in candidate.worst_of]
         if candidate.internal:
@@ -213,8 +241,9 @@ def assemble(setup, candidates, job_results):
                     table = Table(header.constraint_constrained_slews, header.constraint_related_slews,
                                   payload["pushout"])
                 arc.tables[f"{case.table}_constraint"] = table
-                entry["tables"][case.table] = (_search_report(payload) if not candidate.worst_of else
-                                               {"pushout": payload["pushout"], "passfail": payload["passfail"]})
+                entry["tables"][case.table] = {**(_search_report(payload) if not candidate.worst_of else
+                                                  {key: payload[key] for key in WORST_KEYS}),
+                                               **setting_fields(payload)}
                 if candidate.kind == "mpw":
                     entry["tables"][case.table]["runt"] = _runt_marks(setup, candidate, case.table,
                                                                       payload["pushout"])
@@ -237,10 +266,15 @@ def _cases_of(candidate):
     return candidate.measured()[0].cases
 
 
+# what a worst-of constraint table carries into the report
+WORST_KEYS = ("pushout", "passfail")
+
+
 def worst(payloads, kind):
     """Point by point worst over the conditions of one table: the largest delay, constraint or width.
 
-    A delay point keeps the transition of the condition whose delay it took.
+    A delay point keeps the transition of the condition whose delay it took, and a
+    constraint point the load, start and condition that set its push-out value.
     """
     if not payloads:
         raise CharacterisationError("a worst-of table has no measured condition")
@@ -251,15 +285,31 @@ def worst(payloads, kind):
         delay = numpy.take_along_axis(delays, pick[None], axis=0)[0]
         transition = numpy.take_along_axis(transitions, pick[None], axis=0)[0]
         return delay.tolist(), transition.tolist()
-    return {criterion: numpy.max(numpy.array([payload[criterion] for payload in payloads], dtype=float),
-                                 axis=0).tolist()
-            for criterion in ("pushout", "passfail")}
+    combined = {criterion: numpy.max(numpy.array([payload[criterion] for payload in payloads], dtype=float),
+                                     axis=0).tolist()
+                for criterion in ("pushout", "passfail")}
+    if all("set_by" in payload for payload in payloads):
+        pick = numpy.argmax(numpy.array([payload["pushout"] for payload in payloads], dtype=float), axis=0)
+        combined["set_by"] = _pick(pick, [payload["set_by"] for payload in payloads])
+        loads = sorted({load for payload in payloads for load in payload["by_load"]}, key=float)
+        combined["by_load"] = {load: numpy.max(numpy.array([payload["by_load"][load] for payload in payloads],
+                                                           dtype=float), axis=0).tolist() for load in loads}
+    return combined
 
 
-def over_loads(payloads, loads):
+def _pick(choice, tables):
+    """The entry of tables[choice] at every point of a nested list."""
+    if numpy.ndim(choice) == 0:
+        return tables[int(choice)]
+    return [_pick(choice[i], [table[i] for table in tables]) for i in range(len(choice))]
+
+
+def over_loads(payloads, loads, side=""):
     """Point by point worst of the searches at each load and start, each one's figures kept beside it.
 
     `payloads` is keyed (load index, start kind); every load must have its clocked search.
+    `side` is the condition the searches ran under, recorded with the load and start that
+    set each point.
     """
     indices = sorted({index for index, _ in payloads})
     clocked = sorted(index for index, kind in payloads if kind == measure.CLOCKED)
@@ -270,7 +320,57 @@ def over_loads(payloads, loads):
     combined = worst([payloads[key] for key in keys], "constraint")
     combined["loads"] = {f"{loads[index]:g}" + ("" if kind == measure.CLOCKED else f" {kind}"): payloads[(index, kind)]
                          for index, kind in keys}
+    pick = numpy.argmax(numpy.array([payloads[key]["pushout"] for key in keys], dtype=float), axis=0)
+    setters = [{"load": loads[index], "start": kind, "when": side} for index, kind in keys]
+    combined["set_by"] = _pick(pick, [_filled(payloads[key]["pushout"], setter)
+                                      for key, setter in zip(keys, setters)])
+    combined["by_load"] = {f"{loads[index]:g}": numpy.max(numpy.array([payloads[(index, kind)]["pushout"]
+                                                                        for kind in (measure.CLOCKED, measure.HELD)
+                                                                        if (index, kind) in payloads], dtype=float),
+                                                          axis=0).tolist()
+                           for index in indices}
     return combined
+
+
+def _filled(shape, value):
+    """A nested list shaped as `shape` with `value` at every point."""
+    if isinstance(shape, list):
+        return [_filled(item, value) for item in shape]
+    return value
+
+
+def setting_fields(payload):
+    """The search bound at each load, and what set each written point as an index into `setters`."""
+    setters = []
+
+    def index(grid):
+        if isinstance(grid, list):
+            return [index(item) for item in grid]
+        if grid not in setters:
+            setters.append(grid)
+        return setters.index(grid)
+
+    return {"by_load": {load: _rounded(values) for load, values in payload["by_load"].items()},
+            "set_by": index(payload["set_by"]), "setters": setters}
+
+
+def _rounded(values):
+    if isinstance(values, list):
+        return [_rounded(value) for value in values]
+    return round(values, 3)
+
+
+def setting_summary(report, note):
+    """What the direct runs read from a report: every written constraint table's setters and
+    the search bound at each load."""
+    arcs_kept = []
+    for entry in report["arcs"]:
+        tables = {name: {key: table[key] for key in ("by_load", "set_by", "setters")}
+                  for name, table in entry["tables"].items() if "set_by" in table}
+        if tables and not entry.get("internal"):
+            arcs_kept.append({key: entry[key] for key in ("arc", "pin", "related_pin", "timing_type", "when")}
+                             | {"tables": tables})
+    return {"note": note, "cell": report["cell"], "corner": report["corner"], "arcs": arcs_kept}
 
 
 def _search_report(payload):
@@ -279,8 +379,8 @@ def _search_report(payload):
     for load, one in payload["loads"].items():
         for index, trials in one["trials"].items():
             per_point[index] = per_point.get(index, 0) + trials
-        loads[load] = {"pushout": one["pushout"], "passfail": one["passfail"], "reference": one["reference"]}
+        loads[load] = {"pushout": one["pushout"], "passfail": one["passfail"], "reference": one["reference"],
+                       "max_step_ps": round(one.get("max_step", measure.MAX_STEP) / 1e-12, 3)}
     trials = list(per_point.values())
-    return {"pushout": payload["pushout"], "passfail": payload["passfail"], "loads": loads,
-            "points": len(trials), "searches": len(loads), "trials_mean": sum(trials) / len(trials),
+    return {"pushout": payload["pushout"], "passfail": payload["passfail"], "loads": loads, "points": len(trials), "searches": len(loads), "trials_mean": sum(trials) / len(trials),
             "trials_worst": max(trials)}

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # measure.py : deck rendering and reading for delay, search and capacitance
 # ---------------------------------------------------------------------------
+import math
+import re
+from bisect import bisect_right
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -14,7 +17,7 @@ DECKS = Path(__file__).parent / "decks"
 LEAD            = 40e-12
 DELAY_SETTLE    = 60e-12
 SETTLE_PER_FF   = 12e-12
-SEARCH_SETTLE   = 150e-12
+CONFIRM_SETTLE  = 150e-12
 MAX_STEP        = 2e-12
 RESOLUTION      = 0.1e-12
 SEED_WIDTH      = 4e-12
@@ -27,13 +30,22 @@ PRIOR_WIDTH     = 80e-12
 PRIOR_GAP       = 40e-12
 PRIOR_SETTLE    = 100e-12
 
-# every search runs at the two smallest loads of the delay grid (0.72 and 1.44 fF at every
-# corner of the kit) and the table keeps the worse, because a bound can move with load either
-# way (DHLx1 setup grows, the low pulse of DFFLQNx2 shrinks)
-CONSTRAINT_LOAD_INDICES = (0, 1)
+# search window after the last measured ramp: (1 + f) delay + 1.25 transition + 50 ps
+WINDOW_TRANSITION = 1.25
+WINDOW_EXTRA      = 50e-12
+
+# load indices of the delay grid that every constraint and pulse-width search runs at (0.72,
+# 2.88, 5.76, 11.52 and 23.04 fF); the table keeps the worst, because a bound can peak at any
+# load, and this set came within 0.1 ps of the largest bound over all seven (README, load study)
+CONSTRAINT_LOAD_INDICES = (0, 2, 3, 4, 5)
+
+# confirmation runs before any delay table exists, so at a light load with a short window
+CONFIRM_LOAD_INDEX = 1
 
 # start histories of a search
 CLOCKED, HELD = "clocked", "held"
+
+COLLAPSED = re.compile(r"Timestep too small")
 
 
 class MeasureError(Exception):
@@ -369,11 +381,87 @@ def _job_name(arc):
 
 
 # ---------------------------------------------------------------------------
+# search windows from the delay tables
+# ---------------------------------------------------------------------------
+@dataclass
+class Settling:
+    """Delay and transition tables into the output, in seconds, indexed [slew][load]."""
+    slews: list
+    loads: list
+    delays: list
+    transitions: list
+    pushout: float
+
+    def window(self, slews, load):
+        """Time a trial runs on after its last measured ramp, rounded up to a whole ps.
+
+        The worst delay and transition of every table at the point's slews and load set it,
+        so a heavily loaded output settles before the trial is classed.
+        """
+        try:
+            column = next(j for j, value in enumerate(self.loads) if math.isclose(value, load, rel_tol=1e-6))
+        except StopIteration:
+            raise MeasureError(f"load {load:g} fF is not on the delay grid {self.loads}") from None
+        delay = max(_along(self.slews, table, slew, column) for table in self.delays for slew in slews)
+        transition = max(_along(self.slews, table, slew, column) for table in self.transitions for slew in slews)
+        if delay <= 0 or transition <= 0:
+            raise MeasureError(f"delay {delay:.4g} s and transition {transition:.4g} s must be positive "
+                               f"to size a window at {load:g} fF")
+        window = (1 + self.pushout) * delay + WINDOW_TRANSITION * transition + WINDOW_EXTRA
+        return math.ceil(window / 1e-12 - 1e-6) * 1e-12
+
+
+def _along(slews, table, slew, column):
+    """Linear value along the slew axis of one load column, refused outside the grid."""
+    if not slews[0] * (1 - 1e-6) <= slew <= slews[-1] * (1 + 1e-6):
+        raise MeasureError(f"slew {slew:.4g} s lies outside the delay grid ({slews[0]:.4g} to {slews[-1]:.4g} s)")
+    if len(slews) == 1:
+        return table[0][column]
+    slew = min(max(slew, slews[0]), slews[-1])
+    at = min(bisect_right(slews, slew) - 1, len(slews) - 2)
+    share = (slew - slews[at]) / (slews[at + 1] - slews[at])
+    return (1 - share) * table[at][column] + share * table[at + 1][column]
+
+
+def settling(setup, payloads, slews=None, loads=None):
+    """Settling of a cell from its measured (delay, transition) tables in library units, on the
+    header's delay grid unless other slews and loads are given."""
+    header = setup.header
+    if not payloads:
+        raise MeasureError(f"{setup.cell.name}: no delay table to size the search windows from")
+    scale = header.time_scale
+    slews = header.delay_slews if slews is None else slews
+    loads = header.delay_loads if loads is None else loads
+    return Settling([slew * scale for slew in slews], list(loads),
+                    [[[value * scale for value in row] for row in delay] for delay, _ in payloads],
+                    [[[value * scale for value in row] for row in transition] for _, transition in payloads],
+                    setup.pushout)
+
+
+def settling_at(setup, candidates, slews, loads):
+    """Settling measured at some slews and loads only, from every delay candidate's cases."""
+    payloads = []
+    for candidate in candidates:
+        if candidate.kind != "delay" or candidate.worst_of:
+            continue
+        for case in candidate.cases:
+            delay, transition, _ = measure_delay(setup, candidate, case, slews=slews, loads=loads)
+            payloads.append((delay, transition))
+    return settling(setup, payloads, slews, loads)
+
+
+# ---------------------------------------------------------------------------
 # searches: setup, hold and pulse width
 # ---------------------------------------------------------------------------
-def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index=CONSTRAINT_LOAD_INDICES[-1],
-                start_kind=CLOCKED):
+def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index=None, start_kind=CLOCKED,
+                settled=None, max_step=MAX_STEP):
+    """One session over `points`; every window comes from `settled`, or is the short
+    confirmation window when `confirm` is set and no delay table is measured yet."""
     cell, header = setup.cell, setup.header
+    if settled is None and not confirm:
+        raise MeasureError(f"{cell.name} {arc.name}: a search needs the delay tables to size its windows")
+    if load_index is None:
+        raise MeasureError(f"{cell.name} {arc.name}: a search needs its load")
     output = setup.discovery.outputs[0]
     start = held(setup.discovery, case) if start_kind == HELD else clock_in(setup.discovery, case)
     if arc.kind == "mpw":
@@ -393,27 +481,28 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index
         measure = "let const.delay = 0"
 
     blocks = []
+    load = header.delay_loads[load_index]
     for index, (constrained, related) in points:
         far_pass, far_fail = bracket(arc, constrained, related)
+        window = CONFIRM_SETTLE if settled is None else settled.window((constrained, related), load)
         blocks.append(render("search_point.sp", {
             "POINT": index, "CSLEW": seconds(constrained), "RSLEW": seconds(related),
             "FAR_PASS": seconds(far_pass), "FAR_FAIL": seconds(far_fail),
             "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
             "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
             "DATA_SIGN": case.data_sign, "LEAD": seconds(start.begin), "WAIT": seconds(PRIOR_SETTLE),
-            "SETTLE": seconds(SEARCH_SETTLE), "MAX_EXTEND": MAX_EXTEND,
-            "MAX_STEP": seconds(MAX_STEP), "OUTPUT": output,
+            "WINDOW": seconds(window), "MAX_EXTEND": MAX_EXTEND,
+            "MAX_STEP": seconds(max_step), "OUTPUT": output,
             "START": case.output_start, "FINAL": case.output_final,
             "MEASURE": measure, "CRITERION_DELAY": int(case.criterion == "delay"),
             "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
             "CONFIRM": int(confirm), "UIC": "" if start_kind == HELD else "uic",
         }))
-    load = constraint_load(header, load_index)
     return render("search.sp", {
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
-        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(load), "SAVE": _probes(cell),
+        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(constraint_load(header, load_index)), "SAVE": _probes(cell),
         "IC": "" if start_kind == HELD else ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
         "POINTS": "\n".join(blocks),
@@ -438,7 +527,7 @@ def starts_of(discovery, case):
     return (CLOCKED, HELD) if asserts(discovery, case) else (CLOCKED,)
 
 
-def measure_search(setup, arc, case, seeded=True, load_index=CONSTRAINT_LOAD_INDICES[-1], start_kind=CLOCKED):
+def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLOCKED):
     header = setup.header
     if arc.kind == "mpw":
         slews = header.mpw_slews
@@ -449,9 +538,19 @@ def measure_search(setup, arc, case, seeded=True, load_index=CONSTRAINT_LOAD_IND
         points = [(i * len(rs) + j, (cs[i] * header.time_scale, rs[j] * header.time_scale))
                   for i, j in serpentine(len(cs), len(rs))]
         shape = (len(cs), len(rs))
-    deck = search_deck(setup, arc, case, points, seeded, load_index=load_index, start_kind=start_kind)
     job = f"{_job_name(arc)}_{case.table}_load{load_index}" + ("_held" if start_kind == HELD else "")
-    result = setup.run(job, deck)
+    max_step = MAX_STEP
+    try:
+        result = setup.run(job, search_deck(setup, arc, case, points, seeded, load_index=load_index,
+                                            start_kind=start_kind, settled=settled))
+    except runner.RunError as error:
+        # a trial next to the metastable point can collapse the time step; the table runs once
+        # more with half the step limit, which carried the DFFASRHQNx1 hold at 23.04 fF through
+        if not COLLAPSED.search(str(error)):
+            raise
+        max_step, job = MAX_STEP / 2, job + "_half_step"
+        result = setup.run(job, search_deck(setup, arc, case, points, seeded, load_index=load_index,
+                                            start_kind=start_kind, settled=settled, max_step=max_step))
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
     picked = bounds.pick_points(result.records, [index for index, _ in points], arc.timing_type, where)
     scale = header.time_scale
@@ -463,6 +562,7 @@ def measure_search(setup, arc, case, seeded=True, load_index=CONSTRAINT_LOAD_IND
         else:
             tables[criterion] = [[values[i * shape[1] + j] for j in range(shape[1])] for i in range(shape[0])]
     tables["trials"] = {index: picked[index]["trials"] for index in picked}
+    tables["max_step"] = max_step
     tables["reference"] = {index: picked[index]["reference"] / scale for index in picked}
     return tables, result
 

@@ -174,15 +174,17 @@ def _delay_point(setup, candidate, case, slew, load):
     return Outcome(delay[0][0] * setup.header.time_scale, cached=result.cached)
 
 
-def _setup_point(setup, candidate, case, constrained, related):
+def _setup_point(setup, candidate, case, constrained, related, settled):
     """Push-out bound of one point, the worst of the searches at each constraint load and start."""
+    if isinstance(settled, str):
+        return Outcome(failure=f"measurement failed ({settled})")
     found, cached = [], True
     for load_index, start_kind in product(measure.CONSTRAINT_LOAD_INDICES, measure.starts_of(setup.discovery, case)):
         job = f"{measure._job_name(candidate)}_{case.table}_load{load_index}_{start_kind}"
         where = f"{setup.cell.name} {candidate.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
         try:
             deck = measure.search_deck(setup, candidate, case, [(0, (constrained, related))], seeded=False,
-                                       load_index=load_index, start_kind=start_kind)
+                                       load_index=load_index, start_kind=start_kind, settled=settled)
             result = setup.run(job, deck)
             picked = bounds.pick_points(result.records, [0], candidate.timing_type, where)
         except (MeasureError, RunError, BoundError) as error:
@@ -252,7 +254,7 @@ def spot(name, sample_path, corner="tt", root="build", tolerance=TOLERANCE):
         where = f"at {constrained / PS:g} ps, {related / PS:g} ps"
         plans.append(Plan(check, _types(SETUP_TYPES, check), "rise", "rise_constraint", where,
                           (constrained, related), (sample.time_scale, sample.time_scale),
-                          (_setup_point, constrained, related)))
+                          (_setup_point, constrained, related, _settling(setup, candidates, constrained, related))))
 
     # sample side and timing types
     figures, jobs, typed = [], [], set()
@@ -298,6 +300,16 @@ def spot(name, sample_path, corner="tt", root="build", tolerance=TOLERANCE):
             figure.measured = max(measured[id(figure)])
 
     return results + [judge(figure, tolerance) for figure in figures]
+
+
+def _settling(setup, candidates, constrained, related):
+    """Windows for the setup searches, or the reason as text when the delays cannot be measured."""
+    scale = setup.header.time_scale
+    try:
+        return measure.settling_at(setup, candidates, sorted({constrained / scale, related / scale}),
+                                   [setup.header.delay_loads[index] for index in measure.CONSTRAINT_LOAD_INDICES])
+    except (MeasureError, RunError) as error:
+        return f"no delay tables to size the search windows: {error}"
 
 
 def _first(candidates, test):

@@ -300,7 +300,49 @@ def _gate(group, inputs, output, output_function, where):
 
 
 def constraint_value(cell_group, point):
-    """The written push-out value at the point's slews, in ps."""
+    """The written push-out value at the point's slews, in ps, and the related pin."""
+    timing, table = _written_table(cell_group, point)
+    related = timing.attribute("related_pin").strip('"')
+    first = table.numbers("index_1")
+    flat = table.numbers("values")
+    try:
+        if point.pulse:
+            if len(flat) != len(first):
+                raise VerifyError(f"{len(flat)} values for an index of {len(first)}")
+            return interpolate_line(first, flat, point.constrained), related
+        second = table.numbers("index_2")
+        if len(flat) != len(first) * len(second):
+            raise VerifyError(f"{len(flat)} values for a {len(first)} by {len(second)} table")
+        values = [flat[i * len(second):(i + 1) * len(second)] for i in range(len(first))]
+        return interpolate(first, second, values, point.constrained, point.related), related
+    except VerifyError as error:
+        raise VerifyError(f"{point.where}: {point.label}: {error}") from None
+
+
+def table_axes(cell_group, point):
+    """Indices of the written table of the point, one for a pulse width."""
+    _, table = _written_table(cell_group, point)
+    return (table.numbers("index_1"),) if point.pulse else (table.numbers("index_1"), table.numbers("index_2"))
+
+
+def grid_points(axes, point):
+    """Grid positions of the written values that the point's value is made from."""
+    rows = _around(axes[0], point.constrained)
+    if point.pulse:
+        return [(row,) for row in rows]
+    return [(row, column) for row in rows for column in _around(axes[1], point.related)]
+
+
+def _around(index, value):
+    at = _interval(index, value, "index")
+    if value == index[at]:
+        return [at]
+    if value == index[at + 1]:
+        return [at + 1]
+    return [at, at + 1]
+
+
+def _written_table(cell_group, point):
     where = f"{cell_group.origin}: cell {cell_group.arguments[0]} pin {point.pin}"
     found = []
     for pin in cell_group.children("pin"):
@@ -317,22 +359,112 @@ def constraint_value(cell_group, point):
     if len(found) != 1:
         raise VerifyError(f"{where}: expected one {point.timing_type} {point.table}_constraint"
                           f"{' when ' + point.when if point.when else ''}, found {len(found)}")
-    timing, table = found[0]
-    related = timing.attribute("related_pin").strip('"')
-    first = table.numbers("index_1")
-    flat = table.numbers("values")
-    try:
-        if point.pulse:
-            if len(flat) != len(first):
-                raise VerifyError(f"{len(flat)} values for an index of {len(first)}")
-            return interpolate_line(first, flat, point.constrained), related
-        second = table.numbers("index_2")
-        if len(flat) != len(first) * len(second):
-            raise VerifyError(f"{len(flat)} values for a {len(first)} by {len(second)} table")
-        values = [flat[i * len(second):(i + 1) * len(second)] for i in range(len(first))]
-        return interpolate(first, second, values, point.constrained, point.related), related
-    except VerifyError as error:
-        raise VerifyError(f"{point.where}: {point.label}: {error}") from None
+    return found[0]
+
+
+# ---------------------------------------------------------------------------
+# what the characterisation report says set each value
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Setter:
+    """The load, start and condition of the search that set one written value."""
+    load: float
+    held: bool
+    when: str
+
+    def matches(self, bench):
+        if not math.isclose(self.load, bench.load, rel_tol=1e-6) or self.held != bench.held:
+            return False
+        return all(bench.sides.get(pin, level) == level for pin, level in when_levels(self.when).items())
+
+    @property
+    def label(self):
+        return f"{self.load:g} fF" + (f" {self.when}" if self.when else "") + (" held" if self.held else "")
+
+
+def when_levels(text):
+    """Pin levels of a product of literals, such as '!D * RESETN'."""
+    levels = {}
+    for literal in text.split("*") if text else []:
+        literal = literal.strip().strip("()").strip()
+        name, level = (literal[1:].strip(), 0) if literal.startswith("!") else (literal, 1)
+        if not name.replace("_", "").isalnum():
+            raise VerifyError(f"'{text}' is not a product of pins and inverted pins")
+        levels[name] = level
+    return levels
+
+
+def read_reports(paths):
+    """Characterisation reports by full cell name."""
+    found = {}
+    for path in paths:
+        try:
+            report = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise VerifyError(f"{path}: cannot read the report ({error.strerror})") from None
+        except ValueError as error:
+            raise VerifyError(f"{path}: not a JSON report ({error})") from None
+        if not isinstance(report, dict) or not isinstance(report.get("arcs"), list) or "cell" not in report:
+            raise VerifyError(f"{path}: a report names its cell and lists its arcs")
+        if report["cell"] in found:
+            raise VerifyError(f"{path}: a second report of {report['cell']}, after {found[report['cell']][0]}")
+        found[report["cell"]] = (path, report)
+    return found
+
+
+def report_table(report, path, point, related):
+    """The report's entry for the point's table."""
+    where = f"{path}: {point.label}"
+    entries = []
+    for entry in report["arcs"]:
+        if entry.get("internal") or (entry.get("pin"), entry.get("timing_type"), entry.get("related_pin")) != \
+                (point.pin, point.timing_type, related):
+            continue
+        try:
+            if logic.same_when(entry.get("when", ""), point.when):
+                entries.append(entry)
+        except logic.ExpressionError as error:
+            raise VerifyError(f"{where}: cannot compare when '{entry.get('when')}' ({error})") from None
+    if len(entries) != 1:
+        raise VerifyError(f"{where}: expected one such arc in the report, found {len(entries)}")
+    table = entries[0].get("tables", {}).get(point.table, {})
+    if not all(key in table for key in ("set_by", "setters", "by_load")):
+        raise VerifyError(f"{where}: the report names no load and side state that set the "
+                          f"{point.table} table; characterise the cell again")
+    return table
+
+
+def setters(table, where, positions):
+    """Setters of the written values at the grid positions that the point's value is made from."""
+    found = []
+    for position in positions:
+        entry = table["set_by"]
+        try:
+            for at in position:
+                entry = entry[at]
+            entry = table["setters"][entry]
+            if entry["start"] not in ("clocked", "held"):
+                raise ValueError(entry["start"])
+            setter = Setter(float(entry["load"]), entry["start"] == "held", entry["when"])
+        except (IndexError, KeyError, TypeError, ValueError):
+            raise VerifyError(f"{where}: garbled set_by entry at {position}") from None
+        if setter not in found:
+            found.append(setter)
+    return found
+
+
+def searched_bounds(table, where, point, axes):
+    """The search bound at each searched load, interpolated at the point as the written value is."""
+    bounds = {}
+    for load, values in table["by_load"].items():
+        try:
+            if point.pulse:
+                bounds[float(load)] = interpolate_line(axes[0], values, point.constrained)
+            else:
+                bounds[float(load)] = interpolate(axes[0], axes[1], values, point.constrained, point.related)
+        except (IndexError, TypeError, ValueError):
+            raise VerifyError(f"{where}: garbled by_load table at {load} fF") from None
+    return bounds
 
 
 # ---------------------------------------------------------------------------
@@ -415,7 +547,7 @@ def _loading(storage, point, pin, clock, pre):
     raise VerifyError(f"{point.label}: no data level stores the value that the pulse does not")
 
 
-def trial(storage, point, clock, offset, sides, vdd, held=False, settle=SETTLE):
+def trial(storage, point, clock, offset, sides, vdd, held=False, settle=SETTLE, quiet=HOLD_OPEN):
     """Stimulus of one direct run at `offset` ps, positive on the passing side.
 
     The state is clocked in from power-up by one cycle of the clock out of its resting
@@ -470,7 +602,7 @@ def trial(storage, point, clock, offset, sides, vdd, held=False, settle=SETTLE):
             edges[p].append((ready + cslew / 1.6, cslew))
         if moved:
             ready += cslew / 0.8
-    ready += HOLD_OPEN
+    ready += quiet
 
     # measured edges, offset between 50 % points
     if point.pulse:
@@ -604,10 +736,17 @@ def verdict(inside, outside):
 @dataclass
 class Result:
     """Direct runs of one point: (reference delay, inside passed, outside passed) for each
-    load and side choice, keyed (load, choice)."""
+    load and side choice, keyed (load, choice).
+
+    `setting` holds the keys of the runs whose load and side state set the written value,
+    and `searched` the search bound at each searched load, for the margins.
+    """
     point: Point
     written: float
     runs: dict
+    setting: list | None = None
+    searched: dict = field(default_factory=dict)
+    target: float | None = None
 
     @property
     def inside(self):
@@ -615,11 +754,21 @@ class Result:
 
     @property
     def outside(self):
-        return all(outside for _, _, outside in self.runs.values())
+        """True when the outside run passes wherever the value was set, so the value is loose."""
+        return all(self.runs[key][2] for key in self.setting)
 
     @property
     def verdict(self):
+        # with no setter known the outside runs cannot be judged, and the point is a miss either way
+        if not self.setting:
+            return "miss: fails inside" if not self.inside else \
+                "miss: no report names the load and side state that set the value"
         return verdict(self.inside, self.outside)
+
+    @property
+    def margins(self):
+        """Written value less the search bound at each searched load, printed and not judged."""
+        return {load: self.written - bound for load, bound in self.searched.items()}
 
 
 @dataclass
@@ -651,9 +800,11 @@ class Bench:
         return -self.point.constrained / 0.8 if self.point.pulse else -self.far
 
     def deck(self, offset):
-        # the window grows with the load, so a heavy load is not failed for settling late
+        # the window grows with the load, so a heavy load is not failed for settling late, and so
+        # does the wait before the measured edges where an output moved in the preamble (a clock
+        # gate's, or one that an asynchronous pin forced) needs longer than 150 ps to settle
         trial_ = trial(self.storage, self.point, self.clock, offset, self.sides, self.vdd, self.held,
-                       SETTLE + self.load * SETTLE_PER_FF)
+                       SETTLE + self.load * SETTLE_PER_FF, max(HOLD_OPEN, self.load * SETTLE_PER_FF))
         return trial_, deck_text(trial_, self.cell, self.corner, self.vdd, self.temperature, self.load * FF)
 
     @property
@@ -738,34 +889,40 @@ def _merged(records):
     return merged
 
 
-LOADS = (0.72, 1.44)
+def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.10, loads=None, workers=None,
+                margin=MARGIN / PS, reports=None):
+    """Three runs a point, load and side choice: far-pass reference, written value plus and minus the margin.
 
-
-def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.10, loads=LOADS, workers=None,
-                margin=MARGIN / PS):
-    """Three runs a point and load: far-pass reference, written value plus and minus the margin.
-
-    The written value is the worst over the loads, so it must pass inside at every load
-    and fail outside at one of them at least.
+    The written value is the worst over the loads and side states, so it must pass inside at
+    every one of them and fail outside at the load and side state that set it, which the
+    characterisation reports name. Every index load of the library's header runs unless
+    `loads` is given.
     """
     header = libfile.read_header(library_path)
+    loads = list(header.delay_loads) if loads is None else loads
     names = {point.cell: netlist.read_cell(point.cell).name for point in points}
     groups = libfile.read_cells(library_path, sorted(set(names.values())))
+    reports = reports or {}
 
-    planned, jobs = [], []
+    planned, jobs, looked_up = [], [], {}
     for number, point in enumerate(points):
-        for place in benches_for(library_path, point, corner_name, root, loads, header, groups[names[point.cell]]):
-            offsets = {"reference": place.far, "inside": place.written + margin, "outside": place.written - margin}
+        group = groups[names[point.cell]]
+        places = benches_for(library_path, point, corner_name, root, loads, header, group)
+        setting, searched = _setting(reports.get(names[point.cell]), point, group, places)
+        target, load = outside_target(places[0].written, searched, f"{point.where}: {point.label}")
+        looked_up[number] = (setting, searched, target, load)
+        for place in places:
+            offsets = {"reference": place.far, "inside": place.written + margin, "outside": target - margin}
             trials = {}
             for name, offset in offsets.items():
                 trials[name], deck = place.deck(offset)
                 jobs.append((f"{point.label} {place.choice} {name}", _run,
                              place.job(f"point{number:02d}_{place.folder}_{name}", deck)))
-            planned.append((point, place, trials))
+            planned.append((number, point, place, trials))
 
     outcomes = runner.run_pool(jobs, workers)
     found = {}
-    for index, (point, place, trials) in enumerate(planned):
+    for index, (number, point, place, trials) in enumerate(planned):
         records = {name: _merged(outcomes[3 * index + k].records)
                    for k, name in enumerate(("reference", "inside", "outside"))}
         vdd = header.voltage
@@ -774,9 +931,63 @@ def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.
         reference = records["reference"].get("delay") if trials["reference"].delay_from else None
         inside = outcome(records["inside"], trials["inside"], reference, vdd, pushout)
         outside = outcome(records["outside"], trials["outside"], reference, vdd, pushout)
-        found.setdefault(id(point), (point, place.written, {}))[2][(place.load, place.choice)] = \
-            (reference, inside, outside)
-    return [Result(point, written, runs) for point, written, runs in found.values()]
+        setting, searched, target, load = looked_up[number]
+        result = found.setdefault(number, Result(point, place.written, {}, None if setting is None else [], searched,
+                                                 target))
+        result.runs[(place.load, place.choice)] = (reference, inside, outside)
+        if setting is not None and sets(place, setting, load):
+            result.setting.append((place.load, place.choice))
+    for number, result in found.items():
+        if result.setting == []:
+            named = ", ".join(setter.label for setter in looked_up[number][0])
+            raise VerifyError(f"{result.point.where}: {result.point.label}: no run has the load and side state "
+                              f"that set the value ({named})")
+    return [found[number] for number in sorted(found)]
+
+
+def outside_target(written, searched, where, slack=0.05):
+    """The value that the outside run is placed 2 ps below, and the load that sets it there.
+
+    That is the written value, unless the grid values around the point were set at different
+    loads: interpolating their worst then lies above every load's own bound interpolated at
+    the point, and the outside run goes below the largest of those instead, at its load. A
+    tie goes to the lighter load.
+    """
+    if not searched:
+        return written, None
+    load = min(searched, key=lambda at: (-searched[at], at))
+    bound = searched[load]
+    if bound > written + slack:
+        raise VerifyError(f"{where}: written {written:.2f} ps lies below the search bound {bound:.2f} ps at "
+                          f"{load:g} fF, so the library and its setters disagree")
+    if written - bound > slack:
+        return bound, load
+    return written, None
+
+
+def sets(place, setting, load=None):
+    """True when the bench's run is one whose outside failure the verdict needs: that of a setter,
+    or, where the outside run sits below a load's own bound, a setter at that load or any run
+    there when no setter names it."""
+    if load is None:
+        return any(setter.matches(place) for setter in setting)
+    if not math.isclose(place.load, load, rel_tol=1e-6):
+        return False
+    at_load = [setter for setter in setting if math.isclose(setter.load, load, rel_tol=1e-6)]
+    return not at_load or any(setter.matches(place) for setter in at_load)
+
+
+def _setting(report, point, group, places):
+    """Setters of the point's value and the search bound at each searched load, or (None, {})
+    when no report of the cell was given."""
+    if report is None:
+        return None, {}
+    path, content = report
+    related = places[0].clock if not point.pulse else point.pin
+    table = report_table(content, path, point, related)
+    axes = table_axes(group, point)
+    where = f"{path}: {point.label}"
+    return setters(table, where, grid_points(axes, point)), searched_bounds(table, where, point, axes)
 
 
 def fine_boundary(place, pushout=0.10, resolution=0.1, folder="fine"):
@@ -807,22 +1018,33 @@ def fine_boundary(place, pushout=0.10, resolution=0.1, folder="fine"):
 
 
 def report(results, margin=MARGIN / PS):
+    """One line a point: inside and outside at each load, '*' where the value was set, then the
+    margin of each searched load. A point holds when every inside run passes and the outside
+    run fails at the load and side state that set the value."""
     loads = sorted({load for result in results for load, _ in result.runs})
-    columns = " ".join(f"{format(load, 'g') + ' fF':>15}" for load in loads)
+    columns = " ".join(f"{format(load, 'g') + ' fF':>12}" for load in loads)
     lines = [f"{'point':80} {'written':>8} {columns}  verdict",
-             f"{'':80} {'':8} " + " ".join(f"{'+' + format(margin, 'g'):>7} {'-' + format(margin, 'g'):>7}"
+             f"{'':80} {'':8} " + " ".join(f"{'+' + format(margin, 'g'):>5} {'-' + format(margin, 'g'):>6}"
                                           for _ in loads)]
     for result in results:
         cells = []
         for load in loads:
-            runs = [run for (at, _), run in result.runs.items() if at == load]
-            inside = all(passed for _, passed, _ in runs)
-            outside = all(passed for _, _, passed in runs)
-            cells.append(f"{'pass' if inside else 'fail':>7} {'pass' if outside else 'fail':>7}")
+            keys = [key for key in result.runs if key[0] == load]
+            inside = all(result.runs[key][1] for key in keys)
+            outside = all(result.runs[key][2] for key in keys)
+            mark = "*" if any(key in (result.setting or []) for key in keys) else " "
+            cells.append(f"{'pass' if inside else 'fail':>5} {'pass' if outside else 'fail':>5}{mark}")
         lines.append(f"{result.point.label:80} {result.written:8.2f} {' '.join(cells)}  {result.verdict}")
+        if result.margins:
+            shown = ", ".join(f"{load:g} fF {value:+.2f}" for load, value in sorted(result.margins.items()))
+            lines.append(f"{'':4}written less search bound: {shown}")
+        if result.target is not None and result.target != result.written:
+            lines.append(f"{'':4}outside runs {margin:g} ps below the largest search bound at the point, "
+                         f"{result.target:.2f} ps, because the grid values around it were set at different loads")
     misses = [r for r in results if r.verdict != "holds"]
     lines += ["", f"{len(results) - len(misses)} of {len(results)} points hold, {margin:g} ps either side of "
-                  f"the written value at {' and '.join(format(load, 'g') for load in loads)} fF"]
+                  f"the written value at {', '.join(format(load, 'g') for load in loads)} fF; '*' marks the load "
+                  f"whose side state set the value, where the outside run must fail, and the margins are not judged"]
     return "\n".join(lines), misses
 
 
@@ -835,8 +1057,10 @@ def _fine(job):
     return runner.Result([{"written": written, "bound": bound, "related": related}], None, False, "")
 
 
-def fine_bounds(library, points, corner="tt", root="build", pushout=0.10, loads=LOADS, workers=None):
-    """Written value, bound at each load and side choice, and related pin, a search per worker."""
+def fine_bounds(library, points, corner="tt", root="build", pushout=0.10, loads=None, workers=None):
+    """Written value, bound at each load and side choice, and related pin, a search per worker.
+    Every index load of the library's header runs unless `loads` is given."""
+    loads = list(libfile.read_header(library).delay_loads) if loads is None else loads
     jobs, owners = [], []
     for number, point in enumerate(points):
         for place in benches_for(library, point, corner, root, loads):
@@ -895,8 +1119,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--root", default="build")
     parser.add_argument("--pushout", type=float, default=0.10)
-    parser.add_argument("--load", default=",".join(f"{load:g}" for load in LOADS),
-                        help="output loads in fF, joined by commas (default 0.72,1.44)")
+    parser.add_argument("--load", help="output loads in fF, joined by commas (default: every index load "
+                                        "of the library's header)")
+    parser.add_argument("--reports", nargs="*", default=[],
+                        help="characterize's JSON reports of the cells, which name the load and side state that "
+                             "set each value")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--fine", action="store_true",
                         help="find each point's bound by a fine search of direct runs instead")
@@ -906,7 +1133,7 @@ def main(argv=None):
         parser.error("--json needs --fine")
     try:
         points = read_points(args.points)
-        loads = _loads(args.load)
+        loads = None if args.load is None else _loads(args.load)
         if args.fine:
             found = fine_bounds(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
             print(fine_report(points, found, args.pushout))
@@ -916,7 +1143,10 @@ def main(argv=None):
                 Path(args.json).write_text(json.dumps(fine_json(args.library, args.corner, run, points, found,
                                                                 cells), indent=1) + "\n")
             return 0
-        results = direct_runs(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
+        if not args.reports:
+            parser.error("direct runs need --reports, which name the load and side state that set each value")
+        results = direct_runs(args.library, points, args.corner, args.root, args.pushout, loads, args.workers,
+                              reports=read_reports(args.reports))
     except (VerifyError, libfile.LibertyError, runner.RunError, netlist.NetlistError, kit.KitError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 2

@@ -118,3 +118,10 @@ def test_worst_constraint_is_the_largest_at_each_point(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(characterize.CharacterisationError, match="no measured condition"):
         characterize.worst([], "mpw")
+
+
+def test_unsettled_reference_is_a_window_too_short():
+    # the deck stops after a failing reference; the bracket is never widened
+    trials = [trial(100, 0, 0, phase=0), done(phase="stopped")]
+    with pytest.raises(BoundError, match="point 0: window too short"):
+        bounds.pick_points(trials, [0], "setup_rising", "t")

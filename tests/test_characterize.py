@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from olarcfinder import arcs, bench, characterize, libfile
+from olarcfinder import arcs, bench, characterize, libfile, measure
 from olarcfinder.characterize import CharacterisationError, JobResult
 
 CASES  = Path(__file__).parent / "cases"
@@ -21,6 +21,12 @@ WIDTHS = {
     ("!D", "rise"): [31, 9.0, 20.0, 41],
     ("!D", "fall"): [26, 27, 28, 41],
 }
+
+
+# two search loads keep the cases small; the set itself is tested once below
+@pytest.fixture(autouse=True)
+def two_loads(monkeypatch):
+    monkeypatch.setattr(measure, "CONSTRAINT_LOAD_INDICES", (0, 1))
 
 
 def setup():
@@ -56,7 +62,7 @@ def assembled(widths=WIDTHS):
             for load_index, less in ((0, 0.5), (1, 0.0)):
                 widths_here = [width - less for width in widths[(member.when, case.table)]]
                 jobs.append((("search", characterize._search_job,
-                              (made, member, case, True, load_index, "clocked")),
+                              (made, characterize.Search(member, case, load_index, "clocked"))),
                              JobResult(False, payload(widths_here))))
     model, report = characterize.assemble(made, members + [worst], jobs)
     return model, {entry["arc"]: entry["tables"] for entry in report["arcs"]}, report
@@ -168,3 +174,56 @@ def test_report_keeps_both_loads():
     # the cost of a written point is the sum of its searches: 10 + index at each of the two loads
     table = tables["CLK->CLK min_pulse_width when D"]["rise"]
     assert (table["points"], table["searches"], table["trials_mean"], table["trials_worst"]) == (4, 2, 23.0, 26)
+
+
+def setter(index, start="clocked", when="D"):
+    return {"load": HEADER.delay_loads[index], "start": start, "when": when}
+
+
+def test_setter_is_the_load_and_start_of_the_worst_point_in_either_order():
+    lighter, heavier = payload([10.0, 20.0]), payload([12.0, 18.0])
+    combined = characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): heavier}, HEADER.delay_loads, "D")
+    assert combined["set_by"] == [setter(1), setter(0)]
+    combined = characterize.over_loads({(0, "clocked"): heavier, (1, "clocked"): lighter}, HEADER.delay_loads, "D")
+    assert combined["set_by"] == [setter(0), setter(1)]
+    held = characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): lighter, (1, "held"): heavier},
+                                   HEADER.delay_loads, "D")
+    assert held["set_by"] == [setter(1, "held"), setter(0)]
+    assert held["by_load"] == {f"{HEADER.delay_loads[0]:g}": [10.0, 20.0], f"{HEADER.delay_loads[1]:g}": [12.0, 20.0]}
+
+
+def test_worst_condition_brings_its_own_setter_in_either_order():
+    first = characterize.over_loads({(0, "clocked"): payload([10.0, 30.0]), (1, "clocked"): payload([11.0, 20.0])},
+                                    HEADER.delay_loads, "D")
+    second = characterize.over_loads({(0, "clocked"): payload([13.0, 5.0]), (1, "clocked"): payload([9.0, 6.0])},
+                                     HEADER.delay_loads, "!D")
+    for members in ((first, second), (second, first)):
+        combined = characterize.worst(list(members), "constraint")
+        assert combined["pushout"] == [13.0, 30.0]
+        assert combined["set_by"] == [setter(0, when="!D"), setter(0, when="D")]
+        assert combined["by_load"][f"{HEADER.delay_loads[1]:g}"] == [11.0, 20.0]
+
+
+def test_report_names_what_set_each_written_width():
+    _, tables, report = assembled()
+    table = tables["CLK->CLK min_pulse_width"]["rise"]
+    # the widths at 1.44 fF are the larger ones, and D and !D each set some points
+    setters = [table["setters"][index] for index in table["set_by"]]
+    assert [s["load"] for s in setters] == [1.44] * 4
+    assert [s["when"] for s in setters] == ["!D", "D", "D", "!D"]
+    summary = characterize.setting_summary(report, "test")
+    kept = {entry["arc"]: entry for entry in summary["arcs"]}
+    assert set(kept["CLK->CLK min_pulse_width"]["tables"]["rise"]) == {"by_load", "set_by", "setters"}
+    assert all(not entry.get("internal") for entry in summary["arcs"])
+
+
+def test_searches_at_exactly_the_chosen_loads_are_combined(monkeypatch):
+    monkeypatch.setattr(measure, "CONSTRAINT_LOAD_INDICES", (0, 2, 3, 4, 5))
+    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    payloads = {(index, "clocked"): payload([10.0 + index, 20.0 - index]) for index in (0, 2, 3, 4, 5)}
+    combined = characterize.over_loads(payloads, loads, "")
+    assert combined["pushout"] == [15.0, 20.0]
+    assert [s["load"] for s in combined["set_by"]] == [23.04, 0.72]
+    del payloads[(3, "clocked")]
+    with pytest.raises(CharacterisationError, match="load indices"):
+        characterize.over_loads(payloads, loads, "")

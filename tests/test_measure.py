@@ -206,7 +206,9 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
     case = arc.cases[0]
     points = [(0, (5 * PS, 5 * PS)), (1, (10 * PS, 5 * PS))]
-    deck = measure.search_deck(setup, arc, case, points, seeded=True)
+    load = setup.header.delay_loads[1]
+    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5, 10], [load])
+    deck = measure.search_deck(setup, arc, case, points, seeded=True, load_index=1, settled=settled)
     records = setup.run("seeded", deck).records
     for index, (constrained, related) in points:
         far_pass, _ = measure.bracket(arc, constrained, related)
@@ -222,8 +224,7 @@ def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
     # the reference agrees with the clock-to-output table of a separate delay deck
     delay_arc = find(arcs.candidates(setup.discovery), "rising_edge")
     fall = next(c for c in delay_arc.cases if c.table == "fall")
-    delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5],
-                                        loads=[setup.header.delay_loads[measure.CONSTRAINT_LOAD_INDICES[-1]]])
+    delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5], loads=[load])
     first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0][0]["delay"]
     assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
 
@@ -246,7 +247,9 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
     setup = setup_for(cell, tmp_path)
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
     case = arc.cases[0]
-    deck = measure.search_deck(setup, arc, case, [(0, (5 * PS, 5 * PS))], seeded=False)
+    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5], [setup.header.delay_loads[1]])
+    deck = measure.search_deck(setup, arc, case, [(0, (5 * PS, 5 * PS))], seeded=False, load_index=1,
+                               settled=settled)
     picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test")[0]
     bound = picked["passfail"] / PS
     assert picked["pushout"] / PS > bound
@@ -287,3 +290,150 @@ def test_slow_corner_output_gets_a_longer_window(tmp_path):
     (record,) = result.records
     assert record["extended"] >= 1
     assert record["class"] == "pass" and delay[0][0] > 0
+
+
+# ---------------------------------------------------------------------------
+# search windows
+# ---------------------------------------------------------------------------
+def settling_of(delays, transitions, pushout=0.10):
+    slews, loads = [10 * PS, 20 * PS, 40 * PS], [0.72, 1.44]
+    return measure.Settling(slews, loads, [[[v * PS for v in row] for row in table] for table in delays],
+                            [[[v * PS for v in row] for row in table] for table in transitions], pushout)
+
+
+# corners all differ, so a swapped axis or interval shows
+DELAY      = [[50.0, 56.0], [52.0, 60.0], [58.0, 70.0]]
+TRANSITION = [[18.0, 26.0], [21.0, 30.0], [27.0, 38.0]]
+
+
+def test_window_by_hand_on_and_off_the_grid():
+    settled = settling_of([DELAY], [TRANSITION])
+
+    # on the grid at 1.44 fF: 1.1 * 60 + 1.25 * 30 + 50 = 153.5, up to a whole ps
+    assert settled.window((20 * PS, 20 * PS), 1.44) == pytest.approx(154 * PS)
+
+    # 15 ps, halfway in the first interval at 0.72 fF: 1.1 * 51 + 1.25 * 19.5 + 50 = 130.475
+    assert settled.window((15 * PS, 10 * PS), 0.72) == pytest.approx(131 * PS)
+
+    # 35 ps, three quarters into the last interval at 1.44 fF: 1.1 * 67.5 + 1.25 * 36 + 50 = 169.25
+    assert settled.window((35 * PS, 10 * PS), 1.44) == pytest.approx(170 * PS)
+
+
+def test_window_takes_the_worst_table_and_slew_in_either_order():
+    later = [[[value + 10 for value in row] for row in DELAY]]
+    for delays in ([DELAY] + later, later + [DELAY]):
+        settled = settling_of(delays, [TRANSITION, TRANSITION])
+        # 1.1 * 70 + 1.25 * 30 + 50 = 164.5 from the later table at 20 ps
+        assert settled.window((20 * PS, 10 * PS), 1.44) == pytest.approx(165 * PS)
+        assert settled.window((10 * PS, 20 * PS), 1.44) == pytest.approx(165 * PS)
+
+
+@pytest.mark.parametrize("slews, load, message", [
+    ((45 * PS, 10 * PS), 0.72, "outside the delay grid"),
+    ((5 * PS, 10 * PS), 0.72, "outside the delay grid"),
+    ((10 * PS, 10 * PS), 2.88, "not on the delay grid"),
+])
+def test_window_refuses_points_off_the_tables(slews, load, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        settling_of([DELAY], [TRANSITION]).window(slews, load)
+
+
+def test_window_refuses_a_garbled_table():
+    with pytest.raises(measure.MeasureError, match="must be positive"):
+        settling_of([[[0.0, 0.0]] * 3], [TRANSITION]).window((10 * PS, 10 * PS), 0.72)
+    with pytest.raises(measure.MeasureError, match="no delay table"):
+        measure.settling(setup_for(netlist.read_cell("DFFHQNx1"), "build"), [])
+
+
+class FixedWindow:
+    def __init__(self, window):
+        self.value = window
+
+    def window(self, slews, load):
+        return self.value
+
+
+def test_window_too_short_fails_the_job(tmp_path):
+    # DFFHQNx1 at 46.08 fF: QN is within 10 % of its rail about 410 ps after the clock ramp ends;
+    # the window sized for 11.52 fF (301 ps) is too short, the one sized for 46.08 fF is not
+    cell = netlist.read_cell("DFFHQNx1")
+    setup = setup_for(cell, tmp_path)
+    candidates = arcs.candidates(setup.discovery)
+    arc = find(candidates, "setup_rising")
+    loads = setup.header.delay_loads
+    heavy, lighter = len(loads) - 1, len(loads) - 3
+    points = [(0, (10 * PS, 10 * PS))]
+    short = measure.settling_at(setup, candidates, [10], [loads[lighter]]).window((10 * PS, 10 * PS), loads[lighter])
+    sized = measure.settling_at(setup, candidates, [10], [loads[heavy]])
+    assert short < 0.45 * sized.window((10 * PS, 10 * PS), loads[heavy])
+
+    deck = measure.search_deck(setup, arc, arc.cases[0], points, seeded=False, load_index=heavy,
+                               settled=FixedWindow(short))
+    with pytest.raises(bounds.BoundError, match="point 0: window too short"):
+        bounds.pick_points(setup.run("short", deck).records, [0], arc.timing_type, "short")
+
+    deck = measure.search_deck(setup, arc, arc.cases[0], points, seeded=False, load_index=heavy, settled=sized)
+    picked = bounds.pick_points(setup.run("sized", deck).records, [0], arc.timing_type, "sized")[0]
+    assert picked["reference"] > 150 * PS
+
+
+def test_search_without_windows_is_refused(tmp_path):
+    setup = setup_for(netlist.read_cell("DFFHQNx1"), tmp_path)
+    arc = find(arcs.candidates(setup.discovery), "setup_rising")
+    with pytest.raises(measure.MeasureError, match="needs the delay tables"):
+        measure.search_deck(setup, arc, arc.cases[0], [(0, (10 * PS, 10 * PS))], seeded=False, load_index=1)
+    with pytest.raises(measure.MeasureError, match="needs its load"):
+        measure.search_deck(setup, arc, arc.cases[0], [(0, (10 * PS, 10 * PS))], seeded=False,
+                            settled=FixedWindow(200 * PS))
+
+
+# ---------------------------------------------------------------------------
+# a collapsed time step
+# ---------------------------------------------------------------------------
+def search_records(point=0):
+    trials = [(0, 100.0, 1, 1, 50.0), (2, -100.0, 0, 0, 0.0), (3, 1.0, 1, 1, 50.0), (3, 0.95, 0, 0, 0.0)]
+    lines = [{"point": point, "phase": phase, "offset": offset * PS, "class": passed, "push": pushed,
+              "delay": delay * PS, "level": 0.7 * passed} for phase, offset, passed, pushed, delay in trials]
+    return lines + [{"point": point, "phase": "done", "trials": 4}]
+
+
+def collapsing_setup(tmp_path, errors):
+    setup = setup_for(netlist.read_cell("DFFHQNx1"), tmp_path)
+    decks = []
+
+    def run(job, deck):
+        decks.append((job, deck))
+        if len(decks) <= len(errors):
+            raise measure.runner.RunError(errors[len(decks) - 1])
+        return measure.runner.Result(search_records(), None, False, "key")
+    object.__setattr__(setup, "run", run)
+    return setup, decks
+
+
+def flop_setup_search(setup, monkeypatch):
+    monkeypatch.setattr(setup.header, "constraint_constrained_slews", [10.0])
+    monkeypatch.setattr(setup.header, "constraint_related_slews", [10.0])
+    arc = find(arcs.candidates(setup.discovery), "setup_rising")
+    return measure.measure_search(setup, arc, arc.cases[0], FixedWindow(300 * PS), True, 1)
+
+
+def test_collapsed_step_runs_the_table_again_at_half_the_step(tmp_path, monkeypatch):
+    setup, decks = collapsing_setup(tmp_path, ["deck.sp: ngspice error at ngspice.log:1208: doAnalyses: TRAN:  "
+                                               "Timestep too small; time = 2.7875e-10"])
+    tables, _ = flop_setup_search(setup, monkeypatch)
+    assert [job.endswith("_half_step") for job, _ in decks] == [False, True]
+    assert " 0 2e-12 uic" in decks[0][1] and " 0 1e-12 uic" in decks[1][1]
+    assert tables["max_step"] == pytest.approx(1e-12)
+    assert tables["pushout"] == [[pytest.approx(1.0)]]
+
+
+def test_other_errors_and_a_second_collapse_fail_the_job(tmp_path, monkeypatch):
+    setup, decks = collapsing_setup(tmp_path, ["deck.sp: ngspice exited with status 1"])
+    with pytest.raises(measure.runner.RunError, match="status 1"):
+        flop_setup_search(setup, monkeypatch)
+    assert len(decks) == 1
+    collapse = "doAnalyses: TRAN:  Timestep too small; time = 2.7875e-10"
+    setup, decks = collapsing_setup(tmp_path, [collapse, collapse])
+    with pytest.raises(measure.runner.RunError, match="Timestep too small"):
+        flop_setup_search(setup, monkeypatch)
+    assert len(decks) == 2

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -392,23 +393,68 @@ def test_verdict(inside, outside, verdict):
 # ---------------------------------------------------------------------------
 def test_review_points_refute_the_library_written_before_clocking_in(tmp_path):
     points = verify.read_points(CASES / "review_points.txt")
-    results = verify.direct_runs(BEFORE, points, root=tmp_path, workers=8)
+    results = verify.direct_runs(BEFORE, points, root=tmp_path, loads=[0.72, 1.44], workers=8)
     text, misses = verify.report(results)
     assert [result.verdict for result in results] == ["miss: fails inside"] * 6, text
     assert len(misses) == 6
 
 
-@pytest.mark.parametrize("runs, verdict", [
-    ({(0.72, "D=0"): (None, True, False), (1.44, "D=0"): (None, True, True)}, "holds"),
-    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, False)}, "holds"),
-    ({(1.44, "D=0"): (None, True, True), (1.44, "D=1"): (None, True, False)}, "holds"),
-    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, True)}, "miss: passes outside"),
-    ({(0.72, "D=0"): (None, False, False), (1.44, "D=0"): (None, True, False)}, "miss: fails inside"),
-    ({(0.72, "D=0"): (None, True, False), (0.72, "D=1"): (None, False, False)}, "miss: fails inside"),
+@pytest.mark.parametrize("runs, setting, verdict", [
+    ({(0.72, "D=0"): (None, True, False), (1.44, "D=0"): (None, True, True)}, [(0.72, "D=0")], "holds"),
+    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, False)}, [(1.44, "D=0")], "holds"),
+    ({(1.44, "D=0"): (None, True, True), (1.44, "D=1"): (None, True, False)}, [(1.44, "D=1")], "holds"),
+    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, False)}, [(0.72, "D=0")],
+     "miss: passes outside"),
+    ({(0.72, "D=0"): (None, True, True), (1.44, "D=0"): (None, True, True)}, [(0.72, "D=0")], "miss: passes outside"),
+    ({(0.72, "D=0"): (None, False, False), (1.44, "D=0"): (None, True, False)}, [(1.44, "D=0")],
+     "miss: fails inside"),
+    ({(0.72, "D=0"): (None, True, False), (0.72, "D=1"): (None, False, False)}, [(0.72, "D=0")],
+     "miss: fails inside"),
+    ({(0.72, "D=0"): (None, True, False)}, None, "miss: no report names the load and side state that set the value"),
+    ({(0.72, "D=0"): (None, False, True)}, None, "miss: fails inside"),
 ])
-def test_written_worst_passes_inside_at_each_load_and_side_and_fails_outside_at_one(runs, verdict):
-    result = verify.Result(point("DFFHQNx1", "D", "setup_rising", "rise", 20, 20), 3.0, runs)
+def test_written_worst_passes_inside_everywhere_and_fails_outside_where_it_was_set(runs, setting, verdict):
+    result = verify.Result(point("DFFHQNx1", "D", "setup_rising", "rise", 20, 20), 3.0, runs, setting)
     assert result.verdict == verdict
+
+
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def runs_for(bounds, written, margin=2.0):
+    """Runs at each load of a bench whose bound there is bounds[load]; a run passes at or above it."""
+    return {(load, "no side pins"): (None, written + margin >= bound, written - margin >= bound)
+            for load, bound in bounds.items()}
+
+
+@pytest.mark.parametrize("order", [LOADS, list(reversed(LOADS))])
+def test_bound_that_falls_with_load_is_set_and_judged_at_the_lightest(order):
+    # hold of DFFHQNx1 with D falling at 320 and 160 ps: 25.5 ps at 0.72 fF, 22.2 ps at 5.76 fF
+    falling = dict(zip(LOADS, [25.5, 24.8, 23.6, 22.2, 21.0, 20.1, 19.5]))
+    bounds = {load: falling[load] for load in order}
+    written = max(bounds.values())
+    set_at = [(0.72, "no side pins")]
+    assert verify.Result(None, written, runs_for(bounds, written), set_at).verdict == "holds"
+
+    # 2 ps outside the written value still passes at the heavier loads, where the bound is lower
+    assert [key for key, run in runs_for(bounds, written).items() if run[2]] != []
+
+    # named at the wrong load, the outside run passes there
+    wrong = [(46.08, "no side pins")]
+    assert verify.Result(None, written, runs_for(bounds, written), wrong).verdict == "miss: passes outside"
+
+
+@pytest.mark.parametrize("order", [LOADS, list(reversed(LOADS))])
+def test_bound_that_peaks_between_loads_is_judged_where_it_peaks(order):
+    # high clock pulse of DFFHQNx1 when D at 30 ps peaks at 11.52 fF (load study)
+    peaking = dict(zip(LOADS, [39.1, 40.0, 44.6, 49.9, 50.9, 45.4, 38.5]))
+    bounds = {load: peaking[load] for load in order}
+    assert verify.Result(None, 50.9, runs_for(bounds, 50.9), [(11.52, "no side pins")]).verdict == "holds"
+
+    # a value written from the lightest and heaviest loads alone fails inside at the peak
+    light_and_heavy = max(bounds[0.72], bounds[46.08])
+    result = verify.Result(None, light_and_heavy, runs_for(bounds, light_and_heavy), [(46.08, "no side pins")])
+    assert result.verdict == "miss: fails inside"
 
 
 @pytest.mark.parametrize("text", ["0.72,x", "0,1.44", "-1"])
@@ -483,23 +529,163 @@ def test_held_removal_starts_at_the_operating_point_with_no_cycle():
 
 
 # ---------------------------------------------------------------------------
-# listed misses
+# loads
 # ---------------------------------------------------------------------------
-def test_heavy_load_points_are_listed_misses(tmp_path):
-    # the library holds between 0.72 and 1.44 fF; these two points fail inside at 5.76 fF and stand
-    # in signoff/pending until the searches cover heavier loads
-    library = Path(__file__).parent.parent / "lib" / "olarcfinder_tt.lib"
-    points = verify.read_points(CASES / "direct_runs_heavy.txt")
-    results = verify.direct_runs(library, points, root=tmp_path, loads=[5.76], workers=4)
-    text, misses = verify.report(results)
-    assert [result.verdict for result in results] == ["miss: fails inside"] * 2, text
-
-
 def test_window_grows_with_the_load():
     from olarcfinder import kit
     library = kit.corner("tt").kit_lib
     light, heavy = verify.benches_for(library, point("DFFHQNx1", "D", "setup_rising", "rise", 30, 70), "tt",
                                       "build", [0.72, 46.08])
-    ends = [bench.deck(5.0)[0].end for bench in (light, heavy)]
-    assert ends[1] - ends[0] == pytest.approx((46.08 - 0.72) * verify.SETTLE_PER_FF)
+    light_trial, heavy_trial = (bench.deck(5.0)[0] for bench in (light, heavy))
+
+    # 150 ps before the measured edges up to 10 fF, then 15 ps a fF; the window 15 ps a fF throughout
+    wait = 46.08 * verify.SETTLE_PER_FF - verify.HOLD_OPEN
+    assert heavy_trial.check - light_trial.check == pytest.approx(wait)
+    assert heavy_trial.end - light_trial.end == pytest.approx(wait + (46.08 - 0.72) * verify.SETTLE_PER_FF)
+    assert light.deck(5.0)[0].check == verify.trial(light.storage, light.point, light.clock, 5.0, light.sides,
+                                                     light.vdd).check
     assert light.choice == "at 0.72 fF with no side pins" and heavy.choice == "at 46.08 fF with no side pins"
+
+
+# ---------------------------------------------------------------------------
+# the load and side state that set a value, from the characterisation report
+# ---------------------------------------------------------------------------
+AXES = ([5.0, 10.0, 20.0], [5.0, 10.0, 40.0])
+
+
+def setter_entry(load, start="clocked", when=""):
+    return {"load": load, "start": start, "when": when}
+
+
+def report_with(set_by, by_load, when="", timing_type="setup_rising"):
+    setters = []
+    for row in set_by:
+        for entry in row:
+            if entry not in setters:
+                setters.append(entry)
+    indices = [[setters.index(entry) for entry in row] for row in set_by]
+    table = {"pushout": [[0.0] * 3] * 3, "set_by": indices, "setters": setters, "by_load": by_load}
+    return {"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": [
+        {"arc": "CLK->D x", "pin": "D", "related_pin": "CLK", "timing_type": timing_type, "when": when,
+         "tables": {"rise": table}},
+        {"arc": "CLK->D internal", "pin": "D", "related_pin": "CLK", "timing_type": timing_type, "when": when,
+         "internal": True, "tables": {}}]}
+
+
+def grid_of(rows):
+    return [[setter_entry(load) for load in row] for row in rows]
+
+
+def test_setters_are_those_of_the_grid_points_around_the_point():
+    set_by = grid_of([[0.72, 1.44, 2.88], [5.76, 11.52, 23.04], [46.08, 0.72, 1.44]])
+    table = report_with(set_by, {})["arcs"][0]["tables"]["rise"]
+    on_grid = point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10)
+    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, on_grid))] == [11.52]
+    off_both = point("DFFHQNx1", "D", "setup_rising", "rise", 7, 7)
+    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, off_both))] == \
+        [0.72, 1.44, 5.76, 11.52]
+    last = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, last))] == [11.52, 23.04, 0.72, 1.44]
+
+
+def test_searched_bound_at_each_load_is_interpolated_as_the_written_value():
+    # corners all differ; 15 ps lies halfway into the last interval of index_1, 30 ps two thirds of index_2's
+    values = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 20.0]]
+    table = report_with(grid_of([[0.72] * 3] * 3), {"0.72": values, "46.08": [[v + 1 for v in row] for row in values]})
+    bounds = verify.searched_bounds(table["arcs"][0]["tables"]["rise"], "t",
+                                    point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30), AXES)
+    by_hand = 0.5 * (5.0 + (9.0 - 5.0) * 2 / 3) + 0.5 * (10.0 + (20.0 - 10.0) * 2 / 3)
+    assert bounds == {0.72: pytest.approx(by_hand), 46.08: pytest.approx(by_hand + 1)}
+
+
+def test_setter_matches_the_bench_of_its_load_start_and_condition():
+    bench = SimpleNamespace(load=5.76, held=False, sides={"D": 1, "SETN": 1})
+    assert verify.Setter(5.76, False, "D * SETN").matches(bench)
+    assert verify.Setter(5.76, False, "").matches(bench)
+    assert not verify.Setter(5.76, False, "!D * SETN").matches(bench)
+    assert not verify.Setter(5.76, True, "D * SETN").matches(bench)
+    assert not verify.Setter(1.44, False, "D * SETN").matches(bench)
+
+
+def test_report_table_is_matched_by_function_and_skips_internal_entries():
+    report = report_with(grid_of([[0.72] * 3] * 3), {}, when="!SE * ENA")
+    here = point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10, "ENA * !SE")
+    assert verify.report_table(report, "r.json", here, "CLK") is report["arcs"][0]["tables"]["rise"]
+    with pytest.raises(VerifyError, match="expected one such arc in the report, found 0"):
+        verify.report_table(report, "r.json", here, "SE")
+
+
+def test_report_without_setters_fails():
+    report = report_with(grid_of([[0.72] * 3] * 3), {})
+    del report["arcs"][0]["tables"]["rise"]["set_by"]
+    with pytest.raises(VerifyError, match="names no load and side state"):
+        verify.report_table(report, "r.json", point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10), "CLK")
+
+
+@pytest.mark.parametrize("setter", [{"load": 0.72}, {"load": "x", "start": "clocked", "when": ""},
+                                    {"load": 0.72, "start": "late", "when": ""}])
+def test_garbled_setter_fails(setter):
+    table = report_with([[setter]], {})["arcs"][0]["tables"]["rise"]
+    with pytest.raises(VerifyError, match="garbled set_by entry"):
+        verify.setters(table, "t", [(0, 0)])
+    table["set_by"] = [[3]]
+    with pytest.raises(VerifyError, match="garbled set_by entry"):
+        verify.setters(table, "t", [(0, 0)])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the report"),
+    ("{ not json", "not a JSON report"),
+    ('{"arcs": []}', "names its cell"),
+])
+def test_missing_or_garbled_reports_fail(tmp_path, text, message):
+    path = tmp_path / "cell.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(VerifyError, match=message):
+        verify.read_reports([path])
+
+
+def test_two_reports_of_one_cell_fail(tmp_path):
+    first, second = tmp_path / "a.json", tmp_path / "b.json"
+    for path in (first, second):
+        path.write_text('{"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": []}')
+    with pytest.raises(VerifyError, match="a second report"):
+        verify.read_reports([first, second])
+
+
+# ---------------------------------------------------------------------------
+# a point whose surrounding grid values were set at different loads
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("searched", [{0.72: 45.0, 11.52: 45.0}, {11.52: 45.0, 0.72: 45.0}])
+def test_outside_goes_below_the_largest_search_bound_at_the_point(searched):
+    # a pulse at 30 ps between 20 and 40 ps: 38 and 52 ps at 0.72 fF, 44 and 46 ps at 11.52 fF, so the
+    # written worst is (44 + 52) / 2 = 48 ps while each load's own bound at the point is 45 ps
+    target, load = verify.outside_target(48.0, searched, "t")
+    assert (target, load) == (45.0, 0.72)
+    bounds = {0.72: 45.0, 11.52: 45.0}
+    runs = {(at, "no side pins"): (None, 48.0 + 2 >= bound, target - 2 >= bound) for at, bound in bounds.items()}
+    result = verify.Result(None, 48.0, runs, [(0.72, "no side pins")], searched, target)
+    assert result.verdict == "holds"
+
+
+def test_outside_stays_at_the_written_value_within_the_slack_and_moves_just_past_it():
+    assert verify.outside_target(48.0, {0.72: 47.96, 5.76: 44.0}, "t") == (48.0, None)
+    assert verify.outside_target(48.0, {0.72: 47.94, 5.76: 44.0}, "t") == (47.94, 0.72)
+    assert verify.outside_target(48.0, {}, "t") == (48.0, None)
+    with pytest.raises(VerifyError, match="lies below the search bound"):
+        verify.outside_target(48.0, {0.72: 48.06}, "t")
+
+
+def test_runs_that_set_a_moved_outside_value_are_those_at_its_load():
+    setting = [verify.Setter(0.72, False, "D"), verify.Setter(11.52, False, "!D")]
+    light_d = SimpleNamespace(load=0.72, held=False, sides={"D": 1})
+    light_nd = SimpleNamespace(load=0.72, held=False, sides={"D": 0})
+    heavy_nd = SimpleNamespace(load=11.52, held=False, sides={"D": 0})
+    middle = SimpleNamespace(load=5.76, held=False, sides={"D": 0})
+    assert [verify.sets(place, setting) for place in (light_d, light_nd, heavy_nd, middle)] == \
+        [True, False, True, False]
+    assert [verify.sets(place, setting, 0.72) for place in (light_d, light_nd, heavy_nd, middle)] == \
+        [True, False, False, False]
+    # a load that no setter names takes every run there
+    assert [verify.sets(place, setting, 5.76) for place in (light_d, heavy_nd, middle)] == [False, False, True]

@@ -53,7 +53,7 @@ while phase < 5
   if td + cslew / 1.6 > tlast
     let tlast = td + cslew / 1.6
   end
-  let tend = tlast + @SETTLE@
+  let tend = tlast + @WINDOW@
   let tstop = tend + 2p
   alterparam off = $&offset
   alterparam tc = $&tc

@@ -71,13 +71,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.171, 35.108, 35.421, 39.671, 51.815, 71.44, 97.44" \
+            "37.251, 37.033, 37.095, 40.532, 51.815, 71.44, 97.44" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.134, 38.572, 51.447, 69.15, 92.822" \
+            "29.822, 29.822, 31.134, 38.572, 51.447, 69.159, 92.822" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "43.393, 43.456, 43.956, 47.268, 58.456, 79.393, 110.08" \
+            "49.634, 49.415, 49.899, 54.126, 64.019, 83.55, 111.86" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.237, 28.362, 30.049, 38.456, 52.091, 70.966, 96.153" \
+            "28.237, 28.362, 30.049, 38.456, 52.095, 70.97, 96.183" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "43.393, 43.456, 43.956, 47.268, 58.456, 79.393, 110.08" \
+            "49.634, 49.415, 49.899, 54.126, 64.019, 83.55, 111.86" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.134, 38.572, 52.091, 70.966, 96.153" \
+            "29.822, 29.822, 31.134, 38.572, 52.095, 70.97, 96.183" \
           );
         }
       }
@@ -137,8 +137,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "18.09, 16.34, 13.215, 8.7778, 3.2153, -3.3472, -11.347", \
             "20.215, 18.497, 15.278, 10.84, 5.2778, -1.3472, -9.3472", \
             "24.122, 22.372, 19.184, 14.559, 8.7153, 1.9653, -6.1597", \
-            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4597", \
-            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7278", \
+            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4722", \
+            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7153", \
             "50.903, 49.184, 45.919, 40.231, 32.481, 23.606, 13.731" \
           );
         }
@@ -167,8 +167,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "18.09, 16.34, 13.215, 8.7778, 3.2153, -3.3472, -11.347", \
             "20.215, 18.497, 15.278, 10.84, 5.2778, -1.3472, -9.3472", \
             "24.122, 22.372, 19.184, 14.559, 8.7153, 1.9653, -6.1597", \
-            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4597", \
-            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7278", \
+            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4722", \
+            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7153", \
             "50.903, 49.184, 45.919, 40.231, 32.481, 23.606, 13.731" \
           );
         }
@@ -196,11 +196,11 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "-6.485, -5.5475, -3.6725, -1.11, 2.4525, 7.39, 13.953", \
-            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0775, 12.702", \
-            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.734", \
-            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6088", \
-            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.2963", \
-            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.0787, -2.2662", \
+            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0881, 12.702", \
+            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.744", \
+            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6194", \
+            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.265", \
+            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.11, -2.2975", \
             "-36.204, -34.766, -32.141, -28.391, -23.579, -17.579, -10.141" \
           );
         }
@@ -226,11 +226,11 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "-6.485, -5.5475, -3.6725, -1.11, 2.4525, 7.39, 13.953", \
-            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0775, 12.702", \
-            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.734", \
-            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6088", \
-            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.2963", \
-            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.0787, -2.2662", \
+            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0881, 12.702", \
+            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.744", \
+            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6194", \
+            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.265", \
+            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.11, -2.2975", \
             "-36.204, -34.766, -32.141, -28.391, -23.579, -17.579, -10.141" \
           );
         }
@@ -271,8 +271,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-16.39, -18.108, -21.327, -27.296, -36.483, -49.358, -67.233", \
             "-16.671, -18.421, -21.608, -27.64, -36.889, -49.983, -68.015", \
             "-15.952, -17.655, -20.999, -26.968, -36.28, -49.624, -67.936", \
-            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.3, -66.706", \
-            "-15.847, -17.542, -20.855, -26.55, -35.488, -48.55, -66.675" \
+            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.343, -66.749", \
+            "-15.365, -17.06, -20.232, -25.872, -34.716, -47.779, -65.966" \
           );
         }
       }
@@ -288,8 +288,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-16.39, -18.108, -21.327, -27.296, -36.483, -49.358, -67.233", \
             "-16.671, -18.421, -21.608, -27.64, -36.889, -49.983, -68.015", \
             "-15.952, -17.655, -20.999, -26.968, -36.28, -49.624, -67.936", \
-            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.3, -66.706", \
-            "-15.847, -17.542, -20.855, -26.55, -35.488, -48.55, -66.675" \
+            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.343, -66.749", \
+            "-15.365, -17.06, -20.232, -25.872, -34.716, -47.779, -65.966" \
           );
         }
       }
@@ -349,7 +349,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.77, 25.832, 29.332, 38.864, 53.957, 76.332, 109.3" \
+            "24.77, 25.832, 29.27, 38.832, 53.957, 76.332, 109.3" \
           );
         }
       }
@@ -361,7 +361,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.076, 26.139, 30.446, 38.889, 51.514, 68.139, 86.358" \
+            "24.076, 26.201, 30.545, 38.951, 51.576, 68.108, 86.42" \
           );
         }
       }
@@ -371,7 +371,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.869, 26.139, 30.446, 38.889, 53.957, 76.332, 109.3" \
+            "24.869, 26.201, 30.545, 38.951, 53.957, 76.332, 109.3" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.602", \
+            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.613", \
             "26.494, 27.994, 30.994, 36.619, 45.431, 57.806, 75.04", \
-            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.54", \
+            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.551", \
             "20.431, 21.994, 24.994, 30.619, 39.494, 51.994, 69.181", \
             "15.994, 17.494, 20.494, 26.119, 34.869, 47.369, 64.556", \
             "8.8689, 10.431, 13.369, 18.869, 27.431, 39.681, 56.744", \
@@ -446,9 +446,9 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.602", \
+            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.613", \
             "26.494, 27.994, 30.994, 36.619, 45.431, 57.806, 75.04", \
-            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.54", \
+            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.551", \
             "20.431, 21.994, 24.994, 30.619, 39.494, 51.994, 69.181", \
             "15.994, 17.494, 20.494, 26.119, 34.869, 47.369, 64.556", \
             "8.8689, 10.431, 13.369, 18.869, 27.431, 39.681, 56.744", \
@@ -464,7 +464,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.138, 30.45, 35.45, 45.919, 62.169, 84.325, 112.48" \
+            "30.119, 32.806, 37.9, 47.994, 63.9, 85.4, 112.71" \
           );
         }
       }
@@ -476,7 +476,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.336, 30.586, 35.773, 46.336, 62.867, 85.305, 113.74" \
+            "30.02, 32.645, 37.832, 48.114, 64.364, 86.181, 113.87" \
           );
         }
       }
@@ -488,7 +488,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.171, 36.796, 40.546, 48.983, 66.587, 93.587, 129.93" \
+            "40.025, 41.962, 46.306, 55.931, 74.431, 101.84, 139.36" \
           );
         }
       }
@@ -498,7 +498,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.171, 36.796, 40.546, 48.983, 66.587, 93.587, 129.93" \
+            "40.025, 41.962, 46.306, 55.931, 74.431, 101.84, 139.36" \
           );
         }
       }

@@ -71,13 +71,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.525, 29.587, 30.462, 36.025, 48.309, 67.09, 91.309" \
+            "31.011, 30.979, 31.542, 36.542, 48.309, 67.09, 91.309" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.777, 28.777, 36.589, 48.902, 65.714, 88.089" \
+            "26.652, 26.777, 28.777, 36.589, 48.933, 65.714, 88.089" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.449, 37.449, 38.262, 42.512, 54.199, 74.293, 103.04" \
+            "49.139, 48.92, 49.56, 52.857, 61.545, 78.076, 105.2" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.321, 20.446, 25.009, 34.009, 46.696, 63.571, 85.936" \
+            "19.321, 20.446, 25.009, 34.05, 46.696, 63.613, 85.941" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.449, 37.449, 38.262, 42.512, 54.199, 74.293, 103.04" \
+            "49.139, 48.92, 49.56, 52.857, 61.545, 78.076, 105.2" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.777, 28.777, 36.589, 48.902, 65.714, 88.089" \
+            "26.652, 26.777, 28.777, 36.589, 48.933, 65.714, 88.089" \
           );
         }
       }
@@ -131,9 +131,9 @@ library (olarcfinder_DFFHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.168, 8.5435, 6.2622, 3.0435, -1.0815, -6.394, -13.445", \
-            "11.45, 9.7622, 7.5122, 4.3872, 0.23096, -5.0815, -12.195", \
-            "13.512, 11.887, 9.606, 6.3872, 2.2622, -3.1128, -10.288", \
+            "10.168, 8.5435, 6.2622, 3.0435, -1.0815, -6.394, -13.457", \
+            "11.45, 9.7622, 7.5122, 4.3872, 0.23096, -5.0815, -12.207", \
+            "13.512, 11.887, 9.606, 6.3872, 2.2622, -3.1128, -10.3", \
             "17.419, 15.793, 13.231, 9.731, 5.3872, -0.050293, -7.2378", \
             "22.981, 21.356, 18.419, 14.418, 9.731, 4.106, -3.144", \
             "30.95, 29.262, 26.137, 21.512, 16.044, 9.731, 2.106", \
@@ -161,12 +161,12 @@ library (olarcfinder_DFFHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.9429, -2.8179, -1.0679, 1.4321, 4.8696, 9.5571, 15.807", \
+            "-3.9429, -2.8179, -1.0679, 1.4321, 4.8696, 9.5678, 15.818", \
             "-5.0991, -4.1616, -2.4116, 0.15088, 3.5571, 8.3071, 14.62", \
-            "-7.2241, -6.1616, -4.4116, -1.9116, 1.5884, 6.4009, 12.745", \
-            "-10.193, -9.0679, -7.2554, -4.6929, -1.2554, 3.4946, 9.8384", \
+            "-7.2241, -6.1616, -4.4116, -1.9116, 1.5884, 6.4009, 12.714", \
+            "-10.193, -9.0679, -7.2554, -4.6929, -1.2866, 3.4634, 9.8384", \
             "-14.443, -13.193, -11.13, -8.3804, -4.8179, -0.13037, 6.0571", \
-            "-20.224, -18.912, -16.662, -13.63, -9.7554, -4.7554, 1.4321", \
+            "-20.224, -18.912, -16.662, -13.63, -9.7554, -4.7554, 1.4428", \
             "-27.974, -26.599, -24.349, -21.162, -17.005, -11.693, -5.0054" \
           );
         }

@@ -71,13 +71,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.859, 25.922, 34.547, 46.859, 63.547, 85.234" \
+            "20.609, 21.859, 25.922, 34.573, 46.906, 63.588, 85.281" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "48.544, 48.669, 49.419, 53.544, 66.669, 90.917, 125.76" \
+            "51.219, 50.922, 51.547, 56.734, 71.234, 94.658, 127.44" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.635, 25.547, 34.01, 46.047, 62.323, 83.698" \
+            "20.609, 21.609, 25.547, 34.01, 46.062, 62.323, 83.698" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.039, 49.039, 49.102, 51.039, 61.039, 80.789, 107.98" \
+            "49.039, 49.039, 49.102, 51.039, 61.732, 80.789, 107.98" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.859, 25.922, 34.547, 46.859, 63.547, 85.234" \
+            "20.609, 21.859, 25.922, 34.573, 46.906, 63.588, 85.281" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.039, 49.039, 49.419, 53.544, 66.669, 90.917, 125.76" \
+            "51.219, 50.922, 51.547, 56.734, 71.234, 94.658, 127.44" \
           );
         }
       }
@@ -146,11 +146,11 @@ library (olarcfinder_DFFLQNx2_tt) {
           values ( \
             "9.3384, 8.1509, 6.2134, 2.9009, -2.2241, -9.3491, -19.037", \
             "10.588, 9.3384, 7.4634, 4.1509, -0.91162, -8.0991, -17.849", \
-            "12.651, 11.463, 9.5259, 6.2134, 1.1509, -6.0991, -16.037", \
-            "16.651, 15.338, 13.088, 9.5259, 4.4634, -2.7241, -12.724", \
+            "12.651, 11.463, 9.5259, 6.2134, 1.1509, -6.0991, -16.025", \
+            "16.651, 15.338, 13.088, 9.5259, 4.4634, -2.7241, -12.713", \
             "22.495, 21.057, 18.495, 14.307, 8.8071, 1.5571, -8.2554", \
             "31.088, 29.463, 26.526, 21.62, 15.245, 7.2446, -2.8179", \
-            "43.526, 41.807, 38.401, 32.901, 25.62, 16.557, 5.5784" \
+            "43.526, 41.807, 38.401, 32.901, 25.62, 16.557, 5.5571" \
           );
         }
       }
@@ -174,13 +174,13 @@ library (olarcfinder_DFFLQNx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.3579, -3.1704, -0.98291, 2.3296, 6.7671, 12.903, 21.83", \
-            "-5.4204, -4.4829, -2.2954, 1.0171, 5.4652, 11.715, 20.653", \
-            "-7.6079, -6.5454, -4.4204, -1.1079, 3.4546, 9.8296, 18.903", \
+            "-4.3579, -3.1704, -0.98291, 2.3296, 6.7671, 12.913, 21.83", \
+            "-5.4204, -4.4829, -2.2954, 1.0171, 5.4546, 11.726, 20.674", \
+            "-7.6079, -6.5454, -4.4204, -1.1079, 3.4546, 9.8296, 18.892", \
             "-10.702, -9.5767, -7.3892, -4.1704, 0.26709, 6.5796, 15.767", \
-            "-14.889, -13.577, -11.202, -7.6392, -3.2954, 2.7152, 11.528", \
-            "-20.795, -19.483, -16.92, -12.92, -8.1704, -1.9723, 6.6527", \
-            "-29.67, -28.295, -25.608, -21.358, -16.358, -9.9098, -0.90979" \
+            "-14.889, -13.577, -11.202, -7.6392, -3.2954, 2.7046, 11.538", \
+            "-20.795, -19.483, -16.92, -12.92, -8.1704, -1.9829, 6.6633", \
+            "-29.67, -28.295, -25.608, -21.358, -16.358, -9.9204, -0.9198" \
           );
         }
       }

@@ -71,7 +71,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.383, 24.32, 27.633, 36.508, 51.008, 71.758, 99.07" \
+            "27.543, 27.981, 30.543, 38.575, 52.137, 71.708, 99.208" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.529, 19.341, 23.154, 31.674, 44.237, 61.143, 83.018" \
+            "19.817, 20.254, 23.692, 31.674, 44.237, 61.143, 83.018" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.383, 24.32, 27.633, 36.508, 51.008, 71.758, 99.07" \
+            "27.543, 27.981, 30.543, 38.575, 52.137, 71.708, 99.208" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DHLx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.297, -0.1405, -2.9842, -8.953, -18.516, -31.328, -47.516", \
-            "2.3908, 0.95325, -1.8593, -7.6093, -17.14, -29.953, -46.203", \
-            "4.5782, 3.0158, 0.172, -5.6093, -15.047, -27.984, -44.484", \
-            "9.2033, 7.5783, 4.4533, -1.578, -11.39, -24.64, -41.922", \
-            "17.016, 15.297, 11.985, 5.6408, -4.6718, -18.859, -37.172", \
-            "28.203, 26.453, 23.078, 16.578, 6.1095, -8.8905, -28.766", \
-            "42.891, 41.266, 37.86, 31.328, 21.016, 5.9845, -14.766" \
+            "3.476, 1.8509, -0.9928, -6.9615, -16.774, -29.93, -46.93", \
+            "4.5385, 2.976, 0.038452, -5.8053, -15.43, -28.555, -45.555", \
+            "6.6635, 5.0385, 2.0072, -3.774, -13.337, -26.493, -43.68", \
+            "11.195, 9.4447, 6.2572, 0.22595, -9.5866, -23.087, -40.743", \
+            "19.007, 17.195, 13.851, 7.5072, -2.7428, -17.024, -35.587", \
+            "30.132, 28.382, 25.007, 18.507, 8.226, -6.7115, -26.712", \
+            "44.539, 42.835, 39.492, 33.054, 22.992, 8.3353, -12.227" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.215, 13.09, 11.84, 10.965, 11.684, 15.389, 25.319", \
-            "15.543, 14.356, 13.043, 12.231, 12.856, 16.21, 25.522", \
-            "17.731, 16.543, 15.043, 14.043, 14.293, 16.887, 24.671", \
-            "22.004, 20.754, 19.129, 17.442, 16.629, 17.785, 22.535", \
-            "29.004, 27.754, 25.692, 23.129, 20.848, 19.785, 21.051", \
-            "39.27, 37.832, 35.457, 32.02, 28.145, 24.52, 22.145", \
-            "53.895, 52.332, 49.582, 45.457, 40.395, 34.707, 29.02" \
+            "19.196, 17.946, 16.321, 15.633, 15.883, 16.524, 25.319", \
+            "20.446, 19.164, 17.508, 16.883, 17.102, 17.711, 25.522", \
+            "22.477, 21.227, 19.602, 18.836, 18.774, 19.258, 24.671", \
+            "26.508, 25.227, 23.664, 22.477, 21.852, 21.758, 22.343", \
+            "33.758, 32.414, 30.555, 28.852, 27.383, 26.227, 24.883", \
+            "43.703, 42.328, 40.11, 37.797, 35.672, 33.547, 31.188", \
+            "57.148, 55.617, 52.976, 49.875, 47.313, 44.844, 41.813" \
           );
         }
       }

@@ -71,7 +71,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.119, 30.056, 30.431, 35.119, 45.394, 62.463, 85.275" \
+            "34.478, 34.259, 33.853, 36.915, 46.446, 62.463, 85.275" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.482, 24.419, 27.857, 37.252, 52.19, 72.846, 99.971" \
+            "30.812, 31.219, 33.25, 41.156, 54.812, 74.062, 100.55" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.119, 30.056, 30.431, 37.252, 52.19, 72.846, 99.971" \
+            "34.478, 34.259, 33.853, 41.156, 54.812, 74.062, 100.55" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DLLx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.578, 13.328, 11.953, 11.029, 11.716, 15.781, 26.969", \
-            "15.922, 14.672, 13.172, 12.255, 12.88, 16.547, 27.172", \
-            "18.11, 16.86, 15.297, 14.13, 14.505, 17.422, 26.531", \
-            "22.367, 21.117, 19.492, 17.742, 17.248, 18.748, 24.555", \
-            "29.805, 28.555, 26.68, 24.43, 22.123, 21.529, 23.841", \
-            "40.961, 39.649, 37.524, 34.774, 31.399, 27.716, 26.466", \
-            "56.711, 55.274, 52.899, 49.711, 45.711, 40.961, 35.649" \
+            "23.553, 22.397, 20.46, 19.382, 19.475, 20.116, 26.969", \
+            "24.725, 23.538, 21.647, 20.616, 20.6, 21.288, 27.172", \
+            "26.616, 25.46, 23.522, 22.522, 22.382, 22.944, 26.531", \
+            "30.475, 29.21, 27.397, 26.21, 25.647, 25.71, 26.163", \
+            "37.725, 36.491, 34.788, 33.319, 31.928, 30.866, 30.436", \
+            "48.272, 47.085, 45.272, 43.46, 41.413, 39.522, 37.944", \
+            "63.335, 62.1, 60.163, 58.069, 55.53, 52.921, 50.382" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.244, 10.556, 7.2437, 1.5561, -6.7564, -18.069, -32.381", \
-            "13.556, 11.869, 8.5562, 2.8687, -5.3814, -16.631, -30.944", \
-            "15.806, 14.056, 10.806, 5.1187, -3.1313, -14.319, -28.756", \
-            "20.306, 18.619, 15.369, 9.6186, 1.3687, -9.8813, -24.569", \
-            "29.119, 27.431, 24.181, 18.369, 9.9312, -1.6313, -16.819", \
-            "42.619, 40.994, 37.744, 31.931, 23.431, 11.431, -4.5689", \
-            "61.869, 60.306, 57.119, 51.369, 42.806, 30.681, 14.119" \
+            "18.106, 16.403, 13.059, 6.7155, -2.3158, -14.253, -29.097", \
+            "19.309, 17.653, 14.122, 7.9029, -1.0658, -12.847, -27.722", \
+            "21.434, 19.653, 16.153, 9.903, 1.0905, -10.66, -25.503", \
+            "25.434, 23.778, 20.34, 14.122, 5.3404, -6.3471, -21.347", \
+            "33.653, 32.028, 28.606, 22.544, 13.794, 1.8561, -13.644", \
+            "46.169, 44.512, 41.169, 35.231, 26.637, 14.387, -1.8627", \
+            "63.544, 61.919, 58.653, 52.872, 44.247, 31.934, 15.122" \
           );
         }
       }

@@ -86,13 +86,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.929, 32.742, 31.367, 29.929, 28.679, 28.679, 29.804", \
-            "35.179, 33.992, 32.617, 31.179, 29.867, 29.867, 31.054", \
-            "37.867, 36.742, 35.304, 33.867, 32.617, 32.617, 33.742", \
-            "43.429, 42.304, 40.929, 39.492, 38.117, 38.117, 39.304", \
-            "52.492, 51.367, 49.929, 48.429, 46.804, 46.679, 47.804", \
-            "65.179, 63.992, 62.617, 60.867, 58.929, 58.492, 59.492", \
-            "82.867, 81.679, 80.117, 78.179, 75.867, 74.867, 75.617" \
+            "33.929, 32.753, 31.378, 29.94, 28.69, 28.679, 29.815", \
+            "35.179, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
+            "37.867, 36.742, 35.315, 33.878, 32.617, 32.617, 33.753", \
+            "43.44, 42.315, 40.94, 39.503, 38.128, 38.128, 39.315", \
+            "52.503, 51.367, 49.94, 48.429, 46.804, 46.69, 47.815", \
+            "65.19, 64.003, 62.617, 60.878, 58.94, 58.503, 59.503", \
+            "82.867, 81.679, 80.128, 78.19, 75.878, 74.878, 75.628" \
           );
         }
       }
@@ -116,13 +116,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.929, 32.742, 31.367, 29.929, 28.679, 28.679, 29.804", \
-            "35.179, 33.992, 32.617, 31.179, 29.867, 29.867, 31.054", \
-            "37.867, 36.742, 35.304, 33.867, 32.617, 32.617, 33.742", \
-            "43.429, 42.304, 40.929, 39.492, 38.117, 38.117, 39.304", \
-            "52.492, 51.367, 49.929, 48.429, 46.804, 46.679, 47.804", \
-            "65.179, 63.992, 62.617, 60.867, 58.929, 58.492, 59.492", \
-            "82.867, 81.679, 80.117, 78.179, 75.867, 74.867, 75.617" \
+            "33.929, 32.753, 31.378, 29.94, 28.69, 28.679, 29.815", \
+            "35.179, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
+            "37.867, 36.742, 35.315, 33.878, 32.617, 32.617, 33.753", \
+            "43.44, 42.315, 40.94, 39.503, 38.128, 38.128, 39.315", \
+            "52.503, 51.367, 49.94, 48.429, 46.804, 46.69, 47.815", \
+            "65.19, 64.003, 62.617, 60.878, 58.94, 58.503, 59.503", \
+            "82.867, 81.679, 80.128, 78.19, 75.878, 74.878, 75.628" \
           );
         }
       }
@@ -135,13 +135,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.899, -34.087, -39.378, -50.003, -65.399, -85.065", \
-            "-32.587, -33.399, -35.649, -40.94, -51.503, -66.94, -86.565", \
-            "-35.462, -36.337, -38.565, -43.837, -54.337, -69.753, -89.399", \
-            "-40.337, -41.212, -43.399, -48.69, -59.128, -74.565, -94.065", \
-            "-47.212, -48.087, -50.253, -55.524, -65.837, -81.149, -100.65", \
-            "-56.587, -57.462, -59.649, -64.878, -75.003, -90.212, -109.52", \
-            "-69.087, -69.962, -72.128, -77.212, -87.065, -102.06, -121.13" \
+            "-31.024, -31.899, -34.087, -39.387, -49.991, -65.387, -85.075", \
+            "-32.587, -33.399, -35.649, -40.95, -51.491, -66.909, -86.554", \
+            "-35.462, -36.337, -38.587, -43.837, -54.337, -69.762, -89.387", \
+            "-40.337, -41.212, -43.399, -48.7, -59.137, -74.534, -94.075", \
+            "-47.212, -48.087, -50.274, -55.524, -65.837, -81.149, -100.64", \
+            "-56.587, -57.462, -59.649, -64.887, -75.012, -90.212, -109.52", \
+            "-69.087, -69.962, -72.149, -77.212, -87.043, -102.05, -121.14" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -165,13 +165,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.899, -34.087, -39.378, -50.003, -65.399, -85.065", \
-            "-32.587, -33.399, -35.649, -40.94, -51.503, -66.94, -86.565", \
-            "-35.462, -36.337, -38.565, -43.837, -54.337, -69.753, -89.399", \
-            "-40.337, -41.212, -43.399, -48.69, -59.128, -74.565, -94.065", \
-            "-47.212, -48.087, -50.253, -55.524, -65.837, -81.149, -100.65", \
-            "-56.587, -57.462, -59.649, -64.878, -75.003, -90.212, -109.52", \
-            "-69.087, -69.962, -72.128, -77.212, -87.065, -102.06, -121.13" \
+            "-31.024, -31.899, -34.087, -39.387, -49.991, -65.387, -85.075", \
+            "-32.587, -33.399, -35.649, -40.95, -51.491, -66.909, -86.554", \
+            "-35.462, -36.337, -38.587, -43.837, -54.337, -69.762, -89.387", \
+            "-40.337, -41.212, -43.399, -48.7, -59.137, -74.534, -94.075", \
+            "-47.212, -48.087, -50.274, -55.524, -65.837, -81.149, -100.64", \
+            "-56.587, -57.462, -59.649, -64.887, -75.012, -90.212, -109.52", \
+            "-69.087, -69.962, -72.149, -77.212, -87.043, -102.05, -121.14" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -220,13 +220,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.345, 33.219, 31.845, 30.407, 29.157, 29.157, 30.282", \
-            "35.595, 34.407, 33.032, 31.594, 30.345, 30.345, 31.532", \
-            "37.845, 36.719, 35.344, 33.907, 32.595, 32.595, 33.782", \
-            "42.344, 41.22, 39.845, 38.345, 37.032, 37.032, 38.22", \
-            "49.47, 48.469, 47.157, 45.595, 44.032, 43.97, 45.095", \
-            "60.407, 59.282, 57.844, 56.157, 54.282, 53.969, 55.032", \
-            "75.97, 74.782, 73.344, 71.469, 69.22, 68.345, 69.157" \
+            "34.396, 33.271, 31.845, 30.407, 29.157, 29.157, 30.334", \
+            "35.595, 34.459, 33.084, 31.646, 30.345, 30.345, 31.532", \
+            "37.896, 36.771, 35.344, 33.907, 32.646, 32.646, 33.834", \
+            "42.396, 41.22, 39.845, 38.396, 37.032, 37.032, 38.22", \
+            "49.521, 48.469, 47.157, 45.646, 44.084, 43.97, 45.146", \
+            "60.459, 59.282, 57.896, 56.209, 54.334, 53.969, 55.032", \
+            "75.97, 74.834, 73.344, 71.469, 69.22, 68.345, 69.157" \
           );
         }
       }
@@ -250,13 +250,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.345, 33.219, 31.845, 30.407, 29.157, 29.157, 30.282", \
-            "35.595, 34.407, 33.032, 31.594, 30.345, 30.345, 31.532", \
-            "37.845, 36.719, 35.344, 33.907, 32.595, 32.595, 33.782", \
-            "42.344, 41.22, 39.845, 38.345, 37.032, 37.032, 38.22", \
-            "49.47, 48.469, 47.157, 45.595, 44.032, 43.97, 45.095", \
-            "60.407, 59.282, 57.844, 56.157, 54.282, 53.969, 55.032", \
-            "75.97, 74.782, 73.344, 71.469, 69.22, 68.345, 69.157" \
+            "34.396, 33.271, 31.845, 30.407, 29.157, 29.157, 30.334", \
+            "35.595, 34.459, 33.084, 31.646, 30.345, 30.345, 31.532", \
+            "37.896, 36.771, 35.344, 33.907, 32.646, 32.646, 33.834", \
+            "42.396, 41.22, 39.845, 38.396, 37.032, 37.032, 38.22", \
+            "49.521, 48.469, 47.157, 45.646, 44.084, 43.97, 45.146", \
+            "60.459, 59.282, 57.896, 56.209, 54.334, 53.969, 55.032", \
+            "75.97, 74.834, 73.344, 71.469, 69.22, 68.345, 69.157" \
           );
         }
       }
@@ -269,13 +269,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.355, -34.584, -39.897, -50.459, -65.834, -85.459", \
-            "-33.106, -33.918, -36.168, -41.459, -51.959, -67.356, -87.022", \
-            "-36.105, -36.981, -39.168, -44.459, -54.959, -70.397, -90.022", \
-            "-41.293, -42.168, -44.356, -49.647, -60.043, -75.459, -95.022", \
-            "-48.73, -49.543, -51.772, -57.022, -67.356, -82.668, -102.17", \
-            "-58.981, -59.793, -62.022, -67.231, -77.397, -92.606, -111.96", \
-            "-72.793, -73.668, -75.834, -80.959, -90.793, -105.83, -124.96" \
+            "-31.543, -32.355, -34.605, -39.876, -50.438, -65.822, -85.458", \
+            "-33.106, -33.918, -36.168, -41.458, -51.958, -67.356, -87.001", \
+            "-36.105, -36.981, -39.168, -44.469, -54.938, -70.376, -90.001", \
+            "-41.293, -42.168, -44.356, -49.656, -60.043, -75.469, -95.02", \
+            "-48.73, -49.543, -51.793, -57.031, -67.356, -82.668, -102.17", \
+            "-58.981, -59.793, -62.043, -67.231, -77.376, -92.606, -111.94", \
+            "-72.793, -73.668, -75.855, -80.938, -90.793, -105.81, -124.94" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -299,13 +299,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.355, -34.584, -39.897, -50.459, -65.834, -85.459", \
-            "-33.106, -33.918, -36.168, -41.459, -51.959, -67.356, -87.022", \
-            "-36.105, -36.981, -39.168, -44.459, -54.959, -70.397, -90.022", \
-            "-41.293, -42.168, -44.356, -49.647, -60.043, -75.459, -95.022", \
-            "-48.73, -49.543, -51.772, -57.022, -67.356, -82.668, -102.17", \
-            "-58.981, -59.793, -62.022, -67.231, -77.397, -92.606, -111.96", \
-            "-72.793, -73.668, -75.834, -80.959, -90.793, -105.83, -124.96" \
+            "-31.543, -32.355, -34.605, -39.876, -50.438, -65.822, -85.458", \
+            "-33.106, -33.918, -36.168, -41.458, -51.958, -67.356, -87.001", \
+            "-36.105, -36.981, -39.168, -44.469, -54.938, -70.376, -90.001", \
+            "-41.293, -42.168, -44.356, -49.656, -60.043, -75.469, -95.02", \
+            "-48.73, -49.543, -51.793, -57.031, -67.356, -82.668, -102.17", \
+            "-58.981, -59.793, -62.043, -67.231, -77.376, -92.606, -111.94", \
+            "-72.793, -73.668, -75.855, -80.938, -90.793, -105.81, -124.94" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -341,7 +341,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.916, 20.478, 22.166, 26.416, 35.197, 49.635, 69.541" \
+            "19.916, 20.478, 22.228, 26.478, 36.697, 51.197, 69.697" \
           );
         }
       }

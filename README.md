@@ -9,8 +9,8 @@ Two commands are needed, from the project root, and a third makes a release:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages and builds the TT library `build/lib/tt/olarcfinder_tt.lib`: DFFHQNx1 and DHLx1 are characterised, and the other four cells of the release are taken from `lib/tt/cells/` |
-| `make check` | runs the tests, checks that the kept cells match the sources, builds the CI sample from an empty cache, prints the search cost, compares the six cells with the kit, re-simulates the listed constraint points of the library in direct runs, runs `signoff run` and prints the error histograms |
-| `make release` | characterises all six cells at TT, copies their Liberty to `lib/tt/cells/`, which the next `make lib` merges, and records the SHA-256 of the sources that decide a written number in `lib/tt/cells/sources.sha256` |
+| `make check` | runs the tests, checks that the kept cells match the sources, builds the CI sample from an empty cache, prints the search cost, compares the six cells with the kit, re-simulates the listed constraint points of the library in direct runs at every index load, runs `signoff run` and prints the error histograms |
+| `make release` | characterises all six cells at TT, copies their Liberty and `CELL.setters.json` (section 2) to `lib/tt/cells/`, which the next `make lib` merges, and records the SHA-256 of the sources that decide a written number in `lib/tt/cells/sources.sha256` |
 
 The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Only a run of `signoff run signoff/olarcfinder.toml` whose last line is `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
 
@@ -25,7 +25,9 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 | `compare CELL...` or `compare --all` | class, candidate, confirmed and rejected arcs of each cell, and every difference from the kit's Liberty, each marked explained or not |
 | `bench REPORT.json...` | transients per constraint point (mean and worst), wall time and peak ngspice session memory |
 
-`python3 -m olarcfinder.verify LIB --points FILE` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at 0.72 and 1.44 fF (set by `--load`) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10. A point holds when the inside runs pass at every load and side choice and the outside run fails at one of them at least. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. The command prints one line a point and exits 1 on any miss. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
+`python3 -m olarcfinder.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
+
+A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound at each searched load. For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own search bound interpolated at the point, so the outside run then goes 2 ps below the largest of those bounds and must fail at its load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then the written value less the search bound at each searched load, which is not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
 
 `python3 -m olarcfinder.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
 
@@ -47,7 +49,7 @@ An input is asynchronous when one of its levels sets the outputs and some net of
 
 The `when` conditions of an arc come from its side inputs (every input but the related and constrained pins), the clock first and then in port order. A side input splits the condition when it drives a device on a storage or output net, or when its level can move such a net under the levels chosen so far. The other side inputs are dropped. A condition is kept when every table of the arc is sensitised under it. An arc with more than one condition, or with one that names a pin, is written once per condition and once without `when` as the point-by-point worst of them (largest delay with its own transition, largest constraint or width). A condition that leaves pins out is measured at every level of them and is the worst of those runs, because a pin that moves no stored level can still sit in the stack of the data path. A data pin that selects the output edge, such as D for a clock-to-output arc, is part of the arc's stimulus and not of its condition. The enable level of a latch's data-to-output arc is part of the arc. Where a clock gate turns off or stays off, its setup and hold tables are judged on the gated clock staying at its idle level, with an excursion of at most f of the swing.
 
-Each simulation job is one ngspice session that loops over the points of one table. Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs.
+Each simulation job is one ngspice session that loops over the points of one table. The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are bisected to 0.1 ps inside the session, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`).
 
 ### 3.1 Stimulus and start state
 
@@ -72,25 +74,49 @@ The table below gives the definitions needed to reproduce a number of the writte
 | Input edge | straight ramp whose 10 to 90 % time is the index slew, so the whole swing lasts slew / 0.8 |
 | Delay | 50 % of the related pin's measured edge to the last 50 % crossing of the output in its final direction |
 | Transition | last crossings of the output's 10 and 90 % levels |
-| Load | the index load for delay tables; every constraint and pulse-width point is searched at 0.72 and 1.44 fF (the two smallest load indices) and the table holds the larger bound |
+| Load | the index load for delay tables; every constraint and pulse-width point is searched at each load of the set that the load study chose (section 3.3) and the table holds the largest bound |
 | Constraint offset | time between the 50 % points of the constrained edge and the clock edge, positive when the data edge leads the clock for setup and trails it for hold |
 | Push-out reference | the same delay at the far-pass offset, (constrained slew + related slew) / 1.6 + 100 ps, from the clock's capturing edge for a flop or clock gate and from the data edge for a latch's setup; for a pulse width, a pulse slew / 0.8 + 400 ps wide |
 | Excursion | largest departure of the output from its start rail between 5 ps before the first measured edge and the window's end, for a latch's hold and where a clock gate stays off |
-| Window end | 150 ps after the last measured ramp ends; the output must be within 10 % of its expected rail there |
+| Window end | after the last measured ramp ends, (1 + f) times the largest delay plus 1.25 times the largest transition of the cell's own delay tables at the point's two slews (linear between grid slews) and its load, plus 50 ps, rounded up to a whole ps; the output must be within 10 % of its expected rail there, and a far-pass reference that is not fails the job as a window too short |
+| Setting load and side state | the load, start (clocked or held) and full `when` of the search whose bound is the written value; within one condition a tie goes to the lighter load and then to the clocked start, and between conditions to the condition whose `when` comes first among the arc's conditions, whatever its load; `CELL.setters.json` holds it for every written point |
 | Bound | least passing offset above the greatest failing one, closed to 0.1 ps |
 | Pulse width | time between the 50 % crossings of a pulse whose two edges have the index slew |
 | Runt point | a pulse width below slew (10/90 % thresholds), where the pulse is a triangle that peaks at (width + ramp) / (2 ramp) of the swing with ramp = slew / 0.8 and never reaches the upper slew threshold |
 | Side state | an input outside the arc is at the level of the arc's `when`; an arc whose condition leaves a pin free is the worst over both levels of it; asynchronous pins are held off |
 
-A constraint table has no load axis, and a bound moves with the load the output drives, in either sense. A latch's setup, judged on the data-to-output push-out, grows with load. For DHLx1 with D falling at 320 ps on both pins the bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF (direct runs, `python3 -m olarcfinder.verify LIB --points FILE --fine --load L` with that one point). The low pulse of DFFLQNx2 at 5 ps of clock slew shrinks instead, from 48.5 ps at 0.72 fF to 46.2 ps at 1.44 fF. Every search therefore runs at both loads and the table holds the larger bound. The tables hold between 0.72 and 1.44 fF only. Above that they can be optimistic: at 5.76 fF the DFFHQNx1 high pulse `when "D"` at 30 ps needs 49.9 ps against 40.4 ps written, and the DHLx1 setup with D falling at 250 and 200 ps needs 36.9 ps against 29.2 ps. Both points stand in `tests/cases/direct_runs_heavy.txt` and in `signoff/pending`.
+A constraint table has no load axis, and a bound moves with the load the output drives, in either sense. A latch's setup, judged on the data-to-output push-out, grows with load, a flop's hold with D falling shrinks, and a flop's high clock pulse peaks between the smallest and the largest load. OpenSTA 3.1.0 looks a table with a third axis (`related_out_total_output_net_capacitance`) up at its smallest load whatever the output carries, so no third axis is written. Every search runs at each load of the set chosen in section 3.3, and the table holds the worst over the loads that the output's `max_capacitance` of 46.08 fF allows.
+
+The kit's own x2 cells (DFFLQNx2 and DLLx2) carry a load index of 1.44 to 92.16 fF and a `max_capacitance` of 92.16 fF. This library does not follow them: every cell is written on the kit header's index of 0.72 to 46.08 fF with a `max_capacitance` of 46.08 fF, which is the range its constraint values are searched and proved over.
 
 An asynchronous pin that an arc starts asserted (recovery, removal, and a clear or preset with the other pin asserted) stays asserted through the clock-in cycle, as it does while a clock runs during reset. Asserting it only after the cycle left a node of DFFASRHQNx1 charged otherwise. Its RESETN recovery at 320 ps of RESETN slew and 160 ps of clock slew then came out at -58.9 ps, where direct runs with RESETN held low through the cycle found -48.2 ps. The clock-to-output delay at -58.9 ps was 104.6 ps one way and 124.7 ps the other, with the same 95.1 ps reference.
 
-A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held searches at both loads. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
+A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held searches at every search load. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
 
 The pulse width table keeps the measured boundary at a runt point, because a width raised to a floor could never fail just outside it in a direct run. The JSON report lists the runt points of every pulse-width table with the peak level in volts.
 
 Results are cached in `build/cache` under the SHA-256 of the deck with its includes expanded, the `.spiceinit` and `ngspice -v`. A failed run is never cached.
+
+### 3.3 Load study
+
+The loads that every search runs at were chosen from fine direct runs of the 50 points of `tests/cases/direct_runs.txt` at all seven index loads, each bisected to 0.1 ps on the push-out criterion at every side state. The table below gives the points of DFFHQNx1 and DHLx1, two or more for each of their arc classes with one in the last slew interval. Each bound is the largest over side states, in ps, and the largest of a row is in bold. `reports/load_study_tt.md` holds all 50 points and the method. The run was `python3 -m olarcfinder.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load 0.72,1.44,2.88,5.76,11.52,23.04,46.08 --json build/study/fine_7loads.json` on the library of release 0.2, on 2026-12-20 on the 8-core machine, and the set was chosen by `python3 -m olarcfinder.loadstudy reports/load_study_tt.json`, the run's output as committed.
+
+| Point | 0.72 fF | 1.44 fF | 2.88 fF | 5.76 fF | 11.52 fF | 23.04 fF | 46.08 fF | Largest | Searched loads give | Short by |
+|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 D setup_rising rise at 30/70 | **4.9** | 4.8 | 4.6 | 4.4 | 4.3 | 4.0 | 4.0 | 4.9 | 4.9 | 0.00 |
+| DFFHQNx1 D setup_rising fall at 250/200 | **-4.7** | -5.1 | -5.6 | -6.3 | -7.2 | -8.1 | -8.8 | -4.7 | -4.7 | 0.00 |
+| DFFHQNx1 D hold_rising rise at 250/200 | **-7.0** | **-7.0** | **-7.0** | -7.1 | -7.2 | -7.4 | -7.5 | -7.0 | -7.0 | 0.00 |
+| DFFHQNx1 D hold_rising fall at 30/70 | **23.2** | 23.0 | 22.8 | 22.4 | 21.9 | 21.3 | 20.6 | 23.2 | 23.2 | 0.00 |
+| DHLx1 D setup_falling rise at 30/70 | -12.1 | -11.1 | -10.0 | **-9.3** | -10.0 | -11.6 | -12.9 | -9.3 | -9.3 | 0.00 |
+| DHLx1 D setup_falling fall at 250/200 | 26.4 | 28.6 | 32.4 | 36.9 | **39.2** | 37.0 | 31.7 | 39.2 | 39.2 | 0.00 |
+| DHLx1 D hold_falling rise at 250/200 | **13.9** | 12.8 | 11.3 | 9.8 | 9.9 | 9.9 | 10.0 | 13.9 | 13.9 | 0.00 |
+| DHLx1 D hold_falling fall at 30/70 | **-6.3** | -7.2 | -8.6 | -10.3 | -10.4 | -10.4 | -10.4 | -6.3 | -6.3 | 0.00 |
+| DFFHQNx1 CLK min_pulse_width rise when D at 30 | 39.1 | 40.0 | 44.6 | 49.9 | **50.9** | 45.4 | 38.5 | 50.9 | 50.9 | 0.00 |
+| DFFHQNx1 CLK min_pulse_width fall when !D at 250 | **79.5** | **79.5** | **79.5** | **79.5** | **79.5** | **79.5** | **79.5** | 79.5 | 79.5 | 0.00 |
+| DHLx1 CLK min_pulse_width rise when D at 30 | 27.6 | 27.5 | 27.7 | **27.8** | 27.6 | 27.1 | 26.8 | 27.8 | 27.8 | 0.00 |
+| DHLx1 CLK min_pulse_width rise when !D at 250 | 87.8 | 88.2 | **88.3** | 87.8 | 86.8 | 86.8 | 84.3 | 88.3 | 88.3 | 0.00 |
+
+The searches run at 0.72, 2.88, 5.76, 11.52 and 23.04 fF, the least set whose largest bound comes within 0.5 ps of the largest over all seven loads at every one of the 50 points. Its worst shortfall is 0.09 ps (ICGx1 ENA setup with ENA falling at 250 and 200 ps, largest at 46.08 fF). No set of four loads comes within 0.5 ps. The direct runs of `make verify` then hold every listed point at all seven loads.
 
 ## 4. Cells
 
@@ -109,30 +135,19 @@ The table below gives the six cells of release 0.2 as `python3 -m olarcfinder co
 
 ## 5. Measured cost
 
-The table below gives the cost of the six cells at TT, characterised together from an empty cache with `python3 -m olarcfinder characterize DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1 --corner tt --workers 8` on 2026-12-20 on the 8-core machine, with nothing else running, and read with `python3 -m olarcfinder bench`. The run wrote the committed files of `lib/tt/cells` again byte for byte. `reports/constraints_tt.md` gives both criteria of every table of that run.
+The table below gives the cost of the six cells at TT with every search at the five loads of section 3.3. They were characterised together from an empty cache with `python3 -m olarcfinder characterize DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1 --corner tt --workers 8` on 2026-12-20 on the 8-core machine, with little else running. One table of that run (the DFFASRHQNx1 D hold `when "RESETN * SETN"` with D rising at 23.04 fF) stopped on a collapsed time step, so the run wrote nothing. `make release` then took every other job from the cache and ran that table twice, at the 2 ps step limit, where it collapsed again, and at 1 ps (design review row 65). The figures were read with `python3 -m olarcfinder bench`, and `reports/constraints_tt.md` gives both criteria of every table.
 
 | Figure | Value |
 |---|---|
-| Wall time, all six cells | 66 min 37 s |
-| CPU time | 519 min |
+| Wall time, all six cells | 149 min 55 s, and 22 min 20 s for the table run again in `make release` |
+| CPU time | 1158 min, and 23 min for that table |
 | Constraint points written | 1764 |
-| Transients per written point, all its searches (mean, worst) | 35.3, 104 |
-| Transients per search (mean) | 15.9, over 3920 searches |
-| Largest ngspice session | 23.0 MB (DFFASRHQNx1) |
+| Transients per written point, all its searches (mean, worst) | 86.2, 254 |
+| Transients per search (mean) | 15.5, over 9800 searches |
+| Largest ngspice session | 22.9 MB (DFFASRHQNx1) |
 
-A written point takes one search at each constraint load, and a recovery or removal point two more from the held start, so the worst point costs four searches. Neighbour seeding was measured on DFFHQNx1 alone at both loads: 20.1 transients per search (27 at worst) blind, with `--blind`, against 16.3 (25 at worst) seeded. The plan's goal of under 10 transients per point is not met and stands in `signoff/pending`.
+A written point takes one search at each of the five search loads, and a recovery or removal point as many again from the held start, so the worst point costs ten searches. Against the 1764 points and 3920 searches of release 0.2, at two loads and with 150 ps windows, the searches grew 2.5 times and the CPU time 2.3 times, while the transients per search barely moved. The windows at the heavier loads cost more a transient, and those at 0.72 fF less than the 150 ps of before. The plan's goal of under 10 transients per point is not met and stands in `signoff/pending`.
 
-The parts of `make check` that do not characterise were timed once each on the same machine, in the working tree of the commit that holds this section. `make verify` ran 354 transients in 1 min 23 s of wall time on eight workers, and the fine search behind `make histograms` 118 bisections in 6 min 38 s. `signoff run signoff/olarcfinder.toml` took 2 min 22 s, of which the three planted faults took 110 s.
+The parts of `make check` that do not characterise were timed on the same machine, in the working tree of the commit that holds this section. The tests took 1 min 55 s (464 passed). `make verify` ran 1239 transients in 3 min 14 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
 
-The table below gives the clean CI run of commit 68fe555 on 2026-12-20 on the same machine (`bash .ci/run` with an empty HOME, every stage of `make check`). `reports/ci_sample_tt.md` holds its bench table.
-
-| Figure | Value |
-|---|---|
-| Whole `.ci/run`, wall time | 23 min 58 s |
-| CPU time | 156 min |
-| `build/lib/tt/cells/DFFHQNx1.lib` | 439 s, 22.2 MB largest session |
-| `build/lib/tt/cells/DHLx1.lib` | 282 s, 21.5 MB largest session |
-| Transients per written point of the sample (mean, worst) | 32.5, 52 |
-| Planted faults in `signoff run` | 97 s |
-
-This is inside the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets). On two cores the CPU time alone would take about 78 minutes, which was not measured.
+No clean `.ci/run` of this commit was made in the session that wrote it. The sample cells' searches in the release run took 208 job minutes, 26 minutes on eight workers, so with the stages above and `signoff run` the whole of `.ci/run` is expected to take about 75 to 90 minutes. That is over the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets), and it stands in `signoff/pending` until measured. `reports/ci_sample_tt.md` still holds the bench table of the clean CI run of commit 68fe555, at two loads.

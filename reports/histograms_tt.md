@@ -4,7 +4,7 @@ This report was made with `python3 -m olarcfinder.histograms --signoff build/sig
 
 ## 1. Delay and slew against ngspice
 
-The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 cbc1668125f8).
+The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 ab7ac6a33b54).
 
 Each item gives the smallest and the largest value of its ngspice runs, which cover the side states that the arc's when allows. The largest is taken, because the table must hold the slowest side state. The two values differ in 32 of the 112 figures, by at most 13.8 ps.
 
@@ -369,15 +369,15 @@ Bins are 0.5 ps wide from -10 to 10 ps. Each bin holds its lower edge and not it
 ```text
 bin (ps)      count  bar (one # per figure)
 [-1.0, -0.5)      1  #
-[-0.5,  0.0)      2  ##
+[-0.5,  0.0)      3  ###
 [ 0.0,  0.5)      4  ####
-[ 0.5,  1.0)      4  ####
-[ 1.0,  1.5)      2  ##
+[ 0.5,  1.0)      2  ##
+[ 1.0,  1.5)      3  ###
 
 count   13
-median  +0.30 ps
-mean    +0.43 ps
-worst   +1.34 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising fall_constraint at 30/70 ps
+median  +0.20 ps
+mean    +0.33 ps
+worst   +1.21 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising fall_constraint at 30/70 ps
 ```
 
 ### 3.2 hold (0.5 ps bins)
@@ -401,12 +401,12 @@ worst   -1.59 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/20
 
 ```text
 bin (ps)    count  bar (one # per figure)
-[0.0, 0.5)      3  ###
-[0.5, 1.0)      1  #
+[0.0, 0.5)      2  ##
+[0.5, 1.0)      2  ##
 
 count   4
-median  +0.17 ps
-mean    +0.27 ps
+median  +0.32 ps
+mean    +0.35 ps
 worst   +0.69 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN recovery_rising rise_constraint at 30/70 ps
 ```
 
@@ -427,14 +427,15 @@ worst   -0.35 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constra
 ```text
 bin (ps)      count  bar (one # per figure)
 [-2.0, -1.5)      1  #
-[-1.5, -1.0)      6  ######
-[-1.0, -0.5)      1  #
+[-1.5, -1.0)      4  ####
+[-1.0, -0.5)      3  ###
 [-0.5,  0.0)      4  ####
 [ 0.0,  0.5)      2  ##
-[ 0.5,  1.0)      2  ##
+[ 0.5,  1.0)      1  #
+[ 1.0,  1.5)      1  #
 
 count   16
-median  -0.44 ps
-mean    -0.49 ps
-worst   -1.78 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
+median  -0.42 ps
+mean    -0.41 ps
+worst   -1.84 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
 ```

@@ -150,4 +150,4 @@ A written point takes one search at each of the five search loads, and a recover
 
 The parts of `make check` that do not characterise were timed on the same machine, in the working tree of the commit that holds this section. The tests took 1 min 55 s (464 passed). `make verify` ran 1239 transients in 3 min 14 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
 
-No clean `.ci/run` of this commit was made in the session that wrote it. The sample cells' searches in the release run took 208 job minutes, 26 minutes on eight workers, so with the stages above and `signoff run` the whole of `.ci/run` is expected to take about 75 to 90 minutes. That is over the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets), and it stands in `signoff/pending` until measured. `reports/ci_sample_tt.md` still holds the bench table of the clean CI run of commit 68fe555, at two loads.
+A clean `.ci/run` of commit ed2169e (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 55 min 58 s of wall time. Its tests took 2 min 03 s (465 passed), the sample about 27 minutes (77.5 transients per written point, 125 at worst), `make verify` held 50 of 50 points, `signoff run` ended SIGNOFF PASS with the three planted faults caught in 173 s, and the fine search of `make histograms` ran from an empty cache. That is inside the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets). `reports/ci_sample_tt.md` still holds the bench table of the clean CI run of commit 68fe555, at two loads.

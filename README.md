@@ -148,6 +148,6 @@ The table below gives the cost of the six cells at TT with every search at the f
 
 A written point takes one search at each of the five search loads, and a recovery or removal point as many again from the held start, so the worst point costs ten searches. Against the 1764 points and 3920 searches of release 0.2, at two loads and with 150 ps windows, the searches grew 2.5 times and the CPU time 2.3 times, while the transients per search barely moved. The windows at the heavier loads cost more a transient, and those at 0.72 fF less than the 150 ps of before. The plan's goal of under 10 transients per point is not met and stands in `signoff/pending`.
 
-The parts of `make check` that do not characterise were timed on the same machine, in the working tree of the commit that holds this section. The tests took 1 min 55 s (464 passed). `make verify` ran 1239 transients in 3 min 14 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
+The parts of `make check` that do not characterise were timed on the same machine, in the working tree of the commit that holds this section. `make verify` ran 1239 transients in 3 min 14 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
 
 A clean `.ci/run` of commit ed2169e (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 55 min 58 s of wall time. Its tests took 2 min 03 s (465 passed), the sample about 27 minutes (77.5 transients per written point, 125 at worst), `make verify` held 50 of 50 points, `signoff run` ended SIGNOFF PASS with the three planted faults caught in 173 s, and the fine search of `make histograms` ran from an empty cache. That is inside the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets). `reports/ci_sample_tt.md` still holds the bench table of the clean CI run of commit 68fe555, at two loads.

@@ -846,10 +846,10 @@ def side_levels(storage, cell, point):
     left free takes both levels, because the written value must hold at the worst of them.
     """
     levels = {pin: level for pin, level in storage.off_levels.items() if pin != point.pin}
-    for literal in point.when.split("*") if point.when else []:
-        literal = literal.strip().strip("()").strip()
-        name, level = (literal[1:], 0) if literal.startswith("!") else (literal, 1)
-        levels[name] = level
+    try:
+        levels.update(when_levels(point.when))
+    except VerifyError as error:
+        raise VerifyError(f"{point.where}: {point.label}: {error}") from None
     levels.update(point.levels)
     unknown = [p for p in levels if p not in cell.inputs]
     if unknown:

@@ -19,10 +19,10 @@ SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
 
 # the sources that decide a written number; make release records their digest beside the kept cells
 MEASURING = $(sort $(foreach name,arcs bounds characterize classify confirm kit liberty libfile logic measure model \
-                     netlist runner switch topology,olarcfinder/$(name).py) $(wildcard olarcfinder/decks/*.sp))
+                     netlist runner seeds switch topology,olarcfinder/$(name).py) $(wildcard olarcfinder/decks/*.sp))
 DIGEST    = lib/$(CORNER)/cells/sources.sha256
 
-.PHONY: all install lib release kept check test sample compare verify signoff histograms clean
+.PHONY: all install lib release kept check test sample cachecheck compare verify signoff histograms clean
 
 all: install lib
 
@@ -41,8 +41,9 @@ $(LIBRARY): $(CELL_LIBS) $(KEPT_LIBS)
 	    $(if $(KEPT_LIBS),--note "$(filter-out $(CELLS),$(RELEASE)) taken from lib/$(CORNER)/cells as made by make release") \
 	    $^
 
-# every cell of the release, characterised and kept under lib/
+# every cell of the release, characterised in one pool and kept under lib/
 release:
+	$(PYTHON) -m olarcfinder characterize $(RELEASE) --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 	$(MAKE) lib CELLS="$(RELEASE)"
 	mkdir -p lib/$(CORNER)/cells
 	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib \
@@ -56,8 +57,9 @@ kept:
 	    { echo "kept: lib/$(CORNER)/cells was made from other sources than $(MEASURING); run make release" >&2; exit 1; }
 	@echo "kept: lib/$(CORNER)/cells matches the sources"
 
+# tests/after_sample needs the sample's cache, so it runs after make sample
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_sample
 
 # the CI sample starts from an empty cache; its cells share one pool, then make only merges
 sample:
@@ -65,6 +67,11 @@ sample:
 	$(PYTHON) -m olarcfinder characterize $(CELLS) --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 	$(MAKE) lib
 	$(PYTHON) -m olarcfinder bench $(CELL_LIBS:.lib=.json)
+
+# planted Python faults (hold-bound, a picker on the failing side), rebuilt from the sample's
+# cache, must not miss it once
+cachecheck:
+	$(PYTHON) -m pytest -q tests/after_sample
 
 # the six cells of release 0.1 against the kit's arcs and groups
 compare:
@@ -89,7 +96,7 @@ histograms: $(FINE)
 signoff:
 	signoff run signoff/olarcfinder.toml
 
-check: install test kept sample compare verify signoff histograms
+check: install test kept sample cachecheck compare verify signoff histograms
 
 clean:
 	rm -rf $(BUILD)

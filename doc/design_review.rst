@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells.
 
 .. list-table::
    :header-rows: 1
@@ -302,18 +302,18 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 57
      - A seed passed between jobs as the picked bound puts the bound picker back into the deck text, so the planted hold-bound fault would re-run six sevenths of every hold table instead of hitting the cache.
      - medium
-     - Not built here. The seed is to be built from the neighbour's raw trial lines by a function apart from the picker, in the repair that brings the model-guided search of architecture section 6.4 in column jobs. Today every table is one session, seeded inside it, and no seed leaves a job.
-     - the ``hold_bound`` item of signoff's faults check, which rebuilds from the cache today; the column-job test is to come with that repair (``goal:search-cost`` in ``signoff/pending``)
+     - A column's seed is read from the raw trial lines of its first-row point by ``olarcfinder.seeds`` (least push-out pass, greatest push-out fail, least capture, greatest miss, fitted tau), which shares nothing with the bound picker.
+     - ``make cachecheck`` (``tests/after_sample/test_fault_cache.py``: the hold-bound patch, and a second that makes the picker take the failing side of every bracket, each applied to a copy whose sample is rebuilt from the first build's cache with an ngspice that fails any run, no miss allowed), ``tests/test_seeds.py::test_seed_matches_the_deck_carry`` (the seed against the session's own carry at two loads), and the ``hold_bound`` item of signoff's faults check
    * - 58
      - Row jobs that start when the neighbouring row is done still run one after another, and starting a row unseeded when its neighbour is unfinished makes the values depend on scheduling.
      - medium
-     - Not built here. The first row is to be one job and each column a job seeded from its first-row point, with fixed dependencies, in the same repair.
-     - to come with that repair; ``make release`` reproducing the committed cells is the check of today
+     - The first row is one job and each column a job seeded from its first-row point. All rows run in one pool and all columns in a second, so no value depends on which worker finished first.
+     - signoff's ``[[rebuilt]]`` check on the clean CI run, and the sample build's wall time per cell in README section 5
    * - 59
      - The search gain of 1.9 was measured on 39 flop delay points, and the excursion tables cannot use the delay law, so the three-corner release estimate was low.
      - medium
-     - Not built here. The gain is to be measured on the same points of every sample table in the final layout, in the same repair. CI rebuilds the sample at TT only.
-     - to come with that repair; the search cost of this release is in README section 5
+     - Both searches were counted on the same points of every table of the CI sample at the same loads (``bench --against``), and the excursion tables got a law of their own (the same form with the excursion in volts). CI rebuilds the sample at TT only.
+     - ``reports/ci_sample_tt.md`` and README section 5
    * - 60
      - The direct runs waited 150 ps after their preamble whatever the load, so at 46.08 fF the output of ICGx1 (which follows the clock) and of DFFASRHQNx1 (forced by SETN in the preamble) was still at 0.56 to 0.61 V when the measured edges came, and the run stopped on a wrong start level.
      - medium
@@ -344,6 +344,61 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - high
      - A search whose session reports a collapsed time step is run once more with the step limit halved from 2 ps to 1 ps, which carried that trial through in a single-trial deck. Every other deck stays as it was, so the cache still serves it. A second collapse or any other error fails the job.
      - ``tests/test_measure.py::test_collapsed_step_runs_the_table_again_at_half_the_step``, ``::test_other_errors_and_a_second_collapse_fail_the_job``, and the release run of README section 5
+   * - 66
+     - A column that reuses its first point's reference is wrong where the delay starts at the data pin. In the DHLx1 D-falling setup column at 5 ps of clock slew and 23.04 fF, the far-pass delay at 80 ps of data slew is 121.3 ps against the 106.8 ps reference taken at 40 ps, so no trial met 1.1 times it and the point stopped after 60 trials.
+     - high
+     - First a column reused its reference only where the delay runs from the clock. The comparison with seeded bisection then showed that this is not enough (row 76), and every point now runs its own reference.
+     - ``tests/test_guided.py::test_every_point_runs_its_own_reference``, and the release run of README section 5
+   * - 67
+     - A single closing trial shaves 0.1 ps off one end, so a bracket with a far verified end failed the halving rule after it and the next trial was a bisection. In a DFFHQNx1 pass-fail search the bracket went from 1.88 to 1.28 ps on a law trial and a closing trial, and the bisection cost one trial more.
+     - low
+     - A single closing trial is exempt from the halving rule. Two in a row are not.
+     - ``tests/test_guided.py::test_single_closing_trial_is_exempt_from_halving``, ``::test_two_trials_that_do_not_halve_the_bracket_bisect``
+   * - 68
+     - With no verified fail yet, an estimate that stayed within 0.08 ps of the moving pass placed trial after trial 0.1 ps below it.
+     - low
+     - Closing trials in a row with one side unverified step 0.1, 0.2 and 0.4 ps and so on, and the reach holds them as before.
+     - ``tests/test_guided.py::test_closing_steps_in_a_row_double_with_one_side_unverified``
+   * - 69
+     - A search upwards from a fail with a reused reference that the far-pass end does not meet bisected towards that end until 60 trials were spent.
+     - low
+     - The trial is placed at the far-pass end, and a fail there stops the point at once.
+     - ``tests/test_guided.py::test_upward_reach_stops_at_the_far_pass_end``
+   * - 70
+     - With a pass verified and no fail yet, a delay that falls as the offset falls (DFFHQNx1 high clock pulse when D, D falling, 320 ps at 23.04 fF) gave one-capture law estimates 0.13 to 0.26 ps below each new pass, just past the closing distance. The point crept 58 trials from 97.5 to 88.6 ps and stopped at 60, which failed the first release run.
+     - high
+     - The law from one capture stands only while the last two captures rise towards the limit, and with one side unverified the least step from the verified end doubles from the second trial on. The same table then took 11.1 transients a search against 13.4 for seeded bisection, with bounds within 0.052 ps.
+     - ``tests/test_guided.py::test_one_capture_law_needs_the_value_rising``, ``::test_law_estimates_that_keep_missing_cannot_creep``, ``::test_least_step_doubles_from_the_second_trial_with_one_side_unverified``, and the release run of README section 5
+   * - 71
+     - A latch setup row reused the reference of its first point, taken at 5 ps of clock slew where the far-pass offset (106.25 ps at 23.04 fF) is shorter than D to Q (115 ps). That reference was 0.39 ps above each later point's own, and the row's push-out bounds came out 0.10 to 0.14 ps low, below the 0.2 ps that the comparison lists.
+     - medium
+     - No part reuses a reference (row 76).
+     - ``tests/test_guided.py::test_every_point_runs_its_own_reference`` (rows and columns of both cells)
+   * - 72
+     - A trial line deleted from a real session log, or one with a garbled word, was accepted by the runner, the picker and the seed reader.
+     - medium
+     - Every line must carry exactly the words of its kind, and every point's trial and wait lines must add up to the transients its closing line counts. The picker and the seed reader both check this, and the job fails otherwise.
+     - ``tests/test_bounds.py::test_a_missing_or_extra_trial_line_fails``, ``::test_a_line_with_a_garbled_word_fails``, ``tests/test_seeds.py::test_missing_point_or_bracket_fails``
+   * - 73
+     - ngspice prints six significant digits, so a 110 ps delay is printed to 0.001 ps while tau and slope are fitted on delay steps of about 0.1 ps. The seed read in Python differed from the session's own figures by up to 0.6 % (DFFLQNx2 setup, D rising, 23.04 fF, slope 3.508 against 3.497).
+     - low
+     - Each guided trial line also prints the value's excess over the criterion's limit, and the seed is fitted on it.
+     - ``tests/test_seeds.py::test_seed_matches_the_deck_carry`` at 0.72 and 11.52 fF, to 1e-4
+   * - 74
+     - The hold-bound patch changes only where bounds are attached, so a seed built by the picker itself would still pass the cache-miss test.
+     - low
+     - ``make cachecheck`` also applies a test patch that makes the picker take the failing side of every bracket, and must see no cache miss with it.
+     - ``tests/after_sample/test_fault_cache.py::test_planted_fault_rebuilds_the_sample_without_a_cache_miss[picker_fail_side]``
+   * - 75
+     - A latch setup's own far-pass reference is not far at heavy loads and short slews. At 23.04 fF and 5 ps of clock slew, D to Q (115 ps) outlasts the 106.25 ps offset, so the closing edge arrives before Q crosses half and the reference is about 0.4 ps high, which lets the push-out bound sit about 0.1 ps low. Both searches share the reference, and the direct runs, whose far-pass offset is 100 ps longer, judge 2 ps either side and cannot see it.
+     - low
+     - Not changed in this repair. The far-pass offset of a latch's setup is to grow with the cell's own D to Q delay at the point's load, as the window already does.
+     - ``tests/test_measure.py::test_latch_setup_reference_is_far_at_heavy_load``, a listed miss in ``signoff/pending`` (115.05 ps against 114.68 ps)
+   * - 76
+     - A flop column that reused its first point's reference drifted. On the RESETN recovery of DFFASRHQNx1 ``when "D * SETN"`` the far-pass reference falls from 60.46 ps at 10 ps of RESETN slew to 60.17 ps at 320 ps (0.72 fF, 20 ps of clock slew), because the far-pass offset grows with the data slew. The reused reference set the target 0.3 ps high and the push-out bound up to 0.83 ps low against seeded bisection (102 points over 0.2 ps, all in that table). The holds of ICGx1 drifted by 0.19 ps and the D hold of DFFASRHQNx1 by 0.06 ps, against the 0.025 ps that the plan's method saw on DFFHQNx1.
+     - high
+     - Every point runs its own reference. The decks' reuse branch is held off by ``measure.REUSE_REFERENCE`` rather than removed, so that the cache entries of every other part of this release still serve. It goes with the next change of the point template.
+     - the comparison of ``reports/ci_sample_tt.md`` (six cells, no difference over 0.2 ps), ``tests/test_guided.py::test_every_point_runs_its_own_reference``
 
 2. Not changed
 --------------

@@ -128,3 +128,78 @@ def criteria(paths, run):
         for arc, table, count, push, passfail, gap, largest in rows:
             lines.append(f"| {arc} | {table} | {count} | {push:.2f} | {passfail:.2f} | {gap:.2f} | {largest:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# two searches on the same points
+# ---------------------------------------------------------------------------
+LISTED_DIFFERENCE = 0.2
+
+
+def _tables(path):
+    report = _report(path, ("cell", "arcs"))
+    found = {}
+    for arc in report["arcs"]:
+        for table_name, table in arc["tables"].items():
+            if "loads" in table:
+                found[(report["cell"].split("_ASAP7")[0], arc["arc"], table_name)] = table
+    if not found:
+        raise BenchError(f"{path}: no searched constraint tables")
+    return found
+
+
+def _differences(table, other, where):
+    """Largest push-out and pass-fail difference over every load and point, and the points over the limit."""
+    if sorted(table["loads"]) != sorted(other["loads"]):
+        raise BenchError(f"{where}: searched at loads {sorted(table['loads'])} and {sorted(other['loads'])}")
+    largest, listed = {"pushout": 0.0, "passfail": 0.0}, []
+    for load in table["loads"]:
+        for criterion in largest:
+            mine, theirs = _flat(table["loads"][load][criterion]), _flat(other["loads"][load][criterion])
+            if len(mine) != len(theirs):
+                raise BenchError(f"{where} at {load} fF: {criterion} tables of {len(mine)} and {len(theirs)} points")
+            for index, (value, reference) in enumerate(zip(mine, theirs)):
+                difference = abs(value - reference)
+                largest[criterion] = max(largest[criterion], difference)
+                if difference > LISTED_DIFFERENCE:
+                    listed.append(f"{where} at {load} fF point {index} {criterion}: {value:.3f} against "
+                                  f"{reference:.3f} ps")
+    return largest, listed
+
+
+def searches(paths, against):
+    """Transients per search of the reports in `paths` and in `against`, table by table, and
+    the largest bound difference between them."""
+    mine, theirs = {}, {}
+    for path in paths:
+        mine.update(_tables(path))
+    for path in against:
+        theirs.update(_tables(path))
+    if sorted(mine) != sorted(theirs):
+        only = sorted(set(mine) ^ set(theirs))
+        raise BenchError(f"the two sets of reports hold other tables: {' '.join(' '.join(key) for key in only[:4])}")
+    lines = [f"{'cell':10} {'arc':34} {'table':5} {'searches':>8} {'new':>6} {'old':>6} {'push ps':>8} {'pf ps':>8}"]
+    classes, listed, totals = {}, [], [0.0, 0.0, 0]
+    for key in sorted(mine):
+        table, other = mine[key], theirs[key]
+        count = table["points"] * table["searches"]
+        if other["points"] * other["searches"] != count:
+            raise BenchError(f"{' '.join(key)}: {count} searches against {other['points'] * other['searches']}")
+        new, old = table["trials_mean"] / table["searches"], other["trials_mean"] / other["searches"]
+        largest, over = _differences(table, other, " ".join(key))
+        listed += over
+        lines.append(f"{key[0]:10} {key[1]:34} {key[2]:5} {count:8d} {new:6.1f} {old:6.1f} "
+                     f"{largest['pushout']:8.3f} {largest['passfail']:8.3f}")
+        family = _family(key[1]) or key[1].split()[1]
+        entry = classes.setdefault(family, [0.0, 0.0, 0])
+        for sums in (entry, totals):
+            sums[0] += new * count
+            sums[1] += old * count
+            sums[2] += count
+    lines += ["", f"{'arc class':16} {'searches':>8} {'new':>6} {'old':>6}"]
+    for family, (new, old, count) in sorted(classes.items()):
+        lines.append(f"{family:16} {count:8d} {new / count:6.1f} {old / count:6.1f}")
+    lines += ["", f"transients per search: {totals[0] / totals[2]:.2f} new against {totals[1] / totals[2]:.2f} old, "
+                  f"over {totals[2]} searches", f"bound differences over {LISTED_DIFFERENCE} ps: {len(listed)}"]
+    lines += [f"  {line}" for line in listed]
+    return "\n".join(lines)

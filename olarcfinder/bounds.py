@@ -25,22 +25,55 @@ def boundary(trials, key, where):
     return bound
 
 
+# words of each kind of line a search session prints
+TRIAL_WORDS   = frozenset(("point", "phase", "offset", "class", "push", "level", "high", "low", "delay"))
+GUIDED_WORDS  = TRIAL_WORDS | {"value", "excess", "ref", "step"}
+LINE_WORDS    = {"wait": [frozenset(("point", "phase", "offset", "start", "lead"))],
+                 "badstate": [frozenset(("point", "phase", "offset", "class", "start", "level"))],
+                 "trial": [TRIAL_WORDS, GUIDED_WORDS],
+                 "done": [frozenset(("point", "phase", "trials")),
+                          frozenset(("point", "phase", "trials", "bound", "gap", "slope", "tau"))],
+                 "stopped": [frozenset(("point", "phase", "trials", "widened"))]}
+
+
+def point_lines(records, where):
+    """Trial lines, waits and closing line of every point, each line checked for its words and
+    every point's count of transients held to the one its closing line gives."""
+    trials, ends, waits = {}, {}, {}
+    for record in records:
+        point = record.get("point")
+        if isinstance(point, bool) or not isinstance(point, (int, float)) or "phase" not in record:
+            raise BoundError(f"{where}: line without a point and phase: {record}")
+        index, phase = int(record["point"]), record["phase"]
+        kind = phase if phase in ("wait", "done", "stopped") else \
+            "badstate" if record.get("class") == "badstate" else "trial"
+        if frozenset(record) not in LINE_WORDS[kind]:
+            raise BoundError(f"{where}: point {index}: {kind} line with the words {sorted(record)}")
+        if kind in ("done", "stopped"):
+            if index in ends:
+                raise BoundError(f"{where}: point {index} closed twice")
+            ends[index] = record
+        elif kind == "wait":
+            waits[index] = waits.get(index, 0) + 1
+        else:
+            trials.setdefault(index, []).append(record)
+    for index, end in ends.items():
+        counted = len(trials.get(index, [])) + waits.get(index, 0)
+        if counted != end["trials"]:
+            raise BoundError(f"{where}: point {index} printed {counted} trial lines where its closing line "
+                             f"counts {end['trials']:g} transients")
+    return trials, ends, waits
+
+
 def pick_points(records, indices, timing_type, where):
     """Both criteria of every point from the trial records of one search job."""
     where = f"{where} {timing_type}"
-    trials, ends, waits = {}, {}, {}
-    for record in records:
-        index = int(record["point"])
-        if record["phase"] in ("done", "stopped"):
-            ends[index] = record
-            continue
-        if record["phase"] == "wait":
-            waits[index] = waits.get(index, 0) + 1
-            continue
-        if record.get("class") == "badstate":
-            raise BoundError(f"{where}: point {index} started in the wrong state "
-                             f"(output {record.get('start')} V)")
-        trials.setdefault(index, []).append(record)
+    trials, ends, waits = point_lines(records, where)
+    for index, point in trials.items():
+        for record in point:
+            if record.get("class") == "badstate":
+                raise BoundError(f"{where}: point {index} started in the wrong state "
+                                 f"(output {record.get('start')} V)")
 
     picked = {}
     for index in indices:
@@ -57,7 +90,8 @@ def pick_points(records, indices, timing_type, where):
         if end["phase"] != "done":
             raise BoundError(f"{where}: point {index} stopped after {int(end['trials'])} trials "
                              f"and {int(end.get('widened', 0))} widenings without a bracket")
-        reference = [t["delay"] for t in point if t["phase"] == 0]
+        # a guided trial line names the reference it was judged against, which a column can reuse
+        reference = [t["ref"] for t in point if "ref" in t] or [t["delay"] for t in point if t["phase"] == 0]
         picked[index] = {
             "pushout": boundary(point, CRITERIA["pushout"], f"{where} point {index}"),
             "passfail": boundary(point, CRITERIA["passfail"], f"{where} point {index}"),

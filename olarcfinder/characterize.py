@@ -4,7 +4,7 @@
 import json
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -34,19 +34,22 @@ def _delay_job(setup, candidate, case):
 
 @dataclass
 class Search:
-    """One search job: a case of a constraint or pulse-width arc at one load and start."""
+    """One search job: a case of a constraint or pulse-width arc at one load and start, the
+    whole table or one part of it."""
     candidate: object
     case: object
     load_index: int
     start_kind: str
     settled: object = None
     seeded: bool = True
+    part: object = None
+    seed: object = None
 
 
 def _search_job(setup, search):
-    tables, result = measure.measure_search(setup, search.candidate, search.case, search.settled, search.seeded,
-                                            search.load_index, search.start_kind)
-    return JobResult(result.cached, tables, result.memory_mb)
+    found, result = measure.measure_search(setup, search.candidate, search.case, search.settled, search.seeded,
+                                           search.load_index, search.start_kind, search.part, search.seed)
+    return JobResult(result.cached, found, result.memory_mb)
 
 
 def _capacitance_job(setup):
@@ -106,7 +109,7 @@ def confirm_cells(setups, workers=None):
 
 
 def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.10, seeded=True, out=None,
-                 path=None):
+                 path=None, search=measure.GUIDED):
     started = time.monotonic()
     setups = [prepare(name, corner_name, root, pushout, path=path) for name in names]
 
@@ -128,10 +131,10 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
                                                    if job[2][0] is setup])
                for setup in setups}
 
-    # searches and pin capacitance
-    jobs = []
+    # pin capacitance and the first part of every search: a whole table, or a guided first row
+    first, searches = [], []
     for setup in setups:
-        jobs.append((f"{short(setup)} pin capacitance", _capacitance_job, (setup,)))
+        first.append((f"{short(setup)} pin capacitance", _capacitance_job, (setup,)))
         for candidate in confirmed[id(setup)]:
             if candidate.kind == "delay":
                 continue
@@ -140,10 +143,26 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
                 for load_index in measure.CONSTRAINT_LOAD_INDICES:
                     for start_kind in measure.starts_of(setup.discovery, case):
                         load = setup.header.delay_loads[load_index]
-                        search = Search(candidate, case, load_index, start_kind, settled[id(setup)], seeded)
-                        jobs.append((f"{label} at {load:g} fF {start_kind}", _search_job, (setup, search)))
-    results = delay_results + runner.run_pool(jobs, workers)
-    jobs = delay_jobs + jobs
+                        whole = Search(candidate, case, load_index, start_kind, settled[id(setup)], seeded)
+                        parts = measure.parts_of(setup, candidate, search)
+                        searches.append((setup, f"{label} at {load:g} fF {start_kind}", whole, parts))
+                        first.append((f"{label} at {load:g} fF {start_kind} {parts[0].name}", _search_job,
+                                      (setup, replace(whole, part=parts[0]))))
+    first_results = runner.run_pool(first, workers)
+    by_search = iter(result for (_, function, _), result in zip(first, first_results) if function is _search_job)
+    found = columns_after_rows(searches, [next(by_search) for _ in searches], workers)
+
+    # every search's parts as one result
+    jobs, results = list(delay_jobs), list(delay_results)
+    for job, result in zip(first, first_results):
+        if job[1] is _capacitance_job:
+            jobs.append(job)
+            results.append(result)
+    for (setup, label, whole, _), parts_found in zip(searches, found):
+        tables = measure.search_table(setup, whole.candidate, [result.payload for result in parts_found])
+        memory = max((result.memory_mb for result in parts_found if result.memory_mb is not None), default=None)
+        jobs.append((label, _search_job, (setup, whole)))
+        results.append(JobResult(all(result.cached for result in parts_found), tables, memory))
 
     written = []
     for setup in setups:
@@ -167,6 +186,24 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
         written.append(path)
         print(f"{short(setup)}: wrote {path}", file=sys.stderr)
     return written
+
+
+def columns_after_rows(searches, rows, workers=None):
+    """Every part's result of each search: its first part's result from `rows`, then its
+    columns, each seeded from its own first-row point and run in one pool."""
+    found = [[row] for row in rows]
+    later, owners = [], []
+    for number, (setup, label, whole, parts) in enumerate(searches):
+        seeds = rows[number].payload["seeds"]
+        for part in parts[1:]:
+            if part.column not in seeds:
+                raise CharacterisationError(f"{label}: the first row gave no seed for {part.name}")
+            later.append((f"{label} {part.name}", _search_job,
+                          (setup, replace(whole, part=part, seed=seeds[part.column]))))
+            owners.append(number)
+    for number, result in zip(owners, runner.run_pool(later, workers) if later else []):
+        found[number].append(result)
+    return found
 
 
 def short(setup):

@@ -83,7 +83,11 @@ def main(argv=None):
     command.add_argument("--workers", type=int)
     command.add_argument("--pushout", type=float, default=0.10,
                          help="push-out criterion f, as a share of the reference (default 0.10)")
-    command.add_argument("--blind", action="store_true", help="search every point from the far ends")
+    command.add_argument("--blind", action="store_true",
+                         help="search every point from the far ends, by bisection over whole tables")
+    command.add_argument("--search", default="guided", choices=("guided", "bisection"),
+                         help="model-guided search in row and column jobs (default), or seeded bisection "
+                              "with one job a table")
     command.add_argument("--netlist", help="read the cells from this .sp file instead of the kit's")
 
     command = commands.add_parser("compare", help="confirmed arcs and groups against the kit's Liberty",
@@ -104,6 +108,9 @@ def main(argv=None):
     command.add_argument("--criteria", metavar="FILE",
                          help="also write both criteria per arc class to this Markdown file")
     command.add_argument("--run", help="the run that made the reports, named in the criteria file")
+    command.add_argument("--against", nargs="+", metavar="REPORT",
+                         help="reports of another search on the same points: print both costs and the "
+                              "largest bound difference per table")
 
     options = parser.parse_args(argv)
     try:
@@ -114,8 +121,10 @@ def main(argv=None):
             from .characterize import characterize
             if not 0 < options.pushout < 1:
                 parser.error("--pushout must lie between 0 and 1")
+            if options.blind and options.search == "guided":
+                parser.error("--blind needs --search bisection")
             characterize(options.cells, options.corner, options.root, options.workers,
-                         options.pushout, not options.blind, options.out, options.netlist)
+                         options.pushout, not options.blind, options.out, options.netlist, options.search)
         elif options.command == "compare":
             from . import compare
             names = list(options.cells) + (list(compare.RELEASE_CELLS) if options.all else [])
@@ -126,9 +135,12 @@ def main(argv=None):
             print("\n".join(lines))
             return status
         elif options.command == "bench":
-            from .bench import bench, criteria
+            from .bench import bench, criteria, searches
             if options.criteria and not options.run:
                 parser.error("--criteria needs --run")
+            if options.against:
+                print(searches(options.reports, options.against))
+                return 0
             print(bench(options.reports))
             if options.criteria:
                 Path(options.criteria).write_text(criteria(options.reports, options.run))

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import bounds, classify, kit, runner, topology
+from . import bounds, classify, kit, runner, seeds, topology
 from .switch import HIGH, LOW
 
 DECKS = Path(__file__).parent / "decks"
@@ -41,6 +41,24 @@ CONSTRAINT_LOAD_INDICES = (0, 2, 3, 4, 5)
 
 # confirmation runs before any delay table exists, so at a light load with a short window
 CONFIRM_LOAD_INDEX = 1
+
+# model-guided search: reach of a step while one side is unverified, the closing distance,
+# the slope below which a column point runs its own reference, and the span of ln() the law
+# may be solved over
+REACH      = 4e-12
+CLOSE      = 0.08e-12
+FLAT_SLOPE = 0.5
+LAW_RANGE  = 40
+
+# Every point runs its own far-pass reference. Down a column the reference drifts with the
+# data slew, by 0.35 ps on the RESETN recovery of DFFASRHQNx1 and 0.19 ps on the holds of
+# ICGx1 at TT, which moved reused-reference bounds by up to 0.83 ps, so the decks' reuse
+# branch is held off.
+REUSE_REFERENCE = False
+
+# searches: the model-guided one in row and column jobs, and seeded bisection over a whole table
+GUIDED, BISECTION = "guided", "bisection"
+SEARCHES = (GUIDED, BISECTION)
 
 # start histories of a search
 CLOCKED, HELD = "clocked", "held"
@@ -454,14 +472,21 @@ def settling_at(setup, candidates, slews, loads):
 # searches: setup, hold and pulse width
 # ---------------------------------------------------------------------------
 def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index=None, start_kind=CLOCKED,
-                settled=None, max_step=MAX_STEP):
+                settled=None, max_step=MAX_STEP, part=None, seed=None):
     """One session over `points`; every window comes from `settled`, or is the short
-    confirmation window when `confirm` is set and no delay table is measured yet."""
+    confirmation window when `confirm` is set and no delay table is measured yet.
+
+    A part of a guided layout runs the law of its criterion (delay or excursion), and a
+    column starts from the seed of its first-row point.
+    """
     cell, header = setup.cell, setup.header
     if settled is None and not confirm:
         raise MeasureError(f"{cell.name} {arc.name}: a search needs the delay tables to size its windows")
     if load_index is None:
         raise MeasureError(f"{cell.name} {arc.name}: a search needs its load")
+    if part is not None and part.column is not None and seed is None:
+        raise MeasureError(f"{cell.name} {arc.name}: column {part.column} needs the seed of its first-row point")
+    guided = part is not None
     output = setup.discovery.outputs[0]
     start = held(setup.discovery, case) if start_kind == HELD else clock_in(setup.discovery, case)
     if arc.kind == "mpw":
@@ -480,33 +505,61 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index
     else:
         measure = "let const.delay = 0"
 
+
     blocks = []
     load = header.delay_loads[load_index]
+    step = (DECKS / "guided_step.sp").read_text().rstrip("\n")
     for index, (constrained, related) in points:
         far_pass, far_fail = bracket(arc, constrained, related)
         window = CONFIRM_SETTLE if settled is None else settled.window((constrained, related), load)
-        blocks.append(render("search_point.sp", {
+        values = {
             "POINT": index, "CSLEW": seconds(constrained), "RSLEW": seconds(related),
             "FAR_PASS": seconds(far_pass), "FAR_FAIL": seconds(far_fail),
-            "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
-            "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
             "DATA_SIGN": case.data_sign, "LEAD": seconds(start.begin), "WAIT": seconds(PRIOR_SETTLE),
             "WINDOW": seconds(window), "MAX_EXTEND": MAX_EXTEND,
             "MAX_STEP": seconds(max_step), "OUTPUT": output,
             "START": case.output_start, "FINAL": case.output_final,
-            "MEASURE": measure, "CRITERION_DELAY": int(case.criterion == "delay"),
-            "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
-            "CONFIRM": int(confirm), "UIC": "" if start_kind == HELD else "uic",
-        }))
+            "MEASURE": measure, "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
+            "UIC": "" if start_kind == HELD else "uic",
+        }
+        if guided:
+            blocks.append(render("guided_point.sp", {
+                **values, "STEP": step, "CHAIN": seconds(constrained if part.column is not None else related),
+                "REACH": seconds(REACH), "REUSE": int(REUSE_REFERENCE), "FLAT": f"{FLAT_SLOPE:g}",
+                "CRITERION_DELAY": int(case.criterion == "delay")}))
+        else:
+            blocks.append(render("search_point.sp", {
+                **values, "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
+                "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
+                "CRITERION_DELAY": int(case.criterion == "delay"), "CONFIRM": int(confirm)}))
     return render("search.sp", {
-        "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}",
+        "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}" + (f", {part.name}" if part else ""),
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
         "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(constraint_load(header, load_index)), "SAVE": _probes(cell),
         "IC": "" if start_kind == HELD else ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
+        "CARRY": carry(guided, seed, part, case.criterion),
         "POINTS": "\n".join(blocks),
     })
+
+
+def carry(guided, seed=None, part=None, criterion="delay"):
+    """Control-block lines that start a session's chain, empty or from a first-row seed."""
+    lines = [f"let seed = {seconds(seed.bound) if seed and not guided else 0}",
+             f"let haveseed = {int(bool(seed) and not guided)}"]
+    if not guided:
+        return "\n".join(lines)
+    first = part.first_slew if seed else 0
+    lines += [f"let nbn = {int(bool(seed))}", f"let nb1 = {seconds(seed.bound) if seed else 0}",
+              f"let nb1s = {seconds(first)}", "let nb2 = 0", "let nb2s = 0",
+              f"let ntau = {seconds(seed.tau) if seed else 0}", f"let ngap = {seconds(seed.gap) if seed else 0}",
+              f"let nslope = {seed.slope:.6g}" if seed else "let nslope = 0",
+              "let haveref = 0", "let refd = 0",
+              f"let close = {seconds(CLOSE)}", f"let lawspan = {seconds(seeds.LIMITS[criterion][2])}",
+              f"let lawrange = {LAW_RANGE}", f"let taumin = {seconds(seeds.LIMITS[criterion][0])}",
+              f"let taumax = {seconds(seeds.LIMITS[criterion][1])}"]
+    return "\n".join(lines)
 
 
 def constraint_load(header, index):
@@ -527,44 +580,108 @@ def starts_of(discovery, case):
     return (CLOCKED, HELD) if asserts(discovery, case) else (CLOCKED,)
 
 
-def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLOCKED):
-    header = setup.header
+@dataclass
+class Part:
+    """Points of a table that one search job runs: the first row, one column, or all of it."""
+    name: str
+    points: list
+    column: int | None = None
+    first_slew: float = 0.0
+
+
+def table_points(setup, arc):
+    """Every point of a search table as (index, (constrained, related) slews in seconds), and its shape."""
+    header, scale = setup.header, setup.header.time_scale
     if arc.kind == "mpw":
         slews = header.mpw_slews
-        points = [(i, (s * header.time_scale, s * header.time_scale)) for i, s in enumerate(slews)]
-        shape = (len(slews),)
-    else:
-        cs, rs = header.constraint_constrained_slews, header.constraint_related_slews
-        points = [(i * len(rs) + j, (cs[i] * header.time_scale, rs[j] * header.time_scale))
-                  for i, j in serpentine(len(cs), len(rs))]
-        shape = (len(cs), len(rs))
+        return [(i, (s * scale, s * scale)) for i, s in enumerate(slews)], (len(slews),)
+    cs, rs = header.constraint_constrained_slews, header.constraint_related_slews
+    return ([(i * len(rs) + j, (cs[i] * scale, rs[j] * scale)) for i in range(len(cs)) for j in range(len(rs))],
+            (len(cs), len(rs)))
+
+
+def parts_of(setup, arc, search=GUIDED):
+    """Jobs of one table: the whole table in serpentine order for bisection, else the first
+    row (the first constrained slew) and then each related slew's column."""
+    points, shape = table_points(setup, arc)
+    if search == BISECTION:
+        if len(shape) == 1:
+            return [Part("table", points)]
+        order = [i * shape[1] + j for i, j in serpentine(*shape)]
+        return [Part("table", [points[index] for index in order])]
+    if search != GUIDED:
+        raise MeasureError(f"unknown search '{search}', expected one of {', '.join(SEARCHES)}")
+    if len(shape) == 1:
+        return [Part("row", points)]
+    rows, columns = shape
+    first = points[0][1][0]
+    return [Part("row", points[:columns])] + [Part(f"column{j}", [points[i * columns + j] for i in range(1, rows)],
+                                                   j, first) for j in range(columns)]
+
+
+def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLOCKED, part=None, seed=None):
+    """Both bounds of every point of one part, in library units, with the seeds that the
+    columns of a first row start from."""
+    header = setup.header
+    part = part or parts_of(setup, arc, BISECTION)[0]
     job = f"{_job_name(arc)}_{case.table}_load{load_index}" + ("_held" if start_kind == HELD else "")
+    if part.name != "table":
+        job += f"_{part.name}"
     max_step = MAX_STEP
+
+    def deck(step):
+        return search_deck(setup, arc, case, part.points, seeded, load_index=load_index, start_kind=start_kind,
+                           settled=settled, max_step=step, part=None if part.name == "table" else part, seed=seed)
+
     try:
-        result = setup.run(job, search_deck(setup, arc, case, points, seeded, load_index=load_index,
-                                            start_kind=start_kind, settled=settled))
+        result = setup.run(job, deck(max_step))
     except runner.RunError as error:
-        # a trial next to the metastable point can collapse the time step; the table runs once
+        # a trial next to the metastable point can collapse the time step; the part runs once
         # more with half the step limit, which carried the DFFASRHQNx1 hold at 23.04 fF through
         if not COLLAPSED.search(str(error)):
             raise
         max_step, job = MAX_STEP / 2, job + "_half_step"
-        result = setup.run(job, search_deck(setup, arc, case, points, seeded, load_index=load_index,
-                                            start_kind=start_kind, settled=settled, max_step=max_step))
+        result = setup.run(job, deck(max_step))
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
-    picked = bounds.pick_points(result.records, [index for index, _ in points], arc.timing_type, where)
+    order = [index for index, _ in part.points]
+    picked = bounds.pick_points(result.records, order, arc.timing_type, where)
     scale = header.time_scale
+    found = {"points": {index: {"pushout": picked[index]["pushout"] / scale,
+                                "passfail": picked[index]["passfail"] / scale,
+                                "reference": picked[index]["reference"] / scale,
+                                "trials": picked[index]["trials"]} for index in order},
+             "max_step": max_step, "seeds": {}}
+    if part.name == "row" and arc.kind != "mpw":
+        try:
+            found["seeds"] = seeds.job_seeds(result.records, order, where, True, case.criterion)
+        except seeds.SeedError as error:
+            raise MeasureError(str(error)) from None
+    return found, result
+
+
+def search_table(setup, arc, found):
+    """One table's pushout and passfail grids, trials and references, from the results of its parts."""
+    points, shape = table_points(setup, arc)
+    merged = {}
+    for part in found:
+        for index, values in part["points"].items():
+            if index in merged:
+                raise MeasureError(f"{setup.cell.name} {arc.name}: point {index} searched twice")
+            merged[index] = values
+    missing = [index for index, _ in points if index not in merged]
+    if missing:
+        raise MeasureError(f"{setup.cell.name} {arc.name}: no search result for points {missing}")
     tables = {}
     for criterion in ("pushout", "passfail"):
-        values = {index: picked[index][criterion] / scale for index in picked}
         if len(shape) == 1:
-            tables[criterion] = [values[i] for i in range(shape[0])]
+            tables[criterion] = [merged[i][criterion] for i in range(shape[0])]
         else:
-            tables[criterion] = [[values[i * shape[1] + j] for j in range(shape[1])] for i in range(shape[0])]
-    tables["trials"] = {index: picked[index]["trials"] for index in picked}
-    tables["max_step"] = max_step
-    tables["reference"] = {index: picked[index]["reference"] / scale for index in picked}
-    return tables, result
+            tables[criterion] = [[merged[i * shape[1] + j][criterion] for j in range(shape[1])]
+                                 for i in range(shape[0])]
+    tables["trials"] = {index: merged[index]["trials"] for index, _ in points}
+    tables["max_step"] = max(part["max_step"] for part in found)
+    tables["reference"] = {index: merged[index]["reference"] for index, _ in points}
+    return tables
 
 
 # ---------------------------------------------------------------------------

@@ -95,3 +95,50 @@ def test_point_cost_sums_its_searches(tmp_path):
     lines = bench([path]).splitlines()
     assert lines[-2] == "transients per constraint point: mean 20.0, worst 22, over 8 points"
     assert lines[-1].startswith("transients per search: mean 10.0, over 16 searches")
+
+
+# ---------------------------------------------------------------------------
+# two searches on the same points
+# ---------------------------------------------------------------------------
+def searched(path, trials, shift_first=0.0, shift_second=0.0, loads=("0.72", "2.88")):
+    grid = {"pushout": [[2.0, 3.0], [4.0, 6.0]], "passfail": [[1.0, 1.0], [1.0, 1.0]]}
+    by_load = {load: {key: [row[:] for row in value] for key, value in grid.items()} for load in loads}
+    by_load[loads[0]]["pushout"][0][1] += shift_first
+    by_load[loads[-1]]["passfail"][1][0] += shift_second
+    table = {**grid, "loads": by_load, "points": 4, "searches": len(loads), "trials_mean": trials * len(loads),
+             "trials_worst": 30}
+    data = {"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": [{"arc": "CLK->D setup_rising", "tables": {"rise": table}}]}
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_both_costs_and_the_largest_difference_in_either_order(tmp_path):
+    from olarcfinder.bench import searches
+    for first, second in ((0.15, 0.05), (0.05, 0.15)):
+        text = searches([searched(tmp_path / "new.json", 8.0, first, second)], [searched(tmp_path / "old.json", 16.0)])
+        row = text.splitlines()[1].split()
+        assert row[-4:] == ["8.0", "16.0", f"{first:.3f}", f"{second:.3f}"]
+        assert "transients per search: 8.00 new against 16.00 old, over 8 searches" in text
+        assert "bound differences over 0.2 ps: 0" in text
+
+
+def test_difference_just_past_the_limit_is_listed(tmp_path):
+    from olarcfinder.bench import searches
+    text = searches([searched(tmp_path / "new.json", 8.0, 0.201, 0.199)], [searched(tmp_path / "old.json", 16.0)])
+    assert "bound differences over 0.2 ps: 1" in text
+    assert "DFFHQNx1 CLK->D setup_rising rise at 0.72 fF point 1 pushout: 3.201 against 3.000 ps" in text
+
+
+def test_other_tables_loads_or_garbled_reports_fail(tmp_path):
+    from olarcfinder.bench import searches
+    new = searched(tmp_path / "new.json", 8.0)
+    with pytest.raises(BenchError, match="searched at loads"):
+        searches([new], [searched(tmp_path / "old.json", 16.0, loads=("0.72", "5.76"))])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"cell\": ")
+    with pytest.raises(BenchError, match="not a characterisation report"):
+        searches([new], [garbled])
+    empty = tmp_path / "empty.json"
+    empty.write_text(json.dumps({"cell": "DHLx1_ASAP7_75t_R", "arcs": []}))
+    with pytest.raises(BenchError, match="no searched constraint tables"):
+        searches([new], [empty])

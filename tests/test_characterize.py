@@ -227,3 +227,39 @@ def test_searches_at_exactly_the_chosen_loads_are_combined(monkeypatch):
     del payloads[(3, "clocked")]
     with pytest.raises(CharacterisationError, match="load indices"):
         characterize.over_loads(payloads, loads, "")
+
+
+# ---------------------------------------------------------------------------
+# rows, then columns
+# ---------------------------------------------------------------------------
+def test_each_column_takes_the_seed_of_its_own_first_row_point(monkeypatch):
+    from olarcfinder import runner
+    from olarcfinder.characterize import JobResult, Search, columns_after_rows
+    from olarcfinder.measure import Part
+
+    pooled = []
+
+    def pool(jobs, workers=None):
+        # results come back in job order, whatever order the workers finish in
+        pooled.append([args[1] for _, _, args in jobs])
+        return [JobResult(False, {"points": {}, "seeds": {}, "max_step": 2e-12, "seed": args[1].seed})
+                for _, _, args in reversed(jobs)][::-1]
+
+    monkeypatch.setattr(runner, "run_pool", pool)
+    whole = Search("arc", "case", 0, "clocked")
+    parts = [Part("row", [(0, ()), (1, ())]), Part("column0", [(2, ())], 0), Part("column1", [(3, ())], 1)]
+    rows = [JobResult(True, {"seeds": {0: "seed of 0", 1: "seed of 1"}}),
+            JobResult(True, {"seeds": {1: "other 1", 0: "other 0"}})]
+    found = columns_after_rows([("setup", "first", whole, parts), ("setup", "second", whole, parts)], rows, 2)
+    assert len(pooled) == 1
+    assert [[result.payload.get("seed") for result in parts_found[1:]] for parts_found in found] == [
+        ["seed of 0", "seed of 1"], ["other 0", "other 1"]]
+
+
+def test_a_column_without_a_seed_fails():
+    from olarcfinder.characterize import JobResult, Search, columns_after_rows
+    from olarcfinder.measure import Part
+    parts = [Part("row", []), Part("column2", [], 2)]
+    with pytest.raises(CharacterisationError, match="no seed for column2"):
+        columns_after_rows([("setup", "first", Search("arc", "case", 0, "clocked"), parts)],
+                           [JobResult(True, {"seeds": {0: "seed"}})])

@@ -21,6 +21,7 @@ def measuring():
 def test_digest_of_the_sources_passes_and_any_other_fails(tmp_path):
     files = measuring()
     assert "olarcfinder/measure.py" in files and "olarcfinder/decks/search_point.sp" in files
+    assert "olarcfinder/seeds.py" in files and "olarcfinder/decks/guided_step.sp" in files
     assert "olarcfinder/verify.py" not in files
     digest = hashlib.sha256(b"".join((ROOT / name).read_bytes() for name in files)).hexdigest()
 

@@ -393,7 +393,8 @@ def test_search_without_windows_is_refused(tmp_path):
 def search_records(point=0):
     trials = [(0, 100.0, 1, 1, 50.0), (2, -100.0, 0, 0, 0.0), (3, 1.0, 1, 1, 50.0), (3, 0.95, 0, 0, 0.0)]
     lines = [{"point": point, "phase": phase, "offset": offset * PS, "class": passed, "push": pushed,
-              "delay": delay * PS, "level": 0.7 * passed} for phase, offset, passed, pushed, delay in trials]
+              "delay": delay * PS, "level": 0.7 * passed, "high": 0.7, "low": 0.0}
+             for phase, offset, passed, pushed, delay in trials]
     return lines + [{"point": point, "phase": "done", "trials": 4}]
 
 
@@ -414,7 +415,8 @@ def flop_setup_search(setup, monkeypatch):
     monkeypatch.setattr(setup.header, "constraint_constrained_slews", [10.0])
     monkeypatch.setattr(setup.header, "constraint_related_slews", [10.0])
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
-    return measure.measure_search(setup, arc, arc.cases[0], FixedWindow(300 * PS), True, 1)
+    found, result = measure.measure_search(setup, arc, arc.cases[0], FixedWindow(300 * PS), True, 1)
+    return measure.search_table(setup, arc, [found]), result
 
 
 def test_collapsed_step_runs_the_table_again_at_half_the_step(tmp_path, monkeypatch):
@@ -437,3 +439,22 @@ def test_other_errors_and_a_second_collapse_fail_the_job(tmp_path, monkeypatch):
     with pytest.raises(measure.runner.RunError, match="Timestep too small"):
         flop_setup_search(setup, monkeypatch)
     assert len(decks) == 2
+
+
+# ---------------------------------------------------------------------------
+# far-pass reference of a latch's setup
+# ---------------------------------------------------------------------------
+def test_latch_setup_reference_is_far_at_heavy_load(tmp_path, monkeypatch):
+    # DHLx1 setup with D rising at 5 ps of both slews and 23.04 fF: D to Q is about 115 ps, so
+    # a far-pass offset of 106.25 ps lets the closing edge reach the latch before Q has crossed
+    setup = characterize.prepare("DHLx1", "tt", tmp_path)
+    arc = find(arcs.candidates(setup.discovery), "setup_falling")
+    case = next(c for c in arc.cases if c.table == "rise")
+    row = measure.parts_of(setup, arc)[0]
+    row.points = row.points[:1]
+    references = []
+    for margin in (measure.MARGIN, measure.MARGIN + 100 * PS):
+        monkeypatch.setattr(measure, "MARGIN", margin)
+        found, _ = measure.measure_search(setup, arc, case, FixedWindow(400 * PS), True, 5, part=row)
+        references.append(found["points"][0]["reference"])
+    assert references[0] == pytest.approx(references[1], abs=0.05)

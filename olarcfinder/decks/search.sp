@@ -27,8 +27,7 @@ let half = vdd / 2
 let near = 0.1 * vdd
 let f = @PUSHOUT@
 let resolution = @RESOLUTION@
-let seed = 0
-let haveseed = 0
+@CARRY@
 let mstart = 0
 let mend = 0
 let mmax = 0

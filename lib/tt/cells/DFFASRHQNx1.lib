@@ -71,13 +71,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.251, 37.033, 37.095, 40.532, 51.815, 71.44, 97.44" \
+            "37.251, 37.023, 37.188, 40.511, 51.84, 71.499, 97.457" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.134, 38.572, 51.447, 69.159, 92.822" \
+            "29.822, 29.822, 31.078, 38.556, 51.449, 69.214, 92.866" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.634, 49.415, 49.899, 54.126, 64.019, 83.55, 111.86" \
+            "49.634, 49.443, 49.94, 54.219, 64.037, 83.572, 111.83" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.237, 28.362, 30.049, 38.456, 52.095, 70.97, 96.183" \
+            "28.237, 28.337, 30.021, 38.382, 52.12, 70.971, 96.215" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.634, 49.415, 49.899, 54.126, 64.019, 83.55, 111.86" \
+            "49.634, 49.443, 49.94, 54.219, 64.037, 83.572, 111.83" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.134, 38.572, 52.095, 70.97, 96.183" \
+            "29.822, 29.822, 31.078, 38.556, 52.12, 70.971, 96.215" \
           );
         }
       }
@@ -133,26 +133,26 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "16.809, 15.09, 11.965, 7.4653, 1.8403, -4.6597, -12.597", \
-            "18.09, 16.34, 13.215, 8.7778, 3.2153, -3.3472, -11.347", \
-            "20.215, 18.497, 15.278, 10.84, 5.2778, -1.3472, -9.3472", \
-            "24.122, 22.372, 19.184, 14.559, 8.7153, 1.9653, -6.1597", \
-            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4722", \
-            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7153", \
-            "50.903, 49.184, 45.919, 40.231, 32.481, 23.606, 13.731" \
+            "16.809, 15.117, 11.997, 7.4483, 1.8511, -4.6685, -12.615", \
+            "18.085, 16.332, 13.181, 8.7577, 3.241, -3.3339, -11.293", \
+            "20.184, 18.447, 15.29, 10.824, 5.2703, -1.284, -9.3086", \
+            "24.083, 22.42, 19.171, 14.52, 8.7238, 2.0398, -6.0897", \
+            "30.29, 28.584, 25.366, 20.282, 13.887, 6.7768, -1.4743", \
+            "38.743, 37.052, 33.795, 28.403, 21.316, 13.497, 4.7183", \
+            "50.837, 49.169, 45.877, 40.188, 32.479, 23.608, 13.765" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "5.188, 3.563, 0.29736, -6.1401, -16.453, -30.359, -48.421", \
-            "6.4536, 4.7974, 1.5474, -4.8589, -15.046, -28.859, -46.984", \
-            "8.5786, 6.9536, 3.688, -2.562, -12.75, -26.656, -44.843", \
-            "12.907, 11.157, 7.9067, 1.688, -8.4058, -22.593, -41.281", \
-            "20.438, 18.719, 15.376, 9.1255, -0.99951, -15.656, -35.468", \
-            "31.344, 29.688, 26.313, 19.907, 9.813, -5.062, -25.937", \
-            "46.719, 45, 41.579, 35.141, 24.954, 10.016, -11.609" \
+            "5.188, 3.6345, 0.34903, -6.1218, -16.46, -30.381, -48.446", \
+            "6.4163, 4.812, 1.502, -4.8768, -15.055, -28.922, -47.013", \
+            "8.5645, 6.8807, 3.6384, -2.6354, -12.722, -26.607, -44.814", \
+            "12.861, 11.15, 7.9112, 1.6513, -8.3963, -22.533, -41.277", \
+            "20.404, 18.697, 15.38, 9.0834, -0.94925, -15.613, -35.473", \
+            "31.418, 29.708, 26.318, 19.956, 9.7533, -5.078, -26.011", \
+            "46.677, 44.953, 41.552, 35.116, 24.945, 10.005, -11.546" \
           );
         }
       }
@@ -163,26 +163,26 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "16.809, 15.09, 11.965, 7.4653, 1.8403, -4.6597, -12.597", \
-            "18.09, 16.34, 13.215, 8.7778, 3.2153, -3.3472, -11.347", \
-            "20.215, 18.497, 15.278, 10.84, 5.2778, -1.3472, -9.3472", \
-            "24.122, 22.372, 19.184, 14.559, 8.7153, 1.9653, -6.1597", \
-            "30.247, 28.528, 25.34, 20.215, 13.872, 6.7778, -1.4722", \
-            "38.747, 36.997, 33.809, 28.434, 21.372, 13.497, 4.7153", \
-            "50.903, 49.184, 45.919, 40.231, 32.481, 23.606, 13.731" \
+            "16.809, 15.117, 11.997, 7.4483, 1.8511, -4.6685, -12.615", \
+            "18.085, 16.332, 13.181, 8.7577, 3.241, -3.3339, -11.293", \
+            "20.184, 18.447, 15.29, 10.824, 5.2703, -1.284, -9.3086", \
+            "24.083, 22.42, 19.171, 14.52, 8.7238, 2.0398, -6.0897", \
+            "30.29, 28.584, 25.366, 20.282, 13.887, 6.7768, -1.4743", \
+            "38.743, 37.052, 33.795, 28.403, 21.316, 13.497, 4.7183", \
+            "50.837, 49.169, 45.877, 40.188, 32.479, 23.608, 13.765" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "5.188, 3.563, 0.29736, -6.1401, -16.453, -30.359, -48.421", \
-            "6.4536, 4.7974, 1.5474, -4.8589, -15.046, -28.859, -46.984", \
-            "8.5786, 6.9536, 3.688, -2.562, -12.75, -26.656, -44.843", \
-            "12.907, 11.157, 7.9067, 1.688, -8.4058, -22.593, -41.281", \
-            "20.438, 18.719, 15.376, 9.1255, -0.99951, -15.656, -35.468", \
-            "31.344, 29.688, 26.313, 19.907, 9.813, -5.062, -25.937", \
-            "46.719, 45, 41.579, 35.141, 24.954, 10.016, -11.609" \
+            "5.188, 3.6345, 0.34903, -6.1218, -16.46, -30.381, -48.446", \
+            "6.4163, 4.812, 1.502, -4.8768, -15.055, -28.922, -47.013", \
+            "8.5645, 6.8807, 3.6384, -2.6354, -12.722, -26.607, -44.814", \
+            "12.861, 11.15, 7.9112, 1.6513, -8.3963, -22.533, -41.277", \
+            "20.404, 18.697, 15.38, 9.0834, -0.94925, -15.613, -35.473", \
+            "31.418, 29.708, 26.318, 19.956, 9.7533, -5.078, -26.011", \
+            "46.677, 44.953, 41.552, 35.116, 24.945, 10.005, -11.546" \
           );
         }
       }
@@ -195,26 +195,26 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-6.485, -5.5475, -3.6725, -1.11, 2.4525, 7.39, 13.953", \
-            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0881, 12.702", \
-            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.744", \
-            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6194", \
-            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.265", \
-            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.11, -2.2975", \
-            "-36.204, -34.766, -32.141, -28.391, -23.579, -17.579, -10.141" \
+            "-6.485, -5.4835, -3.685, -1.113, 2.4603, 7.4415, 13.964", \
+            "-7.5498, -6.6997, -5.0032, -2.4404, 1.1594, 6.0944, 12.711", \
+            "-9.7434, -8.7999, -7.0451, -4.43, -0.83576, 4.1167, 10.76", \
+            "-13.291, -12.175, -10.374, -7.732, -4.0493, 0.93583, 7.6301", \
+            "-18.62, -17.317, -15.244, -12.23, -8.375, -3.283, 3.292", \
+            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.0962, -2.2462", \
+            "-36.237, -34.703, -32.197, -28.326, -23.643, -17.555, -10.159" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.866, 14.366, 17.366, 23.116, 31.71, 43.71, 59.648", \
-            "11.241, 12.773, 15.71, 21.585, 30.21, 42.273, 58.273", \
-            "9.1475, 10.647, 13.585, 19.523, 28.304, 40.366, 56.523", \
-            "6.8037, 8.2412, 11.273, 17.148, 26.023, 38.21, 54.335", \
-            "3.8506, 5.2256, 8.2256, 14.257, 23.507, 35.944, 52.194", \
-            "-0.32129, 0.99121, 3.7881, 10.038, 20.007, 33.351, 50.288", \
-            "-6.126, -4.9385, -2.501, 3.4209, 14.171, 28.952, 47.265" \
+            "12.866, 14.347, 17.408, 23.13, 31.705, 43.673, 59.61", \
+            "11.224, 12.807, 15.676, 21.655, 30.226, 42.308, 58.341", \
+            "9.1483, 10.664, 13.641, 19.474, 28.246, 40.436, 56.558", \
+            "6.8386, 8.2437, 11.224, 17.205, 26.003, 38.217, 54.373", \
+            "3.8381, 5.2689, 8.2214, 14.305, 23.492, 36.01, 52.231", \
+            "-0.26766, 1.0061, 3.8014, 10.026, 20.104, 33.347, 50.275", \
+            "-6.1008, -4.892, -2.5289, 3.4777, 14.191, 28.902, 47.251" \
           );
         }
       }
@@ -225,26 +225,26 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-6.485, -5.5475, -3.6725, -1.11, 2.4525, 7.39, 13.953", \
-            "-7.6412, -6.7037, -4.9537, -2.4537, 1.14, 6.0881, 12.702", \
-            "-9.7662, -8.7662, -7.0787, -4.5162, -0.89123, 4.1088, 10.744", \
-            "-13.36, -12.235, -10.36, -7.6725, -4.0787, 0.98377, 7.6194", \
-            "-18.61, -17.36, -15.235, -12.235, -8.36, -3.2975, 3.265", \
-            "-26.079, -24.704, -22.266, -18.86, -14.548, -9.11, -2.2975", \
-            "-36.204, -34.766, -32.141, -28.391, -23.579, -17.579, -10.141" \
+            "-6.485, -5.4835, -3.685, -1.113, 2.4603, 7.4415, 13.964", \
+            "-7.5498, -6.6997, -5.0032, -2.4404, 1.1594, 6.0944, 12.711", \
+            "-9.7434, -8.7999, -7.0451, -4.43, -0.83576, 4.1167, 10.76", \
+            "-13.291, -12.175, -10.374, -7.732, -4.0493, 0.93583, 7.6301", \
+            "-18.62, -17.317, -15.244, -12.23, -8.375, -3.283, 3.292", \
+            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.0962, -2.2462", \
+            "-36.237, -34.703, -32.197, -28.326, -23.643, -17.555, -10.159" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.866, 14.366, 17.366, 23.116, 31.71, 43.71, 59.648", \
-            "11.241, 12.773, 15.71, 21.585, 30.21, 42.273, 58.273", \
-            "9.1475, 10.647, 13.585, 19.523, 28.304, 40.366, 56.523", \
-            "6.8037, 8.2412, 11.273, 17.148, 26.023, 38.21, 54.335", \
-            "3.8506, 5.2256, 8.2256, 14.257, 23.507, 35.944, 52.194", \
-            "-0.32129, 0.99121, 3.7881, 10.038, 20.007, 33.351, 50.288", \
-            "-6.126, -4.9385, -2.501, 3.4209, 14.171, 28.952, 47.265" \
+            "12.866, 14.347, 17.408, 23.13, 31.705, 43.673, 59.61", \
+            "11.224, 12.807, 15.676, 21.655, 30.226, 42.308, 58.341", \
+            "9.1483, 10.664, 13.641, 19.474, 28.246, 40.436, 56.558", \
+            "6.8386, 8.2437, 11.224, 17.205, 26.003, 38.217, 54.373", \
+            "3.8381, 5.2689, 8.2214, 14.305, 23.492, 36.01, 52.231", \
+            "-0.26766, 1.0061, 3.8014, 10.026, 20.104, 33.347, 50.275", \
+            "-6.1008, -4.892, -2.5289, 3.4777, 14.191, 28.902, 47.251" \
           );
         }
       }
@@ -266,13 +266,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-14.889, -16.514, -19.733, -25.796, -34.921, -47.702, -65.514", \
-            "-15.608, -17.233, -20.483, -26.421, -35.577, -48.452, -66.202", \
-            "-16.39, -18.108, -21.327, -27.296, -36.483, -49.358, -67.233", \
-            "-16.671, -18.421, -21.608, -27.64, -36.889, -49.983, -68.015", \
-            "-15.952, -17.655, -20.999, -26.968, -36.28, -49.624, -67.936", \
-            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.343, -66.749", \
-            "-15.365, -17.06, -20.232, -25.872, -34.716, -47.779, -65.966" \
+            "-14.889, -16.517, -19.771, -25.79, -34.912, -47.772, -65.505", \
+            "-15.582, -17.221, -20.441, -26.409, -35.624, -48.425, -66.197", \
+            "-16.409, -18.05, -21.289, -27.263, -36.493, -49.401, -67.223", \
+            "-16.706, -18.355, -21.654, -27.663, -36.886, -50.004, -68.073", \
+            "-15.967, -17.668, -20.909, -27.024, -36.347, -49.657, -67.888", \
+            "-14.626, -16.395, -19.666, -25.646, -34.99, -48.304, -66.749", \
+            "-15.321, -17.021, -20.204, -25.802, -34.706, -47.718, -65.922" \
           );
         }
       }
@@ -283,13 +283,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-14.889, -16.514, -19.733, -25.796, -34.921, -47.702, -65.514", \
-            "-15.608, -17.233, -20.483, -26.421, -35.577, -48.452, -66.202", \
-            "-16.39, -18.108, -21.327, -27.296, -36.483, -49.358, -67.233", \
-            "-16.671, -18.421, -21.608, -27.64, -36.889, -49.983, -68.015", \
-            "-15.952, -17.655, -20.999, -26.968, -36.28, -49.624, -67.936", \
-            "-14.671, -16.405, -19.702, -25.624, -34.968, -48.343, -66.749", \
-            "-15.365, -17.06, -20.232, -25.872, -34.716, -47.779, -65.966" \
+            "-14.889, -16.517, -19.771, -25.79, -34.912, -47.772, -65.505", \
+            "-15.582, -17.221, -20.441, -26.409, -35.624, -48.425, -66.197", \
+            "-16.409, -18.05, -21.289, -27.263, -36.493, -49.401, -67.223", \
+            "-16.706, -18.355, -21.654, -27.663, -36.886, -50.004, -68.073", \
+            "-15.967, -17.668, -20.909, -27.024, -36.347, -49.657, -67.888", \
+            "-14.626, -16.395, -19.666, -25.646, -34.99, -48.304, -66.749", \
+            "-15.321, -17.021, -20.204, -25.802, -34.706, -47.718, -65.922" \
           );
         }
       }
@@ -302,13 +302,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.804, 22.366, 25.429, 31.304, 40.616, 53.741, 71.804", \
-            "21.991, 23.554, 26.616, 32.491, 41.741, 54.866, 72.866", \
-            "23.866, 25.429, 28.491, 34.304, 43.491, 56.491, 74.429", \
-            "26.991, 28.554, 31.616, 37.366, 46.366, 59.116, 76.804", \
-            "31.616, 33.179, 36.241, 41.866, 50.648, 63.023, 80.21", \
-            "39.491, 41.023, 44.148, 49.46, 57.585, 69.148, 85.398", \
-            "56.116, 57.616, 60.601, 65.483, 72.335, 82.148, 95.991" \
+            "20.804, 22.442, 25.488, 31.324, 40.627, 53.782, 71.791", \
+            "22.002, 23.524, 26.625, 32.497, 41.71, 54.906, 72.906", \
+            "23.885, 25.419, 28.496, 34.379, 43.496, 56.552, 74.432", \
+            "26.999, 28.539, 31.584, 37.382, 46.357, 59.146, 76.765", \
+            "31.624, 33.164, 36.22, 41.875, 50.596, 63.018, 80.208", \
+            "39.475, 41.06, 44.105, 49.484, 57.525, 69.105, 85.395", \
+            "56.167, 57.633, 60.621, 65.505, 72.4, 82.083, 96.069" \
           );
         }
       }
@@ -319,13 +319,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.804, 22.366, 25.429, 31.304, 40.616, 53.741, 71.804", \
-            "21.991, 23.554, 26.616, 32.491, 41.741, 54.866, 72.866", \
-            "23.866, 25.429, 28.491, 34.304, 43.491, 56.491, 74.429", \
-            "26.991, 28.554, 31.616, 37.366, 46.366, 59.116, 76.804", \
-            "31.616, 33.179, 36.241, 41.866, 50.648, 63.023, 80.21", \
-            "39.491, 41.023, 44.148, 49.46, 57.585, 69.148, 85.398", \
-            "56.116, 57.616, 60.601, 65.483, 72.335, 82.148, 95.991" \
+            "20.804, 22.442, 25.488, 31.324, 40.627, 53.782, 71.791", \
+            "22.002, 23.524, 26.625, 32.497, 41.71, 54.906, 72.906", \
+            "23.885, 25.419, 28.496, 34.379, 43.496, 56.552, 74.432", \
+            "26.999, 28.539, 31.584, 37.382, 46.357, 59.146, 76.765", \
+            "31.624, 33.164, 36.22, 41.875, 50.596, 63.018, 80.208", \
+            "39.475, 41.06, 44.105, 49.484, 57.525, 69.105, 85.395", \
+            "56.167, 57.633, 60.621, 65.505, 72.4, 82.083, 96.069" \
           );
         }
       }
@@ -337,7 +337,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.869, 25.931, 29.369, 38.806, 53.931, 76.306, 109.28" \
+            "24.869, 25.89, 29.316, 38.83, 53.947, 76.29, 109.2" \
           );
         }
       }
@@ -349,7 +349,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.77, 25.832, 29.27, 38.832, 53.957, 76.332, 109.3" \
+            "24.77, 25.805, 29.262, 38.82, 53.958, 76.34, 109.23" \
           );
         }
       }
@@ -361,7 +361,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.076, 26.201, 30.545, 38.951, 51.576, 68.108, 86.42" \
+            "24.076, 26.198, 30.542, 39.008, 51.532, 68.157, 86.365" \
           );
         }
       }
@@ -371,7 +371,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.869, 26.201, 30.545, 38.951, 53.957, 76.332, 109.3" \
+            "24.869, 26.198, 30.542, 39.008, 53.958, 76.34, 109.23" \
           );
         }
       }
@@ -393,13 +393,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-9.5459, -11.241, -14.694, -21.21, -31.648, -46.304, -66.054", \
-            "-8.8115, -10.546, -13.921, -20.444, -30.726, -45.319, -64.944", \
-            "-7.3115, -9.0068, -12.39, -18.905, -29.062, -43.53, -63.155", \
-            "-3.749, -5.4834, -8.8584, -15.218, -25.405, -39.624, -59.249", \
-            "4.1963, 2.501, -0.95215, -7.4131, -17.476, -31.851, -51.601", \
-            "18.118, 16.368, 12.79, 6.1572, -4.1006, -18.413, -38.226", \
-            "42.806, 40.763, 36.704, 29.364, 18.247, 3.1924, -16.933" \
+            "-9.5459, -11.213, -14.722, -21.244, -31.684, -46.325, -66", \
+            "-8.7323, -10.488, -13.879, -20.42, -30.758, -45.295, -64.988", \
+            "-7.3162, -9.0382, -12.341, -18.829, -29.041, -43.538, -63.153", \
+            "-3.7761, -5.5009, -8.8839, -15.268, -25.401, -39.6, -59.233", \
+            "4.2563, 2.507, -0.93577, -7.3684, -17.501, -31.842, -51.645", \
+            "18.169, 16.378, 12.837, 6.2079, -4.0591, -18.469, -38.241", \
+            "42.763, 40.729, 36.725, 29.381, 18.222, 3.1509, -16.961" \
           );
         }
       }
@@ -410,13 +410,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-9.5459, -11.241, -14.694, -21.21, -31.648, -46.304, -66.054", \
-            "-8.8115, -10.546, -13.921, -20.444, -30.726, -45.319, -64.944", \
-            "-7.3115, -9.0068, -12.39, -18.905, -29.062, -43.53, -63.155", \
-            "-3.749, -5.4834, -8.8584, -15.218, -25.405, -39.624, -59.249", \
-            "4.1963, 2.501, -0.95215, -7.4131, -17.476, -31.851, -51.601", \
-            "18.118, 16.368, 12.79, 6.1572, -4.1006, -18.413, -38.226", \
-            "42.806, 40.763, 36.704, 29.364, 18.247, 3.1924, -16.933" \
+            "-9.5459, -11.213, -14.722, -21.244, -31.684, -46.325, -66", \
+            "-8.7323, -10.488, -13.879, -20.42, -30.758, -45.295, -64.988", \
+            "-7.3162, -9.0382, -12.341, -18.829, -29.041, -43.538, -63.153", \
+            "-3.7761, -5.5009, -8.8839, -15.268, -25.401, -39.6, -59.233", \
+            "4.2563, 2.507, -0.93577, -7.3684, -17.501, -31.842, -51.645", \
+            "18.169, 16.378, 12.837, 6.2079, -4.0591, -18.469, -38.241", \
+            "42.763, 40.729, 36.725, 29.381, 18.222, 3.1509, -16.961" \
           );
         }
       }
@@ -464,7 +464,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.119, 32.806, 37.9, 47.994, 63.9, 85.4, 112.71" \
+            "30.119, 32.858, 37.958, 48.038, 63.862, 85.338, 112.65" \
           );
         }
       }
@@ -476,7 +476,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.02, 32.645, 37.832, 48.114, 64.364, 86.181, 113.87" \
+            "30.02, 32.683, 37.781, 48.078, 64.339, 86.182, 113.85" \
           );
         }
       }
@@ -488,7 +488,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "40.025, 41.962, 46.306, 55.931, 74.431, 101.84, 139.36" \
+            "40.025, 41.923, 46.35, 55.911, 74.45, 101.81, 139.39" \
           );
         }
       }
@@ -498,7 +498,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "40.025, 41.962, 46.306, 55.931, 74.431, 101.84, 139.36" \
+            "40.025, 41.923, 46.35, 55.911, 74.45, 101.81, 139.39" \
           );
         }
       }

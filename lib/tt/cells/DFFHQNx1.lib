@@ -71,13 +71,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "31.011, 30.979, 31.542, 36.542, 48.309, 67.09, 91.309" \
+            "31.011, 31.011, 31.549, 36.573, 48.38, 67.097, 91.336" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.777, 28.777, 36.589, 48.933, 65.714, 88.089" \
+            "26.652, 26.821, 28.744, 36.611, 48.944, 65.747, 88.086" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.139, 48.92, 49.56, 52.857, 61.545, 78.076, 105.2" \
+            "49.139, 49.002, 49.599, 52.895, 61.551, 78.055, 105.13" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.321, 20.446, 25.009, 34.05, 46.696, 63.613, 85.941" \
+            "19.321, 20.431, 25.048, 34.073, 46.736, 63.62, 85.927" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.139, 48.92, 49.56, 52.857, 61.545, 78.076, 105.2" \
+            "49.139, 49.002, 49.599, 52.895, 61.551, 78.055, 105.13" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.777, 28.777, 36.589, 48.933, 65.714, 88.089" \
+            "26.652, 26.821, 28.744, 36.611, 48.944, 65.747, 88.086" \
           );
         }
       }
@@ -131,26 +131,26 @@ library (olarcfinder_DFFHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.168, 8.5435, 6.2622, 3.0435, -1.0815, -6.394, -13.457", \
-            "11.45, 9.7622, 7.5122, 4.3872, 0.23096, -5.0815, -12.207", \
-            "13.512, 11.887, 9.606, 6.3872, 2.2622, -3.1128, -10.3", \
-            "17.419, 15.793, 13.231, 9.731, 5.3872, -0.050293, -7.2378", \
-            "22.981, 21.356, 18.419, 14.418, 9.731, 4.106, -3.144", \
-            "30.95, 29.262, 26.137, 21.512, 16.044, 9.731, 2.106", \
-            "42.075, 40.356, 37.012, 31.887, 25.544, 18.356, 9.6685" \
+            "10.168, 8.5291, 6.2839, 3.0266, -1.0548, -6.39, -13.452", \
+            "11.478, 9.7872, 7.5462, 4.3839, 0.23472, -5.1263, -12.207", \
+            "13.518, 11.918, 9.5736, 6.3584, 2.2972, -3.0678, -10.234", \
+            "17.41, 15.842, 13.239, 9.7483, 5.4463, 0.019053, -7.1918", \
+            "23.015, 21.364, 18.444, 14.387, 9.6907, 4.0606, -3.1311", \
+            "31.002, 29.307, 26.155, 21.514, 16.009, 9.7211, 2.1388", \
+            "42.063, 40.326, 36.993, 31.852, 25.535, 18.322, 9.6646" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.2166, 1.4978, -1.7209, -8.0647, -17.69, -30.502, -47.315", \
-            "4.3103, 2.6853, -0.5022, -6.721, -16.252, -29.065, -45.877", \
-            "6.3728, 4.8415, 1.6228, -4.4397, -13.94, -26.877, -43.815", \
-            "10.779, 9.0916, 5.9666, -0.15845, -9.7835, -23.096, -40.565", \
-            "18.123, 16.404, 13.092, 6.9353, -2.7522, -16.752, -35.44", \
-            "28.56, 26.873, 23.435, 17.217, 7.4041, -6.846, -26.846", \
-            "43.373, 41.654, 38.154, 31.717, 21.779, 7.3103, -13.565" \
+            "3.2166, 1.5325, -1.7356, -8.0672, -17.676, -30.503, -47.327", \
+            "4.393, 2.6992, -0.54669, -6.7271, -16.255, -29.088, -45.833", \
+            "6.3699, 4.7709, 1.6217, -4.4643, -13.923, -26.836, -43.799", \
+            "10.757, 9.0962, 5.9584, -0.10068, -9.7208, -23.048, -40.55", \
+            "18.092, 16.419, 13.075, 6.9867, -2.7239, -16.704, -35.443", \
+            "28.652, 26.943, 23.435, 17.169, 7.4255, -6.8696, -26.917", \
+            "43.402, 41.666, 38.215, 31.663, 21.773, 7.3245, -13.599" \
           );
         }
       }
@@ -161,26 +161,26 @@ library (olarcfinder_DFFHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.9429, -2.8179, -1.0679, 1.4321, 4.8696, 9.5678, 15.818", \
-            "-5.0991, -4.1616, -2.4116, 0.15088, 3.5571, 8.3071, 14.62", \
-            "-7.2241, -6.1616, -4.4116, -1.9116, 1.5884, 6.4009, 12.714", \
-            "-10.193, -9.0679, -7.2554, -4.6929, -1.2866, 3.4634, 9.8384", \
-            "-14.443, -13.193, -11.13, -8.3804, -4.8179, -0.13037, 6.0571", \
-            "-20.224, -18.912, -16.662, -13.63, -9.7554, -4.7554, 1.4428", \
-            "-27.974, -26.599, -24.349, -21.162, -17.005, -11.693, -5.0054" \
+            "-3.9429, -2.7674, -0.99711, 1.4282, 4.8819, 9.5667, 15.82", \
+            "-5.0775, -4.1474, -2.3924, 0.1427, 3.5719, 8.3237, 14.667", \
+            "-7.1467, -6.1876, -4.3795, -1.8894, 1.5864, 6.4068, 12.77", \
+            "-10.113, -9.0656, -7.2452, -4.6815, -1.2278, 3.4682, 9.8277", \
+            "-14.363, -13.193, -11.114, -8.4224, -4.8434, -0.079428, 6.0109", \
+            "-20.201, -18.858, -16.698, -13.614, -9.7632, -4.7682, 1.4669", \
+            "-27.958, -26.577, -24.307, -21.155, -17.063, -11.67, -5.0026" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.621, 13.121, 16.059, 21.621, 29.652, 40.902, 55.777", \
-            "9.9648, 11.496, 14.434, 20.027, 28.215, 39.527, 54.465", \
-            "7.9648, 9.4023, 12.402, 18.059, 26.277, 37.652, 52.715", \
-            "5.6211, 7.0586, 10.09, 15.777, 24.09, 35.59, 50.715", \
-            "2.5117, 3.8867, 6.8242, 12.856, 21.543, 33.418, 48.668", \
-            "-2.0977, -0.94141, 1.8555, 8.1055, 17.793, 30.668, 46.855", \
-            "-8.5586, -7.5273, -5.168, 0.69922, 10.98, 25.574, 43.512" \
+            "11.621, 13.074, 16.08, 21.602, 29.653, 40.87, 55.824", \
+            "9.9615, 11.442, 14.42, 20.007, 28.212, 39.531, 54.5", \
+            "7.9662, 9.4278, 12.432, 18.092, 26.353, 37.682, 52.764", \
+            "5.6265, 7.0603, 10.098, 15.751, 24.11, 35.576, 50.69", \
+            "2.5512, 3.8919, 6.8779, 12.842, 21.564, 33.45, 48.674", \
+            "-2.1466, -0.93302, 1.8393, 8.1229, 17.788, 30.641, 46.877", \
+            "-8.5762, -7.4997, -5.1009, 0.70524, 10.976, 25.539, 43.482" \
           );
         }
       }

@@ -71,13 +71,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.859, 25.922, 34.573, 46.906, 63.588, 85.281" \
+            "20.609, 21.889, 25.873, 34.586, 46.946, 63.578, 85.279" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.219, 50.922, 51.547, 56.734, 71.234, 94.658, 127.44" \
+            "51.219, 51.01, 51.562, 56.766, 71.274, 94.733, 127.44" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.609, 25.547, 34.01, 46.062, 62.323, 83.698" \
+            "20.609, 21.672, 25.57, 34.023, 46.058, 62.318, 83.717" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.039, 49.039, 49.102, 51.039, 61.732, 80.789, 107.98" \
+            "49.039, 49.039, 49.102, 51.039, 61.708, 80.789, 108.02" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.859, 25.922, 34.573, 46.906, 63.588, 85.281" \
+            "20.609, 21.889, 25.873, 34.586, 46.946, 63.578, 85.279" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.219, 50.922, 51.547, 56.734, 71.234, 94.658, 127.44" \
+            "51.219, 51.01, 51.562, 56.766, 71.274, 94.733, 127.44" \
           );
         }
       }
@@ -131,26 +131,26 @@ library (olarcfinder_DFFLQNx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.6978, -4.4165, -7.9165, -14.542, -25.604, -40.635, -60.198", \
-            "-1.5103, -3.1353, -6.5103, -13.135, -24.135, -39.198, -58.76", \
-            "0.67725, -0.94775, -4.354, -10.885, -21.948, -37.073, -56.823", \
-            "4.6148, 2.9897, -0.32275, -7.0103, -18.26, -33.885, -54.073", \
-            "10.927, 9.3022, 5.9898, -0.729, -12.354, -28.854, -50.042", \
-            "20.177, 18.49, 15.115, 8.521, -3.104, -20.479, -43.416", \
-            "32.865, 31.146, 27.74, 21.115, 9.6773, -7.6353, -32.01" \
+            "-2.6978, -4.447, -7.8456, -14.543, -25.635, -40.642, -60.198", \
+            "-1.4983, -3.1226, -6.5368, -13.139, -24.176, -39.24, -58.794", \
+            "0.64656, -1.0032, -4.2813, -10.886, -21.879, -37.12, -56.861", \
+            "4.5996, 2.9489, -0.37351, -6.9441, -18.235, -33.895, -54.098", \
+            "10.921, 9.2766, 6.0168, -0.66264, -12.345, -28.886, -50.043", \
+            "20.248, 18.465, 15.097, 8.5685, -3.1194, -20.475, -43.44", \
+            "32.854, 31.189, 27.776, 21.113, 9.6978, -7.6503, -31.95" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.3384, 8.1509, 6.2134, 2.9009, -2.2241, -9.3491, -19.037", \
-            "10.588, 9.3384, 7.4634, 4.1509, -0.91162, -8.0991, -17.849", \
-            "12.651, 11.463, 9.5259, 6.2134, 1.1509, -6.0991, -16.025", \
-            "16.651, 15.338, 13.088, 9.5259, 4.4634, -2.7241, -12.713", \
-            "22.495, 21.057, 18.495, 14.307, 8.8071, 1.5571, -8.2554", \
-            "31.088, 29.463, 26.526, 21.62, 15.245, 7.2446, -2.8179", \
-            "43.526, 41.807, 38.401, 32.901, 25.62, 16.557, 5.5571" \
+            "9.3384, 8.1308, 6.1882, 2.9232, -2.1616, -9.3465, -19.028", \
+            "10.547, 9.3317, 7.4383, 4.1563, -0.91457, -8.1044, -17.836", \
+            "12.681, 11.478, 9.5179, 6.2438, 1.2024, -6.0317, -16.018", \
+            "16.663, 15.4, 13.13, 9.5725, 4.5423, -2.6489, -12.707", \
+            "22.495, 21.04, 18.41, 14.292, 8.8168, 1.5438, -8.3011", \
+            "31.092, 29.475, 26.457, 21.628, 15.243, 7.2332, -2.8074", \
+            "43.536, 41.797, 38.438, 32.898, 25.537, 16.529, 5.629" \
           );
         }
       }
@@ -161,26 +161,26 @@ library (olarcfinder_DFFLQNx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.777, 13.277, 16.402, 22.464, 32.339, 46.027, 64.402", \
-            "10.121, 11.683, 14.714, 20.964, 30.839, 44.589, 63.027", \
-            "7.9955, 9.4955, 12.558, 18.808, 28.808, 42.683, 61.183", \
-            "5.558, 7.058, 10.089, 16.245, 26.37, 40.371, 58.996", \
-            "1.683, 3.183, 6.2455, 12.652, 23.214, 37.527, 56.464", \
-            "-4.9733, -3.442, -0.31702, 6.4955, 18.245, 33.745, 53.621", \
-            "-13.161, -11.598, -8.7233, -2.5045, 9.3705, 26.652, 48.714" \
+            "11.777, 13.284, 16.399, 22.531, 32.317, 46.034, 64.445", \
+            "10.124, 11.703, 14.776, 20.952, 30.829, 44.555, 63.039", \
+            "7.9846, 9.5097, 12.604, 18.861, 28.833, 42.686, 61.241", \
+            "5.5872, 7.0017, 10.06, 16.266, 26.39, 40.413, 59.032", \
+            "1.6173, 3.1876, 6.2572, 12.615, 23.235, 37.586, 56.437", \
+            "-4.9583, -3.4544, -0.34759, 6.4856, 18.245, 33.719, 53.561", \
+            "-13.119, -11.618, -8.7252, -2.4634, 9.3096, 26.663, 48.778" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.3579, -3.1704, -0.98291, 2.3296, 6.7671, 12.913, 21.83", \
-            "-5.4204, -4.4829, -2.2954, 1.0171, 5.4546, 11.726, 20.674", \
-            "-7.6079, -6.5454, -4.4204, -1.1079, 3.4546, 9.8296, 18.892", \
-            "-10.702, -9.5767, -7.3892, -4.1704, 0.26709, 6.5796, 15.767", \
-            "-14.889, -13.577, -11.202, -7.6392, -3.2954, 2.7046, 11.538", \
-            "-20.795, -19.483, -16.92, -12.92, -8.1704, -1.9829, 6.6633", \
-            "-29.67, -28.295, -25.608, -21.358, -16.358, -9.9204, -0.9198" \
+            "-4.3579, -3.179, -0.94388, 2.326, 6.7235, 12.904, 21.843", \
+            "-5.4187, -4.4596, -2.3512, 0.99209, 5.4913, 11.787, 20.716", \
+            "-7.5402, -6.4923, -4.4023, -1.0726, 3.4243, 9.8469, 18.916", \
+            "-10.742, -9.5668, -7.4341, -4.1047, 0.27185, 6.5768, 15.793", \
+            "-14.857, -13.578, -11.196, -7.6755, -3.2817, 2.7424, 11.506", \
+            "-20.783, -19.481, -16.903, -12.917, -8.1757, -1.9171, 6.683", \
+            "-29.66, -28.3, -25.644, -21.417, -16.406, -9.9239, -0.85903" \
           );
         }
       }

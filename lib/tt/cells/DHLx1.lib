@@ -71,7 +71,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 27.981, 30.543, 38.575, 52.137, 71.708, 99.208" \
+            "27.543, 27.964, 30.514, 38.617, 52.092, 71.681, 99.186" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.817, 20.254, 23.692, 31.674, 44.237, 61.143, 83.018" \
+            "19.817, 20.258, 23.652, 31.724, 44.237, 61.209, 83.051" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 27.981, 30.543, 38.575, 52.137, 71.708, 99.208" \
+            "27.543, 27.964, 30.514, 38.617, 52.092, 71.681, 99.186" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DHLx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.476, 1.8509, -0.9928, -6.9615, -16.774, -29.93, -46.93", \
-            "4.5385, 2.976, 0.038452, -5.8053, -15.43, -28.555, -45.555", \
-            "6.6635, 5.0385, 2.0072, -3.774, -13.337, -26.493, -43.68", \
-            "11.195, 9.4447, 6.2572, 0.22595, -9.5866, -23.087, -40.743", \
-            "19.007, 17.195, 13.851, 7.5072, -2.7428, -17.024, -35.587", \
-            "30.132, 28.382, 25.007, 18.507, 8.226, -6.7115, -26.712", \
-            "44.539, 42.835, 39.492, 33.054, 22.992, 8.3353, -12.227" \
+            "3.476, 1.8464, -1.0633, -7.0354, -16.797, -29.967, -46.925", \
+            "4.6205, 2.9397, 0.028381, -5.7867, -15.407, -28.562, -45.535", \
+            "6.6756, 5.0517, 1.9697, -3.7629, -13.356, -26.515, -43.625", \
+            "11.256, 9.4792, 6.2592, 0.22077, -9.5287, -23.107, -40.725", \
+            "18.944, 17.224, 13.823, 7.4683, -2.6629, -16.961, -35.553", \
+            "30.148, 28.402, 25.024, 18.565, 8.2599, -6.6666, -26.695", \
+            "44.547, 42.852, 39.547, 33.135, 22.971, 8.3636, -12.222" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.196, 17.946, 16.321, 15.633, 15.883, 16.524, 25.319", \
-            "20.446, 19.164, 17.508, 16.883, 17.102, 17.711, 25.522", \
-            "22.477, 21.227, 19.602, 18.836, 18.774, 19.258, 24.671", \
-            "26.508, 25.227, 23.664, 22.477, 21.852, 21.758, 22.343", \
-            "33.758, 32.414, 30.555, 28.852, 27.383, 26.227, 24.883", \
-            "43.703, 42.328, 40.11, 37.797, 35.672, 33.547, 31.188", \
-            "57.148, 55.617, 52.976, 49.875, 47.313, 44.844, 41.813" \
+            "19.196, 17.922, 16.288, 15.713, 15.96, 16.554, 25.29", \
+            "20.421, 19.135, 17.48, 16.876, 17.032, 17.731, 25.502", \
+            "22.544, 21.262, 19.626, 18.867, 18.761, 19.24, 24.658", \
+            "26.58, 25.297, 23.677, 22.442, 21.841, 21.845, 22.328", \
+            "33.832, 32.44, 30.607, 28.845, 27.392, 26.277, 24.874", \
+            "43.681, 42.272, 40.139, 37.813, 35.701, 33.578, 31.182", \
+            "57.138, 55.69, 52.97, 49.934, 47.345, 44.817, 41.787" \
           );
         }
       }
@@ -143,26 +143,26 @@ library (olarcfinder_DHLx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.9053, 4.5303, 7.6553, 13.687, 22.936, 35.437, 51.968", \
-            "1.7178, 3.2803, 6.3115, 12.28, 21.468, 34.03, 50.53", \
-            "-0.37598, 1.1865, 4.249, 10.093, 19.343, 32.03, 48.655", \
-            "-4.4385, -2.9072, 0.31152, 6.374, 15.937, 28.937, 45.999", \
-            "-11.157, -9.4697, -6.2197, 0.092773, 10.187, 23.999, 41.843", \
-            "-20.626, -19.001, -15.688, -9.3447, 0.96777, 15.624, 34.937", \
-            "-33.313, -31.564, -28.314, -21.907, -11.72, 2.9053, 23.374" \
+            "2.9053, 4.5157, 7.6366, 13.689, 22.95, 35.434, 51.895", \
+            "1.7247, 3.2461, 6.3359, 12.303, 21.556, 34, 50.516", \
+            "-0.3292, 1.2205, 4.1947, 10.157, 19.427, 32.028, 48.66", \
+            "-4.4369, -2.8305, 0.28192, 6.4022, 15.902, 28.912, 46.043", \
+            "-11.163, -9.5058, -6.272, 0.10812, 10.164, 23.95, 41.865", \
+            "-20.684, -19.016, -15.722, -9.3572, 0.98652, 15.625, 34.965", \
+            "-33.315, -31.635, -28.366, -21.957, -11.716, 2.9086, 23.388" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-8.4045, -7.4983, -6.1233, -4.1858, -1.1233, 3.408, 9.8142", \
-            "-9.6545, -8.6858, -7.4358, -5.5295, -2.4983, 1.9705, 8.5017", \
-            "-11.748, -10.748, -9.4358, -7.4983, -4.5608, -0.12329, 6.3767", \
-            "-15.92, -14.764, -13.045, -10.858, -7.8264, -3.4514, 2.7986", \
-            "-21.701, -20.42, -18.389, -15.701, -12.201, -7.8577, -1.9202", \
-            "-29.78, -28.389, -26.139, -22.795, -18.701, -13.389, -6.9514", \
-            "-41.154, -39.654, -37.139, -33.53, -28.811, -22.944, -15.506" \
+            "-8.4045, -7.5196, -6.0837, -4.1871, -1.0667, 3.3763, 9.8076", \
+            "-9.6254, -8.7126, -7.4487, -5.5705, -2.5234, 2.0213, 8.4893", \
+            "-11.678, -10.746, -9.4533, -7.4963, -4.5244, -0.14375, 6.3314", \
+            "-15.916, -14.813, -13.078, -10.851, -7.7824, -3.535, 2.815", \
+            "-21.75, -20.493, -18.475, -15.678, -12.191, -7.8208, -1.9051", \
+            "-29.828, -28.443, -26.107, -22.887, -18.686, -13.463, -6.9616", \
+            "-41.162, -39.67, -37.108, -33.542, -28.862, -22.928, -15.446" \
           );
         }
       }

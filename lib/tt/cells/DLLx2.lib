@@ -71,7 +71,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.478, 34.259, 33.853, 36.915, 46.446, 62.463, 85.275" \
+            "34.478, 34.276, 33.871, 36.861, 46.439, 62.388, 85.333" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.812, 31.219, 33.25, 41.156, 54.812, 74.062, 100.55" \
+            "30.812, 31.161, 33.196, 41.248, 54.791, 74.03, 100.54" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.478, 34.259, 33.853, 41.156, 54.812, 74.062, 100.55" \
+            "34.478, 34.276, 33.871, 41.248, 54.791, 74.03, 100.54" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DLLx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.553, 22.397, 20.46, 19.382, 19.475, 20.116, 26.969", \
-            "24.725, 23.538, 21.647, 20.616, 20.6, 21.288, 27.172", \
-            "26.616, 25.46, 23.522, 22.522, 22.382, 22.944, 26.531", \
-            "30.475, 29.21, 27.397, 26.21, 25.647, 25.71, 26.163", \
-            "37.725, 36.491, 34.788, 33.319, 31.928, 30.866, 30.436", \
-            "48.272, 47.085, 45.272, 43.46, 41.413, 39.522, 37.944", \
-            "63.335, 62.1, 60.163, 58.069, 55.53, 52.921, 50.382" \
+            "23.553, 22.348, 20.537, 19.394, 19.432, 20.051, 27.005", \
+            "24.739, 23.499, 21.672, 20.68, 20.649, 21.271, 27.158", \
+            "26.688, 25.486, 23.529, 22.547, 22.465, 22.988, 26.504", \
+            "30.43, 29.259, 27.457, 26.28, 25.607, 25.731, 26.206", \
+            "37.733, 36.565, 34.72, 33.249, 31.891, 30.931, 30.499", \
+            "48.313, 47.133, 45.346, 43.408, 41.448, 39.533, 38.008", \
+            "63.332, 62.1, 60.169, 58.086, 55.553, 52.97, 50.422" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.106, 16.403, 13.059, 6.7155, -2.3158, -14.253, -29.097", \
-            "19.309, 17.653, 14.122, 7.9029, -1.0658, -12.847, -27.722", \
-            "21.434, 19.653, 16.153, 9.903, 1.0905, -10.66, -25.503", \
-            "25.434, 23.778, 20.34, 14.122, 5.3404, -6.3471, -21.347", \
-            "33.653, 32.028, 28.606, 22.544, 13.794, 1.8561, -13.644", \
-            "46.169, 44.512, 41.169, 35.231, 26.637, 14.387, -1.8627", \
-            "63.544, 61.919, 58.653, 52.872, 44.247, 31.934, 15.122" \
+            "18.106, 16.468, 13.123, 6.6346, -2.2425, -14.243, -29.065", \
+            "19.398, 17.631, 14.079, 7.8323, -1.0263, -12.854, -27.699", \
+            "21.443, 19.714, 16.201, 9.9243, 1.1558, -10.593, -25.565", \
+            "25.475, 23.824, 20.344, 14.208, 5.4198, -6.312, -21.42", \
+            "33.642, 32.043, 28.63, 22.582, 13.858, 1.9034, -13.665", \
+            "46.176, 44.481, 41.201, 35.222, 26.545, 14.383, -1.8677", \
+            "63.51, 61.879, 58.64, 52.832, 44.21, 31.95, 15.088" \
           );
         }
       }
@@ -143,26 +143,26 @@ library (olarcfinder_DLLx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-8.9233, -7.8296, -6.7358, -5.2358, -3.1108, -0.11084, 3.7642", \
-            "-10.22, -9.1577, -8.0015, -6.564, -4.4702, -1.5171, 2.4517", \
-            "-12.22, -11.22, -10.127, -8.6265, -6.5015, -3.5015, 0.37354", \
-            "-16.408, -15.345, -13.908, -12.189, -9.814, -6.7827, -2.8921", \
-            "-22.752, -21.658, -19.814, -17.689, -14.908, -11.595, -7.5952", \
-            "-31.908, -30.673, -28.58, -25.939, -22.595, -18.595, -13.939", \
-            "-43.939, -42.673, -40.47, -37.642, -33.877, -29.158, -23.619" \
+            "-8.9233, -7.8809, -6.7403, -5.2165, -3.1452, -0.15788, 3.7565", \
+            "-10.215, -9.1221, -8.0349, -6.5871, -4.4703, -1.5159, 2.4174", \
+            "-12.214, -11.238, -10.145, -8.5772, -6.4851, -3.5255, 0.43025", \
+            "-16.46, -15.37, -13.891, -12.172, -9.8349, -6.7881, -2.8384", \
+            "-22.829, -21.623, -19.853, -17.651, -14.926, -11.557, -7.5945", \
+            "-31.876, -30.628, -28.546, -25.915, -22.592, -18.517, -13.95", \
+            "-43.928, -42.711, -40.525, -37.605, -33.834, -29.195, -23.593" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.6835, -2.2147, 0.75403, 5.9415, 13.66, 24.035, 37.348", \
-            "-4.9022, -3.5116, -0.55847, 4.5665, 12.223, 22.566, 35.91", \
-            "-7.2303, -5.7616, -2.7929, 2.3009, 9.9259, 20.395, 33.895", \
-            "-11.84, -10.293, -7.2616, -2.1366, 5.6134, 16.332, 30.238", \
-            "-19.777, -18.215, -15.059, -9.6835, -1.7772, 9.254, 23.942", \
-            "-31.168, -29.543, -26.434, -20.902, -12.715, -1.3397, 14.067", \
-            "-46.949, -45.371, -42.23, -36.582, -28.363, -16.676, -0.67566" \
+            "-3.6835, -2.1609, 0.69734, 5.9193, 13.643, 23.971, 37.36", \
+            "-4.9305, -3.5053, -0.59742, 4.5104, 12.193, 22.541, 35.936", \
+            "-7.1878, -5.781, -2.8452, 2.2833, 9.9291, 20.409, 33.866", \
+            "-11.882, -10.333, -7.2408, -2.0709, 5.681, 16.374, 30.318", \
+            "-19.767, -18.185, -15.045, -9.7498, -1.8312, 9.2581, 23.872", \
+            "-31.185, -29.618, -26.384, -20.879, -12.698, -1.3641, 14.047", \
+            "-46.961, -45.388, -42.298, -36.592, -28.378, -16.693, -0.7412" \
           );
         }
       }

@@ -73,13 +73,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.198, 38.01, 39.76, 44.667, 55.51, 73.167, 97.292", \
-            "38.776, 39.557, 41.276, 46.214, 56.964, 74.713, 98.714", \
-            "41.714, 42.432, 44.182, 49.089, 59.932, 77.588, 101.62", \
-            "46.534, 47.315, 49.128, 53.971, 64.721, 82.346, 106.28", \
-            "53.409, 54.221, 55.909, 60.815, 71.565, 89.034, 112.88", \
-            "62.878, 63.659, 65.378, 70.221, 80.784, 98.159, 121.85", \
-            "75.409, 76.221, 77.909, 82.815, 93.003, 110.1, 133.56" \
+            "37.198, 38.019, 39.76, 44.673, 55.477, 73.146, 97.214", \
+            "38.766, 39.62, 41.299, 46.199, 56.999, 74.673, 98.769", \
+            "41.664, 42.508, 44.187, 49.091, 59.986, 77.617, 101.57", \
+            "46.606, 47.362, 49.09, 54.037, 64.791, 82.387, 106.29", \
+            "53.416, 54.277, 55.925, 60.844, 71.513, 88.997, 112.9", \
+            "62.895, 63.604, 65.339, 70.23, 80.762, 98.125, 121.82", \
+            "75.411, 76.179, 77.939, 82.751, 93.017, 110.06, 133.61" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -103,13 +103,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.198, 38.01, 39.76, 44.667, 55.51, 73.167, 97.292", \
-            "38.776, 39.557, 41.276, 46.214, 56.964, 74.713, 98.714", \
-            "41.714, 42.432, 44.182, 49.089, 59.932, 77.588, 101.62", \
-            "46.534, 47.315, 49.128, 53.971, 64.721, 82.346, 106.28", \
-            "53.409, 54.221, 55.909, 60.815, 71.565, 89.034, 112.88", \
-            "62.878, 63.659, 65.378, 70.221, 80.784, 98.159, 121.85", \
-            "75.409, 76.221, 77.909, 82.815, 93.003, 110.1, 133.56" \
+            "37.198, 38.019, 39.76, 44.673, 55.477, 73.146, 97.214", \
+            "38.766, 39.62, 41.299, 46.199, 56.999, 74.673, 98.769", \
+            "41.664, 42.508, 44.187, 49.091, 59.986, 77.617, 101.57", \
+            "46.606, 47.362, 49.09, 54.037, 64.791, 82.387, 106.29", \
+            "53.416, 54.277, 55.925, 60.844, 71.513, 88.997, 112.9", \
+            "62.895, 63.604, 65.339, 70.23, 80.762, 98.125, 121.82", \
+            "75.411, 76.179, 77.939, 82.751, 93.017, 110.06, 133.61" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -135,26 +135,26 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.899, -34.087, -39.387, -49.991, -65.387, -85.075", \
-            "-32.587, -33.399, -35.649, -40.95, -51.491, -66.909, -86.554", \
-            "-35.462, -36.337, -38.587, -43.837, -54.337, -69.762, -89.387", \
-            "-40.337, -41.212, -43.399, -48.7, -59.137, -74.534, -94.075", \
-            "-47.212, -48.087, -50.274, -55.524, -65.837, -81.149, -100.64", \
-            "-56.587, -57.462, -59.649, -64.887, -75.012, -90.212, -109.52", \
-            "-69.087, -69.962, -72.149, -77.212, -87.043, -102.05, -121.14" \
+            "-31.024, -31.81, -34.05, -39.38, -49.991, -65.413, -85.062", \
+            "-32.527, -33.456, -35.65, -40.943, -51.491, -66.913, -86.558", \
+            "-35.432, -36.348, -38.507, -43.849, -54.348, -69.788, -89.391", \
+            "-40.324, -41.163, -43.388, -48.675, -59.141, -74.538, -94.074", \
+            "-47.211, -48.056, -50.227, -55.491, -65.848, -81.163, -100.64", \
+            "-56.601, -57.441, -59.657, -64.898, -75.016, -90.225, -109.52", \
+            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.06, -121.14" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.138, -22.732, -22.404, -21.779, -21.435, -21.092, -20.842", \
-            "-24.357, -23.982, -23.685, -22.998, -22.701, -22.388, -22.076", \
-            "-27.076, -26.67, -26.342, -25.717, -25.373, -25.029, -24.779", \
-            "-32.638, -32.185, -31.888, -31.279, -30.904, -30.592, -30.373", \
-            "-41.482, -41.076, -40.592, -39.873, -39.342, -39.092, -38.998", \
-            "-53.81, -53.279, -52.67, -51.748, -50.904, -50.685, -50.654", \
-            "-70.685, -70.123, -69.404, -68.217, -67.029, -66.592, -66.576" \
+            "-23.138, -22.741, -22.451, -21.772, -21.41, -21.055, -20.857", \
+            "-24.382, -23.98, -23.689, -23.051, -22.707, -22.383, -22.081", \
+            "-27.056, -26.673, -26.392, -25.747, -25.408, -25.039, -24.808", \
+            "-32.654, -32.252, -31.951, -31.303, -30.81, -30.622, -30.347", \
+            "-41.527, -41.084, -40.632, -39.87, -39.316, -39.095, -38.954", \
+            "-53.741, -53.266, -52.683, -51.794, -50.895, -50.667, -50.628", \
+            "-70.711, -70.121, -69.361, -68.241, -67.067, -66.58, -66.509" \
           );
         }
       }
@@ -165,26 +165,26 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.899, -34.087, -39.387, -49.991, -65.387, -85.075", \
-            "-32.587, -33.399, -35.649, -40.95, -51.491, -66.909, -86.554", \
-            "-35.462, -36.337, -38.587, -43.837, -54.337, -69.762, -89.387", \
-            "-40.337, -41.212, -43.399, -48.7, -59.137, -74.534, -94.075", \
-            "-47.212, -48.087, -50.274, -55.524, -65.837, -81.149, -100.64", \
-            "-56.587, -57.462, -59.649, -64.887, -75.012, -90.212, -109.52", \
-            "-69.087, -69.962, -72.149, -77.212, -87.043, -102.05, -121.14" \
+            "-31.024, -31.81, -34.05, -39.38, -49.991, -65.413, -85.062", \
+            "-32.527, -33.456, -35.65, -40.943, -51.491, -66.913, -86.558", \
+            "-35.432, -36.348, -38.507, -43.849, -54.348, -69.788, -89.391", \
+            "-40.324, -41.163, -43.388, -48.675, -59.141, -74.538, -94.074", \
+            "-47.211, -48.056, -50.227, -55.491, -65.848, -81.163, -100.64", \
+            "-56.601, -57.441, -59.657, -64.898, -75.016, -90.225, -109.52", \
+            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.06, -121.14" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.138, -22.732, -22.404, -21.779, -21.435, -21.092, -20.842", \
-            "-24.357, -23.982, -23.685, -22.998, -22.701, -22.388, -22.076", \
-            "-27.076, -26.67, -26.342, -25.717, -25.373, -25.029, -24.779", \
-            "-32.638, -32.185, -31.888, -31.279, -30.904, -30.592, -30.373", \
-            "-41.482, -41.076, -40.592, -39.873, -39.342, -39.092, -38.998", \
-            "-53.81, -53.279, -52.67, -51.748, -50.904, -50.685, -50.654", \
-            "-70.685, -70.123, -69.404, -68.217, -67.029, -66.592, -66.576" \
+            "-23.138, -22.741, -22.451, -21.772, -21.41, -21.055, -20.857", \
+            "-24.382, -23.98, -23.689, -23.051, -22.707, -22.383, -22.081", \
+            "-27.056, -26.673, -26.392, -25.747, -25.408, -25.039, -24.808", \
+            "-32.654, -32.252, -31.951, -31.303, -30.81, -30.622, -30.347", \
+            "-41.527, -41.084, -40.632, -39.87, -39.316, -39.095, -38.954", \
+            "-53.741, -53.266, -52.683, -51.794, -50.895, -50.667, -50.628", \
+            "-70.711, -70.121, -69.361, -68.241, -67.067, -66.58, -66.509" \
           );
         }
       }
@@ -207,13 +207,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.717, 38.529, 40.279, 45.185, 56.029, 73.592, 97.623", \
-            "39.264, 40.045, 41.857, 46.701, 57.514, 75.138, 99.201", \
-            "42.326, 43.045, 44.857, 49.764, 60.514, 78.17, 102.2", \
-            "47.498, 48.279, 49.998, 54.935, 65.685, 83.248, 107.25", \
-            "54.935, 55.654, 57.467, 62.373, 73.029, 90.592, 114.44", \
-            "65.185, 65.967, 67.779, 72.623, 83.185, 100.5, 124.25", \
-            "79.123, 79.842, 81.592, 86.498, 96.779, 113.87, 137.44" \
+            "37.717, 38.527, 40.248, 45.185, 55.948, 73.606, 97.708", \
+            "39.286, 40.054, 41.821, 46.71, 57.499, 75.136, 99.148", \
+            "42.274, 43.107, 44.825, 49.761, 60.501, 78.196, 102.24", \
+            "47.534, 48.299, 50.068, 54.98, 65.714, 83.32, 107.25", \
+            "54.953, 55.69, 57.433, 62.344, 73.029, 90.511, 114.43", \
+            "65.235, 65.948, 67.745, 72.6, 83.182, 100.52, 124.24", \
+            "79.085, 79.846, 81.605, 86.432, 96.732, 113.81, 137.43" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -237,13 +237,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.717, 38.529, 40.279, 45.185, 56.029, 73.592, 97.623", \
-            "39.264, 40.045, 41.857, 46.701, 57.514, 75.138, 99.201", \
-            "42.326, 43.045, 44.857, 49.764, 60.514, 78.17, 102.2", \
-            "47.498, 48.279, 49.998, 54.935, 65.685, 83.248, 107.25", \
-            "54.935, 55.654, 57.467, 62.373, 73.029, 90.592, 114.44", \
-            "65.185, 65.967, 67.779, 72.623, 83.185, 100.5, 124.25", \
-            "79.123, 79.842, 81.592, 86.498, 96.779, 113.87, 137.44" \
+            "37.717, 38.527, 40.248, 45.185, 55.948, 73.606, 97.708", \
+            "39.286, 40.054, 41.821, 46.71, 57.499, 75.136, 99.148", \
+            "42.274, 43.107, 44.825, 49.761, 60.501, 78.196, 102.24", \
+            "47.534, 48.299, 50.068, 54.98, 65.714, 83.32, 107.25", \
+            "54.953, 55.69, 57.433, 62.344, 73.029, 90.511, 114.43", \
+            "65.235, 65.948, 67.745, 72.6, 83.182, 100.52, 124.24", \
+            "79.085, 79.846, 81.605, 86.432, 96.732, 113.81, 137.43" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -269,26 +269,26 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.355, -34.605, -39.876, -50.438, -65.822, -85.458", \
-            "-33.106, -33.918, -36.168, -41.458, -51.958, -67.356, -87.001", \
-            "-36.105, -36.981, -39.168, -44.469, -54.938, -70.376, -90.001", \
-            "-41.293, -42.168, -44.356, -49.656, -60.043, -75.469, -95.02", \
-            "-48.73, -49.543, -51.793, -57.031, -67.356, -82.668, -102.17", \
-            "-58.981, -59.793, -62.043, -67.231, -77.376, -92.606, -111.94", \
-            "-72.793, -73.668, -75.855, -80.938, -90.793, -105.81, -124.94" \
+            "-31.543, -32.315, -34.568, -39.884, -50.44, -65.834, -85.455", \
+            "-33.041, -33.901, -36.169, -41.447, -51.952, -67.363, -87.018", \
+            "-36.036, -36.972, -39.125, -44.447, -54.903, -70.397, -90.018", \
+            "-41.262, -42.141, -44.314, -49.654, -60.052, -75.488, -95.018", \
+            "-48.686, -49.57, -51.766, -57.041, -67.356, -82.676, -102.17", \
+            "-58.947, -59.818, -62.052, -67.275, -77.39, -92.613, -111.93", \
+            "-72.753, -73.603, -75.775, -80.95, -90.794, -105.81, -124.96" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.605, -23.199, -22.871, -22.246, -21.902, -21.559, -21.308", \
-            "-24.808, -24.355, -24.058, -23.449, -23.074, -22.762, -22.543", \
-            "-27.059, -26.652, -26.402, -25.683, -25.34, -25.09, -24.84", \
-            "-31.558, -31.105, -30.809, -30.121, -29.746, -29.527, -29.309", \
-            "-38.73, -38.324, -37.84, -37.121, -36.59, -36.34, -36.246", \
-            "-49.137, -48.605, -48.152, -47.23, -46.465, -46.246, -46.121", \
-            "-63.98, -63.496, -62.855, -61.746, -60.558, -60.215, -60.199" \
+            "-23.605, -23.12, -22.879, -22.253, -21.915, -21.527, -21.332", \
+            "-24.813, -24.409, -24.126, -23.48, -23.148, -22.834, -22.524", \
+            "-26.994, -26.681, -26.401, -25.765, -25.43, -25.118, -24.809", \
+            "-31.564, -31.124, -30.85, -30.093, -29.817, -29.537, -29.278", \
+            "-38.753, -38.242, -37.812, -37.096, -36.577, -36.375, -36.264", \
+            "-49.131, -48.587, -48.075, -47.213, -46.452, -46.209, -46.137", \
+            "-64.051, -63.491, -62.842, -61.777, -60.551, -60.227, -60.117" \
           );
         }
       }
@@ -299,26 +299,26 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.355, -34.605, -39.876, -50.438, -65.822, -85.458", \
-            "-33.106, -33.918, -36.168, -41.458, -51.958, -67.356, -87.001", \
-            "-36.105, -36.981, -39.168, -44.469, -54.938, -70.376, -90.001", \
-            "-41.293, -42.168, -44.356, -49.656, -60.043, -75.469, -95.02", \
-            "-48.73, -49.543, -51.793, -57.031, -67.356, -82.668, -102.17", \
-            "-58.981, -59.793, -62.043, -67.231, -77.376, -92.606, -111.94", \
-            "-72.793, -73.668, -75.855, -80.938, -90.793, -105.81, -124.94" \
+            "-31.543, -32.315, -34.568, -39.884, -50.44, -65.834, -85.455", \
+            "-33.041, -33.901, -36.169, -41.447, -51.952, -67.363, -87.018", \
+            "-36.036, -36.972, -39.125, -44.447, -54.903, -70.397, -90.018", \
+            "-41.262, -42.141, -44.314, -49.654, -60.052, -75.488, -95.018", \
+            "-48.686, -49.57, -51.766, -57.041, -67.356, -82.676, -102.17", \
+            "-58.947, -59.818, -62.052, -67.275, -77.39, -92.613, -111.93", \
+            "-72.753, -73.603, -75.775, -80.95, -90.794, -105.81, -124.96" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.605, -23.199, -22.871, -22.246, -21.902, -21.559, -21.308", \
-            "-24.808, -24.355, -24.058, -23.449, -23.074, -22.762, -22.543", \
-            "-27.059, -26.652, -26.402, -25.683, -25.34, -25.09, -24.84", \
-            "-31.558, -31.105, -30.809, -30.121, -29.746, -29.527, -29.309", \
-            "-38.73, -38.324, -37.84, -37.121, -36.59, -36.34, -36.246", \
-            "-49.137, -48.605, -48.152, -47.23, -46.465, -46.246, -46.121", \
-            "-63.98, -63.496, -62.855, -61.746, -60.558, -60.215, -60.199" \
+            "-23.605, -23.12, -22.879, -22.253, -21.915, -21.527, -21.332", \
+            "-24.813, -24.409, -24.126, -23.48, -23.148, -22.834, -22.524", \
+            "-26.994, -26.681, -26.401, -25.765, -25.43, -25.118, -24.809", \
+            "-31.564, -31.124, -30.85, -30.093, -29.817, -29.537, -29.278", \
+            "-38.753, -38.242, -37.812, -37.096, -36.577, -36.375, -36.264", \
+            "-49.131, -48.587, -48.075, -47.213, -46.452, -46.209, -46.137", \
+            "-64.051, -63.491, -62.842, -61.777, -60.551, -60.227, -60.117" \
           );
         }
       }
@@ -341,7 +341,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.916, 20.478, 22.228, 26.478, 36.697, 51.197, 69.697" \
+            "19.916, 20.478, 22.213, 26.531, 36.666, 51.23, 69.691" \
           );
         }
       }
@@ -353,7 +353,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 29.606, 34.043, 44.137, 58.918, 77.512, 99.575" \
+            "27.543, 29.649, 34.086, 44.154, 58.948, 77.458, 99.528" \
           );
         }
       }
@@ -365,7 +365,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 29.668, 34.106, 44.293, 58.981, 77.575, 99.637" \
+            "27.543, 29.694, 34.097, 44.227, 59.046, 77.56, 99.624" \
           );
         }
       }
@@ -375,7 +375,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 29.668, 34.106, 44.293, 58.981, 77.575, 99.637" \
+            "27.543, 29.694, 34.097, 44.227, 59.046, 77.56, 99.624" \
           );
         }
       }

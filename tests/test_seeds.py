@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# test_seeds.py : column seeds from raw trial lines
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from olarcfinder import measure, seeds
+from olarcfinder.seeds import SeedError
+
+PS = 1e-12
+
+
+def trial(offset, passed, pushed, delay=0.0, phase=1.0, point=0.0):
+    return {"point": point, "phase": phase, "offset": offset * PS, "class": float(passed), "push": float(pushed),
+            "level": 0.0, "high": 0.7, "low": 0.0, "delay": delay * PS, "value": delay * PS,
+            "excess": (delay - 55) * PS if passed else -55 * PS, "ref": 50 * PS, "step": 2.0}
+
+
+# a push-out pass at 3 ps (55 ps), a captured push-out fail at 2.9 ps (56 ps), a pass-fail
+# capture at 2 ps and a miss at 1.9 ps: tau = (56 - 55) / ln((3 - 1.9) / (2.9 - 1.9)) = 10.492 ps
+POINT = [trial(100, 1, 1, 50, phase=0.0), trial(3.5, 1, 1, 54), trial(3.0, 1, 1, 55), trial(2.9, 1, 0, 56),
+         trial(2.0, 1, 0, 70, phase=2.0), trial(1.9, 0, 0, phase=2.0)]
+
+
+def test_seed_against_hand_values():
+    seed = seeds.point_seed(POINT, 0.0, "t")
+    assert seed.bound / PS == pytest.approx(3.0)
+    assert seed.gap / PS == pytest.approx(1.0)
+    assert seed.slope == pytest.approx(10.0)
+    assert seed.tau / PS == pytest.approx(1 / math.log(1.1), abs=0.001)
+    assert seed.tau / PS == pytest.approx(10.492, abs=0.001)
+
+
+def test_seed_does_not_depend_on_line_order():
+    assert seeds.point_seed(list(reversed(POINT)), 0.0, "t") == seeds.point_seed(POINT, 0.0, "t")
+
+
+def test_least_pass_and_greatest_fail_in_both_orders():
+    lines = [trial(2.0, 1, 0, 58, phase=2.0), trial(1.0, 0, 0, phase=2.0), trial(3.2, 1, 1, 54),
+             trial(3.0, 1, 1, 55), trial(2.8, 1, 0, 56), trial(2.9, 1, 0, 55.5)]
+    for order in (lines, list(reversed(lines))):
+        seed = seeds.point_seed(order, 0.0, "t")
+        assert seed.bound / PS == pytest.approx(3.0)
+        assert seed.slope == pytest.approx(0.5 / 0.1)
+
+
+def test_reference_and_pass_fail_trials_never_set_the_push_out_bound():
+    lines = POINT + [trial(2.5, 1, 1, 54, phase=2.0)]
+    assert seeds.point_seed(lines, 0.0, "t").bound / PS == pytest.approx(3.0)
+
+
+def test_tau_is_carried_where_no_fit_is_possible():
+    uncaptured = [trial(3.0, 1, 1, 55), trial(2.9, 0, 0)]
+    seed = seeds.point_seed(uncaptured, 7 * PS, "t")
+    assert (seed.tau, seed.slope) == (7 * PS, 0.0)
+    assert seed.gap == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("delay, fitted", [(55.0 + 0.0096, False), (55.0 + 0.0105, True)])
+def test_tau_limits(delay, fitted):
+    # a step of 0.01 ps in delay is the least the law is fitted on
+    lines = [trial(3.0, 1, 1, 55), trial(2.9, 1, 0, delay), trial(1.9, 0, 0, phase=2.0)]
+    seed = seeds.point_seed(lines, 7 * PS, "t")
+    assert (seed.tau != 7 * PS) == fitted
+
+
+def test_tau_outside_its_limits_is_not_taken():
+    # a delay step of 20 ps over ln(1.1) gives 210 ps, above the 100 ps limit
+    lines = [trial(3.0, 1, 1, 55), trial(2.9, 1, 0, 55 + 20), trial(1.9, 0, 0, phase=2.0)]
+    assert seeds.point_seed(lines, 7 * PS, "t").tau == 7 * PS
+
+
+def test_job_seeds_carry_tau_along_the_order():
+    first = [dict(line, point=0.0) for line in POINT]
+    second = [trial(4.0, 1, 1, 55, point=1.0), trial(3.9, 0, 0, point=1.0)]
+    closing = [{"point": float(index), "phase": "done", "trials": float(count)} for index, count in ((0, 6), (1, 2))]
+    found = seeds.job_seeds(first + second + closing, [0, 1], "t")
+    assert found[1].tau == found[0].tau
+    assert found[1].bound / PS == pytest.approx(4.0)
+
+
+def test_bisection_seed_is_the_pass_above_the_greatest_fail():
+    lines = [trial(100, 1, 1, 50, phase=0.0), trial(5, 1, 1, 54, phase=1.0), trial(-3, 0, 0, phase=2.0),
+             trial(2.05, 1, 1, 55, phase=3.0), trial(1.95, 1, 0, 57, phase=3.0), trial(1.0, 0, 0, phase=4.0)]
+    assert seeds.point_seed(lines, 0.0, "t", guided=False).bound / PS == pytest.approx(2.05)
+
+
+@pytest.mark.parametrize("broken, message", [
+    ({"offset": "x"}, "without a number for 'offset'"),
+    ({"excess": float("nan")}, "without a number for 'excess'"),
+    ({"class": 0.5}, "neither pass nor fail"),
+])
+def test_garbled_trial_line_fails(broken, message):
+    lines = [dict(POINT[2], **broken)] + POINT[3:]
+    with pytest.raises(SeedError, match=message):
+        seeds.point_seed(lines, 0.0, "t")
+
+
+def test_missing_point_or_bracket_fails():
+    closing = {"point": 0.0, "phase": "done", "trials": 6.0}
+    with pytest.raises(SeedError, match="point 1 has no trial lines"):
+        seeds.job_seeds(POINT + [closing], [0, 1], "t")
+    with pytest.raises(SeedError, match="no push-out fail"):
+        seeds.point_seed([trial(3.0, 1, 1, 55)], 0.0, "t")
+    with pytest.raises(SeedError, match="without a point"):
+        seeds.job_seeds([{"phase": 1.0, "offset": 0.0}], [0], "t")
+    with pytest.raises(SeedError, match="printed 5 trial lines where its closing line counts 6"):
+        seeds.job_seeds(POINT[:3] + POINT[4:] + [closing], [0], "t")
+
+
+# ---------------------------------------------------------------------------
+# second calculation: the deck's own carry against the seed read from its lines
+# ---------------------------------------------------------------------------
+class FixedWindow:
+    def window(self, slews, load):
+        return 300 * PS
+
+
+@pytest.mark.parametrize("load_index", [0, 4])
+def test_seed_matches_the_deck_carry(tmp_path, load_index):
+    from olarcfinder import arcs, characterize
+    setup = characterize.prepare("DFFHQNx1", "tt", tmp_path)
+    candidate = next(c for c in arcs.candidates(setup.discovery) if c.timing_type == "setup_rising")
+    row = measure.parts_of(setup, candidate)[0]
+    row.points = row.points[2:4]
+    found, result = measure.measure_search(setup, candidate, candidate.cases[0], FixedWindow(), True, load_index,
+                                           part=row)
+    done = {int(record["point"]): record for record in result.records if record["phase"] == "done"}
+    assert sorted(done) == [2, 3]
+    for index, seed in found["seeds"].items():
+        assert seed.bound == pytest.approx(done[index]["bound"], rel=1e-5)
+        assert seed.gap == pytest.approx(done[index]["gap"], rel=1e-4)
+        assert seed.slope == pytest.approx(done[index]["slope"], rel=1e-4)
+        assert seed.tau == pytest.approx(done[index]["tau"], rel=1e-4)
+
+
+def test_excursion_tau_is_fitted_in_volts():
+    # excursions of 70 and 80 mV at 3 and 2.9 ps, a miss at 1.9 ps: tau = 10 mV / ln(1.1) = 0.1049 V
+    lines = [{**trial(3.0, 1, 1), "excess": -0.030}, {**trial(2.9, 1, 0), "excess": -0.020}, trial(1.9, 0, 0, phase=2.0)]
+    assert seeds.point_seed(lines, 0.0, "t", criterion="excursion").tau == pytest.approx(0.01 / math.log(1.1))
+    assert seeds.point_seed(lines, 0.0, "t", criterion="delay").tau == 0.0

@@ -357,8 +357,8 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 68
      - With no verified fail yet, an estimate that stayed within 0.08 ps of the moving pass placed trial after trial 0.1 ps below it.
      - low
-     - Closing trials in a row with one side unverified step 0.1, 0.2 and 0.4 ps and so on, and the reach holds them as before.
-     - ``tests/test_guided.py::test_closing_steps_in_a_row_double_with_one_side_unverified``
+     - With one side unverified, the least step from the verified end is 0.1 ps for the first two trials and then doubles (0.2, 0.4 ps and so on), and the reach holds it as before (row 70).
+     - ``tests/test_guided.py::test_least_step_doubles_from_the_second_trial_with_one_side_unverified``
    * - 69
      - A search upwards from a fail with a reused reference that the far-pass end does not meet bisected towards that end until 60 trials were spent.
      - low

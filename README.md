@@ -131,7 +131,7 @@ The search steers by a law of the value that the criterion judges, fitted to the
 | First pass-fail trial | the push-out bound less the neighbour's gap, scaled by the neighbour's delay slope at its bound over this point's |
 | Estimate inside the verified bracket | the estimate, or 0.1 ps from the verified end when the estimate lies within 0.08 ps of it |
 | Estimate outside the bracket, or two trials that have not halved it | bisection of the bracket; a single closing trial before is exempt |
-| One side not yet verified | the estimate, held within a reach of 4 ps from the verified side that doubles each trial; closing trials in a row step 0.1, 0.2, 0.4 ps |
+| One side not yet verified | the estimate, held within a reach of 4 ps from the verified side that doubles each trial, and at least 0.1 ps from that side for the first two trials, then 0.2, 0.4 ps and so on; the law from one capture only while the last two captures rise towards the limit |
 | Point with no neighbour (the first of a row) | far-fail end, then bisection |
 
 A delay table's reference is the delay at the far-pass offset, run at every point. The decks can reuse a column's first reference down the column, as the plan proposed, but that branch is held off (`measure.REUSE_REFERENCE`). The reference drifts with the data slew, because the far-pass offset grows with it. On the RESETN recovery of DFFASRHQNx1 `when "D * SETN"` at 0.72 fF and 20 ps of clock slew it falls from 60.46 ps at 10 ps of RESETN slew to 60.17 ps at 320 ps, and a reused reference moved that table's bounds by up to 0.83 ps against seeded bisection. The holds of ICGx1 drift by 0.19 ps. An excursion table has no reference and checks its far-pass end only at the first point of a row. A point stops, and fails its job, after 8 doubled reaches or 60 trials. Every trial line names its phase (0 reference or far-pass check, 1 push-out, 2 pass-fail) and its step (0 reference, 1 first estimate, 2 law, 3 closing, 4 bisection, 5 reach, 6 far-fail end), with the law's value (`value`) and the reference it was judged against (`ref`).
@@ -182,4 +182,20 @@ A written point takes one search at each of the five search loads, and a recover
 
 The parts of `make check` that do not characterise were timed on the same machine. `make verify` on the library of the first guided run held 50 of 50 points in 2 min 51 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
 
-A clean `.ci/run` of commit ed2169e (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 55 min 58 s of wall time. Its tests took 2 min 03 s (465 passed), the sample about 27 minutes (77.5 transients per written point, 125 at worst), `make verify` held 50 of 50 points, `signoff run` ended SIGNOFF PASS with the three planted faults caught in 173 s, and the fine search of `make histograms` ran from an empty cache. That is inside the 60 minutes that the olarcfinder architecture allows CI on eight cores (section 10, Budgets). That run searched by seeded bisection, one job a table.
+A clean `.ci/run` of commit a2547b9 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 53 min 0 s of wall time and 368 CPU minutes. Its tests took 1 min 59 s (515 passed, and the one listed miss failed as listed), the sample 950 s for both cells in one pool (9.9 transients per search, 49.6 per written point and 125 at worst), `make cachecheck` 7.7 s with no cache miss for either planted patch, `make verify` held 50 of 50 points, `signoff run` ended SIGNOFF PASS with the rebuilt check held and the three planted faults caught in 253 s, and the fine search of `make histograms` ran from an empty cache (about 20 minutes). The table below gives the measured figure for each row of the budget in the olarcfinder architecture, section 10 (Budgets), on eight cores.
+
+| Item | Measured | Run |
+|---|---|---|
+| Install and unit tests | 2 min | clean `.ci/run` of a2547b9 |
+| CI sample, DFFHQNx1 and DHLx1 at TT, model-guided search, one pool | 15 min 50 s | the same |
+| DFFHQNx1 alone, model-guided, empty cache | 13 min 23 s, 98 CPU min | `python3 -m olarcfinder characterize DFFHQNx1 --root R --workers 8`, R empty |
+| DHLx1 alone, model-guided, empty cache | 8 min 56 s, 65 CPU min | the same for DHLx1 |
+| The same with seeded bisection, one pool | about 27 min | clean `.ci/run` of ed2169e; neither cell was timed alone at five loads |
+| Planted faults rebuilt from the cache (`make cachecheck`) | 8 s | clean `.ci/run` of a2547b9 |
+| Constraint direct runs, 50 points at seven loads | about 3 min | `make verify`, section 5 above |
+| `signoff run`, with its three planted faults | about 5 min | clean `.ci/run` of a2547b9 |
+| Fine search of `make histograms`, empty cache | about 20 min | the same |
+| Whole `.ci/run` | 53 min 0 s | the same |
+| Six cells at TT, `make release` | about 90 min (estimated, above) | the two release runs above |
+
+A clean `.ci/run` of commit ed2169e, before the model-guided search, passed in 55 min 58 s of wall time. Its sample took about 27 minutes by seeded bisection, one job a table (77.5 transients per written point, 125 at worst). Both runs are inside the 60 minutes that the architecture allows CI on eight cores.

@@ -3,10 +3,18 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-CELLS   ?= DFFHQNx1 DHLx1
-RELEASE  = DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1
+# corners whose release is committed; SS and FF join when their releases hold (signoff/pending)
+CORNERS  = tt
 BUILD   ?= build
 WORKERS ?= $(shell nproc)
+
+# CI characterises its sample at TT only; at SS and FF make lib merges the kept cells
+CELLS   ?= $(if $(filter tt,$(CORNER)),DFFHQNx1 DHLx1)
+
+# the combinational cells that time a path are characterised at TT only
+SEQUENTIAL    = DFFHQNx1 DFFLQNx2 DHLx1 DLLx2 ICGx1 DFFASRHQNx1
+COMBINATIONAL = BUFx2 INVx1 XOR2xp5
+RELEASE       = $(SEQUENTIAL) $(if $(filter tt,$(CORNER)),$(COMBINATIONAL))
 
 # cells of the release that this build does not characterise come from the committed files
 CELL_LIBS = $(foreach cell,$(CELLS),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib)
@@ -15,14 +23,16 @@ KEPT_LIBS = $(foreach cell,$(filter-out $(CELLS),$(RELEASE)),lib/$(CORNER)/cells
 # the load and side state that set each written constraint value, for the direct runs
 SETTERS   = $(CELL_LIBS:.lib=.setters.json) $(KEPT_LIBS:.lib=.setters.json)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
-SOURCES   = $(wildcard olarcfinder/*.py olarcfinder/decks/*.sp)
 
 # the sources that decide a written number; make release records their digest beside the kept cells
+# (the timed path's deck writes no table)
 MEASURING = $(sort $(foreach name,arcs bounds characterize classify confirm kit liberty libfile logic measure model \
-                     netlist runner seeds switch topology,olarcfinder/$(name).py) $(wildcard olarcfinder/decks/*.sp))
+                     netlist runner seeds switch topology,olarcfinder/$(name).py) \
+                     $(filter-out olarcfinder/decks/path.sp,$(wildcard olarcfinder/decks/*.sp)))
 DIGEST    = lib/$(CORNER)/cells/sources.sha256
 
-.PHONY: all install lib release kept check test sample cachecheck compare verify signoff histograms clean
+.PHONY: all install lib release kept corners corners-verify check test sample cachecheck compare verify path signoff \
+        histograms clean
 
 all: install lib
 
@@ -32,30 +42,49 @@ install:
 lib: $(LIBRARY)
 
 # one target a cell and corner, so a stopped build resumes from the cache
-$(BUILD)/lib/$(CORNER)/cells/%.lib: $(SOURCES)
+$(BUILD)/lib/$(CORNER)/cells/%.lib: $(MEASURING)
 	$(PYTHON) -m olarcfinder characterize $* --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 
+BUILT_NOTE = Made by make lib CORNER=$(CORNER): python3 -m olarcfinder characterize for $(CELLS), then this merge
 $(LIBRARY): $(CELL_LIBS) $(KEPT_LIBS)
 	$(PYTHON) -m olarcfinder.liberty merge --name olarcfinder_$(CORNER) -o $@ \
-	    --note "Made by make lib CORNER=$(CORNER): python3 -m olarcfinder characterize for $(CELLS), then this merge" \
+	    $(if $(CELLS),--note "$(BUILT_NOTE)") \
 	    $(if $(KEPT_LIBS),--note "$(filter-out $(CELLS),$(RELEASE)) taken from lib/$(CORNER)/cells as made by make release") \
 	    $^
 
-# every cell of the release, characterised in one pool and kept under lib/
+# every cell of the release, characterised in one pool and kept under lib/; the committed
+# library is then merged as CI merges it
+# The digest is taken before the run and checked after it, because a source edited while
+# the cells were measured would otherwise be recorded as the one that made them.
+STARTED = $(BUILD)/release_$(CORNER).sha256
 release:
+	mkdir -p $(BUILD)
+	cat $(MEASURING) | sha256sum | cut -d' ' -f1 > $(STARTED)
 	$(PYTHON) -m olarcfinder characterize $(RELEASE) --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
-	$(MAKE) lib CELLS="$(RELEASE)"
+	@test "$$(cat $(MEASURING) | sha256sum | cut -d' ' -f1)" = "$$(cat $(STARTED))" || \
+	    { echo "release: a source of MEASURING changed while the cells were measured; run make release again" >&2; exit 1; }
 	mkdir -p lib/$(CORNER)/cells
 	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib \
 	    $(BUILD)/lib/$(CORNER)/cells/$(cell).setters.json) lib/$(CORNER)/cells/
-	cat $(MEASURING) | sha256sum | cut -d' ' -f1 > $(DIGEST)
+	cp $(STARTED) $(DIGEST)
+	rm -f $(LIBRARY)
+	$(MAKE) lib
+	cp $(LIBRARY) lib/olarcfinder_$(CORNER).lib
 
-# the kept cells must come from the sources of this commit
+# the kept cells of every corner must come from the sources of this commit
+DIGESTS ?= $(foreach corner,$(CORNERS),lib/$(corner)/cells/sources.sha256)
 kept:
-	@test -f $(DIGEST) || { echo "kept: $(DIGEST) is missing; run make release" >&2; exit 1; }
-	@test "$$(cat $(MEASURING) | sha256sum | cut -d' ' -f1)" = "$$(cat $(DIGEST))" || \
-	    { echo "kept: lib/$(CORNER)/cells was made from other sources than $(MEASURING); run make release" >&2; exit 1; }
-	@echo "kept: lib/$(CORNER)/cells matches the sources"
+	@for digest in $(DIGESTS); do \
+	    test -f $$digest || { echo "kept: $$digest is missing; run make release for its corner" >&2; exit 1; }; \
+	    test "$$(cat $(MEASURING) | sha256sum | cut -d' ' -f1)" = "$$(cat $$digest)" || \
+	        { echo "kept: $$(dirname $$digest) was made from other sources than $(MEASURING); run make release for its corner" >&2; exit 1; }; \
+	    echo "kept: $$(dirname $$digest) matches the sources"; \
+	done
+
+# the libraries of the other corners, merged from their kept cells for signoff's rebuilt check
+OTHER_CORNERS = $(filter-out tt,$(CORNERS))
+corners:
+	for corner in $(OTHER_CORNERS); do $(MAKE) lib CORNER=$$corner || exit 1; done
 
 # tests/after_sample needs the sample's cache, so it runs after make sample
 test:
@@ -77,12 +106,21 @@ cachecheck:
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
+# DFFHQNx1, four BUFx2 and DFFHQNx1 timed in OpenSTA and in ngspice, within 10 %
+path: $(LIBRARY)
+	$(PYTHON) -m olarcfinder.path $(LIBRARY) --corner $(CORNER) --root $(BUILD)
+
 # written constraint values against direct runs 2 ps either side, at every index load
 verify: $(LIBRARY)
 	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
 	    --root $(BUILD) --workers $(WORKERS) --reports $(SETTERS)
 
-# error per arc class: delays and slews from the last signoff run, constraints from fine direct runs
+# the committed libraries of the other corners against direct runs, as verify does at TT
+corners-verify: corners
+	for corner in $(OTHER_CORNERS); do $(MAKE) verify CORNER=$$corner || exit 1; done
+
+# error per arc class: delays and slews from the last signoff run, constraints from fine direct
+# runs; a report, run after make signoff and kept out of CI for its 20 minutes of fine search
 FINE = $(BUILD)/verify/fine_$(CORNER).json
 $(FINE): $(LIBRARY) tests/cases/direct_runs.txt
 	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
@@ -93,10 +131,12 @@ histograms: $(FINE)
 	    --reference $(BUILD)/signoff/olarcfinder/models/reference.$(CORNER).csv --direct $(FINE) \
 	    --lib $(LIBRARY) --run "make histograms CORNER=$(CORNER)"
 
-signoff:
+signoff: corners
 	signoff run signoff/olarcfinder.toml
+	for corner in $(OTHER_CORNERS); do signoff run signoff/olarcfinder_$$corner.toml || exit 1; done
 
-check: install test kept sample cachecheck compare verify signoff histograms
+CHECK = install test kept sample cachecheck compare verify corners-verify path signoff
+check: $(CHECK)
 
 clean:
 	rm -rf $(BUILD)

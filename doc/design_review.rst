@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The full library with a blind search is about 13 hours of CPU, over one session.
      - medium
      - One make target per cell and corner, a cache that survives between sessions, and neighbour-seeded brackets.
-     - Per-cell targets in the ``Makefile``, and ``make release``. The six cells at TT took 66 min 37 s of wall time and 519 minutes of CPU from an empty cache on eight cores, and the CI run 23 min 58 s (README section 5). SS and FF are not built yet and stand in ``signoff/pending``.
+     - Per-cell targets in the ``Makefile``, ``make release`` at each corner, and the measured time of every target and of each corner's release in the budget document (``doc/budget.rst``), each figure with the run that made it.
    * - 12
      - A session keeps about 1.4 MB a trial, so a 49-point job grows past a gigabyte.
      - medium
@@ -399,6 +399,61 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - high
      - Every point runs its own reference. The decks' reuse branch is held off by ``measure.REUSE_REFERENCE`` rather than removed, so that the cache entries of every other part of this release still serve. It goes with the next change of the point template.
      - the comparison of ``reports/ci_sample_tt.md`` (six cells, no difference over 0.2 ps), ``tests/test_guided.py::test_every_point_runs_its_own_reference``
+   * - 77
+     - ``make release`` took the digest of the measuring sources after a run of up to 90 minutes, so a source edited while the cells were measured was recorded as the one that made them, and ``make kept`` then passed on cells from other code.
+     - medium
+     - The digest is taken before the run and compared after it, and the release stops without copying a cell when they differ.
+     - ``tests/test_kept.py::test_release_refuses_a_source_changed_while_it_ran``
+   * - 78
+     - An input whose sense depends on a side input would mix both of its edges in one table. On XOR2xp5, A rising raises Y with B low and lowers it with B high, so one ``non_unate`` table of A to Y would hold two different edges of A.
+     - medium
+     - An input whose side states give both senses is written as one unate arc per side state with its ``when``, as the kit does. An input with one sense is one arc, the worst over its sensitising side states.
+     - ``tests/test_arcs.py::test_exclusive_or_is_split_by_side_state``, ``::test_one_sense_over_side_states_is_the_worst_of_them`` (AO22x1), and signoff's arcs check on the four arcs of XOR2xp5
+   * - 79
+     - With the combinational class admitted, a cell whose output is undetermined for some input levels (DHLx1 under the planted loop-detection fault) would be characterised as combinational with an X in its function.
+     - high
+     - A combinational cell with any undetermined output is refused before confirmation, and it has no candidate arcs.
+     - ``tests/test_characterize.py::test_undetermined_combinational_cell_is_refused``, ``tests/test_arcs.py::test_undetermined_combinational_cell_has_no_arcs``, and the loop-detection fault of ``signoff run``
+   * - 80
+     - Yosys 0.69 prints a Liberty expression warning with no ``Warning:`` prefix (``unrecognised character # while parsing Liberty expression #D``), and under ``-q`` not at all, so a check that looks for the prefix misses it.
+     - medium
+     - Yosys runs without ``-q``, and the mapping fails when the closing count of warnings exceeds the distinct ``Warning:`` lines.
+     - ``tests/test_yosys.py::test_library_warning_fails`` (``tests/cases/yosys_warning.lib``), ``::test_warning_line_fails``
+   * - 81
+     - OpenSTA ignores a clock port's input transition on an ideal clock and times the launch at 0 ps of clock slew. The bare flop then gave 46 ps of clock to QN against 52 ps at the 20 ps slew of the ngspice run.
+     - medium
+     - The timed path sets the clock slew with ``set_clock_transition``.
+     - ``tests/test_path.py::test_arrival_by_hand``, which takes the flop's clock-to-output at 20 ps from the library's table
+   * - 82
+     - ``.ci/run`` read the target list from the ``Makefile`` and passed with an empty list when the file could not be read, so a broken Makefile gave a green CI.
+     - high
+     - The script stops when the list cannot be read or is empty.
+     - ``tests/test_ci.py::test_unreadable_or_empty_check_list_fails``
+   * - 83
+     - At a period of 250 ps the setup slack is about 127 ps, so its 10 % limit is about 12.7 ps, nearly twice the setup itself. A doubled, negated or zeroed DFFHQNx1 setup and BUFx2 tables with rise and fall swapped (arrival +8.0 ps) all passed.
+     - medium
+     - The setup of the capture D is held to ngspice's P_min less arrival within the 2 ps of the direct runs, and the arrival within the 5 % that signoff holds each arc of the path to.
+     - ``tests/test_path.py::test_doubled_setup_is_a_miss``, ``::test_swapped_buffer_edges_are_a_miss``, and ``make path`` in CI
+   * - 84
+     - A port that the cell drives and also reads back was taken for an input. HAxp5 was characterised with CON as an input, its arcs confirmed while the deck's source fought the cell's own driver, and A to SN written negative_unate where the kit has SN non-unate in A.
+     - medium
+     - A cell with such a port is refused with the port's name. Multi-output combinational cells are not characterised.
+     - ``tests/test_characterize.py::test_output_read_back_inside_the_cell_is_refused``
+   * - 85
+     - The TT digest had been taken before the last edits of three measuring sources, and the SS release was running the old recipe, which takes its digest at the end.
+     - medium
+     - TT and SS were released again from the cache after the last edit of a measuring source, and ``make kept`` checks every committed corner in CI.
+     - ``make kept`` in ``make check``
+   * - 86
+     - The README and ``signoff/pending`` still described six cells at TT only, and listed the corners, the counter and the timed path as not built.
+     - low
+     - Both were brought up to date with this change.
+     - this change
+   * - 87
+     - At SS two constraint values are more than 2 ps optimistic between grid points, where TT held. The ENA hold of ICGx1 (fall, SE low) at 30 and 70 ps is written -37.90 ps against a direct bound of -35.86 ps at 0.72 fF, and the SETN pulse width of DFFASRHQNx1 ``when "!CLK * D * RESETN"`` at 250 ps is written 124.10 ps against 126.46 ps at 2.88 fF. Both tables bend more between the kit's slew points at 0.63 V than at 0.70 V.
+     - high
+     - Not fixed in this change. The SS corner is left out of the release and listed with both figures. A table whose bound bends between grid points needs its grid values raised until the interpolation covers a point searched between them, or more index points.
+     - ``make verify CORNER=ss`` (48 of 50 points) and ``python3 -m olarcfinder.verify ... --corner ss --fine`` on the two points, the ``brief:corner:ss`` row of ``signoff/pending``
 
 2. Not changed
 --------------

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from itertools import product
 
 from . import logic, topology
-from .classify import CLOCK_GATE, FLIP_FLOP, LATCH, active_level
+from .classify import CLOCK_GATE, COMBINATIONAL, FLIP_FLOP, LATCH, active_level
 from .switch import HIGH, LOW
 
 RISE, FALL = "rise", "fall"
@@ -120,6 +120,8 @@ def candidates(discovery):
             return _latch(discovery) + _asynchronous(discovery)
         if discovery.kind == CLOCK_GATE:
             return _clock_gate(discovery)
+        if discovery.kind == COMBINATIONAL and not discovery.notes:
+            return _combinational(discovery)
     except ArcError as error:
         raise ArcError(f"{discovery.cell.name}: no stimulus for the {discovery.kind} arcs: {error}") from None
     return []
@@ -538,3 +540,55 @@ def _clock_gate(d):
     arc = Candidate(clock, clock, "min_pulse_width", kind="mpw", required=False)
     result += _with_conditions(levels, arc, list(data), pulse_cases)
     return result
+
+
+# ---------------------------------------------------------------------------
+# Combinational cell
+# ---------------------------------------------------------------------------
+def _combinational(d):
+    """Every input to every output, one arc for each sense that the side inputs allow.
+
+    An input whose side levels give one sense is a single arc, the worst over those levels.
+    An input that is positive under some side levels and negative under others is split
+    by `when`, one unate arc per side state, as a non_unate table would mix both edges.
+    """
+    inputs = d.cell.inputs
+    result = []
+    for output in d.outputs:
+        function = d.functions[output]
+        for pin in inputs:
+            side = [p for p in inputs if p != pin]
+            by_sense = {}
+            for levels in product((0, 1), repeat=len(side)):
+                full = dict(zip(side, levels))
+                low = _evaluate(function, inputs, [0 if n == pin else full[n] for n in inputs])
+                high = _evaluate(function, inputs, [1 if n == pin else full[n] for n in inputs])
+                if low != high:
+                    by_sense.setdefault("positive_unate" if high > low else "negative_unate", []).append(full)
+
+            def cases(full, sense):
+                found = []
+                for final in (1, 0):
+                    before = final if sense == "negative_unate" else 1 - final
+                    found.append(Case(_edge(final), {**full, pin: before}, 1 - final, final, _edge(1 - before),
+                                      delay_from=(pin, _edge(1 - before))))
+                return found
+
+            if len(by_sense) == 1:
+                ((sense, fulls),) = by_sense.items()
+                arc = Candidate(output, pin, "combinational", sense, kind="delay")
+                if len(fulls) == 1:
+                    arc.cases = cases(fulls[0], sense)
+                    result.append(arc)
+                    continue
+                runs = [Candidate(output, pin, "combinational", sense, when_text(full, side), "delay",
+                                  cases=cases(full, sense), internal=True) for full in fulls]
+                arc.worst_of = runs
+                result += runs + [arc]
+                continue
+            for sense, fulls in sorted(by_sense.items(), reverse=True):
+                for full in fulls:
+                    result.append(Candidate(output, pin, "combinational", sense, when_text(full, side), "delay",
+                                            cases=cases(full, sense)))
+    return result
+

@@ -90,7 +90,7 @@ def pick_points(records, indices, timing_type, where):
         if end["phase"] != "done":
             raise BoundError(f"{where}: point {index} stopped after {int(end['trials'])} trials "
                              f"and {int(end.get('widened', 0))} widenings without a bracket")
-        # a guided trial line names the reference it was judged against, which a column can reuse
+        # a guided trial line names the reference it was judged against
         reference = [t["ref"] for t in point if "ref" in t] or [t["delay"] for t in point if t["phase"] == 0]
         picked[index] = {
             "pushout": boundary(point, CRITERIA["pushout"], f"{where} point {index}"),

@@ -13,7 +13,7 @@ from . import arcs, classify, confirm, kit, liberty, libfile, measure, netlist, 
 from .model import Arc, CellModel, Pin, Table
 
 
-MEASURED_KINDS = (classify.FLIP_FLOP, classify.LATCH, classify.CLOCK_GATE)
+MEASURED_KINDS = (classify.FLIP_FLOP, classify.LATCH, classify.CLOCK_GATE, classify.COMBINATIONAL)
 
 
 class CharacterisationError(Exception):
@@ -70,8 +70,16 @@ class Confirmation:
 
 def prepare(name, corner_name, root, pushout=0.10, flavour="R", path=None, kinds=MEASURED_KINDS):
     cell = netlist.read_cell(name, path=path, flavour=flavour)
+
+    # A port that the cell drives and also reads back (CON of HAxp5) would be taken for an
+    # input, and its source would fight the cell's own driver.
+    driven = {t.drain for t in cell.transistors} | {t.source for t in cell.transistors}
+    both = [port for port in cell.inputs if port in driven]
+    if both:
+        raise CharacterisationError(f"{cell.name}: port {', '.join(both)} is driven by the cell and also drives "
+                                    f"a gate inside it; an output read back inside the cell is not characterised")
     discovery = classify.discover(cell)
-    if discovery.kind not in kinds:
+    if discovery.kind not in kinds or (discovery.kind == classify.COMBINATIONAL and discovery.notes):
         known = "; ".join(discovery.notes) or f"the {discovery.kind} class is not characterised yet"
         raise CharacterisationError(f"{cell.name}: classed {discovery.kind}; {known}")
     corner = kit.corner(corner_name, kit.flavour_of(cell.name, flavour))

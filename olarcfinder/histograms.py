@@ -321,20 +321,20 @@ def _liberty_note(inputs, lib_path):
 # Delays and slews against the kit
 # ---------------------------------------------------------------------------
 def read_reference(path):
-    """Delay and slew figures against the kit's tables, and the count of constraint rows left out."""
+    """Delay and slew figures against the kit's tables, and the constraint rows as (own, kit) pairs."""
     reader = csv.reader(io.StringIO(_text(path, "the kit comparison")))
     head = next(reader)
     if head != REFERENCE_COLUMNS:
         raise HistogramError(f"{path}:1: columns are {','.join(head)}, expected {','.join(REFERENCE_COLUMNS)}")
 
-    figures, constraints = [], 0
+    figures, constraints = [], []
     for row in reader:
         where = f"{path}:{reader.line_num}"
         if len(row) != len(REFERENCE_COLUMNS):
             raise HistogramError(f"{where}: {len(row)} fields, expected {len(REFERENCE_COLUMNS)}")
         cell, arc, kind, table, index, own, kit_value = row
         if table in CONSTRAINT_TABLES:
-            constraints += 1
+            constraints.append((_float(own, where, "own_ps"), _float(kit_value, where, "kit_ps")))
             continue
         if table not in KIT_TABLES:
             raise HistogramError(f"{where}: table '{table}' is neither a delay, a slew nor a constraint table")
@@ -348,6 +348,23 @@ def read_reference(path):
     if not figures:
         raise HistogramError(f"{path}: no delay or slew row")
     return figures, constraints
+
+
+def kit_medians(figures, constraints):
+    """Median absolute error against the kit, in percent, for each kind of table.
+
+    Delays and slews together give the figure that signoff's reference check judges.
+    A constraint whose kit value is zero has no percent error and is left out.
+    """
+    kinds = {"delay": [], "slew": []}
+    for figure in figures:
+        kinds[figure.group.rsplit(" ", 1)[1]].append(abs(figure.error))
+    medians = {kind: statistics.median(errors) for kind, errors in kinds.items() if errors}
+    medians["delay and slew"] = statistics.median(kinds["delay"] + kinds["slew"])
+    ratios = [abs(own - kit_value) / abs(kit_value) * 100 for own, kit_value in constraints if kit_value]
+    if ratios:
+        medians["constraint"] = statistics.median(ratios)
+    return medians, len(ratios)
 
 
 def _float(text, where, column):
@@ -523,9 +540,18 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
         paragraphs = [f"The figures are the delay and slew rows of `{reference}`, one for each table entry. "
                       f"The error is (own - kit) / kit × 100 %, so a positive error is a table slower "
                       f"than the kit's."]
+        medians, counted = kit_medians(figures, constraints)
         if constraints:
-            paragraphs.append(f"The file's {constraints} constraint rows are left out, because a percent error "
-                              f"is meaningless for constraints that lie near zero.")
+            paragraphs.append(f"The file's {len(constraints)} constraint rows are left out of the histograms, because a percent "
+                              f"error is meaningless for constraints that lie near zero.")
+        parts = [f"{medians[kind]:.2f} % for {kind}s" for kind in ("delay", "slew") if kind in medians]
+        line = (f"The median of the absolute error is {' and '.join(parts)}, and "
+                f"{medians['delay and slew']:.2f} % for both together, the figure that signoff's reference "
+                f"check judges.")
+        if "constraint" in medians:
+            line += (f" Over the {counted} constraint rows whose kit value is not zero it is "
+                     f"{medians['constraint']:.2f} %.")
+        paragraphs.append(line)
         sections.append(("Delay and slew against the kit", paragraphs, figures, PERCENT, None))
 
     if direct:

@@ -308,6 +308,14 @@ def _storage_lines(cell):
     return lines
 
 
+def _combinational(cell):
+    """True for a cell with no storage: a function on every output and combinational arcs only."""
+    outputs = [pin for pin in cell.pins if pin.direction == "output"]
+    return bool(outputs) and all(pin.function for pin in outputs) \
+        and not any(pin.direction == "internal" for pin in cell.pins) \
+        and all(arc.timing_type == "combinational" for arc in cell.arcs)
+
+
 def cell_text(cell, header):
     names = [pin.name for pin in cell.pins]
     if len(set(names)) != len(names):
@@ -336,7 +344,8 @@ def cell_text(cell, header):
              "}"]
     for pin in ports:
         body += _pin_lines(cell, pin, header)
-    body += _storage_lines(cell)
+    if cell.group is not None or not _combinational(cell):
+        body += _storage_lines(cell)
 
     # internal pins after the statetable, as in the kit
     for pin in internal:

@@ -337,7 +337,12 @@ def serpentine(rows, columns):
 def delay_deck(setup, arc, case, points):
     cell, header = setup.cell, setup.header
     output = arc.pin
-    start = clock_in(setup.discovery, case)
+
+    # a cell with no storage starts at its operating point, as a held start does
+    if setup.discovery.kind == classify.COMBINATIONAL:
+        start = held(setup.discovery, case)
+    else:
+        start = clock_in(setup.discovery, case)
     moving = {arc.related_pin: lambda level, prior: _source(arc.related_pin, level, prior + [("tedge", "slew")])}
     sources = _stimulus(cell, case, start, moving)
     rise = case.table == "rise"
@@ -505,7 +510,6 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index
     else:
         measure = "let const.delay = 0"
 
-
     blocks = []
     load = header.delay_loads[load_index]
     step = (DECKS / "guided_step.sp").read_text().rstrip("\n")
@@ -546,8 +550,9 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index
 
 def carry(guided, seed=None, part=None, criterion="delay"):
     """Control-block lines that start a session's chain, empty or from a first-row seed."""
-    lines = [f"let seed = {seconds(seed.bound) if seed and not guided else 0}",
-             f"let haveseed = {int(bool(seed) and not guided)}"]
+    if seed and not guided:
+        raise MeasureError("a first-row seed is carried by the guided search only")
+    lines = ["let seed = 0", "let haveseed = 0"]
     if not guided:
         return "\n".join(lines)
     first = part.first_slew if seed else 0
@@ -653,7 +658,7 @@ def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLO
              "max_step": max_step, "seeds": {}}
     if part.name == "row" and arc.kind != "mpw":
         try:
-            found["seeds"] = seeds.job_seeds(result.records, order, where, True, case.criterion)
+            found["seeds"] = seeds.job_seeds(result.records, order, where, case.criterion)
         except seeds.SeedError as error:
             raise MeasureError(str(error)) from None
     return found, result

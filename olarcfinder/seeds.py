@@ -10,8 +10,8 @@ from . import bounds
 # delay in seconds and an excursion in volts
 LIMITS = {"delay": (0.1e-12, 100e-12, 0.01e-12), "excursion": (0.1e-3, 1.0, 0.1e-3)}
 
-# phases that search the push-out bound: the guided deck has one, seeded bisection three
-PUSHOUT_PHASES = {True: (1.0,), False: (1.0, 2.0, 3.0)}
+# the guided deck's phase that searches the push-out bound
+PUSHOUT_PHASE = 1.0
 
 
 class SeedError(Exception):
@@ -34,7 +34,7 @@ def _number(record, key, where):
     return value
 
 
-def point_seed(trials, tau_before, where, guided=True, criterion="delay"):
+def point_seed(trials, tau_before, where, criterion="delay"):
     """Seed from one point's trial lines: its last verified push-out pass and fail, its
     pass-fail fail, and tau fitted through them, or `tau_before` where no fit is possible.
     The law's value is the delay or the excursion that the criterion judges, read as its
@@ -53,9 +53,9 @@ def point_seed(trials, tau_before, where, guided=True, criterion="delay"):
             captured.append(offset)
         else:
             missed.append(offset)
-        if record.get("phase") in PUSHOUT_PHASES[guided]:
+        if record.get("phase") == PUSHOUT_PHASE:
             pushed = _number(record, "push", where)
-            value = _number(record, "excess" if guided else "delay", where)
+            value = _number(record, "excess", where)
             searched.append((offset, pushed, value))
     passes = [(offset, delay) for offset, pushed, delay in searched if pushed == 1.0]
     fails = [(offset, delay) for offset, pushed, delay in searched if pushed != 1.0]
@@ -63,11 +63,6 @@ def point_seed(trials, tau_before, where, guided=True, criterion="delay"):
         raise SeedError(f"{where}: no {'push-out pass' if not passes else 'push-out fail'} to seed from")
     high, high_delay = min(passes)
     low, low_delay = max(fails)
-    if not guided:
-        above = [offset for offset, _ in passes if offset > low]
-        if not above:
-            raise SeedError(f"{where}: no push-out pass above the fail at {low:.4g} s")
-        return Seed(min(above), 0.0, 0.0, tau_before)
     if not captured:
         raise SeedError(f"{where}: no captured trial to seed from")
 
@@ -84,7 +79,7 @@ def point_seed(trials, tau_before, where, guided=True, criterion="delay"):
     return Seed(high, gap, slope, tau)
 
 
-def job_seeds(records, order, where, guided=True, criterion="delay"):
+def job_seeds(records, order, where, criterion="delay"):
     """Seed of every point of one job, tau carried along `order` as the deck carries it."""
     try:
         trials, _, _ = bounds.point_lines(records, where)
@@ -94,6 +89,6 @@ def job_seeds(records, order, where, guided=True, criterion="delay"):
     for index in order:
         if index not in trials:
             raise SeedError(f"{where}: point {index} has no trial lines")
-        seed = point_seed(trials[index], tau, f"{where} point {index}", guided, criterion)
+        seed = point_seed(trials[index], tau, f"{where} point {index}", criterion)
         seeds[index], tau = seed, seed.tau
     return seeds

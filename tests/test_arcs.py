@@ -205,3 +205,48 @@ def test_negative_edge_gate_arcs_confirm(tmp_path):
     assert found.rejected == []
     assert {c.timing_type for c in found.confirmed} == {"combinational", "setup_falling", "hold_falling",
                                                         "min_pulse_width"}
+
+
+# ---------------------------------------------------------------------------
+# Combinational cells
+# ---------------------------------------------------------------------------
+def arc_set(name):
+    return sorted((c.pin, c.related_pin, c.timing_type, c.timing_sense, c.when, c.internal)
+                  for c in candidates(name))
+
+
+def test_buffer_and_inverter_arcs():
+    assert arc_set("BUFx2") == [("Y", "A", "combinational", "positive_unate", "", False)]
+    assert arc_set("INVx1") == [("Y", "A", "combinational", "negative_unate", "", False)]
+
+
+def test_inverter_cases_move_the_input_against_the_output():
+    (inverter,) = candidates("INVx1")
+    rise, fall = case(inverter, "rise"), case(inverter, "fall")
+    assert (rise.inputs, rise.related_edge, rise.output_start, rise.output_final) == ({"A": 1}, "fall", 0, 1)
+    assert (fall.inputs, fall.related_edge, fall.output_start, fall.output_final) == ({"A": 0}, "rise", 1, 0)
+    assert rise.delay_from == ("A", "fall")
+
+
+def test_exclusive_or_is_split_by_side_state():
+    assert arc_set("XOR2xp5") == [("Y", "A", "combinational", "negative_unate", "B",  False),
+                                  ("Y", "A", "combinational", "positive_unate", "!B", False),
+                                  ("Y", "B", "combinational", "negative_unate", "A",  False),
+                                  ("Y", "B", "combinational", "positive_unate", "!A", False)]
+    (falling,) = [c for c in candidates("XOR2xp5") if c.related_pin == "A" and c.when == "B"]
+    rise = case(falling, "rise")
+    assert rise.inputs == {"A": 1, "B": 1} and rise.related_edge == "fall"
+
+
+def test_one_sense_over_side_states_is_the_worst_of_them():
+    found = [c for c in candidates("AO22x1") if c.related_pin == "A1"]
+    (worst,) = [c for c in found if not c.internal]
+    assert (worst.when, worst.timing_sense) == ("", "positive_unate")
+    assert sorted(member.when for member in worst.worst_of) == ["A2 * !B2 * !B1", "A2 * !B2 * B1", "A2 * B2 * !B1"]
+    assert all(member.internal and member.cases for member in worst.worst_of)
+
+
+def test_undetermined_combinational_cell_has_no_arcs():
+    found = classify.discover(netlist.read_cell("BUFx2"))
+    found.notes.append("Y undetermined for some input levels")
+    assert arcs.candidates(found) == []

@@ -263,3 +263,28 @@ def test_a_column_without_a_seed_fails():
     with pytest.raises(CharacterisationError, match="no seed for column2"):
         columns_after_rows([("setup", "first", Search("arc", "case", 0, "clocked"), parts)],
                            [JobResult(True, {"seeds": {0: "seed"}})])
+
+
+def test_undetermined_combinational_cell_is_refused(monkeypatch, tmp_path):
+    from olarcfinder import classify
+    discover = classify.discover
+
+    def undetermined(cell):
+        found = discover(cell)
+        found.notes.append("Y undetermined for some input levels")
+        return found
+
+    monkeypatch.setattr(classify, "discover", undetermined)
+    with pytest.raises(CharacterisationError, match="BUFx2_ASAP7_75t_R: classed combinational; Y undetermined"):
+        characterize.prepare("BUFx2", "tt", tmp_path)
+
+
+def test_combinational_cell_is_prepared(tmp_path):
+    setup = characterize.prepare("XOR2xp5", "tt", tmp_path)
+    assert setup.discovery.kind == "combinational" and setup.discovery.functions == {"Y": "(!A * B) + (A * !B)"}
+
+
+def test_output_read_back_inside_the_cell_is_refused(tmp_path):
+    with pytest.raises(CharacterisationError, match="HAxp5_ASAP7_75t_R: port CON is driven by the cell and also"):
+        characterize.prepare("HAxp5", "tt", tmp_path)
+

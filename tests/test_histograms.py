@@ -150,7 +150,12 @@ def test_signoff_error_takes_the_largest_ngspice_value():
 
 def test_reference_error_and_left_out_constraints():
     figures, constraints = histograms.read_reference(REFERENCE)
-    assert constraints == 2
+    assert constraints == [(5.0, 0.0), (20.0, 25.0)]
+    medians, counted = histograms.kit_medians(figures, constraints)
+
+    # delays 10, 1 and 0 %, one slew 5 %, the one constraint with a kit value (20 - 25) / 25
+    assert medians == pytest.approx({"delay": 1.0, "slew": 5.0, "delay and slew": 3.0, "constraint": 20.0})
+    assert counted == 1
     figures = by_name(figures)
 
     # (33 - 30) / 30 = +10 %
@@ -204,7 +209,10 @@ def test_report_of_all_three_inputs(tmp_path, capsys):
         assert heading in text
     assert "worst   -5.00 %  DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/rise" in text
     assert "worst   +10.00 %  DFFHQNx1_ASAP7_75t_R CLK-QN cell_rise [0 0]" in text
-    assert "The file's 2 constraint rows are left out" in text
+    assert "The file's 2 constraint rows are left out of the histograms" in text
+    assert ("The median of the absolute error is 1.00 % for delays and 5.00 % for slews, and 3.00 % for both "
+            "together, the figure that signoff's reference check judges. Over the 1 constraint rows whose kit "
+            "value is not zero it is 20.00 %.") in text
     assert "The two values differ in 1 of the 4 figures, by at most 10 ps." in text
 
 

@@ -82,6 +82,16 @@ def clock_gate(header, name="TESTICG"):
     return model.CellModel(name, 0.26, pins, arcs, group, {"clock_gating_integrated_cell": "latch_posedge_precontrol"})
 
 
+def exclusive_or(header, name="TESTXOR"):
+    pins = [model.Pin("A", "input", 0.5, 0.52, 0.48), model.Pin("B", "input", 0.6, 0.61, 0.59),
+            model.Pin("Y", "output", function="(!A * B) + (A * !B)")]
+    arcs = [model.Arc("Y", "A", "combinational", "positive_unate", "!B", tables=delay_tables(header)),
+            model.Arc("Y", "A", "combinational", "negative_unate", "B", tables=delay_tables(header)),
+            model.Arc("Y", "B", "combinational", "positive_unate", "!A", tables=delay_tables(header)),
+            model.Arc("Y", "B", "combinational", "negative_unate", "A", tables=delay_tables(header))]
+    return model.CellModel(name, 0.087, pins, arcs, None)
+
+
 def write_cell_library(path, header, *names, build=flop):
     texts = [liberty.cell_text(build(header, name), header) for name in names]
     path.write_text(liberty.library_text(NAME, header, texts, ["Written by the olarcfinder tests"]))
@@ -152,7 +162,12 @@ def test_opensta_reads_clock_gate(tmp_path, header):
     assert "IQ internal" in output and "combinational" in output and "setup" in output, output
 
 
-@pytest.mark.parametrize("cell, build", [("TESTDFF", flop), ("TESTICG", clock_gate)])
+def test_opensta_reads_combinational_cell(tmp_path, header):
+    output = read_with_opensta(tmp_path, header, "TESTXOR", exclusive_or)
+    assert "combinational" in output, output
+
+
+@pytest.mark.parametrize("cell, build", [("TESTDFF", flop), ("TESTICG", clock_gate), ("TESTXOR", exclusive_or)])
 def test_yosys_reads_without_warning(tmp_path, header, cell, build):
     path = write_cell_library(tmp_path / "one.lib", header, cell, build=build)
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
@@ -192,6 +207,29 @@ def test_bad_cell_fails(header, change, message):
     cell = flop(header)
     change(cell)
     with pytest.raises(libfile.LibertyError, match=message):
+        liberty.cell_text(cell, header)
+
+
+def test_combinational_cell_has_no_storage_group(header):
+    text = liberty.cell_text(exclusive_or(header), header)
+    assert 'function : "(!A * B) + (A * !B)";' in text
+    assert text.count('when : "') == 4
+    assert "ff (" not in text and "latch (" not in text and "statetable" not in text
+
+
+def clocked_arc(cell, header):
+    cell.arcs.append(model.Arc("Y", "A", "rising_edge", "non_unate", tables=delay_tables(header)))
+
+
+def no_function(cell, header):
+    cell.pins[2].function = ""
+
+
+@pytest.mark.parametrize("change", [clocked_arc, no_function])
+def test_cell_without_group_needs_a_function_and_combinational_arcs(header, change):
+    cell = exclusive_or(header)
+    change(cell, header)
+    with pytest.raises(libfile.LibertyError, match="storage group must be ff, latch or statetable, not None"):
         liberty.cell_text(cell, header)
 
 

@@ -80,10 +80,10 @@ def test_job_seeds_carry_tau_along_the_order():
     assert found[1].bound / PS == pytest.approx(4.0)
 
 
-def test_bisection_seed_is_the_pass_above_the_greatest_fail():
-    lines = [trial(100, 1, 1, 50, phase=0.0), trial(5, 1, 1, 54, phase=1.0), trial(-3, 0, 0, phase=2.0),
-             trial(2.05, 1, 1, 55, phase=3.0), trial(1.95, 1, 0, 57, phase=3.0), trial(1.0, 0, 0, phase=4.0)]
-    assert seeds.point_seed(lines, 0.0, "t", guided=False).bound / PS == pytest.approx(2.05)
+def test_only_the_pushout_phase_sets_the_bracket():
+    # a pass-fail trial (phase 2) flagged as a push-out pass below the bracket is not read as one
+    lines = POINT + [trial(0.5, 0, 1, 55, phase=2.0)]
+    assert seeds.point_seed(lines, 0.0, "t") == seeds.point_seed(POINT, 0.0, "t")
 
 
 @pytest.mark.parametrize("broken, message", [

@@ -1,0 +1,87 @@
+Budget
+======
+
+1. Continuous integration
+-------------------------
+
+CI must finish within 60 minutes from an empty cache on the eight-core machine that runs it. The olarcfinder architecture, section 10 (Budgets), planned each part of CI as a count of transients and a time on two cores. The table below replaces each planned row with the figure measured on the eight-core machine. Every figure names the run that made it. A run marked as loaded shared the machine with a release characterisation, so its wall time is longer than it would be alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 26 26
+
+   * - Item
+     - Plan (two cores)
+     - Measured (eight cores)
+     - Run
+   * - Install and unit tests
+     - 3 min
+     - 1 min 59 s for 515 tests, and 2 min 49 s for the 576 tests of release 0.2
+     - the clean ``.ci/run`` of commit a2547b9, and ``python3 -m pytest -q tests --ignore=tests/after_sample`` in the working tree of release 0.2 on 2026-12-20
+   * - Discovery and confirmation, six cells
+     - about 300 transients, 1 min
+     - 66 confirming transients, 25.8 s of wall time and 79 s of CPU
+     - ``python3 -m olarcfinder compare --all --root R --workers 8`` with R empty, on 2026-12-20, loaded
+   * - CI sample, DFFHQNx1 and DHLx1 at TT, full tables
+     - 10,700 transients, 22 min (blind), 5,000 and 11 min (neighbour-seeded)
+     - 950 s, 9.9 transients a search over 2170 searches at five loads, model-guided in row and column jobs
+     - the sample of the clean ``.ci/run`` of commit a2547b9 (the sample and its method are unchanged since)
+   * - Constraint direct runs, fixed points
+     - 400 transients, 1 min
+     - 50 points at seven loads: 2 min 51 s at TT, and 7 min 36 s of wall time and 52 CPU minutes at SS
+     - ``make verify`` on the library of the first guided TT release (README section 5), and ``make verify CORNER=ss`` on 2026-12-20 on the SS release
+   * - Timed path and Yosys mapping
+     - 50 transients, 1 min
+     - 26 ngspice runs of the path, 88 s from an empty cache on one worker, and the counter mapping of ``tests/test_yosys.py`` in about 2 s
+     - ``python3 -m olarcfinder.path lib/olarcfinder_tt.lib --corner tt --root R`` with R empty on 2026-12-20, loaded
+   * - ``signoff run``, library checks
+     - 2 min
+     - TT, nine cells: rebuilt, liberty, reference, logic and arcs in about 52 s of check time. SS, six cells: 51 s for the whole run
+     - ``signoff run signoff/olarcfinder.toml`` and ``signoff run signoff/olarcfinder_ss.toml`` on 2026-12-20 in the working tree of release 0.2, loaded
+   * - Faults 1 to 3 (command on one point of each kind, rebuild from cache, discovery only)
+     - 3 min
+     - 387 s for the three, loaded, against 253 s in the clean ``.ci/run`` of commit a2547b9. Most of it is the direct runs of fault 2
+     - the same run of ``signoff/olarcfinder.toml``
+   * - Planted Python faults rebuilt from the sample's cache (``make cachecheck``)
+     - not planned
+     - 7.7 s, no cache miss
+     - the clean ``.ci/run`` of commit a2547b9
+   * - Whole ``.ci/run``
+     - 60 min
+     - 53 min 0 s and 368 CPU minutes for commit a2547b9, of which the fine search of ``make histograms`` took about 20 minutes
+     - the clean ``.ci/run`` of commit a2547b9
+
+The fine search of ``make histograms`` took about 20 minutes of the clean ``.ci/run`` of commit a2547b9. It prints a report and judges nothing, so it was taken out of ``make check`` when the direct runs at SS and FF came in, and it runs after ``make signoff`` where a report is wanted.
+
+2. Releases
+-----------
+
+Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the cache that earlier runs left. The table below gives the measured cost of each corner from an empty cache for its constraint searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 24 26
+
+   * - Corner
+     - Wall time and CPU
+     - Jobs
+     - Run
+   * - TT
+     - 85 min 53 s and 678 CPU minutes for the six sequential cells. A clean run of the final method is estimated at about 90 minutes. BUFx2, INVx1 and XOR2xp5 add about one minute
+     - 326 row and 1260 column jobs
+     - the first guided ``make release`` (README section 5), and ``python3 -m olarcfinder characterize BUFx2 INVx1 XOR2xp5 --workers 2`` on 2026-12-20
+   * - SS
+     - 2 h 46 min 43 s and 1105 CPU minutes. For about 50 minutes of it the FF release ran at the same time
+     - 326 row and 1260 column jobs
+     - ``make release CORNER=ss`` on 2026-12-20, timed by ``/usr/bin/time``
+   * - FF
+     - not built. Its confirmation, delay and capacitance runs and 320 of its row jobs ran at the same time as the SS release and are in the cache, and it was stopped for time
+     - 320 of 326 row jobs, no column job
+     - ``make release CORNER=ff`` on 2026-12-20, stopped
+
+The plan took an SS transient as 1.2 times and an FF one as 0.9 times a TT one, and three corners as 21 to 25 hours of CPU, about 3 hours on eight cores. SS took 1.6 times the CPU of TT, not 1.2 times. At that rate the three corners take about 40 hours of CPU, about 5 hours on eight cores, so each corner's release takes a session of its own.
+
+3. Monitor
+----------
+
+The monitor rows of the plan (its Liberty at TT, the window at one point, the window sweep and the ageing calibration) are not measured, because the monitor is not built yet. They stand in ``signoff/pending`` as ``brief:monitor`` and ``brief:monitor:master-node``.

@@ -1,0 +1,155 @@
+Release 0.2
+===========
+
+1. Libraries
+------------
+
+Release 0.2 holds the merged TT library. The SS library was built and signed off, but two of its constraint values miss the direct runs, so it is left out of the release until they hold (section 3). The FF release is not built yet. Both stand in ``signoff/pending``. Every table in them comes from the project's own ngspice runs on the kit's ``asap7sc7p5t_28_R.sp`` netlist, with the header (units, thresholds, index grids, voltage and temperature) read from the kit's ``asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`` and the model card of the same process. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 34 20
+
+   * - Library
+     - Corner
+     - Cells
+     - Made by
+   * - ``lib/olarcfinder_tt.lib``
+     - TT, 0.70 V, 25 C
+     - DFFHQNx1, DFFLQNx2, DHLx1, DLLx2, ICGx1, DFFASRHQNx1, BUFx2, INVx1, XOR2xp5
+     - ``make release CORNER=tt``, then ``make lib``
+
+The combinational cells are built at TT only, where the timed path of section 4 needs them. Every table of the SS library named below comes from ``make release CORNER=ss``, run on 2026-12-20 in the working tree of this change, and its cells are kept in the build cache of this machine, so the next release of that corner takes them from it.
+
+2. Sign-off
+-----------
+
+Each corner is judged by ``signoff run`` with its own configuration, because signoff judges every cell of a configuration at every corner and the locked limits file holds TT alone. The table below gives the verdicts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 40 24
+
+   * - Configuration
+     - Verdict
+     - Checks
+     - Run
+   * - ``signoff/olarcfinder.toml``, TT, nine cells
+     - SIGNOFF PASS
+     - lock 2 of 2, rebuilt 1 of 1, liberty 31 of 31, reference 1 of 1, logic 9 of 9, arcs 263 of 263 and faults 3 of 3 passed, in 6 min 59 s
+     - ``signoff run signoff/olarcfinder.toml`` on 2026-12-20 in the working tree of this change
+   * - ``signoff/olarcfinder_ss.toml``, SS, six cells
+     - SIGNOFF PASS
+     - rebuilt 1 of 1, liberty 22 of 22, reference 1 of 1, logic 6 of 6 and arcs 211 of 211 passed, in 51 s
+     - ``signoff run signoff/olarcfinder_ss.toml`` on 2026-12-20 on the SS library of ``make release CORNER=ss``, before the corner was left out
+
+The median error against the kit's tables of the same corner is given below for each kind of table, as the median of the absolute value of (own - kit) / kit. Delays and slews together give the figure that signoff's reference check judges against its 25 % bound for a plain netlist. Constraints are printed and not judged, because their definitions differ from the kit's. The figures were computed by ``python3 -m olarcfinder.histograms --reference build/signoff/NAME/models/reference.CORNER.csv`` from the runs of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Delays
+     - Slews
+     - Delays and slews (judged, 25 %)
+     - Constraints
+   * - TT
+     - 3.40 %
+     - 2.46 %
+     - 3.08 %
+     - 14.21 %
+   * - SS
+     - 5.30 %
+     - 4.36 %
+     - 5.02 %
+     - 12.59 %
+
+3. Direct runs
+--------------
+
+``make verify`` runs the 50 points of ``tests/cases/direct_runs.txt`` at every index load against each corner's library (section 2 of the README gives the method). A point holds when its inside runs pass at every load and side state and its outside run fails at the load and side state that set the value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Corner
+     - Points held
+     - Run and misses
+   * - TT
+     - 50 of 50
+     - ``make verify`` in the clean ``.ci/run`` of commit a2547b9, whose six sequential cells are unchanged in this release
+   * - SS
+     - 48 of 50
+     - ``make verify CORNER=ss`` on 2026-12-20 (7 min 36 s on eight workers). The two misses fail 2 ps inside the written value, and ``--fine`` found their bounds: the ENA hold of ICGx1 (fall, SE low) at 30 and 70 ps is written -37.90 ps against -35.86 ps at 0.72 fF, and the SETN pulse width of DFFASRHQNx1 ``when "!CLK * D * RESETN"`` at 250 ps is written 124.10 ps against 126.46 ps at 2.88 fF.
+
+4. Timed path
+-------------
+
+A DFFHQNx1 drives four BUFx2 into the D of a second DFFHQNx1 at TT. OpenSTA times it from ``lib/olarcfinder_tt.lib`` with ``tcl/path.tcl``, and ngspice runs the kit's netlists of the same cells. ``reports/path_tt.md`` gives the definitions, the stimulus, the run and the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Figure
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - Difference (ps)
+     - Limit
+     - Verdict
+   * - arrival, D rising
+     - 118.40
+     - 115.87
+     - +2.53
+     - 5.79 ps (5 %)
+     - pass
+   * - arrival, D falling
+     - 123.50
+     - 120.12
+     - +3.38
+     - 6.01 ps (5 %)
+     - pass
+   * - setup slack, D rising
+     - 124.70
+     - 127.40
+     - -2.70
+     - 12.74 ps (10 %)
+     - pass
+   * - setup slack, D falling
+     - 127.60
+     - 131.90
+     - -4.30
+     - 13.19 ps (10 %)
+     - pass
+   * - setup of the capture D, rising
+     - 6.86
+     - 6.73
+     - +0.13
+     - 2 ps
+     - pass
+   * - setup of the capture D, falling
+     - -1.17
+     - -2.02
+     - +0.85
+     - 2 ps
+     - pass
+
+The clock period is 250 ps, the clock slew 20 ps and the load on the capture QN 1.44 fF. The figures come from ``python3 -m olarcfinder.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md``, run on 2026-12-20 in the working tree of this change.
+
+5. Counter mapping
+------------------
+
+The two four-bit counters of ``yosys/counter.v`` are mapped with Yosys ``dfflibmap`` on the TT library by ``tests/test_yosys.py`` at every landing. The SS library of ``make release CORNER=ss`` was mapped once by ``python3 -m olarcfinder.mapping`` on 2026-12-20. No flop was left unmapped, Yosys printed no warning, and both libraries gave the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Counter
+     - Flops used
+   * - ``counter_reset`` (asynchronous active-low reset)
+     - 4 DFFASRHQNx1_ASAP7_75t_R
+   * - ``counter_plain``
+     - 4 DFFHQNx1_ASAP7_75t_R

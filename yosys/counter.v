@@ -1,0 +1,32 @@
+// ---------------------------------------------------------------------------
+// counter.v : four-bit counters for dfflibmap
+// ---------------------------------------------------------------------------
+
+// Counter with asynchronous active-low reset
+module counter_reset (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       enable,
+    output reg  [3:0] count
+);
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            count <= 4'd0;
+        else if (enable)
+            count <= count + 4'd1;
+
+endmodule
+
+// Counter on plain flops
+module counter_plain (
+    input  wire       clk,
+    input  wire       enable,
+    output reg  [3:0] count
+);
+
+    always @(posedge clk)
+        if (enable)
+            count <= count + 4'd1;
+
+endmodule

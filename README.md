@@ -8,11 +8,13 @@ Two commands are needed, from the project root, and a third makes a release:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and builds the TT library `build/lib/tt/olarcfinder_tt.lib`: DFFHQNx1 and DHLx1 are characterised, and the other four cells of the release are taken from `lib/tt/cells/` |
-| `make check` | runs the tests, checks that the kept cells match the sources, builds the CI sample from an empty cache, prints the search cost, rebuilds the sample from that cache with the planted hold-bound fault and fails on a cache miss, compares the six cells with the kit, re-simulates the listed constraint points of the library in direct runs at every index load, runs `signoff run` and prints the error histograms |
-| `make release` | characterises all six cells at TT in one pool, copies their Liberty and `CELL.setters.json` (section 2) to `lib/tt/cells/`, which the next `make lib` merges, and records the SHA-256 of the sources that decide a written number in `lib/tt/cells/sources.sha256` |
+| `make` | installs the Python packages and builds the TT library `build/lib/tt/olarcfinder_tt.lib`: DFFHQNx1 and DHLx1 are characterised, and the other seven cells of the release are taken from `lib/tt/cells/` |
+| `make check` | runs the tests (the counters of section 2 mapped by Yosys on the three committed libraries among them), checks that the kept cells of every corner match the sources, builds the CI sample at TT from an empty cache, prints the search cost, rebuilds the sample from that cache with the planted hold-bound fault and fails on a cache miss, compares the six sequential cells with the kit, merges the library of every other committed corner from its kept cells, re-simulates the listed constraint points of each committed corner's library in direct runs at every index load, times the path of section 2 in OpenSTA against ngspice, and runs `signoff run` on the configuration of each corner. `make histograms` prints the error histograms after it |
+| `make release CORNER=tt` (or `ss`, `ff`) | characterises every cell of the release at that corner in one pool, copies their Liberty and `CELL.setters.json` (section 2) to `lib/CORNER/cells/`, records the SHA-256 of the sources that decide a written number in `lib/CORNER/cells/sources.sha256`, and writes `lib/olarcfinder_CORNER.lib` as `make lib` merges it. The digest is taken before the run and checked after it, so an edit during the run stops the release |
 
-The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Only a run of `signoff run signoff/olarcfinder.toml` whose last line is `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
+The release holds the six sequential cells and BUFx2, INVx1 and XOR2xp5 at TT. The combinational cells are built at TT only, where they time the path. The SS release was built and signed off, but two of its constraint points miss the direct runs, so it is left out and stands in `signoff/pending` with its figures, as does FF, whose release is not built yet. The Makefile's `CORNERS` lists the corners whose release is committed, and a corner joins it when its release holds. Each corner's header (units, thresholds, grids, voltage and temperature) is read from the kit's `asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`, and its decks include the model card of the same process (`7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`). CI characterises its sample at TT only. The libraries of the other corners are committed and judged by `signoff run` and the direct runs at every landing without a rebuild.
+
+The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Each corner has its own configuration, `signoff/olarcfinder.toml` (TT, nine cells), `signoff/olarcfinder_ss.toml` and `signoff/olarcfinder_ff.toml` (six cells each, run once the corner is in `CORNERS`), because signoff judges every cell of a configuration at every corner and the locked limits file holds TT. Only a library whose `signoff run` ends in the line `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
 
 ## 2. Commands
 
@@ -32,6 +34,10 @@ A point holds when the inside runs pass at every load and side choice, and the o
 
 `python3 -m olarcfinder.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
 
+`python3 -m olarcfinder.path LIB --corner tt --root build` times a DFFHQNx1 (launch) driving four BUFx2 into the D of a second DFFHQNx1, both on one ideal clock, in OpenSTA with `tcl/path.tcl` and in ngspice with the kit's netlists of the same cells. It exits 1 when a figure misses its limit, or when a tool, file, report section or run fails. The arrival at the capture D must agree with ngspice within 5 %, the bound that signoff holds each arc of the path to, the setup slack within 10 %, and the setup of the capture D within the 2 ps of the direct runs. `reports/path_tt.md` gives the definitions, the stimulus and the figures, and `--report FILE` writes it again.
+
+`python3 -m olarcfinder.mapping` maps the flops of the two four-bit counters of `yosys/counter.v` (`counter_reset`, with an asynchronous active-low reset, and `counter_plain`) with Yosys `dfflibmap` onto each committed library and prints the cells used. It fails on a flop left unmapped or on any Yosys warning, counted from Yosys's own closing total because Yosys 0.69 prints some Liberty warnings without their prefix. `tests/test_yosys.py` runs it on every committed library and expects four DFFASRHQNx1 for `counter_reset` and four DFFHQNx1 for `counter_plain`.
+
 `python3 -m olarcfinder.pulses LIB --run TEXT --out FILE` tabulates every `min_pulse_width` table of a written Liberty against the kit's at each slew and marks the runt points (section 3.2).
 
 `python3 -m olarcfinder.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault. The planted hold-bound fault (`tests/faults/hold_bound.patch`) hands every hold table the bounds of the setup arc of the same pin where `characterize.assemble` attaches the picked bounds to the arcs. Its rebuild takes every search from the cache, and `make verify` reports the wrong holds as misses.
@@ -49,6 +55,8 @@ The reader flattens the kit's `PM_*` sub-circuits and merges resistor-joined nod
 An input is asynchronous when one of its levels sets the outputs and some net of a storage loop whatever the clock, the data and the stored state. A pin that forces only while another is off (RESETN beside the dominant SETN of DFFASRHQNx1) is found on a second pass with the first held off. A clock gate's clock also forces its output, but its latch still follows the enable, so the clock is not taken for an asynchronous pin. Recovery and removal of a latch's asynchronous pin are not built, and such a latch stops at characterisation with their names. Each asynchronous pin is typed `clear` or `preset` by the level it forces on the output, and `clear_preset_var1` and `clear_preset_var2` come from the output and the opposite slave net with both pins asserted. A latch whose output idles while it is open and shows its state while closed is a clock gate, written with a `statetable` over the clock and data pins and `state_function` on the gated clock. Its IQ is 1 when the gate passes the clock, so the state function is CLK * IQ for a positive-edge gate and CLK + !IQ for a negative-edge one. The enable and test pins act alike, so the test pin is told by its name (SE, TE or SCE).
 
 The `when` conditions of an arc come from its side inputs (every input but the related and constrained pins), the clock first and then in port order. A side input splits the condition when it drives a device on a storage or output net, or when its level can move such a net under the levels chosen so far. The other side inputs are dropped. A condition is kept when every table of the arc is sensitised under it. An arc with more than one condition, or with one that names a pin, is written once per condition and once without `when` as the point-by-point worst of them (largest delay with its own transition, largest constraint or width). A condition that leaves pins out is measured at every level of them and is the worst of those runs, because a pin that moves no stored level can still sit in the stack of the data path. A data pin that selects the output edge, such as D for a clock-to-output arc, is part of the arc's stimulus and not of its condition. The enable level of a latch's data-to-output arc is part of the arc. Where a clock gate turns off or stays off, its setup and hold tables are judged on the gated clock staying at its idle level, with an excursion of at most f of the swing.
+
+A cell in which no input opens or closes a storage loop is combinational, and the function of each output is read from the switch-level table over every input vector. Each input gives one arc to each output. An input whose sensitising side states all give one sense is written once, without `when`, as the worst over those states. An input whose sense changes with a side input (A of XOR2xp5 with B) is written as one unate arc per side state with its `when`, as the kit writes it. A combinational cell starts each delay deck at the operating point of its input levels, with no clock-in, and has no storage group in its Liberty. A cell with an output undetermined at some input vector, or with a port that the cell drives and also reads back (CON of HAxp5), is refused with its reason.
 
 Each simulation job is one ngspice session that loops over the points of one table, or of one row or column of it (section 3.4). The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are searched to 0.1 ps inside the session by the model-guided search of section 3.4, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`). A search job is named after the arc, table, load index and part (`_row`, `_column3`), so every part runs again on its own.
 
@@ -144,7 +152,7 @@ A column's seed is read from the raw trial lines of its first-row point by `olar
 
 The brief names ASYNC_DFFHx1, a cell the kit on this machine does not contain. DFFASRHQNx1 (active-low SETN and RESETN) is the kit's asynchronous flop and takes its place.
 
-The table below gives the six cells of release 0.2 as `python3 -m olarcfinder compare --all` reports them. All six are characterised at TT. CI characterises DFFHQNx1 and DHLx1 from an empty cache, and `signoff run` judges all six in the merged library at every landing.
+The table below gives the six sequential cells of release 0.2 as `python3 -m olarcfinder compare --all` reports them at TT. All six are characterised at TT, and were built at SS (section 1). CI characterises DFFHQNx1 and DHLx1 at TT from an empty cache, and `signoff run` judges all six in the merged library of each committed corner at every landing.
 
 | Cell | Class | Liberty group | Candidate arcs | Confirmed | Differences from the kit (explained) |
 |---|---|---|---|---|---|
@@ -154,6 +162,14 @@ The table below gives the six cells of release 0.2 as `python3 -m olarcfinder co
 | DLLx2 | latch, low | `latch`, enable `!CLK` | 7 | 7 | 1 (1) |
 | ICGx1 | clock gate, rising | `statetable`, `latch_posedge_precontrol` | 15 | 15 | 8 (8) |
 | DFFASRHQNx1 | flip-flop, rising, SETN clear, RESETN preset | `ff` with clear, preset and both variables L | 39 | 39 | 21 (21) |
+
+The three combinational cells below are characterised at TT only, so that a path can be timed with the project's own models. `compare` does not hold them against the kit, and signoff's logic, arcs and reference checks judge them with the other six.
+
+| Cell | Function | Arcs |
+|---|---|---|
+| BUFx2 | `Y = A` | A to Y, positive_unate |
+| INVx1 | `Y = !A` | A to Y, negative_unate |
+| XOR2xp5 | `Y = (!A * B) + (A * !B)` | A to Y and B to Y, each positive_unate with the other input low and negative_unate with it high |
 
 ## 5. Measured cost
 
@@ -182,20 +198,23 @@ A written point takes one search at each of the five search loads, and a recover
 
 The parts of `make check` that do not characterise were timed on the same machine. `make verify` on the library of the first guided run held 50 of 50 points in 2 min 51 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
 
-A clean `.ci/run` of commit a2547b9 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 53 min 0 s of wall time and 368 CPU minutes. Its tests took 1 min 59 s (515 passed, and the one listed miss failed as listed), the sample 950 s for both cells in one pool (9.9 transients per search, 49.6 per written point and 125 at worst), `make cachecheck` 7.7 s with no cache miss for either planted patch, `make verify` held 50 of 50 points, `signoff run` ended SIGNOFF PASS with the rebuilt check held and the three planted faults caught in 253 s, and the fine search of `make histograms` ran from an empty cache (about 20 minutes). The table below gives the measured figure for each row of the budget in the olarcfinder architecture, section 10 (Budgets), on eight cores.
+A clean `.ci/run` of commit a2547b9 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 53 min 0 s of wall time and 368 CPU minutes, about 20 minutes of it the fine search of `make histograms`, which `make check` no longer runs. `.ci/run` now runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with a release characterisation. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
 
-| Item | Measured | Run |
+| Target | Measured | Run |
 |---|---|---|
-| Install and unit tests | 2 min | clean `.ci/run` of a2547b9 |
-| CI sample, DFFHQNx1 and DHLx1 at TT, model-guided search, one pool | 15 min 50 s | the same |
-| DFFHQNx1 alone, model-guided, empty cache | 13 min 23 s, 98 CPU min | `python3 -m olarcfinder characterize DFFHQNx1 --root R --workers 8`, R empty |
-| DHLx1 alone, model-guided, empty cache | 8 min 56 s, 65 CPU min | the same for DHLx1 |
-| The same with seeded bisection, one pool | about 27 min | clean `.ci/run` of ed2169e; neither cell was timed alone at five loads |
-| Planted faults rebuilt from the cache (`make cachecheck`) | 8 s | clean `.ci/run` of a2547b9 |
-| Constraint direct runs, 50 points at seven loads | about 3 min | `make verify`, section 5 above |
-| `signoff run`, with its three planted faults | about 5 min | clean `.ci/run` of a2547b9 |
-| Fine search of `make histograms`, empty cache | about 20 min | the same |
-| Whole `.ci/run` | 53 min 0 s | the same |
-| Six cells at TT, `make release` | about 90 min (estimated, above) | the two release runs above |
+| `make install` | a few seconds with the packages present | |
+| `make test` | 1 min 59 s (515 tests), and 2 min 49 s for the 576 tests of release 0.2 | clean `.ci/run` of a2547b9, and `python3 -m pytest` in the working tree of release 0.2 |
+| `make kept` | under 1 s | |
+| `make sample` (DFFHQNx1 and DHLx1 at TT, one pool) | 15 min 50 s | clean `.ci/run` of a2547b9 |
+| `make lib` per cell target, empty cache | DFFHQNx1 13 min 23 s (98 CPU min), DHLx1 8 min 56 s (65 CPU min), BUFx2 8.5 s, INVx1 and XOR2xp5 together 52 s loaded | `python3 -m olarcfinder characterize CELL --root R --workers 8` (the combinational cells with two workers), R empty |
+| `make lib` with every cell in the cache | 36 s for the nine TT cells (four workers) | `make release CORNER=tt` on 2026-12-20 |
+| `make cachecheck` | 8 s | clean `.ci/run` of a2547b9 |
+| `make compare` | 26 s from an empty cache, loaded | `python3 -m olarcfinder compare --all --root R --workers 8` |
+| `make verify` | 2 min 51 s at TT, 7 min 36 s at SS | section 5 above, and `make verify CORNER=ss` |
+| `make corners-verify` | `make verify` once for each committed corner other than TT (none in this release) | |
+| `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.path` on 2026-12-20 |
+| `make signoff` | 6 min 59 s for TT with its three planted faults (387 s of it), loaded | `signoff run` on 2026-12-20 in the working tree of release 0.2 |
+| `make histograms` | about 20 min from an empty cache | clean `.ci/run` of a2547b9 |
+| `make release` | TT about 90 min, SS 2 h 46 min 43 s (1105 CPU min) | `doc/budget.rst`, section 2 |
 
 A clean `.ci/run` of commit ed2169e, before the model-guided search, passed in 55 min 58 s of wall time. Its sample took about 27 minutes by seeded bisection, one job a table (77.5 transients per written point, 125 at worst). Both runs are inside the 60 minutes that the architecture allows CI on eight cores.

@@ -52,10 +52,9 @@ $(LIBRARY): $(CELL_LIBS) $(KEPT_LIBS)
 	    $(if $(KEPT_LIBS),--note "$(filter-out $(CELLS),$(RELEASE)) taken from lib/$(CORNER)/cells as made by make release") \
 	    $^
 
-# every cell of the release, characterised in one pool and kept under lib/; the committed
-# library is then merged as CI merges it
-# The digest is taken before the run and checked after it, because a source edited while
-# the cells were measured would otherwise be recorded as the one that made them.
+# Every cell of the release is characterised in one pool and kept under lib/, and the committed
+# library is merged as CI merges it. The digest is taken before the run and checked after it,
+# because a source edited while the cells were measured would otherwise be recorded as theirs.
 STARTED = $(BUILD)/release_$(CORNER).sha256
 release:
 	mkdir -p $(BUILD)
@@ -106,7 +105,7 @@ cachecheck:
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
-# DFFHQNx1, four BUFx2 and DFFHQNx1 timed in OpenSTA and in ngspice, within 10 %
+# DFFHQNx1, four BUFx2 and DFFHQNx1 timed in OpenSTA and in ngspice (limits in olarcfinder/path.py)
 path: $(LIBRARY)
 	$(PYTHON) -m olarcfinder.path $(LIBRARY) --corner $(CORNER) --root $(BUILD)
 

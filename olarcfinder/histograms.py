@@ -542,8 +542,8 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
                       f"than the kit's."]
         medians, counted = kit_medians(figures, constraints)
         if constraints:
-            paragraphs.append(f"The file's {len(constraints)} constraint rows are left out of the histograms, because a percent "
-                              f"error is meaningless for constraints that lie near zero.")
+            paragraphs.append(f"The file's {len(constraints)} constraint rows are left out of the histograms, "
+                              f"because a percent error is meaningless for constraints that lie near zero.")
         parts = [f"{medians[kind]:.2f} % for {kind}s" for kind in ("delay", "slew") if kind in medians]
         line = (f"The median of the absolute error is {' and '.join(parts)}, and "
                 f"{medians['delay and slew']:.2f} % for both together, the figure that signoff's reference "

@@ -24,11 +24,10 @@ KEPT_LIBS = $(foreach cell,$(filter-out $(CELLS),$(RELEASE)),lib/$(CORNER)/cells
 SETTERS   = $(CELL_LIBS:.lib=.setters.json) $(KEPT_LIBS:.lib=.setters.json)
 LIBRARY   = $(BUILD)/lib/$(CORNER)/olarcfinder_$(CORNER).lib
 
-# the sources that decide a written number; make release records their digest beside the kept cells
-# (the timed path's deck writes no table)
-MEASURING = $(sort $(foreach name,arcs bounds characterize classify confirm kit liberty libfile logic measure model \
-                     netlist runner seeds switch topology,olarcfinder/$(name).py) \
-                     $(filter-out olarcfinder/decks/path.sp,$(wildcard olarcfinder/decks/*.sp)))
+# the sources that decide a written number, every module of the stages below check/ and the
+# characterisation decks; make release records their digest beside the kept cells
+MEASURING = $(sort $(wildcard olarcfinder/discover/*.py olarcfinder/liberty/*.py olarcfinder/measure/*.py \
+                              olarcfinder/measure/decks/*.sp))
 DIGEST    = lib/$(CORNER)/cells/sources.sha256
 
 .PHONY: all install lib release kept corners corners-verify check test sample cachecheck compare verify path signoff \
@@ -105,13 +104,13 @@ cachecheck:
 compare:
 	$(PYTHON) -m olarcfinder compare --all --root $(BUILD) --workers $(WORKERS)
 
-# DFFHQNx1, four BUFx2 and DFFHQNx1 timed in OpenSTA and in ngspice (limits in olarcfinder/path.py)
+# DFFHQNx1, four BUFx2 and DFFHQNx1 timed in OpenSTA and in ngspice (limits in olarcfinder/check/path.py)
 path: $(LIBRARY)
-	$(PYTHON) -m olarcfinder.path $(LIBRARY) --corner $(CORNER) --root $(BUILD)
+	$(PYTHON) -m olarcfinder.check.path $(LIBRARY) --corner $(CORNER) --root $(BUILD)
 
 # written constraint values against direct runs 2 ps either side, at every index load
 verify: $(LIBRARY)
-	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
+	$(PYTHON) -m olarcfinder.check.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
 	    --root $(BUILD) --workers $(WORKERS) --reports $(SETTERS)
 
 # the committed libraries of the other corners against direct runs, as verify does at TT
@@ -122,11 +121,11 @@ corners-verify: corners
 # runs; a report, run after make signoff and kept out of CI for its 20 minutes of fine search
 FINE = $(BUILD)/verify/fine_$(CORNER).json
 $(FINE): $(LIBRARY) tests/cases/direct_runs.txt
-	$(PYTHON) -m olarcfinder.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
+	$(PYTHON) -m olarcfinder.check.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
 	    --root $(BUILD) --workers $(WORKERS) --fine --json $@
 
 histograms: $(FINE)
-	$(PYTHON) -m olarcfinder.histograms --signoff $(BUILD)/signoff/olarcfinder/report.json \
+	$(PYTHON) -m olarcfinder.check.histograms --signoff $(BUILD)/signoff/olarcfinder/report.json \
 	    --reference $(BUILD)/signoff/olarcfinder/models/reference.$(CORNER).csv --direct $(FINE) \
 	    --lib $(LIBRARY) --run "make histograms CORNER=$(CORNER)"
 

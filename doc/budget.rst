@@ -33,7 +33,7 @@ CI must finish within 60 minutes from an empty cache on the eight-core machine t
    * - Timed path and Yosys mapping
      - 50 transients, 1 min
      - 26 ngspice runs of the path, 88 s from an empty cache on one worker, and the counter mapping of ``tests/test_yosys.py`` in about 2 s
-     - ``python3 -m olarcfinder.path lib/olarcfinder_tt.lib --corner tt --root R`` with R empty on 2026-12-20, loaded
+     - ``python3 -m olarcfinder.check.path lib/olarcfinder_tt.lib --corner tt --root R`` with R empty on 2026-12-20, loaded
    * - ``signoff run``, library checks
      - 2 min
      - TT, nine cells: rebuilt, liberty, reference, logic and arcs in about 52 s of check time. SS, six cells: 51 s for the whole run

@@ -39,7 +39,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The clock-sense fault changes every deck of the CI sample, so its rebuild misses the cache and runs past the CI budget.
      - high
      - Fault 1 is a command fault on one point of each kind, and fault 2 patches Python only.
-     - Fault 1 is the ``[[fault]]`` entry ``tests/faults/clock_sense.patch``, caught by ``python3 -m olarcfinder.spot DFFHQNx1`` against the committed sample. Fault 2 is the ``[[fault]]`` entry ``tests/faults/hold_bound.patch``, which changes Python only, so ``make lib`` in the copy takes every search from the cache and ``make verify`` reports the wrong holds as misses. Both are run by ``signoff run`` in ``make check``.
+     - Fault 1 is the ``[[fault]]`` entry ``tests/faults/clock_sense.patch``, caught by ``python3 -m olarcfinder.check.spot DFFHQNx1`` against the committed sample. Fault 2 is the ``[[fault]]`` entry ``tests/faults/hold_bound.patch``, which changes Python only, so ``make lib`` in the copy takes every search from the cache and ``make verify`` reports the wrong holds as misses. Both are run by ``signoff run`` in ``make check``.
    * - 6
      - A ``meas`` that finds no crossing leaves its vector undefined while ngspice exits 0, so a strict runner fails whole jobs.
      - medium
@@ -198,7 +198,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - DHLx1 setup at the closing edge was 0.9 to 3.2 ps optimistic against a second simulation with 1.44 fF on the output. The constraint searches loaded the output with the smallest load index, 0.72 fF, and a latch's setup bound, judged on the data-to-output push-out, grows with load. With D falling at 320 ps on both pins the direct-run bound is 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF and 38.0 ps at 5.76 fF.
      - medium
      - Every constraint and pulse-width search loads the output with 1.44 fF, the second load index, and the README states it. A constraint table has no load axis, so a latch driving more than 1.44 fF needs more setup than is written. That remains, and is stated in the README.
-     - ``make verify`` points 5 and 6; the figures from ``python3 -m olarcfinder.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load L`` at each load
+     - ``make verify`` points 5 and 6; the figures from ``python3 -m olarcfinder.check.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load L`` at each load
    * - 37
      - The clock pulse width of both cells was written for one level of D. With the other level DFFHQNx1 at 89.4 ps of clock slew needs 56.8 ps against 50.5 ps written. The width also fell below its own slew from 40 ps up, a runt triangle that peaks short of the rail, and nothing marked it.
      - medium
@@ -453,7 +453,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - At SS two constraint values are more than 2 ps optimistic between grid points, where TT held. The ENA hold of ICGx1 (fall, SE low) at 30 and 70 ps is written -37.90 ps against a direct bound of -35.86 ps at 0.72 fF, and the SETN pulse width of DFFASRHQNx1 ``when "!CLK * D * RESETN"`` at 250 ps is written 124.10 ps against 126.46 ps at 2.88 fF. Both tables bend more between the kit's slew points at 0.63 V than at 0.70 V.
      - high
      - Not fixed in this change. The SS corner is left out of the release and listed with both figures. A table whose bound bends between grid points needs its grid values raised until the interpolation covers a point searched between them, or more index points.
-     - ``make verify CORNER=ss`` (48 of 50 points) and ``python3 -m olarcfinder.verify ... --corner ss --fine`` on the two points, the ``brief:corner:ss`` row of ``signoff/pending``
+     - ``make verify CORNER=ss`` (48 of 50 points) and ``python3 -m olarcfinder.check.verify ... --corner ss --fine`` on the two points, the ``brief:corner:ss`` row of ``signoff/pending``
 
 2. Not changed
 --------------

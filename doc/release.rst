@@ -43,7 +43,7 @@ Each corner is judged by ``signoff run`` with its own configuration, because sig
      - rebuilt 1 of 1, liberty 22 of 22, reference 1 of 1, logic 6 of 6 and arcs 211 of 211 passed, in 51 s
      - ``signoff run signoff/olarcfinder_ss.toml`` on 2026-12-20 on the SS library of ``make release CORNER=ss``, before the corner was left out
 
-The median error against the kit's tables of the same corner is given below for each kind of table, as the median of the absolute value of (own - kit) / kit. Delays and slews together give the figure that signoff's reference check judges against its 25 % bound for a plain netlist. Constraints are printed and not judged, because their definitions differ from the kit's. The figures were computed by ``python3 -m olarcfinder.histograms --reference build/signoff/NAME/models/reference.CORNER.csv`` from the runs of the table above.
+The median error against the kit's tables of the same corner is given below for each kind of table, as the median of the absolute value of (own - kit) / kit. Delays and slews together give the figure that signoff's reference check judges against its 25 % bound for a plain netlist. Constraints are printed and not judged, because their definitions differ from the kit's. The figures were computed by ``python3 -m olarcfinder.check.histograms --reference build/signoff/NAME/models/reference.CORNER.csv`` from the runs of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +136,12 @@ A DFFHQNx1 drives four BUFx2 into the D of a second DFFHQNx1 at TT. OpenSTA time
      - 2 ps
      - pass
 
-The clock period is 250 ps, the clock slew 20 ps and the load on the capture QN 1.44 fF. The figures come from ``python3 -m olarcfinder.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md``, run on 2026-12-20 in the working tree of this change.
+The clock period is 250 ps, the clock slew 20 ps and the load on the capture QN 1.44 fF. The figures come from ``python3 -m olarcfinder.check.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md``, run on 2026-12-20 in the working tree of this change.
 
 5. Counter mapping
 ------------------
 
-The two four-bit counters of ``yosys/counter.v`` are mapped with Yosys ``dfflibmap`` on the TT library by ``tests/test_yosys.py`` at every landing. The SS library of ``make release CORNER=ss`` was mapped once by ``python3 -m olarcfinder.mapping`` on 2026-12-20. No flop was left unmapped, Yosys printed no warning, and both libraries gave the cells below.
+The two four-bit counters of ``yosys/counter.v`` are mapped with Yosys ``dfflibmap`` on the TT library by ``tests/test_yosys.py`` at every landing. The SS library of ``make release CORNER=ss`` was mapped once by ``python3 -m olarcfinder.check.mapping`` on 2026-12-20. No flop was left unmapped, Yosys printed no warning, and both libraries gave the cells below.
 
 .. list-table::
    :header-rows: 1

@@ -5,15 +5,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import arcs, classify, kit, netlist
-from .arcs import ArcError
-from .libfile import LibertyError
-from .measure import MeasureError
-from .netlist import NetlistError
-from .runner import RunError
-from .bounds import BoundError
-from .bench import BenchError
-from .compare import CompareError
+from .check.bench import BenchError
+from .check.compare import CompareError
+from .discover import arcs, classify, kit, netlist
+from .discover.arcs import ArcError
+from .discover.netlist import NetlistError
+from .liberty.libfile import LibertyError
+from .measure.bounds import BoundError
+from .measure.measure import MeasureError
+from .measure.runner import RunError
 
 
 def discover_text(name, flavour="R", path=None):
@@ -118,7 +118,7 @@ def main(argv=None):
         if options.command == "discover":
             print(discover_text(options.cell, options.flavour, options.netlist))
         elif options.command == "characterize":
-            from .characterize import characterize
+            from .measure.characterize import characterize
             if not 0 < options.pushout < 1:
                 parser.error("--pushout must lie between 0 and 1")
             if options.blind and options.search == "guided":
@@ -126,7 +126,7 @@ def main(argv=None):
             characterize(options.cells, options.corner, options.root, options.workers,
                          options.pushout, not options.blind, options.out, options.netlist, options.search)
         elif options.command == "compare":
-            from . import compare
+            from .check import compare
             names = list(options.cells) + (list(compare.RELEASE_CELLS) if options.all else [])
             if not names:
                 parser.error("compare needs cells or --all")
@@ -135,7 +135,7 @@ def main(argv=None):
             print("\n".join(lines))
             return status
         elif options.command == "bench":
-            from .bench import bench, criteria, searches
+            from .check.bench import bench, criteria, searches
             if options.criteria and not options.run:
                 parser.error("--criteria needs --run")
             if options.against:

@@ -2,7 +2,7 @@
 # path.tcl : flop to flop path through a buffer chain
 # ---------------------------------------------------------------------------
 # Settings come from the environment, in library units (ps, fF), as
-# python3 -m olarcfinder.path sets them.
+# python3 -m olarcfinder.check.path sets them.
 foreach name {OLF_LIBRARY OLF_NETLIST OLF_PERIOD OLF_CLOCK_SLEW OLF_LOAD} {
     if {![info exists ::env($name)]} {
         puts "Error: path.tcl needs $name in the environment"

@@ -4,7 +4,9 @@
 from functools import lru_cache
 from pathlib import Path
 
-from olarcfinder import arcs, classify, cli, kit, libfile, logic, netlist
+from olarcfinder.discover import arcs, classify, kit, logic, netlist
+from olarcfinder import cli
+from olarcfinder.liberty import libfile
 
 HAND = Path(__file__).parent / "cases" / "hand_cells.sp"
 
@@ -155,7 +157,7 @@ def test_clock_gate_pulse_width_is_the_open_phase():
 
 
 def test_each_condition_runs_in_its_own_folder():
-    from olarcfinder import measure
+    from olarcfinder.measure import measure
 
     names = [measure._job_name(c) for c in candidates("DFFASRHQNx1")]
     assert len(names) == len(set(names))
@@ -172,7 +174,7 @@ def test_condition_is_the_worst_over_the_pins_it_leaves_free():
 
 
 def test_a_failed_run_rejects_its_condition_and_the_worst(monkeypatch, tmp_path):
-    from olarcfinder import characterize, confirm
+    from olarcfinder.measure import characterize, confirm
 
     def verdict(setup, candidate):
         return "planted failure" if candidate.when == "ENA * SE" and candidate.pin == "GCLK" else ""
@@ -198,7 +200,7 @@ def test_latch_reset_is_held_off_and_its_recovery_is_not_built():
 
 
 def test_negative_edge_gate_arcs_confirm(tmp_path):
-    from olarcfinder import characterize
+    from olarcfinder.measure import characterize
 
     setup = characterize.prepare("ICGNx1", "tt", tmp_path, path=HAND, kinds=(classify.CLOCK_GATE,))
     (found,) = characterize.confirm_cells([setup], workers=4)

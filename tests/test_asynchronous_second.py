@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, libfile, netlist
+from olarcfinder.discover import kit, netlist
+from olarcfinder.liberty import libfile
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "olarcfinder_tt.lib"

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from olarcfinder.bench import BenchError, bench, criteria
+from olarcfinder.check.bench import BenchError, bench, criteria
 
 
 def report(path, worst_first, worst_second):
@@ -113,7 +113,7 @@ def searched(path, trials, shift_first=0.0, shift_second=0.0, loads=("0.72", "2.
 
 
 def test_both_costs_and_the_largest_difference_in_either_order(tmp_path):
-    from olarcfinder.bench import searches
+    from olarcfinder.check.bench import searches
     for first, second in ((0.15, 0.05), (0.05, 0.15)):
         text = searches([searched(tmp_path / "new.json", 8.0, first, second)], [searched(tmp_path / "old.json", 16.0)])
         row = text.splitlines()[1].split()
@@ -123,14 +123,14 @@ def test_both_costs_and_the_largest_difference_in_either_order(tmp_path):
 
 
 def test_difference_just_past_the_limit_is_listed(tmp_path):
-    from olarcfinder.bench import searches
+    from olarcfinder.check.bench import searches
     text = searches([searched(tmp_path / "new.json", 8.0, 0.201, 0.199)], [searched(tmp_path / "old.json", 16.0)])
     assert "bound differences over 0.2 ps: 1" in text
     assert "DFFHQNx1 CLK->D setup_rising rise at 0.72 fF point 1 pushout: 3.201 against 3.000 ps" in text
 
 
 def test_other_tables_loads_or_garbled_reports_fail(tmp_path):
-    from olarcfinder.bench import searches
+    from olarcfinder.check.bench import searches
     new = searched(tmp_path / "new.json", 8.0)
     with pytest.raises(BenchError, match="searched at loads"):
         searches([new], [searched(tmp_path / "old.json", 16.0, loads=("0.72", "5.76"))])

@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from olarcfinder import bounds, characterize
-from olarcfinder.bounds import BoundError
+from olarcfinder.measure import bounds, characterize
+from olarcfinder.measure.bounds import BoundError
 
 PS = 1e-12
 

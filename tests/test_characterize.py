@@ -8,8 +8,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from olarcfinder import arcs, bench, characterize, libfile, measure
-from olarcfinder.characterize import CharacterisationError, JobResult
+from olarcfinder.discover import arcs
+from olarcfinder.check import bench
+from olarcfinder.measure import characterize, measure
+from olarcfinder.liberty import libfile
+from olarcfinder.measure.characterize import CharacterisationError, JobResult
 
 CASES  = Path(__file__).parent / "cases"
 HEADER = libfile.read_header(CASES / "pulses_ours.lib")
@@ -233,9 +236,9 @@ def test_searches_at_exactly_the_chosen_loads_are_combined(monkeypatch):
 # rows, then columns
 # ---------------------------------------------------------------------------
 def test_each_column_takes_the_seed_of_its_own_first_row_point(monkeypatch):
-    from olarcfinder import runner
-    from olarcfinder.characterize import JobResult, Search, columns_after_rows
-    from olarcfinder.measure import Part
+    from olarcfinder.measure import runner
+    from olarcfinder.measure.characterize import JobResult, Search, columns_after_rows
+    from olarcfinder.measure.measure import Part
 
     pooled = []
 
@@ -257,8 +260,8 @@ def test_each_column_takes_the_seed_of_its_own_first_row_point(monkeypatch):
 
 
 def test_a_column_without_a_seed_fails():
-    from olarcfinder.characterize import JobResult, Search, columns_after_rows
-    from olarcfinder.measure import Part
+    from olarcfinder.measure.characterize import JobResult, Search, columns_after_rows
+    from olarcfinder.measure.measure import Part
     parts = [Part("row", []), Part("column2", [], 2)]
     with pytest.raises(CharacterisationError, match="no seed for column2"):
         columns_after_rows([("setup", "first", Search("arc", "case", 0, "clocked"), parts)],
@@ -266,7 +269,7 @@ def test_a_column_without_a_seed_fails():
 
 
 def test_undetermined_combinational_cell_is_refused(monkeypatch, tmp_path):
-    from olarcfinder import classify
+    from olarcfinder.discover import classify
     discover = classify.discover
 
     def undetermined(cell):

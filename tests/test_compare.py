@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import compare, kit, libfile
-from olarcfinder.compare import ArcKey, CompareError
+from olarcfinder.check import compare
+from olarcfinder.discover import kit
+from olarcfinder.liberty import libfile
+from olarcfinder.check.compare import ArcKey, CompareError
 
 CASES = Path(__file__).parent / "cases"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -224,7 +226,7 @@ def test_explained_difference_that_no_longer_occurs_fails(tmp_path):
 
 
 def test_latch_without_loops_names_the_missing_group(monkeypatch):
-    from olarcfinder import classify, netlist, topology
+    from olarcfinder.discover import classify, netlist, topology
 
     monkeypatch.setattr(topology, "loops", lambda parts, known: [])
     found = classify.discover(netlist.read_cell("DHLx1"))
@@ -244,7 +246,7 @@ def test_cell_the_kit_lacks_fails(capsys):
 
 
 def test_matched_arc_with_a_table_missing_is_named():
-    from olarcfinder import arcs, classify, netlist
+    from olarcfinder.discover import arcs, classify, netlist
 
     found = classify.discover(netlist.read_cell("DHLx1"))
     confirmed = arcs.candidates(found)

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import classify, cli, logic, netlist, switch
-from olarcfinder.netlist import Transistor
-from olarcfinder.switch import FLOAT, HIGH, LOW, UNKNOWN
-from olarcfinder.topology import Component
+from olarcfinder.discover import classify, logic, netlist, switch
+from olarcfinder import cli
+from olarcfinder.discover.netlist import Transistor
+from olarcfinder.discover.switch import FLOAT, HIGH, LOW, UNKNOWN
+from olarcfinder.discover.topology import Component
 
 CASES = Path(__file__).parent / "cases"
 RAILS = {"VDD": HIGH, "VSS": LOW}
@@ -194,7 +195,7 @@ def test_active_high_reset_of_a_flop():
 
 
 def test_gate_reads_its_edge_from_the_recorded_sense(monkeypatch):
-    from olarcfinder import arcs
+    from olarcfinder.discover import arcs
 
     real = classify.clock_sense
     monkeypatch.setattr(classify, "clock_sense",

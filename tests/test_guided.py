@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from olarcfinder import measure, seeds
+from olarcfinder.measure import measure, seeds
 
 PS = 1e-12
 TAU = 5 * PS
@@ -229,7 +229,8 @@ class FixedWindow:
 
 @pytest.mark.parametrize("cell, timing_type", [("DFFHQNx1", "setup_rising"), ("DHLx1", "setup_falling")])
 def test_every_point_runs_its_own_reference(tmp_path, cell, timing_type):
-    from olarcfinder import arcs, characterize
+    from olarcfinder.discover import arcs
+    from olarcfinder.measure import characterize
     setup = characterize.prepare(cell, "tt", tmp_path)
     candidate = next(c for c in arcs.candidates(setup.discovery) if c.timing_type == timing_type
                      and not c.worst_of and c.cases[0].criterion == "delay")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import histograms
-from olarcfinder.histograms import PERCENT, PICO, Figure, HistogramError
+from olarcfinder.check import histograms
+from olarcfinder.check.histograms import PERCENT, PICO, Figure, HistogramError
 
 CASES     = Path(__file__).parent / "cases"
 LIB       = CASES / "histograms.lib"

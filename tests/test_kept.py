@@ -21,9 +21,10 @@ def measuring():
 
 def test_digest_of_the_sources_passes_and_any_other_fails(tmp_path):
     files = measuring()
-    assert "olarcfinder/measure.py" in files and "olarcfinder/decks/search_point.sp" in files
-    assert "olarcfinder/seeds.py" in files and "olarcfinder/decks/guided_step.sp" in files
-    assert "olarcfinder/verify.py" not in files and "olarcfinder/decks/path.sp" not in files
+    assert "olarcfinder/measure/measure.py" in files and "olarcfinder/measure/decks/guided_point.sp" in files
+    assert "olarcfinder/measure/seeds.py" in files and "olarcfinder/discover/classify.py" in files
+    assert "olarcfinder/liberty/liberty.py" in files and "olarcfinder/measure/runts.py" in files
+    assert not [name for name in files if name.startswith("olarcfinder/check/")]
     digest = hashlib.sha256(b"".join((ROOT / name).read_bytes() for name in files)).hexdigest()
 
     good = tmp_path / "good.sha256"

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, libfile, liberty, model
+from olarcfinder.discover import kit, model
+from olarcfinder.liberty import libfile, liberty
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

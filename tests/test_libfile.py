@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, libfile
+from olarcfinder.discover import kit
+from olarcfinder.liberty import libfile
 
 CASES = Path(__file__).parent / "cases"
 SLEWS = [5, 10, 20, 40, 80, 160, 320]

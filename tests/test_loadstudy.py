@@ -6,8 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, libfile, loadstudy, measure
-from olarcfinder.loadstudy import Row, StudyError
+from olarcfinder.discover import kit
+from olarcfinder.liberty import libfile
+from olarcfinder.check import loadstudy
+from olarcfinder.measure import measure
+from olarcfinder.check.loadstudy import Row, StudyError
 
 
 def row(*bounds, loads=(0.72, 5.76, 46.08)):

@@ -5,8 +5,8 @@ from itertools import product
 
 import pytest
 
-from olarcfinder import logic
-from olarcfinder.logic import UNDETERMINED, ExpressionError
+from olarcfinder.discover import logic
+from olarcfinder.discover.logic import UNDETERMINED, ExpressionError
 
 
 def table(names, function):

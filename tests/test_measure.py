@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import arcs, bounds, characterize, classify, kit, libfile, measure, netlist
-from olarcfinder.characterize import CharacterisationError
+from olarcfinder.discover import arcs, classify, kit, netlist
+from olarcfinder.measure import bounds, characterize, measure
+from olarcfinder.liberty import libfile
+from olarcfinder.measure.characterize import CharacterisationError
 
 CASES = Path(__file__).parent / "cases"
 PS, FF = 1e-12, 1e-15

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, netlist
-from olarcfinder.netlist import NetlistError
+from olarcfinder.discover import kit, netlist
+from olarcfinder.discover.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import kit, libfile, path
-from olarcfinder.path import PS, FF, PathError, Figure
+from olarcfinder.discover import kit
+from olarcfinder.liberty import libfile
+from olarcfinder.check import path
+from olarcfinder.check.path import PS, FF, PathError, Figure
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "olarcfinder_tt.lib"

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from olarcfinder import pulses
-from olarcfinder.pulses import PulseError
+from olarcfinder.check import pulses
+from olarcfinder.measure import runts
+from olarcfinder.check.pulses import PulseError
 
 CASES = Path(__file__).parent / "cases"
 OURS  = CASES / "pulses_ours.lib"
@@ -48,15 +49,15 @@ def failure(capsys, argv):
 # ---------------------------------------------------------------------------
 def test_hand_point():
     # ramp 40 / 0.8 = 50 ps, share (35.2 + 50) / 100, peak 0.852 * 0.7 V
-    high = pulses.peak("rise", 40, 35.2, 0.7, 10, 90)
+    high = runts.peak("rise", 40, 35.2, 0.7, 10, 90)
     assert high.share == pytest.approx(0.852, abs=1e-9)
     assert high.volts == pytest.approx(0.5964, abs=1e-9)
     assert high.runt
 
 
 def test_low_pulse_mirrors_the_volts():
-    high = pulses.peak("rise", 40, 35.2, 0.7, 10, 90)
-    low = pulses.peak("fall", 40, 35.2, 0.7, 10, 90)
+    high = runts.peak("rise", 40, 35.2, 0.7, 10, 90)
+    low = runts.peak("fall", 40, 35.2, 0.7, 10, 90)
     assert low.share == pytest.approx(high.share)
     assert low.volts == pytest.approx(0.7 - 0.5964, abs=1e-9)
     assert low.runt
@@ -65,28 +66,28 @@ def test_low_pulse_mirrors_the_volts():
 def test_limit_is_the_slew_for_ten_and_ninety():
     # share < 0.9 when width < ramp * (2 * 0.9 - 1) = 50 * 0.8 = 40 ps
     for table in ("rise", "fall"):
-        below = pulses.peak(table, 40, 39.99, 0.7, 10, 90)
-        above = pulses.peak(table, 40, 40.01, 0.7, 10, 90)
+        below = runts.peak(table, 40, 39.99, 0.7, 10, 90)
+        above = runts.peak(table, 40, 40.01, 0.7, 10, 90)
         assert below.runt and below.share == pytest.approx(0.8999, abs=1e-9)
         assert not above.runt and above.share == pytest.approx(0.9001, abs=1e-9)
 
 
 def test_full_ramp_reaches_the_rail():
-    assert pulses.peak("rise", 40, 50, 0.7, 10, 90) == pulses.Peak(1.0, 0.7, False)
-    assert pulses.peak("fall", 40, 80, 0.7, 10, 90) == pulses.Peak(1.0, 0.0, False)
-    assert pulses.peak("rise", 40, 49.9, 0.7, 10, 90).share < 1
+    assert runts.peak("rise", 40, 50, 0.7, 10, 90) == runts.Peak(1.0, 0.7, False)
+    assert runts.peak("fall", 40, 80, 0.7, 10, 90) == runts.Peak(1.0, 0.0, False)
+    assert runts.peak("rise", 40, 49.9, 0.7, 10, 90).share < 1
 
 
 def test_thresholds_not_adding_to_a_hundred():
     # 10 and 80 %: ramp 40 / 0.7; a high pulse must pass 80 % (width 34.29 ps),
     # a low pulse must get below 10 % (width 45.71 ps)
-    assert pulses.peak("rise", 40, 34.2, 0.7, 10, 80).runt
-    assert not pulses.peak("rise", 40, 34.4, 0.7, 10, 80).runt
-    assert pulses.peak("fall", 40, 45.6, 0.7, 10, 80).runt
-    assert not pulses.peak("fall", 40, 45.8, 0.7, 10, 80).runt
+    assert runts.peak("rise", 40, 34.2, 0.7, 10, 80).runt
+    assert not runts.peak("rise", 40, 34.4, 0.7, 10, 80).runt
+    assert runts.peak("fall", 40, 45.6, 0.7, 10, 80).runt
+    assert not runts.peak("fall", 40, 45.8, 0.7, 10, 80).runt
 
     # share (40 + 400/7) / (800/7) = 0.85 leaves the low pulse at 0.105 V, above 0.07 V
-    low = pulses.peak("fall", 40, 40, 0.7, 10, 80)
+    low = runts.peak("fall", 40, 40, 0.7, 10, 80)
     assert low.share == pytest.approx(0.85) and low.volts == pytest.approx(0.105) and low.runt
 
 
@@ -107,42 +108,42 @@ def test_thresholds_not_adding_to_a_hundred():
 ])
 def test_garbled_input_fails(arguments, message):
     with pytest.raises(PulseError, match=message):
-        pulses.peak(*arguments)
+        runts.peak(*arguments)
 
 
 def test_smallest_width_passes():
-    assert pulses.peak("rise", 40, 1e-6, 0.7, 10, 90).share == pytest.approx(0.5)
-    assert pulses.peak("rise", 40, 35.2, 1e-6, 10, 90).volts == pytest.approx(0.852e-6)
+    assert runts.peak("rise", 40, 1e-6, 0.7, 10, 90).share == pytest.approx(0.5)
+    assert runts.peak("rise", 40, 35.2, 1e-6, 10, 90).volts == pytest.approx(0.852e-6)
 
 
 def test_runts_lists_only_runt_points():
     slews, widths = [5, 10, 20, 40], [30, 9.9, 20.1, 35.2]
-    assert pulses.runts("rise", slews, widths, 0.7, header()) == [
+    assert runts.runts("rise", slews, widths, 0.7, header()) == [
         {"slew": 10, "width": 9.9, "share": 0.896, "volts": 0.6272},
         {"slew": 40, "width": 35.2, "share": 0.852, "volts": 0.5964},
     ]
-    assert pulses.runts("fall", slews, widths, 0.7, header()) == [
+    assert runts.runts("fall", slews, widths, 0.7, header()) == [
         {"slew": 10, "width": 9.9, "share": 0.896, "volts": 0.0728},
         {"slew": 40, "width": 35.2, "share": 0.852, "volts": 0.1036},
     ]
-    assert pulses.runts("rise", slews, [30, 11, 21, 41], 0.7, header()) == []
+    assert runts.runts("rise", slews, [30, 11, 21, 41], 0.7, header()) == []
 
 
 def test_runts_take_the_thresholds_of_their_edge():
     # only the falling thresholds make width 40 at slew 40 a runt
-    assert pulses.runts("rise", [40], [40], 0.7, header(lower_fall=20, upper_fall=70)) == []
-    assert len(pulses.runts("fall", [40], [40], 0.7, header(lower_fall=20, upper_fall=70))) == 1
+    assert runts.runts("rise", [40], [40], 0.7, header(lower_fall=20, upper_fall=70)) == []
+    assert len(runts.runts("fall", [40], [40], 0.7, header(lower_fall=20, upper_fall=70))) == 1
 
 
 def test_runts_garbled_lists_fail():
     with pytest.raises(PulseError, match="4 slews and 3 widths"):
-        pulses.runts("rise", [5, 10, 20, 40], [30, 9.9, 20.1], 0.7, header())
+        runts.runts("rise", [5, 10, 20, 40], [30, 9.9, 20.1], 0.7, header())
     with pytest.raises(PulseError, match="0 slews and 0 widths"):
-        pulses.runts("rise", [], [], 0.7, header())
+        runts.runts("rise", [], [], 0.7, header())
     with pytest.raises(PulseError, match="must both be lists"):
-        pulses.runts("rise", [5], None, 0.7, header())
+        runts.runts("rise", [5], None, 0.7, header())
     with pytest.raises(PulseError, match="width 'x'"):
-        pulses.runts("rise", [5], ["x"], 0.7, header())
+        runts.runts("rise", [5], ["x"], 0.7, header())
 
 
 # ---------------------------------------------------------------------------

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from olarcfinder import runner
-from olarcfinder.runner import RunError
+from olarcfinder.measure import runner
+from olarcfinder.measure.runner import RunError
 
 STAGE = """\
 .subckt stage in out
@@ -193,7 +193,7 @@ def test_run_pool(tmp_path, capsys):
 
 
 def test_session_memory_is_the_largest_figure_and_none_without_one():
-    from olarcfinder.runner import session_memory
+    from olarcfinder.measure.runner import session_memory
     log = ("Maximum ngspice program size =   20.797 MB.\nCurrent ngspice program size = 14.7 MB.\n"
            "Maximum ngspice program size =   21.5 MB.\n")
     assert session_memory(log) == 21.5

@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from olarcfinder import measure, seeds
-from olarcfinder.seeds import SeedError
+from olarcfinder.measure import measure, seeds
+from olarcfinder.measure.seeds import SeedError
 
 PS = 1e-12
 
@@ -119,7 +119,8 @@ class FixedWindow:
 
 @pytest.mark.parametrize("load_index", [0, 4])
 def test_seed_matches_the_deck_carry(tmp_path, load_index):
-    from olarcfinder import arcs, characterize
+    from olarcfinder.discover import arcs
+    from olarcfinder.measure import characterize
     setup = characterize.prepare("DFFHQNx1", "tt", tmp_path)
     candidate = next(c for c in arcs.candidates(setup.discovery) if c.timing_type == "setup_rising")
     row = measure.parts_of(setup, candidate)[0]

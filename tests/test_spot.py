@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import spot
-from olarcfinder.spot import DIFFERS, PS, Figure
+from olarcfinder.check import spot
+from olarcfinder.check.spot import DIFFERS, PS, Figure
 
 ROOT   = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "lib" / "olarcfinder_tt.lib"

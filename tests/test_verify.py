@@ -7,8 +7,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from olarcfinder import libfile, netlist, verify
-from olarcfinder.verify import VerifyError
+from olarcfinder.liberty import libfile
+from olarcfinder.discover import netlist
+from olarcfinder.check import verify
+from olarcfinder.check.verify import VerifyError
 
 CASES = Path(__file__).parent / "cases"
 BEFORE = CASES / "sample_before_clock_in.lib"
@@ -177,7 +179,7 @@ def test_wrong_clock_edge_is_refused():
 def test_deck_carries_the_load_and_the_ramps():
     cell, _, storage = flop()
     trial = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 3.0, {}, 0.7)
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     text = verify.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
     assert "cload QN 0 1.440000e-15" in text
     clock = re.search(r"vclk CLK 0 pwl\((.*)\)", text).group(1).split()
@@ -225,13 +227,13 @@ def test_flop_pulse_stores_the_other_value_first():
 
 
 def kit_flop_with_set_and_reset():
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     name = "DFFASRHQNx1_ASAP7_75t_R"
     return libfile.read_cells(kit.corner("tt").kit_lib, [name])[name]
 
 
 def kit_clock_gate():
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     name = "ICGx1_ASAP7_75t_R"
     return libfile.read_cells(kit.corner("tt").kit_lib, [name])[name]
 
@@ -288,7 +290,7 @@ def test_clock_gate_is_read_from_its_statetable():
 
 
 def test_garbled_statetable_fails(tmp_path):
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     text = kit.corner("tt").kit_lib.read_text()
     start = text.index("  cell (ICGx1_ASAP7_75t_R)")
     end = text.index("\n  cell (", start + 10)
@@ -320,7 +322,7 @@ def test_when_is_matched_as_a_function():
 
 
 def test_latch_hold_deck_measures_no_delay():
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     cell = netlist.read_cell("DHLx1")
     storage = verify.storage_of(libfile.read_cells(BEFORE, [cell.name])[cell.name])
     for table in ("rise", "fall"):
@@ -511,7 +513,7 @@ def test_collapse_past_the_retries_fails(monkeypatch):
 
 
 def test_held_removal_starts_at_the_operating_point_with_no_cycle():
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     storage = verify.storage_of(kit_flop_with_set_and_reset())
     cell = netlist.read_cell("DFFASRHQNx1")
     removal = point("DFFASRHQNx1", "RESETN", "removal_rising", "rise", 20, 40)
@@ -532,7 +534,7 @@ def test_held_removal_starts_at_the_operating_point_with_no_cycle():
 # loads
 # ---------------------------------------------------------------------------
 def test_window_grows_with_the_load():
-    from olarcfinder import kit
+    from olarcfinder.discover import kit
     library = kit.corner("tt").kit_lib
     light, heavy = verify.benches_for(library, point("DFFHQNx1", "D", "setup_rising", "rise", 30, 70), "tt",
                                       "build", [0.72, 46.08])

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from olarcfinder import mapping
-from olarcfinder.mapping import Mapping, MappingError
+from olarcfinder.check import mapping
+from olarcfinder.check.mapping import Mapping, MappingError
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -9,13 +9,15 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import arcs, bounds, characterize, kit, libfile, measure, runner
-from .arcs import ArcError
-from .bounds import BoundError
-from .libfile import LibertyError
-from .measure import MeasureError
-from .netlist import NetlistError
-from .runner import RunError
+from ..discover import arcs, kit
+from ..measure import bounds, characterize, measure, runner
+from ..liberty import libfile
+from ..discover.arcs import ArcError
+from ..measure.bounds import BoundError
+from ..liberty.libfile import LibertyError
+from ..measure.measure import MeasureError
+from ..discover.netlist import NetlistError
+from ..measure.runner import RunError
 
 DIFFERS        = "differs from the sample"
 TOLERANCE      = 0.5
@@ -334,7 +336,7 @@ def _check_conditions(sample, header):
 # Command line
 # ---------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.spot",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.spot",
                                      description="one clock-to-output and one setup point against a sample Liberty")
     parser.add_argument("cell")
     parser.add_argument("--sample", required=True, help="Liberty file holding the cell")

@@ -5,7 +5,7 @@ import re
 from collections import namedtuple
 from dataclasses import dataclass, field
 
-from olarcfinder import model
+from ..discover import model
 
 
 class LibertyError(Exception):

@@ -11,7 +11,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT      = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parents[2]
 SCRIPT    = ROOT / "yosys" / "map.tcl"
 LIBRARIES = tuple(ROOT / "lib" / f"olarcfinder_{corner}.lib" for corner in ("tt",))
 COUNTERS  = ("counter_reset", "counter_plain")
@@ -138,7 +138,7 @@ def map_counter(liberty, top):
 # Command line
 # ---------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.mapping",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.mapping",
                                      description="flops of the Yosys counters mapped onto merged Liberty files")
     parser.add_argument("libraries", nargs="*", type=Path, default=list(LIBRARIES),
                         help="Liberty files (the committed merged libraries unless given)")

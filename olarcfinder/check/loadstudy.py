@@ -108,9 +108,9 @@ def table_text(rows, chosen, run, limit=LIMIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.loadstudy",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.loadstudy",
                                      description="search loads chosen from bounds at every index load")
-    parser.add_argument("study", help="JSON of python3 -m olarcfinder.verify --fine --json at every index load")
+    parser.add_argument("study", help="JSON of python3 -m olarcfinder.check.verify --fine --json at every index load")
     parser.add_argument("--loads", help="loads in fF joined by commas to judge, instead of choosing the least set")
     parser.add_argument("--run", default="", help="the command that made the study, for the table's note")
     parser.add_argument("--out", help="write the table to this file as well")
@@ -130,7 +130,7 @@ def main(argv=None):
     except StudyError as error:
         print(f"loadstudy: {error}", file=sys.stderr)
         return 2
-    text = table_text(rows, chosen, args.run or f"python3 -m olarcfinder.loadstudy {args.study}")
+    text = table_text(rows, chosen, args.run or f"python3 -m olarcfinder.check.loadstudy {args.study}")
     print(text)
     if args.out:
         Path(args.out).write_text(text + "\n")

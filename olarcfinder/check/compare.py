@@ -8,7 +8,9 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from olarcfinder import characterize, classify, kit, libfile, logic, netlist
+from ..measure import characterize
+from ..discover import classify, kit, logic, netlist
+from ..liberty import libfile
 
 OURS, KIT = "olarcfinder", "the kit"
 
@@ -468,7 +470,7 @@ def judge(found, expected, cells_checked):
 # Discovered side
 # ---------------------------------------------------------------------------
 RELEASE_CELLS = ("DFFHQNx1", "DFFLQNx2", "DHLx1", "DLLx2", "ICGx1", "DFFASRHQNx1")
-EXPECTED = Path(__file__).resolve().parent.parent / "tests" / "cases" / "kit_arc_differences.txt"
+EXPECTED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "kit_arc_differences.txt"
 
 
 def describe(discovery, confirmed):

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy
 
-from olarcfinder import libfile
-from olarcfinder.libfile import LibertyError
+from . import libfile
+from .libfile import LibertyError
 
 DELAY_TABLES      = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")

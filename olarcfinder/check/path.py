@@ -13,12 +13,14 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, libfile, netlist, runner
-from .libfile import LibertyError
-from .netlist import NetlistError
-from .runner import RunError
+from ..discover import kit, netlist
+from ..liberty import libfile
+from ..measure import runner
+from ..liberty.libfile import LibertyError
+from ..discover.netlist import NetlistError
+from ..measure.runner import RunError
 
-ROOT   = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "tcl" / "path.tcl"
 DECK   = Path(__file__).parent / "decks" / "path.sp"
 
@@ -485,7 +487,7 @@ def markdown(library, bench, period, timings, searches, found, command, seconds,
     lines = [header, "",
              f"A {FLOP} (launch) drives {chain} into the D of a second {FLOP} (capture), both flops on one "
              f"ideal clock with no skew. OpenSTA times the path from `{library}` with `tcl/path.tcl` and a "
-             f"structural netlist written by `olarcfinder.path`, and ngspice runs the kit's netlists of the "
+             f"structural netlist written by `olarcfinder.check.path`, and ngspice runs the kit's netlists of the "
              f"same cells (`{kit.netlist_path()}`), flattened by `olarcfinder.netlist`.", "",
              "## 1. Conditions", "",
              "The path is timed and simulated under the conditions below.", "",
@@ -567,7 +569,7 @@ def check_tools():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.path",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.path",
                                      description="a flop to flop path timed in OpenSTA and in ngspice")
     parser.add_argument("library", help="merged Liberty holding the flop and the buffer")
     parser.add_argument("--corner", default="tt")
@@ -604,7 +606,7 @@ def main(argv=None):
     runs = sum(found_search.runs for found_search in searches.values())
     cached = sum(found_search.cached for found_search in searches.values())
     if options.report:
-        command = shlex.join(["python3", "-m", "olarcfinder.path", *(argv if argv is not None else sys.argv[1:])])
+        command = shlex.join(["python3", "-m", "olarcfinder.check.path", *(argv if argv is not None else sys.argv[1:])])
         Path(options.report).write_text(markdown(options.library, bench, period, timings, searches, found,
                                                  command, seconds, runs, cached))
 

@@ -11,7 +11,9 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import kit, libfile, logic, netlist, runner
+from ..discover import kit, logic, netlist
+from ..liberty import libfile
+from ..measure import runner
 
 DECK        = Path(__file__).parent / "decks" / "direct.sp"
 MARGIN      = 2e-12
@@ -1111,7 +1113,7 @@ def _loads(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.verify",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.verify",
                                      description="Direct runs of written constraint values")
     parser.add_argument("library", help="written Liberty to read the values from")
     parser.add_argument("--points", required=True,
@@ -1139,7 +1141,7 @@ def main(argv=None):
             print(fine_report(points, found, args.pushout))
             if args.json:
                 cells = {point.cell: netlist.read_cell(point.cell).name for point in points}
-                run = "python3 -m olarcfinder.verify " + " ".join(argv if argv is not None else sys.argv[1:])
+                run = "python3 -m olarcfinder.check.verify " + " ".join(argv if argv is not None else sys.argv[1:])
                 Path(args.json).write_text(json.dumps(fine_json(args.library, args.corner, run, points, found,
                                                                 cells), indent=1) + "\n")
             return 0

@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy
 
-from . import arcs, classify, confirm, kit, liberty, libfile, measure, netlist, pulses, runner
-from .model import Arc, CellModel, Pin, Table
+from ..discover import arcs, classify, kit, netlist
+from . import confirm, measure, runner, runts
+from ..liberty import liberty, libfile
+from ..discover.model import Arc, CellModel, Pin, Table
 
 
 MEASURED_KINDS = (classify.FLIP_FLOP, classify.LATCH, classify.CLOCK_GATE, classify.COMBINATIONAL)
@@ -302,8 +304,8 @@ def assemble(setup, candidates, job_results):
 
 def _runt_marks(setup, candidate, table, widths):
     try:
-        return pulses.runts(table, setup.header.mpw_slews, widths, setup.vdd, setup.header)
-    except pulses.PulseError as error:
+        return runts.runts(table, setup.header.mpw_slews, widths, setup.vdd, setup.header)
+    except runts.PulseError as error:
         raise CharacterisationError(f"{setup.cell.name} {candidate.name} {table}: {error}") from None
 
 

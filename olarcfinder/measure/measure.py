@@ -8,8 +8,9 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import bounds, classify, kit, runner, seeds, topology
-from .switch import HIGH, LOW
+from . import bounds, runner, seeds
+from ..discover import classify, kit, topology
+from ..discover.switch import HIGH, LOW
 
 DECKS = Path(__file__).parent / "decks"
 

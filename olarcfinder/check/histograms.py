@@ -15,8 +15,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import libfile, logic
-from .libfile import LibertyError
+from ..liberty import libfile
+from ..discover import logic
+from ..liberty.libfile import LibertyError
 
 FIGURE_KINDS       = ("delay", "slew")
 OUTPUT_TABLES      = {("delay", "rise"): "cell_rise",       ("delay", "fall"): "cell_fall",
@@ -575,17 +576,17 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
 # ---------------------------------------------------------------------------
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.histograms",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.histograms",
                                      description="text histograms of model error for each arc class")
     parser.add_argument("--signoff", metavar="FILE", help="report.json of a signoff run")
     parser.add_argument("--reference", metavar="FILE", help="models/reference.CORNER.csv of a signoff run")
-    parser.add_argument("--direct", metavar="FILE", help="JSON of python3 -m olarcfinder.verify --fine --json")
+    parser.add_argument("--direct", metavar="FILE", help="JSON of python3 -m olarcfinder.check.verify --fine --json")
     parser.add_argument("--lib", metavar="FILE", help="the Liberty that the signoff run judged")
     parser.add_argument("--run", required=True, help='the run that made the inputs, e.g. "make check on abc1234"')
     parser.add_argument("--out", metavar="FILE", help="markdown file to write as well")
     options = parser.parse_args(argv)
 
-    command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.histograms"] + argv)
+    command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.check.histograms"] + argv)
     try:
         text = report(options.run, options.signoff, options.reference, options.direct, options.lib, command)
         if options.out:

@@ -2,98 +2,21 @@
 # pulses.py : pulse width runts against the kit's widths
 # ---------------------------------------------------------------------------
 import argparse
-import math
 import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, libfile, logic
-from .libfile import LibertyError
+from ..discover import kit, logic
+from ..liberty import libfile
+from ..liberty.libfile import LibertyError
+from ..measure.runts import PULSES, Peak, PulseError, peak, thresholds
 
 PULSE_TABLES    = {"rise_constraint": "rise", "fall_constraint": "fall"}
-PULSES          = {"rise": "high", "fall": "low"}
 SAME_SLEW       = 1e-9
-DIGITS          = 4
 OPERATING_POINT = ("voltage", "temperature", "process", "time_unit", "voltage_unit")
 HEADER_FIELDS   = ("voltage", "time_unit", "voltage_unit", "slew_lower_rise", "slew_upper_rise",
                    "slew_lower_fall", "slew_upper_fall")
-
-
-class PulseError(Exception):
-    pass
-
-
-# ---------------------------------------------------------------------------
-# Peak of one pulse
-# ---------------------------------------------------------------------------
-@dataclass(frozen=True)
-class Peak:
-    share: float
-    volts: float
-    runt: bool
-
-
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PulseError(f"{what} {value!r} is not a finite number")
-    return float(value)
-
-
-def _positive(value, what):
-    value = _number(value, what)
-    if not value > 0:
-        raise PulseError(f"{what} {value:g} is not above zero")
-    return value
-
-
-def _pulse_of(table):
-    if table not in PULSES:
-        raise PulseError(f"table '{table}' is neither rise (high pulse) nor fall (low pulse)")
-    return PULSES[table]
-
-
-def peak(table, slew, width, vdd, lower, upper):
-    """How far a pulse of `width` between its 50 % crossings travels, both edges straight ramps of `slew`.
-
-    `lower` and `upper` are the slew thresholds of the pulse's first edge, in percent.
-    """
-    high = _pulse_of(table) == "high"
-    slew, width, vdd = _positive(slew, "slew"), _positive(width, "width"), _positive(vdd, "supply")
-    lower, upper = _number(lower, "lower slew threshold"), _number(upper, "upper slew threshold")
-    if not 0 < lower < upper < 100:
-        raise PulseError(f"slew thresholds {lower:g} and {upper:g} % are not rising inside 0 to 100 %")
-
-    ramp = slew / ((upper - lower) / 100)
-    share = min(1.0, (width + ramp) / (2 * ramp))
-
-    # A low pulse must get below the lower threshold, which differs from the
-    # upper one's mirror when the two thresholds do not add up to 100 %.
-    far = upper / 100 if high else 1 - lower / 100
-    volts = vdd * share if high else vdd - vdd * share
-    return Peak(share, volts, share < far)
-
-
-def thresholds(header, table):
-    if _pulse_of(table) == "high":
-        return header.slew_lower_rise, header.slew_upper_rise
-    return header.slew_lower_fall, header.slew_upper_fall
-
-
-def runts(table, slews, widths, vdd, header):
-    """The points of one pulse width table whose pulse stays short of the far slew threshold."""
-    if not isinstance(slews, (list, tuple)) or not isinstance(widths, (list, tuple)):
-        raise PulseError(f"slews {slews!r} and widths {widths!r} must both be lists")
-    if len(slews) != len(widths) or not slews:
-        raise PulseError(f"{len(slews)} slews and {len(widths)} widths do not pair up")
-    lower, upper = thresholds(header, table)
-    marks = []
-    for slew, width in zip(slews, widths):
-        found = peak(table, slew, width, vdd, lower, upper)
-        if found.runt:
-            marks.append({"slew": slew, "width": width,
-                          "share": round(found.share, DIGITS), "volts": round(found.volts, DIGITS)})
-    return marks
 
 
 # ---------------------------------------------------------------------------
@@ -348,7 +271,7 @@ def report(paths, run, corner="tt", kit_path=None, command=""):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.pulses",
+    parser = argparse.ArgumentParser(prog="python3 -m olarcfinder.check.pulses",
                                      description="min_pulse_width tables of written Liberty against the kit, "
                                                  "with their runt points")
     parser.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty written by olarcfinder")
@@ -358,7 +281,7 @@ def main(argv=None):
     parser.add_argument("--out", help="markdown file to write (default standard output)")
     options = parser.parse_args(argv)
 
-    command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.pulses"] + argv)
+    command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.check.pulses"] + argv)
     try:
         text = report(options.libraries, options.run, options.corner, options.kit_lib, command)
         if options.out:

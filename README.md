@@ -28,19 +28,19 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 | `bench REPORT.json...` | transients per constraint point (mean and worst), wall time and peak ngspice session memory |
 | `bench REPORT.json... --against REPORT.json...` | transients per search of two searches on the same points, table by table and per arc class, with the largest bound difference and every difference over 0.2 ps by name |
 
-`python3 -m olarcfinder.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
+`python3 -m olarcfinder.check.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
 
 A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound at each searched load. For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own search bound interpolated at the point, so the outside run then goes 2 ps below the largest of those bounds and must fail at its load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then the written value less the search bound at each searched load, which is not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
 
-`python3 -m olarcfinder.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
+`python3 -m olarcfinder.check.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
 
-`python3 -m olarcfinder.path LIB --corner tt --root build` times a DFFHQNx1 (launch) driving four BUFx2 into the D of a second DFFHQNx1, both on one ideal clock, in OpenSTA with `tcl/path.tcl` and in ngspice with the kit's netlists of the same cells. It exits 1 when a figure misses its limit, or when a tool, file, report section or run fails. The arrival at the capture D must agree with ngspice within 5 %, the bound that signoff holds each arc of the path to, the setup slack within 10 %, and the setup of the capture D within the 2 ps of the direct runs. `reports/path_tt.md` gives the definitions, the stimulus and the figures, and `--report FILE` writes it again.
+`python3 -m olarcfinder.check.path LIB --corner tt --root build` times a DFFHQNx1 (launch) driving four BUFx2 into the D of a second DFFHQNx1, both on one ideal clock, in OpenSTA with `tcl/path.tcl` and in ngspice with the kit's netlists of the same cells. It exits 1 when a figure misses its limit, or when a tool, file, report section or run fails. The arrival at the capture D must agree with ngspice within 5 %, the bound that signoff holds each arc of the path to, the setup slack within 10 %, and the setup of the capture D within the 2 ps of the direct runs. `reports/path_tt.md` gives the definitions, the stimulus and the figures, and `--report FILE` writes it again.
 
-`python3 -m olarcfinder.mapping` maps the flops of the two four-bit counters of `yosys/counter.v` (`counter_reset`, with an asynchronous active-low reset, and `counter_plain`) with Yosys `dfflibmap` onto each committed library and prints the cells used. It fails on a flop left unmapped or on any Yosys warning, counted from Yosys's own closing total because Yosys 0.69 prints some Liberty warnings without their prefix. `tests/test_yosys.py` runs it on every committed library and expects four DFFASRHQNx1 for `counter_reset` and four DFFHQNx1 for `counter_plain`.
+`python3 -m olarcfinder.check.mapping` maps the flops of the two four-bit counters of `yosys/counter.v` (`counter_reset`, with an asynchronous active-low reset, and `counter_plain`) with Yosys `dfflibmap` onto each committed library and prints the cells used. It fails on a flop left unmapped or on any Yosys warning, counted from Yosys's own closing total because Yosys 0.69 prints some Liberty warnings without their prefix. `tests/test_yosys.py` runs it on every committed library and expects four DFFASRHQNx1 for `counter_reset` and four DFFHQNx1 for `counter_plain`.
 
-`python3 -m olarcfinder.pulses LIB --run TEXT --out FILE` tabulates every `min_pulse_width` table of a written Liberty against the kit's at each slew and marks the runt points (section 3.2).
+`python3 -m olarcfinder.check.pulses LIB --run TEXT --out FILE` tabulates every `min_pulse_width` table of a written Liberty against the kit's at each slew and marks the runt points (section 3.2).
 
-`python3 -m olarcfinder.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault. The planted hold-bound fault (`tests/faults/hold_bound.patch`) hands every hold table the bounds of the setup arc of the same pin where `characterize.assemble` attaches the picked bounds to the arcs. Its rebuild takes every search from the cache, and `make verify` reports the wrong holds as misses.
+`python3 -m olarcfinder.check.spot CELL --sample LIB` measures one clock-to-output point (both tables) and one setup point of a cell and compares them with the sample Liberty to 0.5 ps. It is the catch of the planted clock-sense fault. The planted hold-bound fault (`tests/faults/hold_bound.patch`) hands every hold table the bounds of the setup arc of the same pin where `characterize.assemble` attaches the picked bounds to the arcs. Its rebuild takes every search from the cache, and `make verify` reports the wrong holds as misses.
 
 `compare` confirms every candidate arc of a cell by its transient (cached like any run) and then matches the confirmed arcs with the kit's `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` by pin, related pin, timing type, timing sense and `when` (compared as functions). The table names of each matched arc, the storage group, `clock_gating_integrated_cell` and the pin attributes are compared too. Every expected difference stands with its reason in `tests/cases/kit_arc_differences.txt`. The command exits 1 on a difference missing from that file and on a listed one that no longer occurs.
 
@@ -108,7 +108,7 @@ Results are cached in `build/cache` under the SHA-256 of the deck with its inclu
 
 ### 3.3 Load study
 
-The loads that every search runs at were chosen from fine direct runs of the 50 points of `tests/cases/direct_runs.txt` at all seven index loads, each bisected to 0.1 ps on the push-out criterion at every side state. The table below gives the points of DFFHQNx1 and DHLx1, two or more for each of their arc classes with one in the last slew interval. Each bound is the largest over side states, in ps, and the largest of a row is in bold. `reports/load_study_tt.md` holds all 50 points and the method. The run was `python3 -m olarcfinder.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load 0.72,1.44,2.88,5.76,11.52,23.04,46.08 --json build/study/fine_7loads.json` on the library of release 0.2, on 2026-12-20 on the 8-core machine, and the set was chosen by `python3 -m olarcfinder.loadstudy reports/load_study_tt.json`, the run's output as committed.
+The loads that every search runs at were chosen from fine direct runs of the 50 points of `tests/cases/direct_runs.txt` at all seven index loads, each bisected to 0.1 ps on the push-out criterion at every side state. The table below gives the points of DFFHQNx1 and DHLx1, two or more for each of their arc classes with one in the last slew interval. Each bound is the largest over side states, in ps, and the largest of a row is in bold. `reports/load_study_tt.md` holds all 50 points and the method. The run was `python3 -m olarcfinder.check.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load 0.72,1.44,2.88,5.76,11.52,23.04,46.08 --json build/study/fine_7loads.json` on the library of release 0.2, on 2026-12-20 on the 8-core machine, and the set was chosen by `python3 -m olarcfinder.check.loadstudy reports/load_study_tt.json`, the run's output as committed.
 
 | Point | 0.72 fF | 1.44 fF | 2.88 fF | 5.76 fF | 11.52 fF | 23.04 fF | 46.08 fF | Largest | Searched loads give | Short by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +212,7 @@ A clean `.ci/run` of commit a2547b9 (a fresh clone, an empty HOME, `bash .ci/run
 | `make compare` | 26 s from an empty cache, loaded | `python3 -m olarcfinder compare --all --root R --workers 8` |
 | `make verify` | 2 min 51 s at TT, 7 min 36 s at SS | section 5 above, and `make verify CORNER=ss` |
 | `make corners-verify` | `make verify` once for each committed corner other than TT (none in this release) | |
-| `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.path` on 2026-12-20 |
+| `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.check.path` on 2026-12-20 |
 | `make signoff` | 6 min 59 s for TT with its three planted faults (387 s of it), loaded | `signoff run` on 2026-12-20 in the working tree of release 0.2 |
 | `make histograms` | about 20 min from an empty cache | clean `.ci/run` of a2547b9 |
 | `make release` | TT about 90 min, SS 2 h 46 min 43 s (1105 CPU min) | `doc/budget.rst`, section 2 |

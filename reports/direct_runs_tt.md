@@ -119,7 +119,7 @@ DFFASRHQNx1 RESETN min_pulse_width fall_constraint when !CLK * D * SETN at 250 p
 
 ## 2. Bound by fine search
 
-The table below is the output of the fine search that `make histograms` runs, `python3 -m olarcfinder.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --fine --json build/verify/fine_tt.json`, on the same library, at all seven index loads (413 bisections). Its decks do not depend on the written values, so in the working tree every run came from the cache of the load study (README section 3.3), which took about 24 minutes on eight workers from an empty cache.
+The table below is the output of the fine search that `make histograms` runs, `python3 -m olarcfinder.check.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --fine --json build/verify/fine_tt.json`, on the same library, at all seven index loads (413 bisections). Its decks do not depend on the written values, so in the working tree every run came from the cache of the load study (README section 3.3), which took about 24 minutes on eight workers from an empty cache.
 
 ```text
 point                                                                             written   direct   error  worst at

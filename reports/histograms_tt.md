@@ -1,6 +1,6 @@
 # Model error by arc class for run "make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-20 in the working tree committed with this report"
 
-This report was made with `python3 -m olarcfinder.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-20 in the working tree committed with this report' --out reports/histograms_tt.md`.
+This report was made with `python3 -m olarcfinder.check.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-20 in the working tree committed with this report' --out reports/histograms_tt.md`.
 
 ## 1. Delay and slew against ngspice
 
@@ -360,7 +360,7 @@ worst   +5.98 %  DFFASRHQNx1_ASAP7_75t_R CLK-QN fall_transition [3 0]
 
 ## 3. Constraints against direct runs
 
-The figures are the points of `build/verify/fine_tt.json`, made by the run "python3 -m olarcfinder.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --root build --workers 8 --fine --json build/verify/fine_tt.json" on `build/lib/tt/olarcfinder_tt.lib` at corner tt. The error is the written value less the bound found by the direct runs, so a positive error is pessimistic (the safe side) for every timing type, min_pulse_width included.
+The figures are the points of `build/verify/fine_tt.json`, made by the run "python3 -m olarcfinder.check.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --root build --workers 8 --fine --json build/verify/fine_tt.json" on `build/lib/tt/olarcfinder_tt.lib` at corner tt. The error is the written value less the bound found by the direct runs, so a positive error is pessimistic (the safe side) for every timing type, min_pulse_width included.
 
 Bins are 0.5 ps wide from -10 to 10 ps. Each bin holds its lower edge and not its upper one, and an error outside that span is counted in an open row at the end it falls off.
 

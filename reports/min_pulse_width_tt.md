@@ -2,7 +2,7 @@
 
 The written widths come from `lib/olarcfinder_tt.lib`, made by the run "make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib", and the kit's widths from `/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`.
 
-It was made with `python3 -m olarcfinder.pulses lib/olarcfinder_tt.lib --run 'make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib' --out reports/min_pulse_width_tt.md`.
+It was made with `python3 -m olarcfinder.check.pulses lib/olarcfinder_tt.lib --run 'make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib' --out reports/min_pulse_width_tt.md`.
 
 Each width is the time between the two 50 % crossings of a pulse whose two edges are straight ramps with the slew of the index. A ramp crosses the whole swing in ramp = slew / r, where r is the share of the swing between the library's slew thresholds. A pulse narrower than one ramp becomes a triangle that never reaches the far rail, and it travels the share min(1, (width + ramp) / (2 × ramp)) of the swing. A high pulse (rise_constraint) peaks at that share of the 0.7 V supply, and a low pulse (fall_constraint) bottoms out at the supply less that share of it. The peak columns give the share travelled and that level.
 

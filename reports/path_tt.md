@@ -1,6 +1,6 @@
 # Timed path at TT: OpenSTA against ngspice
 
-A DFFHQNx1_ASAP7_75t_R (launch) drives 4 BUFx2_ASAP7_75t_R into the D of a second DFFHQNx1_ASAP7_75t_R (capture), both flops on one ideal clock with no skew. OpenSTA times the path from `lib/olarcfinder_tt.lib` with `tcl/path.tcl` and a structural netlist written by `olarcfinder.path`, and ngspice runs the kit's netlists of the same cells (`/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp`), flattened by `olarcfinder.netlist`.
+A DFFHQNx1_ASAP7_75t_R (launch) drives 4 BUFx2_ASAP7_75t_R into the D of a second DFFHQNx1_ASAP7_75t_R (capture), both flops on one ideal clock with no skew. OpenSTA times the path from `lib/olarcfinder_tt.lib` with `tcl/path.tcl` and a structural netlist written by `olarcfinder.check.path`, and ngspice runs the kit's netlists of the same cells (`/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp`), flattened by `olarcfinder.netlist`.
 
 ## 1. Conditions
 
@@ -60,7 +60,7 @@ The parts of those figures are listed below, in ps.
 The report was written by
 
 ```
-python3 -m olarcfinder.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md
+python3 -m olarcfinder.check.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md
 ```
 
 which made 26 ngspice runs (26 of them from the cache) on one worker and took 3 s.

@@ -302,7 +302,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 57
      - A seed passed between jobs as the picked bound puts the bound picker back into the deck text, so the planted hold-bound fault would re-run six sevenths of every hold table instead of hitting the cache.
      - medium
-     - A column's seed is read from the raw trial lines of its first-row point by ``olarcfinder.seeds`` (least push-out pass, greatest push-out fail, least capture, greatest miss, fitted tau), which shares nothing with the bound picker.
+     - A column's seed is read from the raw trial lines of its first-row point by ``olarcfinder.measure.seeds`` (least push-out pass, greatest push-out fail, least capture, greatest miss, fitted tau), which shares nothing with the bound picker.
      - ``make cachecheck`` (``tests/after_sample/test_fault_cache.py``: the hold-bound patch, and a second that makes the picker take the failing side of every bracket, each applied to a copy whose sample is rebuilt from the first build's cache with an ngspice that fails any run, no miss allowed), ``tests/test_seeds.py::test_seed_matches_the_deck_carry`` (the seed against the session's own carry at two loads), and the ``hold_bound`` item of signoff's faults check
    * - 58
      - Row jobs that start when the neighbouring row is done still run one after another, and starting a row unseeded when its neighbour is unfinished makes the values depend on scheduling.

@@ -83,11 +83,6 @@ def main(argv=None):
     command.add_argument("--workers", type=int)
     command.add_argument("--pushout", type=float, default=0.10,
                          help="push-out criterion f, as a share of the reference (default 0.10)")
-    command.add_argument("--blind", action="store_true",
-                         help="search every point from the far ends, by bisection over whole tables")
-    command.add_argument("--search", default="guided", choices=("guided", "bisection"),
-                         help="model-guided search in row and column jobs (default), or seeded bisection "
-                              "with one job a table")
     command.add_argument("--netlist", help="read the cells from this .sp file instead of the kit's")
 
     command = commands.add_parser("compare", help="confirmed arcs and groups against the kit's Liberty",
@@ -103,14 +98,16 @@ def main(argv=None):
     command.add_argument("--workers", type=int)
     command.add_argument("--expected", help="expected differences (default tests/cases/kit_arc_differences.txt)")
 
-    command = commands.add_parser("bench", help="transients per constraint point from written reports")
+    command = commands.add_parser("bench", help="transients per written point from characterisation reports")
     command.add_argument("reports", nargs="+")
     command.add_argument("--criteria", metavar="FILE",
                          help="also write both criteria per arc class to this Markdown file")
-    command.add_argument("--run", help="the run that made the reports, named in the criteria file")
+    command.add_argument("--run", help="the run that made the reports, named in the criteria or --out file")
     command.add_argument("--against", nargs="+", metavar="REPORT",
-                         help="reports of another search on the same points: print both costs and the "
-                              "largest bound difference per table")
+                         help="five-load reports of the same cells: print the transients per written point of "
+                              "both methods, table by table, and every written bound that moved over 0.2 ps")
+    command.add_argument("--out", metavar="FILE",
+                         help="with --against, also write the comparison to this Markdown file")
 
     options = parser.parse_args(argv)
     try:
@@ -121,10 +118,8 @@ def main(argv=None):
             from .measure.characterize import characterize
             if not 0 < options.pushout < 1:
                 parser.error("--pushout must lie between 0 and 1")
-            if options.blind and options.search == "guided":
-                parser.error("--blind needs --search bisection")
             characterize(options.cells, options.corner, options.root, options.workers,
-                         options.pushout, not options.blind, options.out, options.netlist, options.search)
+                         options.pushout, options.out, options.netlist)
         elif options.command == "compare":
             from .check import compare
             names = list(options.cells) + (list(compare.RELEASE_CELLS) if options.all else [])
@@ -135,11 +130,19 @@ def main(argv=None):
             print("\n".join(lines))
             return status
         elif options.command == "bench":
-            from .check.bench import bench, criteria, searches
-            if options.criteria and not options.run:
-                parser.error("--criteria needs --run")
+            from .check.bench import against, bench, criteria, markdown
+            if (options.criteria or options.out) and not options.run:
+                parser.error("--criteria and --out need --run")
+            if options.out and not options.against:
+                parser.error("--out needs --against")
+            if options.criteria and options.against:
+                parser.error("--criteria goes without --against")
             if options.against:
-                print(searches(options.reports, options.against))
+                text = against(options.reports, options.against)
+                print(text)
+                if options.out:
+                    words = sys.argv[1:] if argv is None else list(argv)
+                    Path(options.out).write_text(markdown(text, words, options.run))
                 return 0
             print(bench(options.reports))
             if options.criteria:

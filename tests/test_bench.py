@@ -1,50 +1,125 @@
 # ---------------------------------------------------------------------------
-# test_bench.py : search cost summary from reports
+# test_bench.py : transients per written point from reports
 # ---------------------------------------------------------------------------
 import json
+import re
+from pathlib import Path
 
 import pytest
 
-from olarcfinder.check.bench import BenchError, bench, criteria
+from olarcfinder.check.bench import FIVE_LOAD, BenchError, against, bench, criteria, written
+from olarcfinder.cli import main
+
+CASES = Path(__file__).resolve().parent / "cases"
+NEW = CASES / "bench_new_free_pin.json"
+OLD = CASES / "bench_five_load_free_pin.json"
+SETUP = "CLK->D setup_rising when RESETN * SETN"
+RECOVERY = "CLK->SETN recovery_rising when !D * RESETN"
+FREE = "SETN->SETN min_pulse_width when CLK * RESETN"
+FREE_HIGH = "SETN->SETN min_pulse_width when CLK * D * RESETN"
 
 
-def report(path, worst_first, worst_second):
-    table = {"pushout": [[2.0, 3.0], [4.0, 6.0]], "passfail": [[1.0, 1.0], [1.0, 1.0]],
-             "points": 4, "trials_mean": 10.0}
-    data = {"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "wall_seconds": 12.0, "peak_session_mb": 20.0,
-            "arcs": [{"arc": "CLK->D setup_rising", "tables": {"rise": {**table, "trials_worst": worst_first},
-                                                              "fall": {**table, "trials_worst": worst_second}}},
-                     {"arc": "CLK->QN rising_edge", "tables": {"rise": {"delay": [[1.0]]}}}]}
+def loaded(path=NEW):
+    return json.loads(path.read_text())
+
+
+def arc_of(data, name):
+    return next(arc for arc in data["arcs"] if arc["arc"] == name)
+
+
+def saved(data, path):
     path.write_text(json.dumps(data))
     return path
 
 
+def set_trials(table, kind, index, count):
+    """One point's trials from one start, with the table's figures taken again from its starts."""
+    table["starts"][kind]["trials"][str(index)] = count
+    per_point = {}
+    for start in table["starts"].values():
+        for point, trials in start["trials"].items():
+            per_point[point] = per_point.get(point, 0) + trials
+    table["trials_mean"] = sum(per_point.values()) / len(per_point)
+    table["trials_worst"] = max(per_point.values())
+
+
+def rows(text, arc, table):
+    """The words after the arc name on every line of that arc and table."""
+    found = [line.split(f" {arc} ", 1)[1].split() for line in text.splitlines() if f" {arc} " in line]
+    return [words for words in found if words[0] == table]
+
+
+def row(text, arc, table):
+    found = rows(text, arc, table)
+    assert len(found) == 1, found
+    return found[0]
+
+
+# ---------------------------------------------------------------------------
+# one set of new reports
+# ---------------------------------------------------------------------------
+def test_free_pin_side_states_are_summed_per_written_point():
+    text = bench([NEW])
+    # side states of 10, 9, 11 and 7, 7, 7 transients: 17, 16, 18 per written point, one failed check
+    assert row(text, FREE, "fall") == ["fall", "3", "17.0", "18", "1", "0.30"]
+    assert FREE_HIGH not in text
+    # worst-of arcs over written arcs are not counted
+    assert not rows(text, "CLK->D setup_rising", "rise") and not rows(text, "SETN->SETN min_pulse_width", "fall")
+    assert "transients per written point: mean 12.5, worst 19, over 18 points" in text
+    assert "failed checks by arc class: setup 1, recovery 2, min_pulse_width 1" in text
+    assert "transients per search" not in text
+
+
+def test_worst_of_a_free_pin_is_taken_over_summed_points(tmp_path):
+    data = loaded()
+    set_trials(arc_of(data, FREE_HIGH)["tables"]["fall"], "clocked", 1, 12)
+    # 17, 21, 18: the worst is 21, not 11 + 12 of the members' own worsts
+    assert row(bench([saved(data, tmp_path / "new.json")]), FREE, "fall")[1:4] == ["3", "18.7", "21"]
+
+
 def test_worst_is_the_greatest_in_either_order(tmp_path):
-    for first, second in ((12, 17), (17, 12)):
-        text = bench([report(tmp_path / "r.json", first, second)])
-        assert text.splitlines()[-2] == "transients per constraint point: mean 10.0, worst 17, over 8 points"
-        assert text.splitlines()[-1].startswith("transients per search: mean 10.0, over 8 searches")
+    for setup_worst, recovery_worst in ((31, 27), (27, 31)):
+        data = loaded()
+        set_trials(arc_of(data, SETUP)["tables"]["rise"], "clocked", 2, setup_worst)
+        set_trials(arc_of(data, RECOVERY)["tables"]["rise"], "held", 3, recovery_worst - 9)
+        text = bench([saved(data, tmp_path / "new.json")])
+        assert "worst 31, over 18 points" in text
 
 
-def test_median_gap_and_memory(tmp_path):
-    text = bench([report(tmp_path / "r.json", 12, 17)])
-    # push-out minus pass-fail: 1, 2, 3, 5 has median 2.5
-    assert "      2.50" in text
-    assert "20.0" in text
+def test_median_gap_and_memory():
+    text = bench([NEW])
+    # push-out less pass-fail of the setup rise table: 0.3, 0.3, 0.4, 0.3
+    assert row(text, SETUP, "rise")[-1] == "0.30"
+    assert "DFFASRHQNx1 tt        410.5             52.3" in text
 
 
-def test_missing_or_garbled_report_fails(tmp_path):
-    with pytest.raises(BenchError, match="not a characterisation report"):
+def test_bench_refuses_missing_garbled_and_five_load_reports(tmp_path):
+    with pytest.raises(BenchError, match="none.json: not a characterisation report"):
         bench([tmp_path / "none.json"])
     garbled = tmp_path / "garbled.json"
-    garbled.write_text("{\"cell\": ")
-    with pytest.raises(BenchError):
+    garbled.write_text(NEW.read_text()[:4000])
+    with pytest.raises(BenchError, match="garbled.json: not a characterisation report"):
         bench([garbled])
-    empty = tmp_path / "empty.json"
-    empty.write_text(json.dumps({"cell": "X", "corner": "tt", "wall_seconds": 1, "peak_session_mb": 1,
-                                 "arcs": []}))
-    with pytest.raises(BenchError, match="no constraint tables"):
-        bench([empty])
+    with pytest.raises(BenchError, match=re.escape(f"{OLD.name}: {SETUP} rise: a five-load report given as new")):
+        bench([OLD])
+    with pytest.raises(BenchError, match="bench_five_load_DHLx1.json: CLK->D setup_falling rise: a five-load"):
+        bench([CASES / "bench_five_load_DHLx1.json"])
+    data = loaded()
+    data["arcs"] = data["arcs"][:1]
+    with pytest.raises(BenchError, match="no written constraint tables"):
+        bench([saved(data, tmp_path / "delays.json")])
+
+
+def test_figures_that_disagree_with_the_starts_fail(tmp_path):
+    data = loaded()
+    arc_of(data, RECOVERY)["tables"]["rise"]["failed_checks"] = 1
+    with pytest.raises(BenchError, match=re.escape(f"{RECOVERY} rise: points 4, mean 18.0, worst 19 and failed "
+                                                   f"checks 1 disagree")):
+        bench([saved(data, tmp_path / "new.json")])
+    data = loaded()
+    del arc_of(data, FREE_HIGH)["tables"]["fall"]["starts"]["clocked"]["trials"]["2"]
+    with pytest.raises(BenchError, match=re.escape(f"{FREE_HIGH} fall: the clocked start counts")):
+        bench([saved(data, tmp_path / "new.json")])
 
 
 # ---------------------------------------------------------------------------
@@ -86,59 +161,179 @@ def test_criteria_missing_or_garbled_report_fails(tmp_path):
         criteria([path], "run")
 
 
-def test_point_cost_sums_its_searches(tmp_path):
-    path = report(tmp_path / "r.json", 22, 18)
-    data = json.loads(path.read_text())
-    for table in data["arcs"][0]["tables"].values():
-        table.update(searches=2, trials_mean=20.0)
-    path.write_text(json.dumps(data))
-    lines = bench([path]).splitlines()
-    assert lines[-2] == "transients per constraint point: mean 20.0, worst 22, over 8 points"
-    assert lines[-1].startswith("transients per search: mean 10.0, over 16 searches")
+def test_criteria_read_new_reports():
+    text = criteria([NEW], "run")
+    assert "### DFFASRHQNx1" in text
+    assert f"| {FREE} | fall | 3 | 37.10 | 36.80 | 0.30 | 0.40 |" in text
 
 
 # ---------------------------------------------------------------------------
-# two searches on the same points
+# new reports against five-load reports
 # ---------------------------------------------------------------------------
-def searched(path, trials, shift_first=0.0, shift_second=0.0, loads=("0.72", "2.88")):
-    grid = {"pushout": [[2.0, 3.0], [4.0, 6.0]], "passfail": [[1.0, 1.0], [1.0, 1.0]]}
-    by_load = {load: {key: [row[:] for row in value] for key, value in grid.items()} for load in loads}
-    by_load[loads[0]]["pushout"][0][1] += shift_first
-    by_load[loads[-1]]["passfail"][1][0] += shift_second
-    table = {**grid, "loads": by_load, "points": 4, "searches": len(loads), "trials_mean": trials * len(loads),
-             "trials_worst": 30}
-    data = {"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": [{"arc": "CLK->D setup_rising", "tables": {"rise": table}}]}
-    path.write_text(json.dumps(data))
-    return path
+def shifted(tmp_path, shifts):
+    """The new case with `shifts` ((arc, table, criterion, point, ps), ...) added to its written values."""
+    data = loaded()
+    for name, table, criterion, point, shift in shifts:
+        grid = arc_of(data, name)["tables"][table][criterion]
+        if len(point) == 2:
+            grid[point[0]][point[1]] = round(grid[point[0]][point[1]] + shift, 6)
+        else:
+            grid[point[0]] = round(grid[point[0]] + shift, 6)
+    return saved(data, tmp_path / "new.json")
 
 
-def test_both_costs_and_the_largest_difference_in_either_order(tmp_path):
-    from olarcfinder.check.bench import searches
-    for first, second in ((0.15, 0.05), (0.05, 0.15)):
-        text = searches([searched(tmp_path / "new.json", 8.0, first, second)], [searched(tmp_path / "old.json", 16.0)])
-        row = text.splitlines()[1].split()
-        assert row[-4:] == ["8.0", "16.0", f"{first:.3f}", f"{second:.3f}"]
-        assert "transients per search: 8.00 new against 16.00 old, over 8 searches" in text
+def test_both_costs_per_written_point_and_per_class():
+    text = against([NEW], [OLD])
+    # five-load side states of 50 transients each: 100 a written point of the free pin
+    assert row(text, FREE, "fall") == ["fall", "3", "17.0", "100.0", "1", "0.000", "0.000"]
+    assert row(text, RECOVERY, "rise") == ["rise", "4", "18.0", "90.0", "2", "0.000", "0.000"]
+    assert "min_pulse_width       6   13.5   75.0      1" in text
+    assert "recovery              4   18.0   90.0      2" in text
+    lines = text.splitlines()
+    assert "transients per written point: 12.5 new against 65.0 old" in lines
+    assert "failed checks by arc class: setup 1, recovery 2, min_pulse_width 1" in lines
+    assert lines[-1] == "bound differences over 0.2 ps: 0"
+    assert FREE_HIGH not in text and not rows(text, "SETN->SETN min_pulse_width", "fall")
+
+
+def test_largest_difference_in_either_order(tmp_path):
+    for first, second in ((0.15, -0.05), (-0.05, 0.15)):
+        path = shifted(tmp_path, ((SETUP, "rise", "pushout", (0, 1), first), (SETUP, "rise", "pushout", (1, 0), second),
+                                  (SETUP, "rise", "passfail", (1, 1), second)))
+        text = against([path], [OLD])
+        assert row(text, SETUP, "rise")[-2:] == ["0.150", f"{abs(second):.3f}"]
+        assert row(text, SETUP, "fall")[-2:] == ["0.000", "0.000"]
         assert "bound differences over 0.2 ps: 0" in text
 
 
-def test_difference_just_past_the_limit_is_listed(tmp_path):
-    from olarcfinder.check.bench import searches
-    text = searches([searched(tmp_path / "new.json", 8.0, 0.201, 0.199)], [searched(tmp_path / "old.json", 16.0)])
-    assert "bound differences over 0.2 ps: 1" in text
-    assert "DFFHQNx1 CLK->D setup_rising rise at 0.72 fF point 1 pushout: 3.201 against 3.000 ps" in text
+def test_difference_just_past_the_limit_is_listed_with_its_setter(tmp_path):
+    path = shifted(tmp_path, ((SETUP, "rise", "pushout", (1, 0), 0.21), (SETUP, "rise", "passfail", (0, 1), 0.19),
+                              (RECOVERY, "rise", "passfail", (1, 1), -0.21), (FREE, "fall", "pushout", (1,), 0.2),
+                              (FREE, "fall", "passfail", (1,), 0.25)))
+    listed = against([path], [OLD]).split("bound differences over 0.2 ps: ")[1].splitlines()
+    assert listed == [
+        "3",
+        f"  DFFASRHQNx1 {SETUP} rise point [1, 0] push-out: 23.210 new against 23.000 old ps, "
+        f"set at 46.08 fF clocked when RESETN * SETN",
+        f"  DFFASRHQNx1 {RECOVERY} rise point [1, 1] pass-fail: 11.290 new against 11.500 old ps",
+        f"  DFFASRHQNx1 {FREE} fall point [1] pass-fail: 37.050 new against 36.800 old ps, "
+        f"set at 46.08 fF clocked when CLK * D * RESETN"]
 
 
-def test_other_tables_loads_or_garbled_reports_fail(tmp_path):
-    from olarcfinder.check.bench import searches
-    new = searched(tmp_path / "new.json", 8.0)
-    with pytest.raises(BenchError, match="searched at loads"):
-        searches([new], [searched(tmp_path / "old.json", 16.0, loads=("0.72", "5.76"))])
+def test_missing_or_garbled_reports_fail(tmp_path):
+    with pytest.raises(BenchError, match="none.json: not a characterisation report"):
+        against([tmp_path / "none.json"], [OLD])
+    with pytest.raises(BenchError, match="none.json: not a characterisation report"):
+        against([NEW], [tmp_path / "none.json"])
     garbled = tmp_path / "garbled.json"
-    garbled.write_text("{\"cell\": ")
-    with pytest.raises(BenchError, match="not a characterisation report"):
-        searches([new], [garbled])
-    empty = tmp_path / "empty.json"
-    empty.write_text(json.dumps({"cell": "DHLx1_ASAP7_75t_R", "arcs": []}))
-    with pytest.raises(BenchError, match="no searched constraint tables"):
-        searches([new], [empty])
+    garbled.write_text(OLD.read_text()[:3000])
+    with pytest.raises(BenchError, match="garbled.json: not a characterisation report"):
+        against([NEW], [garbled])
+    data = loaded()
+    arc_of(data, SETUP)["tables"]["fall"]["pushout"][1] = "6.9"
+    with pytest.raises(BenchError, match=re.escape(f"new.json: {SETUP} fall: pushout has ragged rows")):
+        against([saved(data, tmp_path / "new.json")], [OLD])
+    data = loaded()
+    del arc_of(data, RECOVERY)["tables"]["rise"]["starts"]["held"]["failed_checks"]
+    with pytest.raises(BenchError, match=re.escape(f"new.json: {RECOVERY} rise: garbled")):
+        against([saved(data, tmp_path / "new.json")], [OLD])
+
+
+def test_mismatched_tables_fail(tmp_path):
+    data = loaded()
+    data["arcs"] = [arc for arc in data["arcs"] if arc["arc"] != RECOVERY and not arc["arc"].startswith(
+        "CLK->SETN recovery_rising")]
+    only = f"{OLD.name}: {RECOVERY} rise of DFFASRHQNx1 is only in the five-load reports"
+    with pytest.raises(BenchError, match=re.escape(only)):
+        against([saved(data, tmp_path / "new.json")], [OLD])
+
+    old = loaded(OLD)
+    table = arc_of(old, SETUP)["tables"]["fall"]
+    for criterion in ("pushout", "passfail"):
+        table[criterion] = [row + [0.0] for row in table[criterion]]
+    table["points"] = 6
+    with pytest.raises(BenchError, match=re.escape(f"{SETUP} fall of DFFASRHQNx1 has the shape [2, 2] against [2, 3]")):
+        against([NEW], [saved(old, tmp_path / "old.json")])
+
+    data = loaded()
+    arc_of(data, FREE)["worst_of"] = ["CLK * !D * RESETN"]
+    with pytest.raises(BenchError, match=re.escape(f"new.json: {FREE_HIGH}: a side state of no written arc")):
+        against([saved(data, tmp_path / "new.json")], [OLD])
+
+    old = loaded(OLD)
+    arc_of(old, FREE)["worst_of"] = ["CLK * !D * RESETN", "CLK * D * !RESETN"]
+    with pytest.raises(BenchError, match=re.escape(f"old.json: {FREE}: 0 arcs for its member when")):
+        against([NEW], [saved(old, tmp_path / "old.json")])
+
+
+def test_reports_given_in_the_wrong_place_fail(tmp_path):
+    with pytest.raises(BenchError, match=re.escape(f"{OLD.name}: {SETUP} rise: a five-load report given as new")):
+        against([OLD], [OLD])
+    with pytest.raises(BenchError, match=re.escape(f"{NEW.name}: {SETUP} rise: a new report given as five-load")):
+        against([NEW], [NEW])
+    data = loaded()
+    del arc_of(data, FREE_HIGH)["tables"]["fall"]["starts"]
+    with pytest.raises(BenchError, match=re.escape(f"new.json: {FREE_HIGH} fall: no trial figures (starts missing)")):
+        against([saved(data, tmp_path / "new.json")], [OLD])
+
+
+def test_five_load_sample_holds_its_written_tables():
+    for cell, setup, hold in (("DFFHQNx1", "setup_rising", "hold_rising"), ("DHLx1", "setup_falling", "hold_falling")):
+        path = CASES / f"bench_five_load_{cell}.json"
+        assert json.loads(path.read_text())["note"].startswith("Made by python3 -m olarcfinder characterize")
+        tables = written([path], FIVE_LOAD)
+        keys = {(arc, table) for _, arc, table in tables}
+        assert {(f"CLK->D {setup}", "rise"), (f"CLK->D {hold}", "fall"),
+                ("CLK->CLK min_pulse_width when D", "rise"), ("CLK->CLK min_pulse_width when !D", "rise")} <= keys
+        # the unconditional width is the worst of two written arcs
+        assert ("CLK->CLK min_pulse_width", "rise") not in keys
+        assert all(entry.transients > 0 for entry in tables.values())
+
+
+def test_five_load_sample_against_the_same_bounds_in_the_new_form(tmp_path):
+    new_paths, old_paths = [], []
+    for cell in ("DFFHQNx1", "DHLx1"):
+        old_paths.append(CASES / f"bench_five_load_{cell}.json")
+        data = json.loads(old_paths[-1].read_text())
+        for arc in data["arcs"]:
+            for table in arc["tables"].values():
+                if "searches" in table:
+                    indices = range(table["points"])
+                    table["starts"] = {"clocked": {"trials": {str(i): 7 for i in indices},
+                                                   "failed_checks": {str(i): 0 for i in indices}, "max_step_ps": 0.5}}
+                    table.update(trials_mean=7.0, trials_worst=7, failed_checks=0)
+                    del table["searches"], table["loads"]
+        new_paths.append(saved(data, tmp_path / f"{cell}.json"))
+    lines = against(new_paths, old_paths).splitlines()
+    assert len([line for line in lines if line.startswith(("DFFHQNx1 ", "DHLx1 "))]) == 14
+    # 21508 transients of the five-load method over the 434 written points of the 14 leaf tables
+    assert "transients per written point: 7.0 new against 49.6 old" in lines
+    assert "failed checks by arc class: setup 0, hold 0, min_pulse_width 0" in lines
+    assert lines[-1] == "bound differences over 0.2 ps: 0"
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def test_out_writes_the_comparison_as_markdown(tmp_path, capsys):
+    out = tmp_path / "bench.md"
+    argv = ["bench", str(NEW), "--against", str(OLD), "--out", str(out), "--run", "make sample"]
+    assert main(argv) == 0
+    printed = capsys.readouterr().out
+    paragraph, block = out.read_text().split("\n\n", 1)
+    assert paragraph == (f"The comparison below was printed by `python3 -m olarcfinder bench {NEW} --against {OLD} "
+                         f"--out {out} --run 'make sample'`, over new reports made by `make sample`.")
+    assert block == f"```\n{printed.rstrip()}\n```\n"
+
+
+def test_out_needs_run_and_against(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["bench", str(NEW), "--against", str(OLD), "--out", str(tmp_path / "bench.md")])
+    with pytest.raises(SystemExit):
+        main(["bench", str(NEW), "--out", str(tmp_path / "bench.md"), "--run", "make sample"])
+    assert not (tmp_path / "bench.md").exists()
+
+
+def test_command_fails_on_a_five_load_report_given_as_new(capsys):
+    assert main(["bench", str(OLD), "--against", str(OLD)]) == 1
+    assert "a five-load report given as new" in capsys.readouterr().err

@@ -52,41 +52,133 @@ def test_no_fail_or_no_pass_fails():
         bounds.boundary([trial(1, 0), trial(2, 0)], "class", "t")
 
 
+def line(offset_ps, passed, pushed=None, phase=1.0, load=0, delay=50.0, reference=50.0, point=0):
+    """One guided trial line at one load."""
+    pushed = passed if pushed is None else pushed
+    return {"point": point, "phase": phase, "offset": offset_ps * PS, "class": passed, "push": pushed,
+            "delay": delay * PS if passed else 0.0, "level": 0.0 if passed else 0.7, "high": 0.7, "low": 0.0,
+            "value": delay * PS if passed else 0.0, "excess": (delay - 55) * PS if passed else -55 * PS,
+            "ref": reference * PS, "step": 2.0, "load": float(load)}
+
+
+def closed(lines, point=0, phase="done"):
+    count = sum(1 for item in lines if item["point"] == point)
+    if phase == "stopped":
+        return {"point": point, "phase": phase, "trials": count, "widened": 0, "load": 0.0}
+    return {"point": point, "phase": phase, "trials": count, "bound": 0.0, "passfail": 0.0, "setter": 0.0,
+            "gap": 0.0, "slope": 0.0, "tau": 0.0}
+
+
+def searched(load, pushout, passfail, reference=50.0):
+    """Reference, a push-out bracket at `pushout` and a pass-fail bracket at `passfail`, all at one load."""
+    return [line(100, 1, 1, phase=0.0, load=load, reference=reference),
+            line(pushout - 0.05, 1, 0, load=load, reference=reference), line(pushout, 1, 1, load=load, reference=reference),
+            line(passfail - 0.1, 0, 0, phase=2.0, load=load, reference=reference),
+            line(passfail, 1, 0, phase=2.0, load=load, reference=reference)]
+
+
+def checked(load, pushout, passfail, pushout_passes=True, passfail_passes=True):
+    """Reference and one check trial per criterion 0.1 ps outside the candidates."""
+    lines = [line(100, 1, 1, phase=0.0, load=load), line(pushout + 0.1, 1, int(pushout_passes), phase=3.0, load=load)]
+    if passfail < pushout:
+        lines.append(line(passfail + 0.1, int(passfail_passes), 0, phase=4.0, load=load))
+    return lines
+
+
+def pick(lines, point=0):
+    return bounds.pick_points(lines + [closed(lines, point)], [point], "setup_rising", "t")[point]
+
+
 def test_criteria_are_kept_apart():
-    trials = [trial(100, 1, 1, phase=0), trial(-100, 0, phase=2), trial(8.0, 1, 0), trial(8.05, 1, 1),
-              trial(6.0, 0), trial(6.1, 1, 0)]
-    picked = bounds.pick_points(trials + [done(6)], [0], "setup_rising", "t")[0]
-    assert picked["pushout"] == pytest.approx(8.05 * PS)
-    assert picked["passfail"] == pytest.approx(6.1 * PS)
-    assert picked["reference"] == pytest.approx(50 * PS)
-    assert picked["trials"] == 6
+    lines = searched(0, 8.05, 6.1) + [line(6.1, 1, 0, phase=2.0)]
+    picked = pick(lines)
+    assert picked.pushout == pytest.approx(8.05 * PS)
+    assert picked.passfail == pytest.approx(6.1 * PS)
+    assert picked.reference == {0: pytest.approx(50 * PS)}
+    assert picked.trials == 6
+
+
+def test_checks_that_pass_give_no_bound_at_their_load():
+    lines = searched(0, 8.05, 6.1)
+    for load in range(1, 7):
+        lines += checked(load, 8.05, 6.1)
+    picked = pick(lines)
+    assert (picked.pushout, picked.passfail, picked.setter) == (pytest.approx(8.05 * PS), pytest.approx(6.1 * PS), 0)
+    assert picked.by_load == {0: pytest.approx(8.05 * PS), **{load: None for load in range(1, 7)}}
+    assert picked.failed_checks == 0 and picked.trials == len(lines)
+
+
+@pytest.mark.parametrize("first, second", [(9.0, 10.0), (10.0, 9.0)])
+def test_a_failed_check_searches_its_load_and_the_largest_bound_sets_the_value(first, second):
+    # checks fail at loads 2 and 5; the value is the larger of their bounds in either order
+    lines = searched(0, 8.05, 6.1)
+    lines += checked(1, 8.05, 6.1)
+    lines += checked(2, 8.05, 6.1, pushout_passes=False)[:2] + searched(2, first, 6.1)[1:3]
+    candidate = max(8.05, first)
+    lines += checked(5, candidate, 6.1, pushout_passes=second <= candidate + 0.1)[:2]
+    if second > candidate + 0.1:
+        lines += searched(5, second, 6.1)[1:3]
+    picked = pick(lines)
+    assert picked.pushout == pytest.approx(max(first, second) * PS)
+    assert picked.setter == (2 if first > second else 5)
+    assert picked.by_load[1] is None
+    assert picked.by_load[2] == pytest.approx(first * PS)
+    assert picked.passfail == pytest.approx(6.1 * PS)
+
+
+def test_a_failed_pass_fail_check_raises_only_the_pass_fail_value():
+    lines = searched(0, 8.05, 6.1) + checked(3, 8.05, 6.1, passfail_passes=False) + \
+        [line(7.0, 0, 0, phase=2.0, load=3), line(7.1, 1, 0, phase=2.0, load=3)]
+    picked = pick(lines)
+    assert (picked.pushout, picked.setter) == (pytest.approx(8.05 * PS), 0)
+    assert picked.passfail == pytest.approx(7.1 * PS)
+    assert picked.by_load[3] is None and picked.failed_checks == 1
+
+
+@pytest.mark.parametrize("lines, message", [
+    (searched(0, 8.05, 6.1) + checked(1, 8.05, 6.1) + [line(7.0, 1, 1, load=1)], "searched after both its checks"),
+    (checked(1, 8.05, 6.1) + searched(0, 8.05, 6.1), "searched load does not come first"),
+    (searched(0, 8.05, 6.1) + searched(1, 8.05, 6.1), "more than one load searched"),
+    ([dict(item, load=0.5) for item in searched(0, 8.05, 6.1)], "not a whole number"),
+])
+def test_garbled_load_structure_fails(lines, message):
+    with pytest.raises(BoundError, match=message):
+        pick(lines)
+
+
+def test_trial_line_without_its_load_fails():
+    lines = [{key: value for key, value in item.items() if key != "load"} for item in searched(0, 8.05, 6.1)]
+    with pytest.raises(BoundError, match="trial line with the words"):
+        pick(lines)
 
 
 def test_wait_for_the_start_state_counts_as_a_transient_only():
     wait = {"point": 0, "phase": "wait", "offset": 100 * PS, "start": 0.3, "lead": 3e-10}
-    trials = [wait, trial(100, 1, 1, phase=0, delay=60.0), trial(-100, 0, phase=2), trial(8.0, 1, 0),
-              trial(8.05, 1, 1), trial(6.0, 0), trial(6.1, 1, 0)]
-    picked = bounds.pick_points(trials + [done(7)], [0], "setup_rising", "t")[0]
-    assert picked["pushout"] == pytest.approx(8.05 * PS)
-    assert picked["reference"] == pytest.approx(60 * PS)
-    assert picked["trials"] == 7
+    lines = searched(0, 8.05, 6.1, reference=60.0)
+    closing = closed(lines)
+    closing["trials"] += 1
+    picked = bounds.pick_points([wait] + lines + [closing], [0], "setup_rising", "t")[0]
+    assert picked.pushout == pytest.approx(8.05 * PS)
+    assert picked.reference == {0: pytest.approx(60 * PS)}
+    assert picked.trials == 6
 
 
 def test_stopped_search_fails_the_point():
-    trials = [trial(100, 1, phase=0), trial(-100, 1, phase=2)]
-    with pytest.raises(BoundError, match="point 0 stopped"):
-        bounds.pick_points(trials + [done(2, phase="stopped")], [0], "hold_rising", "t")
+    lines = [line(100, 1, phase=0.0), line(-100, 1, phase=2.0)]
+    with pytest.raises(BoundError, match="point 0 stopped at load 0"):
+        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "hold_rising", "t")
 
 
 def test_missing_closing_line_fails():
     with pytest.raises(BoundError, match="no closing line"):
-        bounds.pick_points([trial(1, 0), trial(1.05, 1)], [0], "hold_rising", "t")
+        bounds.pick_points(searched(0, 8.05, 6.1), [0], "hold_rising", "t")
 
 
 def test_wrong_initial_state_is_named():
     bad = {"point": 3, "phase": 0, "offset": 1e-10, "class": "badstate", "start": 0.05, "level": 0.05}
     with pytest.raises(BoundError, match="point 3 started in the wrong state"):
-        bounds.pick_points([bad, {"point": 3, "phase": "stopped", "trials": 1, "widened": 0}], [3], "setup_rising",
+        bounds.pick_points([bad, {"point": 3, "phase": "stopped", "trials": 1, "widened": 0, "load": 0}], [3],
+                           "setup_rising",
                            "t")
 
 
@@ -124,41 +216,27 @@ def test_worst_of_nothing_fails():
 
 def test_unsettled_reference_is_a_window_too_short():
     # the deck stops after a failing reference; the bracket is never widened
-    trials = [trial(100, 0, 0, phase=0), done(1, phase="stopped")]
-    with pytest.raises(BoundError, match="point 0: window too short"):
-        bounds.pick_points(trials, [0], "setup_rising", "t")
+    lines = [line(100, 0, 0, phase=0.0, load=4)]
+    with pytest.raises(BoundError, match="point 0: window too short, the far-pass reference at load 4"):
+        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "setup_rising", "t")
 
 
 # ---------------------------------------------------------------------------
 # every line checked
 # ---------------------------------------------------------------------------
-def guided(offset_ps, passed, pushed, phase=1.0, reference=50.0):
-    line = trial(offset_ps, passed, pushed, phase=phase)
-    return {**line, "value": line["delay"], "excess": line["delay"] - 55 * PS, "ref": reference * PS, "step": 2.0}
-
-
-GUIDED = [guided(100, 1, 1, phase=0.0), guided(8.0, 1, 0), guided(8.05, 1, 1), guided(6.0, 0, 0, phase=2.0),
-          guided(6.1, 1, 0, phase=2.0)]
-
-
-def test_guided_lines_give_both_bounds_and_their_reference():
-    closing = {"point": 0, "phase": "done", "trials": 5, "bound": 8.05 * PS, "gap": 1.95 * PS, "slope": 0,
-               "tau": 0}
-    picked = bounds.pick_points(GUIDED + [closing], [0], "setup_rising", "t")[0]
-    assert (picked["pushout"], picked["passfail"]) == (pytest.approx(8.05 * PS), pytest.approx(6.1 * PS))
-    assert picked["reference"] == pytest.approx(50 * PS)
-
-
 @pytest.mark.parametrize("count", [4, 6])
 def test_a_missing_or_extra_trial_line_fails(count):
+    lines = searched(0, 8.05, 6.1)
+    closing = dict(closed(lines), trials=count)
     with pytest.raises(BoundError, match=f"printed 5 trial lines where its closing line counts {count}"):
-        bounds.pick_points(GUIDED + [done(count)], [0], "setup_rising", "t")
+        bounds.pick_points(lines + [closing], [0], "setup_rising", "t")
 
 
 def test_a_line_with_a_garbled_word_fails():
-    garbled = dict(GUIDED[2])
+    lines = searched(0, 8.05, 6.1)
+    garbled = dict(lines[2])
     garbled["stpe"] = garbled.pop("step")
     with pytest.raises(BoundError, match="trial line with the words"):
-        bounds.pick_points(GUIDED[:2] + [garbled] + GUIDED[3:] + [done(5)], [0], "setup_rising", "t")
+        pick(lines[:2] + [garbled] + lines[3:])
     with pytest.raises(BoundError, match="closed twice"):
-        bounds.pick_points(GUIDED + [done(5), done(5)], [0], "setup_rising", "t")
+        bounds.pick_points(lines + [closed(lines), closed(lines)], [0], "setup_rising", "t")

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_characterize.py : report entries that assemble writes
 # ---------------------------------------------------------------------------
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -15,7 +16,9 @@ from olarcfinder.liberty import libfile
 from olarcfinder.measure.characterize import CharacterisationError, JobResult
 
 CASES  = Path(__file__).parent / "cases"
-HEADER = libfile.read_header(CASES / "pulses_ours.lib")
+# the header of a small case, with the seven index loads of the kit's grid
+HEADER = dataclasses.replace(libfile.read_header(CASES / "pulses_ours.lib"),
+                             delay_loads=[0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08])
 FLOP   = "DFFHQNx1_ASAP7_75t_R"
 
 WIDTHS = {
@@ -24,12 +27,6 @@ WIDTHS = {
     ("!D", "rise"): [31, 9.0, 20.0, 41],
     ("!D", "fall"): [26, 27, 28, 41],
 }
-
-
-# two search loads keep the cases small; the set itself is tested once below
-@pytest.fixture(autouse=True)
-def two_loads(monkeypatch):
-    monkeypatch.setattr(measure, "CONSTRAINT_LOAD_INDICES", (0, 1))
 
 
 def setup():
@@ -46,10 +43,17 @@ def pulse_arc(when):
     return arcs.Candidate("CLK", "CLK", "min_pulse_width", when=when, kind="mpw", required=False, cases=cases)
 
 
-def payload(widths):
-    return {"pushout": widths, "passfail": [width - 0.1 for width in widths],
-            "reference": {str(index): 50.0 for index in range(len(widths))},
-            "trials": {index: 10 + index for index in range(len(widths))}}
+def payload(widths, setter=0, lighter=None):
+    """One start's search table: searched at `setter`, the load below it searched too when
+    `lighter` gives its widths, every other load only checked."""
+    by_load = {index: [None] * len(widths) for index in range(len(HEADER.delay_loads))}
+    by_load[setter] = list(widths)
+    if lighter is not None:
+        by_load[setter - 1] = list(lighter)
+    return {"pushout": widths, "passfail": [width - 0.1 for width in widths], "setter": [setter] * len(widths),
+            "by_load": by_load, "reference": {index: {setter: 50.0} for index in range(len(widths))},
+            "trials": {index: 10 + index for index in range(len(widths))},
+            "failed_checks": {index: int(lighter is not None) for index in range(len(widths))}, "max_step": 2e-12}
 
 
 def assembled(widths=WIDTHS):
@@ -61,12 +65,11 @@ def assembled(widths=WIDTHS):
     jobs = [(("capacitance", characterize._capacitance_job, (made,)), JobResult(False, (capacitance, ranges)))]
     for member in members:
         for case in member.cases:
-            # the lighter load gives narrower widths here, so the written ones are those at 1.44 fF
-            for load_index, less in ((0, 0.5), (1, 0.0)):
-                widths_here = [width - less for width in widths[(member.when, case.table)]]
-                jobs.append((("search", characterize._search_job,
-                              (made, characterize.Search(member, case, load_index, "clocked"))),
-                             JobResult(False, payload(widths_here))))
+            # searched at 0.72 fF, then a failed check searched 1.44 fF, whose wider widths are written
+            widths_here = widths[(member.when, case.table)]
+            lighter = [width - 0.5 if isinstance(width, (int, float)) else width for width in widths_here]
+            jobs.append((("search", characterize._search_job, (made, characterize.Search(member, case, "clocked"))),
+                         JobResult(False, payload(widths_here, 1, lighter))))
     model, report = characterize.assemble(made, members + [worst], jobs)
     return model, {entry["arc"]: entry["tables"] for entry in report["arcs"]}, report
 
@@ -143,40 +146,32 @@ def test_garbled_width_fails_with_the_arc(widths, message):
         assembled({**WIDTHS, ("D", "rise"): widths})
 
 
-def test_worse_load_is_kept_point_by_point_in_either_order():
-    lighter, heavier = payload([10.0, 20.0]), payload([12.0, 18.0])
-    for first, second in ((lighter, heavier), (heavier, lighter)):
-        combined = characterize.over_loads({(0, "clocked"): first, (1, "clocked"): second}, HEADER.delay_loads)
-        assert combined["pushout"] == [max(first["pushout"][0], second["pushout"][0]),
-                                       max(first["pushout"][1], second["pushout"][1])]
-        assert sorted(combined["loads"]) == sorted(f"{HEADER.delay_loads[i]:g}" for i in (0, 1))
-    assert characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): heavier},
-                                   HEADER.delay_loads)["pushout"] == [12.0, 20.0]
+def test_worse_start_is_kept_point_by_point_in_either_order():
+    clocked, held = payload([10.0, 20.0]), payload([12.0, 18.0], setter=3)
+    for first, second in ((clocked, held), (held, clocked)):
+        combined = characterize.over_starts({"clocked": first, "held": second}, HEADER.delay_loads)
+        assert combined["pushout"] == [12.0, 20.0]
+        assert sorted(combined["starts"]) == ["clocked", "held"]
 
 
-def test_held_start_counts_beside_the_clocked_one():
-    clocked, held = payload([10.0, 20.0]), payload([14.0, 18.0])
-    combined = characterize.over_loads({(0, "clocked"): clocked, (1, "clocked"): clocked, (1, "held"): held},
-                                       HEADER.delay_loads)
-    assert combined["pushout"] == [14.0, 20.0]
-    assert f"{HEADER.delay_loads[1]:g} held" in combined["loads"]
-    with pytest.raises(CharacterisationError, match="clocked"):
-        characterize.over_loads({(0, "clocked"): clocked, (1, "held"): held}, HEADER.delay_loads)
+def test_a_missing_clocked_start_or_load_fails():
+    with pytest.raises(CharacterisationError, match="expected clocked"):
+        characterize.over_starts({"held": payload([10.0])}, HEADER.delay_loads)
+    short = payload([10.0])
+    del short["by_load"][6]
+    with pytest.raises(CharacterisationError, match="every one of the 7 index loads"):
+        characterize.over_starts({"clocked": short}, HEADER.delay_loads)
 
 
-def test_a_missing_load_fails():
-    with pytest.raises(CharacterisationError, match="load indices"):
-        characterize.over_loads({(1, "clocked"): payload([10.0])}, HEADER.delay_loads)
-
-
-def test_report_keeps_both_loads():
+def test_report_keeps_the_cost_of_each_written_point():
     _, tables, _ = assembled()
-    loads = tables["CLK->CLK min_pulse_width when D"]["rise"]["loads"]
-    assert [loads[key]["pushout"] for key in sorted(loads, key=float)] == [[29.5, 9.4, 19.6, 34.7],
-                                                                          [30, 9.9, 20.1, 35.2]]
-    # the cost of a written point is the sum of its searches: 10 + index at each of the two loads
     table = tables["CLK->CLK min_pulse_width when D"]["rise"]
-    assert (table["points"], table["searches"], table["trials_mean"], table["trials_worst"]) == (4, 2, 23.0, 26)
+    # 10 + index transients a point, one failed check each
+    assert (table["points"], table["trials_mean"], table["trials_worst"], table["failed_checks"]) == (4, 11.5, 13, 4)
+    assert table["starts"]["clocked"]["max_step_ps"] == 2.0
+    assert table["by_load"]["0.72"] == [29.5, 9.4, 19.6, 34.7]
+    assert table["by_load"]["1.44"] == [30, 9.9, 20.1, 35.2]
+    assert table["by_load"]["2.88"] == [None] * 4
 
 
 def setter(index, start="clocked", when="D"):
@@ -184,33 +179,37 @@ def setter(index, start="clocked", when="D"):
 
 
 def test_setter_is_the_load_and_start_of_the_worst_point_in_either_order():
-    lighter, heavier = payload([10.0, 20.0]), payload([12.0, 18.0])
-    combined = characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): heavier}, HEADER.delay_loads, "D")
-    assert combined["set_by"] == [setter(1), setter(0)]
-    combined = characterize.over_loads({(0, "clocked"): heavier, (1, "clocked"): lighter}, HEADER.delay_loads, "D")
-    assert combined["set_by"] == [setter(0), setter(1)]
-    held = characterize.over_loads({(0, "clocked"): lighter, (1, "clocked"): lighter, (1, "held"): heavier},
-                                   HEADER.delay_loads, "D")
-    assert held["set_by"] == [setter(1, "held"), setter(0)]
-    assert held["by_load"] == {f"{HEADER.delay_loads[0]:g}": [10.0, 20.0], f"{HEADER.delay_loads[1]:g}": [12.0, 20.0]}
+    clocked, held = payload([10.0, 20.0], setter=1), payload([12.0, 18.0], setter=4)
+    combined = characterize.over_starts({"clocked": clocked, "held": held}, HEADER.delay_loads, "D")
+    assert combined["set_by"] == [setter(4, "held"), setter(1)]
+    combined = characterize.over_starts({"clocked": held, "held": clocked}, HEADER.delay_loads, "D")
+    assert combined["set_by"] == [setter(4), setter(1, "held")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_load_only_checked_by_one_start_has_no_bound(order):
+    # both starts searched 0.72 fF; only the clocked one searched 1.44 fF
+    clocked, held = payload([10.0, 20.0], setter=1, lighter=[9.0, 19.0]), payload([12.0, 18.0], setter=0)
+    starts = dict([("clocked", clocked), ("held", held)][::order])
+    combined = characterize.over_starts(starts, HEADER.delay_loads)
+    assert combined["by_load"]["0.72"] == [12.0, 19.0]
+    assert combined["by_load"]["1.44"] == [None, None]
 
 
 def test_worst_condition_brings_its_own_setter_in_either_order():
-    first = characterize.over_loads({(0, "clocked"): payload([10.0, 30.0]), (1, "clocked"): payload([11.0, 20.0])},
-                                    HEADER.delay_loads, "D")
-    second = characterize.over_loads({(0, "clocked"): payload([13.0, 5.0]), (1, "clocked"): payload([9.0, 6.0])},
-                                     HEADER.delay_loads, "!D")
+    first = characterize.over_starts({"clocked": payload([10.0, 30.0], setter=2)}, HEADER.delay_loads, "D")
+    second = characterize.over_starts({"clocked": payload([13.0, 5.0], setter=5)}, HEADER.delay_loads, "!D")
     for members in ((first, second), (second, first)):
         combined = characterize.worst(list(members), "constraint")
         assert combined["pushout"] == [13.0, 30.0]
-        assert combined["set_by"] == [setter(0, when="!D"), setter(0, when="D")]
-        assert combined["by_load"][f"{HEADER.delay_loads[1]:g}"] == [11.0, 20.0]
+        assert combined["set_by"] == [setter(5, when="!D"), setter(2, when="D")]
+        assert combined["by_load"][f"{HEADER.delay_loads[2]:g}"] == [None, None]
 
 
 def test_report_names_what_set_each_written_width():
     _, tables, report = assembled()
     table = tables["CLK->CLK min_pulse_width"]["rise"]
-    # the widths at 1.44 fF are the larger ones, and D and !D each set some points
+    # the widths at 1.44 fF are the written ones, and D and !D each set some points
     setters = [table["setters"][index] for index in table["set_by"]]
     assert [s["load"] for s in setters] == [1.44] * 4
     assert [s["when"] for s in setters] == ["!D", "D", "D", "!D"]
@@ -218,18 +217,6 @@ def test_report_names_what_set_each_written_width():
     kept = {entry["arc"]: entry for entry in summary["arcs"]}
     assert set(kept["CLK->CLK min_pulse_width"]["tables"]["rise"]) == {"by_load", "set_by", "setters"}
     assert all(not entry.get("internal") for entry in summary["arcs"])
-
-
-def test_searches_at_exactly_the_chosen_loads_are_combined(monkeypatch):
-    monkeypatch.setattr(measure, "CONSTRAINT_LOAD_INDICES", (0, 2, 3, 4, 5))
-    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
-    payloads = {(index, "clocked"): payload([10.0 + index, 20.0 - index]) for index in (0, 2, 3, 4, 5)}
-    combined = characterize.over_loads(payloads, loads, "")
-    assert combined["pushout"] == [15.0, 20.0]
-    assert [s["load"] for s in combined["set_by"]] == [23.04, 0.72]
-    del payloads[(3, "clocked")]
-    with pytest.raises(CharacterisationError, match="load indices"):
-        characterize.over_loads(payloads, loads, "")
 
 
 # ---------------------------------------------------------------------------
@@ -249,7 +236,7 @@ def test_each_column_takes_the_seed_of_its_own_first_row_point(monkeypatch):
                 for _, _, args in reversed(jobs)][::-1]
 
     monkeypatch.setattr(runner, "run_pool", pool)
-    whole = Search("arc", "case", 0, "clocked")
+    whole = Search("arc", "case", "clocked")
     parts = [Part("row", [(0, ()), (1, ())]), Part("column0", [(2, ())], 0), Part("column1", [(3, ())], 1)]
     rows = [JobResult(True, {"seeds": {0: "seed of 0", 1: "seed of 1"}}),
             JobResult(True, {"seeds": {1: "other 1", 0: "other 0"}})]
@@ -264,7 +251,7 @@ def test_a_column_without_a_seed_fails():
     from olarcfinder.measure.measure import Part
     parts = [Part("row", []), Part("column2", [], 2)]
     with pytest.raises(CharacterisationError, match="no seed for column2"):
-        columns_after_rows([("setup", "first", Search("arc", "case", 0, "clocked"), parts)],
+        columns_after_rows([("setup", "first", Search("arc", "case", "clocked"), parts)],
                            [JobResult(True, {"seeds": {0: "seed"}})])
 
 
@@ -291,3 +278,56 @@ def test_output_read_back_inside_the_cell_is_refused(tmp_path):
     with pytest.raises(CharacterisationError, match="HAxp5_ASAP7_75t_R: port CON is driven by the cell and also"):
         characterize.prepare("HAxp5", "tt", tmp_path)
 
+
+
+# ---------------------------------------------------------------------------
+# side states of a free pin
+# ---------------------------------------------------------------------------
+def free_pin_arcs():
+    members = [pulse_arc("D"), pulse_arc("!D")]
+    for member in members:
+        member.internal = True
+    parent = arcs.Candidate("CLK", "CLK", "min_pulse_width", kind="mpw", required=False, worst_of=members)
+    return members, parent
+
+
+def test_free_pin_is_searched_at_its_first_level_and_checked_at_the_others():
+    made = setup()
+    made.discovery.inactive = {}
+    members, parent = free_pin_arcs()
+    # the checked member listed first still comes after the one it is checked against
+    plan = characterize.search_plan(made, [members[1], members[0], parent], settled="windows")
+    searched = [search for _, _, search, _ in plan if search.searched_as is None]
+    checked = [search for _, _, search, _ in plan if search.searched_as is not None]
+    assert [(search.candidate.when, search.case.table) for search in searched] == [("D", "rise"), ("D", "fall")]
+    assert [(search.candidate.when, search.searched_as.candidate.when, search.searched_as.case.table)
+            for search in checked] == [("!D", "D", "rise"), ("!D", "D", "fall")]
+    assert all(label.endswith("checked") for _, label, search, _ in plan if search.searched_as is not None)
+
+
+def test_checked_parts_take_each_point_from_the_searched_side_state(monkeypatch):
+    from olarcfinder.measure import runner
+    made = setup()
+    made.discovery.inactive = {}
+    members, parent = free_pin_arcs()
+    plan = characterize.search_plan(made, [members[0], members[1], parent], settled="windows")
+    found = {id(search): [JobResult(True, {"seeds": {index: f"{search.case.table} seed {index}"
+                                                     for index in range(len(HEADER.mpw_slews))}})]
+             for _, _, search, _ in plan if search.searched_as is None}
+    pooled = []
+
+    def pool(jobs, workers=None):
+        pooled.extend(args[1] for _, _, args in jobs)
+        return [JobResult(False, {"points": {}}) for _ in jobs]
+
+    monkeypatch.setattr(runner, "run_pool", pool)
+    results = characterize.checked_parts(plan, found)
+    assert len(results) == 2 and len(pooled) == 2
+    for search in pooled:
+        assert search.checks == {index: f"{search.case.table} seed {index}" for index in range(len(HEADER.mpw_slews))}
+
+    # a point the searched side state gave no seed for stops the cell
+    for results_found in found.values():
+        del results_found[0].payload["seeds"][1]
+    with pytest.raises(CharacterisationError, match=r"no seed for points \[1\]"):
+        characterize.checked_parts(plan, found)

@@ -4,6 +4,7 @@
 import math
 import re
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
@@ -38,7 +39,10 @@ def state(**given):
 def steps(tmp_path, *states, changes=()):
     """Offset, kind, reach and nudge of each call of the step, the state carried between calls
     with the bracket changes given for each later call."""
-    carry = measure.carry(True, seeds.Seed(0, 0, 0, 0), measure.Part("column1", [], 1, 5 * PS))
+    header = SimpleNamespace(delay_loads=[0.72, 1.44], capacitance_scale=1e-15)
+    arc = SimpleNamespace(kind="constraint", timing_type="setup_rising", name="CLK->D setup_rising")
+    carry = measure.carry(SimpleNamespace(header=header), arc, SimpleNamespace(criterion="delay"),
+                          measure.Part("column1", [], 1, 5 * PS), seeds.Seed(0, 0, 0, 0))
     lines = ["* guided step test", "v1 a 0 1", "r1 a 0 1", ".control", carry,
              f"let resolution = {measure.RESOLUTION:g}"]
     lines += [f"let {key} = {value:.10g}" for key, value in states[0].items()]
@@ -228,7 +232,7 @@ class FixedWindow:
 
 
 @pytest.mark.parametrize("cell, timing_type", [("DFFHQNx1", "setup_rising"), ("DHLx1", "setup_falling")])
-def test_every_point_runs_its_own_reference(tmp_path, cell, timing_type):
+def test_every_point_runs_at_every_load_with_its_own_windows(tmp_path, cell, timing_type):
     from olarcfinder.discover import arcs
     from olarcfinder.measure import characterize
     setup = characterize.prepare(cell, "tt", tmp_path)
@@ -236,12 +240,29 @@ def test_every_point_runs_its_own_reference(tmp_path, cell, timing_type):
                      and not c.worst_of and c.cases[0].criterion == "delay")
     case = next(c for c in candidate.cases if c.criterion == "delay")
     row, column = measure.parts_of(setup, candidate)[0], measure.parts_of(setup, candidate)[3]
-    deck = measure.search_deck(setup, candidate, case, column.points, load_index=0, settled=FixedWindow(),
-                               part=column, seed=seeds.Seed(5 * PS, 1 * PS, 3.0, 6 * PS))
-    assert deck.count("if 0 = 0\n  let haveref = 0") == len(column.points)
+    deck = measure.search_deck(setup, candidate, case, column.points, settled=FixedWindow(), part=column,
+                               seed=seeds.Seed(5 * PS, 1 * PS, 3.0, 6 * PS, 4 * PS, 3))
+    assert deck.count("compose windows values " + " ".join(["3e-10"] * 7)) == len(column.points)
     assert "let nb1 = 5e-12" in deck and "let ntau = 6e-12" in deck and "let nb1s = 5e-12" in deck
-    deck = measure.search_deck(setup, candidate, case, row.points, load_index=0, settled=FixedWindow(), part=row)
-    assert deck.count("if 0 = 0\n  let haveref = 0") == len(row.points)
+    assert "let nbload = 3" in deck and "let nloads = 7" in deck
+    assert "compose loads values 7.2e-16 1.44e-15 2.88e-15 5.76e-15 1.152e-14 2.304e-14 4.608e-14" in deck
+    deck = measure.search_deck(setup, candidate, case, row.points, settled=FixedWindow(), part=row)
+    assert f"let nbload = {measure.FIRST_LOAD['setup']}" in deck and "haveref" not in deck
+
+
+def test_checked_points_take_their_candidates_from_the_searched_side_state(tmp_path):
+    from olarcfinder.discover import arcs
+    from olarcfinder.measure import characterize
+    setup = characterize.prepare("DFFHQNx1", "tt", tmp_path)
+    candidate = next(c for c in arcs.candidates(setup.discovery) if c.timing_type == "setup_rising")
+    column = measure.parts_of(setup, candidate)[3]
+    checks = {index: seeds.Seed((index + 5) * PS, 1 * PS, 3.0, 6 * PS, (index + 4) * PS, 2)
+              for index, _ in column.points}
+    deck = measure.search_deck(setup, candidate, candidate.cases[0], column.points, settled=FixedWindow(),
+                               part=column, checks=checks)
+    assert deck.count("let checkonly = 1") == len(column.points)
+    for index, _ in column.points:
+        assert f"let cpo = {(index + 5) * PS:.6g}\nlet cpf = {(index + 4) * PS:.6g}" in deck
 
 
 def test_single_closing_trial_is_exempt_from_halving(tmp_path):

@@ -125,6 +125,35 @@ def test_worst_is_named_under_the_histogram():
     assert lines[-4:] == ["count   3", "median  +0.20 ps", "mean    +0.00 ps", "worst   -3.10 ps  negative"]
 
 
+@pytest.mark.parametrize("values, optimistic", [
+    ([3.0, -0.5, -2.0, 1.0], -2.0),
+    ([3.0, -2.0, -0.5, 1.0], -2.0),
+    ([0.2, -0.004, 1.0], -0.004),
+    ([0.0, 0.3, 1.2], None),
+])
+def test_worst_optimistic_is_the_most_negative_error(values, optimistic):
+    for ordered in (values, values[::-1]):
+        figures = [Figure("setup", f"figure {value:g}", value) for value in ordered]
+        found = histograms.summary(figures).optimistic
+        if optimistic is None:
+            assert found is None
+        else:
+            assert (found.error, found.name) == (optimistic, f"figure {optimistic:g}")
+
+
+def test_worst_optimistic_tie_keeps_the_first_figure_read():
+    figures = [Figure("hold", "first", -1.5), Figure("hold", "larger", 4.0), Figure("hold", "second", -1.5)]
+    assert histograms.summary(figures).optimistic.name == "first"
+
+
+def test_worst_optimistic_line_keeps_the_sign_of_an_error_just_below_zero():
+    figures = [Figure("hold", "small", 0.2), Figure("hold", "just below", -0.004)]
+    lines = histograms.histogram(figures, PICO, optimistic=True)
+    assert lines[-2:] == ["worst   +0.20 ps  small", "worst optimistic  -0.00 ps  just below"]
+    assert histograms.histogram([Figure("hold", "zero", 0.0)], PICO, optimistic=True)[-1] == "worst optimistic  none"
+    assert not any(line.startswith("worst optimistic") for line in histograms.histogram(figures, PICO))
+
+
 # ---------------------------------------------------------------------------
 # Hand-calculated errors
 # ---------------------------------------------------------------------------
@@ -214,6 +243,24 @@ def test_report_of_all_three_inputs(tmp_path, capsys):
             "together, the figure that signoff's reference check judges. Over the 1 constraint rows whose kit "
             "value is not zero it is 20.00 %.") in text
     assert "The two values differ in 1 of the 4 figures, by at most 10 ps." in text
+
+    # worst optimistic is printed in the constraint section only, once a class
+    assert text.count("worst optimistic") == 4
+    constraints = text[text.index("## 3. Constraints against direct runs"):]
+    assert constraints.count("\nworst optimistic  ") == 3
+    assert "worst optimistic  none\n```\n\n### 3.2 hold" in constraints
+    assert "worst optimistic  -2.50 ps  DFFHQNx1_ASAP7_75t_R CLK-D hold_rising fall_constraint at 320/160 ps" \
+        in constraints
+
+
+def test_worst_optimistic_of_the_direct_runs_just_below_zero(tmp_path, capsys):
+    # 12.3 - 12.304 = -0.004 ps, the only negative setup figure
+    direct = case(tmp_path, DIRECT, '"written_ps": 12.3, "bound_ps": 11.9', '"written_ps": 12.3, "bound_ps": 12.304')
+    assert histograms.main(["--direct", str(direct), "--run", RUN]) == 0
+    text = capsys.readouterr().out
+    assert ("worst optimistic  -0.00 ps  DFFHQNx1_ASAP7_75t_R CLK-D setup_rising rise_constraint at 30/70 ps"
+            in text)
+    assert "### 1.3 min_pulse_width (0.5 ps bins)" in text and text.rstrip().endswith("worst optimistic  none\n```")
 
 
 def test_one_input_is_enough(capsys):

@@ -89,7 +89,19 @@ def test_command_fails_when_the_named_loads_fall_short(tmp_path, capsys):
     assert loadstudy.main([str(path), "--loads", "1.44"]) == 2
 
 
-def test_committed_study_still_chooses_the_search_loads():
+def test_committed_study_names_the_first_search_load_of_each_arc_class():
     rows = loadstudy.read_study(Path(__file__).parent.parent / "reports" / "load_study_tt.json")
     loads = libfile.read_header(kit.corner("tt").kit_lib).delay_loads
-    assert loadstudy.least_set(rows) == tuple(loads[index] for index in measure.CONSTRAINT_LOAD_INDICES)
+    assert loadstudy.first_loads(rows) == {family: loads[index] for family, index in measure.FIRST_LOAD.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_load_is_where_the_largest_bound_lies_most_often(order):
+    rows = [Row("a", 0, {0.72: 5.0, 2.88: 6.0}, "setup"), Row("b", 0, {0.72: 7.0, 2.88: 6.5}, "setup"),
+            Row("c", 0, {0.72: 1.0, 2.88: 2.0}, "setup"), Row("d", 0, {0.72: 3.0, 2.88: 3.0}, "hold")]
+    assert loadstudy.first_loads(rows[::order]) == {"setup": 2.88, "hold": 0.72}
+
+
+def test_a_tie_between_loads_goes_to_the_lighter_one():
+    rows = [Row("a", 0, {0.72: 5.0, 2.88: 6.0}, "setup"), Row("b", 0, {0.72: 7.0, 2.88: 6.5}, "setup")]
+    assert loadstudy.first_loads(rows) == {"setup": 0.72}

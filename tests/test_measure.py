@@ -202,32 +202,33 @@ def test_pin_capacitance_against_rc_charging(tmp_path):
     assert product == pytest.approx(second, rel=0.10)
 
 
-def test_reference_is_taken_at_the_far_pass_end_on_seeded_points(tmp_path):
+def test_reference_is_taken_at_the_far_pass_end_at_every_load(tmp_path):
     cell = netlist.read_cell("DFFHQNx1")
     setup = setup_for(cell, tmp_path)
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
     case = arc.cases[0]
-    points = [(0, (5 * PS, 5 * PS)), (1, (10 * PS, 5 * PS))]
-    load = setup.header.delay_loads[1]
-    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5, 10], [load])
-    deck = measure.search_deck(setup, arc, case, points, seeded=True, load_index=1, settled=settled)
+    row = measure.Part("row", [(0, (5 * PS, 5 * PS)), (1, (5 * PS, 10 * PS))])
+    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5, 10], list(setup.header.delay_loads))
+    deck = measure.search_deck(setup, arc, case, row.points, settled=settled, part=row)
     records = setup.run("seeded", deck).records
-    for index, (constrained, related) in points:
+    for index, (constrained, related) in row.points:
         far_pass, _ = measure.bracket(arc, constrained, related)
         reference = [r for r in records if r["point"] == index and r["phase"] == 0]
-        assert len(reference) == 1
-        assert reference[0]["offset"] == pytest.approx(far_pass, rel=1e-5)
-    # the unseeded first point takes its far-pass end from the reference trial
-    assert not [r for r in records if r["point"] == 0 and r["phase"] == 1]
+        assert sorted(int(r["load"]) for r in reference) == list(range(7))
+        assert all(r["offset"] == pytest.approx(far_pass, rel=1e-5) for r in reference)
+    # the unseeded first point checks the far-fail end first
+    first = [r for r in records if r["point"] == 0 and r["phase"] == 1]
+    assert first[0]["offset"] == pytest.approx(measure.bracket(arc, 5 * PS, 5 * PS)[1], rel=1e-5)
     # the seeded point starts its search near the first point's bound, not at the far ends
     second = [r for r in records if r["point"] == 1 and r["phase"] == 1]
     assert second[0]["offset"] < 30 * PS
 
-    # the reference agrees with the clock-to-output table of a separate delay deck
+    # the reference at the lightest load agrees with the clock-to-output table of a separate delay deck
     delay_arc = find(arcs.candidates(setup.discovery), "rising_edge")
     fall = next(c for c in delay_arc.cases if c.table == "fall")
+    load = setup.header.delay_loads[0]
     delay, _, _ = measure.measure_delay(setup, delay_arc, fall, slews=[5], loads=[load])
-    first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0][0]["delay"]
+    first_reference = [r for r in records if r["point"] == 0 and r["phase"] == 0 and r["load"] == 0][0]["delay"]
     assert first_reference / PS == pytest.approx(delay[0][0], abs=0.5)
 
 
@@ -249,12 +250,12 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
     setup = setup_for(cell, tmp_path)
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
     case = arc.cases[0]
-    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5], [setup.header.delay_loads[1]])
-    deck = measure.search_deck(setup, arc, case, [(0, (5 * PS, 5 * PS))], seeded=False, load_index=1,
-                               settled=settled)
+    settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5], list(setup.header.delay_loads))
+    row = measure.Part("row", [(0, (5 * PS, 5 * PS))])
+    deck = measure.search_deck(setup, arc, case, row.points, settled=settled, part=row)
     picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test")[0]
-    bound = picked["passfail"] / PS
-    assert picked["pushout"] / PS > bound
+    bound = picked.passfail / PS
+    assert picked.pushout / PS > bound
 
     levels = measure.initial_levels(setup.discovery, case.inputs, case.output_start)
     finals = {}
@@ -357,47 +358,52 @@ class FixedWindow:
 
 def test_window_too_short_fails_the_job(tmp_path):
     # DFFHQNx1 at 46.08 fF: QN is within 10 % of its rail about 410 ps after the clock ramp ends;
-    # the window sized for 11.52 fF (301 ps) is too short, the one sized for 46.08 fF is not
+    # the window sized for 11.52 fF (301 ps) is too short there, the one sized for 46.08 fF is not
     cell = netlist.read_cell("DFFHQNx1")
     setup = setup_for(cell, tmp_path)
     candidates = arcs.candidates(setup.discovery)
     arc = find(candidates, "setup_rising")
     loads = setup.header.delay_loads
     heavy, lighter = len(loads) - 1, len(loads) - 3
-    points = [(0, (10 * PS, 10 * PS))]
-    short = measure.settling_at(setup, candidates, [10], [loads[lighter]]).window((10 * PS, 10 * PS), loads[lighter])
-    sized = measure.settling_at(setup, candidates, [10], [loads[heavy]])
+    row = measure.Part("row", [(0, (10 * PS, 10 * PS))])
+    sized = measure.settling_at(setup, candidates, [10], list(loads))
+    short = sized.window((10 * PS, 10 * PS), loads[lighter])
     assert short < 0.45 * sized.window((10 * PS, 10 * PS), loads[heavy])
 
-    deck = measure.search_deck(setup, arc, arc.cases[0], points, seeded=False, load_index=heavy,
-                               settled=FixedWindow(short))
-    with pytest.raises(bounds.BoundError, match="point 0: window too short"):
+    # the short window serves every lighter load, and the check at the heaviest one stops the point
+    deck = measure.search_deck(setup, arc, arc.cases[0], row.points, settled=FixedWindow(short), part=row)
+    with pytest.raises(bounds.BoundError, match=f"point 0: window too short, the far-pass reference at load {heavy}"):
         bounds.pick_points(setup.run("short", deck).records, [0], arc.timing_type, "short")
 
-    deck = measure.search_deck(setup, arc, arc.cases[0], points, seeded=False, load_index=heavy, settled=sized)
+    deck = measure.search_deck(setup, arc, arc.cases[0], row.points, settled=sized, part=row)
     picked = bounds.pick_points(setup.run("sized", deck).records, [0], arc.timing_type, "sized")[0]
-    assert picked["reference"] > 150 * PS
+    assert picked.reference[heavy] > 150 * PS
 
 
 def test_search_without_windows_is_refused(tmp_path):
     setup = setup_for(netlist.read_cell("DFFHQNx1"), tmp_path)
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
+    row = measure.Part("row", [(0, (10 * PS, 10 * PS))])
     with pytest.raises(measure.MeasureError, match="needs the delay tables"):
-        measure.search_deck(setup, arc, arc.cases[0], [(0, (10 * PS, 10 * PS))], seeded=False, load_index=1)
-    with pytest.raises(measure.MeasureError, match="needs its load"):
-        measure.search_deck(setup, arc, arc.cases[0], [(0, (10 * PS, 10 * PS))], seeded=False,
-                            settled=FixedWindow(200 * PS))
+        measure.search_deck(setup, arc, arc.cases[0], row.points, part=row)
+    with pytest.raises(measure.MeasureError, match="either a confirmation or a part"):
+        measure.search_deck(setup, arc, arc.cases[0], row.points, settled=FixedWindow(200 * PS))
+    with pytest.raises(measure.MeasureError, match="column 2 needs the seed"):
+        measure.search_deck(setup, arc, arc.cases[0], row.points, settled=FixedWindow(200 * PS),
+                            part=measure.Part("column2", row.points, 2))
 
 
 # ---------------------------------------------------------------------------
 # a collapsed time step
 # ---------------------------------------------------------------------------
 def search_records(point=0):
-    trials = [(0, 100.0, 1, 1, 50.0), (2, -100.0, 0, 0, 0.0), (3, 1.0, 1, 1, 50.0), (3, 0.95, 0, 0, 0.0)]
-    lines = [{"point": point, "phase": phase, "offset": offset * PS, "class": passed, "push": pushed,
-              "delay": delay * PS, "level": 0.7 * passed, "high": 0.7, "low": 0.0}
+    trials = [(0, 100.0, 1, 1, 50.0), (1, -100.0, 0, 0, 0.0), (1, 1.0, 1, 1, 50.0), (1, 0.95, 0, 0, 0.0)]
+    lines = [{"point": point, "phase": float(phase), "offset": offset * PS, "class": float(passed),
+              "push": float(pushed), "delay": delay * PS, "level": 0.7 * passed, "high": 0.7, "low": 0.0, "value": delay * PS,
+              "excess": (delay - 55) * PS, "ref": 50 * PS, "step": 2.0, "load": 0.0}
              for phase, offset, passed, pushed, delay in trials]
-    return lines + [{"point": point, "phase": "done", "trials": 4}]
+    return lines + [{"point": point, "phase": "done", "trials": 4, "bound": 1.0 * PS, "passfail": 1.0 * PS,
+                     "setter": 0.0, "gap": 0.0, "slope": 0.0, "tau": 0.0}]
 
 
 def collapsing_setup(tmp_path, errors):
@@ -417,7 +423,8 @@ def flop_setup_search(setup, monkeypatch):
     monkeypatch.setattr(setup.header, "constraint_constrained_slews", [10.0])
     monkeypatch.setattr(setup.header, "constraint_related_slews", [10.0])
     arc = find(arcs.candidates(setup.discovery), "setup_rising")
-    found, result = measure.measure_search(setup, arc, arc.cases[0], FixedWindow(300 * PS), True, 1)
+    found, result = measure.measure_search(setup, arc, arc.cases[0], FixedWindow(300 * PS),
+                                           part=measure.parts_of(setup, arc)[0])
     return measure.search_table(setup, arc, [found]), result
 
 
@@ -457,6 +464,6 @@ def test_latch_setup_reference_is_far_at_heavy_load(tmp_path, monkeypatch):
     references = []
     for margin in (measure.MARGIN, measure.MARGIN + 100 * PS):
         monkeypatch.setattr(measure, "MARGIN", margin)
-        found, _ = measure.measure_search(setup, arc, case, FixedWindow(400 * PS), True, 5, part=row)
-        references.append(found["points"][0]["reference"])
+        found, _ = measure.measure_search(setup, arc, case, FixedWindow(400 * PS), part=row)
+        references.append(found["points"][0]["reference"][5])
     assert references[0] == pytest.approx(references[1], abs=0.05)

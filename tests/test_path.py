@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_path.py : timed path, OpenSTA against ngspice
 # ---------------------------------------------------------------------------
+import subprocess
 from bisect import bisect_right
 from dataclasses import replace
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 
 from olarcfinder.discover import kit
 from olarcfinder.liberty import libfile
-from olarcfinder.check import path
+from olarcfinder.check import path, roots
 from olarcfinder.check.path import PS, FF, PathError, Figure
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -215,3 +216,86 @@ def test_flop_to_flop_run(tmp_path):
     sta = path.parse_report(report(tmp_path, 0), 0, PERIOD)["fall"]
     assert path.agrees(Figure("arrival D fall", sta.arrival, run.arrival))
     assert 40 * PS < run.delay < 80 * PS
+
+
+# ---------------------------------------------------------------------------
+# kit paths in the report
+# ---------------------------------------------------------------------------
+@pytest.fixture
+def kit_roots(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    return monkeypatch
+
+
+def test_paths_under_each_root(kit_roots):
+    assert roots.rooted("/opt/pdk/asap7/models/ngspice/7nm_TT.pm") == "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
+    assert roots.rooted(Path("/opt/orfs/flow/platforms/asap7/lef/x.lef")) == "$FLOW_HOME/platforms/asap7/lef/x.lef"
+    assert roots.rooted("/opt/pdk") == "$PDK_ROOT"
+    assert roots.rooted("/opt/orfs/flow/") == "$FLOW_HOME"
+
+
+def test_paths_under_neither_root_stay(kit_roots):
+    for text in ("/opt/pdkx/asap7/x.sp", "/opt/orfs/flowx/x.lib", "/opt/orfs/README.md", "/opt",
+                 "lib/olarcfinder_tt.lib", "opt/pdk/asap7/x.sp"):
+        assert roots.rooted(text) == text
+
+
+def test_unset_or_empty_root_leaves_its_paths(kit_roots):
+    kit_roots.delenv("FLOW_HOME")
+    assert roots.rooted("/opt/orfs/flow/platforms/x.lib") == "/opt/orfs/flow/platforms/x.lib"
+    assert roots.rooted("/opt/pdk/asap7/x.sp") == "$PDK_ROOT/asap7/x.sp"
+    kit_roots.setenv("PDK_ROOT", "")
+    assert roots.rooted("/opt/pdk/asap7/x.sp") == "/opt/pdk/asap7/x.sp"
+
+
+def test_root_with_trailing_slash(kit_roots):
+    kit_roots.setenv("PDK_ROOT", "/opt/pdk/")
+    assert roots.rooted("/opt/pdk/asap7/x.sp") == "$PDK_ROOT/asap7/x.sp"
+    assert roots.rooted("/opt/pdkx/asap7/x.sp") == "/opt/pdkx/asap7/x.sp"
+
+
+@pytest.mark.parametrize("outer, inner", [("PDK_ROOT", "FLOW_HOME"), ("FLOW_HOME", "PDK_ROOT")])
+def test_deeper_root_names_the_path(kit_roots, outer, inner):
+    kit_roots.setenv(outer, "/opt/kit")
+    kit_roots.setenv(inner, "/opt/kit/inner")
+    assert roots.rooted("/opt/kit/inner/x.lib") == f"${inner}/x.lib"
+    assert roots.rooted("/opt/kit/other/x.lib") == f"${outer}/other/x.lib"
+
+
+def test_garbled_path_fails(kit_roots):
+    with pytest.raises(TypeError):
+        roots.rooted(None)
+
+
+def test_command_expands_back_in_the_shell(kit_roots):
+    words = ["python3", "-m", "olarcfinder.check.pulses", "/opt/pdk/asap7/a b.lib",
+             "--kit-lib=/opt/orfs/flow/x.lib", "--kit-lib", "/opt/orfs/flow", "--run", "make lib", "/tmp/x.lib"]
+    command = roots.rooted_command(words)
+    assert command == ("python3 -m olarcfinder.check.pulses $PDK_ROOT/'asap7/a b.lib' --kit-lib=$FLOW_HOME/x.lib "
+                       "--kit-lib $FLOW_HOME --run 'make lib' /tmp/x.lib")
+    done = subprocess.run(["sh", "-c", "printf '%s\\n' " + command.split(" ", 3)[3]],
+                          capture_output=True, text=True, check=True)
+    assert done.stdout.splitlines() == words[3:]
+
+
+def test_report_names_the_kit_under_its_roots(kit_roots, tmp_path):
+    timings = {edge: path.Timing(edge, arrival * PS, setup * PS, (PERIOD / PS - setup) * PS,
+                                 (PERIOD / PS - setup - arrival) * PS, [])
+               for edge, arrival, setup in (("rise", 118.4, 6.86), ("fall", 123.5, -1.17))}
+    bench = path.Bench(path.STAGES, kit.corner("tt"), 0.7, 25.0, tmp_path, tmp_path / "cache")
+    found = path.figures(timings, searched(), PERIOD)
+
+    def written(library):
+        return path.markdown(library, bench, PERIOD, timings, searched(), found, "python3 -m x", 1.0, 26, 26)
+
+    text = written("lib/olarcfinder_tt.lib")
+    committed = (ROOT / "reports" / "path_tt.md").read_text().splitlines()
+    assert text.splitlines()[2] == committed[2]
+    assert "| Model card | `$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm` |" in text.splitlines()
+    assert "| Model card | `$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm` |" in committed
+    assert "/opt/" not in text
+
+    assert "from `$FLOW_HOME/lib/x.lib` with" in written("/opt/orfs/flow/lib/x.lib")
+    kit_roots.delenv("FLOW_HOME")
+    assert "from `/opt/orfs/flow/lib/x.lib` with" in written("/opt/orfs/flow/lib/x.lib")

@@ -2,6 +2,7 @@
 # test_pulses.py : runt points and the pulse width table
 # ---------------------------------------------------------------------------
 import math
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -261,3 +262,55 @@ def test_files_with_other_thresholds_fail(tmp_path, capsys):
 
 def test_unknown_corner_fails(capsys):
     assert "unknown corner 'medium'" in failure(capsys, [str(OURS), "--run", RUN, "--corner", "medium"])
+
+
+# ---------------------------------------------------------------------------
+# Files named under $PDK_ROOT and $FLOW_HOME
+# ---------------------------------------------------------------------------
+def kit_files(tmp_path, monkeypatch):
+    """Both Liberty cases copied below two stand-in roots."""
+    pdk, flow = tmp_path / "pdk", tmp_path / "flow"
+    ours = pdk / "asap7" / "lib" / OURS.name
+    kit_lib = flow / "platforms" / "asap7" / "lib" / KIT.name
+    for source, copy in ((OURS, ours), (KIT, kit_lib)):
+        copy.parent.mkdir(parents=True)
+        shutil.copy(source, copy)
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    return ours, kit_lib
+
+
+def test_report_names_files_under_their_roots(tmp_path, monkeypatch):
+    ours, kit_lib = kit_files(tmp_path, monkeypatch)
+    out = tmp_path / "reports" / "min_pulse_width_tt.md"
+    assert pulses.main([str(ours), "--run", RUN, "--kit-lib", str(kit_lib), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "The written widths come from `$PDK_ROOT/asap7/lib/pulses_ours.lib`, made by" in text
+    assert "the kit's widths from `$FLOW_HOME/platforms/asap7/lib/pulses_kit.lib`." in text
+    assert (f"pulses $PDK_ROOT/asap7/lib/pulses_ours.lib --run '{RUN}' "
+            f"--kit-lib $FLOW_HOME/platforms/asap7/lib/pulses_kit.lib --out {out}`") in text
+    assert str(tmp_path / "pdk") not in text and str(tmp_path / "flow") not in text
+
+
+def test_report_keeps_files_under_neither_root(tmp_path, monkeypatch):
+    ours, kit_lib = kit_files(tmp_path, monkeypatch)
+    elsewhere = tmp_path / "elsewhere" / OURS.name
+    elsewhere.parent.mkdir()
+    shutil.copy(OURS, elsewhere)
+    text = pulses.report([elsewhere], RUN, kit_path=kit_lib)
+    assert f"come from `{elsewhere}`, made by" in text
+    assert "`$FLOW_HOME/platforms/asap7/lib/pulses_kit.lib`" in text
+
+
+def test_report_with_unset_root_keeps_its_files(tmp_path, monkeypatch):
+    ours, kit_lib = kit_files(tmp_path, monkeypatch)
+    monkeypatch.delenv("FLOW_HOME")
+    text = pulses.report([ours], RUN, kit_path=kit_lib)
+    assert "`$PDK_ROOT/asap7/lib/pulses_ours.lib`" in text
+    assert f"the kit's widths from `{kit_lib}`." in text
+
+
+def test_real_kit_named_under_flow_home():
+    text = pulses.report([OURS], RUN)
+    assert "the kit's widths from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`." \
+        in text

@@ -9,8 +9,8 @@ import pytest
 
 from olarcfinder.liberty import libfile
 from olarcfinder.discover import netlist
-from olarcfinder.check import verify
-from olarcfinder.check.verify import VerifyError
+from olarcfinder.check import verify, verify_points, verify_setters, verify_stimulus
+from olarcfinder.check.verify_points import VerifyError
 
 CASES = Path(__file__).parent / "cases"
 BEFORE = CASES / "sample_before_clock_in.lib"
@@ -27,9 +27,9 @@ def write(tmp_path, text):
 # point list
 # ---------------------------------------------------------------------------
 def test_point_list_reads_both_forms_of_when(tmp_path):
-    points = verify.read_points(write(tmp_path, "# comment\nDFFHQNx1 D setup_rising rise - 10 20\n"
-                                                "DFFASRHQNx1 D hold_rising fall SETN&RESETN 40 5.5  # sides\n"
-                                                "DFFHQNx1 CLK min_pulse_width fall - 30 - D=1\n"))
+    points = verify_points.read_points(write(tmp_path, "# comment\nDFFHQNx1 D setup_rising rise - 10 20\n"
+                                                       "DFFASRHQNx1 D hold_rising fall SETN&RESETN 40 5.5  # sides\n"
+                                                       "DFFHQNx1 CLK min_pulse_width fall - 30 - D=1\n"))
     assert [(p.cell, p.pin, p.when, p.constrained, p.related, p.levels) for p in points] == \
         [("DFFHQNx1", "D", "", 10.0, 20.0, {}), ("DFFASRHQNx1", "D", "SETN * RESETN", 40.0, 5.5, {}),
          ("DFFHQNx1", "CLK", "", 30.0, None, {"D": 1})]
@@ -49,12 +49,12 @@ def test_point_list_reads_both_forms_of_when(tmp_path):
 ])
 def test_garbled_point_lists_fail(tmp_path, text, message):
     with pytest.raises(VerifyError, match=message):
-        verify.read_points(write(tmp_path, text))
+        verify_points.read_points(write(tmp_path, text))
 
 
 def test_missing_point_list_fails(tmp_path):
     with pytest.raises(VerifyError, match="cannot read the point list"):
-        verify.read_points(tmp_path / "absent.txt")
+        verify_points.read_points(tmp_path / "absent.txt")
 
 
 # ---------------------------------------------------------------------------
@@ -68,20 +68,20 @@ VALUES = [[1.0, 2.0, 4.0],
 
 
 def test_interpolation_on_and_off_the_grid():
-    assert verify.interpolate(FIRST, SECOND, VALUES, 10.0, 3.0) == 7.0
-    assert verify.interpolate(FIRST, SECOND, VALUES, 20.0, 7.0) == 29.0
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 10.0, 3.0) == 7.0
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 20.0, 7.0) == 29.0
 
     # off the grid in both axes, first interval: u = 0.4, v = 0.25 by hand
     hand = 0.6 * 0.75 * 1 + 0.4 * 0.75 * 3 + 0.6 * 0.25 * 2 + 0.4 * 0.25 * 7
-    assert verify.interpolate(FIRST, SECOND, VALUES, 7.0, 1.5) == pytest.approx(hand)
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 7.0, 1.5) == pytest.approx(hand)
 
     # last interval of both axes: u = 0.5, v = 0.75
     hand = 0.5 * 0.25 * 7 + 0.5 * 0.25 * 13 + 0.5 * 0.75 * 11 + 0.5 * 0.75 * 29
-    assert verify.interpolate(FIRST, SECOND, VALUES, 15.0, 6.0) == pytest.approx(hand)
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 15.0, 6.0) == pytest.approx(hand)
 
     # the axes are not swapped: a table that differs only along index_1
-    assert verify.interpolate(FIRST, SECOND, VALUES, 20.0, 1.0) == 6.0
-    assert verify.interpolate(FIRST, SECOND, VALUES, 5.0, 7.0) == 4.0
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 20.0, 1.0) == 6.0
+    assert verify_points.interpolate(FIRST, SECOND, VALUES, 5.0, 7.0) == 4.0
 
 
 @pytest.mark.parametrize("first, second, message", [
@@ -92,24 +92,24 @@ def test_interpolation_on_and_off_the_grid():
 ])
 def test_interpolation_refuses_points_outside_the_grid(first, second, message):
     with pytest.raises(VerifyError, match=message):
-        verify.interpolate(FIRST, SECOND, VALUES, first, second)
+        verify_points.interpolate(FIRST, SECOND, VALUES, first, second)
 
 
 def test_line_interpolation_off_the_grid_and_in_the_last_interval():
     index, values = [5.0, 10.0, 20.0, 40.0], [2.0, 3.0, 7.0, 19.0]
-    assert verify.interpolate_line(index, values, 10.0) == 3.0
-    assert verify.interpolate_line(index, values, 7.5) == pytest.approx(2.5)
+    assert verify_points.interpolate_line(index, values, 10.0) == 3.0
+    assert verify_points.interpolate_line(index, values, 7.5) == pytest.approx(2.5)
     # last interval: a quarter of the way from 20 to 40
-    assert verify.interpolate_line(index, values, 25.0) == pytest.approx(10.0)
-    assert verify.interpolate_line(index, values, 40.0) == 19.0
+    assert verify_points.interpolate_line(index, values, 25.0) == pytest.approx(10.0)
+    assert verify_points.interpolate_line(index, values, 40.0) == 19.0
     for outside in (4.9, 40.1):
         with pytest.raises(VerifyError, match="outside index_1"):
-            verify.interpolate_line(index, values, outside)
+            verify_points.interpolate_line(index, values, outside)
 
 
 def test_interpolation_refuses_an_unordered_index():
     with pytest.raises(VerifyError, match="must rise"):
-        verify.interpolate([5.0, 5.0, 20.0], SECOND, VALUES, 10.0, 3.0)
+        verify_points.interpolate([5.0, 5.0, 20.0], SECOND, VALUES, 10.0, 3.0)
 
 
 # ---------------------------------------------------------------------------
@@ -118,11 +118,11 @@ def test_interpolation_refuses_an_unordered_index():
 def flop():
     cell = netlist.read_cell("DFFHQNx1")
     group = libfile.read_cells(BEFORE, [cell.name])[cell.name]
-    return cell, group, verify.storage_of(group)
+    return cell, group, verify_points.storage_of(group)
 
 
 def point(cell, pin, timing_type, table, constrained, related, when="", levels=None):
-    return verify.Point(cell, pin, timing_type, table, when, constrained, related, "test", levels or {})
+    return verify_points.Point(cell, pin, timing_type, table, when, constrained, related, "test", levels or {})
 
 
 def centres(trial, pin):
@@ -131,8 +131,10 @@ def centres(trial, pin):
 
 def test_offset_is_between_the_half_swing_points_with_the_data_edge_on_the_right_side():
     _, _, storage = flop()
-    before = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 320, 160), "CLK", 10.0, {}, 0.7)
-    after = verify.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 320, 160), "CLK", 10.0, {}, 0.7)
+    before = verify_stimulus.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 320, 160), "CLK", 10.0,
+                                   {}, 0.7)
+    after = verify_stimulus.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 320, 160), "CLK", 10.0,
+                                  {}, 0.7)
     assert centres(before, "CLK")[-1] - centres(before, "D")[-1] == pytest.approx(10 * PS)
     assert centres(after, "D")[-1] - centres(after, "CLK")[-1] == pytest.approx(10 * PS)
     assert [slew for _, slew in before.edges["CLK"]] == [160 * PS] * 3
@@ -142,14 +144,14 @@ def test_offset_is_between_the_half_swing_points_with_the_data_edge_on_the_right
 def test_state_is_clocked_in_before_the_measured_edges():
     _, _, storage = flop()
     # setup, D falling: D stays high through the clock-in cycle and QN = !D starts low
-    setup = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
+    setup = verify_stimulus.trial(storage, point("DFFHQNx1", "D", "setup_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
     assert setup.starts == {"CLK": 0, "D": 1}
     assert len(setup.edges["D"]) == 1
     assert (setup.start_level, setup.final_level) == (0, 1)
     assert setup.delay_from == ("CLK", "rise")
 
     # hold, D falling: a low D is clocked in, then D rises before the measured edge
-    hold = verify.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
+    hold = verify_stimulus.trial(storage, point("DFFHQNx1", "D", "hold_rising", "fall", 20, 20), "CLK", 0.0, {}, 0.7)
     assert hold.starts == {"CLK": 0, "D": 0}
     first, second, measured = centres(hold, "CLK")
     move, _ = centres(hold, "D")
@@ -161,26 +163,26 @@ def test_state_is_clocked_in_before_the_measured_edges():
 def test_latch_setup_opens_and_measures_from_data():
     cell = netlist.read_cell("DHLx1")
     group = libfile.read_cells(BEFORE, [cell.name])[cell.name]
-    storage = verify.storage_of(group)
-    trial = verify.trial(storage, point("DHLx1", "D", "setup_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
+    storage = verify_points.storage_of(group)
+    trial = verify_stimulus.trial(storage, point("DHLx1", "D", "setup_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
     assert trial.starts == {"CLK": 1, "D": 0}
     assert trial.delay_from == ("D", "rise")
     assert (trial.start_level, trial.final_level) == (0, 1)
-    hold = verify.trial(storage, point("DHLx1", "D", "hold_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
+    hold = verify_stimulus.trial(storage, point("DHLx1", "D", "hold_falling", "rise", 20, 20), "CLK", 5.0, {}, 0.7)
     assert hold.delay_from == () and (hold.start_level, hold.final_level) == (0, 0)
 
 
 def test_wrong_clock_edge_is_refused():
     _, _, storage = flop()
     with pytest.raises(VerifyError, match="clocked on rise edges"):
-        verify.trial(storage, point("DFFHQNx1", "D", "setup_falling", "rise", 20, 20), "CLK", 0.0, {}, 0.7)
+        verify_stimulus.trial(storage, point("DFFHQNx1", "D", "setup_falling", "rise", 20, 20), "CLK", 0.0, {}, 0.7)
 
 
 def test_deck_carries_the_load_and_the_ramps():
     cell, _, storage = flop()
-    trial = verify.trial(storage, point("DFFHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 3.0, {}, 0.7)
+    trial = verify_stimulus.trial(storage, point("DFFHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 3.0, {}, 0.7)
     from olarcfinder.discover import kit
-    text = verify.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+    text = verify_stimulus.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
     assert "cload QN 0 1.440000e-15" in text
     clock = re.search(r"vclk CLK 0 pwl\((.*)\)", text).group(1).split()
     times = [float(t) for t in clock[0::2]]
@@ -196,27 +198,28 @@ def pwl_points(text):
 
 def test_runt_pulse_is_a_triangle_peaking_where_the_ramps_cross():
     # 40 ps slew is a 50 ps ramp; a 20 ps pulse peaks at (20 + 50) / 100 of the swing, 10 ps after its first centre
-    shape = pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
+    shape = pwl_points(verify_stimulus.pwl("CLK", 0, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
     assert shape[1:] == [pytest.approx((475 * PS, 0.0)), pytest.approx((510 * PS, 0.7 * 0.7)),
                          pytest.approx((545 * PS, 0.0))]
 
     # a full pulse keeps both ramps, and a low pulse mirrors the high one
-    full = pwl_points(verify.pwl("CLK", 1, [(500 * PS, 40 * PS), (600 * PS, 40 * PS)], 0.7))
+    full = pwl_points(verify_stimulus.pwl("CLK", 1, [(500 * PS, 40 * PS), (600 * PS, 40 * PS)], 0.7))
     assert [v for _, v in full] == [0.7, 0.7, 0.0, 0.0, 0.7]
-    low = pwl_points(verify.pwl("CLK", 1, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
+    low = pwl_points(verify_stimulus.pwl("CLK", 1, [(500 * PS, 40 * PS), (520 * PS, 40 * PS)], 0.7))
     assert low[2] == pytest.approx((510 * PS, 0.7 * 0.3))
 
     # a pulse a whole ramp narrower than zero never leaves the rail, and is left out
-    assert {v for _, v in pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (449 * PS, 40 * PS)], 0.7))} == {0.0}
-    just = pwl_points(verify.pwl("CLK", 0, [(500 * PS, 40 * PS), (451 * PS, 40 * PS)], 0.7))
+    flat = pwl_points(verify_stimulus.pwl("CLK", 0, [(500 * PS, 40 * PS), (449 * PS, 40 * PS)], 0.7))
+    assert {v for _, v in flat} == {0.0}
+    just = pwl_points(verify_stimulus.pwl("CLK", 0, [(500 * PS, 40 * PS), (451 * PS, 40 * PS)], 0.7))
     assert max(v for _, v in just) == pytest.approx(0.7 * 0.01)
 
 
 def test_flop_pulse_stores_the_other_value_first():
     _, _, storage = flop()
     # a low pulse of CLK with D high: QN = !D, so the pulse leaves QN low and the cycle must store QN high
-    pulse = verify.trial(storage, point("DFFHQNx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
-                         {"D": 1}, 0.7)
+    pulse = verify_stimulus.trial(storage, point("DFFHQNx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
+                                  {"D": 1}, 0.7)
     assert pulse.starts == {"CLK": 0, "D": 0}
     assert (pulse.start_level, pulse.final_level) == (1, 0)
     assert pulse.delay_from == ("CLK", "rise")
@@ -239,53 +242,57 @@ def kit_clock_gate():
 
 
 def test_recovery_starts_forced_and_removal_must_not_move():
-    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    storage = verify_points.storage_of(kit_flop_with_set_and_reset())
     assert storage.forcing == {"SETN": (0, 0), "RESETN": (0, 1)}
     sides = {"RESETN": 1, "D": 0}
-    recovery = verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70),
-                            "CLK", 5.0, sides, 0.7)
+    recovery = verify_stimulus.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70),
+                                     "CLK", 5.0, sides, 0.7)
     # SETN low forces QN low from power-up, and the capture of D = 0 then lifts QN
     assert recovery.starts == {"SETN": 0, "RESETN": 1, "D": 0, "CLK": 0}
     assert (recovery.start_level, recovery.final_level) == (0, 1)
     assert recovery.delay_from == ("CLK", "rise")
     assert centres(recovery, "CLK")[-1] - centres(recovery, "SETN")[-1] == pytest.approx(5 * PS)
 
-    removal = verify.trial(storage, point("DFFASRHQNx1", "SETN", "removal_rising", "rise", 30, 70),
-                           "CLK", 5.0, sides, 0.7)
+    removal = verify_stimulus.trial(storage, point("DFFASRHQNx1", "SETN", "removal_rising", "rise", 30, 70),
+                                    "CLK", 5.0, sides, 0.7)
     assert removal.delay_from == () and (removal.start_level, removal.final_level) == (0, 0)
     assert centres(removal, "SETN")[-1] - centres(removal, "CLK")[-1] == pytest.approx(5 * PS)
 
     with pytest.raises(VerifyError, match="not released by a fall edge"):
-        verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "fall", 30, 70), "CLK", 5.0, sides, 0.7)
+        verify_stimulus.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "fall", 30, 70), "CLK", 5.0,
+                              sides, 0.7)
     with pytest.raises(VerifyError, match="end alike in either order"):
-        verify.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70), "CLK", 5.0,
-                     {"RESETN": 1, "D": 1}, 0.7)
+        verify_stimulus.trial(storage, point("DFFASRHQNx1", "SETN", "recovery_rising", "rise", 30, 70), "CLK", 5.0,
+                              {"RESETN": 1, "D": 1}, 0.7)
 
 
 def test_asynchronous_pulse_asserts_its_pin():
-    storage = verify.storage_of(kit_flop_with_set_and_reset())
-    pulse = verify.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "fall", 30, None), "CLK", 25.0,
-                         {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
+    storage = verify_points.storage_of(kit_flop_with_set_and_reset())
+    pulse = verify_stimulus.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "fall", 30, None),
+                                  "CLK", 25.0, {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
     # RESETN low presets IQN, so QN must start low and end high, following the falling edge
     assert (pulse.start_level, pulse.final_level) == (0, 1)
     assert pulse.delay_from == ("RESETN", "fall")
     with pytest.raises(VerifyError, match="does not assert it"):
-        verify.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "rise", 30, None), "CLK", 25.0,
-                     {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
+        verify_stimulus.trial(storage, point("DFFASRHQNx1", "RESETN", "min_pulse_width", "rise", 30, None), "CLK", 25.0,
+                              {"SETN": 1, "D": 0, "CLK": 0}, 0.7)
 
 
 def test_clock_gate_is_read_from_its_statetable():
-    storage = verify.storage_of(kit_clock_gate())
+    storage = verify_points.storage_of(kit_clock_gate())
     assert (storage.kind, storage.clock, storage.active, storage.output) == ("gate", "CLK", 0, "GCLK")
-    enable = verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0, {"SE": 0}, 0.7)
+    enable = verify_stimulus.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0,
+                                   {"SE": 0}, 0.7)
     assert (enable.start_level, enable.final_level, enable.delay_from) == (0, 1, ("CLK", "rise"))
-    disable = verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "fall", 30, 70), "CLK", 5.0, {"SE": 0}, 0.7)
+    disable = verify_stimulus.trial(storage, point("ICGx1", "ENA", "setup_rising", "fall", 30, 70), "CLK", 5.0,
+                                    {"SE": 0}, 0.7)
     assert (disable.start_level, disable.final_level, disable.delay_from) == (0, 0, ())
     # with SE high the gate passes the clock whatever ENA does
     with pytest.raises(VerifyError, match="end alike in either order"):
-        verify.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0, {"SE": 1}, 0.7)
-    pulse = verify.trial(storage, point("ICGx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
-                         {"ENA": 1, "SE": 0}, 0.7)
+        verify_stimulus.trial(storage, point("ICGx1", "ENA", "setup_rising", "rise", 30, 70), "CLK", 5.0,
+                              {"SE": 1}, 0.7)
+    pulse = verify_stimulus.trial(storage, point("ICGx1", "CLK", "min_pulse_width", "fall", 30, None), "CLK", 40.0,
+                                  {"ENA": 1, "SE": 0}, 0.7)
     assert (pulse.start_level, pulse.final_level, pulse.delay_from) == (0, 1, ("CLK", "rise"))
 
 
@@ -300,12 +307,12 @@ def test_garbled_statetable_fails(tmp_path):
     path.write_text(header + cell + "\n}\n")
     group = libfile.read_cells(path, ["ICGx1_ASAP7_75t_R"])["ICGx1_ASAP7_75t_R"]
     with pytest.raises(VerifyError, match="statetable row 5"):
-        verify.storage_of(group)
+        verify_points.storage_of(group)
 
 
 def test_side_pins_are_held_off_by_their_own_expressions():
     # RESETN's name holds SETN, which must not take SETN for a pin of the clear expression
-    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    storage = verify_points.storage_of(kit_flop_with_set_and_reset())
     assert storage.off_levels == {"SETN": 1, "RESETN": 1}
 
 
@@ -316,23 +323,23 @@ def test_when_is_matched_as_a_function():
                  for timing in pin.children("timing")
                  if timing.attribute("timing_type") == "setup_rising" and timing.has("when"))
     first = table.children("rise_constraint")[0].numbers("values")[0]
-    assert verify.constraint_value(group, here) == (pytest.approx(first), "CLK")
+    assert verify_points.constraint_value(group, here) == (pytest.approx(first), "CLK")
     with pytest.raises(VerifyError, match="found 0"):
-        verify.constraint_value(group, point("DFFASRHQNx1", "D", "setup_rising", "rise", 5, 5, "!SETN"))
+        verify_points.constraint_value(group, point("DFFASRHQNx1", "D", "setup_rising", "rise", 5, 5, "!SETN"))
 
 
 def test_latch_hold_deck_measures_no_delay():
     from olarcfinder.discover import kit
     cell = netlist.read_cell("DHLx1")
-    storage = verify.storage_of(libfile.read_cells(BEFORE, [cell.name])[cell.name])
+    storage = verify_points.storage_of(libfile.read_cells(BEFORE, [cell.name])[cell.name])
     for table in ("rise", "fall"):
-        trial = verify.trial(storage, point("DHLx1", "D", "hold_falling", table, 40, 40), "CLK", 5.0, {}, 0.7)
-        text = verify.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+        trial = verify_stimulus.trial(storage, point("DHLx1", "D", "hold_falling", table, 40, 40), "CLK", 5.0, {}, 0.7)
+        text = verify_stimulus.deck_text(trial, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
         assert "meas tran dly" not in text and "vhigh max" in text
 
 
 def test_free_side_pin_takes_both_levels():
-    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    storage = verify_points.storage_of(kit_flop_with_set_and_reset())
     cell = netlist.read_cell("DFFASRHQNx1")
     choices = verify.side_levels(storage, cell, point("DFFASRHQNx1", "CLK", "min_pulse_width", "rise", 20, None))
     assert choices == [{"SETN": 1, "RESETN": 1, "D": 0}, {"SETN": 1, "RESETN": 1, "D": 1}]
@@ -348,7 +355,7 @@ def test_free_side_pin_takes_both_levels():
 # judgement
 # ---------------------------------------------------------------------------
 def delay_trial(start=0, final=1):
-    return verify.Trial("t", {}, {}, "QN", start, final, 0.0, 1.0, delay_from=("CLK", "rise"))
+    return verify_stimulus.Trial("t", {}, {}, "QN", start, final, 0.0, 1.0, delay_from=("CLK", "rise"))
 
 
 def test_pushout_limit_is_inclusive_and_just_past_it_fails():
@@ -360,8 +367,8 @@ def test_pushout_limit_is_inclusive_and_just_past_it_fails():
 
 
 def test_excursion_limit_in_both_senses():
-    rising_start = verify.Trial("t", {}, {}, "Q", 0, 0, 0.0, 1.0)
-    falling_start = verify.Trial("t", {}, {}, "Q", 1, 1, 0.0, 1.0)
+    rising_start = verify_stimulus.Trial("t", {}, {}, "Q", 0, 0, 0.0, 1.0)
+    falling_start = verify_stimulus.Trial("t", {}, {}, "Q", 1, 1, 0.0, 1.0)
     quiet = {"start": 0.0, "end": 0.0, "high": 0.0699, "low": 0.0}
     assert verify.outcome(quiet, rising_start, None, 0.7, 0.10)
     assert not verify.outcome({**quiet, "high": 0.0701}, rising_start, None, 0.7, 0.10)
@@ -394,7 +401,7 @@ def test_verdict(inside, outside, verdict):
 # the library before the start state was clocked in
 # ---------------------------------------------------------------------------
 def test_review_points_refute_the_library_written_before_clocking_in(tmp_path):
-    points = verify.read_points(CASES / "review_points.txt")
+    points = verify_points.read_points(CASES / "review_points.txt")
     results = verify.direct_runs(BEFORE, points, root=tmp_path, loads=[0.72, 1.44], workers=8)
     text, misses = verify.report(results)
     assert [result.verdict for result in results] == ["miss: fails inside"] * 6, text
@@ -514,20 +521,20 @@ def test_collapse_past_the_retries_fails(monkeypatch):
 
 def test_held_removal_starts_at_the_operating_point_with_no_cycle():
     from olarcfinder.discover import kit
-    storage = verify.storage_of(kit_flop_with_set_and_reset())
+    storage = verify_points.storage_of(kit_flop_with_set_and_reset())
     cell = netlist.read_cell("DFFASRHQNx1")
     removal = point("DFFASRHQNx1", "RESETN", "removal_rising", "rise", 20, 40)
-    held = verify.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7, held=True)
+    held = verify_stimulus.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7, held=True)
     assert held.starts == {"SETN": 1, "D": 1, "RESETN": 0, "CLK": 0}
     assert len(held.edges["CLK"]) == 1 and len(held.edges["RESETN"]) == 1
     assert (held.start_level, held.final_level, held.delay_from) == (1, 1, ())
-    text = verify.deck_text(held, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+    text = verify_stimulus.deck_text(held, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
     assert re.search(r"^tran 0.1p \S+ 0 \S+ *$", text, re.M)
-    clocked = verify.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7)
-    assert " uic" in verify.deck_text(clocked, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
+    clocked = verify_stimulus.trial(storage, removal, "CLK", 30.0, {"SETN": 1, "D": 1}, 0.7)
+    assert " uic" in verify_stimulus.deck_text(clocked, cell, kit.corner("tt"), 0.7, 25, 1.44e-15)
     with pytest.raises(VerifyError, match="only recovery and removal"):
-        verify.trial(storage, point("DFFASRHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 30.0,
-                     {"SETN": 1, "RESETN": 1}, 0.7, held=True)
+        verify_stimulus.trial(storage, point("DFFASRHQNx1", "D", "setup_rising", "rise", 20, 40), "CLK", 30.0,
+                              {"SETN": 1, "RESETN": 1}, 0.7, held=True)
 
 
 # ---------------------------------------------------------------------------
@@ -541,11 +548,11 @@ def test_window_grows_with_the_load():
     light_trial, heavy_trial = (bench.deck(5.0)[0] for bench in (light, heavy))
 
     # 150 ps before the measured edges up to 10 fF, then 15 ps a fF; the window 15 ps a fF throughout
-    wait = 46.08 * verify.SETTLE_PER_FF - verify.HOLD_OPEN
+    wait = 46.08 * verify.SETTLE_PER_FF - verify_stimulus.HOLD_OPEN
     assert heavy_trial.check - light_trial.check == pytest.approx(wait)
     assert heavy_trial.end - light_trial.end == pytest.approx(wait + (46.08 - 0.72) * verify.SETTLE_PER_FF)
-    assert light.deck(5.0)[0].check == verify.trial(light.storage, light.point, light.clock, 5.0, light.sides,
-                                                     light.vdd).check
+    assert light.deck(5.0)[0].check == verify_stimulus.trial(light.storage, light.point, light.clock, 5.0, light.sides,
+                                                             light.vdd).check
     assert light.choice == "at 0.72 fF with no side pins" and heavy.choice == "at 46.08 fF with no side pins"
 
 
@@ -582,46 +589,121 @@ def test_setters_are_those_of_the_grid_points_around_the_point():
     set_by = grid_of([[0.72, 1.44, 2.88], [5.76, 11.52, 23.04], [46.08, 0.72, 1.44]])
     table = report_with(set_by, {})["arcs"][0]["tables"]["rise"]
     on_grid = point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10)
-    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, on_grid))] == [11.52]
+    assert [s.load for s in verify_setters.setters(table, "t", verify_points.grid_points(AXES, on_grid))] == [11.52]
     off_both = point("DFFHQNx1", "D", "setup_rising", "rise", 7, 7)
-    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, off_both))] == \
+    assert [s.load for s in verify_setters.setters(table, "t", verify_points.grid_points(AXES, off_both))] == \
         [0.72, 1.44, 5.76, 11.52]
     last = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
-    assert [s.load for s in verify.setters(table, "t", verify.grid_points(AXES, last))] == [11.52, 23.04, 0.72, 1.44]
+    assert [s.load for s in verify_setters.setters(table, "t", verify_points.grid_points(AXES, last))] == \
+        [11.52, 23.04, 0.72, 1.44]
+
+
+def every_load(grids, default=None, size=3):
+    """A by_load table keyed as the report writes it, with `default` at every load not given."""
+    blank = [[default] * size] * size
+    return {f"{load:g}": grids.get(load, blank) for load in LOADS}
+
+
+def grids_of(by_load, here=None):
+    table = report_with(grid_of([[0.72] * 3] * 3), by_load)["arcs"][0]["tables"]["rise"]
+    here = here or point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+    return verify_setters.load_grids(table, "t", here, AXES, LOADS)
 
 
 def test_searched_bound_at_each_load_is_interpolated_as_the_written_value():
     # corners all differ; 15 ps lies halfway into the last interval of index_1, 30 ps two thirds of index_2's
     values = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 20.0]]
-    table = report_with(grid_of([[0.72] * 3] * 3), {"0.72": values, "46.08": [[v + 1 for v in row] for row in values]})
-    bounds = verify.searched_bounds(table["arcs"][0]["tables"]["rise"], "t",
-                                    point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30), AXES)
+    here = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+    grids = grids_of(every_load({0.72: values, 46.08: [[v + 1 for v in row] for row in values]}), here)
+    bounds = verify_setters.searched_bounds(grids, here, AXES)
     by_hand = 0.5 * (5.0 + (9.0 - 5.0) * 2 / 3) + 0.5 * (10.0 + (20.0 - 10.0) * 2 / 3)
-    assert bounds == {0.72: pytest.approx(by_hand), 46.08: pytest.approx(by_hand + 1)}
+    assert bounds[0.72] == pytest.approx(by_hand)
+    assert bounds[46.08] == pytest.approx(by_hand + 1)
+    assert [bounds[load] for load in LOADS[1:-1]] == [None] * 5
+
+
+def test_one_checked_corner_leaves_the_load_without_a_bound_and_one_outside_the_interpolation_does_not():
+    values = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 20.0]]
+    checked_corner = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, None]]
+    checked_elsewhere = [[None, None, None], [None, 5.0, 9.0], [None, 10.0, 20.0]]
+    here = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+    grids = grids_of(every_load({0.72: values, 1.44: checked_corner, 2.88: checked_elsewhere}), here)
+    bounds = verify_setters.searched_bounds(grids, here, AXES)
+    assert bounds[1.44] is None
+    assert bounds[2.88] == pytest.approx(bounds[0.72])
+
+    # on the grid in index_1 the row at 20 ps is not used, so its checked value does not count
+    on_row = point("DFFHQNx1", "D", "setup_rising", "rise", 10, 30)
+    bounds = verify_setters.searched_bounds(grids, on_row, AXES)
+    assert bounds[1.44] == pytest.approx(5.0 + 4.0 * 2 / 3)
+
+
+def test_margins_print_checked_where_a_load_was_only_checked():
+    here = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+    runs = {(load, "no side pins"): (None, True, load != 0.72) for load in (0.72, 1.44)}
+    result = verify.Result(here, 12.0, runs, [(0.72, "no side pins")], {0.72: 11.25, 1.44: None}, 12.0)
+    assert result.margins == {0.72: pytest.approx(0.75), 1.44: None}
+    text, misses = verify.report([result])
+    assert "written less search bound: 0.72 fF +0.75, 1.44 fF checked" in text
+    assert misses == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda grids: grids.pop("5.76"), "rise table has no grid at 5.76 fF"),
+    (lambda grids: grids.update({"5.76": [[1.0] * 3] * 2}), "rise table at 5.76 fF: not a 3 by 3 grid"),
+    (lambda grids: grids.update({"5.76": [[1.0] * 3, [1.0] * 3, [1.0] * 4]}), "at 5.76 fF: not a 3 by 3 grid"),
+    (lambda grids: grids.update({"5.76": [1.0] * 3}), "at 5.76 fF: not a 3 by 3 grid"),
+    (lambda grids: grids.update({"5.76": [[1.0] * 3, [1.0, "2", 3.0], [1.0] * 3]}),
+     "at 5.76 fF: '2' is neither a bound in ps nor null"),
+    (lambda grids: grids.update({"5.76": [[1.0] * 3, [1.0, True, 3.0], [1.0] * 3]}),
+     "at 5.76 fF: True is neither a bound in ps nor null"),
+    (lambda grids: grids.update({"5.76": [[1.0] * 3, [1.0, float("nan"), 3.0], [1.0] * 3]}),
+     "at 5.76 fF: nan is neither a bound in ps nor null"),
+    (lambda grids: grids.update({"3": [[1.0] * 3] * 3}), "has 3 fF, not one of the index loads"),
+    (lambda grids: grids.update({"heavy": [[1.0] * 3] * 3}), "has the key 'heavy', not a load in fF"),
+    (lambda grids: grids.update({"5.760": [[1.0] * 3] * 3}), "has 5.760 fF twice"),
+])
+def test_garbled_by_load_fails_with_the_table_name(change, message):
+    by_load = every_load({}, 1.0)
+    change(by_load)
+    with pytest.raises(VerifyError, match=re.escape(message)) as caught:
+        grids_of(by_load)
+    assert str(caught.value).startswith("t: by_load of the setup_rising rise table")
+
+
+def test_pulse_by_load_is_one_row_as_its_table():
+    here = point("DFFHQNx1", "CLK", "min_pulse_width", "rise", 15, None)
+    axes = ([5.0, 10.0, 20.0],)
+    table = {"by_load": {f"{load:g}": [1.0, None, 3.0] for load in LOADS}}
+    grids = verify_setters.load_grids(table, "t", here, axes, LOADS)
+    assert verify_setters.searched_bounds(grids, here, axes)[0.72] is None
+    table["by_load"]["0.72"] = [[1.0, 2.0, 3.0]] * 3
+    with pytest.raises(VerifyError, match="min_pulse_width rise table at 0.72 fF: not a row of 3 as"):
+        verify_setters.load_grids(table, "t", here, axes, LOADS)
 
 
 def test_setter_matches_the_bench_of_its_load_start_and_condition():
     bench = SimpleNamespace(load=5.76, held=False, sides={"D": 1, "SETN": 1})
-    assert verify.Setter(5.76, False, "D * SETN").matches(bench)
-    assert verify.Setter(5.76, False, "").matches(bench)
-    assert not verify.Setter(5.76, False, "!D * SETN").matches(bench)
-    assert not verify.Setter(5.76, True, "D * SETN").matches(bench)
-    assert not verify.Setter(1.44, False, "D * SETN").matches(bench)
+    assert verify_setters.Setter(5.76, False, "D * SETN").matches(bench)
+    assert verify_setters.Setter(5.76, False, "").matches(bench)
+    assert not verify_setters.Setter(5.76, False, "!D * SETN").matches(bench)
+    assert not verify_setters.Setter(5.76, True, "D * SETN").matches(bench)
+    assert not verify_setters.Setter(1.44, False, "D * SETN").matches(bench)
 
 
 def test_report_table_is_matched_by_function_and_skips_internal_entries():
     report = report_with(grid_of([[0.72] * 3] * 3), {}, when="!SE * ENA")
     here = point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10, "ENA * !SE")
-    assert verify.report_table(report, "r.json", here, "CLK") is report["arcs"][0]["tables"]["rise"]
+    assert verify_setters.report_table(report, "r.json", here, "CLK") is report["arcs"][0]["tables"]["rise"]
     with pytest.raises(VerifyError, match="expected one such arc in the report, found 0"):
-        verify.report_table(report, "r.json", here, "SE")
+        verify_setters.report_table(report, "r.json", here, "SE")
 
 
 def test_report_without_setters_fails():
     report = report_with(grid_of([[0.72] * 3] * 3), {})
     del report["arcs"][0]["tables"]["rise"]["set_by"]
     with pytest.raises(VerifyError, match="names no load and side state"):
-        verify.report_table(report, "r.json", point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10), "CLK")
+        verify_setters.report_table(report, "r.json", point("DFFHQNx1", "D", "setup_rising", "rise", 10, 10), "CLK")
 
 
 @pytest.mark.parametrize("setter", [{"load": 0.72}, {"load": "x", "start": "clocked", "when": ""},
@@ -629,10 +711,10 @@ def test_report_without_setters_fails():
 def test_garbled_setter_fails(setter):
     table = report_with([[setter]], {})["arcs"][0]["tables"]["rise"]
     with pytest.raises(VerifyError, match="garbled set_by entry"):
-        verify.setters(table, "t", [(0, 0)])
+        verify_setters.setters(table, "t", [(0, 0)])
     table["set_by"] = [[3]]
     with pytest.raises(VerifyError, match="garbled set_by entry"):
-        verify.setters(table, "t", [(0, 0)])
+        verify_setters.setters(table, "t", [(0, 0)])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -645,7 +727,7 @@ def test_missing_or_garbled_reports_fail(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(VerifyError, match=message):
-        verify.read_reports([path])
+        verify_setters.read_reports([path])
 
 
 def test_two_reports_of_one_cell_fail(tmp_path):
@@ -653,34 +735,111 @@ def test_two_reports_of_one_cell_fail(tmp_path):
     for path in (first, second):
         path.write_text('{"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": []}')
     with pytest.raises(VerifyError, match="a second report"):
-        verify.read_reports([first, second])
+        verify_setters.read_reports([first, second])
 
 
 # ---------------------------------------------------------------------------
 # a point whose surrounding grid values were set at different loads
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("searched", [{0.72: 45.0, 11.52: 45.0}, {11.52: 45.0, 0.72: 45.0}])
-def test_outside_goes_below_the_largest_search_bound_at_the_point(searched):
-    # a pulse at 30 ps between 20 and 40 ps: 38 and 52 ps at 0.72 fF, 44 and 46 ps at 11.52 fF, so the
-    # written worst is (44 + 52) / 2 = 48 ps while each load's own bound at the point is 45 ps
-    target, load = verify.outside_target(48.0, searched, "t")
-    assert (target, load) == (45.0, 0.72)
-    bounds = {0.72: 45.0, 11.52: 45.0}
-    runs = {(at, "no side pins"): (None, 48.0 + 2 >= bound, target - 2 >= bound) for at, bound in bounds.items()}
-    result = verify.Result(None, 48.0, runs, [(0.72, "no side pins")], searched, target)
-    assert result.verdict == "holds"
+# Between 10 and 20 ps of index_1 and 10 and 40 ps of index_2 at 15/30 ps the corner weights are
+# 1/6 at (1, 1) and (2, 1) and 1/3 at (1, 2) and (2, 2). The written corners are 40 and 50 ps, set at
+# 0.72 fF where 40 and at 11.52 fF where 50, so the written value at the point is 45 ps.
+WRITTEN = [[0.0, 0.0, 0.0], [0.0, 40.0, 50.0], [0.0, 50.0, 40.0]]
+SET_BY = [[0.72, 0.72, 0.72], [0.72, 0.72, 11.52], [0.72, 11.52, 0.72]]
+BETWEEN = point("DFFHQNx1", "D", "setup_rising", "rise", 15, 30)
+
+
+def upper(light, heavy):
+    """Upper bounds at the setter loads of WRITTEN from the grids of 0.72 and 11.52 fF."""
+    grids = grids_of(every_load({0.72: light, 11.52: heavy}), BETWEEN)
+    table = report_with(grid_of(SET_BY), every_load({}))["arcs"][0]["tables"]["rise"]
+    setting = verify_setters.setters(table, "t", verify_points.grid_points(AXES, BETWEEN))
+    assert sorted({setter.load for setter in setting}) == [0.72, 11.52]
+    return verify_setters.upper_bounds(grids, WRITTEN, BETWEEN, AXES, [0.72, 11.52], "t")
+
+
+@pytest.mark.parametrize("light, heavy, target, load", [
+    # 40/6 + 44/6 + 44/3 + 40/3 = 42 at 0.72 fF; 36/6 + 50/6 + 50/3 + 34/3 = 42.33 at 11.52 fF
+    ([[0.0] * 3, [0.0, 40.0, 44.0], [0.0, 44.0, 40.0]], [[0.0] * 3, [0.0, 36.0, 50.0], [0.0, 50.0, 34.0]],
+     42.0 + 1 / 3, 11.52),
+    # 40/6 + 46/6 + 46/3 + 40/3 = 43 at 0.72 fF against the same 42.33 at 11.52 fF
+    ([[0.0] * 3, [0.0, 40.0, 46.0], [0.0, 46.0, 40.0]], [[0.0] * 3, [0.0, 36.0, 50.0], [0.0, 50.0, 34.0]],
+     43.0, 0.72),
+])
+def test_outside_goes_below_the_largest_upper_bound_of_the_setter_loads(light, heavy, target, load):
+    bounds = upper(light, heavy)
+    assert verify.outside_target(45.0, bounds) == (pytest.approx(target), load)
+    assert verify.outside_target(45.0, dict(reversed(list(bounds.items())))) == (pytest.approx(target), load)
+
+
+def test_checked_values_raise_the_upper_bound_by_the_check_step_and_it_is_capped_at_the_written_value():
+    # 0.72 fF only checked where 11.52 fF set the value: 40/6 + 50.1/6 + 50.1/3 + 40/3 = 45.05
+    light = [[None] * 3, [None, 40.0, None], [None, None, 40.0]]
+    heavy = [[None] * 3, [None, 36.0, 50.0], [None, 50.0, 34.0]]
+    bounds = upper(light, heavy)
+    assert bounds[0.72] == pytest.approx(45.05)
+    assert verify.outside_target(45.0, bounds) == (45.0, None)
+
+    # checked at one corner only: 40/6 + 50.1/6 + 44/3 + 40/3 = 43.02, still below the written value
+    light = [[None] * 3, [None, 40.0, 44.0], [None, None, 40.0]]
+    bounds = upper(light, heavy)
+    assert bounds[0.72] == pytest.approx(43.0 + 0.1 / 6)
+    assert verify.outside_target(45.0, bounds) == (pytest.approx(43.0 + 0.1 / 6), 0.72)
+
+
+def test_setter_at_a_load_that_is_not_an_index_load_fails():
+    grids = grids_of(every_load({}, 1.0), BETWEEN)
+    with pytest.raises(VerifyError, match="t: a setter at 3 fF, which is not an index load"):
+        verify_setters.upper_bounds(grids, WRITTEN, BETWEEN, AXES, [0.72, 3.0], "t")
 
 
 def test_outside_stays_at_the_written_value_within_the_slack_and_moves_just_past_it():
-    assert verify.outside_target(48.0, {0.72: 47.96, 5.76: 44.0}, "t") == (48.0, None)
-    assert verify.outside_target(48.0, {0.72: 47.94, 5.76: 44.0}, "t") == (47.94, 0.72)
-    assert verify.outside_target(48.0, {}, "t") == (48.0, None)
-    with pytest.raises(VerifyError, match="lies below the search bound"):
-        verify.outside_target(48.0, {0.72: 48.06}, "t")
+    assert verify.outside_target(48.0, {0.72: 47.96, 5.76: 44.0}) == (48.0, None)
+    assert verify.outside_target(48.0, {0.72: 47.94, 5.76: 44.0}) == (47.94, 0.72)
+    assert verify.outside_target(48.0, {5.76: 44.0, 0.72: 47.94}) == (47.94, 0.72)
+    assert verify.outside_target(48.0, {0.72: 48.3}) == (48.0, None)
+    assert verify.outside_target(48.0, {}) == (48.0, None)
+
+
+def test_search_bound_above_the_written_value_fails_past_the_slack():
+    assert verify_setters.disagreement(48.0, {0.72: 48.04, 1.44: None}, "t") is None
+    with pytest.raises(VerifyError, match="lies below the search bound 48.06 ps at 1.44 fF"):
+        verify_setters.disagreement(48.0, {0.72: 47.0, 1.44: 48.06}, "t")
+
+
+def test_moved_outside_run_still_holds_where_its_load_fails():
+    # each load's own bound at the point is 45 ps, below the 48 ps written; the move puts the outside run at 43
+    target, load = verify.outside_target(48.0, {0.72: 45.0, 11.52: 45.0})
+    assert (target, load) == (45.0, 0.72)
+    bounds = {0.72: 45.0, 11.52: 45.0}
+    runs = {(at, "no side pins"): (None, 48.0 + 2 >= bound, target - 2 >= bound) for at, bound in bounds.items()}
+    result = verify.Result(None, 48.0, runs, [(0.72, "no side pins")], bounds, target)
+    assert result.verdict == "holds"
+
+
+def test_setting_reads_the_written_table_and_the_report_together():
+    cell, group, _ = flop()
+    here = point("DFFHQNx1", "D", "setup_rising", "rise", 30, 70)
+    axes, written, _ = verify_points.written_values(group, here)
+    value, _ = verify_points.constraint_value(group, here)
+    lower = [[number - 1.5 for number in row] for row in written]
+    by_load = every_load({0.72: written, 2.88: lower}, size=7)
+    content = report_with([[setter_entry(0.72)] * 7] * 7, by_load)
+    places = [SimpleNamespace(clock="CLK", written=value)]
+    setting, searched, upper = verify._setting(("r.json", content), here, group, places, LOADS)
+    assert [setter.load for setter in setting] == [0.72]
+    assert searched[0.72] == pytest.approx(value) and searched[2.88] == pytest.approx(value - 1.5)
+    assert [searched[load] for load in LOADS if load not in (0.72, 2.88)] == [None] * 5
+    assert upper == {0.72: pytest.approx(value)}
+    assert verify.outside_target(value, upper) == (value, None)
+
+    del by_load["46.08"]
+    with pytest.raises(VerifyError, match="r.json: .* by_load of the setup_rising rise table has no grid at 46.08 fF"):
+        verify._setting(("r.json", content), here, group, places, LOADS)
 
 
 def test_runs_that_set_a_moved_outside_value_are_those_at_its_load():
-    setting = [verify.Setter(0.72, False, "D"), verify.Setter(11.52, False, "!D")]
+    setting = [verify_setters.Setter(0.72, False, "D"), verify_setters.Setter(11.52, False, "!D")]
     light_d = SimpleNamespace(load=0.72, held=False, sides={"D": 1})
     light_nd = SimpleNamespace(load=0.72, held=False, sides={"D": 0})
     heavy_nd = SimpleNamespace(load=11.52, held=False, sides={"D": 0})

@@ -2,7 +2,10 @@
 # bench.py : search cost and session memory from written reports
 # ---------------------------------------------------------------------------
 import json
+import shlex
 import statistics
+from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 
@@ -25,46 +28,12 @@ def _report(path, keys):
         raise BenchError(f"{path}: not a characterisation report ({error})") from None
 
 
-def bench(paths):
-    lines = [f"{'cell':10} {'arc':34} {'table':5} {'points':>6} {'searches':>8} {'mean':>6} {'worst':>6} "
-             f"{'push-pf ps':>10}"]
-    totals, points_all, worst_all, cells, searches_all = 0.0, 0, 0, [], 0
-    for path in paths:
-        report = _report(path, ("cell", "corner", "wall_seconds", "peak_session_mb", "arcs"))
-        if report["peak_session_mb"] is None:
-            raise BenchError(f"{path}: not a characterisation report (peak_session_mb is empty: "
-                             f"no deck printed its rusage figure)")
-        name, arcs = report["cell"].split("_ASAP7")[0], report["arcs"]
-        cells.append((name, report["corner"], report["wall_seconds"], report["peak_session_mb"]))
-        counted = 0
-        for arc in arcs:
-            for table_name, table in arc["tables"].items():
-                if "trials_mean" not in table:
-                    continue
-                gap = statistics.median(p - f for p, f in zip(_flat(table["pushout"]), _flat(table["passfail"])))
-                searches = table.get("searches", 1)
-                lines.append(f"{name:10} {arc['arc']:34} {table_name:5} {table['points']:6d} {searches:8d} "
-                             f"{table['trials_mean']:6.1f} {table['trials_worst']:6d} {gap:10.2f}")
-                totals += table["trials_mean"] * table["points"]
-                points_all += table["points"]
-                searches_all += searches * table["points"]
-                worst_all = max(worst_all, table["trials_worst"])
-                counted += 1
-        if not counted:
-            raise BenchError(f"{path}: no constraint tables to count")
-    lines += ["", f"{'cell':10} {'corner':6} {'wall s':>8} {'peak session MB':>16}"]
-    for name, corner, wall, peak in cells:
-        lines.append(f"{name:10} {corner:6} {wall:8.1f} {peak:16.1f}")
-    lines += ["", f"transients per constraint point: mean {totals / points_all:.1f}, worst {worst_all}, "
-                  f"over {points_all} points",
-              f"transients per search: mean {totals / searches_all:.1f}, over {searches_all} searches "
-              f"(one a point at each search load, and as many again for recovery and removal from the "
-              f"held start)"]
-    return "\n".join(lines)
+def _short(cell):
+    return cell.split("_ASAP7")[0]
 
 
 # ---------------------------------------------------------------------------
-# both criteria per arc class
+# arc classes
 # ---------------------------------------------------------------------------
 FAMILIES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 
@@ -77,6 +46,261 @@ def _family(arc_name):
     return None
 
 
+def _class_of(arc):
+    return _family(arc["arc"]) or arc["arc"].split()[1]
+
+
+def _class_order(name):
+    return (FAMILIES.index(name), name) if name in FAMILIES else (len(FAMILIES), name)
+
+
+# ---------------------------------------------------------------------------
+# written points and their transients
+# ---------------------------------------------------------------------------
+NEW, FIVE_LOAD = "new", "five-load"
+NEW_FIGURES = ("starts", "points", "trials_mean", "trials_worst", "failed_checks")
+FIVE_LOAD_FIGURES = ("searches", "points", "trials_mean", "trials_worst")
+STARTS = ("clocked", "held")
+
+
+@dataclass
+class Written:
+    """One table the Liberty carries as measured, with the transients of all its points."""
+    path: str
+    cell: str
+    arc: str
+    table: str
+    family: str
+    shape: tuple
+    pushout: list
+    passfail: list
+    set_by: list
+    setters: list
+    transients: float
+    worst: int
+    failed: int
+
+
+def _numbers(values):
+    return all(isinstance(value, Real) and not isinstance(value, bool) for value in values)
+
+
+def _shape(grid, where, name):
+    """(rows, columns) of a 2-D grid or (points,) of a 1-D one, every entry a number."""
+    if not isinstance(grid, list) or not grid:
+        raise BenchError(f"{where}: {name} is not a table")
+    if any(isinstance(row, list) for row in grid):
+        widths = {len(row) if isinstance(row, list) else None for row in grid}
+        if len(widths) != 1 or None in widths or 0 in widths or not _numbers(v for row in grid for v in row):
+            raise BenchError(f"{where}: {name} has ragged rows or entries that are not numbers")
+        return (len(grid), widths.pop())
+    if not _numbers(grid):
+        raise BenchError(f"{where}: {name} has entries that are not numbers")
+    return (len(grid),)
+
+
+def _method_error(where, leaf, method):
+    if method == NEW and "starts" not in leaf and ("searches" in leaf or "loads" in leaf):
+        return BenchError(f"{where}: a five-load report given as new (searches at fixed loads, no starts)")
+    if method == FIVE_LOAD and "starts" in leaf:
+        return BenchError(f"{where}: a new report given as five-load (starts, no searches at fixed loads)")
+    return None
+
+
+def _new_cost(where, leaf, points):
+    """Transients of every point of one leaf table, summed over its starts and loads, and its failed checks."""
+    if "clocked" not in leaf["starts"]:
+        raise BenchError(f"{where}: no clocked start")
+    per_point, failed = [0] * points, 0
+    for kind, start in leaf["starts"].items():
+        if kind not in STARTS:
+            raise BenchError(f"{where}: start {kind!r} is neither clocked nor held")
+        indices = sorted(int(index) for index in start["trials"])
+        if indices != list(range(points)) or sorted(int(index) for index in start["failed_checks"]) != indices:
+            raise BenchError(f"{where}: the {kind} start counts trials or failed checks at points "
+                             f"{indices[:6]}, not at each of the {points} points")
+        for index, trials in start["trials"].items():
+            per_point[int(index)] += trials
+        failed += sum(start["failed_checks"].values())
+
+    # the summary figures must agree with the per-point counts they were taken from
+    mean = sum(per_point) / points
+    if (leaf["points"] != points or abs(mean - leaf["trials_mean"]) > 1e-6 * max(1.0, mean)
+            or max(per_point) != leaf["trials_worst"] or failed != leaf["failed_checks"]):
+        raise BenchError(f"{where}: points {leaf['points']}, mean {leaf['trials_mean']}, worst "
+                         f"{leaf['trials_worst']} and failed checks {leaf['failed_checks']} disagree with the "
+                         f"starts ({points}, {mean}, {max(per_point)}, {failed})")
+    return per_point, failed
+
+
+def _five_load_cost(where, leaf, points):
+    if leaf["points"] != points:
+        raise BenchError(f"{where}: {leaf['points']} points in a table of {points}")
+    return leaf["trials_mean"] * points
+
+
+def _leaf_cost(where, leaf, points, method):
+    """Transients of a leaf table at every load, start and search, as per-point counts (new) or a total."""
+    error = _method_error(where, leaf, method)
+    if error:
+        raise error
+    figures = NEW_FIGURES if method == NEW else FIVE_LOAD_FIGURES
+    missing = [key for key in figures if key not in leaf]
+    if missing:
+        raise BenchError(f"{where}: no trial figures ({', '.join(missing)} missing)")
+    if method == NEW:
+        return _new_cost(where, leaf, points)
+    return _five_load_cost(where, leaf, points), 0
+
+
+def _members(arcs, arc, where):
+    """The arcs a worst-of arc is written from, matched by pin, related pin, timing type and condition."""
+    found = []
+    for when in arc["worst_of"]:
+        matches = [other for other in arcs if other is not arc and other.get("when") == when
+                   and all(other.get(key) == arc.get(key) for key in ("pin", "related_pin", "timing_type"))]
+        if len(matches) != 1:
+            raise BenchError(f"{where}: {len(matches)} arcs for its member when {when!r}")
+        found.append(matches[0])
+    return found
+
+
+def _written_table(path, cell, arcs, arc, name, table, method):
+    where = f"{path}: {arc['arc']} {name}"
+    if "worst_of" in arc:
+        members = _members(arcs, arc, where)
+        internal = [bool(member.get("internal")) for member in members]
+        if not any(internal):
+            return None
+        if not all(internal):
+            raise BenchError(f"{where}: worst of internal and written arcs at once")
+        leaves = []
+        for member in members:
+            if name not in member["tables"]:
+                raise BenchError(f"{where}: its member {member['arc']} has no {name} table")
+            leaves.append((f"{path}: {member['arc']} {name}", member["tables"][name]))
+    else:
+        leaves = [(where, table)]
+
+    shape = _shape(table["pushout"], where, "pushout")
+    if _shape(table["passfail"], where, "passfail") != shape:
+        raise BenchError(f"{where}: pushout and passfail of other shapes")
+    points = len(_flat(table["pushout"]))
+    per_point, transients, failed = [0] * points, 0.0, 0
+    for leaf_where, leaf in leaves:
+        if _shape(leaf["pushout"], leaf_where, "pushout") != shape:
+            raise BenchError(f"{leaf_where}: another shape than the arc it is written into")
+        cost, leaf_failed = _leaf_cost(leaf_where, leaf, points, method)
+        if method == NEW:
+            per_point = [total + count for total, count in zip(per_point, cost)]
+            transients += sum(cost)
+        else:
+            transients += cost
+        failed += leaf_failed
+
+    set_by, setters = table.get("set_by"), table.get("setters")
+    if method == NEW:
+        if set_by is None or setters is None or _shape(set_by, where, "set_by") != shape:
+            raise BenchError(f"{where}: no set_by grid of the table's shape")
+        if not all(isinstance(index, int) and 0 <= index < len(setters) and "load" in setters[index]
+                   and "start" in setters[index] for index in _flat(set_by)):
+            raise BenchError(f"{where}: set_by points outside its {len(setters)} setters")
+    return Written(str(path), cell, arc["arc"], name, _class_of(arc), shape, table["pushout"], table["passfail"],
+                   set_by, setters, transients, max(per_point) if method == NEW else 0, failed)
+
+
+def written(paths, method):
+    """Every written constraint table of the reports, keyed (cell, arc, table)."""
+    found = {}
+    for path in paths:
+        report = _report(path, ("cell", "arcs"))
+        try:
+            cell, arcs = _short(report["cell"]), list(report["arcs"])
+        except (AttributeError, TypeError) as error:
+            raise BenchError(f"{path}: not a characterisation report ({error})") from None
+        counted, covered = 0, set()
+        for arc in arcs:
+            name = ""
+            try:
+                if arc.get("internal"):
+                    continue
+                if "worst_of" in arc and _constraint(arc):
+                    covered.update(id(member) for member in _members(arcs, arc, f"{path}: {arc['arc']}"))
+                for name, table in arc["tables"].items():
+                    if "pushout" not in table:
+                        continue
+                    entry = _written_table(path, cell, arcs, arc, name, table, method)
+                    if entry is None:
+                        continue
+                    key = (cell, arc["arc"], name)
+                    if key in found:
+                        raise BenchError(f"{path}: {arc['arc']} {name} of {cell} also in {found[key].path}")
+                    found[key] = entry
+                    counted += 1
+            except (KeyError, TypeError, AttributeError, ValueError, IndexError) as error:
+                where = f"{arc.get('arc', 'an arc')} {name}" if isinstance(arc, dict) else "an arc"
+                raise BenchError(f"{path}: {where.strip()}: garbled ({type(error).__name__} {error})") from None
+        if not counted:
+            raise BenchError(f"{path}: no written constraint tables")
+
+        # a side state outside every written arc would drop its transients from the count
+        for arc in arcs:
+            if arc.get("internal") and _constraint(arc) and id(arc) not in covered:
+                raise BenchError(f"{path}: {arc['arc']}: a side state of no written arc")
+    return found
+
+
+def _constraint(arc):
+    return any("pushout" in table for table in arc["tables"].values())
+
+
+# ---------------------------------------------------------------------------
+# one set of reports
+# ---------------------------------------------------------------------------
+def _failed_by_class(tables):
+    classes = {}
+    for entry in tables:
+        classes[entry.family] = classes.get(entry.family, 0) + entry.failed
+    return "failed checks by arc class: " + ", ".join(f"{family} {classes[family]}"
+                                                        for family in sorted(classes, key=_class_order))
+
+
+def bench(paths):
+    """Transients per written point of new reports, table by table, and the session figures per cell."""
+    cells = []
+    for path in paths:
+        report = _report(path, ("cell", "corner", "wall_seconds", "peak_session_mb", "arcs"))
+        if report["peak_session_mb"] is None:
+            raise BenchError(f"{path}: not a characterisation report (peak_session_mb is empty: "
+                             f"no deck printed its rusage figure)")
+        cells.append((_short(report["cell"]), report["corner"], report["wall_seconds"], report["peak_session_mb"]))
+    tables = written(paths, NEW)
+
+    named = max([10] + [len(entry.cell) for entry in tables.values()])
+    width = max([34] + [len(entry.arc) for entry in tables.values()])
+    lines = [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'mean':>6} {'worst':>6} {'failed':>6} "
+             f"{'push-pf ps':>10}"]
+    transients, points, worst = 0.0, 0, 0
+    for entry in tables.values():
+        count = len(_flat(entry.pushout))
+        gap = statistics.median(p - f for p, f in zip(_flat(entry.pushout), _flat(entry.passfail)))
+        lines.append(f"{entry.cell:{named}} {entry.arc:{width}} {entry.table:5} {count:6d} "
+                     f"{entry.transients / count:6.1f} {entry.worst:6d} {entry.failed:6d} {gap:10.2f}")
+        transients += entry.transients
+        points += count
+        worst = max(worst, entry.worst)
+
+    lines += ["", f"{'cell':{named}} {'corner':6} {'wall s':>8} {'peak session MB':>16}"]
+    for name, corner, wall, peak in cells:
+        lines.append(f"{name:{named}} {corner:6} {wall:8.1f} {peak:16.1f}")
+    lines += ["", f"transients per written point: mean {transients / points:.1f}, worst {worst}, over {points} points",
+              _failed_by_class(tables.values())]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# both criteria per arc class
+# ---------------------------------------------------------------------------
 def criteria(paths, run):
     """Push-out and pass-fail bounds of every constraint table, and their gap per arc class."""
     cells, classes, corners_seen = [], {}, set()
@@ -112,8 +336,8 @@ def criteria(paths, run):
     lines = [f"# Constraint criteria at {', '.join(corner.upper() for corner in sorted(corners_seen))}", "",
              f"Made by `{run}`. Each point carries two criteria: pass-fail (the far-pass outcome is seen) and "
              f"push-out (the delay stays within 1 + f of its far-pass reference, or the excursion within f of "
-             f"the swing). The Liberty carries push-out. Both are the worst over the searches of the point "
-             f"(every search load, and for recovery and removal a clocked and a held start).", "",
+             f"the swing). The Liberty carries push-out. Both are the worst over the index loads of the point, "
+             f"and for recovery and removal over a clocked and a held start.", "",
              "The table below gives, for every class of constraint arc, the number of points and the push-out "
              "less pass-fail gap at the median and at its largest, over the measured conditions.", "",
              "| Arc class | Cell class | Points | Median gap (ps) | Largest gap (ps) |",
@@ -131,75 +355,94 @@ def criteria(paths, run):
 
 
 # ---------------------------------------------------------------------------
-# two searches on the same points
+# new reports against five-load reports of the same cells
 # ---------------------------------------------------------------------------
 LISTED_DIFFERENCE = 0.2
+CRITERIA = (("pushout", "push-out"), ("passfail", "pass-fail"))
 
 
-def _tables(path):
-    report = _report(path, ("cell", "arcs"))
-    found = {}
-    for arc in report["arcs"]:
-        for table_name, table in arc["tables"].items():
-            if "loads" in table:
-                found[(report["cell"].split("_ASAP7")[0], arc["arc"], table_name)] = table
-    if not found:
-        raise BenchError(f"{path}: no searched constraint tables")
-    return found
+def _points(shape):
+    if len(shape) == 1:
+        return [(i,) for i in range(shape[0])]
+    return [(i, j) for i in range(shape[0]) for j in range(shape[1])]
 
 
-def _differences(table, other, where):
-    """Largest push-out and pass-fail difference over every load and point, and the points over the limit."""
-    if sorted(table["loads"]) != sorted(other["loads"]):
-        raise BenchError(f"{where}: searched at loads {sorted(table['loads'])} and {sorted(other['loads'])}")
-    largest, listed = {"pushout": 0.0, "passfail": 0.0}, []
-    for load in table["loads"]:
-        for criterion in largest:
-            mine, theirs = _flat(table["loads"][load][criterion]), _flat(other["loads"][load][criterion])
-            if len(mine) != len(theirs):
-                raise BenchError(f"{where} at {load} fF: {criterion} tables of {len(mine)} and {len(theirs)} points")
-            for index, (value, reference) in enumerate(zip(mine, theirs)):
-                difference = abs(value - reference)
-                largest[criterion] = max(largest[criterion], difference)
-                if difference > LISTED_DIFFERENCE:
-                    listed.append(f"{where} at {load} fF point {index} {criterion}: {value:.3f} against "
-                                  f"{reference:.3f} ps")
+def _at(grid, point):
+    for index in point:
+        grid = grid[index]
+    return grid
+
+
+def _setter(entry, point):
+    setter = entry.setters[_at(entry.set_by, point)]
+    when = f" when {setter['when']}" if setter.get("when") else ""
+    return f", set at {setter['load']:g} fF {setter['start']}{when}"
+
+
+def _differences(new, old):
+    """Largest push-out and pass-fail difference over the written points, and the points over the limit."""
+    largest, listed = {}, []
+    for criterion, label in CRITERIA:
+        largest[criterion] = 0.0
+        for point in _points(new.shape):
+            mine, theirs = _at(getattr(new, criterion), point), _at(getattr(old, criterion), point)
+            # rounded to 1e-6 ps so that float noise does not list a difference of exactly 0.2 ps
+            difference = round(abs(mine - theirs), 6)
+            largest[criterion] = max(largest[criterion], difference)
+            if difference > LISTED_DIFFERENCE:
+                setter = _setter(new, point) if mine > theirs else ""
+                listed.append(f"{new.cell} {new.arc} {new.table} point {list(point)} {label}: {mine:.3f} new "
+                              f"against {theirs:.3f} old ps{setter}")
     return largest, listed
 
 
-def searches(paths, against):
-    """Transients per search of the reports in `paths` and in `against`, table by table, and
-    the largest bound difference between them."""
-    mine, theirs = {}, {}
-    for path in paths:
-        mine.update(_tables(path))
-    for path in against:
-        theirs.update(_tables(path))
-    if sorted(mine) != sorted(theirs):
-        only = sorted(set(mine) ^ set(theirs))
-        raise BenchError(f"the two sets of reports hold other tables: {' '.join(' '.join(key) for key in only[:4])}")
-    lines = [f"{'cell':10} {'arc':34} {'table':5} {'searches':>8} {'new':>6} {'old':>6} {'push ps':>8} {'pf ps':>8}"]
-    classes, listed, totals = {}, [], [0.0, 0.0, 0]
-    for key in sorted(mine):
-        table, other = mine[key], theirs[key]
-        count = table["points"] * table["searches"]
-        if other["points"] * other["searches"] != count:
-            raise BenchError(f"{' '.join(key)}: {count} searches against {other['points'] * other['searches']}")
-        new, old = table["trials_mean"] / table["searches"], other["trials_mean"] / other["searches"]
-        largest, over = _differences(table, other, " ".join(key))
+def against(paths, old_paths):
+    """Transients per written point of new reports against five-load reports of the same cells,
+    table by table and per arc class, with every written bound that moved by more than 0.2 ps."""
+    if not old_paths:
+        raise BenchError("no five-load reports to compare against")
+    new_tables, old_tables = written(paths, NEW), written(old_paths, FIVE_LOAD)
+    for key in sorted(set(new_tables) ^ set(old_tables)):
+        holder = new_tables.get(key) or old_tables.get(key)
+        side = "new" if key in new_tables else "five-load"
+        raise BenchError(f"{holder.path}: {key[1]} {key[2]} of {key[0]} is only in the {side} reports")
+
+    named = max([10] + [len(key[0]) for key in new_tables])
+    width = max([34] + [len(key[1]) for key in new_tables])
+    lines = [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'new':>6} {'old':>6} {'failed':>6} "
+             f"{'push ps':>8} {'pf ps':>8}"]
+    classes, totals, listed = {}, [0, 0.0, 0.0, 0], []
+    for key in new_tables:
+        new, old = new_tables[key], old_tables[key]
+        if new.shape != old.shape:
+            raise BenchError(f"{new.path} and {old.path}: {new.arc} {new.table} of {new.cell} has the shape "
+                             f"{list(new.shape)} against {list(old.shape)}")
+        count = len(_points(new.shape))
+        largest, over = _differences(new, old)
         listed += over
-        lines.append(f"{key[0]:10} {key[1]:34} {key[2]:5} {count:8d} {new:6.1f} {old:6.1f} "
-                     f"{largest['pushout']:8.3f} {largest['passfail']:8.3f}")
-        family = _family(key[1]) or key[1].split()[1]
-        entry = classes.setdefault(family, [0.0, 0.0, 0])
-        for sums in (entry, totals):
-            sums[0] += new * count
-            sums[1] += old * count
-            sums[2] += count
-    lines += ["", f"{'arc class':16} {'searches':>8} {'new':>6} {'old':>6}"]
-    for family, (new, old, count) in sorted(classes.items()):
-        lines.append(f"{family:16} {count:8d} {new / count:6.1f} {old / count:6.1f}")
-    lines += ["", f"transients per search: {totals[0] / totals[2]:.2f} new against {totals[1] / totals[2]:.2f} old, "
-                  f"over {totals[2]} searches", f"bound differences over {LISTED_DIFFERENCE} ps: {len(listed)}"]
+        lines.append(f"{new.cell:{named}} {new.arc:{width}} {new.table:5} {count:6d} {new.transients / count:6.1f} "
+                     f"{old.transients / count:6.1f} {new.failed:6d} {largest['pushout']:8.3f} "
+                     f"{largest['passfail']:8.3f}")
+        for sums in (classes.setdefault(new.family, [0, 0.0, 0.0, 0]), totals):
+            sums[0] += count
+            sums[1] += new.transients
+            sums[2] += old.transients
+            sums[3] += new.failed
+
+    lines += ["", f"{'arc class':16} {'points':>6} {'new':>6} {'old':>6} {'failed':>6}"]
+    for family in sorted(classes, key=_class_order):
+        count, new_sum, old_sum, failed = classes[family]
+        lines.append(f"{family:16} {count:6d} {new_sum / count:6.1f} {old_sum / count:6.1f} {failed:6d}")
+    count, new_sum, old_sum = totals[:3]
+    lines += ["", f"transients per written point: {new_sum / count:.1f} new against {old_sum / count:.1f} old",
+              _failed_by_class(new_tables.values()),
+              f"bound differences over {LISTED_DIFFERENCE} ps: {len(listed)}"]
     lines += [f"  {line}" for line in listed]
     return "\n".join(lines)
+
+
+def markdown(text, words, run):
+    """The comparison as a fenced block, after a paragraph naming the command and the run."""
+    command = shlex.join(["python3", "-m", "olarcfinder", *words])
+    return (f"The comparison below was printed by `{command}`, over new reports made by `{run}`.\n\n"
+            f"```\n{text}\n```\n")

@@ -98,6 +98,7 @@ class Summary:
     median: float
     mean: float
     worst: Figure
+    optimistic: Figure | None
 
 
 def summary(figures):
@@ -105,12 +106,15 @@ def summary(figures):
         raise HistogramError("a class has no figures")
     errors = [figure.error for figure in figures]
 
-    # ties in size keep the first figure read
+    # ties keep the first figure read
     worst = figures[0]
-    for figure in figures[1:]:
+    optimistic = None
+    for figure in figures:
         if abs(figure.error) > abs(worst.error):
             worst = figure
-    return Summary(len(figures), statistics.median(errors), statistics.fmean(errors), worst)
+        if figure.error < 0 and (optimistic is None or figure.error < optimistic.error):
+            optimistic = figure
+    return Summary(len(figures), statistics.median(errors), statistics.fmean(errors), worst, optimistic)
 
 
 # ---------------------------------------------------------------------------
@@ -442,8 +446,9 @@ def _edge(value):
     return f"{value:.1f}"
 
 
-def histogram(figures, bins):
-    """The bin rows and statistics of one class, as lines of a text block."""
+def histogram(figures, bins, optimistic=False):
+    """The bin rows and statistics of one class, as lines of a text block, with the most
+    negative error of the class when `optimistic` is set."""
     found = rows([figure.error for figure in figures], bins)
     largest = max(count for _, _, count in found)
     scale = max(1, math.ceil(largest / BAR_LIMIT))
@@ -469,6 +474,11 @@ def histogram(figures, bins):
               f"median  {_signed(result.median)} {bins.unit}",
               f"mean    {_signed(result.mean)} {bins.unit}",
               f"worst   {_signed(result.worst.error)} {bins.unit}  {result.worst.name}"]
+    if optimistic:
+        found = result.optimistic
+        # the sign is printed as it is, so an error just below zero still reads as optimistic
+        lines.append("worst optimistic  none" if found is None else
+                     f"worst optimistic  {found.error:+.2f} {bins.unit}  {found.name}")
     return lines
 
 
@@ -492,13 +502,13 @@ def _classes(figures, order=None):
     return [(group, groups[group]) for group in order if group in groups]
 
 
-def _section(number, title, paragraphs, figures, bins, order=None):
+def _section(number, title, paragraphs, figures, bins, order=None, optimistic=False):
     text = [f"## {number}. {title}", ""]
     for paragraph in paragraphs + [_bins_sentence(bins)]:
         text += [paragraph, ""]
     for part, (group, members) in enumerate(_classes(figures, order), 1):
         text += [f"### {number}.{part} {group} ({bins.width:g} {bins.unit} bins)", "", "```text"]
-        text += histogram(members, bins)
+        text += histogram(members, bins, optimistic)
         text += ["```", ""]
     return text
 
@@ -534,7 +544,7 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
         ]
         if others:
             paragraphs.append(f"Items of other kinds carry no figure and are left out ({_left_out(others)}).")
-        sections.append(("Delay and slew against ngspice", paragraphs, figures, PERCENT, None))
+        sections.append(("Delay and slew against ngspice", paragraphs, figures, PERCENT, None, False))
 
     if reference:
         figures, constraints = read_reference(reference)
@@ -553,21 +563,23 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
             line += (f" Over the {counted} constraint rows whose kit value is not zero it is "
                      f"{medians['constraint']:.2f} %.")
         paragraphs.append(line)
-        sections.append(("Delay and slew against the kit", paragraphs, figures, PERCENT, None))
+        sections.append(("Delay and slew against the kit", paragraphs, figures, PERCENT, None, False))
 
     if direct:
         figures, direct_run, library, corner = read_direct(direct)
         paragraphs = [f"The figures are the points of `{direct}`, made by the run \"{direct_run}\" on "
                       f"`{library}` at corner {corner}. The error is the written value less the bound "
                       f"found by the direct runs, so a positive error is pessimistic (the safe side) "
-                      f"for every timing type, min_pulse_width included."]
-        sections.append(("Constraints against direct runs", paragraphs, figures, PICO, CONSTRAINT_CLASSES))
+                      f"for every timing type, min_pulse_width included.",
+                      "Under each class, worst optimistic names the most negative error and its point, or none "
+                      "when no error of the class is below zero."]
+        sections.append(("Constraints against direct runs", paragraphs, figures, PICO, CONSTRAINT_CLASSES, True))
 
     text = [f"# Model error by arc class for run \"{run.strip()}\"", ""]
     if command:
         text += [f"This report was made with `{command}`.", ""]
-    for number, (title, paragraphs, figures, bins, order) in enumerate(sections, 1):
-        text += _section(number, title, paragraphs, figures, bins, order)
+    for number, (title, paragraphs, figures, bins, order, optimistic) in enumerate(sections, 1):
+        text += _section(number, title, paragraphs, figures, bins, order, optimistic)
     return "\n".join(text).rstrip("\n") + "\n"
 
 

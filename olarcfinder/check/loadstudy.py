@@ -23,6 +23,7 @@ class Row:
     label: str
     written: float
     bounds: dict
+    family: str = ""
 
     @property
     def largest(self):
@@ -65,7 +66,9 @@ def read_study(path):
                 raise StudyError(f"{where}: cannot read the bound '{choice}': {bound}")
             load = float(match.group(1))
             bounds[load] = max(bounds.get(load, bound), bound)
-        rows.append(Row(label, written, bounds))
+        timing_type = point["timing_type"]
+        family = timing_type if timing_type == "min_pulse_width" else timing_type.rsplit("_", 1)[0]
+        rows.append(Row(label, written, bounds, family))
     loads = sorted(rows[0].bounds)
     uneven = [row.label for row in rows if sorted(row.bounds) != loads]
     if len(loads) < 2 or uneven:
@@ -87,6 +90,17 @@ def least_set(rows, limit=LIMIT):
         if fitting:
             return min(fitting, key=lambda chosen: (max(row.gap(chosen) for row in rows), chosen))
     raise StudyError("no set of loads fits, which cannot happen with every load in it")
+
+
+def first_loads(rows):
+    """The load of each arc class at which a row's largest bound lies most often, a row's own
+    tie going to its lightest load and a tie between loads to the lighter one."""
+    counts = {}
+    for row in rows:
+        at = min(load for load, bound in row.bounds.items() if bound == row.largest)
+        family = counts.setdefault(row.family, {})
+        family[at] = family.get(at, 0) + 1
+    return {family: min(found, key=lambda load: (-found[load], load)) for family, found in sorted(counts.items())}
 
 
 def table_text(rows, chosen, run, limit=LIMIT):

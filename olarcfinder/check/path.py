@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import shlex
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,7 @@ from ..measure import runner
 from ..liberty.libfile import LibertyError
 from ..discover.netlist import NetlistError
 from ..measure.runner import RunError
+from . import roots
 
 ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "tcl" / "path.tcl"
@@ -486,14 +486,15 @@ def markdown(library, bench, period, timings, searches, found, command, seconds,
     chain = f"{bench.stages} {BUFFER}" if bench.stages else "no buffer"
     lines = [header, "",
              f"A {FLOP} (launch) drives {chain} into the D of a second {FLOP} (capture), both flops on one "
-             f"ideal clock with no skew. OpenSTA times the path from `{library}` with `tcl/path.tcl` and a "
-             f"structural netlist written by `olarcfinder.check.path`, and ngspice runs the kit's netlists of the "
-             f"same cells (`{kit.netlist_path()}`), flattened by `olarcfinder.netlist`.", "",
+             f"ideal clock with no skew. OpenSTA times the path from `{roots.rooted(library)}` with "
+             f"`tcl/path.tcl` and a structural netlist written by `olarcfinder.check.path`, and ngspice runs the "
+             f"kit's netlists of the same cells (`{roots.rooted(kit.netlist_path())}`), flattened by "
+             f"`olarcfinder.discover.netlist`.", "",
              "## 1. Conditions", "",
              "The path is timed and simulated under the conditions below.", "",
              "| Quantity | Value |", "|---|---|",
              f"| Supply, temperature | {bench.vdd:g} V, {bench.temperature:g} C |",
-             f"| Model card | `{bench.corner.model_card}` |",
+             f"| Model card | `{roots.rooted(bench.corner.model_card)}` |",
              f"| Clock period P (launch to capture edge) | {period / PS:g} ps |",
              f"| Clock slew (10 to 90 %) | {CLOCK_SLEW / PS:g} ps, `set_clock_transition` in OpenSTA |",
              f"| Launch D slew (ngspice) | {DATA_SLEW / PS:g} ps |",
@@ -606,7 +607,8 @@ def main(argv=None):
     runs = sum(found_search.runs for found_search in searches.values())
     cached = sum(found_search.cached for found_search in searches.values())
     if options.report:
-        command = shlex.join(["python3", "-m", "olarcfinder.check.path", *(argv if argv is not None else sys.argv[1:])])
+        command = roots.rooted_command(["python3", "-m", "olarcfinder.check.path",
+                                        *(argv if argv is not None else sys.argv[1:])])
         Path(options.report).write_text(markdown(options.library, bench, period, timings, searches, found,
                                                  command, seconds, runs, cached))
 

@@ -2,7 +2,6 @@
 # pulses.py : pulse width runts against the kit's widths
 # ---------------------------------------------------------------------------
 import argparse
-import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from ..discover import kit, logic
 from ..liberty import libfile
 from ..liberty.libfile import LibertyError
 from ..measure.runts import PULSES, Peak, PulseError, peak, thresholds
+from . import roots
 
 PULSE_TABLES    = {"rise_constraint": "rise", "fall_constraint": "fall"}
 SAME_SLEW       = 1e-9
@@ -252,9 +252,11 @@ def report(paths, run, corner="tt", kit_path=None, command=""):
              for row in found]
     marked = sum(row.peak.runt for row in found)
 
+    written = ", ".join(f"`{roots.rooted(path)}`" for path in paths)
+    read = ", ".join(f"`{roots.rooted(path)}`" for path in kit_files)
     text = [f"# Minimum pulse width at {corner.upper()}", "",
-            f"The written widths come from {', '.join(f'`{path}`' for path in paths)}, made by the run "
-            f"\"{run.strip()}\", and the kit's widths from {', '.join(f'`{path}`' for path in kit_files)}.", ""]
+            f"The written widths come from {written}, made by the run \"{run.strip()}\", "
+            f"and the kit's widths from {read}.", ""]
     if command:
         text += [f"It was made with `{command}`.", ""]
     text += [paragraph + "\n" for paragraph in _definitions(header, tables, volts)]
@@ -281,7 +283,7 @@ def main(argv=None):
     parser.add_argument("--out", help="markdown file to write (default standard output)")
     options = parser.parse_args(argv)
 
-    command = " ".join(shlex.quote(word) for word in ["python3", "-m", "olarcfinder.check.pulses"] + argv)
+    command = roots.rooted_command(["python3", "-m", "olarcfinder.check.pulses"] + argv)
     try:
         text = report(options.libraries, options.run, options.corner, options.kit_lib, command)
         if options.out:

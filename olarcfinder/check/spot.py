@@ -6,7 +6,6 @@ import dataclasses
 import os
 import sys
 from dataclasses import dataclass
-from itertools import product
 from pathlib import Path
 
 from ..discover import arcs, kit
@@ -177,21 +176,23 @@ def _delay_point(setup, candidate, case, slew, load):
 
 
 def _setup_point(setup, candidate, case, constrained, related, settled):
-    """Push-out bound of one point, the worst of the searches at each constraint load and start."""
+    """Push-out value of one point as characterisation writes it: searched at the first load of
+    its arc class and checked at every other index load, from each start."""
     if isinstance(settled, str):
         return Outcome(failure=f"measurement failed ({settled})")
     found, cached = [], True
-    for load_index, start_kind in product(measure.CONSTRAINT_LOAD_INDICES, measure.starts_of(setup.discovery, case)):
-        job = f"{measure._job_name(candidate)}_{case.table}_load{load_index}_{start_kind}"
+    part = measure.Part("row", [(0, (constrained, related))])
+    for start_kind in measure.starts_of(setup.discovery, case):
+        job = f"spot_{measure._job_name(candidate)}_{case.table}_{start_kind}"
         where = f"{setup.cell.name} {candidate.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
         try:
-            deck = measure.search_deck(setup, candidate, case, [(0, (constrained, related))], seeded=False,
-                                       load_index=load_index, start_kind=start_kind, settled=settled)
+            deck = measure.search_deck(setup, candidate, case, part.points, settled=settled, start_kind=start_kind,
+                                       part=part)
             result = setup.run(job, deck)
             picked = bounds.pick_points(result.records, [0], candidate.timing_type, where)
         except (MeasureError, RunError, BoundError) as error:
             return Outcome(failure=f"measurement failed ({error})")
-        found.append(picked[0]["pushout"])
+        found.append(picked[0].pushout)
         cached = cached and result.cached
     return Outcome(max(found), cached=cached)
 
@@ -309,7 +310,7 @@ def _settling(setup, candidates, constrained, related):
     scale = setup.header.time_scale
     try:
         return measure.settling_at(setup, candidates, sorted({constrained / scale, related / scale}),
-                                   [setup.header.delay_loads[index] for index in measure.CONSTRAINT_LOAD_INDICES])
+                                   list(setup.header.delay_loads))
     except (MeasureError, RunError) as error:
         return f"no delay tables to size the search windows: {error}"
 

@@ -36,21 +36,22 @@ def _delay_job(setup, candidate, case):
 
 @dataclass
 class Search:
-    """One search job: a case of a constraint or pulse-width arc at one load and start, the
-    whole table or one part of it."""
+    """One search job: a case of a constraint or pulse-width arc from one start, one part of
+    its table. A part of a side state that is only checked carries the searched side
+    state's seed of each of its points in `checks`."""
     candidate: object
     case: object
-    load_index: int
     start_kind: str
     settled: object = None
-    seeded: bool = True
     part: object = None
     seed: object = None
+    checks: dict | None = None
+    searched_as: object = None
 
 
 def _search_job(setup, search):
-    found, result = measure.measure_search(setup, search.candidate, search.case, search.settled, search.seeded,
-                                           search.load_index, search.start_kind, search.part, search.seed)
+    found, result = measure.measure_search(setup, search.candidate, search.case, search.settled,
+                                           search.start_kind, search.part, search.seed, search.checks)
     return JobResult(result.cached, found, result.memory_mb)
 
 
@@ -118,8 +119,7 @@ def confirm_cells(setups, workers=None):
     return found
 
 
-def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.10, seeded=True, out=None,
-                 path=None, search=measure.GUIDED):
+def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.10, out=None, path=None):
     started = time.monotonic()
     setups = [prepare(name, corner_name, root, pushout, path=path) for name in names]
 
@@ -141,26 +141,20 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
                                                    if job[2][0] is setup])
                for setup in setups}
 
-    # pin capacitance and the first part of every search: a whole table, or a guided first row
+    # pin capacitance and the first row of every searched table, then its columns, then every
+    # part of the side states that are only checked
     first, searches = [], []
     for setup in setups:
         first.append((f"{short(setup)} pin capacitance", _capacitance_job, (setup,)))
-        for candidate in confirmed[id(setup)]:
-            if candidate.kind == "delay":
-                continue
-            for case in candidate.cases:
-                label = f"{short(setup)} {candidate.name} {case.table}"
-                for load_index in measure.CONSTRAINT_LOAD_INDICES:
-                    for start_kind in measure.starts_of(setup.discovery, case):
-                        load = setup.header.delay_loads[load_index]
-                        whole = Search(candidate, case, load_index, start_kind, settled[id(setup)], seeded)
-                        parts = measure.parts_of(setup, candidate, search)
-                        searches.append((setup, f"{label} at {load:g} fF {start_kind}", whole, parts))
-                        first.append((f"{label} at {load:g} fF {start_kind} {parts[0].name}", _search_job,
-                                      (setup, replace(whole, part=parts[0]))))
+        searches += search_plan(setup, confirmed[id(setup)], settled[id(setup)])
+    rows = [(setup, label, search, parts) for setup, label, search, parts in searches if search.searched_as is None]
+    for setup, label, whole, parts in rows:
+        first.append((f"{label} {parts[0].name}", _search_job, (setup, replace(whole, part=parts[0]))))
     first_results = runner.run_pool(first, workers)
-    by_search = iter(result for (_, function, _), result in zip(first, first_results) if function is _search_job)
-    found = columns_after_rows(searches, [next(by_search) for _ in searches], workers)
+    by_row = iter(result for (_, function, _), result in zip(first, first_results) if function is _search_job)
+    found = dict(zip((id(whole) for _, _, whole, _ in rows),
+                     columns_after_rows(rows, [next(by_row) for _ in rows], workers)))
+    found.update(checked_parts(searches, found, workers))
 
     # every search's parts as one result
     jobs, results = list(delay_jobs), list(delay_results)
@@ -168,7 +162,8 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
         if job[1] is _capacitance_job:
             jobs.append(job)
             results.append(result)
-    for (setup, label, whole, _), parts_found in zip(searches, found):
+    for setup, label, whole, _ in searches:
+        parts_found = found[id(whole)]
         tables = measure.search_table(setup, whole.candidate, [result.payload for result in parts_found])
         memory = max((result.memory_mb for result in parts_found if result.memory_mb is not None), default=None)
         jobs.append((label, _search_job, (setup, whole)))
@@ -198,6 +193,33 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
     return written
 
 
+def search_plan(setup, candidates, settled):
+    """Every search of a cell as (setup, label, search, parts). A free pin's side states are
+    searched at their first level only, and each other level is checked against it."""
+    searched_as = {}
+    for candidate in candidates:
+        members = candidate.worst_of
+        if members and all(member.internal for member in members):
+            for member in members[1:]:
+                searched_as[id(member)] = members[0]
+    plan, by_case = [], {}
+    for candidate in sorted((c for c in candidates if c.kind != "delay"), key=lambda c: id(c) in searched_as):
+        for case in candidate.cases:
+            for start_kind in measure.starts_of(setup.discovery, case):
+                label = f"{short(setup)} {candidate.name} {case.table} {start_kind}"
+                search = Search(candidate, case, start_kind, settled)
+                if id(candidate) in searched_as:
+                    key = (id(searched_as[id(candidate)]), case.table, start_kind)
+                    if key not in by_case:
+                        raise CharacterisationError(f"{label}: the side state it is checked against has no "
+                                                    f"{case.table} table from the {start_kind} start")
+                    search.searched_as = by_case[key]
+                    label += " checked"
+                by_case[(id(candidate), case.table, start_kind)] = search
+                plan.append((setup, label, search, measure.parts_of(setup, candidate)))
+    return plan
+
+
 def columns_after_rows(searches, rows, workers=None):
     """Every part's result of each search: its first part's result from `rows`, then its
     columns, each seeded from its own first-row point and run in one pool."""
@@ -216,6 +238,29 @@ def columns_after_rows(searches, rows, workers=None):
     return found
 
 
+def checked_parts(searches, found, workers=None):
+    """Every part of each side state that is only checked, each point from the seed of the
+    same point under the searched side state, all in one pool."""
+    jobs, owners = [], []
+    for setup, label, whole, parts in searches:
+        if whole.searched_as is None:
+            continue
+        seeds = {}
+        for result in found[id(whole.searched_as)]:
+            seeds.update(result.payload["seeds"])
+        for part in parts:
+            missing = [index for index, _ in part.points if index not in seeds]
+            if missing:
+                raise CharacterisationError(f"{label}: the searched side state gave no seed for points {missing}")
+            jobs.append((f"{label} {part.name}", _search_job,
+                         (setup, replace(whole, part=part, checks={index: seeds[index] for index, _ in part.points}))))
+            owners.append(id(whole))
+    results = {}
+    for owner, result in zip(owners, runner.run_pool(jobs, workers) if jobs else []):
+        results.setdefault(owner, []).append(result)
+    return results
+
+
 def short(setup):
     return kit.short_cell_name(setup.cell.name)
 
@@ -232,13 +277,13 @@ def assemble(setup, candidates, job_results):
         if function is _search_job:
             search = args[1]
             key = (id(search.candidate), search.case.table)
-            searches.setdefault(key, {})[(search.load_index, search.start_kind)] = result.payload
+            searches.setdefault(key, {})[search.start_kind] = result.payload
             sides[key] = search.candidate.when
         else:
             candidate, case = args[1], args[2]
             tables[(id(candidate), case.table)] = result.payload
     for key, payloads in searches.items():
-        tables[key] = over_loads(payloads, header.delay_loads, sides[key])
+        tables[key] = over_starts(payloads, header.delay_loads, sides[key])
 
     # Pin.clock already carries the clock attribute
     extra = {name: {key: value for key, value in attributes.items() if key != "clock"}
@@ -339,9 +384,19 @@ def worst(payloads, kind):
         pick = numpy.argmax(numpy.array([payload["pushout"] for payload in payloads], dtype=float), axis=0)
         combined["set_by"] = _pick(pick, [payload["set_by"] for payload in payloads])
         loads = sorted({load for payload in payloads for load in payload["by_load"]}, key=float)
-        combined["by_load"] = {load: numpy.max(numpy.array([payload["by_load"][load] for payload in payloads],
-                                                           dtype=float), axis=0).tolist() for load in loads}
+        combined["by_load"] = {load: searched_worst([payload["by_load"][load] for payload in payloads])
+                               for load in loads}
     return combined
+
+
+def searched_worst(grids):
+    """Point by point largest search bound of several grids, None wherever one of them was only
+    checked, because a check bounds that load only to within 0.1 ps of its candidate."""
+    if isinstance(grids[0], list):
+        return [searched_worst([grid[i] for grid in grids]) for i in range(len(grids[0]))]
+    if any(value is None for value in grids):
+        return None
+    return max(grids)
 
 
 def _pick(choice, tables):
@@ -351,39 +406,37 @@ def _pick(choice, tables):
     return [_pick(choice[i], [table[i] for table in tables]) for i in range(len(choice))]
 
 
-def over_loads(payloads, loads, side=""):
-    """Point by point worst of the searches at each load and start, each one's figures kept beside it.
+def over_starts(payloads, loads, side=""):
+    """Point by point worst of one table's searches from each start, each one's figures kept beside it.
 
-    `payloads` is keyed (load index, start kind); every load must have its clocked search.
-    `side` is the condition the searches ran under, recorded with the load and start that
-    set each point.
+    `payloads` is keyed by start kind and must hold the clocked start. Each point records the
+    load, start and side condition that set its push-out value, and the search bound at every
+    index load, None where that load was only checked.
     """
-    indices = sorted({index for index, _ in payloads})
-    clocked = sorted(index for index, kind in payloads if kind == measure.CLOCKED)
-    if indices != sorted(measure.CONSTRAINT_LOAD_INDICES) or clocked != indices:
-        raise CharacterisationError(f"searches at load indices {sorted(payloads)}, expected each of "
-                                    f"{list(measure.CONSTRAINT_LOAD_INDICES)} clocked")
-    keys = sorted(payloads)
-    combined = worst([payloads[key] for key in keys], "constraint")
-    combined["loads"] = {f"{loads[index]:g}" + ("" if kind == measure.CLOCKED else f" {kind}"): payloads[(index, kind)]
-                         for index, kind in keys}
-    pick = numpy.argmax(numpy.array([payloads[key]["pushout"] for key in keys], dtype=float), axis=0)
-    setters = [{"load": loads[index], "start": kind, "when": side} for index, kind in keys]
-    combined["set_by"] = _pick(pick, [_filled(payloads[key]["pushout"], setter)
-                                      for key, setter in zip(keys, setters)])
-    combined["by_load"] = {f"{loads[index]:g}": numpy.max(numpy.array([payloads[(index, kind)]["pushout"]
-                                                                        for kind in (measure.CLOCKED, measure.HELD)
-                                                                        if (index, kind) in payloads], dtype=float),
-                                                          axis=0).tolist()
-                           for index in indices}
+    if measure.CLOCKED not in payloads or set(payloads) - {measure.CLOCKED, measure.HELD}:
+        raise CharacterisationError(f"searches from the starts {sorted(payloads)}, expected clocked "
+                                    f"and at most held")
+    kinds = [kind for kind in (measure.CLOCKED, measure.HELD) if kind in payloads]
+    singles = []
+    for kind in kinds:
+        payload = payloads[kind]
+        if sorted(payload["by_load"]) != list(range(len(loads))):
+            raise CharacterisationError(f"{kind} search has bounds at load indices {sorted(payload['by_load'])}, "
+                                        f"expected every one of the {len(loads)} index loads")
+        singles.append({"pushout": payload["pushout"], "passfail": payload["passfail"],
+                        "set_by": _mapped(payload["setter"], lambda index, kind=kind: {"load": loads[int(index)],
+                                                                                       "start": kind, "when": side}),
+                        "by_load": {f"{loads[index]:g}": payload["by_load"][index] for index in range(len(loads))}})
+    combined = worst(singles, "constraint")
+    combined["starts"] = {kind: payloads[kind] for kind in kinds}
     return combined
 
 
-def _filled(shape, value):
-    """A nested list shaped as `shape` with `value` at every point."""
-    if isinstance(shape, list):
-        return [_filled(item, value) for item in shape]
-    return value
+def _mapped(grid, function):
+    """A nested list shaped as `grid` with `function` applied to every entry."""
+    if isinstance(grid, list):
+        return [_mapped(item, function) for item in grid]
+    return function(grid)
 
 
 def setting_fields(payload):
@@ -404,7 +457,7 @@ def setting_fields(payload):
 def _rounded(values):
     if isinstance(values, list):
         return [_rounded(value) for value in values]
-    return round(values, 3)
+    return None if values is None else round(values, 3)
 
 
 def setting_summary(report, note):
@@ -421,13 +474,16 @@ def setting_summary(report, note):
 
 
 def _search_report(payload):
-    """Both criteria of a table with the cost of each written point, summed over its searches."""
-    loads, per_point = {}, {}
-    for load, one in payload["loads"].items():
+    """Both criteria of a table with the cost of each written point, summed over its starts and
+    loads, and the checks that failed and started a search."""
+    per_point, failed, starts = {}, 0, {}
+    for kind, one in payload["starts"].items():
         for index, trials in one["trials"].items():
             per_point[index] = per_point.get(index, 0) + trials
-        loads[load] = {"pushout": one["pushout"], "passfail": one["passfail"], "reference": one["reference"],
-                       "max_step_ps": round(one.get("max_step", measure.MAX_STEP) / 1e-12, 3)}
+        failed += sum(one["failed_checks"].values())
+        starts[kind] = {"trials": one["trials"], "failed_checks": one["failed_checks"],
+                        "max_step_ps": round(one["max_step"] / 1e-12, 3)}
     trials = list(per_point.values())
-    return {"pushout": payload["pushout"], "passfail": payload["passfail"], "loads": loads, "points": len(trials), "searches": len(loads), "trials_mean": sum(trials) / len(trials),
-            "trials_worst": max(trials)}
+    return {"pushout": payload["pushout"], "passfail": payload["passfail"], "starts": starts,
+            "points": len(trials), "trials_mean": sum(trials) / len(trials), "trials_worst": max(trials),
+            "failed_checks": failed}

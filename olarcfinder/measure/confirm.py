@@ -32,8 +32,7 @@ def confirm(setup, candidate):
                 else:
                     middle = (header.constraint_constrained_slews[len(header.constraint_constrained_slews) // 2] * scale,
                               header.constraint_related_slews[len(header.constraint_related_slews) // 2] * scale)
-                deck = measure.search_deck(setup, candidate, case, [(0, middle)], seeded=False, confirm=True,
-                                           load_index=measure.CONFIRM_LOAD_INDEX)
+                deck = measure.search_deck(setup, candidate, case, [(0, middle)], confirm=True)
                 records = setup.run(job, deck).records
                 reason = _bracket_reason(records)
                 if reason:

@@ -35,31 +35,18 @@ PRIOR_SETTLE    = 100e-12
 WINDOW_TRANSITION = 1.25
 WINDOW_EXTRA      = 50e-12
 
-# load indices of the delay grid that every constraint and pulse-width search runs at (0.72,
-# 2.88, 5.76, 11.52 and 23.04 fF); the table keeps the worst, because a bound can peak at any
-# load, and this set came within 0.1 ps of the largest bound over all seven (README, load study)
-CONSTRAINT_LOAD_INDICES = (0, 2, 3, 4, 5)
+# load index of a table's first search, by arc class: the load with the largest bound at most
+# points of the load study of the sample cells (reports/load_study_tt.md)
+FIRST_LOAD = {"setup": 0, "hold": 0, "recovery": 0, "removal": 0, "min_pulse_width": 0}
 
 # confirmation runs before any delay table exists, so at a light load with a short window
 CONFIRM_LOAD_INDEX = 1
 
-# model-guided search: reach of a step while one side is unverified, the closing distance,
-# the slope below which a column point runs its own reference, and the span of ln() the law
-# may be solved over
+# model-guided search: reach of a step while one side is unverified, the closing distance and
+# the span of ln() the law may be solved over
 REACH      = 4e-12
 CLOSE      = 0.08e-12
-FLAT_SLOPE = 0.5
 LAW_RANGE  = 40
-
-# Every point runs its own far-pass reference. Down a column the reference drifts with the
-# data slew, by 0.35 ps on the RESETN recovery of DFFASRHQNx1 and 0.19 ps on the holds of
-# ICGx1 at TT, which moved reused-reference bounds by up to 0.83 ps, so the decks' reuse
-# branch is held off.
-REUSE_REFERENCE = False
-
-# searches: the model-guided one in row and column jobs, and seeded bisection over a whole table
-GUIDED, BISECTION = "guided", "bisection"
-SEARCHES = (GUIDED, BISECTION)
 
 # start histories of a search
 CLOCKED, HELD = "clocked", "held"
@@ -477,22 +464,24 @@ def settling_at(setup, candidates, slews, loads):
 # ---------------------------------------------------------------------------
 # searches: setup, hold and pulse width
 # ---------------------------------------------------------------------------
-def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index=None, start_kind=CLOCKED,
-                settled=None, max_step=MAX_STEP, part=None, seed=None):
-    """One session over `points`; every window comes from `settled`, or is the short
-    confirmation window when `confirm` is set and no delay table is measured yet.
+def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_step=MAX_STEP, part=None, seed=None,
+                checks=None, confirm=False):
+    """One session over `points`.
 
-    A part of a guided layout runs the law of its criterion (delay or excursion), and a
-    column starts from the seed of its first-row point.
+    A confirmation runs the short bracket check of search_point.sp at one light load before
+    any delay table exists. Every other session is a part of a guided table: each point is
+    searched at one load and checked at the other index loads, its windows sized from
+    `settled`. A column starts from the seed of its first-row point, and a part whose points
+    are only checked (another side state of a free pin) takes each point's candidates from
+    `checks`.
     """
     cell, header = setup.cell, setup.header
-    if settled is None and not confirm:
+    if confirm == (part is not None):
+        raise MeasureError(f"{cell.name} {arc.name}: a search deck is either a confirmation or a part of a table")
+    if part is not None and settled is None:
         raise MeasureError(f"{cell.name} {arc.name}: a search needs the delay tables to size its windows")
-    if load_index is None:
-        raise MeasureError(f"{cell.name} {arc.name}: a search needs its load")
-    if part is not None and part.column is not None and seed is None:
+    if part is not None and part.column is not None and seed is None and checks is None:
         raise MeasureError(f"{cell.name} {arc.name}: column {part.column} needs the seed of its first-row point")
-    guided = part is not None
     output = setup.discovery.outputs[0]
     start = held(setup.discovery, case) if start_kind == HELD else clock_in(setup.discovery, case)
     if arc.kind == "mpw":
@@ -512,60 +501,76 @@ def search_deck(setup, arc, case, points, seeded=True, confirm=False, load_index
         measure = "let const.delay = 0"
 
     blocks = []
-    load = header.delay_loads[load_index]
+    loads = header.delay_loads
     step = (DECKS / "guided_step.sp").read_text().rstrip("\n")
     for index, (constrained, related) in points:
         far_pass, far_fail = bracket(arc, constrained, related)
-        window = CONFIRM_SETTLE if settled is None else settled.window((constrained, related), load)
         values = {
             "POINT": index, "CSLEW": seconds(constrained), "RSLEW": seconds(related),
             "FAR_PASS": seconds(far_pass), "FAR_FAIL": seconds(far_fail),
             "DATA_SIGN": case.data_sign, "LEAD": seconds(start.begin), "WAIT": seconds(PRIOR_SETTLE),
-            "WINDOW": seconds(window), "MAX_EXTEND": MAX_EXTEND,
-            "MAX_STEP": seconds(max_step), "OUTPUT": output,
+            "MAX_EXTEND": MAX_EXTEND, "MAX_STEP": seconds(max_step), "OUTPUT": output,
             "START": case.output_start, "FINAL": case.output_final,
-            "MEASURE": measure, "MAX_WIDEN": 0 if confirm else MAX_WIDEN, "MAX_TRIALS": MAX_TRIALS,
-            "UIC": "" if start_kind == HELD else "uic",
+            "MEASURE": measure, "MAX_TRIALS": MAX_TRIALS, "UIC": "" if start_kind == HELD else "uic",
         }
-        if guided:
-            blocks.append(render("guided_point.sp", {
-                **values, "STEP": step, "CHAIN": seconds(constrained if part.column is not None else related),
-                "REACH": seconds(REACH), "REUSE": int(REUSE_REFERENCE), "FLAT": f"{FLAT_SLOPE:g}",
-                "CRITERION_DELAY": int(case.criterion == "delay")}))
-        else:
+        if confirm:
             blocks.append(render("search_point.sp", {
-                **values, "SEED_WIDTH": seconds(SEED_WIDTH), "SEEDED": int(seeded),
+                **values, "WINDOW": seconds(CONFIRM_SETTLE), "MAX_WIDEN": 0, "SEED_WIDTH": seconds(SEED_WIDTH),
                 "FIRST_PHASE": 0 if case.criterion == "delay" else 1,
-                "CRITERION_DELAY": int(case.criterion == "delay"), "CONFIRM": int(confirm)}))
+                "CRITERION_DELAY": int(case.criterion == "delay"), "CONFIRM": 1}))
+            continue
+        windows = [settled.window((constrained, related), load) for load in loads]
+        blocks.append(render("guided_point.sp", {
+            **values, "STEP": step, "CHAIN": seconds(constrained if part.column is not None else related),
+            "WINDOWS": " ".join(seconds(window) for window in windows), "MAX_WIDEN": MAX_WIDEN,
+            "REACH": seconds(REACH), "CRITERION_DELAY": int(case.criterion == "delay"),
+            "CHECK_ONLY": int(checks is not None), "PRESET": preset(checks[index]) if checks is not None else ""}))
+    first = loads[CONFIRM_LOAD_INDEX] if confirm else loads[0]
     return render("search.sp", {
         "TITLE": f"{cell.name} {arc.name} {case.table} at {setup.corner.name}" + (f", {part.name}" if part else ""),
         "MODEL_CARD": setup.corner.model_card, "TEMP": f"{header.temperature:g}",
         "VDD": f"{setup.vdd:g}", "SOURCES": "\n".join(sources), "PORTS": _ports(cell),
-        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(constraint_load(header, load_index)), "SAVE": _probes(cell),
+        "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(first * header.capacitance_scale), "SAVE": _probes(cell),
         "IC": "" if start_kind == HELD else ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
-        "CARRY": carry(guided, seed, part, case.criterion),
+        "CARRY": "" if confirm else carry(setup, arc, case, part, seed),
         "POINTS": "\n".join(blocks),
     })
 
 
-def carry(guided, seed=None, part=None, criterion="delay"):
-    """Control-block lines that start a session's chain, empty or from a first-row seed."""
-    if seed and not guided:
-        raise MeasureError("a first-row seed is carried by the guided search only")
-    lines = ["let seed = 0", "let haveseed = 0"]
-    if not guided:
-        return "\n".join(lines)
+def first_load(arc):
+    """Load index of a table's first search, named by the load study for the arc's class."""
+    family = "min_pulse_width" if arc.kind == "mpw" else arc.timing_type.rsplit("_", 1)[0]
+    if family not in FIRST_LOAD:
+        raise MeasureError(f"{arc.name}: no first search load for the arc class '{family}'")
+    return FIRST_LOAD[family]
+
+
+def carry(setup, arc, case, part, seed=None):
+    """Control-block lines that start a part's chain: the index loads, and the first point's
+    search load and neighbour figures, from a first-row seed or none."""
+    header = setup.header
+    loads = [load * header.capacitance_scale for load in header.delay_loads]
     first = part.first_slew if seed else 0
-    lines += [f"let nbn = {int(bool(seed))}", f"let nb1 = {seconds(seed.bound) if seed else 0}",
-              f"let nb1s = {seconds(first)}", "let nb2 = 0", "let nb2s = 0",
-              f"let ntau = {seconds(seed.tau) if seed else 0}", f"let ngap = {seconds(seed.gap) if seed else 0}",
-              f"let nslope = {seed.slope:.6g}" if seed else "let nslope = 0",
-              "let haveref = 0", "let refd = 0",
-              f"let close = {seconds(CLOSE)}", f"let lawspan = {seconds(seeds.LIMITS[criterion][2])}",
-              f"let lawrange = {LAW_RANGE}", f"let taumin = {seconds(seeds.LIMITS[criterion][0])}",
-              f"let taumax = {seconds(seeds.LIMITS[criterion][1])}"]
+    lines = [f"compose loads values {' '.join(seconds(load) for load in loads)}", f"let nloads = {len(loads)}",
+             f"let nbload = {seed.load if seed else first_load(arc)}",
+             f"let nbn = {int(bool(seed))}", f"let nb1 = {seconds(seed.bound) if seed else 0}",
+             f"let nb1s = {seconds(first)}", "let nb2 = 0", "let nb2s = 0",
+             f"let ntau = {seconds(seed.tau) if seed else 0}", f"let ngap = {seconds(seed.gap) if seed else 0}",
+             f"let nslope = {seed.slope:.6g}" if seed else "let nslope = 0",
+             "let refd = 0",
+             f"let close = {seconds(CLOSE)}", f"let lawspan = {seconds(seeds.LIMITS[case.criterion][2])}",
+             f"let lawrange = {LAW_RANGE}", f"let taumin = {seconds(seeds.LIMITS[case.criterion][0])}",
+             f"let taumax = {seconds(seeds.LIMITS[case.criterion][1])}"]
     return "\n".join(lines)
+
+
+def preset(seed):
+    """Candidates and neighbour figures of a point that is only checked, from the seed of the
+    same point under the side state that was searched."""
+    return "\n".join([f"let cpo = {seconds(seed.bound)}", f"let cpf = {seconds(seed.passfail)}", "let nbn = 1",
+                      f"let nb1 = {seconds(seed.bound)}", f"let ntau = {seconds(seed.tau)}",
+                      f"let ngap = {seconds(seed.gap)}", f"let nslope = {seed.slope:.6g}"])
 
 
 def constraint_load(header, index):
@@ -588,7 +593,7 @@ def starts_of(discovery, case):
 
 @dataclass
 class Part:
-    """Points of a table that one search job runs: the first row, one column, or all of it."""
+    """Points of a table that one search job runs: the first row or one column."""
     name: str
     points: list
     column: int | None = None
@@ -606,17 +611,9 @@ def table_points(setup, arc):
             (len(cs), len(rs)))
 
 
-def parts_of(setup, arc, search=GUIDED):
-    """Jobs of one table: the whole table in serpentine order for bisection, else the first
-    row (the first constrained slew) and then each related slew's column."""
+def parts_of(setup, arc):
+    """Jobs of one table: the first row (the first constrained slew), then each related slew's column."""
     points, shape = table_points(setup, arc)
-    if search == BISECTION:
-        if len(shape) == 1:
-            return [Part("table", points)]
-        order = [i * shape[1] + j for i, j in serpentine(*shape)]
-        return [Part("table", [points[index] for index in order])]
-    if search != GUIDED:
-        raise MeasureError(f"unknown search '{search}', expected one of {', '.join(SEARCHES)}")
     if len(shape) == 1:
         return [Part("row", points)]
     rows, columns = shape
@@ -625,19 +622,19 @@ def parts_of(setup, arc, search=GUIDED):
                                                    j, first) for j in range(columns)]
 
 
-def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLOCKED, part=None, seed=None):
-    """Both bounds of every point of one part, in library units, with the seeds that the
-    columns of a first row start from."""
+def measure_search(setup, arc, case, settled, start_kind=CLOCKED, part=None, seed=None, checks=None):
+    """Both bounds of every point of one part in library units, what set them at each load,
+    and every point's seed for the columns and the other side states."""
     header = setup.header
-    part = part or parts_of(setup, arc, BISECTION)[0]
-    job = f"{_job_name(arc)}_{case.table}_load{load_index}" + ("_held" if start_kind == HELD else "")
-    if part.name != "table":
-        job += f"_{part.name}"
+    if part is None:
+        raise MeasureError(f"{setup.cell.name} {arc.name}: a search job runs one part of its table")
+    job = f"{_job_name(arc)}_{case.table}" + ("_held" if start_kind == HELD else "") + \
+        ("_checked" if checks is not None else "") + f"_{part.name}"
     max_step = MAX_STEP
 
     def deck(step):
-        return search_deck(setup, arc, case, part.points, seeded, load_index=load_index, start_kind=start_kind,
-                           settled=settled, max_step=step, part=None if part.name == "table" else part, seed=seed)
+        return search_deck(setup, arc, case, part.points, settled=settled, start_kind=start_kind, max_step=step,
+                           part=part, seed=seed, checks=checks)
 
     try:
         result = setup.run(job, deck(max_step))
@@ -651,23 +648,28 @@ def measure_search(setup, arc, case, settled, seeded, load_index, start_kind=CLO
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
     order = [index for index, _ in part.points]
     picked = bounds.pick_points(result.records, order, arc.timing_type, where)
+    try:
+        found_seeds = seeds.job_seeds(result.records, order, where, case.criterion)
+    except seeds.SeedError as error:
+        raise MeasureError(str(error)) from None
     scale = header.time_scale
-    found = {"points": {index: {"pushout": picked[index]["pushout"] / scale,
-                                "passfail": picked[index]["passfail"] / scale,
-                                "reference": picked[index]["reference"] / scale,
-                                "trials": picked[index]["trials"]} for index in order},
-             "max_step": max_step, "seeds": {}}
-    if part.name == "row" and arc.kind != "mpw":
-        try:
-            found["seeds"] = seeds.job_seeds(result.records, order, where, case.criterion)
-        except seeds.SeedError as error:
-            raise MeasureError(str(error)) from None
-    return found, result
+    points = {}
+    for index in order:
+        one = picked[index]
+        points[index] = {"pushout": one.pushout / scale, "passfail": one.passfail / scale,
+                         "setter": one.setter, "trials": one.trials, "failed_checks": one.failed_checks,
+                         "by_load": {load: None if bound is None else bound / scale
+                                     for load, bound in one.by_load.items()},
+                         "reference": {load: value / scale for load, value in one.reference.items()}}
+    return {"points": points, "max_step": max_step, "seeds": found_seeds}, result
 
 
 def search_table(setup, arc, found):
-    """One table's pushout and passfail grids, trials and references, from the results of its parts."""
+    """One table's grids from the results of its parts: both criteria, the load index that set
+    each push-out value, the search bound at each load (None where only checked), and the
+    trials, failed checks and references of each point."""
     points, shape = table_points(setup, arc)
+    loads = setup.header.delay_loads
     merged = {}
     for part in found:
         for index, values in part["points"].items():
@@ -677,16 +679,20 @@ def search_table(setup, arc, found):
     missing = [index for index, _ in points if index not in merged]
     if missing:
         raise MeasureError(f"{setup.cell.name} {arc.name}: no search result for points {missing}")
-    tables = {}
-    for criterion in ("pushout", "passfail"):
+
+    def grid(value):
         if len(shape) == 1:
-            tables[criterion] = [merged[i][criterion] for i in range(shape[0])]
-        else:
-            tables[criterion] = [[merged[i * shape[1] + j][criterion] for j in range(shape[1])]
-                                 for i in range(shape[0])]
+            return [value(merged[i]) for i in range(shape[0])]
+        return [[value(merged[i * shape[1] + j]) for j in range(shape[1])] for i in range(shape[0])]
+
+    tables = {criterion: grid(lambda point, criterion=criterion: point[criterion])
+              for criterion in ("pushout", "passfail", "setter")}
+    tables["by_load"] = {load_index: grid(lambda point, load_index=load_index: point["by_load"].get(load_index))
+                         for load_index in range(len(loads))}
     tables["trials"] = {index: merged[index]["trials"] for index, _ in points}
-    tables["max_step"] = max(part["max_step"] for part in found)
+    tables["failed_checks"] = {index: merged[index]["failed_checks"] for index, _ in points}
     tables["reference"] = {index: merged[index]["reference"] for index, _ in points}
+    tables["max_step"] = max(part["max_step"] for part in found)
     return tables
 
 

@@ -10,9 +10,6 @@ from . import bounds
 # delay in seconds and an excursion in volts
 LIMITS = {"delay": (0.1e-12, 100e-12, 0.01e-12), "excursion": (0.1e-3, 1.0, 0.1e-3)}
 
-# the guided deck's phase that searches the push-out bound
-PUSHOUT_PHASE = 1.0
-
 
 class SeedError(Exception):
     pass
@@ -20,11 +17,15 @@ class SeedError(Exception):
 
 @dataclass
 class Seed:
-    """A finished point as its neighbour sees it, in seconds (slope in s/s, 0 when not known)."""
+    """A finished point as its neighbour sees it: both candidates and the gap between them in
+    seconds, slope in s/s (0 when not known), tau, and the load index that set the push-out
+    candidate."""
     bound: float
     gap: float
     slope: float
     tau: float
+    passfail: float = 0.0
+    load: int = 0
 
 
 def _number(record, key, where):
@@ -34,49 +35,68 @@ def _number(record, key, where):
     return value
 
 
+def _outcome(record, key, where):
+    value = _number(record, key, where)
+    if value not in (0.0, 1.0):
+        raise SeedError(f"{where}: {key} {value} is neither pass nor fail")
+    return value == 1.0
+
+
 def point_seed(trials, tau_before, where, criterion="delay"):
-    """Seed from one point's trial lines: its last verified push-out pass and fail, its
-    pass-fail fail, and tau fitted through them, or `tau_before` where no fit is possible.
-    The law's value is the delay or the excursion that the criterion judges, read as its
-    excess over the criterion's limit, which the session prints to more digits.
+    """Seed from one point's trial lines, as the deck carries it to the next point.
 
-    Only trials of the push-out phases set the push-out bracket, so neither the far-pass
-    reference nor a pass-fail trial does.
+    The push-out candidate is the least verified push-out pass at the searched load, raised
+    at each load whose push-out check failed to the least pass found there, and the load that
+    raised it last is the setter. The pass-fail candidate follows the same rule over every
+    trial's capture. Slope and tau come from the setter load's push-out pass and fail, with
+    x0 at the greatest miss there, and tau is carried from `tau_before` where no fit is
+    possible. The law's value is read as its excess over the criterion's limit, which the
+    session prints to more digits.
     """
-    searched, captured, missed = [], [], []
-    for record in trials:
-        offset = _number(record, "offset", where)
-        passed = _number(record, "class", where)
-        if passed not in (0.0, 1.0):
-            raise SeedError(f"{where}: class {passed} is neither pass nor fail")
-        if passed:
-            captured.append(offset)
-        else:
-            missed.append(offset)
-        if record.get("phase") == PUSHOUT_PHASE:
-            pushed = _number(record, "push", where)
-            value = _number(record, "excess", where)
-            searched.append((offset, pushed, value))
-    passes = [(offset, delay) for offset, pushed, delay in searched if pushed == 1.0]
-    fails = [(offset, delay) for offset, pushed, delay in searched if pushed != 1.0]
-    if not passes or not fails:
-        raise SeedError(f"{where}: no {'push-out pass' if not passes else 'push-out fail'} to seed from")
-    high, high_delay = min(passes)
-    low, low_delay = max(fails)
-    if not captured:
-        raise SeedError(f"{where}: no captured trial to seed from")
+    try:
+        loads = bounds.point_loads(trials, where)
+    except bounds.BoundError as error:
+        raise SeedError(str(error)) from None
+    if not loads:
+        raise SeedError(f"{where}: no trial lines to seed from")
 
+    pushout, passfail, setter = None, None, None
+    for load in loads:
+        named = f"{where} load {load.index}"
+        searched, captured, missed = [], [], []
+        for record in load.trials:
+            offset = _number(record, "offset", named)
+            (captured if _outcome(record, "class", named) else missed).append(offset)
+            if record.get("phase") in (bounds.PUSHOUT, bounds.PUSHOUT_CHECK):
+                searched.append((offset, _outcome(record, "push", named), _number(record, "excess", named)))
+        if load.pushout_searched:
+            passes = [(offset, value) for offset, pushed, value in searched if pushed]
+            if not passes:
+                raise SeedError(f"{named}: no push-out pass to seed from")
+            high, high_value = min(passes)
+            fails = [(offset, value) for offset, pushed, value in searched if not pushed]
+            low, low_value = max(fails) if fails else (None, None)
+            pushout, setter = high, load.index
+            fit = (high, high_value, low, low_value, max(missed) if missed else None)
+        if load.passfail_searched:
+            if not captured:
+                raise SeedError(f"{named}: no captured trial to seed from")
+            passfail = min(captured)
+    if pushout is None or passfail is None:
+        raise SeedError(f"{where}: no load searched {'push-out' if pushout is None else 'pass-fail'}")
+
+    high, high_value, low, low_value, floor = fit
+    if low is None:
+        raise SeedError(f"{where}: no push-out fail at load {setter} to seed from")
     least, most, span = LIMITS[criterion]
-    gap = high - min(captured)
     slope, tau = 0.0, tau_before
-    if low_delay > high_delay + span:
-        slope = (low_delay - high_delay) / (high - low)
-        floor = max(missed) if missed else None
+    if low_value > high_value + span:
+        slope = (low_value - high_value) / (high - low)
         if floor is not None and low > floor:
-            fitted = (low_delay - high_delay) / math.log((high - floor) / (low - floor))
+            fitted = (low_value - high_value) / math.log((high - floor) / (low - floor))
             if least < fitted < most:
                 tau = fitted
-    return Seed(high, gap, slope, tau)
+    return Seed(pushout, pushout - passfail, slope, tau, passfail, setter)
 
 
 def job_seeds(records, order, where, criterion="delay"):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from olarcfinder import netlist  # noqa: E402
+from olarcfinder.discover import netlist  # noqa: E402
 
 STAGES = 40
 LOAD = "2f"

@@ -1,4 +1,4 @@
-* point @POINT@, guided by the law of its criterion
+* point @POINT@, searched at one load and checked at the others
 let cslew = @CSLEW@
 let rslew = @RSLEW@
 alterparam cslew = $&cslew
@@ -9,58 +9,82 @@ let chain = @CHAIN@
 let lead = @LEAD@
 let wait = @WAIT@
 let waited = 0
+compose windows values @WINDOWS@
 
-* verified brackets, push-out and pass-fail; 1 s and -1 s stand for none yet
-let polo = -1
-let pohi = 1
-let dpolo = 0
-let dpohi = 0
-let pohi2 = 1
-let dpohi2 = 0
-let pflo = -1
-let pfhi = 1
-let dpfhi = 0
-let pfhi2 = 1
-let dpfhi2 = 0
-let sawpass = 0
-let sawfail = 0
-let ceiling = farpass
-let reach = @REACH@
-let widened = 0
-let width1 = 0
-let width2 = 0
-let tries = 0
-let closes = 0
-let streak = 0
-let nudge = resolution
+* candidates of both criteria and the load that set the push-out one
+let checkonly = @CHECK_ONLY@
+let cpo = 0
+let cpf = 0
+@PRESET@
+let searched = nbload
+if checkonly = 1
+  let searched = -1
+end
+let stage = -1
+let lidx = searched
+if checkonly = 1
+  let stage = 0
+  let lidx = 0
+end
+let setter = lidx
+let spolo = -1
+let spohi = 1
+let sdpolo = 0
+let sdpohi = 0
+let spflo = -1
 let trials = 0
 let found = 0
-
-* own reference, or the job's last one where the neighbour's curve was steep; an
-* excursion has no reference, and only an unseeded point checks its far-pass end first
-if @REUSE@ = 0
-  let haveref = 0
-end
+let newload = 1
+let rerun = 0
 let phase = 0
-if haveref = 1
-  let phase = 1
-  if nslope > 0
-    if nslope < @FLAT@
-      let phase = 0
+
+while stage < nloads
+  * fresh brackets at each load; 1 s and -1 s stand for none yet
+  if newload = 1
+    let newload = 0
+    let polo = -1
+    let pohi = 1
+    let dpolo = 0
+    let dpohi = 0
+    let pohi2 = 1
+    let dpohi2 = 0
+    let pflo = -1
+    let pfhi = 1
+    let dpfhi = 0
+    let pfhi2 = 1
+    let dpfhi2 = 0
+    let sawpass = 0
+    let sawfail = 0
+    let ceiling = farpass
+    let reach = @REACH@
+    let widened = 0
+    let width1 = 0
+    let width2 = 0
+    let tries = 0
+    let closes = 0
+    let streak = 0
+    let nudge = resolution
+    let ltrials = 0
+    let pofail = 0
+    let pffail = 0
+    let loadnow = loads[lidx]
+    let window = windows[lidx]
+    alterparam load = $&loadnow
+    let phase = 0
+    let target = 0
+    if @CRITERION_DELAY@ = 0
+      * an excursion has no reference, and only an unseeded search checks its far-pass end first
+      let target = f * vdd
+      if stage > -1
+        let phase = 3
+      else
+        if nbn > 0
+          let phase = 1
+        end
+      end
     end
   end
-end
-let target = (1 + f) * refd
-if @CRITERION_DELAY@ = 0
-  let target = f * vdd
-  let phase = 1
-  if nbn = 0
-    let phase = 0
-  end
-end
 
-let rerun = 0
-while phase < 5
   if rerun = 0
 @STEP@
   end
@@ -77,7 +101,7 @@ while phase < 5
   if td + cslew / 1.6 > tlast
     let tlast = td + cslew / 1.6
   end
-  let tend = tlast + @WINDOW@
+  let tend = tlast + window
   let tstop = tend + 2p
   alterparam off = $&offset
   alterparam tc = $&tc
@@ -103,6 +127,7 @@ while phase < 5
   setplot const
   destroy all
   let trials = trials + 1
+  let ltrials = ltrials + 1
 
   * classify
   let stateok = 1
@@ -148,13 +173,13 @@ while phase < 5
       echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=badstate start=$&mstart level=$&mend"
       let phase = 9
     else
-      echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=$&passed push=$&pushed level=$&mend high=$&mmax low=$&mmin delay=$&delay value=$&value excess=$&excess ref=$&refd step=$&kind"
+      echo "OLF point=@POINT@ phase=$&phase offset=$&offset class=$&passed push=$&pushed level=$&mend high=$&mmax low=$&mmin delay=$&delay value=$&value excess=$&excess ref=$&refd step=$&kind load=$&lidx"
     end
   end
 
-  * brackets
+  * brackets: pass-fail from every trial at this load, push-out from searches and push-out checks
   if retry = 0
-    if phase < 3
+    if phase < 5
       if passed = 1
         if offset < pfhi
           let pfhi2 = pfhi
@@ -173,7 +198,14 @@ while phase < 5
         end
       end
     end
+    let pobracket = 0
     if phase = 1
+      let pobracket = 1
+    end
+    if phase = 3
+      let pobracket = 1
+    end
+    if pobracket = 1
       if pushed = 1
         if offset < pohi
           let pohi2 = pohi
@@ -190,12 +222,46 @@ while phase < 5
         let sawfail = 1
       end
     end
-    if phase > 0
+    if phase = 1
       let tries = tries + 1
+    end
+    if phase = 2
+      let tries = tries + 1
+    end
+
+    * a failing check starts a search at this load from its verified fail
+    let decide = 0
+    if phase = 4
+      let pffail = 1 - passed
+      let decide = 1
+    end
+    if phase = 3
+      let pofail = 1 - pushed
+      let decide = 1
+      if passed = 0
+        let pffail = 1
+      else
+        if cpf < cpo - resolution / 2
+          let phase = 4
+          let decide = 0
+        end
+      end
+    end
+    if decide = 1
+      let tries = 0
+      let phase = 5
+      if pffail = 1
+        let phase = 2
+      end
+      if pofail = 1
+        let phase = 1
+      end
     end
     if phase = 0
       let phase = 1
-      let haveref = 1
+      if stage > -1
+        let phase = 3
+      end
       if pushed = 0
         let phase = 9
       end
@@ -207,7 +273,13 @@ while phase < 5
     if sawpass = 1
       if sawfail = 1
         if pohi - polo <= resolution * 1.005
-          let phase = 2
+          let phase = 5
+          if stage = -1
+            let phase = 2
+          end
+          if pffail = 1
+            let phase = 2
+          end
           let tries = 0
           let reach = @REACH@
           let width1 = 0
@@ -223,37 +295,72 @@ while phase < 5
     if pflo > -1
       if pfhi - pflo <= resolution * 1.005
         let phase = 5
-        let found = 1
       end
     end
   end
 
-  * a reused reference that the far-pass end does not meet leaves no bracket
-  if polo >= ceiling
-    let phase = 9
+  * a reference that the far-pass end does not meet leaves no bracket
+  if phase < 5
+    if polo >= ceiling
+      let phase = 9
+    end
   end
   if widened > @MAX_WIDEN@
     let phase = 9
   end
-  if trials >= @MAX_TRIALS@
+  if ltrials >= @MAX_TRIALS@
     let phase = 9
   end
+
+  * a finished load raises the candidates it searched, then the next load in index order
+  if phase = 5
+    let raised = pofail
+    if stage = -1
+      let raised = 1
+      let cpf = pfhi
+    end
+    if pffail = 1
+      let cpf = pfhi
+    end
+    if raised = 1
+      let cpo = pohi
+      let setter = lidx
+      let spolo = polo
+      let spohi = pohi
+      let sdpolo = dpolo
+      let sdpohi = dpohi
+      let spflo = pflo
+    end
+    let stage = stage + 1
+    if stage = searched
+      let stage = stage + 1
+    end
+    let lidx = stage
+    let newload = 1
+  end
+  if phase = 9
+    let stage = nloads + 1
+  end
+end
+if stage = nloads
+  let found = 1
 end
 
 * what the next point of the chain starts from
 if found = 1
   let nb2 = nb1
   let nb2s = nb1s
-  let nb1 = pohi
+  let nb1 = cpo
   let nb1s = chain
   let nbn = nbn + 1
-  let ngap = pohi - pfhi
+  let nbload = setter
+  let ngap = cpo - cpf
   let nslope = 0
-  if dpolo > dpohi + lawspan
-    let nslope = (dpolo - dpohi) / (pohi - polo)
-    if polo > pflo
-      if pflo > -1
-        let fitted = (dpolo - dpohi) / ln((pohi - pflo) / (polo - pflo))
+  if sdpolo > sdpohi + lawspan
+    let nslope = (sdpolo - sdpohi) / (spohi - spolo)
+    if spolo > spflo
+      if spflo > -1
+        let fitted = (sdpolo - sdpohi) / ln((spohi - spflo) / (spolo - spflo))
         if fitted > taumin
           if fitted < taumax
             let ntau = fitted
@@ -262,8 +369,8 @@ if found = 1
       end
     end
   end
-  echo "OLF point=@POINT@ phase=done trials=$&trials bound=$&nb1 gap=$&ngap slope=$&nslope tau=$&ntau"
+  echo "OLF point=@POINT@ phase=done trials=$&trials bound=$&cpo passfail=$&cpf setter=$&setter gap=$&ngap slope=$&nslope tau=$&ntau"
 else
   let nbn = 0
-  echo "OLF point=@POINT@ phase=stopped trials=$&trials widened=$&widened"
+  echo "OLF point=@POINT@ phase=stopped trials=$&trials widened=$&widened load=$&lidx"
 end

@@ -5,13 +5,8 @@ alterparam cslew = $&cslew
 alterparam rslew = $&rslew
 let farpass = @FAR_PASS@
 let farfail = @FAR_FAIL@
-if haveseed = 1
-  let hi = seed + @SEED_WIDTH@
-  let lo = seed - @SEED_WIDTH@
-else
-  let hi = farpass
-  let lo = farfail
-end
+let hi = farpass
+let lo = farfail
 let width = @SEED_WIDTH@
 let widened = 0
 let lead = @LEAD@
@@ -138,11 +133,8 @@ while phase < 5
       if passed = 0
         let phase = 9
       else
-        * unseeded, the reference trial is the far-pass end
+        * the reference trial is the far-pass end
         let phase = 2
-        if haveseed = 1
-          let phase = 1
-        end
       end
     else
       if phase = 1
@@ -209,10 +201,7 @@ while phase < 5
   end
 end
 if found = 1
-  let seed = hi
-  let haveseed = @SEEDED@
   echo "OLF point=@POINT@ phase=done trials=$&trials"
 else
-  let haveseed = 0
   echo "OLF point=@POINT@ phase=stopped trials=$&trials widened=$&widened"
 end

@@ -1,6 +1,6 @@
 # Direct runs of the constraint tables at TT
 
-The direct runs re-simulate a written constraint value with decks of their own (`olarcfinder/verify.py` and `olarcfinder/decks/direct.sp`), which share no code with the characterisation. The point list is `tests/cases/direct_runs.txt`: 50 points, at least two for every arc class of the six cells of release 0.2, every one off the slew grid of the kit in each of its axes (30 and 70 ps inside the grid, 200 and 250 ps in its last interval). README section 2 gives the definitions of the runs, and section 3.2 those of the characterisation.
+The direct runs re-simulate a written constraint value with decks of their own (`olarcfinder/check/verify.py` and `olarcfinder/check/decks/direct.sp`), which share no code with the characterisation. The point list is `tests/cases/direct_runs.txt`: 50 points, at least two for every arc class of the six cells of release 0.2, every one off the slew grid of the kit in each of its axes (30 and 70 ps inside the grid, 200 and 250 ps in its last interval). README section 2 gives the definitions of the runs, and section 3.2 those of the characterisation.
 
 ## 1. Pass just inside and fail just outside
 

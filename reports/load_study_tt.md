@@ -4,7 +4,7 @@ A constraint or pulse-width bound moves with the load on the cell's output, and 
 
 ## 1. Method
 
-The bounds are fine direct runs (`olarcfinder/verify.py` and `olarcfinder/decks/direct.sp`, which share no code with the characterisation): each point, load and side state is bisected to 0.1 ps on the push-out criterion with f = 0.10, and a row gives the largest bound over the side states at each load. The points are the 50 of `tests/cases/direct_runs.txt`, at least two for every arc class of the six cells, among them every arc class of DFFHQNx1 and DHLx1, all off the slew grid in each axis and half of them in its last interval. The bound of a direct run does not depend on the library it reads, which only gives the written column of the command's own output. The runs were made on 2026-12-20 on the 8-core machine, in the working tree that became the commit holding this file, with the library of release 0.2 (`lib/olarcfinder_tt.lib` as it stood before this commit).
+The bounds are fine direct runs (`olarcfinder/check/verify.py` and `olarcfinder/check/decks/direct.sp`, which share no code with the characterisation): each point, load and side state is bisected to 0.1 ps on the push-out criterion with f = 0.10, and a row gives the largest bound over the side states at each load. The points are the 50 of `tests/cases/direct_runs.txt`, at least two for every arc class of the six cells, among them every arc class of DFFHQNx1 and DHLx1, all off the slew grid in each axis and half of them in its last interval. The bound of a direct run does not depend on the library it reads, which only gives the written column of the command's own output. The runs were made on 2026-12-20 on the 8-core machine, in the working tree that became the commit holding this file, with the library of release 0.2 (`lib/olarcfinder_tt.lib` as it stood before this commit).
 
 The set of search loads is the least one whose largest bound comes within 0.5 ps of the largest over all seven loads at every studied point, the one with the smallest worst shortfall among sets of that size. It was chosen by `python3 -m olarcfinder.check.loadstudy reports/load_study_tt.json`, the run's output as committed beside this file, which also printed the table below.
 

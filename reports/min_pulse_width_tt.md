@@ -1,6 +1,6 @@
 # Minimum pulse width at TT
 
-The written widths come from `lib/olarcfinder_tt.lib`, made by the run "make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib", and the kit's widths from `/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`.
+The written widths come from `lib/olarcfinder_tt.lib`, made by the run "make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib", and the kit's widths from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`.
 
 It was made with `python3 -m olarcfinder.check.pulses lib/olarcfinder_tt.lib --run 'make release and make lib on 2026-12-20 (the model-guided search, six cells at TT, every search at 0.72, 2.88, 5.76, 11.52 and 23.04 fF), whose library is the committed lib/olarcfinder_tt.lib' --out reports/min_pulse_width_tt.md`.
 

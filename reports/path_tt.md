@@ -1,6 +1,6 @@
 # Timed path at TT: OpenSTA against ngspice
 
-A DFFHQNx1_ASAP7_75t_R (launch) drives 4 BUFx2_ASAP7_75t_R into the D of a second DFFHQNx1_ASAP7_75t_R (capture), both flops on one ideal clock with no skew. OpenSTA times the path from `lib/olarcfinder_tt.lib` with `tcl/path.tcl` and a structural netlist written by `olarcfinder.check.path`, and ngspice runs the kit's netlists of the same cells (`/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp`), flattened by `olarcfinder.netlist`.
+A DFFHQNx1_ASAP7_75t_R (launch) drives 4 BUFx2_ASAP7_75t_R into the D of a second DFFHQNx1_ASAP7_75t_R (capture), both flops on one ideal clock with no skew. OpenSTA times the path from `lib/olarcfinder_tt.lib` with `tcl/path.tcl` and a structural netlist written by `olarcfinder.check.path`, and ngspice runs the kit's netlists of the same cells (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp`), flattened by `olarcfinder.discover.netlist`.
 
 ## 1. Conditions
 
@@ -9,7 +9,7 @@ The path is timed and simulated under the conditions below.
 | Quantity | Value |
 |---|---|
 | Supply, temperature | 0.7 V, 25 C |
-| Model card | `/opt/pdk/asap7/models/ngspice/7nm_TT.pm` |
+| Model card | `$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm` |
 | Clock period P (launch to capture edge) | 250 ps |
 | Clock slew (10 to 90 %) | 20 ps, `set_clock_transition` in OpenSTA |
 | Launch D slew (ngspice) | 20 ps |

@@ -88,12 +88,15 @@ corners:
 test:
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_sample
 
-# the CI sample starts from an empty cache; its cells share one pool, then make only merges
+# the CI sample starts from an empty cache; its cells share one pool, then make only merges, and
+# its cost is counted against the five-load reports of release 0.2 on the same points
+FIVE_LOAD = $(foreach cell,$(CELLS),tests/cases/bench_five_load_$(cell).json)
 sample:
 	rm -rf $(BUILD)/cache $(BUILD)/lib/$(CORNER) $(BUILD)/runs
 	$(PYTHON) -m olarcfinder characterize $(CELLS) --corner $(CORNER) --root $(BUILD) --workers $(WORKERS)
 	$(MAKE) lib
 	$(PYTHON) -m olarcfinder bench $(CELL_LIBS:.lib=.json)
+	$(PYTHON) -m olarcfinder bench $(CELL_LIBS:.lib=.json) --against $(FIVE_LOAD)
 
 # planted Python faults (hold-bound, a picker on the failing side), rebuilt from the sample's
 # cache, must not miss it once

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The transient cost holds only at 10 ps slews, so the CI sample costs more than planned.
      - medium
      - Windows are sized per point, and the cost is a count of transients printed by a benchmark.
-     - ``python3 -m olarcfinder bench`` in ``make sample`` prints transients per constraint point (mean and worst) and the wall time per cell. README section 5 and ``reports/ci_sample_tt.md`` give the figures of a clean CI run, and ``reports/constraints_tt.md`` those of the six cells.
+     - ``python3 -m olarcfinder bench`` in ``make sample`` prints transients per written constraint point (mean and worst), the failed checks and the wall time per cell, and the same count against the five-load reports of release 0.2. README section 5 and ``reports/ci_sample_tt.md`` give the figures of a clean CI run, and ``reports/constraints_tt.md`` those of the six cells.
    * - 10
      - The monitor's rows had no budget line.
      - medium
@@ -79,7 +79,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A neighbour-seeded bracket moves the far-pass end near the boundary, where the delay is already pushed out, so a push-out reference taken there lets the table allow more than f of push-out, by an amount that depends on the seed.
      - medium
      - Each point's reference is its own trial at the fixed far-pass offset, whatever the seeded bracket. The case was not simulated, because the design never took the reference at the seeded end.
-     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_on_seeded_points``
+     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_at_every_load``
    * - 14
      - A clock gate whose enable falls just before the clock can pass a runt on the gated clock as a setup pass, and hold with the enable rising late has no defined outcome.
      - medium
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - Without a seed the bracket check repeated the reference trial, so confirmation's far-pass check could not fail and each first point spent one trial for nothing.
      - low
      - An unseeded search takes its far-pass end from the reference trial, and confirmation checks the pass-fail outcome there.
-     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_on_seeded_points`` (no second far-pass trial on the unseeded point)
+     - ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_at_every_load`` (the unseeded point's first search trial is at the far-fail end)
 
    * - 22
      - ICGx1 drives GCLK low whenever CLK is low, whatever ENA, SE and the stored level, so a test of forcing alone took CLK for an asynchronous pin and classed the gate as unclocked storage.
@@ -238,7 +238,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A constraint bound moves with the output load, which a constraint table has no axis for. The low pulse of DFFLQNx2 at 5 ps of clock slew, searched at 1.44 fF, was written as 46.2 ps, and signoff's check at 0.72 fF found the cell still failing at 48.5 ps. A latch's setup moves the other way (DHLx1 D falling at 320 ps: 26.0 ps at 0.72 fF, 28.9 ps at 1.44 fF).
      - high
      - Every search runs at 0.72 and 1.44 fF and the table holds the larger bound. The direct runs run both loads and a point holds when the inside runs pass at both and the outside run fails at one.
-     - ``tests/test_characterize.py::test_worse_load_is_kept_point_by_point_in_either_order``, ``tests/test_verify.py::test_written_worst_passes_inside_at_each_load_and_side_and_fails_outside_at_one``, and ``make verify``, where DHLx1 setup passes outside at 0.72 fF and DFFLQNx2's low pulse at 1.44 fF, each failing at the other load
+     - ``tests/test_bounds.py::test_a_failed_check_searches_its_load_and_the_largest_bound_sets_the_value`` (both orders; every load is now searched or checked, row 88), ``tests/test_verify.py::test_written_worst_passes_inside_everywhere_and_fails_outside_where_it_was_set``, and ``make verify``, where DHLx1 setup passes outside at 0.72 fF and DFFLQNx2's low pulse at 1.44 fF, each failing at the other load
    * - 45
      - The clock-in cycle ran with every asynchronous pin off, and the pin of a recovery or removal case was asserted after it. That left a node of DFFASRHQNx1 charged otherwise than a reset held through a clock cycle does. The RESETN recovery at 320 ps and 160 ps was written as -58.9 ps, and direct runs found -48.2 ps.
      - high
@@ -248,7 +248,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A reset held long with the clock stopped leaves that node at its operating-point level. signoff's removal check, which starts there, found the RESETN removal of DFFASRHQNx1 ``when "D * SETN"`` at 40 ps and 20 ps still failing at 33.6 ps, 2 ps above the written 31.6 ps. A held start gave 34.3 ps at 0.72 fF, while recovery was worse clocked (-27.3 ps against -30.1 ps held).
      - high
      - Recovery and removal are also searched from a held start (no cycle, operating point with the pin asserted), and each table holds the worst of both starts. The direct runs of recovery and removal run both starts too.
-     - ``tests/test_characterize.py::test_held_start_counts_beside_the_clocked_one``, ``tests/test_verify.py::test_held_removal_starts_at_the_operating_point_with_no_cycle``, signoff's arcs check in ``make check``, and the recovery and removal points of ``make verify``
+     - ``tests/test_characterize.py::test_worse_start_is_kept_point_by_point_in_either_order``, ``tests/test_verify.py::test_held_removal_starts_at_the_operating_point_with_no_cycle``, signoff's arcs check in ``make check``, and the recovery and removal points of ``make verify``
    * - 47
      - A direct run of a table whose ``when`` leaves a pin free, run at one level of it, could pass outside the written value where the other level is the worst one.
      - medium
@@ -277,8 +277,8 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 52
      - ``bench`` counted each load's search as a constraint point, which halved the cost of a written point against the goal of under 10.
      - medium
-     - A written point's cost is the sum of its searches. ``bench`` prints it and the cost per search.
-     - ``tests/test_bench.py::test_point_cost_sums_its_searches``, ``tests/test_characterize.py::test_report_keeps_both_loads``
+     - A written point's cost is the sum of its transients at every load, start and side state. ``bench`` prints it.
+     - ``tests/test_bench.py``, ``tests/test_characterize.py::test_report_keeps_the_cost_of_each_written_point``
    * - 53
      - The direct runs judged the output 300 ps after the last ramp whatever the load, so at 46.08 fF a DFFHQNx1 high pulse of 50 ps ended at 0.110 V and failed for settling late, where 400 ps more showed it passing.
      - low
@@ -328,7 +328,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A point between grid values whose neighbours were set at different loads can be failed although the library is right. A pulse at 30 ps with bounds of 38 and 52 ps at 0.72 fF and 44 and 46 ps at 11.52 fF on the 20 and 40 ps grid is written 48 ps, while each load's own bound at the point is 45 ps, so a run at 46 ps passes at both setters.
      - medium
      - The outside run goes 2 ps below the largest search bound interpolated at the point, at its load, wherever that lies more than 0.05 ps below the written value, and a written value below that bound is an error.
-     - ``tests/test_verify.py::test_outside_goes_below_the_largest_search_bound_at_the_point`` (in both orders of the loads), ``::test_outside_stays_at_the_written_value_within_the_slack_and_moves_just_past_it``, ``::test_runs_that_set_a_moved_outside_value_are_those_at_its_load``
+     - ``tests/test_verify.py::test_outside_goes_below_the_largest_upper_bound_of_the_setter_loads`` (in both orders of the loads), ``::test_outside_stays_at_the_written_value_within_the_slack_and_moves_just_past_it``, ``::test_runs_that_set_a_moved_outside_value_are_those_at_its_load``
    * - 63
      - A tie between conditions goes to the condition listed first whatever its load, where the README said the lighter load wins.
      - low
@@ -338,7 +338,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - The unit cases of ``assemble`` and ``over_loads`` were written for two search loads and failed against the set of five.
      - low
      - Those cases fix two loads for themselves, and one case combines exactly the chosen set.
-     - ``tests/test_characterize.py::test_searches_at_exactly_the_chosen_loads_are_combined``
+     - ``tests/test_characterize.py::test_a_missing_clocked_start_or_load_fails`` (every one of the seven index loads, since row 88)
    * - 65
      - In the six-cell release one trial of the DFFASRHQNx1 D hold table ``when "RESETN * SETN"`` (D rising) at 23.04 fF, 5 ps of D slew and 20 ps of clock slew, 4.15 ps from the metastable point, stopped with "Timestep too small" at 278.75 ps on an internal node. The session went on, and the trial's line reported the level of the trial before it, so the runner rightly failed the job and the release wrote nothing.
      - high
@@ -348,7 +348,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A column that reuses its first point's reference is wrong where the delay starts at the data pin. In the DHLx1 D-falling setup column at 5 ps of clock slew and 23.04 fF, the far-pass delay at 80 ps of data slew is 121.3 ps against the 106.8 ps reference taken at 40 ps, so no trial met 1.1 times it and the point stopped after 60 trials.
      - high
      - First a column reused its reference only where the delay runs from the clock. The comparison with seeded bisection then showed that this is not enough (row 76), and every point now runs its own reference.
-     - ``tests/test_guided.py::test_every_point_runs_its_own_reference``, and the release run of README section 5
+     - ``tests/test_guided.py::test_every_point_runs_at_every_load_with_its_own_windows``, and the release run of README section 5
    * - 67
      - A single closing trial shaves 0.1 ps off one end, so a bracket with a far verified end failed the halving rule after it and the next trial was a bisection. In a DFFHQNx1 pass-fail search the bracket went from 1.88 to 1.28 ps on a law trial and a closing trial, and the bisection cost one trial more.
      - low
@@ -373,7 +373,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A latch setup row reused the reference of its first point, taken at 5 ps of clock slew where the far-pass offset (106.25 ps at 23.04 fF) is shorter than D to Q (115 ps). That reference was 0.39 ps above each later point's own, and the row's push-out bounds came out 0.10 to 0.14 ps low, below the 0.2 ps that the comparison lists.
      - medium
      - No part reuses a reference (row 76).
-     - ``tests/test_guided.py::test_every_point_runs_its_own_reference`` (rows and columns of both cells)
+     - ``tests/test_guided.py::test_every_point_runs_at_every_load_with_its_own_windows`` (rows and columns of both cells)
    * - 72
      - A trial line deleted from a real session log, or one with a garbled word, was accepted by the runner, the picker and the seed reader.
      - medium
@@ -397,8 +397,8 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 76
      - A flop column that reused its first point's reference drifted. On the RESETN recovery of DFFASRHQNx1 ``when "D * SETN"`` the far-pass reference falls from 60.46 ps at 10 ps of RESETN slew to 60.17 ps at 320 ps (0.72 fF, 20 ps of clock slew), because the far-pass offset grows with the data slew. The reused reference set the target 0.3 ps high and the push-out bound up to 0.83 ps low against seeded bisection (102 points over 0.2 ps, all in that table). The holds of ICGx1 drifted by 0.19 ps and the D hold of DFFASRHQNx1 by 0.06 ps, against the 0.025 ps that the plan's method saw on DFFHQNx1.
      - high
-     - Every point runs its own reference. The decks' reuse branch is held off by ``measure.REUSE_REFERENCE`` rather than removed, so that the cache entries of every other part of this release still serve. It goes with the next change of the point template.
-     - the comparison of ``reports/ci_sample_tt.md`` (six cells, no difference over 0.2 ps), ``tests/test_guided.py::test_every_point_runs_its_own_reference``
+     - Every point runs its own reference. The decks' reuse branch was held off by ``measure.REUSE_REFERENCE`` at first, and left the point template with the search-and-check change (row 88).
+     - the comparison of release 0.2 with seeded bisection (six cells, no difference over 0.2 ps), ``tests/test_guided.py::test_every_point_runs_at_every_load_with_its_own_windows`` and ``tests/test_measure.py::test_reference_is_taken_at_the_far_pass_end_at_every_load``
    * - 77
      - ``make release`` took the digest of the measuring sources after a run of up to 90 minutes, so a source edited while the cells were measured was recorded as the one that made them, and ``make kept`` then passed on cells from other code.
      - medium
@@ -454,6 +454,21 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - high
      - Not fixed in this change. The SS corner is left out of the release and listed with both figures. A table whose bound bends between grid points needs its grid values raised until the interpolation covers a point searched between them, or more index points.
      - ``make verify CORNER=ss`` (48 of 50 points) and ``python3 -m olarcfinder.check.verify ... --corner ss --fine`` on the two points, the ``brief:corner:ss`` row of ``signoff/pending``
+   * - 88
+     - The check trials at the other loads, the setter handed to the next job and the index-point estimates were placed from the picked bound. With the planted hold-bound fault, the DFFHQNx1 hold point at 320 and 160 ps would then check at the wrong offset and hand its column another setter load, so every hold deck would miss the cache and the no-cache-miss test would fail at every landing (finding 23 of the plan's fourth review).
+     - high
+     - The deck places its checks from its own least verified passes, and the seed of every column and of every checked side state, setter load included, comes from ``seeds.point_seed`` over the raw trial lines. The picker only writes and reports.
+     - ``tests/after_sample/test_picker_seed.py`` (picked bounds and setting loads equal to the seed function's on every point of the sample), ``tests/after_sample/test_fault_cache.py`` (hold-bound and failing-side picker patches, no cache miss), ``tests/test_seeds.py::test_seed_matches_the_deck_carry``. The table that gains index values comes with the index-point repair.
+   * - 89
+     - The three corners in under three hours did not close on the plan's figures, and 29 transients a point left out failed checks and free side pins (finding 24 of the plan's fourth review).
+     - medium
+     - The bench counts transients a written point over every load, start and side state against the five-load reports of release 0.2 on the same points, with the failed checks by arc class, and ``make sample`` prints it at every landing. The checks sit 0.1 ps outside the candidate, and a pass-fail search at a checked load steps up from its failed check.
+     - ``python3 -m olarcfinder bench ... --against tests/cases/bench_five_load_*.json`` in ``make sample``, ``reports/ci_sample_tt.md``, and the timed release of README section 5
+   * - 90
+     - The direct-run report gave each load's margin to the written value, but with one search a point the other loads are only checked, so no run measures those margins, and a load-order bug in that report would pass every check (finding 26 of the plan's fourth review).
+     - medium
+     - The report gives the search bound only where a search ran at every grid value around the point and says ``checked`` elsewhere. The outside run is placed from an upper bound that takes a checked value as its written value plus 0.1 ps. One point is bisected with the direct runs at a load where it was searched and at one where it was only checked.
+     - ``tests/after_sample/test_checked_load.py``, ``tests/test_verify.py::test_margins_print_checked_where_a_load_was_only_checked``, ``::test_outside_goes_below_the_largest_upper_bound_of_the_setter_loads``
 
 2. Not changed
 --------------

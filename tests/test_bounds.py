@@ -85,8 +85,9 @@ def checked(load, pushout, passfail, pushout_passes=True, passfail_passes=True):
     return lines
 
 
-def pick(lines, point=0):
-    return bounds.pick_points(lines + [closed(lines, point)], [point], "setup_rising", "t")[point]
+def pick(lines, point=0, load_count=None):
+    load_count = load_count or len({item["load"] for item in lines})
+    return bounds.pick_points(lines + [closed(lines, point)], [point], "setup_rising", "t", load_count)[point]
 
 
 def test_criteria_are_kept_apart():
@@ -115,9 +116,11 @@ def test_a_failed_check_searches_its_load_and_the_largest_bound_sets_the_value(f
     lines += checked(1, 8.05, 6.1)
     lines += checked(2, 8.05, 6.1, pushout_passes=False)[:2] + searched(2, first, 6.1)[1:3]
     candidate = max(8.05, first)
+    lines += checked(3, candidate, 6.1) + checked(4, candidate, 6.1)
     lines += checked(5, candidate, 6.1, pushout_passes=second <= candidate + 0.1)[:2]
     if second > candidate + 0.1:
         lines += searched(5, second, 6.1)[1:3]
+    lines += checked(6, max(candidate, second), 6.1)
     picked = pick(lines)
     assert picked.pushout == pytest.approx(max(first, second) * PS)
     assert picked.setter == (2 if first > second else 5)
@@ -127,8 +130,10 @@ def test_a_failed_check_searches_its_load_and_the_largest_bound_sets_the_value(f
 
 
 def test_a_failed_pass_fail_check_raises_only_the_pass_fail_value():
-    lines = searched(0, 8.05, 6.1) + checked(3, 8.05, 6.1, passfail_passes=False) + \
-        [line(7.0, 0, 0, phase=2.0, load=3), line(7.1, 1, 0, phase=2.0, load=3)]
+    lines = searched(0, 8.05, 6.1) + checked(1, 8.05, 6.1) + checked(2, 8.05, 6.1) + \
+        checked(3, 8.05, 6.1, passfail_passes=False) + \
+        [line(7.0, 0, 0, phase=2.0, load=3), line(7.1, 1, 0, phase=2.0, load=3)] + \
+        checked(4, 8.05, 7.1) + checked(5, 8.05, 7.1) + checked(6, 8.05, 7.1)
     picked = pick(lines)
     assert (picked.pushout, picked.setter) == (pytest.approx(8.05 * PS), 0)
     assert picked.passfail == pytest.approx(7.1 * PS)
@@ -149,7 +154,7 @@ def test_garbled_load_structure_fails(lines, message):
 def test_trial_line_without_its_load_fails():
     lines = [{key: value for key, value in item.items() if key != "load"} for item in searched(0, 8.05, 6.1)]
     with pytest.raises(BoundError, match="trial line with the words"):
-        pick(lines)
+        pick(lines, load_count=1)
 
 
 def test_wait_for_the_start_state_counts_as_a_transient_only():
@@ -157,7 +162,7 @@ def test_wait_for_the_start_state_counts_as_a_transient_only():
     lines = searched(0, 8.05, 6.1, reference=60.0)
     closing = closed(lines)
     closing["trials"] += 1
-    picked = bounds.pick_points([wait] + lines + [closing], [0], "setup_rising", "t")[0]
+    picked = bounds.pick_points([wait] + lines + [closing], [0], "setup_rising", "t", 1)[0]
     assert picked.pushout == pytest.approx(8.05 * PS)
     assert picked.reference == {0: pytest.approx(60 * PS)}
     assert picked.trials == 6
@@ -166,25 +171,24 @@ def test_wait_for_the_start_state_counts_as_a_transient_only():
 def test_stopped_search_fails_the_point():
     lines = [line(100, 1, phase=0.0), line(-100, 1, phase=2.0)]
     with pytest.raises(BoundError, match="point 0 stopped at load 0"):
-        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "hold_rising", "t")
+        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "hold_rising", "t", 1)
 
 
 def test_missing_closing_line_fails():
     with pytest.raises(BoundError, match="no closing line"):
-        bounds.pick_points(searched(0, 8.05, 6.1), [0], "hold_rising", "t")
+        bounds.pick_points(searched(0, 8.05, 6.1), [0], "hold_rising", "t", 1)
 
 
 def test_wrong_initial_state_is_named():
     bad = {"point": 3, "phase": 0, "offset": 1e-10, "class": "badstate", "start": 0.05, "level": 0.05}
     with pytest.raises(BoundError, match="point 3 started in the wrong state"):
         bounds.pick_points([bad, {"point": 3, "phase": "stopped", "trials": 1, "widened": 0, "load": 0}], [3],
-                           "setup_rising",
-                           "t")
+                           "setup_rising", "t", 1)
 
 
 def test_garbled_record_fails():
     with pytest.raises((BoundError, KeyError, ValueError)):
-        bounds.pick_points([{"point": 0, "offset": 1e-12}], [0], "setup_rising", "t")
+        bounds.pick_points([{"point": 0, "offset": 1e-12}], [0], "setup_rising", "t", 1)
 
 
 # ---------------------------------------------------------------------------
@@ -218,7 +222,7 @@ def test_unsettled_reference_is_a_window_too_short():
     # the deck stops after a failing reference; the bracket is never widened
     lines = [line(100, 0, 0, phase=0.0, load=4)]
     with pytest.raises(BoundError, match="point 0: window too short, the far-pass reference at load 4"):
-        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "setup_rising", "t")
+        bounds.pick_points(lines + [closed(lines, phase="stopped")], [0], "setup_rising", "t", 1)
 
 
 # ---------------------------------------------------------------------------
@@ -229,7 +233,7 @@ def test_a_missing_or_extra_trial_line_fails(count):
     lines = searched(0, 8.05, 6.1)
     closing = dict(closed(lines), trials=count)
     with pytest.raises(BoundError, match=f"printed 5 trial lines where its closing line counts {count}"):
-        bounds.pick_points(lines + [closing], [0], "setup_rising", "t")
+        bounds.pick_points(lines + [closing], [0], "setup_rising", "t", 1)
 
 
 def test_a_line_with_a_garbled_word_fails():
@@ -239,4 +243,37 @@ def test_a_line_with_a_garbled_word_fails():
     with pytest.raises(BoundError, match="trial line with the words"):
         pick(lines[:2] + [garbled] + lines[3:])
     with pytest.raises(BoundError, match="closed twice"):
-        bounds.pick_points(lines + [closed(lines), closed(lines)], [0], "setup_rising", "t")
+        bounds.pick_points(lines + [closed(lines), closed(lines)], [0], "setup_rising", "t", 1)
+
+
+def test_a_load_missing_from_a_point_fails():
+    # searched at load 0 and checked at 1 to 5: load 6 never ran
+    lines = searched(0, 8.05, 6.1)
+    for load in range(1, 6):
+        lines += checked(load, 8.05, 6.1)
+    with pytest.raises(BoundError, match=r"ran at load indices \[0, 1, 2, 3, 4, 5\], expected each of the 7"):
+        pick(lines, load_count=7)
+
+
+def test_a_checked_side_state_whose_checks_all_pass_has_no_value_of_its_own():
+    lines = []
+    for load in range(7):
+        lines += checked(load, 8.05, 6.1)
+    picked = pick(lines)
+    assert (picked.pushout, picked.passfail, picked.setter) == (None, None, None)
+    assert picked.by_load == {load: None for load in range(7)} and picked.failed_checks == 0
+
+
+def test_a_checked_side_state_keeps_what_its_failed_checks_searched():
+    lines = checked(0, 8.05, 6.1, pushout_passes=False)[:2] + searched(0, 9.0, 6.1)[1:3]
+    for load in range(1, 7):
+        lines += checked(load, 9.0, 6.1)
+    picked = pick(lines)
+    assert (picked.pushout, picked.passfail, picked.setter) == (pytest.approx(9.0 * PS), None, 0)
+
+
+def test_a_searched_point_without_a_bound_fails():
+    # a search whose pass-fail trials never closed would leave no pass-fail value
+    lines = [line(100, 1, 1, phase=0.0), line(7.95, 1, 0), line(8.0, 1, 1)]
+    with pytest.raises(BoundError):
+        pick(lines)

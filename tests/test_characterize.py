@@ -11,7 +11,7 @@ import pytest
 
 from olarcfinder.discover import arcs
 from olarcfinder.check import bench
-from olarcfinder.measure import characterize, measure
+from olarcfinder.measure import characterize
 from olarcfinder.liberty import libfile
 from olarcfinder.measure.characterize import CharacterisationError, JobResult
 
@@ -193,7 +193,9 @@ def test_a_load_only_checked_by_one_start_has_no_bound(order):
     starts = dict([("clocked", clocked), ("held", held)][::order])
     combined = characterize.over_starts(starts, HEADER.delay_loads)
     assert combined["by_load"]["0.72"] == [12.0, 19.0]
-    assert combined["by_load"]["1.44"] == [None, None]
+    # the held start checked 1.44 fF against at most its own 12 and 18 ps: 10 ps says nothing
+    # there, while 20 ps lies more than 0.1 ps above 18.1 ps and stands
+    assert combined["by_load"]["1.44"] == [None, 20.0]
 
 
 def test_worst_condition_brings_its_own_setter_in_either_order():
@@ -203,7 +205,8 @@ def test_worst_condition_brings_its_own_setter_in_either_order():
         combined = characterize.worst(list(members), "constraint")
         assert combined["pushout"] == [13.0, 30.0]
         assert combined["set_by"] == [setter(5, when="!D"), setter(2, when="D")]
-        assert combined["by_load"][f"{HEADER.delay_loads[2]:g}"] == [None, None]
+        # !D only checked 2.88 fF, against at most 13 and 5 ps: 10 ps says nothing there, and 30 ps stands
+        assert combined["by_load"][f"{HEADER.delay_loads[2]:g}"] == [None, 30.0]
 
 
 def test_report_names_what_set_each_written_width():
@@ -331,3 +334,44 @@ def test_checked_parts_take_each_point_from_the_searched_side_state(monkeypatch)
         del results_found[0].payload["seeds"][1]
     with pytest.raises(CharacterisationError, match=r"no seed for points \[1\]"):
         characterize.checked_parts(plan, found)
+
+
+def checked_only(values, searched_at=None):
+    """A side state that was only checked: None where every check passed, and a value where a
+    failed push-out check searched `searched_at`."""
+    found = payload([1.0] * len(values))
+    found["pushout"] = list(values)
+    found["passfail"] = [None] * len(values)
+    found["setter"] = [None if value is None else searched_at for value in values]
+    found["by_load"] = {index: [value if index == searched_at else None for value in values]
+                        for index in range(len(HEADER.delay_loads))}
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_checked_side_state_adds_only_what_its_failed_checks_found(order):
+    searched = characterize.over_starts({"clocked": payload([10.0, 20.0], setter=0)}, HEADER.delay_loads, "D")
+    checked = characterize.over_starts({"clocked": checked_only([None, 21.0], searched_at=3)}, HEADER.delay_loads,
+                                       "!D")
+    combined = characterize.worst([searched, checked][::order], "constraint")
+    assert combined["pushout"] == [10.0, 21.0]
+    assert combined["set_by"] == [setter(0), setter(3, when="!D")]
+    # the checked side state bounds 0.72 fF by 10.1 ps at the first point, so 10 ps is no bound there
+    assert combined["by_load"]["0.72"] == [None, None]
+    assert combined["by_load"]["5.76"] == [None, 21.0]
+
+
+def test_a_written_point_with_no_value_under_any_side_state_fails():
+    made = setup()
+    members = [pulse_arc("D"), pulse_arc("!D")]
+    for member in members:
+        member.internal = True
+    worst_arc = arcs.Candidate("CLK", "CLK", "min_pulse_width", kind="mpw", required=False, worst_of=members)
+    capacitance = {(pin, edge): 0.5 for pin in ("CLK", "D") for edge in ("rise", "fall")}
+    jobs = [(("capacitance", characterize._capacitance_job, (made,)), JobResult(False, (capacitance, {})))]
+    for member in members:
+        for case in member.cases:
+            jobs.append((("search", characterize._search_job, (made, characterize.Search(member, case, "clocked"))),
+                         JobResult(False, checked_only([None, 30.0, 31.0, 32.0], searched_at=1))))
+    with pytest.raises(CharacterisationError, match="a written point has no searched value"):
+        characterize.assemble(made, members + [worst_arc], jobs)

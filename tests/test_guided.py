@@ -31,7 +31,7 @@ def state(**given):
               "farfail": -200 * PS, "target": 57 * PS, "ntau": TAU, "ngap": 1 * PS, "nslope": 0,
               "nbn": 2, "nb1": 5 * PS, "nb1s": 20 * PS, "nb2": 7 * PS, "nb2s": 10 * PS, "chain": 40 * PS,
               "reach": measure.REACH, "widened": 0, "tries": 2, "width1": 0, "width2": 0, "closes": 0, "streak": 0,
-              "nudge": measure.RESOLUTION}
+              "nudge": measure.RESOLUTION, "stepup": 0, "pfcheck": 1}
     values.update(given)
     return values
 
@@ -274,3 +274,23 @@ def test_single_closing_trial_is_exempt_from_halving(tmp_path):
                            {"pohi": 2.8 * PS, "dpohi": law_delay(2.8 * PS), "target": law_delay(2.5 * PS)}])
     assert [call["kind"] for call in calls] == [2, 3, 3, 4]
     assert calls[3]["offset"] / PS == pytest.approx((2.2 + 2.8) / 2, abs=0.001)
+
+
+def test_pass_fail_search_at_a_checked_load_steps_up_from_the_failed_check(tmp_path):
+    # failed check at 2 ps, capture at 5 ps: 2.1, 2.2 and 2.4 after misses, the step doubling
+    # from the third trial as any one-sided step does, then the bracket of the capture at 2.4
+    # is closed as any other
+    checked = state(phase=2, stepup=1, pflo=2 * PS, pfhi=5 * PS, pfcheck=5 * PS, tries=0, ngap=0)
+    calls = steps(tmp_path, checked, checked, checked, checked,
+                  changes=[{"pflo": 2.1 * PS}, {"pflo": 2.2 * PS}, {"pfhi": 2.4 * PS, "dpfhi": 60 * PS}])
+    assert [call["kind"] for call in calls[:3]] == [9, 9, 9]
+    assert [round(call["offset"] / PS, 3) for call in calls[:3]] == [2.1, 2.2, 2.4]
+    assert calls[3]["kind"] != 9 and 2.2 * PS < calls[3]["offset"] < 2.4 * PS
+
+
+@pytest.mark.parametrize("below, kind", [(0.06, 9), (0.04, 4)])
+def test_step_up_stops_where_it_would_reach_the_capture(tmp_path, below, kind):
+    # a step is taken only while it stays more than half the resolution below the capture
+    checked = state(phase=2, stepup=1, pflo=2 * PS, pfhi=(2.1 + below) * PS, pfcheck=(2.1 + below) * PS, tries=0,
+                    ngap=0)
+    assert steps(tmp_path, checked)[0]["kind"] == kind

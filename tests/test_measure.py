@@ -253,7 +253,7 @@ def test_passfail_bound_holds_in_direct_runs(tmp_path):
     settled = measure.settling_at(setup, arcs.candidates(setup.discovery), [5], list(setup.header.delay_loads))
     row = measure.Part("row", [(0, (5 * PS, 5 * PS))])
     deck = measure.search_deck(setup, arc, case, row.points, settled=settled, part=row)
-    picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test")[0]
+    picked = bounds.pick_points(setup.run("passfail", deck).records, [0], arc.timing_type, "test", 7)[0]
     bound = picked.passfail / PS
     assert picked.pushout / PS > bound
 
@@ -373,10 +373,10 @@ def test_window_too_short_fails_the_job(tmp_path):
     # the short window serves every lighter load, and the check at the heaviest one stops the point
     deck = measure.search_deck(setup, arc, arc.cases[0], row.points, settled=FixedWindow(short), part=row)
     with pytest.raises(bounds.BoundError, match=f"point 0: window too short, the far-pass reference at load {heavy}"):
-        bounds.pick_points(setup.run("short", deck).records, [0], arc.timing_type, "short")
+        bounds.pick_points(setup.run("short", deck).records, [0], arc.timing_type, "short", 7)
 
     deck = measure.search_deck(setup, arc, arc.cases[0], row.points, settled=sized, part=row)
-    picked = bounds.pick_points(setup.run("sized", deck).records, [0], arc.timing_type, "sized")[0]
+    picked = bounds.pick_points(setup.run("sized", deck).records, [0], arc.timing_type, "sized", 7)[0]
     assert picked.reference[heavy] > 150 * PS
 
 
@@ -397,12 +397,14 @@ def test_search_without_windows_is_refused(tmp_path):
 # a collapsed time step
 # ---------------------------------------------------------------------------
 def search_records(point=0):
-    trials = [(0, 100.0, 1, 1, 50.0), (1, -100.0, 0, 0, 0.0), (1, 1.0, 1, 1, 50.0), (1, 0.95, 0, 0, 0.0)]
+    # searched at 0.72 fF, then a reference and one check trial passing at each other load
+    trials = [(0, 0, 100.0, 1, 1, 50.0), (0, 1, -100.0, 0, 0, 0.0), (0, 1, 1.0, 1, 1, 50.0), (0, 1, 0.95, 0, 0, 0.0)]
+    trials += [item for load in range(1, 7) for item in ((load, 0, 100.0, 1, 1, 50.0), (load, 3, 1.1, 1, 1, 52.0))]
     lines = [{"point": point, "phase": float(phase), "offset": offset * PS, "class": float(passed),
-              "push": float(pushed), "delay": delay * PS, "level": 0.7 * passed, "high": 0.7, "low": 0.0, "value": delay * PS,
-              "excess": (delay - 55) * PS, "ref": 50 * PS, "step": 2.0, "load": 0.0}
-             for phase, offset, passed, pushed, delay in trials]
-    return lines + [{"point": point, "phase": "done", "trials": 4, "bound": 1.0 * PS, "passfail": 1.0 * PS,
+              "push": float(pushed), "delay": delay * PS, "level": 0.7 * passed, "high": 0.7, "low": 0.0,
+              "value": delay * PS, "excess": (delay - 55) * PS, "ref": 50 * PS, "step": 2.0, "load": float(load)}
+             for load, phase, offset, passed, pushed, delay in trials]
+    return lines + [{"point": point, "phase": "done", "trials": len(lines), "bound": 1.0 * PS, "passfail": 1.0 * PS,
                      "setter": 0.0, "gap": 0.0, "slope": 0.0, "tau": 0.0}]
 
 
@@ -467,3 +469,40 @@ def test_latch_setup_reference_is_far_at_heavy_load(tmp_path, monkeypatch):
         found, _ = measure.measure_search(setup, arc, case, FixedWindow(400 * PS), part=row)
         references.append(found["points"][0]["reference"][5])
     assert references[0] == pytest.approx(references[1], abs=0.05)
+
+
+# ---------------------------------------------------------------------------
+# a side state that is only checked
+# ---------------------------------------------------------------------------
+def test_side_state_whose_checks_all_pass_leaves_the_searched_value(tmp_path):
+    # ICGx1 low clock pulse with ENA high at 5 ps: SE low is searched, SE high only checked
+    setup = characterize.prepare("ICGx1", "tt", tmp_path)
+    candidates = arcs.candidates(setup.discovery)
+    parent = next(c for c in candidates if c.name == "CLK->CLK min_pulse_width when ENA")
+    first, second = parent.worst_of
+    assert first.internal and second.internal
+    case = next(c for c in first.cases if c.table == "fall")
+    other = next(c for c in second.cases if c.table == "fall")
+    row = measure.Part("row", [(0, (5 * PS, 5 * PS))])
+    settled = measure.settling_at(setup, candidates, [5], list(setup.header.delay_loads))
+
+    found, _ = measure.measure_search(setup, first, case, settled, part=row)
+    checked, _ = measure.measure_search(setup, second, other, settled, part=row, checks=found["seeds"])
+    point = checked["points"][0]
+    assert checked["seeds"] == {}
+    assert point["failed_checks"] == 0, point
+    assert (point["pushout"], point["passfail"], point["setter"]) == (None, None, None)
+    assert all(bound is None for bound in point["by_load"].values())
+
+    # the point as a one-point table of each side state, combined as characterize combines them
+    loads = setup.header.delay_loads
+
+    def one_point(result):
+        values = result["points"][0]
+        return {"pushout": [values["pushout"]], "passfail": [values["passfail"]], "setter": [values["setter"]],
+                "by_load": {index: [bound] for index, bound in values["by_load"].items()}}
+
+    combined = characterize.worst([characterize.over_starts({"clocked": one_point(result)}, loads, member.when)
+                                   for member, result in ((first, found), (second, checked))], "constraint")
+    assert combined["pushout"][0] == pytest.approx(found["points"][0]["pushout"])
+    assert combined["set_by"][0]["when"] == first.when

@@ -202,3 +202,11 @@ def test_excursion_tau_is_fitted_in_volts():
     lines = [{**trial(3.0, 1, 1), "excess": -0.030}, {**trial(2.9, 1, 0), "excess": -0.020}, trial(1.9, 0, 0, phase=2.0)]
     assert seeds.point_seed(lines, 0.0, "t", criterion="excursion").tau == pytest.approx(0.01 / math.log(1.1))
     assert seeds.point_seed(lines, 0.0, "t", criterion="delay").tau == 0.0
+
+
+def test_a_column_carries_the_tau_of_its_first_row_seed_where_no_fit_is_possible():
+    # push-out pass and fail 0.005 ps apart in value: no fit, so tau stays the one the column started from
+    lines = [trial(3.0, 1, 1, 55), trial(2.9, 1, 0, 55.005), trial(1.9, 0, 0, phase=2.0)]
+    closing = [done_line(0, 3)]
+    assert seeds.job_seeds(lines + closing, [0], "t", tau=6 * PS)[0].tau == 6 * PS
+    assert seeds.job_seeds(lines + closing, [0], "t")[0].tau == 0.0

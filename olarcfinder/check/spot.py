@@ -189,7 +189,8 @@ def _setup_point(setup, candidate, case, constrained, related, settled):
             deck = measure.search_deck(setup, candidate, case, part.points, settled=settled, start_kind=start_kind,
                                        part=part)
             result = setup.run(job, deck)
-            picked = bounds.pick_points(result.records, [0], candidate.timing_type, where)
+            picked = bounds.pick_points(result.records, [0], candidate.timing_type, where,
+                                        len(setup.header.delay_loads))
         except (MeasureError, RunError, BoundError) as error:
             return Outcome(failure=f"measurement failed ({error})")
         found.append(picked[0].pushout)

@@ -128,7 +128,9 @@ def point_loads(trials, where):
 @dataclass
 class Picked:
     """Both criteria of one point, in seconds, with the load index that set the push-out value
-    and the push-out bound at each load (None where the load was only checked)."""
+    and the push-out bound at each load (None where the load was only checked). A point of a
+    side state that is only checked has None for a criterion that no failed check searched,
+    because its bound then lies at most 0.1 ps above the searched side state's."""
     pushout: float
     passfail: float
     setter: int
@@ -138,8 +140,9 @@ class Picked:
     failed_checks: int
 
 
-def pick_points(records, indices, timing_type, where):
-    """Both criteria of every point from the trial records of one search job.
+def pick_points(records, indices, timing_type, where, load_count):
+    """Both criteria of every point from the trial records of one search job, each point run at
+    every one of `load_count` index loads.
 
     Each point's value of a criterion is the largest bound over the loads where that criterion
     was searched. A load whose check passed gives no bound, only that its bound lies at most
@@ -171,6 +174,9 @@ def pick_points(records, indices, timing_type, where):
             raise BoundError(f"{named} stopped at load {end.get('load')} after {int(end['trials'])} trials "
                              f"and {int(end.get('widened', 0))} widenings without a bracket")
         loads = point_loads(point, named)
+        if sorted(load.index for load in loads) != list(range(load_count)):
+            raise BoundError(f"{named} ran at load indices {sorted(load.index for load in loads)}, expected "
+                             f"each of the {load_count} index loads once")
         pushout, passfail, by_load = None, None, {}
         setter = None
         for load in loads:
@@ -184,7 +190,7 @@ def pick_points(records, indices, timing_type, where):
             if load.passfail_searched:
                 bound = boundary(load.trials, CRITERIA["passfail"], where_load)
                 passfail = bound if passfail is None else max(passfail, bound)
-        if pushout is None or passfail is None:
+        if not loads[0].checked and (pushout is None or passfail is None):
             raise BoundError(f"{named}: no load searched {'push-out' if pushout is None else 'pass-fail'}")
         picked[index] = Picked(pushout, passfail, setter, by_load,
                                {load.index: [t["ref"] for t in load.trials][0] for load in loads},

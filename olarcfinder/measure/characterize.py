@@ -327,6 +327,9 @@ def assemble(setup, candidates, job_results):
                 arc.tables[f"{case.table}_transition"] = Table(header.delay_slews, header.delay_loads, transition)
                 entry["tables"][case.table] = {"delay": delay, "transition": transition}
             else:
+                if not candidate.internal and _has_none(payload["pushout"]):
+                    raise CharacterisationError(f"{cell.name} {candidate.name} {case.table}: a written point has "
+                                                f"no searched value under any side state")
                 if candidate.kind == "mpw":
                     table = Table(header.mpw_slews, [], payload["pushout"])
                 else:
@@ -348,8 +351,14 @@ def assemble(setup, candidates, job_results):
 
 
 def _runt_marks(setup, candidate, table, widths):
+    # a point of a side state that was only checked has no width of its own
+    slews = list(setup.header.mpw_slews)
+    if isinstance(widths, list) and len(widths) == len(slews) and None in widths:
+        slews, widths = [s for s, w in zip(slews, widths) if w is not None], [w for w in widths if w is not None]
+        if not widths:
+            return []
     try:
-        return runts.runts(table, setup.header.mpw_slews, widths, setup.vdd, setup.header)
+        return runts.runts(table, slews, widths, setup.vdd, setup.header)
     except runts.PulseError as error:
         raise CharacterisationError(f"{setup.cell.name} {candidate.name} {table}: {error}") from None
 
@@ -357,6 +366,9 @@ def _runt_marks(setup, candidate, table, widths):
 def _cases_of(candidate):
     return candidate.measured()[0].cases
 
+
+# how far outside its candidate a check trial is placed, in library time units (ps)
+CHECK_STEP = 0.1
 
 # what a worst-of constraint table carries into the report
 WORST_KEYS = ("pushout", "passfail")
@@ -377,26 +389,58 @@ def worst(payloads, kind):
         delay = numpy.take_along_axis(delays, pick[None], axis=0)[0]
         transition = numpy.take_along_axis(transitions, pick[None], axis=0)[0]
         return delay.tolist(), transition.tolist()
-    combined = {criterion: numpy.max(numpy.array([payload[criterion] for payload in payloads], dtype=float),
-                                     axis=0).tolist()
+    # a side state that was only checked has no value (None) where its checks passed
+    combined = {criterion: _largest([payload[criterion] for payload in payloads])
                 for criterion in ("pushout", "passfail")}
     if all("set_by" in payload for payload in payloads):
-        pick = numpy.argmax(numpy.array([payload["pushout"] for payload in payloads], dtype=float), axis=0)
+        pick = _largest_at([payload["pushout"] for payload in payloads])
         combined["set_by"] = _pick(pick, [payload["set_by"] for payload in payloads])
         loads = sorted({load for payload in payloads for load in payload["by_load"]}, key=float)
-        combined["by_load"] = {load: searched_worst([payload["by_load"][load] for payload in payloads])
+        combined["by_load"] = {load: searched_worst([payload["by_load"][load] for payload in payloads],
+                                                    [payload["pushout"] for payload in payloads], combined["pushout"])
                                for load in loads}
     return combined
 
 
-def searched_worst(grids):
-    """Point by point largest search bound of several grids, None wherever one of them was only
-    checked, because a check bounds that load only to within 0.1 ps of its candidate."""
+def _has_none(grid):
+    return any(_has_none(item) for item in grid) if isinstance(grid, list) else grid is None
+
+
+def _largest(grids):
+    """Point by point largest of several grids, leaving out None; None where all are None."""
     if isinstance(grids[0], list):
-        return [searched_worst([grid[i] for grid in grids]) for i in range(len(grids[0]))]
-    if any(value is None for value in grids):
+        return [_largest([grid[i] for grid in grids]) for i in range(len(grids[0]))]
+    found = [value for value in grids if value is not None]
+    return max(found) if found else None
+
+
+def _largest_at(grids):
+    """Point by point index of the grid that holds the largest value, the first on a tie."""
+    if isinstance(grids[0], list):
+        return [_largest_at([grid[i] for grid in grids]) for i in range(len(grids[0]))]
+    found = [(value, -number) for number, value in enumerate(grids) if value is not None]
+    return -max(found)[1] if found else 0
+
+
+def searched_worst(grids, values, written):
+    """Point by point largest search bound at one load over several searches.
+
+    A search that only checked this load bounds it at most 0.1 ps above the candidate it was
+    checked against, which is at most its own value, or the written value where it has none.
+    The largest search bound stands where it lies at least that far above every such one, and
+    the point is None (checked) elsewhere.
+    """
+    if isinstance(grids[0], list):
+        return [searched_worst([grid[i] for grid in grids], [value[i] for value in values], written[i])
+                for i in range(len(grids[0]))]
+    searched = [bound for bound in grids if bound is not None]
+    if not searched:
         return None
-    return max(grids)
+    largest = max(searched)
+    for bound, value in zip(grids, values):
+        if bound is None and largest < (written if value is None else value) + CHECK_STEP - 1e-9:
+            return None
+    return largest
 
 
 def _pick(choice, tables):
@@ -424,8 +468,8 @@ def over_starts(payloads, loads, side=""):
             raise CharacterisationError(f"{kind} search has bounds at load indices {sorted(payload['by_load'])}, "
                                         f"expected every one of the {len(loads)} index loads")
         singles.append({"pushout": payload["pushout"], "passfail": payload["passfail"],
-                        "set_by": _mapped(payload["setter"], lambda index, kind=kind: {"load": loads[int(index)],
-                                                                                       "start": kind, "when": side}),
+                        "set_by": _mapped(payload["setter"], lambda index, kind=kind: None if index is None else
+                                          {"load": loads[int(index)], "start": kind, "when": side}),
                         "by_load": {f"{loads[index]:g}": payload["by_load"][index] for index in range(len(loads))}})
     combined = worst(singles, "constraint")
     combined["starts"] = {kind: payloads[kind] for kind in kinds}

@@ -647,16 +647,21 @@ def measure_search(setup, arc, case, settled, start_kind=CLOCKED, part=None, see
         result = setup.run(job, deck(max_step))
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
     order = [index for index, _ in part.points]
-    picked = bounds.pick_points(result.records, order, arc.timing_type, where)
-    try:
-        found_seeds = seeds.job_seeds(result.records, order, where, case.criterion)
-    except seeds.SeedError as error:
-        raise MeasureError(str(error)) from None
+    picked = bounds.pick_points(result.records, order, arc.timing_type, where, len(header.delay_loads))
+
+    # nothing is seeded from a side state that is only checked
+    found_seeds = {}
+    if checks is None:
+        try:
+            found_seeds = seeds.job_seeds(result.records, order, where, case.criterion, seed.tau if seed else 0.0)
+        except seeds.SeedError as error:
+            raise MeasureError(str(error)) from None
     scale = header.time_scale
     points = {}
     for index in order:
         one = picked[index]
-        points[index] = {"pushout": one.pushout / scale, "passfail": one.passfail / scale,
+        points[index] = {"pushout": None if one.pushout is None else one.pushout / scale,
+                         "passfail": None if one.passfail is None else one.passfail / scale,
                          "setter": one.setter, "trials": one.trials, "failed_checks": one.failed_checks,
                          "by_load": {load: None if bound is None else bound / scale
                                      for load, bound in one.by_load.items()},
@@ -687,7 +692,7 @@ def search_table(setup, arc, found):
 
     tables = {criterion: grid(lambda point, criterion=criterion: point[criterion])
               for criterion in ("pushout", "passfail", "setter")}
-    tables["by_load"] = {load_index: grid(lambda point, load_index=load_index: point["by_load"].get(load_index))
+    tables["by_load"] = {load_index: grid(lambda point, load_index=load_index: point["by_load"][load_index])
                          for load_index in range(len(loads))}
     tables["trials"] = {index: merged[index]["trials"] for index, _ in points}
     tables["failed_checks"] = {index: merged[index]["failed_checks"] for index, _ in points}

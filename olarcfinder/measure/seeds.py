@@ -99,13 +99,14 @@ def point_seed(trials, tau_before, where, criterion="delay"):
     return Seed(pushout, pushout - passfail, slope, tau, passfail, setter)
 
 
-def job_seeds(records, order, where, criterion="delay"):
-    """Seed of every point of one job, tau carried along `order` as the deck carries it."""
+def job_seeds(records, order, where, criterion="delay", tau=0.0):
+    """Seed of every point of one job, tau carried along `order` from the job's own start, as
+    the deck carries it."""
     try:
         trials, _, _ = bounds.point_lines(records, where)
     except bounds.BoundError as error:
         raise SeedError(str(error)) from None
-    seeds, tau = {}, 0.0
+    seeds = {}
     for index in order:
         if index not in trials:
             raise SeedError(f"{where}: point {index} has no trial lines")

@@ -17,8 +17,10 @@ def test_picker_and_seed_function_agree_on_every_point_of_the_sample():
         setup = characterize.prepare(cell, "tt", ROOT / "build")
         runs = ROOT / "build" / "runs" / cell / "tt"
         assert runs.is_dir(), f"{runs} is missing: run make sample first"
+        # a part whose time step collapsed ran again in a folder of its own, and only that one is cached
         jobs = [folder for folder in sorted(runs.iterdir())
-                if (folder / "deck.sp").is_file() and "compose loads" in (folder / "deck.sp").read_text()]
+                if (folder / "deck.sp").is_file() and "compose loads" in (folder / "deck.sp").read_text()
+                and not (runs / f"{folder.name}_half_step").is_dir()]
         assert jobs, f"no search job in {runs}"
         for folder in jobs:
             deck = (folder / "deck.sp").read_text()
@@ -26,7 +28,7 @@ def test_picker_and_seed_function_agree_on_every_point_of_the_sample():
             assert result.cached, f"{folder}: not in the sample's cache"
             points = sorted({int(record["point"]) for record in result.records if "point" in record})
             criterion = "delay" if "meas tran dly" in deck else "excursion"
-            picked = bounds.pick_points(result.records, points, "search", str(folder))
+            picked = bounds.pick_points(result.records, points, "search", str(folder), len(setup.header.delay_loads))
             carried = seeds.job_seeds(result.records, points, str(folder), criterion)
             for index in points:
                 where = f"{folder.name} point {index}"

@@ -67,6 +67,8 @@ while stage < nloads
     let ltrials = 0
     let pofail = 0
     let pffail = 0
+    let stepup = 0
+    let pfcheck = 1
     let loadnow = loads[lidx]
     let window = windows[lidx]
     alterparam load = $&loadnow
@@ -241,7 +243,7 @@ while stage < nloads
       if passed = 0
         let pffail = 1
       else
-        if cpf < cpo - resolution / 2
+        if cpf < cpo
           let phase = 4
           let decide = 0
         end
@@ -249,12 +251,21 @@ while stage < nloads
     end
     if decide = 1
       let tries = 0
+      let reach = @REACH@
+      let width1 = 0
+      let width2 = 0
+      let closes = 0
+      let streak = 0
+      let nudge = resolution
       let phase = 5
       if pffail = 1
         let phase = 2
+        let stepup = 1
+        let pfcheck = pfhi
       end
       if pofail = 1
         let phase = 1
+        let stepup = 0
       end
     end
     if phase = 0

@@ -1,5 +1,5 @@
   * kind of step: 0 reference, 1 first estimate, 2 law, 3 closing, 4 bisection, 5 reach, 6 far-fail end,
-  * 7 push-out check, 8 pass-fail check
+  * 7 push-out check, 8 pass-fail check, 9 step up from a failed check
   if phase < 3
 
     * bracket of the criterion searched
@@ -15,6 +15,15 @@
         let lower = 1
       end
       let upper = 1
+      * a pass-fail bound at a checked load lies mostly a few tenths of a ps above the failed
+      * check, so the search steps up from it, doubling the step, until its first capture
+      if stepup = 1
+        if pfhi >= pfcheck
+          if pflo + nudge < pfcheck - resolution / 2
+            let upper = 0
+          end
+        end
+      end
     end
     * an unseeded point takes its own reference as the pass end
     if phase = 1
@@ -238,6 +247,10 @@
         if offset >= ceiling
           let offset = ceiling
           let kind = 4
+        end
+        if phase = 2
+          let offset = lo + nudge
+          let kind = 9
         end
       end
     else

@@ -9,7 +9,7 @@ Two commands are needed, from the project root, and a third makes a release:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages and builds the TT library `build/lib/tt/olarcfinder_tt.lib`: DFFHQNx1 and DHLx1 are characterised, and the other seven cells of the release are taken from `lib/tt/cells/` |
-| `make check` | runs the tests (the counters of section 2 mapped by Yosys on the three committed libraries among them), checks that the kept cells of every corner match the sources, builds the CI sample at TT from an empty cache, prints the search cost, rebuilds the sample from that cache with the planted hold-bound fault and fails on a cache miss, compares the six sequential cells with the kit, merges the library of every other committed corner from its kept cells, re-simulates the listed constraint points of each committed corner's library in direct runs at every index load, times the path of section 2 in OpenSTA against ngspice, and runs `signoff run` on the configuration of each corner. `make histograms` prints the error histograms after it |
+| `make check` | runs the tests (the counters of section 2 mapped by Yosys on the three committed libraries among them), checks that the kept cells of every corner match the sources, builds the CI sample at TT from an empty cache, prints the search cost, rebuilds the sample from that cache with the planted hold-bound fault and fails on a cache miss, holds the picked bounds equal to the seed function's on every sample point and bisects one point at a checked load, compares the six sequential cells with the kit, merges the library of every other committed corner from its kept cells, re-simulates the listed constraint points of each committed corner's library in direct runs at every index load, times the path of section 2 in OpenSTA against ngspice, and runs `signoff run` on the configuration of each corner. `make histograms` prints the error histograms after it |
 | `make release CORNER=tt` (or `ss`, `ff`) | characterises every cell of the release at that corner in one pool, copies their Liberty and `CELL.setters.json` (section 2) to `lib/CORNER/cells/`, records the SHA-256 of the sources that decide a written number in `lib/CORNER/cells/sources.sha256`, and writes `lib/olarcfinder_CORNER.lib` as `make lib` merges it. The digest is taken before the run and checked after it, so an edit during the run stops the release |
 
 The release holds the six sequential cells and BUFx2, INVx1 and XOR2xp5 at TT. The combinational cells are built at TT only, where they time the path. The SS release was built and signed off, but two of its constraint points miss the direct runs, so it is left out and stands in `signoff/pending` with its figures, as does FF, whose release is not built yet. The Makefile's `CORNERS` lists the corners whose release is committed, and a corner joins it when its release holds. Each corner's header (units, thresholds, grids, voltage and temperature) is read from the kit's `asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`, and its decks include the model card of the same process (`7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`). CI characterises its sample at TT only. The libraries of the other corners are committed and judged by `signoff run` and the direct runs at every landing without a rebuild.
@@ -25,14 +25,14 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 | `discover CELL` | channel-connected components, storage loops closed at each clock level, class, clock sense, Liberty group and candidate arcs |
 | `characterize CELL... --corner tt` | one Liberty file and one JSON report per cell in `build/lib/tt/cells/` |
 | `compare CELL...` or `compare --all` | class, candidate, confirmed and rejected arcs of each cell, and every difference from the kit's Liberty, each marked explained or not |
-| `bench REPORT.json...` | transients per constraint point (mean and worst), wall time and peak ngspice session memory |
-| `bench REPORT.json... --against REPORT.json...` | transients per search of two searches on the same points, table by table and per arc class, with the largest bound difference and every difference over 0.2 ps by name |
+| `bench REPORT.json...` | transients per written constraint point (mean and worst), failed checks, wall time and peak ngspice session memory |
+| `bench REPORT.json... --against REPORT.json...` | transients per written point of this method against the five-load reports of release 0.2 on the same points, table by table and per arc class, the failed checks by arc class, and every written value that differs by more than 0.2 ps, by name and with the load that set it where the new value is the larger |
 
-`python3 -m olarcfinder.check.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
+`python3 -m olarcfinder.check.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/check/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
 
-A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound at each searched load. For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own search bound interpolated at the point, so the outside run then goes 2 ps below the largest of those bounds and must fail at its load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then the written value less the search bound at each searched load, which is not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
+A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound of each grid point at each load where a search ran there, and null where the load was only checked (section 3.4). For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own bound interpolated at the point. The outside run then goes 2 ps below the largest over the setting loads of an upper bound interpolated at the point, which is the search bound of a grid point where one ran there and its written value plus 0.1 ps where that load was only checked, and it must fail at that load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then, for each load, the written value less the search bound interpolated at the point where every grid value it uses was searched at that load, or `checked`. Those figures are not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
 
-`python3 -m olarcfinder.check.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`.
+`python3 -m olarcfinder.check.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`, with the worst optimistic error of each arc class (written value below the direct bound).
 
 `python3 -m olarcfinder.check.path LIB --corner tt --root build` times a DFFHQNx1 (launch) driving four BUFx2 into the D of a second DFFHQNx1, both on one ideal clock, in OpenSTA with `tcl/path.tcl` and in ngspice with the kit's netlists of the same cells. It exits 1 when a figure misses its limit, or when a tool, file, report section or run fails. The arrival at the capture D must agree with ngspice within 5 %, the bound that signoff holds each arc of the path to, the setup slack within 10 %, and the setup of the capture D within the 2 ps of the direct runs. `reports/path_tt.md` gives the definitions, the stimulus and the figures, and `--report FILE` writes it again.
 
@@ -46,7 +46,7 @@ A point holds when the inside runs pass at every load and side choice, and the o
 
 `python3 -m olarcfinder bench REPORT.json... --criteria FILE --run TEXT` also writes both criteria of every constraint table and their gap per arc class as Markdown.
 
-`characterize` takes `--pushout F` (the push-out criterion, 0.10 by default), `--search guided` (the default) or `--search bisection` (section 3.4), `--blind` (bisection with no neighbour seeding), `--workers N` and `--netlist FILE` (a netlist other than the kit's). A required arc that fails its confirming transient stops the cell with the arc's name, and nothing is written for that cell.
+`characterize` takes `--pushout F` (the push-out criterion, 0.10 by default), `--workers N` and `--netlist FILE` (a netlist other than the kit's). A required arc that fails its confirming transient stops the cell with the arc's name, and nothing is written for that cell.
 
 ## 3. Method
 
@@ -58,7 +58,7 @@ The `when` conditions of an arc come from its side inputs (every input but the r
 
 A cell in which no input opens or closes a storage loop is combinational, and the function of each output is read from the switch-level table over every input vector. Each input gives one arc to each output. An input whose sensitising side states all give one sense is written once, without `when`, as the worst over those states. An input whose sense changes with a side input (A of XOR2xp5 with B) is written as one unate arc per side state with its `when`, as the kit writes it. A combinational cell starts each delay deck at the operating point of its input levels, with no clock-in, and has no storage group in its Liberty. A cell with an output undetermined at some input vector, or with a port that the cell drives and also reads back (CON of HAxp5), is refused with its reason.
 
-Each simulation job is one ngspice session that loops over the points of one table, or of one row or column of it (section 3.4). The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are searched to 0.1 ps inside the session by the model-guided search of section 3.4, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`). A search job is named after the arc, table, load index and part (`_row`, `_column3`), so every part runs again on its own.
+Each simulation job is one ngspice session that loops over the points of one table, or of one row or column of it (section 3.4). The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are searched to 0.1 ps inside the session by the model-guided search of section 3.4, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`). A search job is named after the arc, table, start and part (`_row`, `_column3`, with `_held` for the held start and `_checked` for a side state that is only checked), so every part runs again on its own.
 
 ### 3.1 Stimulus and start state
 
@@ -83,24 +83,24 @@ The table below gives the definitions needed to reproduce a number of the writte
 | Input edge | straight ramp whose 10 to 90 % time is the index slew, so the whole swing lasts slew / 0.8 |
 | Delay | 50 % of the related pin's measured edge to the last 50 % crossing of the output in its final direction |
 | Transition | last crossings of the output's 10 and 90 % levels |
-| Load | the index load for delay tables; every constraint and pulse-width point is searched at each load of the set that the load study chose (section 3.3) and the table holds the largest bound |
+| Load | the index load for delay tables; every constraint and pulse-width point is searched at one index load and checked at the other six (section 3.4), and the table holds the largest bound over the seven |
 | Constraint offset | time between the 50 % points of the constrained edge and the clock edge, positive when the data edge leads the clock for setup and trails it for hold |
 | Push-out reference | the same delay at the far-pass offset, (constrained slew + related slew) / 1.6 + 100 ps, from the clock's capturing edge for a flop or clock gate and from the data edge for a latch's setup; for a pulse width, a pulse slew / 0.8 + 400 ps wide; measured at every point, and every guided trial line names it (`ref`) |
 | Excursion | largest departure of the output from its start rail between 5 ps before the first measured edge and the window's end, for a latch's hold and where a clock gate stays off |
 | Window end | after the last measured ramp ends, (1 + f) times the largest delay plus 1.25 times the largest transition of the cell's own delay tables at the point's two slews (linear between grid slews) and its load, plus 50 ps, rounded up to a whole ps; the output must be within 10 % of its expected rail there, and a far-pass reference that is not fails the job as a window too short |
-| Setting load and side state | the load, start (clocked or held) and full `when` of the search whose bound is the written value; within one condition a tie goes to the lighter load and then to the clocked start, and between conditions to the condition whose `when` comes first among the arc's conditions, whatever its load; `CELL.setters.json` holds it for every written point |
+| Setting load and side state | the load, start (clocked or held) and full `when` of the search whose bound is the written value; within one start it is the last load whose failed check raised the value, or the searched load where no check failed; a tie between starts goes to the clocked one, and between conditions to the condition whose `when` comes first among the arc's conditions, whatever its load; `CELL.setters.json` holds it for every written point |
 | Bound | least passing offset above the greatest failing one, closed to 0.1 ps |
 | Pulse width | time between the 50 % crossings of a pulse whose two edges have the index slew |
 | Runt point | a pulse width below slew (10/90 % thresholds), where the pulse is a triangle that peaks at (width + ramp) / (2 ramp) of the swing with ramp = slew / 0.8 and never reaches the upper slew threshold |
-| Side state | an input outside the arc is at the level of the arc's `when`; an arc whose condition leaves a pin free is the worst over both levels of it; asynchronous pins are held off |
+| Side state | an input outside the arc is at the level of the arc's `when`; an arc whose condition leaves a pin free is searched at the first level of it and checked at the others, and holds the worst over them; asynchronous pins are held off |
 
-A constraint table has no load axis, and a bound moves with the load the output drives, in either sense. A latch's setup, judged on the data-to-output push-out, grows with load, a flop's hold with D falling shrinks, and a flop's high clock pulse peaks between the smallest and the largest load. OpenSTA 3.1.0 looks a table with a third axis (`related_out_total_output_net_capacitance`) up at its smallest load whatever the output carries, so no third axis is written. Every search runs at each load of the set chosen in section 3.3, and the table holds the worst over the loads that the output's `max_capacitance` of 46.08 fF allows.
+A constraint table has no load axis, and a bound moves with the load the output drives, in either sense. A latch's setup, judged on the data-to-output push-out, grows with load, a flop's hold with D falling shrinks, and a flop's high clock pulse peaks between the smallest and the largest load. OpenSTA 3.1.0 looks a table with a third axis (`related_out_total_output_net_capacitance`) up at its smallest load whatever the output carries, so no third axis is written. The table holds the worst over the seven index loads, up to the output's `max_capacitance` of 46.08 fF.
 
 The kit's own x2 cells (DFFLQNx2 and DLLx2) carry a load index of 1.44 to 92.16 fF and a `max_capacitance` of 92.16 fF. This library does not follow them: every cell is written on the kit header's index of 0.72 to 46.08 fF with a `max_capacitance` of 46.08 fF, which is the range its constraint values are searched and proved over.
 
 An asynchronous pin that an arc starts asserted (recovery, removal, and a clear or preset with the other pin asserted) stays asserted through the clock-in cycle, as it does while a clock runs during reset. Asserting it only after the cycle left a node of DFFASRHQNx1 charged otherwise. Its RESETN recovery at 320 ps of RESETN slew and 160 ps of clock slew then came out at -58.9 ps, where direct runs with RESETN held low through the cycle found -48.2 ps. The clock-to-output delay at -58.9 ps was 104.6 ps one way and 124.7 ps the other, with the same 95.1 ps reference.
 
-A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held searches at every search load. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
+A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held starts, each searched and checked at every index load. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
 
 The pulse width table keeps the measured boundary at a runt point, because a width raised to a floor could never fail just outside it in a direct run. The JSON report lists the runt points of every pulse-width table with the peak level in volts.
 
@@ -108,7 +108,7 @@ Results are cached in `build/cache` under the SHA-256 of the deck with its inclu
 
 ### 3.3 Load study
 
-The loads that every search runs at were chosen from fine direct runs of the 50 points of `tests/cases/direct_runs.txt` at all seven index loads, each bisected to 0.1 ps on the push-out criterion at every side state. The table below gives the points of DFFHQNx1 and DHLx1, two or more for each of their arc classes with one in the last slew interval. Each bound is the largest over side states, in ps, and the largest of a row is in bold. `reports/load_study_tt.md` holds all 50 points and the method. The run was `python3 -m olarcfinder.check.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load 0.72,1.44,2.88,5.76,11.52,23.04,46.08 --json build/study/fine_7loads.json` on the library of release 0.2, on 2026-12-20 on the 8-core machine, and the set was chosen by `python3 -m olarcfinder.check.loadstudy reports/load_study_tt.json`, the run's output as committed.
+The load of a table's first search was chosen from fine direct runs of the 50 points of `tests/cases/direct_runs.txt` at all seven index loads, each bisected to 0.1 ps on the push-out criterion at every side state. The table below gives the points of DFFHQNx1 and DHLx1, two or more for each of their arc classes with one in the last slew interval. Each bound is the largest over side states, in ps, and the largest of a row is in bold. `reports/load_study_tt.md` holds all 50 points and the method. The run was `python3 -m olarcfinder.check.verify lib/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --fine --load 0.72,1.44,2.88,5.76,11.52,23.04,46.08 --json build/study/fine_7loads.json` on the library of release 0.2, on 2026-12-20 on the 8-core machine, and the study was read by `python3 -m olarcfinder.check.loadstudy reports/load_study_tt.json`, the run's output as committed.
 
 | Point | 0.72 fF | 1.44 fF | 2.88 fF | 5.76 fF | 11.52 fF | 23.04 fF | 46.08 fF | Largest | Searched loads give | Short by |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -125,11 +125,20 @@ The loads that every search runs at were chosen from fine direct runs of the 50 
 | DHLx1 CLK min_pulse_width rise when D at 30 | 27.6 | 27.5 | 27.7 | **27.8** | 27.6 | 27.1 | 26.8 | 27.8 | 27.8 | 0.00 |
 | DHLx1 CLK min_pulse_width rise when !D at 250 | 87.8 | 88.2 | **88.3** | 87.8 | 86.8 | 86.8 | 84.3 | 88.3 | 88.3 | 0.00 |
 
-The searches run at 0.72, 2.88, 5.76, 11.52 and 23.04 fF, the least set whose largest bound comes within 0.5 ps of the largest over all seven loads at every one of the 50 points. Its worst shortfall is 0.09 ps (ICGx1 ENA setup with ENA falling at 250 and 200 ps, largest at 46.08 fF). No set of four loads comes within 0.5 ps. The direct runs of `make verify` then hold every listed point at all seven loads.
+The bound is largest at 0.72 fF at most studied points of every arc class: setup 7 of 13, hold 13 of 13, recovery 3 of 4, removal 4 of 4 and pulse width 7 of 16 (`loadstudy.first_loads`, held against `measure.FIRST_LOAD` by a test). The first point of every table is therefore searched at 0.72 fF, and each later point at the load that set the point before it in its row or column. The other loads are checked (section 3.4), so a bound that peaks elsewhere, as the latch setups and several pulse widths above do, raises the value there. Release 0.2 searched every point in full at the five loads 0.72, 2.88, 5.76, 11.52 and 23.04 fF instead, the least set that came within 0.5 ps of the largest over all seven at every studied point.
 
 ### 3.4 Search
 
-A constraint or pulse-width table is searched in fixed parts. The first row (the first constrained slew, every related slew) is one job. When it is done, each related slew's column is a job of its own, which starts from the row's point at that slew. A pulse-width table has one slew axis and is one job. The chain of points that one session walks is 7 long, against 49 for a whole table, and which worker finishes first never changes a value, so two clean builds of one commit write the same library. Each point searches push-out first, then pass-fail, and both brackets close to 0.1 ps.
+A constraint or pulse-width table is searched in fixed parts. The first row (the first constrained slew, every related slew) is one job. When it is done, each related slew's column is a job of its own, which starts from the row's point at that slew. A pulse-width table has one slew axis and is one job. The chain of points that one session walks is 7 long, against 49 for a whole table, and which worker finishes first never changes a value, so two clean builds of one commit write the same library.
+
+Each point is searched at one load and checked at the other six, in index order, inside its own job. The steps below give one point.
+
+1. The point is searched at the load that set the point before it in the chain, or at the first load of section 3.3 for the first point of a row. Push-out is searched first, then pass-fail, and both brackets close to 0.1 ps. The least passing offsets are the two candidates.
+2. At each other index load the far-pass reference is run again (none for an excursion table), then one trial 0.1 ps outside the push-out candidate. A second trial 0.1 ps outside the pass-fail candidate follows where that candidate lies lower and the first trial captured. Where the two candidates are equal, the first trial checks both. A trial that passes shows that the bound at that load lies at most 0.1 ps above the candidate, because a trial further out passes wherever one further in does.
+3. A trial that fails is a verified fail at that load. A search of that criterion runs there from it, seeded like any search, and its bound becomes the candidate. A pass-fail search there steps up from the failed check by 0.1 ps, 0.1 ps again and then doubling steps until its first capture, because in a build of the CI sample made before the step was added (`python3 -m olarcfinder characterize DFFHQNx1 DHLx1` on 2026-12-21), the pass-fail bound of the 455 such searches lay a median 0.25 ps above the failed check, and 0.51 ps at the third quartile, while the capture above it lay 5 ps away. The loads checked before need no second trial, because the candidate only rises.
+4. The written value is the final push-out candidate, the largest bound over the seven loads to 0.1 ps. Its setter is the load that gave it, and the next point of the chain is searched there.
+
+A point's report gives the search bound only at the loads where a search ran, and nothing at a load where a check passed. The JSON report counts the failed checks of every table. A `when` that leaves a pin free is treated the same way: its first side state is searched as above, and every point of each other side state is checked at all seven loads against the first one's candidates, with a search wherever a check fails. A point of such a side state whose checks all pass has no value of its own, because its bound lies at most 0.1 ps above the searched side state's, and the written value is the largest over the side states that have one. Recovery and removal run the same steps from the clocked and from the held start.
 
 The search steers by a law of the value that the criterion judges, fitted to the trials already run. For a delay it is the metastability law d = a - tau ln(x - x0), where x is the offset and x0 the offset at which the cell stops capturing. The same form serves the excursion tables (a latch's hold and removal, and a clock gate held off), with the peak excursion in volts in place of d. Their law has a tau in volts, fitted in the same way. Tau is carried from the neighbouring point, so two captured trials fix a and x0, and one captured trial fixes them with the neighbour's gap between its two bounds. The push-out estimate solves the law for the criterion's limit (1 + f times the reference delay, or f times the swing), and the pass-fail estimate is x0. The table below gives how each trial's offset is chosen.
 
@@ -142,11 +151,22 @@ The search steers by a law of the value that the criterion judges, fitted to the
 | One side not yet verified | the estimate, held within a reach of 4 ps from the verified side that doubles each trial, and at least 0.1 ps from that side for the first two trials, then 0.2, 0.4 ps and so on; the law from one capture only while the last two captures rise towards the limit |
 | Point with no neighbour (the first of a row) | far-fail end, then bisection |
 
-A delay table's reference is the delay at the far-pass offset, run at every point. The decks can reuse a column's first reference down the column, as the plan proposed, but that branch is held off (`measure.REUSE_REFERENCE`). The reference drifts with the data slew, because the far-pass offset grows with it. On the RESETN recovery of DFFASRHQNx1 `when "D * SETN"` at 0.72 fF and 20 ps of clock slew it falls from 60.46 ps at 10 ps of RESETN slew to 60.17 ps at 320 ps, and a reused reference moved that table's bounds by up to 0.83 ps against seeded bisection. The holds of ICGx1 drift by 0.19 ps. An excursion table has no reference and checks its far-pass end only at the first point of a row. A point stops, and fails its job, after 8 doubled reaches or 60 trials. Every trial line names its phase (0 reference or far-pass check, 1 push-out, 2 pass-fail) and its step (0 reference, 1 first estimate, 2 law, 3 closing, 4 bisection, 5 reach, 6 far-fail end), with the law's value (`value`) and the reference it was judged against (`ref`).
+A delay table's reference is the delay at the far-pass offset, run at every point and at every load that the point runs at. The reference drifts with the data slew, because the far-pass offset grows with it. On the RESETN recovery of DFFASRHQNx1 `when "D * SETN"` at 0.72 fF and 20 ps of clock slew it falls from 60.46 ps at 10 ps of RESETN slew to 60.17 ps at 320 ps, and a reference reused down a column moved that table's bounds by up to 0.83 ps, so no reference is reused. An excursion table has no reference and checks its far-pass end only at the first point of a row. A search stops, and fails its job, after 8 doubled reaches or 60 trials at one load. Every trial line names its load index (`load`), its phase (0 reference or far-pass check, 1 push-out search, 2 pass-fail search, 3 push-out check, 4 pass-fail check) and its step (0 reference, 1 first estimate, 2 law, 3 closing, 4 bisection, 5 reach, 6 far-fail end, 7 and 8 the two checks, 9 a step up from a failed pass-fail check), with the law's value (`value`) and the reference it was judged against (`ref`). The closing line of a point gives both candidates, the setting load and the figures the next point starts from.
 
-A column's seed is read from the raw trial lines of its first-row point by `olarcfinder.seeds`, apart from the bound picker: the least push-out pass and the greatest push-out fail of the push-out trials, the least capture and the greatest miss of all trials, and tau fitted through the push-out pass and fail with x0 at the greatest miss, kept when it lies between 0.1 and 100 ps (0.1 mV and 1 V for an excursion), else carried from the point before. The session carries the same figures from point to point and prints them on each point's closing line. Each trial line prints the law's value and its excess over the criterion's limit, and the seed is fitted on the excess, because six printed digits of a 150 ps delay hide the 0.1 ps steps that tau is fitted on. A test holds the seed equal to the session's figures within 1e-4 at 0.72 and 11.52 fF. A change to the picker therefore leaves every deck and cache entry as it was. `make cachecheck` runs after `make sample`. It applies the planted hold-bound fault, and then a test patch that makes the picker take the failing side of every bracket (`tests/cases/picker_fail_side.patch`), each to a copy, rebuilds the sample there from the first build's cache with an ngspice that fails any run it is asked for, and fails on a cache miss.
+A column's seed, and each point's candidates when another side state is checked against it, are read from the raw trial lines by `olarcfinder.measure.seeds`, apart from the bound picker. The push-out candidate is the least push-out pass at the searched load, raised to the least pass found at each load whose push-out check failed, and the pass-fail candidate follows the same rule over every trial's capture. The slope and tau come from the setting load's push-out pass and fail with x0 at the greatest miss there, and tau is kept when it lies between 0.1 and 100 ps (0.1 mV and 1 V for an excursion), else carried from the point before. The session carries the same figures from point to point and prints them on each point's closing line. Each trial line prints the law's value and its excess over the criterion's limit, and the seed is fitted on the excess, because six printed digits of a 150 ps delay hide the 0.1 ps steps that tau is fitted on. A test holds the seed equal to the session's figures on a flop setup row and on a latch setup row whose checks fail at heavier loads, and a test after `make sample` holds the picker's bounds and setting loads equal to the seed function's on every point of the sample. A change to the picker therefore leaves every deck and cache entry as it was. `make cachecheck` runs after `make sample`. It applies the planted hold-bound fault, and then a test patch that makes the picker take the failing side of every bracket (`tests/cases/picker_fail_side.patch`), each to a copy, rebuilds the sample there from the first build's cache with an ngspice that fails any run it is asked for, and fails on a cache miss. It also bisects one DFFHQNx1 setup point with the direct runs at a load where it was searched and at one where it was only checked, as the second simulation of the per-load report.
 
-`characterize --search bisection` runs the seeded bisection of before, one job a table in serpentine order. Its decks are those of earlier releases byte for byte, so their cache entries still serve.
+### 3.5 Layout
+
+The package is split into four stages, each a folder of `olarcfinder/`. A module imports only its own stage and the stages above it in the table below, and `tests/test_layout.py` fails on any import that goes back up. `cli.py` at the root reads them all.
+
+| Stage | Contents |
+|---|---|
+| `discover/` | kit paths, netlist reader, channel-connected components, switch-level evaluation, storage loops, classes, candidate arcs and the cell model |
+| `liberty/` | the kit header and Liberty reader (`libfile`), and the Liberty writer and merge (`python3 -m olarcfinder.liberty merge`) |
+| `measure/` | deck rendering, runner and cache, confirmation, searches, seeds, bound picking, runt marks and the characterisation of a cell, with the SPICE templates in `measure/decks/` |
+| `check/` | the project's own checks: direct runs (`verify` and its three helper modules, with `check/decks/direct.sp`), spot, kit comparison, timed path (`check/decks/path.sp`), mapping, pulses, histograms, bench and load study |
+
+The sources that decide a written number are every module of `discover/`, `liberty/` and `measure/` and the decks of `measure/decks/`. `make release` records their digest, and `make kept` compares it.
 
 ## 4. Cells
 

@@ -16,20 +16,20 @@ CI must finish within 60 minutes from an empty cache on the eight-core machine t
      - Run
    * - Install and unit tests
      - 3 min
-     - 1 min 59 s for 515 tests, and 2 min 49 s for the 576 tests of release 0.2
-     - the clean ``.ci/run`` of commit a2547b9, and ``python3 -m pytest -q tests --ignore=tests/after_sample`` in the working tree of release 0.2 on 2026-12-20
+     - 5 min 50 s for the 661 tests of the search-and-check repair
+     - ``python3 -m pytest -q tests --ignore=tests/after_sample`` on 2026-12-21 in the working tree of that repair
    * - Discovery and confirmation, six cells
      - about 300 transients, 1 min
      - 66 confirming transients, 25.8 s of wall time and 79 s of CPU
      - ``python3 -m olarcfinder compare --all --root R --workers 8`` with R empty, on 2026-12-20, loaded
    * - CI sample, DFFHQNx1 and DHLx1 at TT, full tables
      - 10,700 transients, 22 min (blind), 5,000 and 11 min (neighbour-seeded)
-     - 950 s, 9.9 transients a search over 2170 searches at five loads, model-guided in row and column jobs
-     - the sample of the clean ``.ci/run`` of commit a2547b9 (the sample and its method are unchanged since)
+     - 11 min 58 s and 80 CPU minutes, 32.0 transients a written point over every load, against 49.6 for five searches a point (16 min 44 s and 113 CPU minutes)
+     - ``python3 -m olarcfinder characterize DFFHQNx1 DHLx1 --workers 8`` on 2026-12-21 from an empty cache, once with the search-and-check decks and once at commit 56a38ff, and ``reports/ci_sample_tt.md``
    * - Constraint direct runs, fixed points
      - 400 transients, 1 min
-     - 50 points at seven loads: 2 min 51 s at TT, and 7 min 36 s of wall time and 52 CPU minutes at SS
-     - ``make verify`` on the library of the first guided TT release (README section 5), and ``make verify CORNER=ss`` on 2026-12-20 on the SS release
+     - 50 points at seven loads: 3 min 35 s and 27 CPU minutes at TT (1239 runs), and 7 min 36 s of wall time and 52 CPU minutes at SS
+     - ``make verify`` on 2026-12-21 on the TT release of the search-and-check repair, and ``make verify CORNER=ss`` on 2026-12-20 on the five-load SS release
    * - Timed path and Yosys mapping
      - 50 transients, 1 min
      - 26 ngspice runs of the path, 88 s from an empty cache on one worker, and the counter mapping of ``tests/test_yosys.py`` in about 2 s
@@ -56,7 +56,7 @@ The fine search of ``make histograms`` took about 20 minutes of the clean ``.ci/
 2. Releases
 -----------
 
-Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the cache that earlier runs left. The table below gives the measured cost of each corner from an empty cache for its constraint searches.
+Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the cache that earlier runs left. The table below gives the measured cost of each corner from an empty cache for its constraint searches. TT was built with one search a point checked at the other six loads, and SS and FF with the five searches a point of release 0.2.
 
 .. list-table::
    :header-rows: 1
@@ -67,19 +67,19 @@ Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the ca
      - Jobs
      - Run
    * - TT
-     - 85 min 53 s and 678 CPU minutes for the six sequential cells. A clean run of the final method is estimated at about 90 minutes. BUFx2, INVx1 and XOR2xp5 add about one minute
-     - 326 row and 1260 column jobs
-     - the first guided ``make release`` (README section 5), and ``python3 -m olarcfinder characterize BUFx2 INVx1 XOR2xp5 --workers 2`` on 2026-12-20
+     - 54 min 48 s and 416 CPU minutes for the nine cells, against 85 min 53 s and 678 CPU minutes for the six sequential cells with five searches a point
+     - 70 capacitance and first-row jobs, 252 column jobs and 3 parts of side states that are only checked
+     - ``make release CORNER=tt`` on 2026-12-21 from an empty cache, timed by ``/usr/bin/time``, and the first guided ``make release`` of release 0.2
    * - SS
      - 2 h 46 min 43 s and 1105 CPU minutes. For about 50 minutes of it the FF release ran at the same time
      - 326 row and 1260 column jobs
      - ``make release CORNER=ss`` on 2026-12-20, timed by ``/usr/bin/time``
    * - FF
-     - not built. Its confirmation, delay and capacitance runs and 320 of its row jobs ran at the same time as the SS release and are in the cache, and it was stopped for time
+     - not built. Its confirmation, delay and capacitance runs and 320 of its row jobs ran at the same time as the SS release, and it was stopped for time
      - 320 of 326 row jobs, no column job
      - ``make release CORNER=ff`` on 2026-12-20, stopped
 
-The plan took an SS transient as 1.2 times and an FF one as 0.9 times a TT one, and three corners as 21 to 25 hours of CPU, about 3 hours on eight cores. SS took 1.6 times the CPU of TT, not 1.2 times. At that rate the three corners take about 40 hours of CPU, about 5 hours on eight cores, so each corner's release takes a session of its own.
+The plan took an SS transient as 1.2 times and an FF one as 0.9 times a TT one. With five searches a point SS took 1.6 times the CPU of TT, not 1.2 times. One search a point brought TT from 678 to 416 CPU minutes, 0.61 times. Scaled by the same ratios, SS would take about 680 CPU minutes and FF about TT's, some 1500 CPU minutes or about 3 hours 10 minutes on eight busy cores for the three corners. That is an estimate from TT alone, over the plan's goal of three hours, until SS and FF are built with the new method.
 
 3. Monitor
 ----------

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair. Rows 91 to 97 come from a review of that repair as built, before its release, by one reviewer who had no part in it and who showed each case with a run of the project's decks or with trial lines built by hand.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +469,41 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - medium
      - The report gives the search bound only where a search ran at every grid value around the point and says ``checked`` elsewhere. The outside run is placed from an upper bound that takes a checked value as its written value plus 0.1 ps. One point is bisected with the direct runs at a load where it was searched and at one where it was only checked.
      - ``tests/after_sample/test_checked_load.py``, ``tests/test_verify.py::test_margins_print_checked_where_a_load_was_only_checked``, ``::test_outside_goes_below_the_largest_upper_bound_of_the_setter_loads``
+   * - 91
+     - A side state that is only checked stopped the build when every check of a point passed. ICGx1 ``min_pulse_width when ENA`` fall at 5 ps: SE low was searched (27.54 ps at 0.72 fF), SE high passed every check at all seven loads, and the picker raised "no load searched push-out". The CI sample has no free pin, so only a release reached it (ICGx1 and DFFASRHQNx1 pulse widths).
+     - high
+     - Such a point has no value of its own, because its bound lies at most 0.1 ps above the searched side state's. The worst over side states takes the largest value that exists and its setter, a written point with no value under any side state stops the cell, and nothing is seeded from a checked part.
+     - ``tests/test_measure.py::test_side_state_whose_checks_all_pass_leaves_the_searched_value`` (the ICGx1 case in ngspice), ``tests/test_bounds.py::test_a_checked_side_state_whose_checks_all_pass_has_no_value_of_its_own``, ``tests/test_characterize.py::test_a_checked_side_state_adds_only_what_its_failed_checks_found`` (both orders), ``::test_a_written_point_with_no_value_under_any_side_state_fails``
+   * - 92
+     - The plan's 29 transients a point did not hold: 39.8 on 33 points of DHLx1 and DFFHQNx1, and 33.6 over the CI sample, because the pass-fail bound peaks at another load than push-out (at 0.72 fF for DHLx1 setup, rising with load for DHLx1 hold). Pass-fail checks and the searches they start took 30 % of the transients, although pass-fail is only reported.
+     - medium
+     - A pass-fail search at a checked load steps up from its failed check, which brought the sample from 33.6 to 32.0 transients a written point. The search at each failing load stays, as section 6.5 of the plan gives it, and the goal of under 30 stands in ``signoff/pending`` with the figure and its breakdown.
+     - ``tests/test_guided.py::test_pass_fail_search_at_a_checked_load_steps_up_from_the_failed_check``, ``::test_step_up_stops_where_it_would_reach_the_capture``, and the bench line of ``make sample``
+   * - 93
+     - The direct-run report said ``checked`` at the load that set the value when starts or side states combined: clocked searched 20 ps at 0.72 fF, held searched at 2.88 fF and checked at 0.72 fF with its own value 15 ps, gave ``by_load`` None at 0.72 fF although the worst there is known.
+     - low
+     - The largest search bound of a load stands where it lies at least 0.1 ps above every contributor that only checked that load, taken at its own value, or at the written value where it has none.
+     - ``tests/test_characterize.py::test_a_load_only_checked_by_one_start_has_no_bound`` (both orders), ``::test_worst_condition_brings_its_own_setter_in_either_order``
+   * - 94
+     - A load missing from a point's trial lines was read as a checked load, and the check that every load is present could never fail, because the table was filled with None for it.
+     - low
+     - The picker requires every index load once in each point's lines, and the table takes each load by key.
+     - ``tests/test_bounds.py::test_a_load_missing_from_a_point_fails``
+   * - 95
+     - The seed function started every job's tau at zero, where a column's deck starts from its first-row seed's tau. With no fit at the column's first point the two differed (6 ps in the deck, 0 in Python), although no deck took the Python value yet.
+     - low
+     - The seed function starts from the tau of the job's own first-row seed.
+     - ``tests/test_seeds.py::test_a_column_carries_the_tau_of_its_first_row_seed_where_no_fit_is_possible``
+   * - 96
+     - The after-sample test of picker against seed would have read a part whose time step collapsed, which left a deck with no cache entry, and run ngspice again.
+     - low
+     - The test passes over a part whose half-step run exists, and reads that run instead.
+     - ``tests/after_sample/test_picker_seed.py``
+   * - 97
+     - The pass-fail check was skipped where its candidate lay within 0.05 ps below the push-out candidate, so the push-out check trial stood for it up to 0.15 ps out, against the 0.1 ps of the plan.
+     - low
+     - The pass-fail check is skipped only where the two candidates are equal.
+     - no test of its own. The rule sits in the point template, and a case needs two candidates within 0.05 ps of each other, which none of the unit decks makes.
 
 2. Not changed
 --------------

@@ -70,6 +70,20 @@ def test_free_pin_side_states_are_summed_per_written_point():
     assert "transients per search" not in text
 
 
+def test_checked_side_state_may_have_no_value_where_its_checks_passed(tmp_path):
+    data = loaded()
+    member = arc_of(data, FREE_HIGH)["tables"]["fall"]
+    member["pushout"] = [None] * len(member["pushout"])
+    member["passfail"] = [None] * len(member["passfail"])
+    assert row(bench([saved(data, tmp_path / "new.json")]), FREE, "fall")[1:3] == ["3", "17.0"]
+
+    # a written table must have a value at every point
+    data = loaded()
+    arc_of(data, FREE)["tables"]["fall"]["pushout"][0] = None
+    with pytest.raises(BenchError, match="not numbers"):
+        bench([saved(data, tmp_path / "written.json")])
+
+
 def test_worst_of_a_free_pin_is_taken_over_summed_points(tmp_path):
     data = loaded()
     set_trials(arc_of(data, FREE_HIGH)["tables"]["fall"], "clocked", 1, 12)
@@ -320,9 +334,10 @@ def test_out_writes_the_comparison_as_markdown(tmp_path, capsys):
     argv = ["bench", str(NEW), "--against", str(OLD), "--out", str(out), "--run", "make sample"]
     assert main(argv) == 0
     printed = capsys.readouterr().out
-    paragraph, block = out.read_text().split("\n\n", 1)
-    assert paragraph == (f"The comparison below was printed by `python3 -m olarcfinder bench {NEW} --against {OLD} "
-                         f"--out {out} --run 'make sample'`, over new reports made by `make sample`.")
+    title, definitions, command, block = out.read_text().split("\n\n", 3)
+    assert title.startswith("# ") and "`failed` counts" in definitions
+    assert command == (f"The report was written by `python3 -m olarcfinder bench {NEW} --against {OLD} "
+                       f"--out {out} --run 'make sample'`. The new reports were made by the run \"make sample\".")
     assert block == f"```\n{printed.rstrip()}\n```\n"
 
 

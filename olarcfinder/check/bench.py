@@ -81,20 +81,23 @@ class Written:
     failed: int
 
 
-def _numbers(values):
-    return all(isinstance(value, Real) and not isinstance(value, bool) for value in values)
+def _numbers(values, allow_none=False):
+    return all((isinstance(value, Real) and not isinstance(value, bool)) or (allow_none and value is None)
+               for value in values)
 
 
-def _shape(grid, where, name):
-    """(rows, columns) of a 2-D grid or (points,) of a 1-D one, every entry a number."""
+def _shape(grid, where, name, allow_none=False):
+    """(rows, columns) of a 2-D grid or (points,) of a 1-D one, every entry a number, or None where
+    `allow_none` lets a side state that was only checked have no value of its own."""
     if not isinstance(grid, list) or not grid:
         raise BenchError(f"{where}: {name} is not a table")
     if any(isinstance(row, list) for row in grid):
         widths = {len(row) if isinstance(row, list) else None for row in grid}
-        if len(widths) != 1 or None in widths or 0 in widths or not _numbers(v for row in grid for v in row):
+        if len(widths) != 1 or None in widths or 0 in widths or \
+                not _numbers((v for row in grid for v in row), allow_none):
             raise BenchError(f"{where}: {name} has ragged rows or entries that are not numbers")
         return (len(grid), widths.pop())
-    if not _numbers(grid):
+    if not _numbers(grid, allow_none):
         raise BenchError(f"{where}: {name} has entries that are not numbers")
     return (len(grid),)
 
@@ -188,7 +191,7 @@ def _written_table(path, cell, arcs, arc, name, table, method):
     points = len(_flat(table["pushout"]))
     per_point, transients, failed = [0] * points, 0.0, 0
     for leaf_where, leaf in leaves:
-        if _shape(leaf["pushout"], leaf_where, "pushout") != shape:
+        if _shape(leaf["pushout"], leaf_where, "pushout", allow_none="worst_of" in arc) != shape:
             raise BenchError(f"{leaf_where}: another shape than the arc it is written into")
         cost, leaf_failed = _leaf_cost(leaf_where, leaf, points, method)
         if method == NEW:
@@ -442,7 +445,16 @@ def against(paths, old_paths):
 
 
 def markdown(text, words, run):
-    """The comparison as a fenced block, after a paragraph naming the command and the run."""
+    """The comparison as a report: its definitions, the command and run that made it, and its
+    output as a fenced block."""
     command = shlex.join(["python3", "-m", "olarcfinder", *words])
-    return (f"The comparison below was printed by `{command}`, over new reports made by `{run}`.\n\n"
+    return ("# Cost of one search a point against five at TT\n\n"
+            "The table counts the transients of every written constraint point, over every index load, start "
+            "and side state, for one search a point checked at the other six loads (`new`) and for the five "
+            "full searches a point of release 0.2 at 0.72, 2.88, 5.76, 11.52 and 23.04 fF (`old`), on the same "
+            "points. `failed` counts the loads where a check trial failed and started a search. The last two "
+            "columns are the largest difference of the written push-out and pass-fail values between the two, in "
+            "ps, and every written value that differs by more than 0.2 ps is listed below the totals with the "
+            "load that set the new one where it is the larger. Push-out uses f = 0.10.\n\n"
+            f"The report was written by `{command}`. The new reports were made by the run \"{run}\".\n\n"
             f"```\n{text}\n```\n")

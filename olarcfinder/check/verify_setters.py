@@ -7,11 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..discover import logic
+from ..measure.characterize import CHECK_STEP
 from .verify_points import VerifyError, grid_points, interpolate_at, value_at
-
-# A check trial sits this far (ps) outside the candidate bound, so a load that passed it has its own
-# bound at most this far above the written value.
-CHECK_STEP = 0.1
 
 
 # ---------------------------------------------------------------------------

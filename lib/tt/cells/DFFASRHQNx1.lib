@@ -71,13 +71,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "37.251, 37.023, 37.188, 40.511, 51.84, 71.499, 97.457" \
+            "37.204, 37.016, 37.122, 40.55, 51.807, 71.435, 97.456" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.078, 38.556, 51.449, 69.214, 92.866" \
+            "29.822, 29.822, 31.078, 38.556, 51.449, 69.214, 92.83" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.634, 49.443, 49.94, 54.219, 64.037, 83.572, 111.83" \
+            "49.604, 49.354, 49.979, 54.124, 63.98, 83.541, 111.91" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.237, 28.337, 30.021, 38.382, 52.12, 70.971, 96.215" \
+            "28.237, 28.337, 30.021, 38.382, 52.107, 70.943, 96.215" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.634, 49.443, 49.94, 54.219, 64.037, 83.572, 111.83" \
+            "49.604, 49.354, 49.979, 54.124, 63.98, 83.541, 111.91" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "29.822, 29.822, 31.078, 38.556, 52.12, 70.971, 96.215" \
+            "29.822, 29.822, 31.078, 38.556, 52.107, 70.943, 96.215" \
           );
         }
       }
@@ -200,7 +200,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-9.7434, -8.7999, -7.0451, -4.43, -0.83576, 4.1167, 10.76", \
             "-13.291, -12.175, -10.374, -7.732, -4.0493, 0.93583, 7.6301", \
             "-18.62, -17.317, -15.244, -12.23, -8.375, -3.283, 3.292", \
-            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.0962, -2.2462", \
+            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.1002, -2.2639", \
             "-36.237, -34.703, -32.197, -28.326, -23.643, -17.555, -10.159" \
           );
         }
@@ -230,7 +230,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-9.7434, -8.7999, -7.0451, -4.43, -0.83576, 4.1167, 10.76", \
             "-13.291, -12.175, -10.374, -7.732, -4.0493, 0.93583, 7.6301", \
             "-18.62, -17.317, -15.244, -12.23, -8.375, -3.283, 3.292", \
-            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.0962, -2.2462", \
+            "-26.075, -24.648, -22.315, -18.845, -14.547, -9.1002, -2.2639", \
             "-36.237, -34.703, -32.197, -28.326, -23.643, -17.555, -10.159" \
           );
         }
@@ -272,7 +272,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-16.706, -18.355, -21.654, -27.663, -36.886, -50.004, -68.073", \
             "-15.967, -17.668, -20.909, -27.024, -36.347, -49.657, -67.888", \
             "-14.626, -16.395, -19.666, -25.646, -34.99, -48.304, -66.749", \
-            "-15.321, -17.021, -20.204, -25.802, -34.706, -47.718, -65.922" \
+            "-15.349, -17.073, -20.218, -25.849, -34.786, -47.807, -65.926" \
           );
         }
       }
@@ -289,7 +289,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "-16.706, -18.355, -21.654, -27.663, -36.886, -50.004, -68.073", \
             "-15.967, -17.668, -20.909, -27.024, -36.347, -49.657, -67.888", \
             "-14.626, -16.395, -19.666, -25.646, -34.99, -48.304, -66.749", \
-            "-15.321, -17.021, -20.204, -25.802, -34.706, -47.718, -65.922" \
+            "-15.349, -17.073, -20.218, -25.849, -34.786, -47.807, -65.926" \
           );
         }
       }
@@ -307,8 +307,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "23.885, 25.419, 28.496, 34.379, 43.496, 56.552, 74.432", \
             "26.999, 28.539, 31.584, 37.382, 46.357, 59.146, 76.765", \
             "31.624, 33.164, 36.22, 41.875, 50.596, 63.018, 80.208", \
-            "39.475, 41.06, 44.105, 49.484, 57.525, 69.105, 85.395", \
-            "56.167, 57.633, 60.621, 65.505, 72.4, 82.083, 96.069" \
+            "39.475, 41.06, 44.105, 49.465, 57.526, 69.105, 85.395", \
+            "56.167, 57.703, 60.688, 65.576, 72.4, 82.084, 96.069" \
           );
         }
       }
@@ -324,8 +324,8 @@ library (olarcfinder_DFFASRHQNx1_tt) {
             "23.885, 25.419, 28.496, 34.379, 43.496, 56.552, 74.432", \
             "26.999, 28.539, 31.584, 37.382, 46.357, 59.146, 76.765", \
             "31.624, 33.164, 36.22, 41.875, 50.596, 63.018, 80.208", \
-            "39.475, 41.06, 44.105, 49.484, 57.525, 69.105, 85.395", \
-            "56.167, 57.633, 60.621, 65.505, 72.4, 82.083, 96.069" \
+            "39.475, 41.06, 44.105, 49.465, 57.526, 69.105, 85.395", \
+            "56.167, 57.703, 60.688, 65.576, 72.4, 82.084, 96.069" \
           );
         }
       }
@@ -349,7 +349,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.77, 25.805, 29.262, 38.82, 53.958, 76.34, 109.23" \
+            "24.77, 25.805, 29.261, 38.82, 53.958, 76.34, 109.23" \
           );
         }
       }
@@ -361,7 +361,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.076, 26.198, 30.542, 39.008, 51.532, 68.157, 86.365" \
+            "23.977, 26.257, 30.509, 38.913, 51.531, 68.077, 86.364" \
           );
         }
       }
@@ -371,7 +371,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.869, 26.198, 30.542, 39.008, 53.958, 76.34, 109.23" \
+            "24.869, 26.257, 30.509, 38.913, 53.958, 76.34, 109.23" \
           );
         }
       }
@@ -429,9 +429,9 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.613", \
+            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.602", \
             "26.494, 27.994, 30.994, 36.619, 45.431, 57.806, 75.04", \
-            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.551", \
+            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.54", \
             "20.431, 21.994, 24.994, 30.619, 39.494, 51.994, 69.181", \
             "15.994, 17.494, 20.494, 26.119, 34.869, 47.369, 64.556", \
             "8.8689, 10.431, 13.369, 18.869, 27.431, 39.681, 56.744", \
@@ -446,9 +446,9 @@ library (olarcfinder_DFFASRHQNx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.613", \
+            "28.119, 29.681, 32.744, 38.306, 47.119, 59.494, 76.602", \
             "26.494, 27.994, 30.994, 36.619, 45.431, 57.806, 75.04", \
-            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.551", \
+            "23.744, 25.244, 28.244, 33.931, 42.744, 55.244, 72.54", \
             "20.431, 21.994, 24.994, 30.619, 39.494, 51.994, 69.181", \
             "15.994, 17.494, 20.494, 26.119, 34.869, 47.369, 64.556", \
             "8.8689, 10.431, 13.369, 18.869, 27.431, 39.681, 56.744", \
@@ -464,7 +464,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.119, 32.858, 37.958, 48.038, 63.862, 85.338, 112.65" \
+            "30.168, 32.855, 37.911, 48.022, 63.865, 85.355, 112.64" \
           );
         }
       }
@@ -476,7 +476,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.02, 32.683, 37.781, 48.078, 64.339, 86.182, 113.85" \
+            "30.088, 32.65, 37.875, 48.086, 64.341, 86.196, 113.84" \
           );
         }
       }
@@ -488,7 +488,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "40.025, 41.923, 46.35, 55.911, 74.45, 101.81, 139.39" \
+            "40.068, 41.881, 46.309, 55.915, 74.44, 101.81, 139.42" \
           );
         }
       }
@@ -498,7 +498,7 @@ library (olarcfinder_DFFASRHQNx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "40.025, 41.923, 46.35, 55.911, 74.45, 101.81, 139.39" \
+            "40.068, 41.881, 46.309, 55.915, 74.44, 101.81, 139.42" \
           );
         }
       }

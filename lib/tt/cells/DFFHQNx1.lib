@@ -71,13 +71,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "31.011, 31.011, 31.549, 36.573, 48.38, 67.097, 91.336" \
+            "31.045, 30.983, 31.612, 36.559, 48.384, 67.012, 91.323" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.821, 28.744, 36.611, 48.944, 65.747, 88.086" \
+            "26.652, 26.821, 28.744, 36.592, 48.94, 65.667, 88.059" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.139, 49.002, 49.599, 52.895, 61.551, 78.055, 105.13" \
+            "49.087, 48.962, 49.63, 52.894, 61.562, 78.068, 105.17" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.321, 20.431, 25.048, 34.073, 46.736, 63.62, 85.927" \
+            "19.321, 20.431, 25.048, 34.073, 46.697, 63.596, 85.894" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFHQNx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.139, 49.002, 49.599, 52.895, 61.551, 78.055, 105.13" \
+            "49.087, 48.962, 49.63, 52.894, 61.562, 78.068, 105.17" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.652, 26.821, 28.744, 36.611, 48.944, 65.747, 88.086" \
+            "26.652, 26.821, 28.744, 36.592, 48.94, 65.667, 88.059" \
           );
         }
       }
@@ -162,10 +162,10 @@ library (olarcfinder_DFFHQNx1_tt) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "-3.9429, -2.7674, -0.99711, 1.4282, 4.8819, 9.5667, 15.82", \
-            "-5.0775, -4.1474, -2.3924, 0.1427, 3.5719, 8.3237, 14.667", \
+            "-5.0775, -4.1474, -2.3924, 0.1427, 3.5719, 8.3007, 14.667", \
             "-7.1467, -6.1876, -4.3795, -1.8894, 1.5864, 6.4068, 12.77", \
-            "-10.113, -9.0656, -7.2452, -4.6815, -1.2278, 3.4682, 9.8277", \
-            "-14.363, -13.193, -11.114, -8.4224, -4.8434, -0.079428, 6.0109", \
+            "-10.113, -9.0656, -7.2452, -4.6815, -1.2278, 3.4573, 9.8277", \
+            "-14.363, -13.193, -11.114, -8.4224, -4.8434, -0.079428, 6.0073", \
             "-20.201, -18.858, -16.698, -13.614, -9.7632, -4.7682, 1.4669", \
             "-27.958, -26.577, -24.307, -21.155, -17.063, -11.67, -5.0026" \
           );

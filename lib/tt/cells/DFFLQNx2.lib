@@ -71,13 +71,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.889, 25.873, 34.586, 46.946, 63.578, 85.279" \
+            "20.609, 21.889, 25.873, 34.586, 46.946, 63.547, 85.25" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.219, 51.01, 51.562, 56.766, 71.274, 94.733, 127.44" \
+            "51.185, 50.935, 51.525, 56.806, 71.273, 94.696, 127.35" \
           );
         }
       }
@@ -89,13 +89,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.672, 25.57, 34.023, 46.058, 62.318, 83.717" \
+            "20.609, 21.672, 25.518, 34.023, 46.058, 62.278, 83.717" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "49.039, 49.039, 49.102, 51.039, 61.708, 80.789, 108.02" \
+            "49.039, 49.039, 49.102, 51.039, 61.739, 80.802, 108.01" \
           );
         }
       }
@@ -105,13 +105,13 @@ library (olarcfinder_DFFLQNx2_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "20.609, 21.889, 25.873, 34.586, 46.946, 63.578, 85.279" \
+            "20.609, 21.889, 25.873, 34.586, 46.946, 63.547, 85.25" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.219, 51.01, 51.562, 56.766, 71.274, 94.733, 127.44" \
+            "51.185, 50.935, 51.525, 56.806, 71.273, 94.696, 127.35" \
           );
         }
       }
@@ -146,9 +146,9 @@ library (olarcfinder_DFFLQNx2_tt) {
           values ( \
             "9.3384, 8.1308, 6.1882, 2.9232, -2.1616, -9.3465, -19.028", \
             "10.547, 9.3317, 7.4383, 4.1563, -0.91457, -8.1044, -17.836", \
-            "12.681, 11.478, 9.5179, 6.2438, 1.2024, -6.0317, -16.018", \
-            "16.663, 15.4, 13.13, 9.5725, 4.5423, -2.6489, -12.707", \
-            "22.495, 21.04, 18.41, 14.292, 8.8168, 1.5438, -8.3011", \
+            "12.681, 11.478, 9.5179, 6.2438, 1.2024, -6.0317, -16.024", \
+            "16.663, 15.4, 13.13, 9.5725, 4.5423, -2.6489, -12.718", \
+            "22.495, 21.04, 18.41, 14.292, 8.8168, 1.5438, -8.302", \
             "31.092, 29.475, 26.457, 21.628, 15.243, 7.2332, -2.8074", \
             "43.536, 41.797, 38.438, 32.898, 25.537, 16.529, 5.629" \
           );
@@ -174,10 +174,10 @@ library (olarcfinder_DFFLQNx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.3579, -3.179, -0.94388, 2.326, 6.7235, 12.904, 21.843", \
-            "-5.4187, -4.4596, -2.3512, 0.99209, 5.4913, 11.787, 20.716", \
+            "-4.3579, -3.179, -0.94388, 2.326, 6.7235, 12.893, 21.834", \
+            "-5.4187, -4.4596, -2.3512, 0.99209, 5.4913, 11.787, 20.644", \
             "-7.5402, -6.4923, -4.4023, -1.0726, 3.4243, 9.8469, 18.916", \
-            "-10.742, -9.5668, -7.4341, -4.1047, 0.27185, 6.5768, 15.793", \
+            "-10.742, -9.5668, -7.4341, -4.1047, 0.27185, 6.5521, 15.792", \
             "-14.857, -13.578, -11.196, -7.6755, -3.2817, 2.7424, 11.506", \
             "-20.783, -19.481, -16.903, -12.917, -8.1757, -1.9171, 6.683", \
             "-29.66, -28.3, -25.644, -21.417, -16.406, -9.9239, -0.85903" \

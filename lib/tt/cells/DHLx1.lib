@@ -71,7 +71,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 27.964, 30.514, 38.617, 52.092, 71.681, 99.186" \
+            "27.483, 27.92, 30.601, 38.659, 52.097, 71.709, 99.187" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.817, 20.258, 23.652, 31.724, 44.237, 61.209, 83.051" \
+            "19.741, 20.303, 23.651, 31.713, 44.257, 61.208, 83.009" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DHLx1_tt) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 27.964, 30.514, 38.617, 52.092, 71.681, 99.186" \
+            "27.483, 27.92, 30.601, 38.659, 52.097, 71.709, 99.187" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DHLx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.476, 1.8464, -1.0633, -7.0354, -16.797, -29.967, -46.925", \
-            "4.6205, 2.9397, 0.028381, -5.7867, -15.407, -28.562, -45.535", \
-            "6.6756, 5.0517, 1.9697, -3.7629, -13.356, -26.515, -43.625", \
-            "11.256, 9.4792, 6.2592, 0.22077, -9.5287, -23.107, -40.725", \
-            "18.944, 17.224, 13.823, 7.4683, -2.6629, -16.961, -35.553", \
-            "30.148, 28.402, 25.024, 18.565, 8.2599, -6.6666, -26.695", \
-            "44.547, 42.852, 39.547, 33.135, 22.971, 8.3636, -12.222" \
+            "3.478, 1.7905, -0.96379, -6.9844, -16.752, -29.908, -46.913", \
+            "4.5405, 2.9349, 0.05943, -5.7628, -15.421, -28.569, -45.51", \
+            "6.6655, 4.9825, 1.9788, -3.8231, -13.31, -26.484, -43.638", \
+            "11.204, 9.4466, 6.317, 0.15637, -9.5801, -23.048, -40.697", \
+            "19.012, 17.263, 13.889, 7.5431, -2.655, -16.965, -35.541", \
+            "30.122, 28.394, 24.989, 18.536, 8.2412, -6.6819, -26.705", \
+            "44.55, 42.846, 39.544, 33.133, 22.97, 8.3647, -12.266" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.196, 17.922, 16.288, 15.713, 15.96, 16.554, 25.29", \
-            "20.421, 19.135, 17.48, 16.876, 17.032, 17.731, 25.502", \
-            "22.544, 21.262, 19.626, 18.867, 18.761, 19.24, 24.658", \
-            "26.58, 25.297, 23.677, 22.442, 21.841, 21.845, 22.328", \
-            "33.832, 32.44, 30.607, 28.845, 27.392, 26.277, 24.874", \
-            "43.681, 42.272, 40.139, 37.813, 35.701, 33.578, 31.182", \
-            "57.138, 55.69, 52.97, 49.934, 47.345, 44.817, 41.787" \
+            "19.22, 17.907, 16.327, 15.684, 15.973, 16.552, 25.298", \
+            "20.407, 19.17, 17.539, 16.909, 17.101, 17.699, 25.501", \
+            "22.467, 21.248, 19.598, 18.851, 18.842, 19.322, 24.658", \
+            "26.588, 25.24, 23.605, 22.484, 21.901, 21.832, 22.601", \
+            "33.734, 32.414, 30.604, 28.875, 27.468, 26.259, 24.958", \
+            "43.684, 42.279, 40.117, 37.807, 35.693, 33.639, 31.23", \
+            "57.145, 55.58, 52.931, 49.855, 47.275, 44.83, 41.791" \
           );
         }
       }
@@ -143,26 +143,26 @@ library (olarcfinder_DHLx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.9053, 4.5157, 7.6366, 13.689, 22.95, 35.434, 51.895", \
-            "1.7247, 3.2461, 6.3359, 12.303, 21.556, 34, 50.516", \
-            "-0.3292, 1.2205, 4.1947, 10.157, 19.427, 32.028, 48.66", \
-            "-4.4369, -2.8305, 0.28192, 6.4022, 15.902, 28.912, 46.043", \
-            "-11.163, -9.5058, -6.272, 0.10812, 10.164, 23.95, 41.865", \
-            "-20.684, -19.016, -15.722, -9.3572, 0.98652, 15.625, 34.965", \
-            "-33.315, -31.635, -28.366, -21.957, -11.716, 2.9086, 23.388" \
+            "2.9053, 4.5709, 7.6936, 13.723, 22.924, 35.442, 51.904", \
+            "1.7568, 3.2441, 6.2759, 12.333, 21.557, 34.087, 50.524", \
+            "-0.34013, 1.1931, 4.2155, 10.135, 19.416, 32, 48.641", \
+            "-4.434, -2.909, 0.29475, 6.403, 15.911, 28.89, 45.997", \
+            "-11.099, -9.5234, -6.1792, 0.10052, 10.149, 23.953, 41.92", \
+            "-20.597, -19.01, -15.681, -9.2967, 0.90224, 15.614, 34.984", \
+            "-33.271, -31.632, -28.366, -21.908, -11.738, 2.9957, 23.424" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-8.4045, -7.5196, -6.0837, -4.1871, -1.0667, 3.3763, 9.8076", \
-            "-9.6254, -8.7126, -7.4487, -5.5705, -2.5234, 2.0213, 8.4893", \
-            "-11.678, -10.746, -9.4533, -7.4963, -4.5244, -0.14375, 6.3314", \
-            "-15.916, -14.813, -13.078, -10.851, -7.7824, -3.535, 2.815", \
-            "-21.75, -20.493, -18.475, -15.678, -12.191, -7.8208, -1.9051", \
-            "-29.828, -28.443, -26.107, -22.887, -18.686, -13.463, -6.9616", \
-            "-41.162, -39.67, -37.108, -33.542, -28.862, -22.928, -15.446" \
+            "-8.4045, -7.5025, -6.1778, -4.1747, -1.1021, 3.3806, 9.8562", \
+            "-9.697, -8.6975, -7.4427, -5.567, -2.5378, 1.9638, 8.4365", \
+            "-11.756, -10.807, -9.3848, -7.4945, -4.5326, -0.10999, 6.3649", \
+            "-15.873, -14.805, -13.069, -10.781, -7.7735, -3.4664, 2.8458", \
+            "-21.747, -20.491, -18.473, -15.626, -12.186, -7.8455, -1.8747", \
+            "-29.834, -28.451, -26.152, -22.885, -18.715, -13.46, -7.0139", \
+            "-41.109, -39.613, -37.188, -33.566, -28.859, -22.944, -15.501" \
           );
         }
       }

@@ -71,7 +71,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.478, 34.276, 33.871, 36.861, 46.439, 62.388, 85.333" \
+            "34.453, 34.203, 33.903, 36.86, 46.47, 62.377, 85.342" \
           );
         }
       }
@@ -83,7 +83,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "30.812, 31.161, 33.196, 41.248, 54.791, 74.03, 100.54" \
+            "30.844, 31.157, 33.175, 41.211, 54.822, 74.033, 100.47" \
           );
         }
       }
@@ -93,7 +93,7 @@ library (olarcfinder_DLLx2_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.478, 34.276, 33.871, 41.248, 54.791, 74.03, 100.54" \
+            "34.453, 34.203, 33.903, 41.211, 54.822, 74.033, 100.47" \
           );
         }
       }
@@ -113,26 +113,26 @@ library (olarcfinder_DLLx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.553, 22.348, 20.537, 19.394, 19.432, 20.051, 27.005", \
-            "24.739, 23.499, 21.672, 20.68, 20.649, 21.271, 27.158", \
-            "26.688, 25.486, 23.529, 22.547, 22.465, 22.988, 26.504", \
-            "30.43, 29.259, 27.457, 26.28, 25.607, 25.731, 26.206", \
-            "37.733, 36.565, 34.72, 33.249, 31.891, 30.931, 30.499", \
-            "48.313, 47.133, 45.346, 43.408, 41.448, 39.533, 38.008", \
-            "63.332, 62.1, 60.169, 58.086, 55.553, 52.97, 50.422" \
+            "23.53, 22.342, 20.452, 19.395, 19.472, 20.08, 26.935", \
+            "24.717, 23.538, 21.686, 20.672, 20.669, 21.303, 27.136", \
+            "26.685, 25.494, 23.518, 22.596, 22.389, 22.994, 26.504", \
+            "30.413, 29.211, 27.424, 26.26, 25.635, 25.753, 26.204", \
+            "37.686, 36.528, 34.816, 33.313, 31.892, 30.904, 30.455", \
+            "48.266, 47.106, 45.32, 43.441, 41.418, 39.541, 38.01", \
+            "63.334, 62.1, 60.174, 58.087, 55.536, 52.93, 50.406" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.106, 16.468, 13.123, 6.6346, -2.2425, -14.243, -29.065", \
-            "19.398, 17.631, 14.079, 7.8323, -1.0263, -12.854, -27.699", \
-            "21.443, 19.714, 16.201, 9.9243, 1.1558, -10.593, -25.565", \
-            "25.475, 23.824, 20.344, 14.208, 5.4198, -6.312, -21.42", \
-            "33.642, 32.043, 28.63, 22.582, 13.858, 1.9034, -13.665", \
-            "46.176, 44.481, 41.201, 35.222, 26.545, 14.383, -1.8677", \
-            "63.51, 61.879, 58.64, 52.832, 44.21, 31.95, 15.088" \
+            "18.123, 16.436, 13.061, 6.7097, -2.2574, -14.255, -29.082", \
+            "19.311, 17.647, 14.113, 7.8823, -1.038, -12.809, -27.752", \
+            "21.453, 19.664, 16.115, 9.9956, 1.1562, -10.598, -25.481", \
+            "25.481, 23.796, 20.321, 14.122, 5.4101, -6.314, -21.326", \
+            "33.637, 32.06, 28.612, 22.576, 13.818, 1.8045, -13.615", \
+            "46.085, 44.535, 41.128, 35.217, 26.565, 14.347, -1.9311", \
+            "63.504, 61.881, 58.64, 52.834, 44.214, 31.988, 15.17" \
           );
         }
       }
@@ -143,26 +143,26 @@ library (olarcfinder_DLLx2_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-8.9233, -7.8809, -6.7403, -5.2165, -3.1452, -0.15788, 3.7565", \
-            "-10.215, -9.1221, -8.0349, -6.5871, -4.4703, -1.5159, 2.4174", \
-            "-12.214, -11.238, -10.145, -8.5772, -6.4851, -3.5255, 0.43025", \
-            "-16.46, -15.37, -13.891, -12.172, -9.8349, -6.7881, -2.8384", \
-            "-22.829, -21.623, -19.853, -17.651, -14.926, -11.557, -7.5945", \
-            "-31.876, -30.628, -28.546, -25.915, -22.592, -18.517, -13.95", \
-            "-43.928, -42.711, -40.525, -37.605, -33.834, -29.195, -23.593" \
+            "-8.9233, -7.8507, -6.6858, -5.2576, -3.1384, -0.11592, 3.7813", \
+            "-10.243, -9.1267, -8.0619, -6.5554, -4.4102, -1.4666, 2.4295", \
+            "-12.191, -11.26, -10.168, -8.6028, -6.4594, -3.5631, 0.35601", \
+            "-16.43, -15.326, -13.932, -12.16, -9.8613, -6.7892, -2.8479", \
+            "-22.826, -21.67, -19.872, -17.696, -14.855, -11.619, -7.6824", \
+            "-31.849, -30.637, -28.605, -25.952, -22.647, -18.595, -13.899", \
+            "-44.009, -42.703, -40.514, -37.598, -33.879, -29.162, -23.579" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.6835, -2.1609, 0.69734, 5.9193, 13.643, 23.971, 37.36", \
-            "-4.9305, -3.5053, -0.59742, 4.5104, 12.193, 22.541, 35.936", \
-            "-7.1878, -5.781, -2.8452, 2.2833, 9.9291, 20.409, 33.866", \
-            "-11.882, -10.333, -7.2408, -2.0709, 5.681, 16.374, 30.318", \
-            "-19.767, -18.185, -15.045, -9.7498, -1.8312, 9.2581, 23.872", \
-            "-31.185, -29.618, -26.384, -20.879, -12.698, -1.3641, 14.047", \
-            "-46.961, -45.388, -42.298, -36.592, -28.378, -16.693, -0.7412" \
+            "-3.6835, -2.1921, 0.79077, 5.8649, 13.594, 24.013, 37.376", \
+            "-4.8957, -3.4635, -0.54135, 4.5561, 12.171, 22.534, 35.919", \
+            "-7.2201, -5.7744, -2.7935, 2.3172, 9.9116, 20.397, 33.897", \
+            "-11.869, -10.296, -7.2979, -2.0606, 5.5958, 16.324, 30.231", \
+            "-19.813, -18.196, -15.067, -9.7158, -1.8351, 9.2485, 23.868", \
+            "-31.173, -29.609, -26.451, -20.933, -12.782, -1.3264, 13.993", \
+            "-46.953, -45.38, -42.29, -36.585, -28.369, -16.731, -0.6498" \
           );
         }
       }

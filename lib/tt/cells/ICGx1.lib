@@ -86,13 +86,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.929, 32.753, 31.378, 29.94, 28.69, 28.679, 29.815", \
-            "35.179, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
-            "37.867, 36.742, 35.315, 33.878, 32.617, 32.617, 33.753", \
+            "33.878, 32.753, 31.378, 29.94, 28.69, 28.628, 29.815", \
+            "35.128, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
+            "37.815, 36.69, 35.315, 33.878, 32.565, 32.565, 33.753", \
             "43.44, 42.315, 40.94, 39.503, 38.128, 38.128, 39.315", \
-            "52.503, 51.367, 49.94, 48.429, 46.804, 46.69, 47.815", \
-            "65.19, 64.003, 62.617, 60.878, 58.94, 58.503, 59.503", \
-            "82.867, 81.679, 80.128, 78.19, 75.878, 74.878, 75.628" \
+            "52.503, 51.315, 49.94, 48.378, 46.753, 46.69, 47.815", \
+            "65.19, 64.003, 62.565, 60.878, 58.94, 58.503, 59.503", \
+            "82.815, 81.628, 80.128, 78.19, 75.878, 74.878, 75.628" \
           );
         }
       }
@@ -116,13 +116,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.929, 32.753, 31.378, 29.94, 28.69, 28.679, 29.815", \
-            "35.179, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
-            "37.867, 36.742, 35.315, 33.878, 32.617, 32.617, 33.753", \
+            "33.878, 32.753, 31.378, 29.94, 28.69, 28.628, 29.815", \
+            "35.128, 34.003, 32.628, 31.19, 29.878, 29.878, 31.065", \
+            "37.815, 36.69, 35.315, 33.878, 32.565, 32.565, 33.753", \
             "43.44, 42.315, 40.94, 39.503, 38.128, 38.128, 39.315", \
-            "52.503, 51.367, 49.94, 48.429, 46.804, 46.69, 47.815", \
-            "65.19, 64.003, 62.617, 60.878, 58.94, 58.503, 59.503", \
-            "82.867, 81.679, 80.128, 78.19, 75.878, 74.878, 75.628" \
+            "52.503, 51.315, 49.94, 48.378, 46.753, 46.69, 47.815", \
+            "65.19, 64.003, 62.565, 60.878, 58.94, 58.503, 59.503", \
+            "82.815, 81.628, 80.128, 78.19, 75.878, 74.878, 75.628" \
           );
         }
       }
@@ -135,13 +135,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.81, -34.05, -39.38, -49.991, -65.413, -85.062", \
-            "-32.527, -33.456, -35.65, -40.943, -51.491, -66.913, -86.558", \
-            "-35.432, -36.348, -38.507, -43.849, -54.348, -69.788, -89.391", \
-            "-40.324, -41.163, -43.388, -48.675, -59.141, -74.538, -94.074", \
-            "-47.211, -48.056, -50.227, -55.491, -65.848, -81.163, -100.64", \
-            "-56.601, -57.441, -59.657, -64.898, -75.016, -90.225, -109.52", \
-            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.06, -121.14" \
+            "-31.024, -31.81, -34.05, -39.38, -50.04, -65.422, -85.062", \
+            "-32.527, -33.456, -35.65, -40.943, -51.54, -66.922, -86.599", \
+            "-35.432, -36.348, -38.507, -43.88, -54.352, -69.797, -89.424", \
+            "-40.324, -41.163, -43.388, -48.675, -59.165, -74.547, -94.074", \
+            "-47.211, -48.056, -50.227, -55.539, -65.853, -81.172, -100.69", \
+            "-56.601, -57.441, -59.657, -64.898, -75.04, -90.235, -109.54", \
+            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.08, -121.17" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -165,13 +165,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.024, -31.81, -34.05, -39.38, -49.991, -65.413, -85.062", \
-            "-32.527, -33.456, -35.65, -40.943, -51.491, -66.913, -86.558", \
-            "-35.432, -36.348, -38.507, -43.849, -54.348, -69.788, -89.391", \
-            "-40.324, -41.163, -43.388, -48.675, -59.141, -74.538, -94.074", \
-            "-47.211, -48.056, -50.227, -55.491, -65.848, -81.163, -100.64", \
-            "-56.601, -57.441, -59.657, -64.898, -75.016, -90.225, -109.52", \
-            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.06, -121.14" \
+            "-31.024, -31.81, -34.05, -39.38, -50.04, -65.422, -85.062", \
+            "-32.527, -33.456, -35.65, -40.943, -51.54, -66.922, -86.599", \
+            "-35.432, -36.348, -38.507, -43.88, -54.352, -69.797, -89.424", \
+            "-40.324, -41.163, -43.388, -48.675, -59.165, -74.547, -94.074", \
+            "-47.211, -48.056, -50.227, -55.539, -65.853, -81.172, -100.69", \
+            "-56.601, -57.441, -59.657, -64.898, -75.04, -90.235, -109.54", \
+            "-69.087, -69.904, -72.071, -77.239, -87.04, -102.08, -121.17" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -220,13 +220,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.396, 33.271, 31.845, 30.407, 29.157, 29.157, 30.334", \
-            "35.595, 34.459, 33.084, 31.646, 30.345, 30.345, 31.532", \
-            "37.896, 36.771, 35.344, 33.907, 32.646, 32.646, 33.834", \
-            "42.396, 41.22, 39.845, 38.396, 37.032, 37.032, 38.22", \
-            "49.521, 48.469, 47.157, 45.646, 44.084, 43.97, 45.146", \
-            "60.459, 59.282, 57.896, 56.209, 54.334, 53.969, 55.032", \
-            "75.97, 74.834, 73.344, 71.469, 69.22, 68.345, 69.157" \
+            "34.345, 33.219, 31.845, 30.407, 29.157, 29.157, 30.282", \
+            "35.532, 34.407, 33.032, 31.594, 30.345, 30.345, 31.532", \
+            "37.845, 36.719, 35.344, 33.907, 32.595, 32.595, 33.782", \
+            "42.344, 41.157, 39.845, 38.345, 37.032, 37.032, 38.22", \
+            "49.47, 48.469, 47.095, 45.595, 44.032, 43.97, 45.095", \
+            "60.407, 59.282, 57.844, 56.157, 54.282, 53.969, 55.032", \
+            "75.97, 74.782, 73.344, 71.469, 69.22, 68.345, 69.157" \
           );
         }
       }
@@ -250,13 +250,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "34.396, 33.271, 31.845, 30.407, 29.157, 29.157, 30.334", \
-            "35.595, 34.459, 33.084, 31.646, 30.345, 30.345, 31.532", \
-            "37.896, 36.771, 35.344, 33.907, 32.646, 32.646, 33.834", \
-            "42.396, 41.22, 39.845, 38.396, 37.032, 37.032, 38.22", \
-            "49.521, 48.469, 47.157, 45.646, 44.084, 43.97, 45.146", \
-            "60.459, 59.282, 57.896, 56.209, 54.334, 53.969, 55.032", \
-            "75.97, 74.834, 73.344, 71.469, 69.22, 68.345, 69.157" \
+            "34.345, 33.219, 31.845, 30.407, 29.157, 29.157, 30.282", \
+            "35.532, 34.407, 33.032, 31.594, 30.345, 30.345, 31.532", \
+            "37.845, 36.719, 35.344, 33.907, 32.595, 32.595, 33.782", \
+            "42.344, 41.157, 39.845, 38.345, 37.032, 37.032, 38.22", \
+            "49.47, 48.469, 47.095, 45.595, 44.032, 43.97, 45.095", \
+            "60.407, 59.282, 57.844, 56.157, 54.282, 53.969, 55.032", \
+            "75.97, 74.782, 73.344, 71.469, 69.22, 68.345, 69.157" \
           );
         }
       }
@@ -269,13 +269,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.315, -34.568, -39.884, -50.44, -65.834, -85.455", \
-            "-33.041, -33.901, -36.169, -41.447, -51.952, -67.363, -87.018", \
-            "-36.036, -36.972, -39.125, -44.447, -54.903, -70.397, -90.018", \
-            "-41.262, -42.141, -44.314, -49.654, -60.052, -75.488, -95.018", \
-            "-48.686, -49.57, -51.766, -57.041, -67.356, -82.676, -102.17", \
-            "-58.947, -59.818, -62.052, -67.275, -77.39, -92.613, -111.93", \
-            "-72.753, -73.603, -75.775, -80.95, -90.794, -105.81, -124.96" \
+            "-31.543, -32.315, -34.575, -39.884, -50.44, -65.863, -85.46", \
+            "-33.041, -33.901, -36.175, -41.447, -52.002, -67.363, -87.023", \
+            "-36.036, -36.972, -39.125, -44.447, -54.977, -70.426, -90.023", \
+            "-41.262, -42.141, -44.314, -49.654, -60.074, -75.488, -95.023", \
+            "-48.686, -49.57, -51.766, -57.07, -67.393, -82.676, -102.21", \
+            "-58.947, -59.818, -62.052, -67.276, -77.405, -92.613, -111.96", \
+            "-72.753, -73.603, -75.775, -80.973, -90.805, -105.86, -124.96" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -299,13 +299,13 @@ library (olarcfinder_ICGx1_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-31.543, -32.315, -34.568, -39.884, -50.44, -65.834, -85.455", \
-            "-33.041, -33.901, -36.169, -41.447, -51.952, -67.363, -87.018", \
-            "-36.036, -36.972, -39.125, -44.447, -54.903, -70.397, -90.018", \
-            "-41.262, -42.141, -44.314, -49.654, -60.052, -75.488, -95.018", \
-            "-48.686, -49.57, -51.766, -57.041, -67.356, -82.676, -102.17", \
-            "-58.947, -59.818, -62.052, -67.275, -77.39, -92.613, -111.93", \
-            "-72.753, -73.603, -75.775, -80.95, -90.794, -105.81, -124.96" \
+            "-31.543, -32.315, -34.575, -39.884, -50.44, -65.863, -85.46", \
+            "-33.041, -33.901, -36.175, -41.447, -52.002, -67.363, -87.023", \
+            "-36.036, -36.972, -39.125, -44.447, -54.977, -70.426, -90.023", \
+            "-41.262, -42.141, -44.314, -49.654, -60.074, -75.488, -95.023", \
+            "-48.686, -49.57, -51.766, -57.07, -67.393, -82.676, -102.21", \
+            "-58.947, -59.818, -62.052, -67.276, -77.405, -92.613, -111.96", \
+            "-72.753, -73.603, -75.775, -80.973, -90.805, -105.86, -124.96" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -341,7 +341,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "19.916, 20.478, 22.213, 26.531, 36.666, 51.23, 69.691" \
+            "19.916, 20.416, 22.166, 26.416, 36.678, 51.203, 69.787" \
           );
         }
       }
@@ -365,7 +365,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 29.694, 34.097, 44.227, 59.046, 77.56, 99.624" \
+            "27.543, 29.66, 34.097, 44.162, 58.964, 77.476, 99.546" \
           );
         }
       }
@@ -375,7 +375,7 @@ library (olarcfinder_ICGx1_tt) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "27.543, 29.694, 34.097, 44.227, 59.046, 77.56, 99.624" \
+            "27.543, 29.66, 34.097, 44.162, 58.964, 77.476, 99.546" \
           );
         }
       }

@@ -193,48 +193,37 @@ The three combinational cells below are characterised at TT only, so that a path
 
 ## 5. Measured cost
 
-The table below gives the cost of the six cells at TT with the model-guided search of section 3.4 at the five loads of section 3.3, against the seeded bisection of the release before. Both were run on 2026-12-20 on the 8-core machine with little else running, the confirmation, delay and capacitance runs taken from the cache, and were read with `python3 -m olarcfinder bench`.
+The table below gives the cost of the six sequential cells at TT with one search a point checked at the other six loads (section 3.4), against the five full searches a point of release 0.2. The new figures come from `make release CORNER=tt` run on 2026-12-21 from an empty cache on the 8-core machine with little else running, timed by `/usr/bin/time`, and read with `python3 -m olarcfinder bench`. The old ones are those of release 0.2 (`make release` on 2026-12-20, second run), whose cost per point counted each side state of a free pin as a point of its own, as the first column of the new figures does.
 
-| Figure | Model-guided search | Seeded bisection |
+| Figure | One search a point | Five searches a point (release 0.2) |
 |---|---|---|
-| Wall time, all six cells | 85 min 53 s, then 46 min 0 s (see below) | 149 min 55 s, and 22 min 20 s for one table run again |
-| CPU time | 678 min, then 364 min | 1158 min, and 23 min for that table |
-| Constraint points written | 1764 | 1764 |
-| Transients per written point, all its searches (mean, worst) | 56.0, 230 | 86.2, 254 |
-| Transients per search (mean, 9800 searches) | 10.1 | 15.5 |
-| Largest ngspice session | 21.1 MB (DFFASRHQNx1) | 22.9 MB (DFFASRHQNx1) |
+| Wall time, nine cells of the release | 54 min 48 s | 85 min 53 s for the six sequential cells, then 46 min 0 s for the columns that changed |
+| CPU time | 416 min | 678 min, then 364 min |
+| Constraint points (a side state of a free pin counted alone) | 1764 | 1764 |
+| Transients per constraint point, over every load and start | 32.9 (58,112 in all) | 56.0 |
+| Transients per written point, side states of a free pin together (mean, worst) | 33.3, 82, over 1743 points | not counted so |
+| Failed checks | 1237: setup 206, hold 817, recovery 45, removal 53, pulse width 116 | none made |
+| Jobs | 70 of capacitance and first rows, 252 columns, 3 parts of checked side states | 326 rows and 1260 columns |
+| Largest ngspice session | 21.1 MB (DFFASRHQNx1) | 21.1 MB (DFFASRHQNx1) |
 
-The guided release was built by `make release` twice. The first run reused each column's first far-pass reference down the column. Counted against seeded bisection on the same points (`reports/ci_sample_tt.md`), that moved the RESETN recovery of DFFASRHQNx1 by up to 0.83 ps (design review row 76), so every point now runs its own reference, and the second run took every row and every other column from the cache and ran the 772 columns that changed. A clean build of the final method was not timed as one run. It takes 98,800 transients, against 95,300 in the first run, which at the first run's 0.43 CPU seconds a transient is about 700 CPU minutes and 90 minutes on eight workers. No table needed the halved step limit.
+On the CI sample (DFFHQNx1 and DHLx1), counted on the same points by `python3 -m olarcfinder bench REPORTS --against tests/cases/bench_five_load_DFFHQNx1.json tests/cases/bench_five_load_DHLx1.json` in `reports/ci_sample_tt.md`, a written point takes 32.0 transients against 49.6, which misses the goal of under 30 and stands in `signoff/pending`. The five-load reports were made on 2026-12-21 by `python3 -m olarcfinder characterize DFFHQNx1 DHLx1` at commit 56a38ff, in 16 min 44 s and 113 CPU minutes. Failed checks are the excess. DFFHQNx1 takes 26.7 to 28.5 transients a point on its setup and hold tables, which fail no check, while the latch's pass-fail bound peaks at another load than its push-out bound (at 0.72 fF for DHLx1 setup, rising with load for its hold), so 446 of the sample's 463 failed checks are DHLx1's, and 423 of those failed on pass-fail alone. One written value differs from the five-load one by more than 0.2 ps: DHLx1 setup with D falling at 20 ps of D slew and 320 ps of clock slew is 22.60 ps against 22.33 ps, set at 1.44 fF, a load that release 0.2 did not search.
 
-A written point takes one search at each of the five search loads, and a recovery or removal point as many again from the held start, so the worst point costs ten searches. The plan's goal is under 10 transients a search over every table of the CI sample, each search counted at one load. Counted on the same points of DFFHQNx1 and DHLx1 by `python3 -m olarcfinder bench REPORTS --against REPORTS`, the model-guided search takes 9.91 against 15.51 for seeded bisection, and over the six cells 10.08 against 15.52. The table below gives it per arc class for the six cells. No bound differs from seeded bisection by more than 0.2 ps at any load or point of the six cells. The largest difference is 0.10 ps on the CI sample and 0.17 ps on the six cells (the D hold of DFFASRHQNx1 `when "RESETN * SETN"`, D rising), and only three tables differ by more than the 0.1 ps resolution.
+The parts of `make check` that do not characterise were timed on the same machine on the library of that release. `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
 
-| Arc class | Searches | Model-guided | Seeded bisection |
-|---|---|---|---|
-| setup | 3430 | 9.8 | 15.8 |
-| hold | 3430 | 10.0 | 14.6 |
-| recovery | 980 | 11.0 | 20.2 |
-| removal | 980 | 8.4 | 10.9 |
-| min_pulse_width | 980 | 12.3 | 17.5 |
-
-The parts of `make check` that do not characterise were timed on the same machine. `make verify` on the library of the first guided run held 50 of 50 points in 2 min 51 s of wall time on eight workers. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study, and its decks do not depend on the library, so in the working tree it was taken from the cache.
-
-A clean `.ci/run` of commit a2547b9 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-20 on the same machine passed in 53 min 0 s of wall time and 368 CPU minutes, about 20 minutes of it the fine search of `make histograms`, which `make check` no longer runs. `.ci/run` now runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with a release characterisation. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
+`.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
 
 | Target | Measured | Run |
 |---|---|---|
 | `make install` | a few seconds with the packages present | |
-| `make test` | 1 min 59 s (515 tests), and 2 min 49 s for the 576 tests of release 0.2 | clean `.ci/run` of a2547b9, and `python3 -m pytest` in the working tree of release 0.2 |
+| `make test` | 5 min 50 s for 661 tests | `python3 -m pytest -q tests --ignore=tests/after_sample` on 2026-12-21 in the working tree of this change |
 | `make kept` | under 1 s | |
-| `make sample` (DFFHQNx1 and DHLx1 at TT, one pool) | 15 min 50 s | clean `.ci/run` of a2547b9 |
-| `make lib` per cell target, empty cache | DFFHQNx1 13 min 23 s (98 CPU min), DHLx1 8 min 56 s (65 CPU min), BUFx2 8.5 s, INVx1 and XOR2xp5 together 52 s loaded | `python3 -m olarcfinder characterize CELL --root R --workers 8` (the combinational cells with two workers), R empty |
-| `make lib` with every cell in the cache | 36 s for the nine TT cells (four workers) | `make release CORNER=tt` on 2026-12-20 |
-| `make cachecheck` | 8 s | clean `.ci/run` of a2547b9 |
-| `make compare` | 26 s from an empty cache, loaded | `python3 -m olarcfinder compare --all --root R --workers 8` |
-| `make verify` | 2 min 51 s at TT, 7 min 36 s at SS | section 5 above, and `make verify CORNER=ss` |
+| `make sample` (DFFHQNx1 and DHLx1 at TT, one pool) | 11 min 58 s and 80 CPU minutes | `python3 -m olarcfinder characterize DFFHQNx1 DHLx1 --workers 8` on 2026-12-21 from an empty cache, with the decks of this change but for the rule of design review row 97 |
+| `make lib` with every cell in the cache | under a minute for the nine TT cells | `make release CORNER=tt` |
+| `make cachecheck` | a few seconds for the two patches, and the bisection of one point at two loads | the clean `.ci/run` of this change |
+| `make compare` | 26 s from an empty cache, loaded | `python3 -m olarcfinder compare --all --root R --workers 8` on 2026-12-20 (discovery and confirmation are unchanged) |
+| `make verify` | 3 min 35 s at TT | this section |
 | `make corners-verify` | `make verify` once for each committed corner other than TT (none in this release) | |
-| `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.check.path` on 2026-12-20 |
-| `make signoff` | 6 min 59 s for TT with its three planted faults (387 s of it), loaded | `signoff run` on 2026-12-20 in the working tree of release 0.2 |
-| `make histograms` | about 20 min from an empty cache | clean `.ci/run` of a2547b9 |
-| `make release` | TT about 90 min, SS 2 h 46 min 43 s (1105 CPU min) | `doc/budget.rst`, section 2 |
-
-A clean `.ci/run` of commit ed2169e, before the model-guided search, passed in 55 min 58 s of wall time. Its sample took about 27 minutes by seeded bisection, one job a table (77.5 transients per written point, 125 at worst). Both runs are inside the 60 minutes that the architecture allows CI on eight cores.
+| `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.check.path` on 2026-12-20 (its decks are unchanged) |
+| `make signoff` | 3 min 9 s for TT with its three planted faults (160 s of it), loaded | `signoff run signoff/olarcfinder.toml` on 2026-12-21 in the working tree of this change, loaded by the fine search |
+| `make histograms` | about 20 min from an empty cache | the clean `.ci/run` of commit a2547b9 |
+| `make release` | TT 54 min 48 s and 416 CPU min; SS 2 h 46 min 43 s and 1105 CPU min with the five-load method | this section, and `doc/budget.rst`, section 2 |

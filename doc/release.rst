@@ -4,7 +4,7 @@ Release 0.2
 1. Libraries
 ------------
 
-Release 0.2 holds the merged TT library. The SS library was built and signed off, but two of its constraint values miss the direct runs, so it is left out of the release until they hold (section 3). The FF release is not built yet. Both stand in ``signoff/pending``. Every table in them comes from the project's own ngspice runs on the kit's ``asap7sc7p5t_28_R.sp`` netlist, with the header (units, thresholds, index grids, voltage and temperature) read from the kit's ``asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`` and the model card of the same process. The table below lists them.
+Release 0.2 holds the merged TT library, built again on 2026-12-21 with one search a point checked at the other six loads (README section 3.4). The SS library was built and signed off with five searches a point, but two of its constraint values miss the direct runs, so it is left out of the release until they hold (section 3). The FF release is not built yet. Both stand in ``signoff/pending``. Every table in them comes from the project's own ngspice runs on the kit's ``asap7sc7p5t_28_R.sp`` netlist, with the header (units, thresholds, index grids, voltage and temperature) read from the kit's ``asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`` and the model card of the same process. The table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ Release 0.2 holds the merged TT library. The SS library was built and signed off
      - DFFHQNx1, DFFLQNx2, DHLx1, DLLx2, ICGx1, DFFASRHQNx1, BUFx2, INVx1, XOR2xp5
      - ``make release CORNER=tt``, then ``make lib``
 
-The combinational cells are built at TT only, where the timed path of section 4 needs them. Every table of the SS library named below comes from ``make release CORNER=ss``, run on 2026-12-20 in the working tree of this change, and its cells are kept in the build cache of this machine, so the next release of that corner takes them from it.
+The combinational cells are built at TT only, where the timed path of section 4 needs them. Every table of the SS library named below comes from ``make release CORNER=ss`` with five searches a point, run on 2026-12-20, and that corner is to be built again with one search a point.
 
 2. Sign-off
 -----------
@@ -36,14 +36,14 @@ Each corner is judged by ``signoff run`` with its own configuration, because sig
      - Run
    * - ``signoff/olarcfinder.toml``, TT, nine cells
      - SIGNOFF PASS
-     - lock 2 of 2, rebuilt 1 of 1, liberty 31 of 31, reference 1 of 1, logic 9 of 9, arcs 263 of 263 and faults 3 of 3 passed, in 6 min 59 s
-     - ``signoff run signoff/olarcfinder.toml`` on 2026-12-20 in the working tree of this change
+     - lock 2 of 2, rebuilt 1 of 1, liberty 31 of 31, reference 1 of 1, logic 9 of 9, arcs 263 of 263 and faults 3 of 3 passed, in 3 min 9 s
+     - ``signoff run signoff/olarcfinder.toml`` on 2026-12-21 on the library of ``make release CORNER=tt`` with one search a point
    * - ``signoff/olarcfinder_ss.toml``, SS, six cells
      - SIGNOFF PASS
      - rebuilt 1 of 1, liberty 22 of 22, reference 1 of 1, logic 6 of 6 and arcs 211 of 211 passed, in 51 s
      - ``signoff run signoff/olarcfinder_ss.toml`` on 2026-12-20 on the SS library of ``make release CORNER=ss``, before the corner was left out
 
-The median error against the kit's tables of the same corner is given below for each kind of table, as the median of the absolute value of (own - kit) / kit. Delays and slews together give the figure that signoff's reference check judges against its 25 % bound for a plain netlist. Constraints are printed and not judged, because their definitions differ from the kit's. The figures were computed by ``python3 -m olarcfinder.check.histograms --reference build/signoff/NAME/models/reference.CORNER.csv`` from the runs of the table above.
+The median error against the kit's tables of the same corner is given below for each kind of table, as the median of the absolute value of (own - kit) / kit. Delays and slews together give the figure that signoff's reference check judges against its 25 % bound for a plain netlist. Constraints are printed and not judged, because their definitions differ from the kit's. The figures were computed by ``python3 -m olarcfinder.check.histograms --reference build/signoff/NAME/models/reference.CORNER.csv`` from the runs of the table above, and the TT figures are the same for the library with one search a point (``reports/histograms_tt.md``).
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The median error against the kit's tables of the same corner is given below for 
      - Run and misses
    * - TT
      - 50 of 50
-     - ``make verify`` in the clean ``.ci/run`` of commit a2547b9, whose six sequential cells are unchanged in this release
+     - ``make verify`` on 2026-12-21 on the library with one search a point (3 min 35 s on eight workers). The fine search of ``make histograms`` gives the worst optimistic error of each arc class as setup -0.76 ps, hold -1.57 ps, recovery none, removal -0.36 ps and pulse width -1.85 ps (``reports/direct_runs_tt.md``, ``reports/histograms_tt.md``)
    * - SS
      - 48 of 50
      - ``make verify CORNER=ss`` on 2026-12-20 (7 min 36 s on eight workers). The two misses fail 2 ps inside the written value, and ``--fine`` found their bounds: the ENA hold of ICGx1 (fall, SE low) at 30 and 70 ps is written -37.90 ps against -35.86 ps at 0.72 fF, and the SETN pulse width of DFFASRHQNx1 ``when "!CLK * D * RESETN"`` at 250 ps is written 124.10 ps against 126.46 ps at 2.88 fF.

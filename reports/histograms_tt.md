@@ -1,14 +1,14 @@
-# Model error by arc class for run "make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-20 in the working tree committed with this report"
+# Model error by arc class for run "make release CORNER=tt, make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-21 in the working tree committed with this report"
 
-This report was made with `python3 -m olarcfinder.check.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-20 in the working tree committed with this report' --out reports/histograms_tt.md`.
+This report was made with `python3 -m olarcfinder.check.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make release CORNER=tt, make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-21 in the working tree committed with this report' --out reports/histograms_tt.md`.
 
 ## 1. Delay and slew against ngspice
 
-The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 ab7ac6a33b54).
+The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 3c3bb2ea2d51).
 
-Each item gives the smallest and the largest value of its ngspice runs, which cover the side states that the arc's when allows. The largest is taken, because the table must hold the slowest side state. The two values differ in 32 of the 112 figures, by at most 13.8 ps.
+Each item gives the smallest and the largest value of its ngspice runs, which cover the side states that the arc's when allows. The largest is taken, because the table must hold the slowest side state. The two values differ in 32 of the 160 figures, by at most 13.8 ps.
 
-Items of other kinds carry no figure and are left out (capacitance 15, hold 20, pulse 36, recovery 4, removal 4, setup 20).
+Items of other kinds carry no figure and are left out (capacitance 19, hold 20, pulse 36, recovery 4, removal 4, setup 20).
 
 Bins are 1 % wide from -20 to 20 %. Each bin holds its lower edge and not its upper one, and an error outside that span is counted in an open row at the end it falls off.
 
@@ -43,29 +43,31 @@ worst   -0.88 %  DFFASRHQNx1_ASAP7_75t_R/tt/slew/SETN-QN/fall/between
 
 ```text
 bin (%)       count  bar (one # per figure)
-[-2.0, -1.0)      5  #####
-[-1.0,  0.0)     13  #############
-[ 0.0,  1.0)      2  ##
+[-3.0, -2.0)      1  #
+[-2.0, -1.0)      9  #########
+[-1.0,  0.0)     30  ##############################
+[ 0.0,  1.0)      4  ####
 
-count   20
-median  -0.67 %
-mean    -0.72 %
-worst   -1.87 %  DLLx2_ASAP7_75t_R/tt/delay/D-Q/rise
+count   44
+median  -0.50 %
+mean    -0.66 %
+worst   -2.37 %  INVx1_ASAP7_75t_R/tt/delay/A-Y/fall/between
 ```
 
 ### 1.4 combinational slew (1 % bins)
 
 ```text
 bin (%)       count  bar (one # per figure)
+[-3.0, -2.0)      1  #
 [-2.0, -1.0)      1  #
-[-1.0,  0.0)     14  ##############
-[ 0.0,  1.0)      4  ####
-[ 1.0,  2.0)      1  #
+[-1.0,  0.0)     34  ##################################
+[ 0.0,  1.0)      6  ######
+[ 1.0,  2.0)      2  ##
 
-count   20
-median  -0.21 %
-mean    -0.12 %
-worst   -1.80 %  ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall
+count   44
+median  -0.26 %
+mean    -0.23 %
+worst   -2.38 %  INVx1_ASAP7_75t_R/tt/slew/A-Y/fall/between
 ```
 
 ### 1.5 falling_edge delay (1 % bins)
@@ -149,7 +151,9 @@ worst   -1.27 %  DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall/between
 
 The figures are the delay and slew rows of `build/signoff/olarcfinder/models/reference.tt.csv`, one for each table entry. The error is (own - kit) / kit × 100 %, so a positive error is a table slower than the kit's.
 
-The file's 2604 constraint rows are left out, because a percent error is meaningless for constraints that lie near zero.
+The file's 2604 constraint rows are left out of the histograms, because a percent error is meaningless for constraints that lie near zero.
+
+The median of the absolute error is 3.40 % for delays and 2.46 % for slews, and 3.08 % for both together, the figure that signoff's reference check judges. Over the 2601 constraint rows whose kit value is not zero it is 14.21 %.
 
 Bins are 1 % wide from -20 to 20 %. Each bin holds its lower edge and not its upper one, and an error outside that span is counted in an open row at the end it falls off.
 
@@ -195,59 +199,68 @@ worst   +4.40 %  DFFASRHQNx1_ASAP7_75t_R SETN-QN@CLK&RESETN fall_transition [1 0
 ### 2.3 combinational delay (1 % bins)
 
 ```text
-bin (%)       count  bar (one # per 3 figures, rounded up)
-[-1.0,  0.0)      8  ###
-[ 0.0,  1.0)      9  ###
-[ 1.0,  2.0)     41  ##############
-[ 2.0,  3.0)    110  #####################################
-[ 3.0,  4.0)    108  ####################################
-[ 4.0,  5.0)     60  ####################
-[ 5.0,  6.0)      6  ##
-[ 6.0,  7.0)      8  ###
-[ 7.0,  8.0)      7  ###
-[ 8.0,  9.0)      3  #
-[ 9.0, 10.0)      4  ##
-[10.0, 11.0)      2  #
-[11.0, 12.0)      3  #
-[12.0, 13.0)      3  #
-[13.0, 14.0)      2  #
+bin (%)       count  bar (one # per 5 figures, rounded up)
+[-6.0, -5.0)      5  #
+[-5.0, -4.0)      3  #
+[-4.0, -3.0)      6  ##
+[-3.0, -2.0)     14  ###
+[-2.0, -1.0)     30  ######
+[-1.0,  0.0)     27  ######
+[ 0.0,  1.0)     49  ##########
+[ 1.0,  2.0)    109  ######################
+[ 2.0,  3.0)    214  ###########################################
+[ 3.0,  4.0)    193  #######################################
+[ 4.0,  5.0)    127  ##########################
+[ 5.0,  6.0)     31  #######
+[ 6.0,  7.0)     15  ###
+[ 7.0,  8.0)     16  ####
+[ 8.0,  9.0)     12  ###
+[ 9.0, 10.0)      7  ##
+[10.0, 11.0)      6  ##
+[11.0, 12.0)      8  ##
+[12.0, 13.0)      9  ##
+[13.0, 14.0)      5  #
 [14.0, 15.0)      1  #
-[15.0, 16.0)      1  #
-[16.0, 17.0)      0
+[15.0, 16.0)      3  #
+[16.0, 17.0)      1  #
 [17.0, 18.0)      1  #
-[18.0, 19.0)      0
-[19.0, 20.0)      1  #
+[18.0, 19.0)      1  #
+[19.0, 20.0)      2  #
+[20.0, +inf)      1  #
 
-count   378
-median  +3.25 %
-mean    +3.62 %
-worst   +19.31 %  ICGx1_ASAP7_75t_R CLK-GCLK cell_rise [6 0]
+count   896
+median  +2.93 %
+mean    +3.20 %
+worst   +23.39 %  INVx1_ASAP7_75t_R A-Y cell_fall [6 0]
 ```
 
 ### 2.4 combinational slew (1 % bins)
 
 ```text
-bin (%)       count  bar (one # per 3 figures, rounded up)
-[-7.0, -6.0)      1  #
-[-6.0, -5.0)      0
-[-5.0, -4.0)      0
-[-4.0, -3.0)      0
-[-3.0, -2.0)      3  #
-[-2.0, -1.0)      5  ##
-[-1.0,  0.0)      6  ##
-[ 0.0,  1.0)     21  #######
-[ 1.0,  2.0)     55  ###################
-[ 2.0,  3.0)    109  #####################################
-[ 3.0,  4.0)    104  ###################################
-[ 4.0,  5.0)     67  #######################
-[ 5.0,  6.0)      2  #
-[ 6.0,  7.0)      3  #
-[ 7.0,  8.0)      2  #
+bin (%)        count  bar (one # per 6 figures, rounded up)
+[-10.0, -9.0)      3  #
+[ -9.0, -8.0)      2  #
+[ -8.0, -7.0)      4  #
+[ -7.0, -6.0)     12  ##
+[ -6.0, -5.0)      7  ##
+[ -5.0, -4.0)     10  ##
+[ -4.0, -3.0)      9  ##
+[ -3.0, -2.0)     31  ######
+[ -2.0, -1.0)     29  #####
+[ -1.0,  0.0)     29  #####
+[  0.0,  1.0)     49  #########
+[  1.0,  2.0)    124  #####################
+[  2.0,  3.0)    271  ##############################################
+[  3.0,  4.0)    153  ##########################
+[  4.0,  5.0)    149  #########################
+[  5.0,  6.0)      8  ##
+[  6.0,  7.0)      4  #
+[  7.0,  8.0)      2  #
 
-count   378
-median  +2.80 %
-mean    +2.72 %
-worst   +7.76 %  ICGx1_ASAP7_75t_R CLK-GCLK@ENA fall_transition [0 0]
+count   896
+median  +2.29 %
+mean    +1.92 %
+worst   -9.63 %  INVx1_ASAP7_75t_R A-Y rise_transition [3 1]
 ```
 
 ### 2.5 falling_edge delay (1 % bins)
@@ -362,6 +375,8 @@ worst   +5.98 %  DFFASRHQNx1_ASAP7_75t_R CLK-QN fall_transition [3 0]
 
 The figures are the points of `build/verify/fine_tt.json`, made by the run "python3 -m olarcfinder.check.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --root build --workers 8 --fine --json build/verify/fine_tt.json" on `build/lib/tt/olarcfinder_tt.lib` at corner tt. The error is the written value less the bound found by the direct runs, so a positive error is pessimistic (the safe side) for every timing type, min_pulse_width included.
 
+Under each class, worst optimistic names the most negative error and its point, or none when no error of the class is below zero.
+
 Bins are 0.5 ps wide from -10 to 10 ps. Each bin holds its lower edge and not its upper one, and an error outside that span is counted in an open row at the end it falls off.
 
 ### 3.1 setup (0.5 ps bins)
@@ -369,15 +384,16 @@ Bins are 0.5 ps wide from -10 to 10 ps. Each bin holds its lower edge and not it
 ```text
 bin (ps)      count  bar (one # per figure)
 [-1.0, -0.5)      1  #
-[-0.5,  0.0)      3  ###
-[ 0.0,  0.5)      4  ####
+[-0.5,  0.0)      2  ##
+[ 0.0,  0.5)      5  #####
 [ 0.5,  1.0)      2  ##
 [ 1.0,  1.5)      3  ###
 
 count   13
-median  +0.20 ps
-mean    +0.33 ps
-worst   +1.21 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising fall_constraint at 30/70 ps
+median  +0.24 ps
+mean    +0.35 ps
+worst   +1.18 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising fall_constraint at 30/70 ps
+worst optimistic  -0.76 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising rise_constraint when !ENA at 250/200 ps
 ```
 
 ### 3.2 hold (0.5 ps bins)
@@ -392,9 +408,10 @@ bin (ps)      count  bar (one # per figure)
 [ 0.5,  1.0)      1  #
 
 count   13
-median  -0.16 ps
-mean    -0.32 ps
-worst   -1.59 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
+median  -0.13 ps
+mean    -0.31 ps
+worst   -1.57 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
+worst optimistic  -1.57 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
 ```
 
 ### 3.3 recovery (0.5 ps bins)
@@ -408,6 +425,7 @@ count   4
 median  +0.32 ps
 mean    +0.35 ps
 worst   +0.69 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN recovery_rising rise_constraint at 30/70 ps
+worst optimistic  none
 ```
 
 ### 3.4 removal (0.5 ps bins)
@@ -417,9 +435,10 @@ bin (ps)     count  bar (one # per figure)
 [-0.5, 0.0)      4  ####
 
 count   4
-median  -0.29 ps
+median  -0.30 ps
 mean    -0.25 ps
-worst   -0.35 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint when D * SETN at 30/70 ps
+worst   -0.36 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint at 250/200 ps
+worst optimistic  -0.36 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint at 250/200 ps
 ```
 
 ### 3.5 min_pulse_width (0.5 ps bins)
@@ -435,7 +454,8 @@ bin (ps)      count  bar (one # per figure)
 [ 1.0,  1.5)      1  #
 
 count   16
-median  -0.42 ps
-mean    -0.41 ps
-worst   -1.84 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
+median  -0.44 ps
+mean    -0.42 ps
+worst   -1.85 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
+worst optimistic  -1.85 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
 ```

@@ -210,7 +210,7 @@ On the CI sample (DFFHQNx1 and DHLx1), counted on the same points by `python3 -m
 
 The parts of `make check` that do not characterise were timed on the same machine on the library of that release. `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
 
-`.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
+A clean `.ci/run` of commit 359ea57 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-21 passed in 36 min 57 s of wall time and 139 CPU minutes, while the fine search of `make histograms` shared the machine for its first 25 minutes. Its lines gave install 3 s, test 305 s (662 passed, 1 listed miss), kept 0 s, sample 1333 s (loaded), cachecheck 21 s, compare 11 s, verify 257 s (50 of 50), path 58 s and signoff 229 s (SIGNOFF PASS). `.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
 
 | Target | Measured | Run |
 |---|---|---|

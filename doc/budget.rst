@@ -16,8 +16,8 @@ CI must finish within 60 minutes from an empty cache on the eight-core machine t
      - Run
    * - Install and unit tests
      - 3 min
-     - 5 min 50 s for the 661 tests of the search-and-check repair
-     - ``python3 -m pytest -q tests --ignore=tests/after_sample`` on 2026-12-21 in the working tree of that repair
+     - 4 min 37 s for the 662 tests of the search-and-check repair
+     - the clean ``.ci/run`` of commit 8e37b42
    * - Discovery and confirmation, six cells
      - about 300 transients, 1 min
      - 66 confirming transients, 25.8 s of wall time and 79 s of CPU
@@ -44,12 +44,12 @@ CI must finish within 60 minutes from an empty cache on the eight-core machine t
      - the same run of ``signoff/olarcfinder.toml``
    * - Planted Python faults rebuilt from the sample's cache (``make cachecheck``)
      - not planned
-     - 7.7 s, no cache miss
-     - the clean ``.ci/run`` of commit a2547b9
+     - 25 s for its four tests: no cache miss for either patch, picked bounds equal to the seed function's on every sample point, and one point bisected at a searched and a checked load
+     - the clean ``.ci/run`` of commit 8e37b42
    * - Whole ``.ci/run``
      - 60 min
-     - 53 min 0 s and 368 CPU minutes for commit a2547b9, of which the fine search of ``make histograms`` took about 20 minutes
-     - the clean ``.ci/run`` of commit a2547b9
+     - 26 min 15 s and 132 CPU minutes for commit 8e37b42, with one search a point, against 53 min 0 s and 368 CPU minutes for commit a2547b9, of which the fine search of ``make histograms`` took about 20 minutes
+     - the clean ``.ci/run`` of commits 8e37b42 and a2547b9
 
 The fine search of ``make histograms`` took about 20 minutes of the clean ``.ci/run`` of commit a2547b9. It prints a report and judges nothing, so it was taken out of ``make check`` when the direct runs at SS and FF came in, and it runs after ``make signoff`` where a report is wanted.
 

@@ -210,16 +210,16 @@ On the CI sample (DFFHQNx1 and DHLx1), counted on the same points by `python3 -m
 
 The parts of `make check` that do not characterise were timed on the same machine on the library of that release. `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
 
-A clean `.ci/run` of commit 359ea57 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-21 passed in 36 min 57 s of wall time and 139 CPU minutes, while the fine search of `make histograms` shared the machine for its first 25 minutes. Its lines gave install 3 s, test 305 s (662 passed, 1 listed miss), kept 0 s, sample 1333 s (loaded), cachecheck 21 s, compare 11 s, verify 257 s (50 of 50), path 58 s and signoff 229 s (SIGNOFF PASS). `.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
+A clean `.ci/run` of commit 8e37b42 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-21 passed in 26 min 15 s of wall time and 132 CPU minutes with little else running. Its lines gave install 2 s, test 277 s (662 passed, 1 listed miss), kept 0 s, sample 725 s, cachecheck 25 s (4 passed), compare 11 s, verify 246 s (50 of 50), path 60 s and signoff 229 s (SIGNOFF PASS). A clean run of commit 359ea57, whose code is the same, took 36 min 57 s while the fine search of `make histograms` shared the machine. `.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
 
 | Target | Measured | Run |
 |---|---|---|
 | `make install` | a few seconds with the packages present | |
-| `make test` | 5 min 50 s for 661 tests | `python3 -m pytest -q tests --ignore=tests/after_sample` on 2026-12-21 in the working tree of this change |
+| `make test` | 4 min 37 s for 662 tests | the clean `.ci/run` of commit 8e37b42 |
 | `make kept` | under 1 s | |
-| `make sample` (DFFHQNx1 and DHLx1 at TT, one pool) | 11 min 58 s and 80 CPU minutes | `python3 -m olarcfinder characterize DFFHQNx1 DHLx1 --workers 8` on 2026-12-21 from an empty cache, with the decks of this change but for the rule of design review row 97 |
+| `make sample` (DFFHQNx1 and DHLx1 at TT, one pool) | 12 min 5 s | the clean `.ci/run` of commit 8e37b42 |
 | `make lib` with every cell in the cache | under a minute for the nine TT cells | `make release CORNER=tt` |
-| `make cachecheck` | a few seconds for the two patches, and the bisection of one point at two loads | the clean `.ci/run` of this change |
+| `make cachecheck` | 25 s for its four tests, the bisection of one point at two loads among them | the clean `.ci/run` of commit 8e37b42 |
 | `make compare` | 26 s from an empty cache, loaded | `python3 -m olarcfinder compare --all --root R --workers 8` on 2026-12-20 (discovery and confirmation are unchanged) |
 | `make verify` | 3 min 35 s at TT | this section |
 | `make corners-verify` | `make verify` once for each committed corner other than TT (none in this release) | |

@@ -7,12 +7,12 @@ import sys
 from pathlib import Path
 
 from olarcfinder.liberty import libfile
+from olarcfinder.measure.characterize import CHECK_STEP
 
 ROOT       = Path(__file__).resolve().parents[2]
 LIBRARY    = ROOT / "build" / "lib" / "tt" / "olarcfinder_tt.lib"
 SETTERS    = ROOT / "build" / "lib" / "tt" / "cells" / "DFFHQNx1.setters.json"
 CELL       = "DFFHQNx1_ASAP7_75t_R"
-CHECK_STEP = 0.1
 AGREEMENT  = 0.5
 
 

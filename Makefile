@@ -65,6 +65,9 @@ release:
 	cp $(foreach cell,$(RELEASE),$(BUILD)/lib/$(CORNER)/cells/$(cell).lib \
 	    $(BUILD)/lib/$(CORNER)/cells/$(cell).setters.json) lib/$(CORNER)/cells/
 	cp $(STARTED) $(DIGEST)
+	$(PYTHON) -m olarcfinder.check.indexpoints_report \
+	    $(foreach cell,$(SEQUENTIAL),$(BUILD)/lib/$(CORNER)/cells/$(cell).json) --corner $(CORNER) \
+	    --run "make release CORNER=$(CORNER) on $$(date -u +%F)" -o reports/index_points_$(CORNER).md
 	rm -f $(LIBRARY)
 	$(MAKE) lib
 	cp $(LIBRARY) lib/olarcfinder_$(CORNER).lib
@@ -114,7 +117,7 @@ path: $(LIBRARY)
 # written constraint values against direct runs 2 ps either side, at every index load
 verify: $(LIBRARY)
 	$(PYTHON) -m olarcfinder.check.verify $(LIBRARY) --points tests/cases/direct_runs.txt --corner $(CORNER) \
-	    --root $(BUILD) --workers $(WORKERS) --reports $(SETTERS)
+	    --root $(BUILD) --workers $(WORKERS) --reports $(SETTERS) --off-grid
 
 # the committed libraries of the other corners against direct runs, as verify does at TT
 corners-verify: corners

@@ -13,6 +13,7 @@ from olarcfinder.cli import main
 CASES = Path(__file__).resolve().parent / "cases"
 NEW = CASES / "bench_new_free_pin.json"
 OLD = CASES / "bench_five_load_free_pin.json"
+INDEX = CASES / "bench_index_points.json"
 SETUP = "CLK->D setup_rising when RESETN * SETN"
 RECOVERY = "CLK->SETN recovery_rising when !D * RESETN"
 FREE = "SETN->SETN min_pulse_width when CLK * RESETN"
@@ -324,6 +325,195 @@ def test_five_load_sample_against_the_same_bounds_in_the_new_form(tmp_path):
     assert "transients per written point: 7.0 new against 49.6 old" in lines
     assert "failed checks by arc class: setup 0, hold 0, min_pulse_width 0" in lines
     assert lines[-1] == "bound differences over 0.2 ps: 0"
+
+
+# ---------------------------------------------------------------------------
+# index points and older reports
+# ---------------------------------------------------------------------------
+CELL = "DFFHQNx1_ASAP7_75t_R"
+INDEX_SETUP = "CLK->D setup_rising"
+WIDTH_HIGH = "CLK->CLK min_pulse_width when D"
+WIDTH_LOW = "CLK->CLK min_pulse_width when !D"
+SETUP_POINTS = f"{CELL} {INDEX_SETUP} rise"
+WIDTH_POINTS = f"{CELL} CLK->CLK min_pulse_width rise"
+
+
+def points_of(data, table):
+    return next(entry for entry in data["index_points"] if entry["table"] == table)
+
+
+def test_index_case_is_marked_as_hand_made():
+    data = loaded(INDEX)
+    assert next(iter(data)) == "note" and data["note"].startswith("Written by hand for tests/test_bench.py")
+
+
+def test_probe_transients_are_added_and_added_points_counted_once():
+    text = bench([INDEX])
+    # the tables' own trials hold their added points: 54 + 8 + 9 + 7, 6 + 6 + 6 + 10, 5 + 6 + 8 + 11
+    lines = text.splitlines()
+    assert "DFFHQNx1   CLK->D setup_rising                rise      12    6.5      9      0       0.30" in lines
+    assert row(text, WIDTH_HIGH, "rise") == ["rise", "4", "7.0", "10", "0", "0.30"]
+    assert row(text, WIDTH_LOW, "rise") == ["rise", "4", "7.5", "11", "0", "0.30"]
+    assert "DFFHQNx1   CLK->D setup_rising                rise       1      3      0       12       24" in lines
+    assert "DFFHQNx1   CLK->CLK min_pulse_width           rise       1      2      1       10       21" in lines
+    # (136 trials + 12 + 10 probe transients) / 20 points; the 24 + 21 of added points are in the 136
+    assert "transients per written point: mean 7.9, worst 11, over 20 points" in lines
+    assert "index values added: 2" in lines
+    assert "probe transients: 22 over 5 probes, 1 of their positions failed (in the mean, at no point)" in lines
+    assert "transients of added points: 45 (in their tables' trials)" in lines
+    assert "older report" not in text
+
+
+def test_point_transients_must_be_the_added_points_trials(tmp_path):
+    for count in (44, 46):
+        data = loaded(INDEX)
+        points_of(data, WIDTH_POINTS)["point_transients"] = count - 24
+        with pytest.raises(BenchError, match=re.escape(f"{WIDTH_POINTS}: point_transients {count - 24} disagree "
+                                                       f"with the 21 trials of its added points")):
+            bench([saved(data, tmp_path / "index.json")])
+
+
+def test_a_grid_that_does_not_hold_the_added_values_fails(tmp_path):
+    data = loaded(INDEX)
+    arc_of(data, INDEX_SETUP)["tables"]["rise"]["index"][0][2] = 60
+    with pytest.raises(BenchError, match=re.escape(f"{INDEX_SETUP} rise: index [[5, 20, 60, 80], [5, 20, 80]] is "
+                                                   f"not the index")):
+        bench([saved(data, tmp_path / "index.json")])
+
+    data = loaded(INDEX)
+    arc_of(data, WIDTH_LOW)["tables"]["rise"]["index"] = [[5, 20, 80]]
+    with pytest.raises(BenchError, match=re.escape(f"{WIDTH_LOW} rise: index [[5, 20, 80]] is not rising slews "
+                                                   f"that fit its [4] points")):
+        bench([saved(data, tmp_path / "index.json")])
+
+
+def test_index_points_that_do_not_match_the_tables_fail(tmp_path):
+    data = loaded(INDEX)
+    data["index_points"] = data["index_points"][:1]
+    with pytest.raises(BenchError, match=re.escape(f"{WIDTH_HIGH} rise: no index_points entry '{WIDTH_POINTS}'")):
+        bench([saved(data, tmp_path / "index.json")])
+
+    data = loaded(INDEX)
+    extra = dict(points_of(data, SETUP_POINTS), table=f"{CELL} CLK->D hold_rising rise")
+    data["index_points"].append(extra)
+    with pytest.raises(BenchError, match=re.escape(f"{CELL} CLK->D hold_rising rise: index_points of no written")):
+        bench([saved(data, tmp_path / "index.json")])
+
+    data = loaded(INDEX)
+    del data["index_points"]
+    with pytest.raises(BenchError, match="index.json: its tables carry an index but the report has no index_points"):
+        bench([saved(data, tmp_path / "index.json")])
+
+
+def test_garbled_index_points_fail_with_file_and_table(tmp_path):
+    data = loaded(INDEX)
+    del points_of(data, SETUP_POINTS)["probe_transients"]
+    with pytest.raises(BenchError, match=re.escape(f"index.json: {SETUP_POINTS}: no probe_transients")):
+        bench([saved(data, tmp_path / "index.json")])
+    data = loaded(INDEX)
+    points_of(data, WIDTH_POINTS)["probe_transients"] = "10"
+    with pytest.raises(BenchError, match=re.escape(f"index.json: {WIDTH_POINTS}: probe_transients '10' is not")):
+        bench([saved(data, tmp_path / "index.json")])
+
+
+def test_older_reports_are_named_and_still_read():
+    assert bench([NEW]).splitlines()[0] == f"{NEW}: an older report without index_points, read on the kit's grid"
+    lines = against([NEW], [OLD]).splitlines()
+    assert lines[:2] == [f"{NEW}: an older report without index_points, read on the kit's grid",
+                         f"{OLD}: an older report without index_points, read on the kit's grid"]
+    for cell in ("DFFHQNx1", "DHLx1"):
+        notes = []
+        path = CASES / f"bench_five_load_{cell}.json"
+        assert written([path], FIVE_LOAD, notes)
+        assert notes == [f"{path}: an older report without index_points, read on the kit's grid"]
+
+
+def five_load_of(data, drop, keep_index=False):
+    """The index case in the five-load form on the kit's grid: the added row or point `drop` of
+    every table left out, 45 transients a point for the setup and 50 for the pulse widths. With
+    `keep_index` its tables keep the kit's index and its index points gain nothing."""
+    data = json.loads(json.dumps(data))
+    for arc in data["arcs"]:
+        for table in arc["tables"].values():
+            if "pushout" not in table:
+                continue
+            for criterion in ("pushout", "passfail"):
+                del table[criterion][drop]
+            del table["index"][0][drop]
+            if not keep_index:
+                del table["index"]
+            if "starts" in table:
+                del table["starts"], table["failed_checks"]
+                table.update(points=len(_flat_points(table["pushout"])), searches=5,
+                             trials_mean=45.0 if "setup" in arc["arc"] else 50.0, trials_worst=60)
+    if keep_index:
+        for entry in data["index_points"]:
+            del entry["index"][0][drop]
+            entry.update(added=[[] for _ in entry["index"]], measured=[], point_transients=0)
+    else:
+        del data["index_points"]
+    return data
+
+
+def _flat_points(grid):
+    return [value for row in grid for value in row] if isinstance(grid[0], list) else grid
+
+
+def test_against_compares_at_the_kit_grid_of_the_index(tmp_path):
+    new = loaded(INDEX)
+    old = saved(five_load_of(new, 2), tmp_path / "old.json")
+    lines = against([INDEX], [old]).splitlines()
+    assert lines[0] == f"{old}: an older report without index_points, read on the kit's grid"
+    assert row("\n".join(lines), INDEX_SETUP, "rise") == ["rise", "12", "6.5", "45.0", "0", "0.000", "0.000"]
+    # new: (78 + 12) / 12 and (28 + 30 + 10) / 8 with the probes; old per point of the kit's grid
+    assert "setup                12    7.5   45.0      0" in lines
+    assert "min_pulse_width       8    8.5   50.0      0" in lines
+    # (405 + 300) / 15 old points
+    assert "transients per written point: 7.9 new against 47.0 old" in lines
+    assert "new points off the old grid, not compared: 5" in lines
+    assert lines[-1] == "bound differences over 0.2 ps: 0"
+
+    # a change at an added point is not compared; one at 80/20, after the added row, is
+    table = arc_of(new, INDEX_SETUP)["tables"]["rise"]
+    table["pushout"][2][0] += 5.0
+    table["pushout"][3][1] = round(table["pushout"][3][1] + 0.25, 6)
+    listed = against([saved(new, tmp_path / "new.json")], [old]).split("bound differences over 0.2 ps: ")[1]
+    assert listed.splitlines() == [
+        "1", f"  DFFHQNx1 {INDEX_SETUP} rise point [3, 1] at 80/20 ps push-out: 23.750 new against 23.500 old ps, "
+             f"set at 0.72 fF clocked"]
+
+
+def test_against_an_old_table_off_the_kit_grid_fails(tmp_path):
+    data = five_load_of(loaded(INDEX), 2)
+    table = arc_of(data, INDEX_SETUP)["tables"]["rise"]
+    for criterion in ("pushout", "passfail"):
+        table[criterion] = [row + [1.0] for row in table[criterion]]
+    table["points"] = 12
+    with pytest.raises(BenchError, match=re.escape(f"{INDEX_SETUP} rise of DFFHQNx1 has the shape [3, 4] in the "
+                                                   f"old report against [3, 3] of the kit's grid")):
+        against([INDEX], [saved(data, tmp_path / "old.json")])
+
+
+def test_against_an_old_index_needs_each_of_its_points_in_the_new(tmp_path):
+    old = five_load_of(loaded(INDEX), 2, keep_index=True)
+    assert against([INDEX], [saved(old, tmp_path / "old.json")]).splitlines()[-1] == "bound differences over 0.2 ps: 0"
+
+    arc_of(old, INDEX_SETUP)["tables"]["rise"]["index"][1][2] = 90
+    points_of(old, SETUP_POINTS)["index"][1][2] = 90
+    with pytest.raises(BenchError, match=re.escape(f"{INDEX_SETUP} rise of DFFHQNx1: the old points at "
+                                                   f"[[5, 90], [20, 90], [80, 90]] ps have no new point")):
+        against([INDEX], [saved(old, tmp_path / "old.json")])
+
+    # a new table without an index sits on the kit's grid of the old one's index points
+    new = loaded(INDEX)
+    del new["index_points"]
+    for arc in new["arcs"]:
+        for table in arc["tables"].values():
+            table.pop("index", None)
+    old = saved(five_load_of(loaded(INDEX), 2, keep_index=True), tmp_path / "old.json")
+    with pytest.raises(BenchError, match=re.escape(f"{INDEX_SETUP} rise of DFFHQNx1 has the shape [4, 3] in the "
+                                                   f"new report against [3, 3] of the kit's grid")):
+        against([saved(new, tmp_path / "new.json")], [old])
 
 
 # ---------------------------------------------------------------------------

@@ -53,7 +53,8 @@ def payload(widths, setter=0, lighter=None):
     return {"pushout": widths, "passfail": [width - 0.1 for width in widths], "setter": [setter] * len(widths),
             "by_load": by_load, "reference": {index: {setter: 50.0} for index in range(len(widths))},
             "trials": {index: 10 + index for index in range(len(widths))},
-            "failed_checks": {index: int(lighter is not None) for index in range(len(widths))}, "max_step": 2e-12}
+            "failed_checks": {index: int(lighter is not None) for index in range(len(widths))}, "max_step": 2e-12,
+            "index": [list(HEADER.mpw_slews)]}
 
 
 def assembled(widths=WIDTHS):
@@ -106,7 +107,13 @@ def test_bench_still_reads_the_report(tmp_path):
     _, tables, report = assembled()
     for key in ("trials_mean", "points", "pushout", "passfail", "trials_worst"):
         assert key in tables["CLK->CLK min_pulse_width when D"]["rise"]
-    report.update(wall_seconds=1.0, peak_session_mb=20.0)
+    # characterize adds one entry a table family, here the pulse width without when
+    root = next(entry for entry in report["arcs"] if entry["arc"] == "CLK->CLK min_pulse_width")
+    index_points = [{"table": f"{FLOP} {root['arc']} {name}", "index": table["index"], "added": [[]],
+                     "estimate_before_ps": 0.1, "estimate_after_ps": 0.1, "measured": [], "probes": 1,
+                     "probes_failed": [], "probe_transients": 3, "point_transients": 0, "over_after": []}
+                    for name, table in root["tables"].items()]
+    report.update(wall_seconds=1.0, peak_session_mb=20.0, index_points=index_points)
     path = tmp_path / "DFFHQNx1.json"
     path.write_text(json.dumps(report))
     assert "CLK->CLK min_pulse_width when D" in bench.bench([path])
@@ -218,7 +225,7 @@ def test_report_names_what_set_each_written_width():
     assert [s["when"] for s in setters] == ["!D", "D", "D", "!D"]
     summary = characterize.setting_summary(report, "test")
     kept = {entry["arc"]: entry for entry in summary["arcs"]}
-    assert set(kept["CLK->CLK min_pulse_width"]["tables"]["rise"]) == {"by_load", "set_by", "setters"}
+    assert set(kept["CLK->CLK min_pulse_width"]["tables"]["rise"]) == {"index", "by_load", "set_by", "setters"}
     assert all(not entry.get("internal") for entry in summary["arcs"])
 
 

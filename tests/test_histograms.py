@@ -253,6 +253,20 @@ def test_report_of_all_three_inputs(tmp_path, capsys):
         in constraints
 
 
+SIGNOFF_PAIRS = ("Each row is an entry of the written table's own index, at which signoff's reference check "
+                 "interpolates the kit's table, so a row at an index value that the kit's grid lacks holds a "
+                 "written value against an interpolated kit value.")
+
+
+def test_constraint_median_says_how_signoff_paired_the_tables(tmp_path):
+    assert SIGNOFF_PAIRS in histograms.report(RUN, reference=REFERENCE)
+
+    # with no constraint row whose kit value is not zero there is no median to qualify
+    zero = case(tmp_path, REFERENCE, "0,20.0,25.0", "0,20.0,0.0")
+    text = histograms.report(RUN, reference=zero)
+    assert "constraint rows whose kit value is not zero" not in text and SIGNOFF_PAIRS not in text
+
+
 def test_worst_optimistic_of_the_direct_runs_just_below_zero(tmp_path, capsys):
     # 12.3 - 12.304 = -0.004 ps, the only negative setup figure
     direct = case(tmp_path, DIRECT, '"written_ps": 12.3, "bound_ps": 11.9', '"written_ps": 12.3, "bound_ps": 12.304')

@@ -104,6 +104,22 @@ def test_kit_template_name_wins(tmp_path, anchor):
     assert libfile.read_header(path).delay_slews == [0.01, 0.1, 0.4]
 
 
+def test_index_less_templates_leave_the_kit_grids():
+    # constraint_template_8x7, constraint_template_7x8 and mpw_constraint_template_8x8 carry no index
+    header = libfile.read_header(CASES / "index_points.lib")
+    assert header.constraint_constrained_slews == SLEWS and header.constraint_related_slews == SLEWS
+    assert header.mpw_slews == SLEWS
+
+
+def test_index_less_template_alone_fails(tmp_path):
+    text = (CASES / "index_points.lib").read_text()
+    named = text.index("  lu_table_template (mpw_constraint_template_7x7)")
+    path = tmp_path / "index_points.lib"
+    path.write_text(text[:named] + text[text.index("  lu_table_template (constraint_template_7x8)"):])
+    with pytest.raises(libfile.LibertyError, match=r"mpw_constraint_template_8x8\) has no attribute 'index_1'"):
+        libfile.read_header(path)
+
+
 def test_two_unnamed_templates_fail(tmp_path):
     anchor = "  lu_table_template (slope_by_load) {\n"
     path = header_case(tmp_path, anchor, EXTRA_DELAY_TEMPLATE + anchor)

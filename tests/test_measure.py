@@ -500,7 +500,7 @@ def test_side_state_whose_checks_all_pass_leaves_the_searched_value(tmp_path):
     def one_point(result):
         values = result["points"][0]
         return {"pushout": [values["pushout"]], "passfail": [values["passfail"]], "setter": [values["setter"]],
-                "by_load": {index: [bound] for index, bound in values["by_load"].items()}}
+                "by_load": {index: [bound] for index, bound in values["by_load"].items()}, "index": [[40.0]]}
 
     combined = characterize.worst([characterize.over_starts({"clocked": one_point(result)}, loads, member.when)
                                    for member, result in ((first, found), (second, checked))], "constraint")

@@ -252,6 +252,22 @@ def test_slew_off_the_kit_index_is_said(tmp_path):
     assert found[("rise_constraint", "D", "40")][1] == "40.3"
 
 
+def test_added_slew_is_not_compared_with_the_kit():
+    # index_points.lib gained 226.27 ps between the kit's 160 and 320 ps; the kit's widths at those
+    # two are read by hand from asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib
+    text = pulses.report([CASES / "index_points.lib"], RUN)
+    found = rows(text)
+    assert found[("rise_constraint", "D", "160")][:2] == ["47.5", "161.133"]
+    assert found[("rise_constraint", "D", "320")][:2] == ["62.4", "321.045"]
+    assert found[("fall_constraint", "D", "226.27")][:2] == ["51.2", "off index"]
+
+    # ramp 226.27 / 0.8 = 282.8375 ps, share (53.9 + 282.8375) / 565.675, peak 0.5953 * 0.7 V
+    assert found[("rise_constraint", "D", "226.27")] == ["53.9", "off index", "yes", "0.595", "0.417"]
+    assert len(found) == 16
+    assert ("The kit's width is compared only at the slews that both tables hold, and neither table is "
+            "interpolated.") in text
+
+
 def test_files_with_other_thresholds_fail(tmp_path, capsys):
     other = case(tmp_path, OURS, "cell (DFFHQNx1_ASAP7_75t_R)", "cell (DHLx1_ASAP7_75t_R)")
     other.write_text(other.read_text().replace("slew_upper_threshold_pct_rise : 90;",

@@ -64,6 +64,63 @@ def test_unusable_sample_fails(cell, sample, words, tmp_path, capsys):
 
 
 # ---------------------------------------------------------------------------
+# a table's own index
+# ---------------------------------------------------------------------------
+# The setup table gained 226.27 ps on index_1, so 320 ps is its eighth row where the 7x7 template
+# of its family puts 320 ps seventh.
+HAND = CASES / "index_points.lib"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+
+
+def hand_value(sample, point):
+    timing = spot.sample_timing(sample, "D", "CLK", spot.SETUP_TYPES)
+    return spot.sample_value(sample, timing, "rise_constraint", point, (sample.time_scale, sample.time_scale))
+
+
+@pytest.mark.parametrize("point, value", [
+    ((320 * PS, 40 * PS), 31.9),
+    ((226.27 * PS, 40 * PS), 26.3),
+    ((160 * PS, 320 * PS), 2.1),
+    ((40 * PS, 40 * PS), 9.7),
+])
+def test_sample_value_is_read_on_the_table_own_index(point, value):
+    seconds, reason = hand_value(spot.read_sample(HAND, FLOP), point)
+    assert reason == "" and seconds == pytest.approx(value * PS)
+
+
+def test_sample_point_off_the_table_own_index_has_no_value():
+    seconds, reason = hand_value(spot.read_sample(HAND, FLOP), (250 * PS, 40 * PS))
+    assert seconds is None and "grid has no point there" in reason
+
+
+SETUP_INDEX = ('          index_1 ("5, 10, 20, 40, 80, 160, 226.27, 320");\n'
+               '          index_2 ("5, 10, 20, 40, 80, 160, 320");\n')
+
+
+@pytest.mark.parametrize("kept, missing", [
+    ('          index_2 ("5, 10, 20, 40, 80, 160, 320");\n', "index_1"),
+    ('          index_1 ("5, 10, 20, 40, 80, 160, 226.27, 320");\n', "index_2"),
+    ("", "index_1 or index_2"),
+])
+def test_sample_table_without_its_own_index_fails(tmp_path, kept, missing):
+    text = HAND.read_text()
+    assert SETUP_INDEX in text
+    path = tmp_path / "index_points.lib"
+    path.write_text(text.replace(SETUP_INDEX, kept, 1))
+    with pytest.raises(spot.LibertyError, match=f"index_points.lib:85: rise_constraint has no {missing} of its own"):
+        hand_value(spot.read_sample(path, FLOP), (40 * PS, 40 * PS))
+
+
+def test_sample_table_whose_values_miss_its_own_index_fails(tmp_path):
+    path = tmp_path / "index_points.lib"
+    row = '            "36.2, 34.5, 31.2, 26.3, 20.4, 13.6, 5.8", \\\n'
+    assert row in HAND.read_text()
+    path.write_text(HAND.read_text().replace(row, "", 1))
+    with pytest.raises(spot.LibertyError, match="holds 49 values for a 8 by 7 grid"):
+        hand_value(spot.read_sample(path, FLOP), (40 * PS, 40 * PS))
+
+
+# ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
 def test_flop_agrees_with_sample(tmp_path, capsys):

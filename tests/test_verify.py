@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_verify.py : direct runs of written constraint values
 # ---------------------------------------------------------------------------
+import json
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -826,7 +827,8 @@ def test_setting_reads_the_written_table_and_the_report_together():
     by_load = every_load({0.72: written, 2.88: lower}, size=7)
     content = report_with([[setter_entry(0.72)] * 7] * 7, by_load)
     places = [SimpleNamespace(clock="CLK", written=value)]
-    setting, searched, upper = verify._setting(("r.json", content), here, group, places, LOADS)
+    grid = verify_points.header_axes(libfile.read_header(BEFORE), here)
+    setting, searched, upper = verify._setting(("r.json", content), here, group, places, LOADS, grid)
     assert [setter.load for setter in setting] == [0.72]
     assert searched[0.72] == pytest.approx(value) and searched[2.88] == pytest.approx(value - 1.5)
     assert [searched[load] for load in LOADS if load not in (0.72, 2.88)] == [None] * 5
@@ -835,7 +837,7 @@ def test_setting_reads_the_written_table_and_the_report_together():
 
     del by_load["46.08"]
     with pytest.raises(VerifyError, match="r.json: .* by_load of the setup_rising rise table has no grid at 46.08 fF"):
-        verify._setting(("r.json", content), here, group, places, LOADS)
+        verify._setting(("r.json", content), here, group, places, LOADS, grid)
 
 
 def test_runs_that_set_a_moved_outside_value_are_those_at_its_load():
@@ -850,3 +852,261 @@ def test_runs_that_set_a_moved_outside_value_are_those_at_its_load():
         [True, False, False, False]
     # a load that no setter names takes every run there
     assert [verify.sets(place, setting, 5.76) for place in (light_d, heavy_nd, middle)] == [False, False, True]
+
+
+# ---------------------------------------------------------------------------
+# tables whose own index gained values off the kit's grid
+# ---------------------------------------------------------------------------
+# The setup table gained 226.27 ps on index_1 (8 by 7), the hold table 28.28 ps on index_2 (7 by 8)
+# and the pulse width table 226.27 ps (8 slews). Their kit-named templates keep the 7 point grid.
+HAND      = CASES / "index_points.lib"
+HAND_CELL = "DFFHQNx1_ASAP7_75t_R"
+KIT_GRID  = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+ADDED_1   = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 226.27, 320.0]
+ADDED_2   = [5.0, 10.0, 20.0, 28.28, 40.0, 80.0, 160.0, 320.0]
+
+
+def hand_flop():
+    return libfile.read_cells(HAND, [HAND_CELL])[HAND_CELL]
+
+
+def hand_setup(constrained, related):
+    return point("DFFHQNx1", "D", "setup_rising", "rise", constrained, related)
+
+
+def hand_pulse(slew):
+    return point("DFFHQNx1", "CLK", "min_pulse_width", "rise", slew, None, "D")
+
+
+def test_hand_tables_differ_from_their_templates_in_values_and_size():
+    group, header = hand_flop(), libfile.read_header(HAND)
+    assert verify_points.header_axes(header, hand_setup(250, 200)) == (KIT_GRID, KIT_GRID)
+    assert verify_points.table_axes(group, hand_setup(250, 200)) == (ADDED_1, KIT_GRID)
+    assert verify_points.table_axes(group, point("DFFHQNx1", "D", "hold_rising", "rise", 30, 35)) == \
+        (KIT_GRID, ADDED_2)
+    assert verify_points.table_axes(group, hand_pulse(250)) == (ADDED_1,)
+
+
+def test_written_value_in_the_last_interval_of_an_index_that_gained_a_value():
+    # 250 ps lies 23.73 ps into the last interval of index_1, 226.27 to 320 ps, and 200 ps a
+    # quarter into 160 to 320 ps of index_2; the corners are 13.6 and 5.8 at 226.27 ps, 18.3
+    # and 9.7 at 320 ps, so the value is 11.65 + 4.5 u = 12.7893 ps
+    u = 23.73 / 93.73
+    hand = (1 - u) * (0.75 * 13.6 + 0.25 * 5.8) + u * (0.75 * 18.3 + 0.25 * 9.7)
+    assert hand == pytest.approx(12.7893, abs=1e-4)
+    assert verify_points.constraint_value(hand_flop(), hand_setup(250, 200)) == (pytest.approx(hand), "CLK")
+
+
+def test_written_value_in_the_interval_that_an_added_value_opened():
+    # 200 ps lies 40 ps into 160 to 226.27 ps of index_1, and 250 ps is 90/160 into 160 to 320 ps
+    # of index_2; corners 9.7 and 2.1 at 160 ps, 13.6 and 5.8 at 226.27 ps give 7.7111 ps
+    u, v = 40 / 66.27, 90 / 160
+    low = 9.7 + v * (2.1 - 9.7)
+    high = 13.6 + v * (5.8 - 13.6)
+    hand = low + u * (high - low)
+    assert hand == pytest.approx(7.7111, abs=1e-4)
+    assert verify_points.constraint_value(hand_flop(), hand_setup(200, 250)) == (pytest.approx(hand), "CLK")
+
+
+def test_written_value_beside_a_value_added_on_index_2():
+    # 30 ps is halfway from 20 to 40 ps of index_1, 35 ps is 6.72/11.72 into 28.28 to 40 ps of
+    # index_2; corners 0.6 and 2.4 at 20 ps, -0.9 and 0.9 at 40 ps give -0.15 + 1.8 v = 0.8821 ps
+    v = 6.72 / 11.72
+    hand = 0.5 * (0.6 + v * (2.4 - 0.6)) + 0.5 * (-0.9 + v * (0.9 + 0.9))
+    assert hand == pytest.approx(0.8821, abs=1e-4)
+    here = point("DFFHQNx1", "D", "hold_rising", "rise", 30, 35)
+    assert verify_points.constraint_value(hand_flop(), here) == (pytest.approx(hand), "CLK")
+
+
+def test_pulse_width_in_the_last_interval_of_an_index_that_gained_a_value():
+    # 53.9 ps at 226.27 ps and 62.4 ps at 320 ps, 23.73/93.73 of the way: 56.0520 ps
+    hand = 53.9 + (62.4 - 53.9) * 23.73 / 93.73
+    assert hand == pytest.approx(56.0520, abs=1e-4)
+    assert verify_points.constraint_value(hand_flop(), hand_pulse(250)) == (pytest.approx(hand), "CLK")
+
+
+class Reached(Exception):
+    pass
+
+
+def stopped_at_the_runs(monkeypatch):
+    """Direct runs that stop with Reached where their jobs would start, with the jobs kept."""
+    reached = []
+
+    def pool(jobs, workers=None):
+        reached.append(list(jobs))
+        raise Reached
+    monkeypatch.setattr(verify.runner, "run_pool", pool)
+    return reached
+
+
+@pytest.mark.parametrize("here, name, value, table", [
+    (hand_setup(226.27, 200), "constrained", "226.27", "rise_constraint (constraint_template_8x7)"),
+    (hand_setup(226.27 + 0.9e-6, 200), "constrained", "226.27", "rise_constraint (constraint_template_8x7)"),
+    (hand_setup(250, 160), "related", "160", "rise_constraint (constraint_template_8x7)"),
+    (point("DFFHQNx1", "D", "hold_rising", "rise", 30, 28.28), "related", "28.28",
+     "rise_constraint (constraint_template_7x8)"),
+    (hand_pulse(226.27), "pulse", "226.27", "rise_constraint (mpw_constraint_template_8x8)"),
+])
+def test_point_on_a_value_of_its_table_index_fails_the_run(here, name, value, table, tmp_path, monkeypatch):
+    reached = stopped_at_the_runs(monkeypatch)
+    with pytest.raises(VerifyError) as caught:
+        verify.direct_runs(HAND, [hand_setup(250, 200), here], root=tmp_path, loads=[0.72], workers=1,
+                          off_grid=True)
+    text = str(caught.value)
+    assert text.startswith(f"test: {here.label}: the {name} slew ")
+    assert f"lies on the value {value} ps of index_" in text and f"of {table} at {HAND}:" in text
+    assert reached == []
+
+
+@pytest.mark.parametrize("here", [
+    hand_setup(226.28, 200), hand_setup(226.26, 200), hand_setup(226.27 + 1.1e-6, 200), hand_setup(250, 160.01),
+    point("DFFHQNx1", "D", "hold_rising", "rise", 30, 28.29), point("DFFHQNx1", "D", "hold_rising", "rise", 30, 28.27),
+    hand_pulse(226.28), hand_pulse(226.26),
+])
+def test_point_just_off_a_value_of_its_table_index_reaches_the_runs(here, tmp_path, monkeypatch):
+    reached = stopped_at_the_runs(monkeypatch)
+    with pytest.raises(Reached):
+        verify.direct_runs(HAND, [here], root=tmp_path, loads=[0.72], workers=1, off_grid=True)
+
+    # far-pass reference, inside and outside at the one load and side choice
+    assert [len(jobs) for jobs in reached] == [3]
+    assert reached[0][0][0].startswith(f"{here.label} at 0.72 fF")
+
+
+def test_point_on_an_added_value_fails_the_command(tmp_path, capsys):
+    points = write(tmp_path, "DFFHQNx1 D setup_rising rise - 226.27 200\n")
+    report = tmp_path / "DFFHQNx1.setters.json"
+    report.write_text('{"cell": "DFFHQNx1_ASAP7_75t_R", "arcs": []}')
+    assert verify.main([str(HAND), "--points", str(points), "--root", str(tmp_path), "--load", "0.72",
+                        "--workers", "1", "--reports", str(report), "--off-grid"]) == 2
+    error = capsys.readouterr().err
+    assert "the constrained slew 226.27 ps lies on the value 226.27 ps of index_1 of rise_constraint " \
+           "(constraint_template_8x7)" in error
+    assert not (tmp_path / "verify").exists() and not (tmp_path / "cache").exists()
+
+
+def test_fine_search_takes_a_point_on_the_index(tmp_path):
+    # the second simulation of a searched and a checked load bisects a grid point
+    here = hand_setup(226.27, 200)
+    benches = verify.benches_for(HAND, here, "tt", tmp_path, [0.72])
+    assert len(benches) == 1 and benches[0].written == pytest.approx(13.6 + 0.25 * (5.8 - 13.6))
+
+
+def hand_report(index, set_by=None, grids=None):
+    """A report of the hand setup table: set at 0.72 fF where the written values are its search
+    bounds, searched 1.5 ps lower at 2.88 fF and only checked at the other loads."""
+    written = verify_points.written_values(hand_flop(), hand_setup(250, 200))[1]
+    grids = grids or {0.72: written, 2.88: [[value - 1.5 for value in row] for row in written]}
+    table = {"set_by": set_by or [[0] * 7 for _ in range(8)], "setters": [setter_entry(0.72)],
+             "by_load": {f"{load:g}": grids.get(load, [[None] * 7 for _ in range(8)]) for load in LOADS}}
+    if index is not None:
+        table["index"] = index
+    return {"cell": HAND_CELL, "arcs": [{"arc": "CLK->D setup_rising", "pin": "D", "related_pin": "CLK",
+                                         "timing_type": "setup_rising", "when": "", "tables": {"rise": table}}]}
+
+
+def hand_setting(content, here=None):
+    here = here or hand_setup(250, 200)
+    group = hand_flop()
+    value, _ = verify_points.constraint_value(group, here)
+    places = [SimpleNamespace(clock="CLK", written=value)]
+    grid = verify_points.header_axes(libfile.read_header(HAND), here)
+    return value, verify._setting(("r.json", content), here, group, places, LOADS, grid)
+
+
+def test_report_grids_are_read_on_the_index_that_the_report_and_the_table_share():
+    value, (setting, searched, upper) = hand_setting(hand_report([ADDED_1, KIT_GRID]))
+    assert value == pytest.approx(11.65 + 4.5 * 23.73 / 93.73)
+    assert [setter.load for setter in setting] == [0.72]
+    assert searched[0.72] == pytest.approx(value) and searched[2.88] == pytest.approx(value - 1.5)
+    assert [searched[load] for load in LOADS if load not in (0.72, 2.88)] == [None] * 5
+    assert upper == {0.72: pytest.approx(value)}
+
+
+def test_report_bound_with_four_different_corners_in_the_last_interval():
+    # at 2.88 fF only the four corners around 250/200 ps were searched: 12.0 and 5.0 at
+    # 226.27 ps, 17.0 and 8.0 at 320 ps; the bound is (1 - u) 10.25 + u 14.75 with u = 23.73/93.73
+    grid = [[None] * 7 for _ in range(8)]
+    grid[6][5], grid[6][6], grid[7][5], grid[7][6] = 12.0, 5.0, 17.0, 8.0
+    written = verify_points.written_values(hand_flop(), hand_setup(250, 200))[1]
+    _, (_, searched, _) = hand_setting(hand_report([ADDED_1, KIT_GRID], grids={0.72: written, 2.88: grid}))
+    u = 23.73 / 93.73
+    assert searched[2.88] == pytest.approx((1 - u) * (0.75 * 12.0 + 0.25 * 5.0) + u * (0.75 * 17.0 + 0.25 * 8.0))
+    assert searched[2.88] == pytest.approx(11.3893, abs=1e-4)
+
+
+@pytest.mark.parametrize("index, set_by, message", [
+    (None, None, "has no index in the report, so its grids lie on the header's grid (5, 10, 20, 40, 80, 160, 320) "
+                 "by (5, 10, 20, 40, 80, 160, 320), and the written table's own index is "
+                 "(5, 10, 20, 40, 80, 160, 226.27, 320) by"),
+    ([KIT_GRID, KIT_GRID], None, "the report's index (5, 10, 20, 40, 80, 160, 320) by (5, 10, 20, 40, 80, 160, 320) "
+                                 "differs from the written table's own (5, 10, 20, 40, 80, 160, 226.27, 320) by"),
+    ([ADDED_1[:6] + [226.27 + 2e-6, 320.0], KIT_GRID], None, "differs from the written table's own"),
+    ([ADDED_1], None, "is not 2 lists of slews in ps"),
+    ([ADDED_1, "5, 10"], None, "is not 2 lists of slews in ps"),
+    ([ADDED_1, []], None, "is not 2 lists of slews in ps"),
+    ([ADDED_1, KIT_GRID[:6] + [None]], None, "is not 2 lists of slews in ps"),
+    ([ADDED_1, KIT_GRID], [[0] * 7 for _ in range(7)], "set_by is not a 8 by 7 grid as the written table is"),
+    ([ADDED_1, KIT_GRID], [[0] * 8 for _ in range(8)], "set_by is not a 8 by 7 grid as the written table is"),
+])
+def test_report_that_does_not_follow_the_table_index_fails(index, set_by, message):
+    with pytest.raises(VerifyError, match=re.escape(message)) as caught:
+        hand_setting(hand_report(index, set_by))
+    assert str(caught.value).startswith(f"r.json: {hand_setup(250, 200).label}: the setup_rising rise table")
+
+
+def test_report_index_within_a_millionth_of_a_ps_is_the_same():
+    index = [ADDED_1[:6] + [226.27 + 0.5e-6, 320.0], KIT_GRID]
+    value, (_, searched, _) = hand_setting(hand_report(index))
+    assert searched[0.72] == pytest.approx(value)
+
+
+def test_report_grid_on_the_header_grid_fails_against_a_table_that_gained_a_value():
+    grids = {0.72: [[1.0] * 7 for _ in range(7)]}
+    with pytest.raises(VerifyError, match=re.escape("at 0.72 fF: not a 8 by 7 grid as the written table is")):
+        hand_setting(hand_report([ADDED_1, KIT_GRID], grids=grids))
+
+
+# ---------------------------------------------------------------------------
+# fine bounds of an earlier run read against another library
+# ---------------------------------------------------------------------------
+def earlier(tmp_path, entries):
+    path = tmp_path / "fine.json"
+    path.write_text(json.dumps({"library": "earlier.lib", "corner": "tt", "run": "hand-made", "points": entries}))
+    return path
+
+
+def earlier_entry(constrained, related, bounds):
+    return {"cell": HAND_CELL, "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "table": "rise",
+            "when": "", "levels": {}, "constrained_slew_ps": constrained, "related_slew_ps": related,
+            "written_ps": 0.0, "bound_ps": max(bounds.values(), default=0.0), "bounds_ps": bounds}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_earlier_bounds_take_the_written_value_of_this_library(tmp_path, order):
+    # the written value at 250/200 ps is 12.7893 ps by hand (the last-interval case above)
+    bounds = dict(list({"at 0.72 fF with no side pins": 13.1, "at 1.44 fF with no side pins": 12.4}.items())[::order])
+    found = verify.earlier_bounds(HAND, [hand_setup(250, 200)], earlier(tmp_path, [earlier_entry(250, 200, bounds)]))
+    (written, taken, related), = found
+    assert written == pytest.approx(12.7893, abs=1e-4) and related == "CLK"
+    line = verify.fine_report([hand_setup(250, 200)], found, 0.10).splitlines()[1]
+    assert re.search(r"  12\.79 +13\.10 +-0\.31  0\.72 fF with no side pins$", line), line
+
+
+@pytest.mark.parametrize("entry, message", [
+    (earlier_entry(250, 160, {"at 0.72 fF with no side pins": 13.1}), "point 1 is"),
+    (earlier_entry(250, 200, {"at 0.72 fF with no side pins": "13.1"}), "bound '13.1' at 0.72 fF"),
+    (earlier_entry(250, 200, {"at 0.72 fF with no side pins": float("nan")}), "bound nan at 0.72 fF"),
+    (earlier_entry(250, 200, {}), "no bound"),
+])
+def test_earlier_bounds_of_other_points_or_garbled_fail(tmp_path, entry, message):
+    with pytest.raises(VerifyError, match=re.escape(message)):
+        verify.earlier_bounds(HAND, [hand_setup(250, 200)], earlier(tmp_path, [entry]))
+
+
+def test_earlier_bounds_missing_or_short_fail(tmp_path):
+    with pytest.raises(VerifyError, match="no fine bounds to read"):
+        verify.earlier_bounds(HAND, [hand_setup(250, 200)], tmp_path / "none.json")
+    with pytest.raises(VerifyError, match="holds 0 points where the list gives 1"):
+        verify.earlier_bounds(HAND, [hand_setup(250, 200)], earlier(tmp_path, []))

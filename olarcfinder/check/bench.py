@@ -5,8 +5,11 @@ import json
 import shlex
 import statistics
 from dataclasses import dataclass
+from math import prod
 from numbers import Real
 from pathlib import Path
+
+from .indexpoints_report import IndexPointsError, report_entries
 
 
 class BenchError(Exception):
@@ -65,7 +68,9 @@ STARTS = ("clocked", "held")
 
 @dataclass
 class Written:
-    """One table the Liberty carries as measured, with the transients of all its points."""
+    """One table the Liberty carries as measured, with the transients of all its points. `index`
+    is the table's own (None in an older report, whose tables sit on the kit's grid), `per_point`
+    the transients by point number (new reports) and `points` the index points of its family."""
     path: str
     cell: str
     arc: str
@@ -79,6 +84,9 @@ class Written:
     transients: float
     worst: int
     failed: int
+    index: list | None = None
+    per_point: list | None = None
+    points: object = None
 
 
 def _numbers(values, allow_none=False):
@@ -188,11 +196,14 @@ def _written_table(path, cell, arcs, arc, name, table, method):
     shape = _shape(table["pushout"], where, "pushout")
     if _shape(table["passfail"], where, "passfail") != shape:
         raise BenchError(f"{where}: pushout and passfail of other shapes")
+    index = _index(table, where, shape)
     points = len(_flat(table["pushout"]))
     per_point, transients, failed = [0] * points, 0.0, 0
     for leaf_where, leaf in leaves:
         if _shape(leaf["pushout"], leaf_where, "pushout", allow_none="worst_of" in arc) != shape:
             raise BenchError(f"{leaf_where}: another shape than the arc it is written into")
+        if leaf.get("index") != index:
+            raise BenchError(f"{leaf_where}: index {leaf.get('index')} against {index} of the arc it is written into")
         cost, leaf_failed = _leaf_cost(leaf_where, leaf, points, method)
         if method == NEW:
             per_point = [total + count for total, count in zip(per_point, cost)]
@@ -209,11 +220,25 @@ def _written_table(path, cell, arcs, arc, name, table, method):
                    and "start" in setters[index] for index in _flat(set_by)):
             raise BenchError(f"{where}: set_by points outside its {len(setters)} setters")
     return Written(str(path), cell, arc["arc"], name, _class_of(arc), shape, table["pushout"], table["passfail"],
-                   set_by, setters, transients, max(per_point) if method == NEW else 0, failed)
+                   set_by, setters, transients, max(per_point) if method == NEW else 0, failed, index,
+                   per_point if method == NEW else None)
 
 
-def written(paths, method):
-    """Every written constraint table of the reports, keyed (cell, arc, table)."""
+def _index(table, where, shape):
+    """A table's own index, which must fit its grid, or None where it has none."""
+    index = table.get("index")
+    if index is None:
+        return None
+    if not isinstance(index, list) or len(index) != len(shape) or any(
+            not isinstance(axis, list) or len(axis) != size or not _numbers(axis)
+            or any(low >= high for low, high in zip(axis, axis[1:])) for axis, size in zip(index, shape)):
+        raise BenchError(f"{where}: index {index!r} is not rising slews that fit its {list(shape)} points")
+    return index
+
+
+def written(paths, method, notes=None):
+    """Every written constraint table of the reports, keyed (cell, arc, table). Each older report,
+    one without index_points, adds a line to `notes`."""
     found = {}
     for path in paths:
         report = _report(path, ("cell", "arcs"))
@@ -221,7 +246,7 @@ def written(paths, method):
             cell, arcs = _short(report["cell"]), list(report["arcs"])
         except (AttributeError, TypeError) as error:
             raise BenchError(f"{path}: not a characterisation report ({error})") from None
-        counted, covered = 0, set()
+        counted, covered, mine = 0, set(), []
         for arc in arcs:
             name = ""
             try:
@@ -239,6 +264,7 @@ def written(paths, method):
                     if key in found:
                         raise BenchError(f"{path}: {arc['arc']} {name} of {cell} also in {found[key].path}")
                     found[key] = entry
+                    mine.append(entry)
                     counted += 1
             except (KeyError, TypeError, AttributeError, ValueError, IndexError) as error:
                 where = f"{arc.get('arc', 'an arc')} {name}" if isinstance(arc, dict) else "an arc"
@@ -250,7 +276,59 @@ def written(paths, method):
         for arc in arcs:
             if arc.get("internal") and _constraint(arc) and id(arc) not in covered:
                 raise BenchError(f"{path}: {arc['arc']}: a side state of no written arc")
+
+        if "index_points" in report:
+            _index_points(path, report, arcs, mine)
+        elif any(entry.index is not None for entry in mine):
+            raise BenchError(f"{path}: its tables carry an index but the report has no index_points")
+        elif notes is not None:
+            notes.append(f"{path}: an older report without index_points, read on the kit's grid")
     return found
+
+
+def _roots(arcs, path):
+    """The arc at the top of each arc's worst-of chain, by name."""
+    parent = {}
+    for arc in arcs:
+        if "worst_of" in arc:
+            for member in _members(arcs, arc, f"{path}: {arc['arc']}"):
+                parent[member["arc"]] = arc["arc"]
+
+    def root(name):
+        while name in parent:
+            name = parent[name]
+        return name
+    return root
+
+
+def _index_points(path, report, arcs, tables):
+    """Give each written table the index points of its family, the tables of a root arc and all
+    its worst-of members. An added point's own searches are trials of its table, so their
+    transients are counted there, once, and its family's figure must agree with them."""
+    try:
+        found = {entry.table: entry for entry in report_entries(path, report)}
+    except IndexPointsError as error:
+        raise BenchError(str(error)) from None
+    root, members = _roots(arcs, path), {}
+    for table in tables:
+        name = f"{report['cell']} {root(table.arc)} {table.table}"
+        if name not in found:
+            raise BenchError(f"{path}: {table.arc} {table.table}: no index_points entry {name!r}")
+        if table.index != found[name].index:
+            raise BenchError(f"{path}: {table.arc} {table.table}: index {table.index} is not the index "
+                             f"{found[name].index} of {name}")
+        table.points = found[name]
+        members.setdefault(name, []).append(table)
+
+    for name, entry in found.items():
+        if name not in members:
+            raise BenchError(f"{path}: {name}: index_points of no written table")
+        # the kit's points keep their numbers and an added point takes the next free one
+        kit_points = prod(len(axis) for axis in entry.kit_index())
+        counted = sum(sum(table.per_point[kit_points:]) for table in members[name] if table.per_point)
+        if counted != entry.point_transients:
+            raise BenchError(f"{path}: {name}: point_transients {entry.point_transients} disagree with the "
+                             f"{counted} trials of its added points in its tables")
 
 
 def _constraint(arc):
@@ -277,12 +355,15 @@ def bench(paths):
             raise BenchError(f"{path}: not a characterisation report (peak_session_mb is empty: "
                              f"no deck printed its rusage figure)")
         cells.append((_short(report["cell"]), report["corner"], report["wall_seconds"], report["peak_session_mb"]))
-    tables = written(paths, NEW)
+    notes = []
+    tables = written(paths, NEW, notes)
+    families = _families(tables.values())
 
     named = max([10] + [len(entry.cell) for entry in tables.values()])
     width = max([34] + [len(entry.arc) for entry in tables.values()])
-    lines = [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'mean':>6} {'worst':>6} {'failed':>6} "
-             f"{'push-pf ps':>10}"]
+    lines = notes + ([""] if notes else [])
+    lines += [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'mean':>6} {'worst':>6} {'failed':>6} "
+              f"{'push-pf ps':>10}"]
     transients, points, worst = 0.0, 0, 0
     for entry in tables.values():
         count = len(_flat(entry.pushout))
@@ -293,12 +374,52 @@ def bench(paths):
         points += count
         worst = max(worst, entry.worst)
 
+    if families:
+        lines += ["", *_family_lines(families, named, width)]
+
     lines += ["", f"{'cell':{named}} {'corner':6} {'wall s':>8} {'peak session MB':>16}"]
     for name, corner, wall, peak in cells:
         lines.append(f"{name:{named}} {corner:6} {wall:8.1f} {peak:16.1f}")
+    transients += sum(points_of.probe_transients for _, points_of in families)
     lines += ["", f"transients per written point: mean {transients / points:.1f}, worst {worst}, over {points} points",
-              _failed_by_class(tables.values())]
+              *_index_totals(families), _failed_by_class(tables.values())]
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# index points of the written tables
+# ---------------------------------------------------------------------------
+def _families(tables):
+    """Each family's index points once, with the first of its written tables."""
+    found = {}
+    for entry in tables:
+        if entry.points is not None:
+            found.setdefault(id(entry.points), (entry, entry.points))
+    return list(found.values())
+
+
+def _family_lines(families, named, width):
+    lines = [f"{'cell':{named}} {'index points of':{width}} {'table':5} {'added':>6} {'probes':>6} {'failed':>6} "
+             f"{'probe tr':>8} {'point tr':>8}"]
+    for entry, points in families:
+        root, table = points.table.split(" ", 1)[1].rsplit(" ", 1)
+        lines.append(f"{entry.cell:{named}} {root:{width}} {table:5} {points.values_added:6d} {points.probes:6d} "
+                     f"{len(points.probes_failed):6d} {points.probe_transients:8d} {points.point_transients:8d}")
+    return lines
+
+
+def _index_totals(families):
+    """Values added and the transients of probes and added points. A probe belongs to no
+    written point, so its transients raise the mean and not any point's worst."""
+    if not families:
+        return []
+    return [f"index values added: {sum(points.values_added for _, points in families)}",
+            f"probe transients: {sum(points.probe_transients for _, points in families)} over "
+            f"{sum(points.probes for _, points in families)} probes, "
+            f"{sum(len(points.probes_failed) for _, points in families)} of their positions failed "
+            f"(in the mean, at no point)",
+            f"transients of added points: {sum(points.point_transients for _, points in families)} "
+            f"(in their tables' trials)"]
 
 
 # ---------------------------------------------------------------------------
@@ -382,19 +503,49 @@ def _setter(entry, point):
     return f", set at {setter['load']:g} fF {setter['start']}{when}"
 
 
-def _differences(new, old):
-    """Largest push-out and pass-fail difference over the written points, and the points over the limit."""
+def _slews_at(axes, point):
+    return tuple(axis[index] for axis, index in zip(axes, point))
+
+
+def _pairs(new, old):
+    """(new position, old position, slews) of every point both tables hold. Two tables without
+    an index both sit on the kit's grid and pair by position, with no slews. Otherwise a table
+    without one sits on the kit's grid of the other's index points."""
+    where = f"{new.path} and {old.path}: {new.arc} {new.table} of {new.cell}"
+    if new.index is None and old.index is None:
+        if new.shape != old.shape:
+            raise BenchError(f"{where} has the shape {list(new.shape)} against {list(old.shape)}")
+        return [(point, point, None) for point in _points(new.shape)]
+    new_axes = new.index if new.index is not None else old.points.kit_index()
+    old_axes = old.index if old.index is not None else new.points.kit_index()
+    for side, entry, axes in (("new", new, new_axes), ("old", old, old_axes)):
+        kit_shape = tuple(len(axis) for axis in axes)
+        if entry.shape != kit_shape:
+            raise BenchError(f"{where} has the shape {list(entry.shape)} in the {side} report against "
+                             f"{list(kit_shape)} of the kit's grid")
+    new_at = {_slews_at(new_axes, point): point for point in _points(new.shape)}
+    old_at = {_slews_at(old_axes, point): point for point in _points(old.shape)}
+    missing = [list(slews) for slews in old_at if slews not in new_at]
+    if missing:
+        raise BenchError(f"{where}: the old points at {missing[:4]} ps have no new point")
+    return [(point, old_at[slews], slews) for slews, point in new_at.items() if slews in old_at]
+
+
+def _differences(new, old, pairs):
+    """Largest push-out and pass-fail difference over the points both tables hold, and the points
+    over the limit."""
     largest, listed = {}, []
     for criterion, label in CRITERIA:
         largest[criterion] = 0.0
-        for point in _points(new.shape):
-            mine, theirs = _at(getattr(new, criterion), point), _at(getattr(old, criterion), point)
+        for point, old_point, slews in pairs:
+            mine, theirs = _at(getattr(new, criterion), point), _at(getattr(old, criterion), old_point)
             # rounded to 1e-6 ps so that float noise does not list a difference of exactly 0.2 ps
             difference = round(abs(mine - theirs), 6)
             largest[criterion] = max(largest[criterion], difference)
             if difference > LISTED_DIFFERENCE:
                 setter = _setter(new, point) if mine > theirs else ""
-                listed.append(f"{new.cell} {new.arc} {new.table} point {list(point)} {label}: {mine:.3f} new "
+                at = f" at {'/'.join(f'{slew:g}' for slew in slews)} ps" if slews else ""
+                listed.append(f"{new.cell} {new.arc} {new.table} point {list(point)}{at} {label}: {mine:.3f} new "
                               f"against {theirs:.3f} old ps{setter}")
     return largest, listed
 
@@ -404,7 +555,8 @@ def against(paths, old_paths):
     table by table and per arc class, with every written bound that moved by more than 0.2 ps."""
     if not old_paths:
         raise BenchError("no five-load reports to compare against")
-    new_tables, old_tables = written(paths, NEW), written(old_paths, FIVE_LOAD)
+    notes = []
+    new_tables, old_tables = written(paths, NEW, notes), written(old_paths, FIVE_LOAD, notes)
     for key in sorted(set(new_tables) ^ set(old_tables)):
         holder = new_tables.get(key) or old_tables.get(key)
         side = "new" if key in new_tables else "five-load"
@@ -412,34 +564,41 @@ def against(paths, old_paths):
 
     named = max([10] + [len(key[0]) for key in new_tables])
     width = max([34] + [len(key[1]) for key in new_tables])
-    lines = [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'new':>6} {'old':>6} {'failed':>6} "
-             f"{'push ps':>8} {'pf ps':>8}"]
-    classes, totals, listed = {}, [0, 0.0, 0.0, 0], []
+    lines = notes + ([""] if notes else [])
+    lines += [f"{'cell':{named}} {'arc':{width}} {'table':5} {'points':>6} {'new':>6} {'old':>6} {'failed':>6} "
+              f"{'push ps':>8} {'pf ps':>8}"]
+    classes, totals, listed, off_grid = {}, [0, 0.0, 0, 0.0, 0], [], 0
     for key in new_tables:
         new, old = new_tables[key], old_tables[key]
-        if new.shape != old.shape:
-            raise BenchError(f"{new.path} and {old.path}: {new.arc} {new.table} of {new.cell} has the shape "
-                             f"{list(new.shape)} against {list(old.shape)}")
-        count = len(_points(new.shape))
-        largest, over = _differences(new, old)
+        pairs = _pairs(new, old)
+        count, old_count = len(_points(new.shape)), len(_points(old.shape))
+        off_grid += count - len(pairs)
+        largest, over = _differences(new, old, pairs)
         listed += over
         lines.append(f"{new.cell:{named}} {new.arc:{width}} {new.table:5} {count:6d} {new.transients / count:6.1f} "
-                     f"{old.transients / count:6.1f} {new.failed:6d} {largest['pushout']:8.3f} "
+                     f"{old.transients / old_count:6.1f} {new.failed:6d} {largest['pushout']:8.3f} "
                      f"{largest['passfail']:8.3f}")
-        for sums in (classes.setdefault(new.family, [0, 0.0, 0.0, 0]), totals):
+        for sums in (classes.setdefault(new.family, [0, 0.0, 0, 0.0, 0]), totals):
             sums[0] += count
             sums[1] += new.transients
-            sums[2] += old.transients
-            sums[3] += new.failed
+            sums[2] += old_count
+            sums[3] += old.transients
+            sums[4] += new.failed
+    families = _families(new_tables.values())
+    for entry, points in families:
+        classes[entry.family][1] += points.probe_transients
+        totals[1] += points.probe_transients
 
     lines += ["", f"{'arc class':16} {'points':>6} {'new':>6} {'old':>6} {'failed':>6}"]
     for family in sorted(classes, key=_class_order):
-        count, new_sum, old_sum, failed = classes[family]
-        lines.append(f"{family:16} {count:6d} {new_sum / count:6.1f} {old_sum / count:6.1f} {failed:6d}")
-    count, new_sum, old_sum = totals[:3]
-    lines += ["", f"transients per written point: {new_sum / count:.1f} new against {old_sum / count:.1f} old",
-              _failed_by_class(new_tables.values()),
-              f"bound differences over {LISTED_DIFFERENCE} ps: {len(listed)}"]
+        count, new_sum, old_count, old_sum, failed = classes[family]
+        lines.append(f"{family:16} {count:6d} {new_sum / count:6.1f} {old_sum / old_count:6.1f} {failed:6d}")
+    count, new_sum, old_count, old_sum = totals[:4]
+    lines += ["", f"transients per written point: {new_sum / count:.1f} new against {old_sum / old_count:.1f} old",
+              *_index_totals(families), _failed_by_class(new_tables.values())]
+    if off_grid:
+        lines.append(f"new points off the old grid, not compared: {off_grid}")
+    lines.append(f"bound differences over {LISTED_DIFFERENCE} ps: {len(listed)}")
     lines += [f"  {line}" for line in listed]
     return "\n".join(lines)
 
@@ -452,9 +611,11 @@ def markdown(text, words, run):
             "The table counts the transients of every written constraint point, over every index load, start "
             "and side state, for one search a point checked at the other six loads (`new`) and for the five "
             "full searches a point of release 0.2 at 0.72, 2.88, 5.76, 11.52 and 23.04 fF (`old`), on the same "
-            "points. `failed` counts the loads where a check trial failed and started a search. The last two "
-            "columns are the largest difference of the written push-out and pass-fail values between the two, in "
-            "ps, and every written value that differs by more than 0.2 ps is listed below the totals with the "
-            "load that set the new one where it is the larger. Push-out uses f = 0.10.\n\n"
+            "points. `failed` counts the loads where a check trial failed and started a search. A table that "
+            "gained index values is compared at the points of the old grid only, and the class and total figures "
+            "of `new` also hold the transients of the probes of last intervals, which belong to no point. The "
+            "last two columns are the largest difference of the written push-out and pass-fail values between "
+            "the two, in ps, and every written value that differs by more than 0.2 ps is listed below the totals "
+            "with the load that set the new one where it is the larger. Push-out uses f = 0.10.\n\n"
             f"The report was written by `{command}`. The new reports were made by the run \"{run}\".\n\n"
             f"```\n{text}\n```\n")

@@ -561,7 +561,9 @@ def report(run, signoff=None, reference=None, direct=None, lib=None, command="")
                 f"check judges.")
         if "constraint" in medians:
             line += (f" Over the {counted} constraint rows whose kit value is not zero it is "
-                     f"{medians['constraint']:.2f} %.")
+                     f"{medians['constraint']:.2f} %. Each row is an entry of the written table's own index, "
+                     f"at which signoff's reference check interpolates the kit's table, so a row at an index "
+                     f"value that the kit's grid lacks holds a written value against an interpolated kit value.")
         paragraphs.append(line)
         sections.append(("Delay and slew against the kit", paragraphs, figures, PERCENT, None, False))
 

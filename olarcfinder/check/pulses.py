@@ -260,6 +260,9 @@ def report(paths, run, corner="tt", kit_path=None, command=""):
     if command:
         text += [f"It was made with `{command}`.", ""]
     text += [paragraph + "\n" for paragraph in _definitions(header, tables, volts)]
+    text += ["The kit's width is compared only at the slews that both tables hold, and neither table is "
+             "interpolated. A slew of the written table's own index that the kit's table lacks, such as a value "
+             "added between the kit's grid points, reads off index in the kit column.\n"]
     text += [f"The table below gives every min_pulse_width table at each slew of its index, "
              f"and {marked} of its {len(found)} points are runts.", ""]
     text += _markdown(heads, lines, right={4, 5, 6, 8, 9})

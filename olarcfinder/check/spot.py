@@ -142,9 +142,12 @@ def sample_value(sample, timing, table_name, point, scales):
         libfile.fail(sample.path, tables[1].line, f"{timing.label} repeats {table_name}")
     table = tables[0]
 
-    # a table without its own index takes its template's
-    source = table if table.has("index_1") else sample.library.child("lu_table_template", table.arguments[0])
-    index_1, index_2 = source.numbers("index_1"), source.numbers("index_2")
+    # A table is read on its own index only. A constraint table that gained index values names a
+    # template without one, and the kit-named template keeps the kit's grid whatever the table holds.
+    missing = [key for key in ("index_1", "index_2") if not table.has(key)]
+    if missing:
+        libfile.fail(sample.path, table.line, f"{table_name} has no {' or '.join(missing)} of its own")
+    index_1, index_2 = table.numbers("index_1"), table.numbers("index_2")
     values = table.numbers("values")
     if len(values) != len(index_1) * len(index_2):
         libfile.fail(sample.path, table.line,

@@ -13,10 +13,10 @@ from pathlib import Path
 from ..discover import kit, netlist
 from ..liberty import libfile
 from ..measure import runner
-from .verify_points import (FF, PS, Point, Storage, VerifyError, constraint_value, grid_points, read_points,
-                            storage_of, written_values)
-from .verify_setters import (disagreement, load_grids, read_reports, report_table, searched_bounds, setters,
-                             upper_bounds, when_levels)
+from .verify_points import (FF, PS, Point, Storage, VerifyError, constraint_value, grid_points, header_axes,
+                            off_index, read_points, storage_of, written_values)
+from .verify_setters import (disagreement, load_grids, read_reports, report_index, report_table, searched_bounds,
+                             setters, upper_bounds, when_levels)
 from .verify_stimulus import HOLD_OPEN, SETTLE, deck_text, trial
 
 MARGIN        = 2e-12
@@ -219,13 +219,13 @@ def _merged(records):
 
 
 def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.10, loads=None, workers=None,
-                margin=MARGIN / PS, reports=None):
+                margin=MARGIN / PS, reports=None, off_grid=False):
     """Three runs a point, load and side choice: far-pass reference, written value plus and minus the margin.
 
     The written value is the worst over the loads and side states, so it must pass inside at
     every one of them and fail outside at the load and side state that set it, which the
     characterisation reports name. Every index load of the library's header runs unless
-    `loads` is given.
+    `loads` is given. With `off_grid`, a point on its table's own index fails the run.
     """
     header = libfile.read_header(library_path)
     loads = list(header.delay_loads) if loads is None else loads
@@ -233,12 +233,16 @@ def direct_runs(library_path, points, corner_name="tt", root="build", pushout=0.
     groups = libfile.read_cells(library_path, sorted(set(names.values())))
     reports = reports or {}
 
+    # the fixed list must lie off every table's own index before anything runs; the review points
+    # and the fine search of a checked load sit on grid points by design
     planned, jobs, looked_up = [], [], {}
+    for point in points if off_grid else []:
+        off_index(groups[names[point.cell]], point)
     for number, point in enumerate(points):
         group = groups[names[point.cell]]
         places = benches_for(library_path, point, corner_name, root, loads, header, group)
         setting, searched, upper = _setting(reports.get(names[point.cell]), point, group, places,
-                                            header.delay_loads)
+                                            header.delay_loads, header_axes(header, point))
         target, load = outside_target(places[0].written, upper)
         looked_up[number] = (setting, searched, target, load)
         for place in places:
@@ -305,9 +309,10 @@ def sets(place, setting, load=None):
     return not at_load or any(setter.matches(place) for setter in at_load)
 
 
-def _setting(report, point, group, places, loads):
+def _setting(report, point, group, places, loads, grid):
     """Setters of the point's value, the search bound at each index load (None where only checked)
-    and the upper bound at each setter load, or (None, {}, {}) when no report of the cell was given."""
+    and the upper bound at each setter load, or (None, {}, {}) when no report of the cell was given.
+    `grid` is the header's grid of the point's table family."""
     if report is None:
         return None, {}, {}
     path, content = report
@@ -315,6 +320,7 @@ def _setting(report, point, group, places, loads):
     table = report_table(content, path, point, related)
     axes, written, _ = written_values(group, point)
     where = f"{path}: {point.label}"
+    report_index(table, where, point, axes, grid)
     setting = setters(table, where, grid_points(axes, point))
     grids = load_grids(table, where, point, axes, loads)
     searched = searched_bounds(grids, point, axes)
@@ -413,6 +419,40 @@ def fine_bounds(library, points, corner="tt", root="build", pushout=0.10, loads=
     return found
 
 
+def earlier_bounds(library, points, path):
+    """Written values read from `library` beside the bounds of an earlier `--fine --json` run of
+    the same points. A bisection runs between offsets set by the slews alone, so its bound does
+    not depend on the library it was first read against."""
+    where = f"{path}"
+    try:
+        entries = json.loads(Path(path).read_text())["points"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise VerifyError(f"{where}: no fine bounds to read ({error})") from None
+    if not isinstance(entries, list) or len(entries) != len(points):
+        raise VerifyError(f"{where}: holds {len(entries) if isinstance(entries, list) else 'no'} points where the "
+                          f"list gives {len(points)}")
+    names = {point.cell: netlist.read_cell(point.cell).name for point in points}
+    groups = libfile.read_cells(library, sorted(set(names.values())))
+    found = []
+    for number, (point, entry) in enumerate(zip(points, entries)):
+        mine = {"cell": names[point.cell], "pin": point.pin, "timing_type": point.timing_type,
+                "table": point.table, "when": point.when, "levels": point.levels,
+                "constrained_slew_ps": point.constrained, "related_slew_ps": point.related}
+        theirs = {key: entry.get(key) if isinstance(entry, dict) else None for key in mine}
+        if theirs != mine:
+            raise VerifyError(f"{where}: point {number + 1} is {theirs}, not {point.label}")
+        bounds = {}
+        for choice, bound in entry.get("bounds_ps", {}).items():
+            if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+                raise VerifyError(f"{where}: {point.label}: bound {bound!r} {choice} is not a number")
+            bounds[(None, choice)] = float(bound)
+        if not bounds:
+            raise VerifyError(f"{where}: {point.label}: no bound")
+        written, related = constraint_value(groups[names[point.cell]], point)
+        found.append((written, bounds, related))
+    return found
+
+
 def fine_report(points, found, pushout):
     lines = [f"{'point':80} {'written':>8} {'direct':>8} {'error':>7}  worst at"]
     for point, (written, bounds, _) in zip(points, found):
@@ -461,17 +501,24 @@ def main(argv=None):
                         help="characterize's JSON reports of the cells, which name the load and side state that "
                              "set each value")
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--off-grid", action="store_true",
+                        help="fail on a point that lies on a value of its table's own index")
     parser.add_argument("--fine", action="store_true",
                         help="find each point's bound by a fine search of direct runs instead")
     parser.add_argument("--json", help="with --fine, also write the bounds to this file")
+    parser.add_argument("--bounds", metavar="FILE",
+                        help="with --fine, take the bounds of an earlier --json file and read only the written values")
     args = parser.parse_args(argv)
     if args.json and not args.fine:
         parser.error("--json needs --fine")
+    if args.bounds and not args.fine:
+        parser.error("--bounds needs --fine")
     try:
         points = read_points(args.points)
         loads = None if args.load is None else _loads(args.load)
         if args.fine:
-            found = fine_bounds(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
+            found = earlier_bounds(args.library, points, args.bounds) if args.bounds else \
+                fine_bounds(args.library, points, args.corner, args.root, args.pushout, loads, args.workers)
             print(fine_report(points, found, args.pushout))
             if args.json:
                 cells = {point.cell: netlist.read_cell(point.cell).name for point in points}
@@ -482,7 +529,7 @@ def main(argv=None):
         if not args.reports:
             parser.error("direct runs need --reports, which name the load and side state that set each value")
         results = direct_runs(args.library, points, args.corner, args.root, args.pushout, loads, args.workers,
-                              reports=read_reports(args.reports))
+                              reports=read_reports(args.reports), off_grid=args.off_grid)
     except (VerifyError, libfile.LibertyError, runner.RunError, netlist.NetlistError, kit.KitError) as error:
         print(f"verify: {error}", file=sys.stderr)
         return 2

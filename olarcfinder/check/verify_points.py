@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # verify_points.py : point lists and written Liberty values
 # ---------------------------------------------------------------------------
+import math
 from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,9 @@ from ..discover import logic
 from ..liberty import libfile
 
 PS, FF = 1e-12, 1e-15
+
+# a slew this close to an index value is on it (ps)
+ON_INDEX = 1e-6
 
 
 class VerifyError(Exception):
@@ -328,6 +332,32 @@ def table_axes(cell_group, point):
     """Indices of the written table of the point, one for a pulse width."""
     _, table = _written_table(cell_group, point)
     return (table.numbers("index_1"),) if point.pulse else (table.numbers("index_1"), table.numbers("index_2"))
+
+
+def header_axes(header, point):
+    """The kit's grid of the point's table family, as the library's header holds it."""
+    if point.pulse:
+        return (list(header.mpw_slews),)
+    return list(header.constraint_constrained_slews), list(header.constraint_related_slews)
+
+
+def off_index(cell_group, point):
+    """Refuses a point whose slew is a value of its written table's own index.
+
+    A table may gain values between the kit's grid points, so a point chosen off the kit's
+    grid can still land on one of them, where a direct run checks a searched value and not the
+    interpolation between two of them.
+    """
+    _, table = _written_table(cell_group, point)
+    slews = [("pulse", point.constrained)] if point.pulse else \
+        [("constrained", point.constrained), ("related", point.related)]
+    for number, (name, slew) in enumerate(slews, 1):
+        key = f"index_{number}"
+        for value in table.numbers(key):
+            if math.isclose(slew, value, rel_tol=0, abs_tol=ON_INDEX):
+                raise VerifyError(f"{point.where}: {point.label}: the {name} slew {slew:g} ps lies on the value "
+                                  f"{value:g} ps of {key} of {table.label} at {table.origin}:{table.line}, and a "
+                                  f"direct-run point must lie off every value of its table's own index")
 
 
 def grid_points(axes, point):

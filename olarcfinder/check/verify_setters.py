@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..discover import logic
 from ..measure.characterize import CHECK_STEP
-from .verify_points import VerifyError, grid_points, interpolate_at, value_at
+from .verify_points import ON_INDEX, VerifyError, grid_points, interpolate_at, value_at
 
 
 # ---------------------------------------------------------------------------
@@ -81,6 +81,51 @@ def report_table(report, path, point, related):
         raise VerifyError(f"{where}: the report names no load and side state that set the "
                           f"{point.table} table; characterise the cell again")
     return table
+
+
+def report_index(table, where, point, axes, header_axes):
+    """Checks that the report's grids of the table follow the written table's own index.
+
+    A report written before tables gained index values carries no index, and its grids lie on
+    the header's grid, so it is read only where the written table holds that grid.
+    """
+    name = f"{where}: the {point.timing_type} {point.table} table"
+    shape = [len(axis) for axis in axes]
+    if "index" not in table:
+        if not _same_axes(axes, header_axes):
+            raise VerifyError(f"{name} has no index in the report, so its grids lie on the header's grid "
+                              f"{_axes_text(header_axes)}, and the written table's own index is "
+                              f"{_axes_text(axes)}; characterise the cell again")
+    else:
+        index = table["index"]
+        if not isinstance(index, list) or len(index) != len(axes) or not all(_slews(axis) for axis in index):
+            raise VerifyError(f"{name}: the report's index {index!r} is not {len(axes)} lists of slews in ps")
+        if not _same_axes(axes, index):
+            raise VerifyError(f"{name}: the report's index {_axes_text(index)} differs from the written "
+                              f"table's own {_axes_text(axes)}")
+    if not _fits(table["set_by"], shape):
+        raise VerifyError(f"{name}: set_by is not a {' by '.join(map(str, shape))} grid as the written table is")
+
+
+def _slews(axis):
+    return isinstance(axis, list) and axis and all(
+        not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) for value in axis)
+
+
+def _same_axes(first, second):
+    return len(first) == len(second) and all(
+        len(one) == len(other) and all(math.isclose(a, b, rel_tol=0, abs_tol=ON_INDEX) for a, b in zip(one, other))
+        for one, other in zip(first, second))
+
+
+def _axes_text(axes):
+    return " by ".join("(" + ", ".join(format(value, "g") for value in axis) + ")" for axis in axes)
+
+
+def _fits(grid, shape):
+    if not shape:
+        return not isinstance(grid, list)
+    return isinstance(grid, list) and len(grid) == shape[0] and all(_fits(item, shape[1:]) for item in grid)
 
 
 def setter_at(table, where, position):

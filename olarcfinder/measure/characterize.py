@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy
 
 from ..discover import arcs, classify, kit, netlist
-from . import confirm, measure, runner, runts
+from . import confirm, measure, refine, runner, runts
+from .jobs import JobResult, Search, search_job as _search_job
 from ..liberty import liberty, libfile
 from ..discover.model import Arc, CellModel, Pin, Table
 
@@ -22,37 +23,9 @@ class CharacterisationError(Exception):
     pass
 
 
-@dataclass
-class JobResult:
-    cached: bool
-    payload: object
-    memory_mb: float | None = None
-
-
 def _delay_job(setup, candidate, case):
     delay, transition, result = measure.measure_delay(setup, candidate, case)
     return JobResult(result.cached, (delay, transition), result.memory_mb)
-
-
-@dataclass
-class Search:
-    """One search job: a case of a constraint or pulse-width arc from one start, one part of
-    its table. A part of a side state that is only checked carries the searched side
-    state's seed of each of its points in `checks`."""
-    candidate: object
-    case: object
-    start_kind: str
-    settled: object = None
-    part: object = None
-    seed: object = None
-    checks: dict | None = None
-    searched_as: object = None
-
-
-def _search_job(setup, search):
-    found, result = measure.measure_search(setup, search.candidate, search.case, search.settled,
-                                           search.start_kind, search.part, search.seed, search.checks)
-    return JobResult(result.cached, found, result.memory_mb)
 
 
 def _capacitance_job(setup):
@@ -155,6 +128,7 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
     found = dict(zip((id(whole) for _, _, whole, _ in rows),
                      columns_after_rows(rows, [next(by_row) for _ in rows], workers)))
     found.update(checked_parts(searches, found, workers))
+    grids, refinements = refine.refine(searches, found, confirmed, workers)
 
     # every search's parts as one result
     jobs, results = list(delay_jobs), list(delay_results)
@@ -164,7 +138,8 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
             results.append(result)
     for setup, label, whole, _ in searches:
         parts_found = found[id(whole)]
-        tables = measure.search_table(setup, whole.candidate, [result.payload for result in parts_found])
+        tables = measure.search_table(setup, whole.candidate, [result.payload for result in parts_found],
+                                      grids[id(whole)])
         memory = max((result.memory_mb for result in parts_found if result.memory_mb is not None), default=None)
         jobs.append((label, _search_job, (setup, whole)))
         results.append(JobResult(all(result.cached for result in parts_found), tables, memory))
@@ -174,6 +149,7 @@ def characterize(names, corner_name="tt", root="build", workers=None, pushout=0.
         mine = [(job, result) for job, result in zip(jobs, results) if job[2][0] is setup]
         model, report = assemble(setup, confirmed[id(setup)], mine)
         report["rejected"] = rejected[id(setup)]
+        report["index_points"] = refinements.get(id(setup), [])
         report["wall_seconds"] = round(time.monotonic() - started, 1)
         report["peak_session_mb"] = max((result.memory_mb for _, result in mine
                                          if result.memory_mb is not None), default=None)
@@ -330,18 +306,16 @@ def assemble(setup, candidates, job_results):
                 if not candidate.internal and _has_none(payload["pushout"]):
                     raise CharacterisationError(f"{cell.name} {candidate.name} {case.table}: a written point has "
                                                 f"no searched value under any side state")
-                if candidate.kind == "mpw":
-                    table = Table(header.mpw_slews, [], payload["pushout"])
-                else:
-                    table = Table(header.constraint_constrained_slews, header.constraint_related_slews,
-                                  payload["pushout"])
+                index = payload["index"]
+                table = Table(index[0], index[1] if len(index) == 2 else [], payload["pushout"])
                 arc.tables[f"{case.table}_constraint"] = table
                 entry["tables"][case.table] = {**(_search_report(payload) if not candidate.worst_of else
                                                   {key: payload[key] for key in WORST_KEYS}),
+                                               "index": payload["index"],
                                                **setting_fields(payload)}
                 if candidate.kind == "mpw":
                     entry["tables"][case.table]["runt"] = _runt_marks(setup, candidate, case.table,
-                                                                      payload["pushout"])
+                                                                      payload["pushout"], payload["index"][0])
         if not candidate.internal:
             model_arcs.append(arc)
         report["arcs"].append(entry)
@@ -350,9 +324,9 @@ def assemble(setup, candidates, job_results):
     return CellModel(cell.name, area, pins, model_arcs, discovery.group, dict(discovery.cell_attributes)), report
 
 
-def _runt_marks(setup, candidate, table, widths):
+def _runt_marks(setup, candidate, table, widths, slews):
     # a point of a side state that was only checked has no width of its own
-    slews = list(setup.header.mpw_slews)
+    slews = list(slews)
     if isinstance(widths, list) and len(widths) == len(slews) and None in widths:
         slews, widths = [s for s, w in zip(slews, widths) if w is not None], [w for w in widths if w is not None]
         if not widths:
@@ -392,6 +366,11 @@ def worst(payloads, kind):
     # a side state that was only checked has no value (None) where its checks passed
     combined = {criterion: _largest([payload[criterion] for payload in payloads])
                 for criterion in ("pushout", "passfail")}
+    indices = [payload["index"] for payload in payloads if "index" in payload]
+    if indices:
+        if len(indices) != len(payloads) or any(index != indices[0] for index in indices):
+            raise CharacterisationError(f"the tables of a worst-of arc have different indices: {indices}")
+        combined["index"] = indices[0]
     if all("set_by" in payload for payload in payloads):
         pick = _largest_at([payload["pushout"] for payload in payloads])
         combined["set_by"] = _pick(pick, [payload["set_by"] for payload in payloads])
@@ -467,7 +446,7 @@ def over_starts(payloads, loads, side=""):
         if sorted(payload["by_load"]) != list(range(len(loads))):
             raise CharacterisationError(f"{kind} search has bounds at load indices {sorted(payload['by_load'])}, "
                                         f"expected every one of the {len(loads)} index loads")
-        singles.append({"pushout": payload["pushout"], "passfail": payload["passfail"],
+        singles.append({"pushout": payload["pushout"], "passfail": payload["passfail"], "index": payload["index"],
                         "set_by": _mapped(payload["setter"], lambda index, kind=kind: None if index is None else
                                           {"load": loads[int(index)], "start": kind, "when": side}),
                         "by_load": {f"{loads[index]:g}": payload["by_load"][index] for index in range(len(loads))}})
@@ -509,7 +488,7 @@ def setting_summary(report, note):
     the search bound at each load."""
     arcs_kept = []
     for entry in report["arcs"]:
-        tables = {name: {key: table[key] for key in ("by_load", "set_by", "setters")}
+        tables = {name: {key: table[key] for key in ("index", "by_load", "set_by", "setters")}
                   for name, table in entry["tables"].items() if "set_by" in table}
         if tables and not entry.get("internal"):
             arcs_kept.append({key: entry[key] for key in ("arc", "pin", "related_pin", "timing_type", "when")}

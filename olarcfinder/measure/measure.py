@@ -465,7 +465,7 @@ def settling_at(setup, candidates, slews, loads):
 # searches: setup, hold and pulse width
 # ---------------------------------------------------------------------------
 def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_step=MAX_STEP, part=None, seed=None,
-                checks=None, confirm=False):
+                checks=None, confirm=False, loads=None):
     """One session over `points`.
 
     A confirmation runs the short bracket check of search_point.sp at one light load before
@@ -473,7 +473,7 @@ def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_
     searched at one load and checked at the other index loads, its windows sized from
     `settled`. A column starts from the seed of its first-row point, and a part whose points
     are only checked (another side state of a free pin) takes each point's candidates from
-    `checks`.
+    `checks`. A probe is a part of one point only checked at `loads`, a few of the index loads.
     """
     cell, header = setup.cell, setup.header
     if confirm == (part is not None):
@@ -501,7 +501,7 @@ def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_
         measure = "let const.delay = 0"
 
     blocks = []
-    loads = header.delay_loads
+    loads = header.delay_loads if loads is None else loads
     step = (DECKS / "guided_step.sp").read_text().rstrip("\n")
     for index, (constrained, related) in points:
         far_pass, far_fail = bracket(arc, constrained, related)
@@ -522,7 +522,7 @@ def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_
         windows = [settled.window((constrained, related), load) for load in loads]
         blocks.append(render("guided_point.sp", {
             **values, "STEP": step, "CHAIN": seconds(constrained if part.column is not None else related),
-            "WINDOWS": " ".join(seconds(window) for window in windows), "MAX_WIDEN": MAX_WIDEN,
+            "WINDOWS": _vector(windows), "MAX_WIDEN": MAX_WIDEN,
             "REACH": seconds(REACH), "CRITERION_DELAY": int(case.criterion == "delay"),
             "CHECK_ONLY": int(checks is not None), "PRESET": preset(checks[index]) if checks is not None else ""}))
     first = loads[CONFIRM_LOAD_INDEX] if confirm else loads[0]
@@ -533,7 +533,7 @@ def search_deck(setup, arc, case, points, settled=None, start_kind=CLOCKED, max_
         "CELL": cell.name, "OUTPUT": output, "LOAD": seconds(first * header.capacitance_scale), "SAVE": _probes(cell),
         "IC": "" if start_kind == HELD else ic_lines(setup.discovery, start.levels, setup.vdd),
         "PUSHOUT": f"{setup.pushout:g}", "RESOLUTION": seconds(RESOLUTION),
-        "CARRY": "" if confirm else carry(setup, arc, case, part, seed),
+        "CARRY": "" if confirm else carry(setup, arc, case, part, seed, loads),
         "POINTS": "\n".join(blocks),
     })
 
@@ -546,13 +546,13 @@ def first_load(arc):
     return FIRST_LOAD[family]
 
 
-def carry(setup, arc, case, part, seed=None):
-    """Control-block lines that start a part's chain: the index loads, and the first point's
-    search load and neighbour figures, from a first-row seed or none."""
+def carry(setup, arc, case, part, seed=None, loads=None):
+    """Control-block lines that start a part's chain: the index loads (or the few loads of a
+    probe), and the first point's search load and neighbour figures, from a seed or none."""
     header = setup.header
-    loads = [load * header.capacitance_scale for load in header.delay_loads]
+    loads = [load * header.capacitance_scale for load in (header.delay_loads if loads is None else loads)]
     first = part.first_slew if seed else 0
-    lines = [f"compose loads values {' '.join(seconds(load) for load in loads)}", f"let nloads = {len(loads)}",
+    lines = [f"compose loads values {_vector(loads)}", f"let nloads = {len(loads)}",
              f"let nbload = {seed.load if seed else first_load(arc)}",
              f"let nbn = {int(bool(seed))}", f"let nb1 = {seconds(seed.bound) if seed else 0}",
              f"let nb1s = {seconds(first)}", "let nb2 = 0", "let nb2s = 0",
@@ -565,16 +565,19 @@ def carry(setup, arc, case, part, seed=None):
     return "\n".join(lines)
 
 
+def _vector(values):
+    """Values of a deck vector. ngspice's compose makes a scalar of a single value, which cannot
+    be indexed, so a probe at one load repeats it; the deck reads only the first nloads."""
+    values = list(values) * (2 if len(values) == 1 else 1)
+    return " ".join(seconds(value) for value in values)
+
+
 def preset(seed):
     """Candidates and neighbour figures of a point that is only checked, from the seed of the
     same point under the side state that was searched."""
     return "\n".join([f"let cpo = {seconds(seed.bound)}", f"let cpf = {seconds(seed.passfail)}", "let nbn = 1",
                       f"let nb1 = {seconds(seed.bound)}", f"let ntau = {seconds(seed.tau)}",
                       f"let ngap = {seconds(seed.gap)}", f"let nslope = {seed.slope:.6g}"])
-
-
-def constraint_load(header, index):
-    return header.delay_loads[index] * header.capacitance_scale
 
 
 def bracket(arc, constrained, related):
@@ -611,6 +614,41 @@ def table_points(setup, arc):
             (len(cs), len(rs)))
 
 
+@dataclass
+class Grid:
+    """The index of a search table in library units, one or two rising axes, and the point
+    number of each position. The kit's points keep the numbers of `table_points`; an added
+    point takes the next free number."""
+    axes: list
+    ids: dict
+
+    def positions(self):
+        if len(self.axes) == 1:
+            return [(slew,) for slew in self.axes[0]]
+        return [(first, second) for first in self.axes[0] for second in self.axes[1]]
+
+    def number(self, position):
+        """The number of a position, a new one where it has none yet."""
+        if position not in self.ids:
+            self.ids[position] = max(self.ids.values(), default=-1) + 1
+        return self.ids[position]
+
+    def seconds(self, position, scale):
+        """Constrained and related slews of a position in seconds, both the slew for a pulse."""
+        if len(position) == 1:
+            return position[0] * scale, position[0] * scale
+        return position[0] * scale, position[1] * scale
+
+
+def kit_grid(setup, arc):
+    """The kit's grid of a search table, numbered as `table_points` numbers it."""
+    header = setup.header
+    if arc.kind == "mpw":
+        return Grid([list(header.mpw_slews)], {(slew,): i for i, slew in enumerate(header.mpw_slews)})
+    cs, rs = list(header.constraint_constrained_slews), list(header.constraint_related_slews)
+    return Grid([cs, rs], {(cs[i], rs[j]): i * len(rs) + j for i in range(len(cs)) for j in range(len(rs))})
+
+
 def parts_of(setup, arc):
     """Jobs of one table: the first row (the first constrained slew), then each related slew's column."""
     points, shape = table_points(setup, arc)
@@ -622,6 +660,21 @@ def parts_of(setup, arc):
                                                    j, first) for j in range(columns)]
 
 
+def _run_part(setup, job, deck):
+    """Run one part's deck, made by `deck(max_step)`; the result, job name and step limit used.
+
+    A trial next to the metastable point can collapse the time step; the part runs once more
+    with half the step limit, which carried the DFFASRHQNx1 hold at 23.04 fF through.
+    """
+    try:
+        return setup.run(job, deck(MAX_STEP)), job, MAX_STEP
+    except runner.RunError as error:
+        if not COLLAPSED.search(str(error)):
+            raise
+    job += "_half_step"
+    return setup.run(job, deck(MAX_STEP / 2)), job, MAX_STEP / 2
+
+
 def measure_search(setup, arc, case, settled, start_kind=CLOCKED, part=None, seed=None, checks=None):
     """Both bounds of every point of one part in library units, what set them at each load,
     and every point's seed for the columns and the other side states."""
@@ -630,32 +683,21 @@ def measure_search(setup, arc, case, settled, start_kind=CLOCKED, part=None, see
         raise MeasureError(f"{setup.cell.name} {arc.name}: a search job runs one part of its table")
     job = f"{_job_name(arc)}_{case.table}" + ("_held" if start_kind == HELD else "") + \
         ("_checked" if checks is not None else "") + f"_{part.name}"
-    max_step = MAX_STEP
-
-    def deck(step):
-        return search_deck(setup, arc, case, part.points, settled=settled, start_kind=start_kind, max_step=step,
-                           part=part, seed=seed, checks=checks)
-
-    try:
-        result = setup.run(job, deck(max_step))
-    except runner.RunError as error:
-        # a trial next to the metastable point can collapse the time step; the part runs once
-        # more with half the step limit, which carried the DFFASRHQNx1 hold at 23.04 fF through
-        if not COLLAPSED.search(str(error)):
-            raise
-        max_step, job = MAX_STEP / 2, job + "_half_step"
-        result = setup.run(job, deck(max_step))
+    result, job, max_step = _run_part(setup, job, lambda step: search_deck(
+        setup, arc, case, part.points, settled=settled, start_kind=start_kind, max_step=step, part=part, seed=seed,
+        checks=checks))
     where = f"{setup.cell.name} {arc.name} {case.table} (deck {setup.folder(job)}/deck.sp)"
     order = [index for index, _ in part.points]
     picked = bounds.pick_points(result.records, order, arc.timing_type, where, len(header.delay_loads))
 
     # nothing is seeded from a side state that is only checked
     found_seeds = {}
-    if checks is None:
-        try:
+    try:
+        if checks is None:
             found_seeds = seeds.job_seeds(result.records, order, where, case.criterion, seed.tau if seed else 0.0)
-        except seeds.SeedError as error:
-            raise MeasureError(str(error)) from None
+        raw = seeds.job_raw(result.records, order, where)
+    except seeds.SeedError as error:
+        raise MeasureError(str(error)) from None
     scale = header.time_scale
     points = {}
     for index in order:
@@ -666,14 +708,49 @@ def measure_search(setup, arc, case, settled, start_kind=CLOCKED, part=None, see
                          "by_load": {load: None if bound is None else bound / scale
                                      for load, bound in one.by_load.items()},
                          "reference": {load: value / scale for load, value in one.reference.items()}}
-    return {"points": points, "max_step": max_step, "seeds": found_seeds}, result
+    return {"points": points, "max_step": max_step, "seeds": found_seeds, "raw": raw}, result
 
 
-def search_table(setup, arc, found):
+def measure_probe(setup, arc, case, settled, start_kind, number, slews, seed, load_indices):
+    """One probe of a last interval: the point `number` at `slews` (seconds) only checked at
+    the index loads `load_indices`, its push-out check 0.1 ps outside `seed.bound` and its
+    pass-fail check 0.1 ps outside `seed.passfail`. The index loads where a check failed, and
+    the transients the probe took."""
+    header = setup.header
+    if not load_indices or sorted(set(load_indices)) != list(load_indices):
+        raise MeasureError(f"{setup.cell.name} {arc.name}: probe {number} needs rising load indices, "
+                           f"not {load_indices}")
+    loads = [header.delay_loads[index] for index in load_indices]
+    part = Part(f"probe{number}", [(number, slews)])
+    job = f"{_job_name(arc)}_{case.table}" + ("_held" if start_kind == HELD else "") + f"_{part.name}"
+    result, job, _ = _run_part(setup, job, lambda step: search_deck(
+        setup, arc, case, part.points, settled=settled, start_kind=start_kind, max_step=step, part=part,
+        checks={number: seed}, loads=loads))
+    where = f"{setup.cell.name} {arc.name} {case.table} probe {number} (deck {setup.folder(job)}/deck.sp)"
+    try:
+        trials, ends, waits = bounds.point_lines(result.records, where)
+        end = ends.get(number)
+        if end is None or end["phase"] != "done" or number not in trials:
+            raise MeasureError(f"{where}: the probe did not finish" + ("" if end is None else
+                               f" ({end['phase']} after {int(end['trials'])} trials)"))
+        ran = bounds.point_loads(trials[number], where)
+    except bounds.BoundError as error:
+        raise MeasureError(str(error)) from None
+    if sorted(load.index for load in ran) != list(range(len(loads))) or not all(load.checked for load in ran):
+        raise MeasureError(f"{where}: checked at load indices {sorted(load.index for load in ran)}, expected a "
+                           f"check at each of {len(loads)}")
+    failed = [load_indices[load.index] for load in ran if load.pushout_failed or load.passfail_failed]
+    return {"failed": failed, "transients": int(end["trials"])}, result
+
+
+def search_table(setup, arc, found, grid=None):
     """One table's grids from the results of its parts: both criteria, the load index that set
-    each push-out value, the search bound at each load (None where only checked), and the
-    trials, failed checks and references of each point."""
-    points, shape = table_points(setup, arc)
+    each push-out value, the search bound at each load (None where only checked), the trials,
+    failed checks and references of each point, and the table's index in library units (the
+    kit's grid, or `grid` where the table gained values)."""
+    grid = kit_grid(setup, arc) if grid is None else grid
+    axes, shape = grid.axes, tuple(len(axis) for axis in grid.axes)
+    points = [(grid.ids[position], position) for position in grid.positions()]
     loads = setup.header.delay_loads
     merged = {}
     for part in found:
@@ -685,19 +762,20 @@ def search_table(setup, arc, found):
     if missing:
         raise MeasureError(f"{setup.cell.name} {arc.name}: no search result for points {missing}")
 
-    def grid(value):
+    def values(value):
         if len(shape) == 1:
-            return [value(merged[i]) for i in range(shape[0])]
-        return [[value(merged[i * shape[1] + j]) for j in range(shape[1])] for i in range(shape[0])]
+            return [value(merged[grid.ids[(slew,)]]) for slew in axes[0]]
+        return [[value(merged[grid.ids[(first, second)]]) for second in axes[1]] for first in axes[0]]
 
-    tables = {criterion: grid(lambda point, criterion=criterion: point[criterion])
+    tables = {criterion: values(lambda point, criterion=criterion: point[criterion])
               for criterion in ("pushout", "passfail", "setter")}
-    tables["by_load"] = {load_index: grid(lambda point, load_index=load_index: point["by_load"][load_index])
+    tables["by_load"] = {load_index: values(lambda point, load_index=load_index: point["by_load"][load_index])
                          for load_index in range(len(loads))}
     tables["trials"] = {index: merged[index]["trials"] for index, _ in points}
     tables["failed_checks"] = {index: merged[index]["failed_checks"] for index, _ in points}
     tables["reference"] = {index: merged[index]["reference"] for index, _ in points}
     tables["max_step"] = max(part["max_step"] for part in found)
+    tables["index"] = [list(axis) for axis in axes]
     return tables
 
 

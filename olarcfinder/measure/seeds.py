@@ -42,16 +42,25 @@ def _outcome(record, key, where):
     return value == 1.0
 
 
-def point_seed(trials, tau_before, where, criterion="delay"):
-    """Seed from one point's trial lines, as the deck carries it to the next point.
+@dataclass
+class Raw:
+    """One point's raw candidates in seconds as the deck carries them: the push-out candidate,
+    the load index that set it and the figures its law is fitted on, and the pass-fail
+    candidate. A criterion that no load searched (a point only checked, whose checks passed)
+    is None."""
+    pushout: float | None
+    passfail: float | None
+    setter: int | None = None
+    fit: tuple | None = None
+
+
+def raw_bounds(trials, where):
+    """Raw candidates of one point from its trial lines.
 
     The push-out candidate is the least verified push-out pass at the searched load, raised
     at each load whose push-out check failed to the least pass found there, and the load that
     raised it last is the setter. The pass-fail candidate follows the same rule over every
-    trial's capture. Slope and tau come from the setter load's push-out pass and fail, with
-    x0 at the greatest miss there, and tau is carried from `tau_before` where no fit is
-    possible. The law's value is read as its excess over the criterion's limit, which the
-    session prints to more digits.
+    trial's capture.
     """
     try:
         loads = bounds.point_loads(trials, where)
@@ -60,7 +69,7 @@ def point_seed(trials, tau_before, where, criterion="delay"):
     if not loads:
         raise SeedError(f"{where}: no trial lines to seed from")
 
-    pushout, passfail, setter = None, None, None
+    raw = Raw(None, None)
     for load in loads:
         named = f"{where} load {load.index}"
         searched, captured, missed = [], [], []
@@ -76,18 +85,30 @@ def point_seed(trials, tau_before, where, criterion="delay"):
             high, high_value = min(passes)
             fails = [(offset, value) for offset, pushed, value in searched if not pushed]
             low, low_value = max(fails) if fails else (None, None)
-            pushout, setter = high, load.index
-            fit = (high, high_value, low, low_value, max(missed) if missed else None)
+            raw.pushout, raw.setter = high, load.index
+            raw.fit = (high, high_value, low, low_value, max(missed) if missed else None)
         if load.passfail_searched:
             if not captured:
                 raise SeedError(f"{named}: no captured trial to seed from")
-            passfail = min(captured)
-    if pushout is None or passfail is None:
-        raise SeedError(f"{where}: no load searched {'push-out' if pushout is None else 'pass-fail'}")
+            raw.passfail = min(captured)
+    return raw
 
-    high, high_value, low, low_value, floor = fit
+
+def point_seed(trials, tau_before, where, criterion="delay"):
+    """Seed from one point's trial lines, as the deck carries it to the next point.
+
+    Both candidates and the setter are the raw ones of `raw_bounds`. Slope and tau come from
+    the setter load's push-out pass and fail, with x0 at the greatest miss there, and tau is
+    carried from `tau_before` where no fit is possible. The law's value is read as its excess
+    over the criterion's limit, which the session prints to more digits.
+    """
+    raw = raw_bounds(trials, where)
+    if raw.pushout is None or raw.passfail is None:
+        raise SeedError(f"{where}: no load searched {'push-out' if raw.pushout is None else 'pass-fail'}")
+
+    high, high_value, low, low_value, floor = raw.fit
     if low is None:
-        raise SeedError(f"{where}: no push-out fail at load {setter} to seed from")
+        raise SeedError(f"{where}: no push-out fail at load {raw.setter} to seed from")
     least, most, span = LIMITS[criterion]
     slope, tau = 0.0, tau_before
     if low_value > high_value + span:
@@ -96,7 +117,7 @@ def point_seed(trials, tau_before, where, criterion="delay"):
             fitted = (low_value - high_value) / math.log((high - floor) / (low - floor))
             if least < fitted < most:
                 tau = fitted
-    return Seed(pushout, pushout - passfail, slope, tau, passfail, setter)
+    return Seed(raw.pushout, raw.pushout - raw.passfail, slope, tau, raw.passfail, raw.setter)
 
 
 def job_seeds(records, order, where, criterion="delay", tau=0.0):
@@ -113,3 +134,15 @@ def job_seeds(records, order, where, criterion="delay", tau=0.0):
         seed = point_seed(trials[index], tau, f"{where} point {index}", criterion)
         seeds[index], tau = seed, seed.tau
     return seeds
+
+
+def job_raw(records, order, where):
+    """Raw candidates of every point of one job, a side state only checked included."""
+    try:
+        trials, _, _ = bounds.point_lines(records, where)
+    except bounds.BoundError as error:
+        raise SeedError(str(error)) from None
+    missing = [index for index in order if index not in trials]
+    if missing:
+        raise SeedError(f"{where}: points {missing} have no trial lines")
+    return {index: raw_bounds(trials[index], f"{where} point {index}") for index in order}

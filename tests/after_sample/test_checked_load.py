@@ -2,17 +2,16 @@
 # test_checked_load.py : a searched and a checked load bisected
 # ---------------------------------------------------------------------------
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 from olarcfinder.liberty import libfile
 from olarcfinder.measure.characterize import CHECK_STEP
 
+import direct_fine
+
 ROOT       = Path(__file__).resolve().parents[2]
 LIBRARY    = ROOT / "build" / "lib" / "tt" / "olarcfinder_tt.lib"
 SETTERS    = ROOT / "build" / "lib" / "tt" / "cells" / "DFFHQNx1.setters.json"
-CELL       = "DFFHQNx1_ASAP7_75t_R"
 AGREEMENT  = 0.5
 
 
@@ -25,17 +24,6 @@ def setup_table(path):
     assert len(entries) == 1, f"{path}: expected one D setup_rising arc without when, found {len(entries)}"
     assert "rise" in entries[0]["tables"], f"{path}: the D setup_rising arc has no rise table"
     return entries[0]["tables"]["rise"]["by_load"]
-
-
-def written_table(path):
-    """Indices and values of the same table in the sample's Liberty."""
-    group = libfile.read_cells(path, [CELL])[CELL]
-    found = [timing.children("rise_constraint")[0] for pin in group.children("pin") if pin.arguments == ["D"]
-             for timing in pin.children("timing")
-             if timing.attribute("timing_type") == "setup_rising" and not timing.has("when")]
-    assert len(found) == 1, f"{path}: expected one D setup_rising rise_constraint without when, found {len(found)}"
-    table = found[0]
-    return table.numbers("index_1"), table.numbers("index_2"), table.numbers("values")
 
 
 def first_checked_point(by_load, rows, columns):
@@ -58,7 +46,7 @@ def test_checked_load_lies_within_the_check_step_of_the_written_value(tmp_path):
     assert SETTERS.is_file(), f"{SETTERS} is missing: run make sample first"
 
     # the point and its loads
-    first, second, values = written_table(LIBRARY)
+    first, second, values = direct_fine.setup_table(LIBRARY)
     by_load = setup_table(SETTERS)
     loads = libfile.read_header(LIBRARY).delay_loads
     assert sorted(float(load) for load in by_load) == sorted(loads), \
@@ -75,15 +63,8 @@ def test_checked_load_lies_within_the_check_step_of_the_written_value(tmp_path):
     where = f"DFFHQNx1 D setup_rising rise at {constrained:g}/{related:g} ps"
 
     # bisection of the direct runs to 0.1 ps at both loads
-    points = tmp_path / "points.txt"
-    points.write_text(f"DFFHQNx1  D  setup_rising  rise  -  {constrained:g}  {related:g}\n")
-    out = tmp_path / "fine.json"
-    run = subprocess.run([sys.executable, "-m", "olarcfinder.check.verify", str(LIBRARY), "--points", str(points),
-                          "--corner", "tt", "--root", str(tmp_path / "build"), "--workers", "2", "--fine",
-                          "--load", f"{searched:g},{checked:g}", "--json", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    assert run.returncode == 0, f"{where}: the fine direct runs failed\n{run.stderr[-3000:]}"
-    entry, = json.loads(out.read_text())["points"]
+    entry = direct_fine.bisected(LIBRARY, f"DFFHQNx1  D  setup_rising  rise  -  {constrained:g}  {related:g}",
+                          [searched, checked], tmp_path)
     assert abs(entry["written_ps"] - written) <= 1e-3, \
         f"{where}: the direct runs read {entry['written_ps']} ps where the Liberty holds {written} ps"
     bounds = {float(choice.split()[1]): bound for choice, bound in entry["bounds_ps"].items()}

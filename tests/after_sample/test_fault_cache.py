@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_fault_cache.py : planted Python faults rebuild from the cache
 # ---------------------------------------------------------------------------
+import json
 import os
 import shutil
 import subprocess
@@ -23,6 +24,12 @@ def test_planted_fault_rebuilds_the_sample_without_a_cache_miss(tmp_path, patch)
     built = [ROOT / "build" / "lib" / "tt" / "cells" / f"{cell}.lib" for cell in SAMPLE]
     assert cache.is_dir() and any(cache.iterdir()), f"{cache} is empty: run make sample first"
     assert all(path.is_file() for path in built), "the sample cells are not built: run make sample first"
+
+    # the fault must meet a hold table that gained index values, so that the grid is shown not to move
+    report = json.loads(built[0].with_suffix(".json").read_text())
+    gained = [entry["table"] for entry in report["index_points"]
+              if "hold_" in entry["table"] and any(entry["added"])]
+    assert gained, "no hold table of DFFHQNx1 gained an index value, so the patch meets no added point"
 
     copy = tmp_path / "copy"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))

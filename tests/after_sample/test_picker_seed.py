@@ -17,10 +17,11 @@ def test_picker_and_seed_function_agree_on_every_point_of_the_sample():
         setup = characterize.prepare(cell, "tt", ROOT / "build")
         runs = ROOT / "build" / "runs" / cell / "tt"
         assert runs.is_dir(), f"{runs} is missing: run make sample first"
-        # a part whose time step collapsed ran again in a folder of its own, and only that one is cached
+        # a part whose time step collapsed ran again in a folder of its own, and only that one is
+        # cached; a probe is checked at a few loads and gives no bound to compare
         jobs = [folder for folder in sorted(runs.iterdir())
                 if (folder / "deck.sp").is_file() and "compose loads" in (folder / "deck.sp").read_text()
-                and not (runs / f"{folder.name}_half_step").is_dir()]
+                and not (runs / f"{folder.name}_half_step").is_dir() and "_probe" not in folder.name]
         assert jobs, f"no search job in {runs}"
         for folder in jobs:
             deck = (folder / "deck.sp").read_text()

@@ -56,7 +56,7 @@ The fine search of ``make histograms`` took about 20 minutes of the clean ``.ci/
 2. Releases
 -----------
 
-Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the cache that earlier runs left. The table below gives the measured cost of each corner from an empty cache for its constraint searches. TT was built with one search a point checked at the other six loads, and SS and FF with the five searches a point of release 0.2.
+Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the cache that earlier runs left. The table below gives the measured cost of each corner. TT was built from an empty cache with one search a point checked at the other six loads, and then again with index points on that cache, so that only the probes and the added points ran. SS and FF were built with the five searches a point of release 0.2, and SS again as the rows below give.
 
 .. list-table::
    :header-rows: 1
@@ -70,6 +70,10 @@ Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the ca
      - 54 min 48 s and 416 CPU minutes for the nine cells, against 85 min 53 s and 678 CPU minutes for the six sequential cells with five searches a point
      - 70 capacitance and first-row jobs, 252 column jobs and 3 parts of side states that are only checked
      - ``make release CORNER=tt`` on 2026-12-21 from an empty cache, timed by ``/usr/bin/time``, and the first guided ``make release`` of release 0.2
+   * - TT, index points
+     - 1 h 27 min 24 s and 375 CPU minutes on the cache of the row above, for 208 added values at 1495 positions of the tables (50,657 transients over every side state and start) and 227 probes (567 transients). The SS grid ran beside it for 80 minutes
+     - 227 probe jobs and 1700 jobs of one added point each, in three rounds of probes and two of added values
+     - ``make release CORNER=tt`` on 2026-12-21, timed by ``/usr/bin/time``
    * - SS
      - 2 h 46 min 43 s and 1105 CPU minutes. For about 50 minutes of it the FF release ran at the same time
      - 326 row and 1260 column jobs

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair. Rows 91 to 97 come from a review of that repair as built, before its release, by one reviewer who had no part in it and who showed each case with a run of the project's decks or with trial lines built by hand.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair. Rows 91 to 97 come from a review of that repair as built, before its release, by one reviewer who had no part in it and who showed each case with a run of the project's decks or with trial lines built by hand. Row 98 is finding 25 of the plan's fourth review, built in the index-point repair, and row 99 was found while it was built. Rows 100 to 104 come from a review of that repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions, and row 105 was found in its first run.
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +504,46 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - low
      - The pass-fail check is skipped only where the two candidates are equal.
      - no test of its own. The rule sits in the point template, and a case needs two candidates within 0.05 ps of each other, which none of the unit decks makes.
+   * - 98
+     - Finding 25 of the plan's fourth review. The one probe of the last interval was placed on the row of the largest estimate, so a setup table whose 5 ps row is straight from 80 to 320 ps but bows 2.2 ps at 240 ps would be probed on another row, gain nothing and miss a direct run at (5, 250) ps.
+     - high
+     - The last interval of each axis is probed on every row and every column, a row or column added on the other axis included, one trial a criterion 0.5 ps outside the value interpolated between the two neighbours' raw bounds, at each neighbour's setting load.
+     - ``tests/test_indexpoints.py::test_a_bend_on_one_row_in_the_last_interval_gains_its_midpoint`` and ``::test_a_row_added_by_the_estimate_is_probed_along_the_other_axis``, ``tests/after_sample/test_probe.py`` (a probe 0.5 ps inside the searched bound fails and one 0.5 ps outside passes, in ngspice), and the direct runs in the last interval at TT and SS
+   * - 99
+     - The arithmetic middle of an interval of the kit's doubling grid is 30 ps between 20 and 40 ps, and its halves reach 70 and 200 ps, all slews of the direct runs, which must stay off every grid. The ICGx1 ENA hold table gaining 30 ps would put its own required point (30, 70) on a row of the grid.
+     - medium
+     - An added value is the geometric mean of its interval rounded to 0.01 ps (226.27 ps between 160 and 320 ps). Linear interpolation errs there by 0.97 times its error at the arithmetic middle for an interval whose ends differ by a factor of two, so the estimate of h^2 / 8 times the second derivative stands for it. ``make verify`` runs with ``--off-grid``, which fails a point lying on a value of its table's own index.
+     - ``tests/test_indexpoints.py::test_midpoint_is_the_geometric_mean_off_every_direct_run_slew``, ``tests/test_verify.py::test_point_on_a_value_of_its_table_index_fails_the_run`` and ``::test_point_just_off_a_value_of_its_table_index_reaches_the_runs``
+   * - 100
+     - The plan's cost of about 15 % for index points does not hold. On the kit grid of the TT release every one of the 43 written constraint tables has a cell whose estimate exceeds 0.5 ps (up to 2.95 ps), so most two-axis tables gain five or six values. The TT release added 208 values, whose 1495 added points took 50,657 transients against the 58,112 of the kit's grid, 87 % more, and its 227 probes 567. The estimate is not idle: 493 of the added points measured more than 0.5 ps from the value interpolated before them, 98 more than 1 ps, and the largest 2.40 ps.
+     - high
+     - None in this change, because the threshold and the estimate are the specification's. The releases are timed and the cost stands in the README, section 5, and in ``doc/budget.rst``.
+     - ``make release CORNER=tt`` and ``CORNER=ss`` with their measured time, ``reports/index_points_tt.md`` and ``python3 -m olarcfinder bench`` on the six cells' reports
+   * - 101
+     - The ICGx1 ENA hold with ENA falling and SE at 0 at 30 and 70 ps misses between grid points by a deck difference, not by interpolation. At TT and 0.72 fF the search's own deck run at that point (off the grid, not written) bounds it at -28.25 ps, against -28.21 ps interpolated from the written grid, while the fine direct runs bisect -26.82 ps. A far-pass reference moved out to 325 ps left the search's bound at -28.25 ps. The cell holding the point has an estimate of 0.26 ps, so no index value is added there. The ICGx1 SE hold with SE falling and ENA at 0 at 250 and 200 ps shows the same difference the other way round. Its table gained values whose searched bounds lie below the line between the kit's points, so its written value fell from -54.07 to -54.54 ps, while the fine direct runs bound it at -52.50 ps. It is now 2.04 ps optimistic by the fine bounds, and ``make verify`` still holds it 2 ps inside, within the bisection's 0.1 ps.
+     - high
+     - None in this change. Index points cannot close a difference between the search's and the direct runs' decks, and a change to the point template would invalidate every cached deck of both corners. The SS result stands in ``signoff/pending`` where it misses.
+     - a run of ``measure.measure_search`` on a one-point row at (30, 70) ps of ``CLK->ENA hold_rising when !SE``, fall, at TT, with the delay tables of the TT release, and ``make verify CORNER=ss``
+   * - 102
+     - A side state only checked was never probed. A checked ``when`` whose bound sits 0.05 ps above the searched one's at the grid points and bows 2.36 ps between 160 and 320 ps would gain nothing and be written 2.3 ps optimistic at 250 ps.
+     - medium
+     - Every side state is probed, a checked one against the searched one's candidates raised to its own where a failed check searched.
+     - ``tests/test_indexpoints.py::test_a_bend_on_a_side_state_only_checked_is_probed``
+   * - 103
+     - A failed probe could lose its interval to the estimate's intervals under the cap of three values an axis, and the report would not name the table as still over.
+     - medium
+     - A failed probe's interval is added first. A probe runs only where its axis has room, so it is always added.
+     - ``tests/test_indexpoints.py::test_room_and_order_of_added_values``
+   * - 104
+     - A probe runs the point template only checked, and a failing check there starts a whole search at that load, which is thrown away because the added point is searched again.
+     - low
+     - None. A probe mode that ends after its check trials needs a change to the point template, which would invalidate every cached deck of both corners. The cost is counted in the probe transients of the report.
+     - ``reports/index_points_tt.md`` (probe transients)
+   * - 105
+     - A probe whose two neighbours share one setting load ran at one load, and ngspice's ``compose`` made the deck's load and window vectors scalars, which cannot be indexed (``Error: indexing a scalar (loads)``).
+     - low
+     - A one-load vector repeats its value, and the deck reads only the first ``nloads``.
+     - ``tests/after_sample/test_probe.py`` (a probe at one load in ngspice)
 
 2. Not changed
 --------------

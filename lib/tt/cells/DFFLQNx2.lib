@@ -44,6 +44,17 @@ library (olarcfinder_DFFLQNx2_tt) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_template_9x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (mpw_constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+  }
   cell (DFFLQNx2_ASAP7_75t_R) {
     area : 0.30618;
     pg_pin (VDD) {
@@ -68,16 +79,16 @@ library (olarcfinder_DFFLQNx2_tt) {
         timing_type : min_pulse_width;
         when : "!D";
         sdf_cond : "~D";
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "20.609, 21.889, 25.873, 34.586, 46.946, 63.547, 85.25" \
+            "20.609, 21.889, 25.873, 34.586, 40.207, 46.946, 54.64, 63.547, 73.735, 85.25" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "51.185, 50.935, 51.525, 56.806, 71.273, 94.696, 127.35" \
+            "51.185, 50.935, 51.525, 56.806, 63.15, 71.273, 81.648, 94.696, 109.93, 127.35" \
           );
         }
       }
@@ -86,32 +97,32 @@ library (olarcfinder_DFFLQNx2_tt) {
         timing_type : min_pulse_width;
         when : "D";
         sdf_cond : "D";
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "20.609, 21.672, 25.518, 34.023, 46.058, 62.278, 83.717" \
+            "20.609, 21.672, 25.518, 34.023, 39.604, 46.058, 53.576, 62.278, 72.278, 83.717" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "49.039, 49.039, 49.102, 51.039, 61.739, 80.802, 108.01" \
+            "49.039, 49.039, 49.102, 51.039, 55.102, 61.739, 69.864, 80.802, 93.5, 108.01" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "20.609, 21.889, 25.873, 34.586, 46.946, 63.547, 85.25" \
+            "20.609, 21.889, 25.873, 34.586, 40.207, 46.946, 54.64, 63.547, 73.735, 85.25" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "51.185, 50.935, 51.525, 56.806, 71.273, 94.696, 127.35" \
+            "51.185, 50.935, 51.525, 56.806, 63.15, 71.273, 81.648, 94.696, 109.93, 127.35" \
           );
         }
       }
@@ -127,60 +138,71 @@ library (olarcfinder_DFFLQNx2_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "-2.6978, -4.447, -7.8456, -14.543, -25.635, -40.642, -60.198", \
-            "-1.4983, -3.1226, -6.5368, -13.139, -24.176, -39.24, -58.794", \
-            "0.64656, -1.0032, -4.2813, -10.886, -21.879, -37.12, -56.861", \
-            "4.5996, 2.9489, -0.37351, -6.9441, -18.235, -33.895, -54.098", \
-            "10.921, 9.2766, 6.0168, -0.66264, -12.345, -28.886, -50.043", \
-            "20.248, 18.465, 15.097, 8.5685, -3.1194, -20.475, -43.44", \
-            "32.854, 31.189, 27.776, 21.113, 9.6978, -7.6503, -31.95" \
+            "-2.6978, -4.447, -7.8456, -14.543, -19.615, -25.635, -32.648, -40.642, -49.803, -60.198", \
+            "-1.4983, -3.1226, -6.5368, -13.139, -18.155, -24.176, -31.212, -39.24, -48.341, -58.794", \
+            "0.64656, -1.0032, -4.2813, -10.886, -15.904, -21.879, -29.014, -37.12, -46.376, -56.861", \
+            "4.5996, 2.9489, -0.37351, -6.9441, -12.103, -18.235, -25.551, -33.895, -43.39, -54.098", \
+            "10.921, 9.2766, 6.0168, -0.66264, -5.8798, -12.345, -20.073, -28.886, -38.837, -50.043", \
+            "15.157, 13.443, 10.117, 3.4969, -1.6238, -8.1275, -16.095, -25.151, -35.58, -47.179", \
+            "20.248, 18.465, 15.097, 8.5685, 3.4036, -3.1194, -11.118, -20.475, -31.299, -43.44", \
+            "26.071, 24.34, 20.945, 14.363, 9.214, 2.8164, -5.1363, -14.641, -25.752, -38.376", \
+            "32.854, 31.189, 27.776, 21.113, 16.012, 9.6978, 1.8018, -7.6503, -18.948, -31.95" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "9.3384, 8.1308, 6.1882, 2.9232, -2.1616, -9.3465, -19.028", \
-            "10.547, 9.3317, 7.4383, 4.1563, -0.91457, -8.1044, -17.836", \
-            "12.681, 11.478, 9.5179, 6.2438, 1.2024, -6.0317, -16.024", \
-            "16.663, 15.4, 13.13, 9.5725, 4.5423, -2.6489, -12.718", \
-            "22.495, 21.04, 18.41, 14.292, 8.8168, 1.5438, -8.302", \
-            "31.092, 29.475, 26.457, 21.628, 15.243, 7.2332, -2.8074", \
-            "43.536, 41.797, 38.438, 32.898, 25.537, 16.529, 5.629" \
+            "9.3384, 8.1308, 6.1882, 2.9232, 0.61894, -2.1616, -5.5101, -9.3465, -13.81, -19.028", \
+            "10.547, 9.3317, 7.4383, 4.1563, 1.8656, -0.91457, -4.2407, -8.1044, -12.632, -17.836", \
+            "12.681, 11.478, 9.5179, 6.2438, 3.9342, 1.2024, -2.1739, -6.0317, -10.649, -16.024", \
+            "16.663, 15.4, 13.13, 9.5725, 7.263, 4.5423, 1.1734, -2.6489, -7.2725, -12.718", \
+            "19.3, 17.887, 15.458, 11.67, 9.3073, 6.4819, 3.1883, -0.69007, -5.2438, -10.585", \
+            "22.495, 21.04, 18.41, 14.292, 11.768, 8.8168, 5.4213, 1.5438, -2.964, -8.302", \
+            "26.397, 24.877, 22.105, 17.635, 14.878, 11.705, 8.1106, 4.0802, -0.45617, -5.7038", \
+            "31.092, 29.475, 26.457, 21.628, 18.638, 15.243, 11.426, 7.2332, 2.5126, -2.8074", \
+            "36.751, 35.065, 31.88, 26.711, 23.491, 19.812, 15.794, 11.333, 6.3474, 0.75268", \
+            "43.536, 41.797, 38.438, 32.898, 29.491, 25.537, 21.268, 16.529, 11.392, 5.629" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "11.777, 13.284, 16.399, 22.531, 32.317, 46.034, 64.445", \
-            "10.124, 11.703, 14.776, 20.952, 30.829, 44.555, 63.039", \
-            "7.9846, 9.5097, 12.604, 18.861, 28.833, 42.686, 61.241", \
-            "5.5872, 7.0017, 10.06, 16.266, 26.39, 40.413, 59.032", \
-            "1.6173, 3.1876, 6.2572, 12.615, 23.235, 37.586, 56.437", \
-            "-4.9583, -3.4544, -0.34759, 6.4856, 18.245, 33.719, 53.561", \
-            "-13.119, -11.618, -8.7252, -2.4634, 9.3096, 26.663, 48.778" \
+            "11.777, 13.284, 16.399, 22.531, 26.976, 32.317, 38.616, 46.034, 54.594, 64.445", \
+            "10.124, 11.703, 14.776, 20.952, 25.438, 30.829, 37.177, 44.555, 53.186, 63.039", \
+            "7.9846, 9.5097, 12.604, 18.861, 23.417, 28.833, 35.212, 42.686, 51.335, 61.241", \
+            "5.5872, 7.0017, 10.06, 16.266, 20.911, 26.39, 32.882, 40.413, 49.042, 59.032", \
+            "3.8467, 5.3451, 8.3932, 14.614, 19.343, 24.91, 31.453, 39.038, 47.779, 57.835", \
+            "1.6173, 3.1876, 6.2572, 12.615, 17.494, 23.235, 29.848, 37.586, 46.315, 56.437", \
+            "-1.3412, 0.18104, 3.3344, 9.9392, 15.094, 21.047, 27.933, 35.857, 44.857, 55.09", \
+            "-4.9583, -3.4544, -0.34759, 6.4856, 11.89, 18.245, 25.465, 33.719, 43.107, 53.561", \
+            "-8.9031, -7.426, -4.4068, 2.2001, 7.7401, 14.297, 22.015, 30.806, 40.641, 51.669", \
+            "-13.119, -11.618, -8.7252, -2.4634, 2.7707, 9.3096, 17.294, 26.663, 37.055, 48.778" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "-4.3579, -3.179, -0.94388, 2.326, 6.7235, 12.893, 21.834", \
-            "-5.4187, -4.4596, -2.3512, 0.99209, 5.4913, 11.787, 20.644", \
-            "-7.5402, -6.4923, -4.4023, -1.0726, 3.4243, 9.8469, 18.916", \
-            "-10.742, -9.5668, -7.4341, -4.1047, 0.27185, 6.5521, 15.792", \
-            "-14.857, -13.578, -11.196, -7.6755, -3.2817, 2.7424, 11.506", \
-            "-20.783, -19.481, -16.903, -12.917, -8.1757, -1.9171, 6.683", \
-            "-29.66, -28.3, -25.644, -21.417, -16.406, -9.9239, -0.85903" \
+            "-4.3579, -3.179, -0.94388, 2.326, 4.3492, 6.7235, 9.5726, 12.893, 16.993, 21.834", \
+            "-5.4187, -4.4596, -2.3512, 0.99209, 3.0632, 5.4913, 8.3415, 11.787, 15.787, 20.644", \
+            "-7.5402, -6.4923, -4.4023, -1.0726, 1.0112, 3.4243, 6.3784, 9.8469, 13.962, 18.916", \
+            "-10.742, -9.5668, -7.4341, -4.1047, -2.1235, 0.27185, 3.1279, 6.5521, 10.733, 15.792", \
+            "-12.568, -11.358, -9.1249, -5.793, -3.7563, -1.4943, 1.3087, 4.6537, 8.7537, 13.696", \
+            "-14.857, -13.578, -11.196, -7.6755, -5.5495, -3.2817, -0.51848, 2.7424, 6.7424, 11.506", \
+            "-17.555, -16.206, -13.739, -9.9576, -7.777, -5.464, -2.6311, 0.5843, 4.4848, 9.2805", \
+            "-20.783, -19.481, -16.903, -12.917, -10.65, -8.1757, -5.3133, -1.9171, 1.9765, 6.683", \
+            "-24.752, -23.437, -20.853, -16.701, -14.353, -11.792, -8.8479, -5.3827, -1.2827, 3.4506", \
+            "-29.66, -28.3, -25.644, -21.417, -19.028, -16.406, -13.413, -9.9239, -5.7576, -0.85903" \
           );
         }
       }

@@ -44,6 +44,17 @@ library (olarcfinder_DHLx1_tt) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_template_9x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (mpw_constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+  }
   cell (DHLx1_ASAP7_75t_R) {
     area : 0.2187;
     pg_pin (VDD) {
@@ -68,10 +79,10 @@ library (olarcfinder_DHLx1_tt) {
         timing_type : min_pulse_width;
         when : "!D";
         sdf_cond : "~D";
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "27.483, 27.92, 30.601, 38.659, 52.097, 71.709, 99.187" \
+            "27.483, 27.92, 30.601, 38.659, 44.703, 52.097, 61.001, 71.709, 84.48, 99.187" \
           );
         }
       }
@@ -80,20 +91,20 @@ library (olarcfinder_DHLx1_tt) {
         timing_type : min_pulse_width;
         when : "D";
         sdf_cond : "D";
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "19.741, 20.303, 23.651, 31.713, 44.257, 61.208, 83.009" \
+            "19.741, 20.303, 23.651, 31.713, 37.434, 44.257, 52.19, 61.208, 71.416, 83.009" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "27.483, 27.92, 30.601, 38.659, 52.097, 71.709, 99.187" \
+            "27.483, 27.92, 30.601, 38.659, 44.703, 52.097, 61.001, 71.709, 84.48, 99.187" \
           );
         }
       }
@@ -109,60 +120,71 @@ library (olarcfinder_DHLx1_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 80, 113.14, 160, 226.27, 269.08, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "3.478, 1.7905, -0.96379, -6.9844, -16.752, -29.908, -46.913", \
-            "4.5405, 2.9349, 0.05943, -5.7628, -15.421, -28.569, -45.51", \
-            "6.6655, 4.9825, 1.9788, -3.8231, -13.31, -26.484, -43.638", \
-            "11.204, 9.4466, 6.317, 0.15637, -9.5801, -23.048, -40.697", \
-            "19.012, 17.263, 13.889, 7.5431, -2.655, -16.965, -35.541", \
-            "30.122, 28.394, 24.989, 18.536, 8.2412, -6.6819, -26.705", \
-            "44.55, 42.846, 39.544, 33.133, 22.97, 8.3647, -12.266" \
+            "3.478, 1.7905, -0.96379, -6.9844, -11.423, -16.752, -22.926, -29.908, -37.882, -46.913", \
+            "4.5405, 2.9349, 0.05943, -5.7628, -10.104, -15.421, -21.527, -28.569, -36.481, -45.51", \
+            "6.6655, 4.9825, 1.9788, -3.8231, -8.0954, -13.31, -19.489, -26.484, -34.577, -43.638", \
+            "11.204, 9.4466, 6.317, 0.15637, -4.2569, -9.5801, -15.87, -23.048, -31.365, -40.697", \
+            "19.012, 17.263, 13.889, 7.5431, 2.8982, -2.655, -9.3555, -16.965, -25.729, -35.541", \
+            "24.097, 22.36, 18.91, 12.511, 7.896, 2.1935, -4.5744, -12.47, -21.549, -31.818", \
+            "30.122, 28.394, 24.989, 18.536, 13.873, 8.2412, 1.3658, -6.6819, -16.095, -26.705", \
+            "36.924, 35.221, 31.858, 25.395, 20.772, 15.173, 8.4148, 0.37071, -9.2616, -20.186", \
+            "40.675, 38.901, 35.538, 29.087, 24.544, 18.94, 12.191, 4.1579, -5.3369, -16.449", \
+            "44.55, 42.846, 39.544, 33.133, 28.569, 22.97, 16.273, 8.3647, -1.2056, -12.266" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 28.28, 40, 56.57, 80, 160, 226.27, 320");
           values ( \
-            "19.22, 17.907, 16.327, 15.684, 15.973, 16.552, 25.298", \
-            "20.407, 19.17, 17.539, 16.909, 17.101, 17.699, 25.501", \
-            "22.467, 21.248, 19.598, 18.851, 18.842, 19.322, 24.658", \
-            "26.588, 25.24, 23.605, 22.484, 21.901, 21.832, 22.601", \
-            "33.734, 32.414, 30.604, 28.875, 27.468, 26.259, 24.958", \
-            "43.684, 42.279, 40.117, 37.807, 35.693, 33.639, 31.23", \
-            "57.145, 55.58, 52.931, 49.855, 47.275, 44.83, 41.791" \
+            "19.22, 17.907, 16.327, 15.849, 15.684, 15.684, 15.973, 16.552, 19.364, 25.298", \
+            "20.407, 19.17, 17.539, 17.124, 16.909, 16.909, 17.101, 17.699, 19.906, 25.501", \
+            "22.467, 21.248, 19.598, 19.122, 18.851, 18.709, 18.842, 19.322, 19.922, 24.658", \
+            "26.588, 25.24, 23.605, 23.005, 22.484, 22.141, 21.901, 21.832, 21.691, 22.601", \
+            "29.887, 28.593, 26.794, 26.014, 25.286, 24.781, 24.306, 23.669, 23.42, 22.893", \
+            "33.734, 32.414, 30.604, 29.651, 28.875, 28.128, 27.468, 26.259, 25.751, 24.958", \
+            "38.295, 37.009, 34.909, 33.885, 32.956, 32.032, 31.149, 29.524, 28.735, 27.654", \
+            "43.684, 42.279, 40.117, 38.813, 37.807, 36.643, 35.693, 33.639, 32.549, 31.23", \
+            "49.937, 48.464, 46.059, 44.66, 43.513, 42.205, 41.118, 38.688, 37.332, 35.908", \
+            "57.145, 55.58, 52.931, 51.262, 49.855, 48.527, 47.275, 44.83, 43.393, 41.791" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "2.9053, 4.5709, 7.6936, 13.723, 22.924, 35.442, 51.904", \
-            "1.7568, 3.2441, 6.2759, 12.333, 21.557, 34.087, 50.524", \
-            "-0.34013, 1.1931, 4.2155, 10.135, 19.416, 32, 48.641", \
-            "-4.434, -2.909, 0.29475, 6.403, 15.911, 28.89, 45.997", \
-            "-11.099, -9.5234, -6.1792, 0.10052, 10.149, 23.953, 41.92", \
-            "-20.597, -19.01, -15.681, -9.2967, 0.90224, 15.614, 34.984", \
-            "-33.271, -31.632, -28.366, -21.908, -11.738, 2.9957, 23.424" \
+            "2.9053, 4.5709, 7.6936, 13.723, 17.972, 22.924, 28.736, 35.442, 43.119, 51.904", \
+            "1.7568, 3.2441, 6.2759, 12.333, 16.533, 21.557, 27.304, 34.087, 41.728, 50.524", \
+            "-0.34013, 1.1931, 4.2155, 10.135, 14.374, 19.416, 25.222, 32, 39.766, 48.641", \
+            "-4.434, -2.909, 0.29475, 6.403, 10.748, 15.911, 21.922, 28.89, 36.936, 45.997", \
+            "-11.099, -9.5234, -6.1792, 0.10052, 4.7024, 10.149, 16.655, 23.953, 32.411, 41.92", \
+            "-15.531, -13.861, -10.599, -4.2229, 0.42383, 6.0359, 12.628, 20.344, 29.045, 38.873", \
+            "-20.597, -19.01, -15.681, -9.2967, -4.7439, 0.90224, 7.6883, 15.614, 24.688, 34.984", \
+            "-26.582, -24.908, -21.61, -15.233, -10.639, -4.9926, 1.837, 9.7971, 19.164, 29.838", \
+            "-33.271, -31.632, -28.366, -21.908, -17.298, -11.738, -5.0585, 2.9957, 12.349, 23.424" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "-8.4045, -7.5025, -6.1778, -4.1747, -1.1021, 3.3806, 9.8562", \
-            "-9.697, -8.6975, -7.4427, -5.567, -2.5378, 1.9638, 8.4365", \
-            "-11.756, -10.807, -9.3848, -7.4945, -4.5326, -0.10999, 6.3649", \
-            "-15.873, -14.805, -13.069, -10.781, -7.7735, -3.4664, 2.8458", \
-            "-21.747, -20.491, -18.473, -15.626, -12.186, -7.8455, -1.8747", \
-            "-29.834, -28.451, -26.152, -22.885, -18.715, -13.46, -7.0139", \
-            "-41.109, -39.613, -37.188, -33.566, -28.859, -22.944, -15.501" \
+            "-8.4045, -7.5025, -6.1778, -4.1747, -2.8074, -1.1021, 0.9808, 3.3806, 6.3226, 9.8562", \
+            "-9.697, -8.6975, -7.4427, -5.567, -4.1822, -2.5378, -0.44958, 1.9638, 4.9417, 8.4365", \
+            "-11.756, -10.807, -9.3848, -7.4945, -6.1961, -4.5326, -2.5382, -0.10999, 2.8003, 6.3649", \
+            "-15.873, -14.805, -13.069, -10.781, -9.4376, -7.7735, -5.8971, -3.4664, -0.58386, 2.8458", \
+            "-18.559, -17.381, -15.528, -13.078, -11.586, -9.9393, -7.994, -5.614, -2.8882, 0.50619", \
+            "-21.747, -20.491, -18.473, -15.626, -14.026, -12.186, -10.181, -7.8455, -5.0585, -1.8747", \
+            "-25.429, -24.112, -21.951, -18.923, -17.105, -15.112, -12.849, -10.272, -7.517, -4.2574", \
+            "-29.834, -28.451, -26.152, -22.885, -20.897, -18.715, -16.136, -13.46, -10.366, -7.0139", \
+            "-34.976, -33.545, -31.129, -27.666, -25.572, -23.19, -20.465, -17.562, -14.195, -10.559", \
+            "-41.109, -39.613, -37.188, -33.566, -31.363, -28.859, -25.996, -22.944, -19.417, -15.501" \
           );
         }
       }

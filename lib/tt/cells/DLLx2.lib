@@ -44,6 +44,17 @@ library (olarcfinder_DLLx2_tt) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (constraint_template_9x10) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  lu_table_template (mpw_constraint_template_10x10) {
+    variable_1 : constrained_pin_transition;
+  }
   cell (DLLx2_ASAP7_75t_R) {
     area : 0.23328;
     pg_pin (VDD) {
@@ -68,10 +79,10 @@ library (olarcfinder_DLLx2_tt) {
         timing_type : min_pulse_width;
         when : "!D";
         sdf_cond : "~D";
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 28.28, 40, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "34.453, 34.203, 33.903, 36.86, 46.47, 62.377, 85.342" \
+            "34.453, 34.203, 33.903, 34.325, 36.86, 46.47, 53.121, 62.377, 72.962, 85.342" \
           );
         }
       }
@@ -80,20 +91,20 @@ library (olarcfinder_DLLx2_tt) {
         timing_type : min_pulse_width;
         when : "D";
         sdf_cond : "D";
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 28.28, 40, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "30.844, 31.157, 33.175, 41.211, 54.822, 74.033, 100.47" \
+            "30.844, 31.157, 33.175, 36.278, 41.211, 54.822, 63.687, 74.033, 85.871, 100.47" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_10x10) {
+          index_1 ("5, 10, 20, 28.28, 40, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "34.453, 34.203, 33.903, 41.211, 54.822, 74.033, 100.47" \
+            "34.453, 34.203, 33.903, 36.278, 41.211, 54.822, 63.687, 74.033, 85.871, 100.47" \
           );
         }
       }
@@ -109,60 +120,71 @@ library (olarcfinder_DLLx2_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 28.28, 40, 80, 160, 226.27, 269.08, 320");
           values ( \
-            "23.53, 22.342, 20.452, 19.395, 19.472, 20.08, 26.935", \
-            "24.717, 23.538, 21.686, 20.672, 20.669, 21.303, 27.136", \
-            "26.685, 25.494, 23.518, 22.596, 22.389, 22.994, 26.504", \
-            "30.413, 29.211, 27.424, 26.26, 25.635, 25.753, 26.204", \
-            "37.686, 36.528, 34.816, 33.313, 31.892, 30.904, 30.455", \
-            "48.266, 47.106, 45.32, 43.441, 41.418, 39.541, 38.01", \
-            "63.334, 62.1, 60.174, 58.087, 55.536, 52.93, 50.406" \
+            "23.53, 22.342, 20.452, 19.666, 19.395, 19.472, 20.08, 20.521, 23.217, 26.935", \
+            "24.717, 23.538, 21.686, 20.792, 20.672, 20.669, 21.303, 21.714, 23.597, 27.136", \
+            "26.685, 25.494, 23.518, 22.811, 22.596, 22.389, 22.994, 23.365, 23.568, 26.504", \
+            "30.413, 29.211, 27.424, 26.729, 26.26, 25.635, 25.753, 25.97, 26.07, 26.204", \
+            "33.621, 32.488, 30.724, 29.927, 29.28, 28.308, 27.899, 27.899, 27.899, 28.01", \
+            "37.686, 36.528, 34.816, 34.003, 33.313, 31.892, 30.904, 30.634, 30.513, 30.455", \
+            "42.381, 41.214, 39.486, 38.679, 37.825, 36.165, 34.733, 34.28, 34.022, 33.793", \
+            "48.266, 47.106, 45.32, 44.41, 43.441, 41.418, 39.541, 38.723, 38.352, 38.01", \
+            "55.226, 54.021, 52.265, 51.25, 50.241, 47.83, 45.526, 44.498, 43.982, 43.44", \
+            "63.334, 62.1, 60.174, 59.078, 58.087, 55.536, 52.93, 51.683, 51.053, 50.406" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 80, 113.14, 160, 226.27, 269.08, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "18.123, 16.436, 13.061, 6.7097, -2.2574, -14.255, -29.082", \
-            "19.311, 17.647, 14.113, 7.8823, -1.038, -12.809, -27.752", \
-            "21.453, 19.664, 16.115, 9.9956, 1.1562, -10.598, -25.481", \
-            "25.481, 23.796, 20.321, 14.122, 5.4101, -6.314, -21.326", \
-            "33.637, 32.06, 28.612, 22.576, 13.818, 1.8045, -13.615", \
-            "46.085, 44.535, 41.128, 35.217, 26.565, 14.347, -1.9311", \
-            "63.504, 61.881, 58.64, 52.834, 44.214, 31.988, 15.17" \
+            "18.123, 16.436, 13.061, 6.7097, 2.5211, -2.2574, -7.8682, -14.255, -21.318, -29.082", \
+            "19.311, 17.647, 14.113, 7.8823, 3.7451, -1.038, -6.5618, -12.809, -19.935, -27.752", \
+            "21.453, 19.664, 16.115, 9.9956, 5.8384, 1.1562, -4.3973, -10.598, -17.719, -25.481", \
+            "25.481, 23.796, 20.321, 14.122, 10.104, 5.4101, -0.11637, -6.314, -13.48, -21.326", \
+            "33.637, 32.06, 28.612, 22.576, 18.582, 13.818, 8.2173, 1.8045, -5.4449, -13.615", \
+            "39.397, 37.7, 34.346, 28.402, 24.343, 19.575, 13.967, 7.4456, 0.082108, -8.3928", \
+            "46.085, 44.535, 41.128, 35.217, 31.317, 26.565, 20.933, 14.347, 6.7511, -1.9311", \
+            "54.215, 52.482, 49.247, 43.436, 39.419, 34.847, 29.152, 22.511, 14.775, 5.8864", \
+            "58.664, 57.005, 53.749, 48.022, 43.979, 39.378, 33.793, 27.114, 19.24, 10.317", \
+            "63.504, 61.881, 58.64, 52.834, 48.957, 44.214, 38.596, 31.988, 24.123, 15.17" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_10x10) {
+          index_1 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "-8.9233, -7.8507, -6.6858, -5.2576, -3.1384, -0.11592, 3.7813", \
-            "-10.243, -9.1267, -8.0619, -6.5554, -4.4102, -1.4666, 2.4295", \
-            "-12.191, -11.26, -10.168, -8.6028, -6.4594, -3.5631, 0.35601", \
-            "-16.43, -15.326, -13.932, -12.16, -9.8613, -6.7892, -2.8479", \
-            "-22.826, -21.67, -19.872, -17.696, -14.855, -11.619, -7.6824", \
-            "-31.849, -30.637, -28.605, -25.952, -22.647, -18.595, -13.899", \
-            "-44.009, -42.703, -40.514, -37.598, -33.879, -29.162, -23.579" \
+            "-8.9233, -7.8507, -6.6858, -5.2576, -4.3014, -3.1384, -1.7045, -0.11592, 1.6816, 3.7813", \
+            "-10.243, -9.1267, -8.0619, -6.5554, -5.6354, -4.4102, -3.0846, -1.4666, 0.32219, 2.4295", \
+            "-12.191, -11.26, -10.168, -8.6028, -7.5885, -6.4594, -5.1175, -3.5631, -1.7156, 0.35601", \
+            "-16.43, -15.326, -13.932, -12.16, -11.054, -9.8613, -8.4338, -6.7892, -4.9408, -2.8479", \
+            "-19.304, -18.21, -16.579, -14.626, -13.425, -12.12, -10.68, -9.0219, -7.165, -5.134", \
+            "-22.826, -21.67, -19.872, -17.696, -16.351, -14.855, -13.339, -11.619, -9.6967, -7.6824", \
+            "-26.973, -25.74, -23.803, -21.381, -20.003, -18.314, -16.557, -14.647, -12.695, -10.479", \
+            "-31.849, -30.637, -28.605, -25.952, -24.383, -22.647, -20.615, -18.595, -16.322, -13.899", \
+            "-37.573, -36.283, -34.142, -31.39, -29.681, -27.702, -25.585, -23.359, -20.873, -18.188", \
+            "-44.009, -42.703, -40.514, -37.598, -35.859, -33.879, -31.623, -29.162, -26.406, -23.579" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_9x10) {
+          index_1 ("5, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
+          index_2 ("5, 10, 20, 40, 56.57, 80, 113.14, 160, 226.27, 320");
           values ( \
-            "-3.6835, -2.1921, 0.79077, 5.8649, 13.594, 24.013, 37.376", \
-            "-4.8957, -3.4635, -0.54135, 4.5561, 12.171, 22.534, 35.919", \
-            "-7.2201, -5.7744, -2.7935, 2.3172, 9.9116, 20.397, 33.897", \
-            "-11.869, -10.296, -7.2979, -2.0606, 5.5958, 16.324, 30.231", \
-            "-19.813, -18.196, -15.067, -9.7158, -1.8351, 9.2485, 23.868", \
-            "-31.173, -29.609, -26.451, -20.933, -12.782, -1.3264, 13.993", \
-            "-46.953, -45.38, -42.29, -36.585, -28.369, -16.731, -0.6498" \
+            "-3.6835, -2.1921, 0.79077, 5.8649, 9.4326, 13.594, 18.428, 24.013, 30.226, 37.376", \
+            "-4.8957, -3.4635, -0.54135, 4.5561, 8.0281, 12.171, 16.993, 22.534, 28.791, 35.919", \
+            "-7.2201, -5.7744, -2.7935, 2.3172, 5.7694, 9.9116, 14.767, 20.397, 26.687, 33.897", \
+            "-11.869, -10.296, -7.2979, -2.0606, 1.3898, 5.5958, 10.546, 16.324, 22.831, 30.231", \
+            "-19.813, -18.196, -15.067, -9.7158, -6.1212, -1.8351, 3.2745, 9.2485, 16.081, 23.868", \
+            "-24.949, -23.451, -20.287, -14.828, -11.165, -6.7875, -1.6346, 4.4413, 11.501, 19.446", \
+            "-31.173, -29.609, -26.451, -20.933, -17.224, -12.782, -7.4475, -1.3264, 5.7891, 13.993", \
+            "-38.404, -36.837, -33.693, -28.091, -24.403, -19.898, -14.629, -8.3578, -0.99613, 7.3668", \
+            "-46.953, -45.38, -42.29, -36.585, -32.858, -28.369, -23.025, -16.731, -9.236, -0.6498" \
           );
         }
       }

@@ -14,6 +14,8 @@ Two commands are needed, from the project root, and a third makes a release:
 
 The release holds the six sequential cells and BUFx2, INVx1 and XOR2xp5 at TT. The combinational cells are built at TT only, where they time the path. The SS release was built and signed off, but two of its constraint points miss the direct runs, so it is left out and stands in `signoff/pending` with its figures, as does FF, whose release is not built yet. The Makefile's `CORNERS` lists the corners whose release is committed, and a corner joins it when its release holds. Each corner's header (units, thresholds, grids, voltage and temperature) is read from the kit's `asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`, and its decks include the model card of the same process (`7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`). CI characterises its sample at TT only. The libraries of the other corners are committed and judged by `signoff run` and the direct runs at every landing without a rebuild.
 
+The library's cells carry the kit's own names (`DFFHQNx1_ASAP7_75t_R` and the like). A flow that reads the library beside the kit's SEQ library of the same corner therefore times those cells with whichever of the two libraries it reads last.
+
 The machine must provide Python 3.11, GNU make, ngspice with OSDI, OpenSTA (`sta`), Yosys, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the machine's sign-off command, which this project needs and does not ship. Each corner has its own configuration, `signoff/olarcfinder.toml` (TT, nine cells), `signoff/olarcfinder_ss.toml` and `signoff/olarcfinder_ff.toml` (six cells each, run once the corner is in `CORNERS`), because signoff judges every cell of a configuration at every corner and the locked limits file holds TT. Only a library whose `signoff run` ends in the line `SIGNOFF PASS` is signed off. Parts of the brief not yet built stand in `signoff/pending`, one row each with its reason.
 
 ## 2. Commands
@@ -30,7 +32,7 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 
 `python3 -m olarcfinder.check.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/check/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
 
-A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound of each grid point at each load where a search ran there, and null where the load was only checked (section 3.4). For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own bound interpolated at the point. The outside run then goes 2 ps below the largest over the setting loads of an upper bound interpolated at the point, which is the search bound of a grid point where one ran there and its written value plus 0.1 ps where that load was only checked, and it must fail at that load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then, for each load, the written value less the search bound interpolated at the point where every grid value it uses was searched at that load, or `checked`. Those figures are not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval.
+A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound of each grid point at each load where a search ran there, and null where the load was only checked (section 3.4). For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own bound interpolated at the point. The outside run then goes 2 ps below the largest over the setting loads of an upper bound interpolated at the point, which is the search bound of a grid point where one ran there and its written value plus 0.1 ps where that load was only checked, and it must fail at that load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then, for each load, the written value less the search bound interpolated at the point where every grid value it uses was searched at that load, or `checked`. Those figures are not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval. `make verify` passes `--off-grid`, which fails a point that lies on a value of its table's own index (section 3.5), the index values a table gained included. Each written value is read on the table's own `index_1` and `index_2`.
 
 `python3 -m olarcfinder.check.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`, with the worst optimistic error of each arc class (written value below the direct bound).
 
@@ -155,7 +157,19 @@ A delay table's reference is the delay at the far-pass offset, run at every poin
 
 A column's seed, and each point's candidates when another side state is checked against it, are read from the raw trial lines by `olarcfinder.measure.seeds`, apart from the bound picker. The push-out candidate is the least push-out pass at the searched load, raised to the least pass found at each load whose push-out check failed, and the pass-fail candidate follows the same rule over every trial's capture. The slope and tau come from the setting load's push-out pass and fail with x0 at the greatest miss there, and tau is kept when it lies between 0.1 and 100 ps (0.1 mV and 1 V for an excursion), else carried from the point before. The session carries the same figures from point to point and prints them on each point's closing line. Each trial line prints the law's value and its excess over the criterion's limit, and the seed is fitted on the excess, because six printed digits of a 150 ps delay hide the 0.1 ps steps that tau is fitted on. A test holds the seed equal to the session's figures on a flop setup row and on a latch setup row whose checks fail at heavier loads, and a test after `make sample` holds the picker's bounds and setting loads equal to the seed function's on every point of the sample. A change to the picker therefore leaves every deck and cache entry as it was. `make cachecheck` runs after `make sample`. It applies the planted hold-bound fault, and then a test patch that makes the picker take the failing side of every bracket (`tests/cases/picker_fail_side.patch`), each to a copy, rebuilds the sample there from the first build's cache with an ngspice that fails any run it is asked for, and fails on a cache miss. It also bisects one DFFHQNx1 setup point with the direct runs at a load where it was searched and at one where it was only checked, as the second simulation of the per-load report.
 
-### 3.5 Layout
+### 3.5 Index points
+
+The kit's slew index doubles at every step (5 to 320 ps), and a constraint or pulse-width bound can bow between two of its points by more than the 2 ps that the direct runs allow. After the kit's grid of every such table is searched, the table gains index values where its bound needs them. Every figure below is read from the raw bounds of `olarcfinder.measure.seeds` (the least verified push-out pass, raised at each load whose check failed), never from the bound picker, and the grid of a table is shared by all its side states, starts and worst-of members.
+
+1. The midpoint error of every interval is estimated from the written table as h^2 / 8 times the second derivative, which is taken as twice the second divided difference over the interval and one neighbour (the larger of the two that span it, the right one for the first interval and the left one for the last). A cell of the table has for each axis the larger estimate of its two edges on that axis, and its estimate is the sum over both axes.
+2. Every cell whose estimate exceeds 0.5 ps adds the midpoint of its interval on the axis with the larger share.
+3. The last interval of each axis is probed on every row and every column, a row or column added on the other axis included, because a second difference taken left of it cannot see a bend inside it. At the midpoint, one check trial a criterion is placed 0.5 ps further out than the push-out and the pass-fail values interpolated linearly between the two neighbours' raw bounds, after the far-pass reference of a delay table, at each of the two neighbours' setting loads. Every start and side state is probed, a side state only checked against the searched one's candidates, raised to its own where a failed check searched. A trial that fails adds the midpoint, ahead of the estimate's intervals. A probe is the point template of section 3.4 run only checked at those loads.
+4. Each added value is searched on every row or column of the other axis, a point at a time, seeded from its neighbour at the next lower slew, and checked at the other six loads as in section 3.4. A side state only checked is checked at the added points against the searched one. The estimate and the probes of a last interval that changed are then taken again on the finer grid.
+5. An axis gains at most three values in a table. A table still over 0.5 ps after that is named in the report with its estimate, and the direct runs judge it.
+
+The midpoint of an interval is its geometric mean rounded to 0.01 ps (226.27 ps between 160 and 320 ps), the middle of the kit's doubling axis. There linear interpolation errs by 0.97 times its error at the arithmetic middle, and every added value stays off the slews of the direct runs (30, 70, 200 and 250 ps), which lie off every grid. The measured error of an added point is its raw push-out bound less the value interpolated at its slews on the grid before it was added, taken on the table of the outermost arc of the family (the worst of its conditions). A table with added values carries its own `index_1` and `index_2` and names a template of its size declared without an index (`constraint_template_10x9`), while the kit's templates keep the kit's grid. Delay and slew tables keep the kit's grid. `reports/index_points_CORNER.md` gives every table's added values, its largest estimate before and after, the measured error of each added point, and the probes and transients that it took, from `python3 -m olarcfinder.check.indexpoints_report`.
+
+### 3.6 Layout
 
 The package is split into four stages, each a folder of `olarcfinder/`. A module imports only its own stage and the stages above it in the table below, and `tests/test_layout.py` fails on any import that goes back up. `cli.py` at the root reads them all.
 
@@ -193,20 +207,21 @@ The three combinational cells below are characterised at TT only, so that a path
 
 ## 5. Measured cost
 
-The table below gives the cost of the six sequential cells at TT with one search a point checked at the other six loads (section 3.4), against the five full searches a point of release 0.2. The new figures come from `make release CORNER=tt` run on 2026-12-21 from an empty cache on the 8-core machine with little else running, timed by `/usr/bin/time`, and read with `python3 -m olarcfinder bench`. The old ones are those of release 0.2 (`make release` on 2026-12-20, second run), whose cost per point counted each side state of a free pin as a point of its own, as the first column of the new figures does.
+The table below gives the cost of the six sequential cells at TT with index points (section 3.5), with one search a point on the kit's grid alone (section 3.4), and with the five full searches a point of release 0.2. The index-point release is `make release CORNER=tt` of 2026-12-21 on the cache of the release before it, so every deck of the kit's grid came from the cache and its figures are those of the index points alone. For its first 80 minutes the SS grid ran on the same machine. The kit-grid figures come from `make release CORNER=tt` run earlier on 2026-12-21 from an empty cache with little else running. Both were timed by `/usr/bin/time` and read with `python3 -m olarcfinder bench`. The five-load figures are those of release 0.2 (`make release` on 2026-12-20, second run), whose cost per point counted each side state of a free pin as a point of its own.
 
-| Figure | One search a point | Five searches a point (release 0.2) |
-|---|---|---|
-| Wall time, nine cells of the release | 54 min 48 s | 85 min 53 s for the six sequential cells, then 46 min 0 s for the columns that changed |
-| CPU time | 416 min | 678 min, then 364 min |
-| Constraint points (a side state of a free pin counted alone) | 1764 | 1764 |
-| Transients per constraint point, over every load and start | 32.9 (58,112 in all) | 56.0 |
-| Transients per written point, side states of a free pin together (mean, worst) | 33.3, 82, over 1743 points | not counted so |
-| Failed checks | 1237: setup 206, hold 817, recovery 45, removal 53, pulse width 116 | none made |
-| Jobs | 70 of capacitance and first rows, 252 columns, 3 parts of checked side states | 326 rows and 1260 columns |
-| Largest ngspice session | 21.1 MB (DFFASRHQNx1) | 21.1 MB (DFFASRHQNx1) |
+| Figure | Index points, added to the kit's grid | One search a point, kit's grid | Five searches a point (release 0.2) |
+|---|---|---|---|
+| Wall time, nine cells of the release | 1 h 27 min 24 s, loaded | 54 min 48 s | 85 min 53 s for the six sequential cells, then 46 min 0 s for the columns that changed |
+| CPU time | 375 min | 416 min | 678 min, then 364 min |
+| Index values added, and probes | 208 values in 43 tables, 227 probes of which none failed | | |
+| Transients | 50,657 of added points and 567 of probes | 58,112 | |
+| Transients per written point, side states of a free pin together (mean, worst) | 33.3, 82, over 3280 points of the finer grids | 33.3, 82, over 1743 points | not counted so |
+| Failed checks | 2347: setup 412, hold 1627, recovery 74, removal 84, pulse width 150, grid and added points together | 1237: setup 206, hold 817, recovery 45, removal 53, pulse width 116 | none made |
+| Largest ngspice session | 21.1 MB (DFFASRHQNx1) | 21.1 MB (DFFASRHQNx1) | 21.1 MB (DFFASRHQNx1) |
 
-On the CI sample (DFFHQNx1 and DHLx1), counted on the same points by `python3 -m olarcfinder bench REPORTS --against tests/cases/bench_five_load_DFFHQNx1.json tests/cases/bench_five_load_DHLx1.json` in `reports/ci_sample_tt.md`, a written point takes 32.0 transients against 49.6, which misses the goal of under 30 and stands in `signoff/pending`. The five-load reports were made on 2026-12-21 by `python3 -m olarcfinder characterize DFFHQNx1 DHLx1` at commit 56a38ff, in 16 min 44 s and 113 CPU minutes. Failed checks are the excess. DFFHQNx1 takes 26.7 to 28.5 transients a point on its setup and hold tables, which fail no check, while the latch's pass-fail bound peaks at another load than its push-out bound (at 0.72 fF for DHLx1 setup, rising with load for its hold), so 446 of the sample's 463 failed checks are DHLx1's, and 423 of those failed on pass-fail alone. One written value differs from the five-load one by more than 0.2 ps: DHLx1 setup with D falling at 20 ps of D slew and 320 ps of clock slew is 22.60 ps against 22.33 ps, set at 1.44 fF, a load that release 0.2 did not search.
+The index points cost 87 % more transients than the kit's grid, against about 15 % in the plan, because the estimate exceeds 0.5 ps in every table of the kit's grid and most tables gain five or six values (design review row 100). The added points cost about as much as a grid point each, because each is searched once, seeded from its neighbour, and checked at the other six loads. The index points of each table are in `reports/index_points_tt.md`.
+
+On the CI sample (DFFHQNx1 and DHLx1), counted by `python3 -m olarcfinder bench REPORTS --against tests/cases/bench_five_load_DFFHQNx1.json tests/cases/bench_five_load_DHLx1.json` in `reports/ci_sample_tt.md`, a written point of the finer grids takes 32.2 transients with its probes, against 32.0 on the kit's grid alone and 49.6 with five searches a point, which misses the goal of under 30 and stands in `signoff/pending`. The bench compares the values at the kit's grid points only, 406 added points having no five-load value. The five-load reports were made on 2026-12-21 by `python3 -m olarcfinder characterize DFFHQNx1 DHLx1` at commit 56a38ff, in 16 min 44 s and 113 CPU minutes. Failed checks are the excess. DFFHQNx1 takes 26.3 to 28.2 transients a point on its setup and hold tables, which fail no check, while the latch's pass-fail bound peaks at another load than its push-out bound (at 0.72 fF for DHLx1 setup, rising with load for its hold), so 896 of the sample's 918 failed checks are DHLx1's. One written value differs from the five-load one by more than 0.2 ps: DHLx1 setup with D falling at 20 ps of D slew and 320 ps of clock slew is 22.60 ps against 22.33 ps, set at 1.44 fF, a load that release 0.2 did not search.
 
 The parts of `make check` that do not characterise were timed on the same machine on the library of that release. `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
 

@@ -1,10 +1,10 @@
-# Model error by arc class for run "make release CORNER=tt, make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-21 in the working tree committed with this report"
+# Model error by arc class for run "make release CORNER=tt with index points, make verify and signoff run signoff/olarcfinder.toml on 2026-12-21 in the working tree committed with this report, and verify --fine --bounds on the fine bounds of the run before index points"
 
-This report was made with `python3 -m olarcfinder.check.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make release CORNER=tt, make verify, signoff run signoff/olarcfinder.toml and make histograms on 2026-12-21 in the working tree committed with this report' --out reports/histograms_tt.md`.
+This report was made with `python3 -m olarcfinder.check.histograms --signoff build/signoff/olarcfinder/report.json --reference build/signoff/olarcfinder/models/reference.tt.csv --direct build/verify/fine_tt.json --lib build/lib/tt/olarcfinder_tt.lib --run 'make release CORNER=tt with index points, make verify and signoff run signoff/olarcfinder.toml on 2026-12-21 in the working tree committed with this report, and verify --fine --bounds on the fine bounds of the run before index points' --out reports/histograms_tt.md`.
 
 ## 1. Delay and slew against ngspice
 
-The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 3c3bb2ea2d51).
+The figures are the delay and slew items of the arcs check in `build/signoff/olarcfinder/report.json` at corner tt. The error is (table - ngspice) / ngspice × 100 %, so a positive error is a table slower than ngspice. Each class is the timing type of the arc in `build/lib/tt/olarcfinder_tt.lib` with the kind of table. `build/lib/tt/olarcfinder_tt.lib` is the file that the sign-off run read (SHA-256 89b3cd7b7342).
 
 Each item gives the smallest and the largest value of its ngspice runs, which cover the side states that the arc's when allows. The largest is taken, because the table must hold the slowest side state. The two values differ in 32 of the 160 figures, by at most 13.8 ps.
 
@@ -151,9 +151,9 @@ worst   -1.27 %  DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall/between
 
 The figures are the delay and slew rows of `build/signoff/olarcfinder/models/reference.tt.csv`, one for each table entry. The error is (own - kit) / kit × 100 %, so a positive error is a table slower than the kit's.
 
-The file's 2604 constraint rows are left out of the histograms, because a percent error is meaningless for constraints that lie near zero.
+The file's 4860 constraint rows are left out of the histograms, because a percent error is meaningless for constraints that lie near zero.
 
-The median of the absolute error is 3.40 % for delays and 2.46 % for slews, and 3.08 % for both together, the figure that signoff's reference check judges. Over the 2601 constraint rows whose kit value is not zero it is 14.21 %.
+The median of the absolute error is 3.40 % for delays and 2.46 % for slews, and 3.08 % for both together, the figure that signoff's reference check judges. Over the 4857 constraint rows whose kit value is not zero it is 14.80 %. Each row is an entry of the written table's own index, at which signoff's reference check interpolates the kit's table, so a row at an index value that the kit's grid lacks holds a written value against an interpolated kit value.
 
 Bins are 1 % wide from -20 to 20 %. Each bin holds its lower edge and not its upper one, and an error outside that span is counted in an open row at the end it falls off.
 
@@ -373,7 +373,7 @@ worst   +5.98 %  DFFASRHQNx1_ASAP7_75t_R CLK-QN fall_transition [3 0]
 
 ## 3. Constraints against direct runs
 
-The figures are the points of `build/verify/fine_tt.json`, made by the run "python3 -m olarcfinder.check.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --root build --workers 8 --fine --json build/verify/fine_tt.json" on `build/lib/tt/olarcfinder_tt.lib` at corner tt. The error is the written value less the bound found by the direct runs, so a positive error is pessimistic (the safe side) for every timing type, min_pulse_width included.
+The figures are the points of `build/verify/fine_tt.json`, made by the run "python3 -m olarcfinder.check.verify build/lib/tt/olarcfinder_tt.lib --points tests/cases/direct_runs.txt --corner tt --fine --bounds build/verify/fine_tt_before_index_points.json --json build/verify/fine_tt.json" on `build/lib/tt/olarcfinder_tt.lib` at corner tt. The error is the written value less the bound found by the direct runs, so a positive error is pessimistic (the safe side) for every timing type, min_pulse_width included.
 
 Under each class, worst optimistic names the most negative error and its point, or none when no error of the class is below zero.
 
@@ -382,80 +382,79 @@ Bins are 0.5 ps wide from -10 to 10 ps. Each bin holds its lower edge and not it
 ### 3.1 setup (0.5 ps bins)
 
 ```text
-bin (ps)      count  bar (one # per figure)
-[-1.0, -0.5)      1  #
-[-0.5,  0.0)      2  ##
-[ 0.0,  0.5)      5  #####
-[ 0.5,  1.0)      2  ##
-[ 1.0,  1.5)      3  ###
+bin (ps)     count  bar (one # per figure)
+[-0.5, 0.0)      4  ####
+[ 0.0, 0.5)      5  #####
+[ 0.5, 1.0)      2  ##
+[ 1.0, 1.5)      1  #
+[ 1.5, 2.0)      1  #
 
 count   13
-median  +0.24 ps
-mean    +0.35 ps
-worst   +1.18 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising fall_constraint at 30/70 ps
-worst optimistic  -0.76 ps  ICGx1_ASAP7_75t_R CLK-SE setup_rising rise_constraint when !ENA at 250/200 ps
+median  +0.25 ps
+mean    +0.41 ps
+worst   +1.56 ps  ICGx1_ASAP7_75t_R CLK-ENA setup_rising fall_constraint at 250/200 ps
+worst optimistic  -0.12 ps  DFFHQNx1_ASAP7_75t_R CLK-D setup_rising rise_constraint at 30/70 ps
 ```
 
 ### 3.2 hold (0.5 ps bins)
 
 ```text
 bin (ps)      count  bar (one # per figure)
-[-2.0, -1.5)      1  #
+[-2.5, -2.0)      1  #
+[-2.0, -1.5)      0
 [-1.5, -1.0)      1  #
-[-1.0, -0.5)      1  #
-[-0.5,  0.0)      8  ########
-[ 0.0,  0.5)      1  #
-[ 0.5,  1.0)      1  #
+[-1.0, -0.5)      2  ##
+[-0.5,  0.0)      4  ####
+[ 0.0,  0.5)      5  #####
 
 count   13
-median  -0.13 ps
-mean    -0.31 ps
-worst   -1.57 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
-worst optimistic  -1.57 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
+median  -0.08 ps
+mean    -0.36 ps
+worst   -2.04 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
+worst optimistic  -2.04 ps  ICGx1_ASAP7_75t_R CLK-SE hold_rising fall_constraint at 250/200 ps
 ```
 
 ### 3.3 recovery (0.5 ps bins)
 
 ```text
-bin (ps)    count  bar (one # per figure)
-[0.0, 0.5)      2  ##
-[0.5, 1.0)      2  ##
+bin (ps)     count  bar (one # per figure)
+[-0.5, 0.0)      2  ##
+[ 0.0, 0.5)      1  #
+[ 0.5, 1.0)      1  #
 
 count   4
-median  +0.32 ps
-mean    +0.35 ps
-worst   +0.69 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN recovery_rising rise_constraint at 30/70 ps
-worst optimistic  none
+median  +0.02 ps
+mean    +0.11 ps
+worst   +0.52 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN recovery_rising rise_constraint at 30/70 ps
+worst optimistic  -0.12 ps  DFFASRHQNx1_ASAP7_75t_R CLK-SETN recovery_rising rise_constraint at 250/200 ps
 ```
 
 ### 3.4 removal (0.5 ps bins)
 
 ```text
 bin (ps)     count  bar (one # per figure)
-[-0.5, 0.0)      4  ####
+[-0.5, 0.0)      3  ###
+[ 0.0, 0.5)      1  #
 
 count   4
-median  -0.30 ps
-mean    -0.25 ps
-worst   -0.36 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint at 250/200 ps
-worst optimistic  -0.36 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint at 250/200 ps
+median  -0.09 ps
+mean    -0.08 ps
+worst   -0.19 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint when D * SETN at 30/70 ps
+worst optimistic  -0.19 ps  DFFASRHQNx1_ASAP7_75t_R CLK-RESETN removal_rising rise_constraint when D * SETN at 30/70 ps
 ```
 
 ### 3.5 min_pulse_width (0.5 ps bins)
 
 ```text
 bin (ps)      count  bar (one # per figure)
-[-2.0, -1.5)      1  #
-[-1.5, -1.0)      4  ####
-[-1.0, -0.5)      3  ###
-[-0.5,  0.0)      4  ####
-[ 0.0,  0.5)      2  ##
+[-1.0, -0.5)      1  #
+[-0.5,  0.0)     10  ##########
+[ 0.0,  0.5)      4  ####
 [ 0.5,  1.0)      1  #
-[ 1.0,  1.5)      1  #
 
 count   16
-median  -0.44 ps
-mean    -0.42 ps
-worst   -1.85 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
-worst optimistic  -1.85 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
+median  -0.09 ps
+mean    -0.05 ps
+worst   +0.87 ps  DFFLQNx2_ASAP7_75t_R CLK-CLK min_pulse_width fall_constraint when D at 30 ps
+worst optimistic  -0.58 ps  DFFASRHQNx1_ASAP7_75t_R SETN-SETN min_pulse_width fall_constraint when !CLK * D * RESETN at 250 ps
 ```

@@ -63,4 +63,4 @@ The report was written by
 python3 -m olarcfinder.check.path lib/olarcfinder_tt.lib --corner tt --root build --report reports/path_tt.md
 ```
 
-which made 26 ngspice runs (26 of them from the cache) on one worker and took 1 s.
+which made 26 ngspice runs (26 of them from the cache) on one worker and took 3 s.

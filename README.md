@@ -32,7 +32,7 @@ The table below lists the commands of `python3 -m olarcfinder`. A cell is named 
 
 `python3 -m olarcfinder.check.verify LIB --points FILE --reports SETTERS...` reads each listed setup, hold, recovery, removal or pulse-width value from a written Liberty (linear or bilinear between grid points, never beyond the grid) and runs it again 2 ps inside and 2 ps outside, after a far-pass reference run. The decks come from `olarcfinder/check/decks/direct.sp` and a stimulus writer of their own, which shares no code with the characterisation decks. The expected behaviour is found by stepping the Liberty's own `ff`, `latch` or `statetable` group through the edges of the run, with the measured edges in their passing order. A run whose output must move is judged on the delay from the edge that moves it, and one whose output must hold is judged on its excursion. Each run starts from power-up with no `.ic` and clocks the start state in with edges at the point's own slews, with an asynchronous pin that the arc starts asserted held asserted throughout. Recovery and removal points also run from a held start, with no cycle and every input at its level from the operating point on. The far-pass reference sits at (constrained slew + related slew) / 0.8 + 200 ps, or at a pulse slew / 0.8 + 300 ps wide, the measured edges start 150 ps or 15 ps per fF of load, whichever is longer, after the preamble's last edge, the output must be within 10 % of its rail 300 ps plus 15 ps per fF of load after the last ramp ends, and the time step is at most 1 ps. A pulse narrower than its own ramps is the triangle of section 3.2. Every point runs at each of the seven index loads of the library's header (`--load` sets others) and at both levels of every side pin that the point's `when` and side levels leave free, with f = 0.10.
 
-A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound of each grid point at each load where a search ran there, and null where the load was only checked (section 3.4). For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own bound interpolated at the point. The outside run then goes 2 ps below the largest over the setting loads of an upper bound interpolated at the point, which is the search bound of a grid point where one ran there and its written value plus 0.1 ps where that load was only checked, and it must fail at that load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then, for each load, the written value less the search bound interpolated at the point where every grid value it uses was searched at that load, or `checked`. Those figures are not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval. `make verify` passes `--off-grid`, which fails a point that lies on a value of its table's own index (section 3.5), the index values a table gained included. Each written value is read on the table's own `index_1` and `index_2`.
+A point holds when the inside runs pass at every load and side choice, and the outside run fails at the load and side state that set the written value. `characterize` writes those beside each cell as `CELL.setters.json`, with the search bound of each grid point at each load where a search ran there, and null where the load was only checked (section 3.4). For a point between grid points the setters of the written values around it are taken, and the outside run must fail at one of them. Where those values were set at different loads, their interpolated worst can lie above every load's own bound interpolated at the point. The outside run then goes 2 ps below the largest over the setting loads of an upper bound interpolated at the point, which is the search bound of a grid point where one ran there and its written value plus 0.1 ps where that load was only checked, and it must fail at that load. The command prints one line a point with both outcomes at each load, a `*` at the setting load, and then, for each load, the written value less the search bound interpolated at the point where every grid value it uses was searched at that load, or `checked`. Those figures are not judged. It exits 1 on any miss. `--fine` finds each point's bound by bisection of such runs to 0.1 ps instead, the largest over the loads and side choices, and `--json FILE` writes those bounds. A bisection runs between a far-fail and a far-pass offset set by the point's slews alone, so `--fine --bounds FILE` takes the bounds of an earlier `--json` file of the same points and reads only the written values from the library given. A run that ngspice ends with a collapsed time step at its very stop time is run again 0.5 ps longer, at most twice. `tests/cases/direct_runs.txt` is the fixed list that `make verify` runs, two points or more for every arc class of the six cells, all off the slew grid in each axis and half of them in its last interval. `make verify` passes `--off-grid`, which fails a point that lies on a value of its table's own index (section 3.5), the index values a table gained included. Each written value is read on the table's own `index_1` and `index_2`.
 
 `python3 -m olarcfinder.check.histograms` prints text histograms of error per arc class: delays and slews against ngspice from the `table_ps` and `ngspice_ps` figures of signoff's `report.json`, against the kit from its `models/reference.CORNER.csv`, and constraints against the fine direct runs of `verify --fine --json`, with the worst optimistic error of each arc class (written value below the direct bound).
 

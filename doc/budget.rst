@@ -28,8 +28,8 @@ CI must finish within 60 minutes from an empty cache on the eight-core machine t
      - ``python3 -m olarcfinder characterize DFFHQNx1 DHLx1 --workers 8`` on 2026-12-21 from an empty cache, once with the search-and-check decks and once at commit 56a38ff, and ``reports/ci_sample_tt.md``
    * - Constraint direct runs, fixed points
      - 400 transients, 1 min
-     - 50 points at seven loads: 3 min 35 s and 27 CPU minutes at TT (1239 runs), and 7 min 36 s of wall time and 52 CPU minutes at SS
-     - ``make verify`` on 2026-12-21 on the TT release of the search-and-check repair, and ``make verify CORNER=ss`` on 2026-12-20 on the five-load SS release
+     - 50 points at seven loads: 3 min 35 s and 27 CPU minutes at TT (1239 runs), and 5 min 20 s of wall time and 40 CPU minutes at SS
+     - ``make verify`` on 2026-12-21 on the TT release of the search-and-check repair, and ``make verify CORNER=ss`` on 2026-12-21 on the SS library with index points
    * - Timed path and Yosys mapping
      - 50 transients, 1 min
      - 26 ngspice runs of the path, 88 s from an empty cache on one worker, and the counter mapping of ``tests/test_yosys.py`` in about 2 s
@@ -78,12 +78,20 @@ Each corner is built by ``make release CORNER=tt``, ``ss`` or ``ff`` from the ca
      - 2 h 46 min 43 s and 1105 CPU minutes. For about 50 minutes of it the FF release ran at the same time
      - 326 row and 1260 column jobs
      - ``make release CORNER=ss`` on 2026-12-20, timed by ``/usr/bin/time``
+   * - SS, kit's grid with one search a point
+     - 1 h 43 min of wall time, not timed by ``/usr/bin/time``, while the TT index points ran beside it for 1 h 20 min
+     - 70 capacitance and first-row jobs, 252 column jobs and 3 parts of side states that are only checked
+     - ``python3 -m olarcfinder characterize`` of the six cells at SS on 2026-12-21, 07:27 to 09:10
+   * - SS, index points
+     - 1 h 18 min 10 s and 532 CPU minutes on the cache of the row above, for 213 added values (55,074 transients over every side state and start) and 175 probes (539 transients). ``make verify CORNER=ss`` ran beside it for its last 5 minutes
+     - 175 probe jobs and 1771 jobs of one added point each
+     - ``make release CORNER=ss`` on 2026-12-21, timed by ``/usr/bin/time``
    * - FF
      - not built. Its confirmation, delay and capacitance runs and 320 of its row jobs ran at the same time as the SS release, and it was stopped for time
      - 320 of 326 row jobs, no column job
      - ``make release CORNER=ff`` on 2026-12-20, stopped
 
-The plan took an SS transient as 1.2 times and an FF one as 0.9 times a TT one. With five searches a point SS took 1.6 times the CPU of TT, not 1.2 times. One search a point brought TT from 678 to 416 CPU minutes, 0.61 times. Scaled by the same ratios, SS would take about 680 CPU minutes and FF about TT's, some 1500 CPU minutes or about 3 hours 10 minutes on eight busy cores for the three corners. That is an estimate from TT alone, over the plan's goal of three hours, until SS and FF are built with the new method.
+The plan took an SS transient as 1.2 times and an FF one as 0.9 times a TT one. With five searches a point SS took 1.6 times the CPU of TT, not 1.2 times. One search a point brought TT from 678 to 416 CPU minutes, 0.61 times, and SS, scaled by the same ratio, to about 680. Index points then added 87 % to the transients of the TT grid and about 90 % to those of the SS grid, where the plan had about 15 % (design review row 100), 375 and 532 CPU minutes. A corner therefore costs about 790 CPU minutes at TT and about 1200 at SS, and with FF at about TT's some 2800 CPU minutes or about 6 hours on eight busy cores for the three corners, twice the plan's goal of three hours. The SS figure is an estimate for its grid, which was not timed, and FF is not built yet.
 
 3. Monitor
 ----------

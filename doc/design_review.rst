@@ -520,7 +520,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - None in this change, because the threshold and the estimate are the specification's. The releases are timed and the cost stands in the README, section 5, and in ``doc/budget.rst``.
      - ``make release CORNER=tt`` and ``CORNER=ss`` with their measured time, ``reports/index_points_tt.md`` and ``python3 -m olarcfinder bench`` on the six cells' reports
    * - 101
-     - The ICGx1 ENA hold with ENA falling and SE at 0 at 30 and 70 ps misses between grid points by a deck difference, not by interpolation. At TT and 0.72 fF the search's own deck run at that point (off the grid, not written) bounds it at -28.25 ps, against -28.21 ps interpolated from the written grid, while the fine direct runs bisect -26.82 ps. A far-pass reference moved out to 325 ps left the search's bound at -28.25 ps, and the search's 2 ps step limit, its preamble clock edges and the length of the clock's low phase each moved a copy of the direct deck by 0.15 ps at most. What moves the direct bound is the time since power-up. Shifting the measured edges 0.3, 1 and 3 ns later in that copy moved its bound from -26.80 ps to -26.95, -27.10 and -27.30 ps, towards the search's, which starts every net at a rail by ``.ic``. A node inside the gate therefore settles over nanoseconds, and the two decks start it differently. The cell holding the point has an estimate of 0.26 ps, so no index value is added there. The ICGx1 SE hold with SE falling and ENA at 0 at 250 and 200 ps shows the same difference the other way round. Its table gained values whose searched bounds lie below the line between the kit's points, so its written value fell from -54.07 to -54.54 ps, while the fine direct runs bound it at -52.50 ps. It is now 2.04 ps optimistic by the fine bounds, and ``make verify`` still holds it 2 ps inside, within the bisection's 0.1 ps.
+     - The ICGx1 ENA hold with ENA falling and SE at 0 at 30 and 70 ps misses between grid points by a deck difference, not by interpolation. At TT and 0.72 fF the search's own deck run at that point (off the grid, not written) bounds it at -28.25 ps, against -28.21 ps interpolated from the written grid, while the fine direct runs bisect -26.82 ps. A far-pass reference moved out to 325 ps left the search's bound at -28.25 ps, and the search's 2 ps step limit, its preamble clock edges and the length of the clock's low phase each moved a copy of the direct deck by 0.15 ps at most. What moves the direct bound is the time since power-up. Shifting the measured edges 0.3, 1 and 3 ns later in that copy moved its bound from -26.80 ps to -26.95, -27.10 and -27.30 ps, towards the search's, which starts every net at a rail by ``.ic``. The node is net 12 of the kit's ICGx1 netlist, between the drain of M2 and the source of M3. Sixty ps before the measured clock edge it sits at 0.516 V in the direct deck and at 0.579 V with 3 ns more settling, while the search starts it at 0.7 V by ``.ic``. The two decks therefore start a node that settles over nanoseconds at different levels. The cell holding the point has an estimate of 0.26 ps, so no index value is added there. The ICGx1 SE hold with SE falling and ENA at 0 at 250 and 200 ps shows the same difference the other way round. Its table gained values whose searched bounds lie below the line between the kit's points, so its written value fell from -54.07 to -54.54 ps, while the fine direct runs bound it at -52.50 ps. It is now 2.04 ps optimistic by the fine bounds, and ``make verify`` still holds it 2 ps inside, within the bisection's 0.1 ps.
      - high
      - None in this change. Index points cannot close a difference between the search's and the direct runs' decks. The fix is a start state that both decks share for the slow node, settled as a running gate leaves it, which changes the point template and the direct deck and so every cached deck of both corners. It stands in ``signoff/pending`` as ``model:icg-hold-start-state``, and the SS result stands there too where it misses.
      - a run of ``measure.measure_search`` on a one-point row at (30, 70) ps of ``CLK->ENA hold_rising when !SE``, fall, at TT, with the delay tables of the TT release, bisections of a copy of the direct deck at 0.72 fF with the changes named, and ``make verify CORNER=ss``

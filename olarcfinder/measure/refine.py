@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass, field, replace
 
 from . import indexpoints, measure, runner
-from .jobs import Search, probe_job, search_job
+from .jobs import probe_job, search_job
 
 # probe points are numbered from here, apart from the points of any table
 PROBE_NUMBERS = 1000

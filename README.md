@@ -12,7 +12,7 @@ Two commands are needed, from the project root, and a third makes a release:
 | `make check` | runs the tests (the counters of section 2 mapped by Yosys on the three committed libraries among them), checks that the kept cells of every corner match the sources, builds the CI sample at TT from an empty cache, prints the search cost, rebuilds the sample from that cache with the planted hold-bound fault and fails on a cache miss, holds the picked bounds equal to the seed function's on every sample point and bisects one point at a checked load, compares the six sequential cells with the kit, merges the library of every other committed corner from its kept cells, re-simulates the listed constraint points of each committed corner's library in direct runs at every index load, times the path of section 2 in OpenSTA against ngspice, and runs `signoff run` on the configuration of each corner. `make histograms` prints the error histograms after it |
 | `make release CORNER=tt` (or `ss`, `ff`) | characterises every cell of the release at that corner in one pool, copies their Liberty and `CELL.setters.json` (section 2) to `lib/CORNER/cells/`, records the SHA-256 of the sources that decide a written number in `lib/CORNER/cells/sources.sha256`, and writes `lib/olarcfinder_CORNER.lib` as `make lib` merges it. The digest is taken before the run and checked after it, so an edit during the run stops the release |
 
-The release holds the six sequential cells and BUFx2, INVx1 and XOR2xp5 at TT. The combinational cells are built at TT only, where they time the path. The SS release was built and signed off, but two of its constraint points miss the direct runs, so it is left out and stands in `signoff/pending` with its figures, as does FF, whose release is not built yet. The Makefile's `CORNERS` lists the corners whose release is committed, and a corner joins it when its release holds. Each corner's header (units, thresholds, grids, voltage and temperature) is read from the kit's `asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`, and its decks include the model card of the same process (`7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`). CI characterises its sample at TT only. The libraries of the other corners are committed and judged by `signoff run` and the direct runs at every landing without a rebuild.
+The release holds the six sequential cells and BUFx2, INVx1 and XOR2xp5 at TT. The combinational cells are built at TT only, where they time the path. The SS release was built again with index points and signed off, but three ICGx1 constraint points miss the direct runs by a difference of start state between the search's deck and the direct runs' deck, so it is left out and stands in `signoff/pending` with its figures, as does FF, whose release is not built yet. The Makefile's `CORNERS` lists the corners whose release is committed, and a corner joins it when its release holds. Each corner's header (units, thresholds, grids, voltage and temperature) is read from the kit's `asap7sc7p5t_SEQ_RVT_CORNER_nldm_220123.lib`, and its decks include the model card of the same process (`7nm_TT.pm`, `7nm_SS.pm`, `7nm_FF.pm`). CI characterises its sample at TT only. The libraries of the other corners are committed and judged by `signoff run` and the direct runs at every landing without a rebuild.
 
 The library's cells carry the kit's own names (`DFFHQNx1_ASAP7_75t_R` and the like). A flow that reads the library beside the kit's SEQ library of the same corner therefore times those cells with whichever of the two libraries it reads last.
 
@@ -223,7 +223,7 @@ The index points cost 87 % more transients than the kit's grid, against about 15
 
 On the CI sample (DFFHQNx1 and DHLx1), counted by `python3 -m olarcfinder bench REPORTS --against tests/cases/bench_five_load_DFFHQNx1.json tests/cases/bench_five_load_DHLx1.json` in `reports/ci_sample_tt.md`, a written point of the finer grids takes 32.2 transients with its probes, against 32.0 on the kit's grid alone and 49.6 with five searches a point, which misses the goal of under 30 and stands in `signoff/pending`. The bench compares the values at the kit's grid points only, 406 added points having no five-load value. The five-load reports were made on 2026-12-21 by `python3 -m olarcfinder characterize DFFHQNx1 DHLx1` at commit 56a38ff, in 16 min 44 s and 113 CPU minutes. Failed checks are the excess. DFFHQNx1 takes 26.3 to 28.2 transients a point on its setup and hold tables, which fail no check, while the latch's pass-fail bound peaks at another load than its push-out bound (at 0.72 fF for DHLx1 setup, rising with load for its hold), so 896 of the sample's 918 failed checks are DHLx1's. One written value differs from the five-load one by more than 0.2 ps: DHLx1 setup with D falling at 20 ps of D slew and 320 ps of clock slew is 22.60 ps against 22.33 ps, set at 1.44 fF, a load that release 0.2 did not search.
 
-The parts of `make check` that do not characterise were timed on the same machine on the library of that release. `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
+The parts of `make check` that do not characterise were timed on the same machine. On the kit-grid library `make verify` held 50 of 50 points at all seven loads in 3 min 35 s of wall time and 27 CPU minutes, 1239 runs from an empty cache, and on the library with index points in 7 min 26 s and 28 CPU minutes while the SS release ran. At SS, `make verify CORNER=ss` held 47 of 50 points in 5 min 20 s and 40 CPU minutes (section 1). The SS grid was searched by `python3 -m olarcfinder characterize` of the six cells at SS with the kit-grid method, from 07:27 to 09:10 on 2026-12-21 while the TT index points ran beside it, and not timed by `/usr/bin/time`. The fine search behind `make histograms` (413 bisections, seven loads) took about 24 minutes from an empty cache in the load study of release 0.2.
 
 A clean `.ci/run` of commit 8e37b42 (a fresh clone, an empty HOME, `bash .ci/run` with CI=true) on 2026-12-21 passed in 26 min 15 s of wall time and 132 CPU minutes with little else running. Its lines gave install 2 s, test 277 s (662 passed, 1 listed miss), kept 0 s, sample 725 s, cachecheck 25 s (4 passed), compare 11 s, verify 246 s (50 of 50), path 60 s and signoff 229 s (SIGNOFF PASS). A clean run of commit 359ea57, whose code is the same, took 36 min 57 s while the fine search of `make histograms` shared the machine. `.ci/run` runs the targets of `make check` one at a time and prints a line `time: make TARGET N s` after each. The table below gives the measured time of each make target on the 8-core machine. A run marked as loaded shared the machine with another run. `doc/budget.rst` sets these figures against the rows of the budget in the olarcfinder architecture, section 10 (Budgets).
 
@@ -241,4 +241,4 @@ A clean `.ci/run` of commit 8e37b42 (a fresh clone, an empty HOME, `bash .ci/run
 | `make path` | 88 s from an empty cache, loaded, and 3 s from the cache | `python3 -m olarcfinder.check.path` on 2026-12-20 (its decks are unchanged) |
 | `make signoff` | 3 min 9 s for TT with its three planted faults (160 s of it), loaded | `signoff run signoff/olarcfinder.toml` on 2026-12-21 in the working tree of this change, loaded by the fine search |
 | `make histograms` | about 20 min from an empty cache | the clean `.ci/run` of commit a2547b9 |
-| `make release` | TT 54 min 48 s and 416 CPU min; SS 2 h 46 min 43 s and 1105 CPU min with the five-load method | this section, and `doc/budget.rst`, section 2 |
+| `make release` | TT 54 min 48 s and 416 CPU min on the kit's grid, then 1 h 27 min 24 s and 375 CPU min for its index points on that cache; SS 1 h 18 min 10 s and 532 CPU min for its index points on the cache of its grid | this section, and `doc/budget.rst`, section 2 |

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair. Rows 91 to 97 come from a review of that repair as built, before its release, by one reviewer who had no part in it and who showed each case with a run of the project's decks or with trial lines built by hand. Row 98 is finding 25 of the plan's fourth review, built in the index-point repair, and row 99 was found while it was built. Rows 100 to 104 come from a review of that repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions, and row 105 was found in its first run.
+The plan was reviewed before design work by reviewers who had no part in it. A second set of cases was raised later against the plan and the specification. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 12 are the first review, rows 13 to 16 the second. Rows 17 to 21 come from a review of the design as built for the first two cells, by one reviewer who had no part in it and who showed each case with a short ngspice run. Rows 22 to 26 were found while the six cells of release 0.1 were brought through discovery and comparison with the kit. Rows 27 to 33 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run on a kit cell or on a small cell of its own. Row 34 was found on a last reading of the change. Rows 35 to 37 come from a second simulation of the committed sample, run at review with decks written apart from the project's, and rows 38 and 39 were found while those cases were repaired. Rows 40 to 43 come from a review of the repair as built, by one reviewer who had no part in it. Rows 44 to 48 were found while the six cells were characterised at TT for release 0.2, by signoff's checks and by the direct runs. Rows 49 to 54 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run. Rows 55 to 59 are findings 18 to 22 of the plan's third review (output load and search jobs). Rows 57 to 59 are built in the repair that brings the model-guided search in column jobs, and row 60 was found while the bounds were studied at every load. Rows 61 to 64 come from a review of the repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions. Row 65 was found in the six-cell release run. Rows 66 to 69 were found while the model-guided search was brought up on single tables of the sample cells. Rows 70 to 75 come from a review of the search as built, by one reviewer who had no part in it and who showed each case with a run of the project's decks, real or with the transient replaced by a fixed law. Row 76 was found when both searches were counted on the same points of the six cells. Rows 77 to 81 and 87 were found while release 0.2 was brought to three corners with its combinational cells, counter and timed path. Rows 82 to 86 come from a review of that work as built, by one reviewer who had no part in it and who showed each case with a run or a call on the project's own functions. Rows 88 to 90 are findings 23, 24 and 26 of the plan's fourth review (one search a point, index points and layout), built in the search-and-check repair. Rows 91 to 97 come from a review of that repair as built, before its release, by one reviewer who had no part in it and who showed each case with a run of the project's decks or with trial lines built by hand. Row 98 is finding 25 of the plan's fourth review, built in the index-point repair, and row 99 was found while it was built. Rows 100 to 104 come from a review of that repair as built, by one reviewer who had no part in it and who showed each case with a call on the project's own functions, and row 105 was found in its first run. Row 106 was found by a run of the ICGx1 capacitance deck from either stored state.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
    * - 16
      - Pin capacitance had no stated method and no second check, so a factor of 2 could ship.
      - medium
-     - Capacitance is the charge drawn from the pin's own source over one ramp, divided by the supply, at every level of every other input, per edge, the largest value being written (row 19). A second simulation charges the pin through a resistor and compares the charge. signoff's arcs check also compares capacitance within a factor of 1.35.
+     - Capacitance is the charge drawn from the pin's own source over one ramp and the 60 ps after it, divided by the supply, at every level of every other input, per edge, the largest value being written (row 19). A second simulation charges the pin through a resistor and compares the charge. signoff's arcs check also compares capacitance within a factor of 1.35.
      - ``tests/test_measure.py::test_pin_capacitance_against_rc_charging``. The ``verify`` row of the brief is not built yet (``signoff/pending``).
 
    * - 17
@@ -544,6 +544,11 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - low
      - A one-load vector repeats its value, and the deck reads only the first ``nloads``.
      - ``tests/after_sample/test_probe.py`` (a probe at one load in ngspice)
+   * - 106
+     - ICGx1 CLK ``fall_capacitance`` is measured from the stored state with GCLK low, where the gate is off and GCLK does not switch, 11.9 % below an enabled gate's charge.
+     - medium
+     - None here. It changes with the capacitance verify row.
+     - ``signoff/pending``
 
 2. Not changed
 --------------

@@ -58,13 +58,13 @@ An input is asynchronous when one of its levels sets the outputs and some net of
 
 The `when` conditions of an arc come from its side inputs (every input but the related and constrained pins), the clock first and then in port order. A side input splits the condition when it drives a device on a storage or output net, or when its level can move such a net under the levels chosen so far. The other side inputs are dropped. A condition is kept when every table of the arc is sensitised under it. An arc with more than one condition, or with one that names a pin, is written once per condition and once without `when` as the point-by-point worst of them (largest delay with its own transition, largest constraint or width). A condition that leaves pins out is measured at every level of them and is the worst of those runs, because a pin that moves no stored level can still sit in the stack of the data path. A data pin that selects the output edge, such as D for a clock-to-output arc, is part of the arc's stimulus and not of its condition. The enable level of a latch's data-to-output arc is part of the arc. Where a clock gate turns off or stays off, its setup and hold tables are judged on the gated clock staying at its idle level, with an excursion of at most f of the swing.
 
-A cell in which no input opens or closes a storage loop is combinational, and the function of each output is read from the switch-level table over every input vector. Each input gives one arc to each output. An input whose sensitising side states all give one sense is written once, without `when`, as the worst over those states. An input whose sense changes with a side input (A of XOR2xp5 with B) is written as one unate arc per side state with its `when`, as the kit writes it. A combinational cell starts each delay deck at the operating point of its input levels, with no clock-in, and has no storage group in its Liberty. A cell with an output undetermined at some input vector, or with a port that the cell drives and also reads back (CON of HAxp5), is refused with its reason.
+A cell in which no input opens or closes a storage loop is combinational, and the function of each output is read from the switch-level table over every input vector. Each input gives one arc to each output. An input whose sensitising side states all give one sense is written once, without `when`, as the worst over those states. An input whose sense changes with a side input (A of XOR2xp5 with B) is written as one unate arc per side state with its `when`, as the kit writes it. A combinational cell starts each delay deck with `.ic` at the switch-level solution of its input levels and no clock-in, its measured ramp beginning at 140 ps, and has no storage group in its Liberty. A cell with an output undetermined at some input vector, or with a port that the cell drives and also reads back (CON of HAxp5), is refused with its reason.
 
-Each simulation job is one ngspice session that loops over the points of one table, or of one row or column of it (section 3.4). The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are searched to 0.1 ps inside the session by the model-guided search of section 3.4, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew, divided by the supply. It is measured at every level of every other input, and the largest value is written for each edge. A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`). A search job is named after the arc, table, start and part (`_row`, `_column3`, with `_held` for the held start and `_checked` for a side state that is only checked), so every part runs again on its own.
+Each simulation job is one ngspice session that loops over the points of one table, or of one row or column of it (section 3.4). The delay tables of a cell are measured first, because every constraint and pulse-width trial runs on after its last measured ramp long enough for the cell's own output to settle at the point's load (the window end of section 3.2). Setup, hold and pulse width are searched to 0.1 ps inside the session by the model-guided search of section 3.4, and Python picks each bound from the trial lines. Two criteria are kept for every point: pass-fail (the expected value is captured or held) and push-out (delay at most 1 + f times a reference measured at a fixed far-pass offset, or excursion at most f of the swing). The Liberty carries push-out, and both are in the JSON report. Pin capacitance is the charge drawn from the pin's source over one ramp of the first grid slew and the 60 ps after it, divided by the supply. It is measured at every level of every other input, from the stored state with the output low, and the largest value is written for each edge. On ICGx1 that state holds the gate off, so the CLK fall value leaves out the gated clock's own edge and falls short of an enabled gate's charge by more than the specification's bound (`signoff/pending`). A delay trial whose output has not settled within 10 % of its rail at the window's end is run again with a window twice as long, at most three times, which the slow corner needs. A search session in which ngspice stops one trial on a collapsed time step ("Timestep too small") fails as a whole, and the table is run once more with the step limit halved from 2 ps to 1 ps. A second collapse fails the job, and the JSON report gives each search's step limit (`max_step_ps`). A search job is named after the arc, table, start and part (`_row`, `_column3`, with `_held` for the held start and `_checked` for a side state that is only checked), so every part runs again on its own.
 
 ### 3.1 Stimulus and start state
 
-Every deck starts from `uic` with `.ic` on every net, because the operating point does not converge on the extracted flops. The start state is then clocked in before anything is measured. A `.ic` alone leaves a floating stack node at the rail it was given, where a real cycle leaves it at the charge of its last connection. On DFFHQNx1 that node sits in the data input stage, and with it at the `.ic` rail the D-falling hold at 320 ps of D slew, 160 ps of clock slew and 0.72 fF came out at 21.2 ps against 25.6 ps with the state clocked in. The table below gives the preamble of every delay, constraint and pulse-width deck. Times are those of the 50 % points, and every preamble edge is a 10 ps ramp.
+Every characterisation deck but a held start of recovery and removal (section 3.2) starts from `uic` with `.ic` on every net, because the operating point does not converge on the extracted flops. In a sequential cell's delay, constraint and pulse-width decks the start state is then clocked in before anything is measured. A `.ic` alone leaves a floating stack node at the rail it was given, where a real cycle leaves it at the charge of its last connection. On DFFHQNx1 that node sits in the data input stage, and with it at the `.ic` rail the D-falling hold at 320 ps of D slew, 160 ps of clock slew and 0.72 fF came out at 21.2 ps against 25.6 ps with the state clocked in. The table below gives the preamble of every delay, constraint and pulse-width deck. Times are those of the 50 % points, and every preamble edge is a 10 ps ramp.
 
 | Step | Time | Inputs |
 |---|---|---|
@@ -102,7 +102,7 @@ The kit's own x2 cells (DFFLQNx2 and DLLx2) carry a load index of 1.44 to 92.16 
 
 An asynchronous pin that an arc starts asserted (recovery, removal, and a clear or preset with the other pin asserted) stays asserted through the clock-in cycle, as it does while a clock runs during reset. Asserting it only after the cycle left a node of DFFASRHQNx1 charged otherwise. Its RESETN recovery at 320 ps of RESETN slew and 160 ps of clock slew then came out at -58.9 ps, where direct runs with RESETN held low through the cycle found -48.2 ps. The clock-to-output delay at -58.9 ps was 104.6 ps one way and 124.7 ps the other, with the same 95.1 ps reference.
 
-A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held starts, each searched and checked at every index load. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one.
+A reset held long with the clock stopped leaves the same node elsewhere again. Recovery and removal are therefore also searched from a held start, with no clock-in cycle and every input at its level from the operating point on, which converges because the asserted pin forces the state. Each table holds the worst of the clocked and the held starts, each searched and checked at every index load. The RESETN removal of DFFASRHQNx1 `when "D * SETN"` at 20 ps of RESETN slew, 40 ps of clock slew and 0.72 fF is 31.6 ps clocked and 34.3 ps held, and its recovery -27.3 ps clocked and -30.1 ps held, so removal takes the held bound and recovery the clocked one. The held start is never a power-up ramp, because a node of the reset stack charged at power-up settles only by leakage, far more slowly than a measurement lasts.
 
 The pulse width table keeps the measured boundary at a runt point, because a width raised to a floor could never fail just outside it in a direct run. The JSON report lists the runt points of every pulse-width table with the peak level in volts.
 

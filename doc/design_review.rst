@@ -545,7 +545,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
      - A one-load vector repeats its value, and the deck reads only the first ``nloads``.
      - ``tests/after_sample/test_probe.py`` (a probe at one load in ngspice)
    * - 106
-     - ICGx1 CLK ``fall_capacitance`` is measured from the stored state with GCLK low, where the gate is off and GCLK does not switch, 11.9 % below an enabled gate's charge.
+     - ICGx1 CLK ``fall_capacitance`` is measured from the stored state with GCLK low, where the gate is off and GCLK does not switch, below an enabled gate's charge by more than 5 %.
      - medium
      - None here. It changes with the capacitance verify row.
      - ``signoff/pending``

@@ -64,7 +64,7 @@ Each simulation job is one ngspice session that loops over the points of one tab
 
 ### 3.1 Stimulus and start state
 
-Every characterisation deck but a held start of recovery and removal (section 3.2) starts from `uic` with `.ic` on every net, because the operating point does not converge on the extracted flops. In a sequential cell's delay, constraint and pulse-width decks the start state is then clocked in before anything is measured. A `.ic` alone leaves a floating stack node at the rail it was given, where a real cycle leaves it at the charge of its last connection. On DFFHQNx1 that node sits in the data input stage, and with it at the `.ic` rail the D-falling hold at 320 ps of D slew, 160 ps of clock slew and 0.72 fF came out at 21.2 ps against 25.6 ps with the state clocked in. The table below gives the preamble of every delay, constraint and pulse-width deck. Times are those of the 50 % points, and every preamble edge is a 10 ps ramp.
+Every characterisation deck but a held start of recovery and removal (section 3.2) starts from `uic` with `.ic` on every net, because the operating point does not converge on the extracted flops. In a sequential cell's delay, constraint and pulse-width decks the start state is then clocked in before anything is measured. A `.ic` alone leaves a floating stack node at the rail it was given, where a real cycle leaves it at the charge of its last connection. On DFFHQNx1 that node sits in the data input stage, and with it at the `.ic` rail the D-falling hold at 320 ps of D slew, 160 ps of clock slew and 0.72 fF came out at 21.2 ps against 25.6 ps with the state clocked in. The table below gives the clock-in preamble of those decks. Times are those of the 50 % points, and every preamble edge is a 10 ps ramp.
 
 | Step | Time | Inputs |
 |---|---|---|
